@@ -1,0 +1,49 @@
+# acrx build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/acrx.toml
+
+.PHONY: all tables stimulus test check signoff prbs5g pending clean
+
+all: tables stimulus cosim
+
+# Device tables for gm/ID sizing
+tables: build/tables/nmos.csv
+
+build/tables/nmos.csv: design/sweep_devices.py
+	$(PYTHON) design/sweep_devices.py build/tables
+
+# PRBS7 stimulus of the benches
+stimulus: build/stimulus/prbs7_5g.spice
+
+build/stimulus/prbs7_5g.spice: benches/stimulus.py measure/prbs.py
+	$(PYTHON) benches/stimulus.py build/stimulus
+
+# Print every device size
+sizes: tables
+	$(PYTHON) design/size.py
+
+# Measurement, size and logic tests
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic
+
+# Main job: PRBS7 at 5 Gb/s at the typical corner
+prbs5g: all
+	signoff sim $(CONFIG) prbs5g --corner tt
+
+# Whole sign-off, then the open items
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test
+	$(MAKE) signoff; status=$$?; $(MAKE) -s pending; exit $$status
+
+clean:
+	rm -rf build
+
+include $(wildcard mk/*.mk)

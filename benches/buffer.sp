@@ -1,0 +1,103 @@
+* CML to CMOS buffer delay and duty cycle
+.include ../build/stimulus/prbs7_5g.spice
+
+* Supplies, the buffer on its own meters
+Vsupply_a vdda 0 {vdd}
+Vsupply_d vddd 0 {vddd}
+Vdriver vdriver 0 {vdd}
+Vload vload 0 {vddd}
+
+* Bias current
+Ibias vdriver ibias 50u
+Rbias vdriver ibias 1meg
+xbias ibias vbn vdriver 0 bias
+
+* Attenuate the PRBS7 rails to 0.15 V per side at vdd - 0.2 V, 88 ohm behind each gate
+Vdrive_bias drive_bias 0 {(vdd - 0.2 - vddd / 16) * 8 / 7}
+Rdrive_p data_p gate_p 700
+Rshunt_p gate_p drive_bias 100
+Rdrive_n data_n gate_n 700
+Rshunt_n gate_n drive_bias 100
+
+* CML driver standing in for the summer
+xdriver gate_p gate_n inp inn vbn vdriver 0 preamp_stage
+XCwire_inp inp 0 cparasitic c=3f
+XCwire_inn inn 0 cparasitic c=3f
+
+* Buffer into the flip-flop D pin and wire
+xbuffer inp inn out vbn vdda vddd 0 cml2cmos
+xload q qn vload out vload vload 0 sg13g2_dfrbp_1
+Cwire out 0 20f
+
+* Carry the stimulus timing into the control section
+Vbit_period bit_period 0 {bit_period}
+Vchecked_start checked_start 0 {checked_start}
+Vchecked_stop checked_stop 0 {checked_stop}
+Vstop_time stop_time 0 {stop_time}
+
+.control
+option method=gear reltol=1e-4
+save v(inp) v(inn) v(out) i(vsupply_a) i(vsupply_d) v(vddd) v(bit_period) v(checked_start) v(checked_stop) v(stop_time)
+
+* Read the timing and the output threshold
+op
+let half_vddd = v(vddd) / 2
+let period_value = v(bit_period)
+let start_value = v(checked_start)
+let end_value = v(checked_stop)
+let stop_value = v(stop_time)
+set half_vddd = $&half_vddd
+set bit_period = $&period_value
+set checked_start = $&start_value
+set checked_stop = $&end_value
+set stop_time = $&stop_value
+
+tran 1p $stop_time 0 10p
+let vin = v(inp) - v(inn)
+
+* Delay of the first 20 rising and falling edges after the lead-in
+let rise_sum = 0
+let fall_sum = 0
+let count = 0
+let edge = 1
+while edge <= 20
+  let input_rise = 0
+  let input_fall = 0
+  let output_rise = 0
+  let output_fall = 0
+  meas tran input_rise when vin=0 rise=$&edge td=$checked_start
+  meas tran input_fall when vin=0 fall=$&edge td=$checked_start
+  meas tran output_rise when v(out)=$half_vddd rise=1 td=$&input_rise
+  meas tran output_fall when v(out)=$half_vddd fall=1 td=$&input_fall
+  if input_rise > 0 and input_fall > 0 and output_rise > input_rise and output_fall > input_fall
+    let rise_sum = rise_sum + output_rise - input_rise
+    let fall_sum = fall_sum + output_fall - input_fall
+    let count = count + 1
+  end
+  let edge = edge + 1
+end
+if count < 20
+  echo "only $&count edge pairs measured"
+  quit 1
+end
+
+* Report the slower edge and the duty-cycle error
+let rise_ps = rise_sum / count * 1e12
+let fall_ps = fall_sum / count * 1e12
+let delay_ps = rise_ps
+if fall_ps > rise_ps
+  let delay_ps = fall_ps
+end
+let duty_error_ui = abs(rise_ps - fall_ps) / ($bit_period * 1e12)
+let supply_a = 0
+let supply_d = 0
+meas tran supply_a avg i(vsupply_a) from=$checked_start to=$checked_stop
+meas tran supply_d avg i(vsupply_d) from=$checked_start to=$checked_stop
+let supply_ma = -(supply_a + supply_d) * 1000
+echo "delay_ps = $&delay_ps"
+echo "rise_delay_ps = $&rise_ps"
+echo "fall_delay_ps = $&fall_ps"
+echo "duty_error_ui = $&duty_error_ui"
+echo "supply_ma = $&supply_ma"
+.endc
+.end

@@ -1,0 +1,73 @@
+* Linear path loop gain
+.param unused=0
+
+* Supply and bias
+Vsupply vdda 0 {vdd}
+Ibias vdda ibias 50u
+Rbias vdda ibias 1meg
+Xbias ibias vbn vdda 0 bias
+
+* Input common mode
+Vcm cm 0 {vdd-0.2}
+
+* Voltage injection in series with the swapped feedback
+Rsourcep_v cm drivep_v 150
+Rsourcen_v cm driven_v 150
+Xdriver_v drivep_v driven_v inp_v inn_v vbn vdda 0 preamp_stage
+Xlin_v inp_v inn_v fbp_v fbn_v outp_v outn_v vbn vdda 0 lin
+Vinjectp fbp_v outn_v DC 0 AC 0.5
+Vinjectn fbn_v outp_v DC 0 AC 0.5 180
+Rhold_v cm hold_v 150
+Xsummer_v hold_v hold_v outp_v outn_v sump_v sumn_v vbn vdda 0 summer
+Xbuffer_v sump_v sumn_v vbn vdda 0 buffer_standin
+
+* Current injection into the same break on a second copy
+* The copies get their own drivers, because the current-injected copy swings far in AC and its Miller current would reach a shared driver.
+Rsourcep_i cm drivep_i 150
+Rsourcen_i cm driven_i 150
+Xdriver_i drivep_i driven_i inp_i inn_i vbn vdda 0 preamp_stage
+Xlin_i inp_i inn_i fbp_i fbn_i outp_i outn_i vbn vdda 0 lin
+Vsensep fbp_i outn_i DC 0
+Vsensen fbn_i outp_i DC 0
+Iinjectp 0 fbp_i DC 0 AC 0.5
+Iinjectn 0 fbn_i DC 0 AC 0.5 180
+Rhold_i cm hold_i 150
+Xsummer_i hold_i hold_i outp_i outn_i sump_i sumn_i vbn vdda 0 summer
+Xbuffer_i sump_i sumn_i vbn vdda 0 buffer_standin
+
+* Stand-in for the buffer's input pair
+.subckt buffer_standin inp inn vbn vdda vss
+XM1 outn inp tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
+XM2 outp inn tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
+XM3 tail vbn vss vss sg13_lv_nmos w=85.12u l=0.5u ng=32 as=16.6p ad=16.2p ps=101u pd=97u
+XR1 vdda outp vss rppd w=2u l=4.6u b=0
+XR2 vdda outn vss rppd w=2u l=4.6u b=0
+.ends buffer_standin
+
+.control
+save v(outp_v) v(outn_v) v(fbp_v) v(fbn_v) i(vsensep) i(vsensen)
+ac dec 40 10meg 200g
+
+* Combine both injections into the loop gain
+let voltage_ratio = -(v(outn_v) - v(outp_v)) / (v(fbp_v) - v(fbn_v))
+let amplifier_current = i(vsensep) - i(vsensen)
+let current_ratio = amplifier_current / (1 - amplifier_current)
+let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac dc_loop_db find loop_db at=10meg
+
+* Read the phase where the loop gain falls through unity
+if dc_loop_db > 0
+  meas ac unity_hz when loop_db=0 fall=1
+  meas ac phase_at_unity find loop_phase at=unity_hz
+  let phase_margin_deg = 180 + phase_at_unity
+  let unity_ghz = unity_hz / 1e9
+  echo "unity_ghz = $&unity_ghz"
+else
+  let phase_margin_deg = 180
+  echo "loop: the loop gain never reaches unity, margin printed as 180"
+end
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

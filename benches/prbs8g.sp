@@ -1,0 +1,51 @@
+* PRBS7 reception at 8 Gb/s
+.include receiver_bench.spice
+.include ../build/stimulus/prbs7_8g.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save data_p rx_out xrx.sum_p xrx.sum_n xrx.inp xrx.inn vdda_src vddd_src vsupply_a#branch vsupply_d#branch
+
+* Calibrate the amplitude on the first two pulses, which are the largest of the pattern
+* The inverters' output resistance makes the swing bend with rseries, so a second run fits it.
+let target_pp = 0.1
+set target_pp = 0.1
+tran 1p 2.0n 0 10p
+let vin = v(xrx.inp) - v(xrx.inn)
+meas tran first_max max vin from=1n to=2.0n
+meas tran first_min min vin from=1n to=2.0n
+let first_pp = first_max - first_min
+let second_rseries = first_pp * (950 + 50) / target_pp - 50
+set first_pp = $&first_pp
+set second_rseries = $&second_rseries
+set rseries_ohm = $&second_rseries
+alterparam rseries_bench = $rseries_ohm
+reset
+tran 1p 2.0n 0 10p
+let vin = v(xrx.inp) - v(xrx.inn)
+meas tran second_max max vin from=1n to=2.0n
+meas tran second_min min vin from=1n to=2.0n
+let second_pp = second_max - second_min
+let scale = ($second_rseries - 950) / (1 / second_pp - 1 / $first_pp)
+let offset = scale / $first_pp - 950
+let rnew = scale / $target_pp - offset
+set rseries_ohm = $&rnew
+alterparam rseries_bench = $rseries_ohm
+reset
+
+* Receive the whole pattern
+tran 1p 19.2n 0 10p
+let vin = v(xrx.inp) - v(xrx.inn)
+let power = -(v(vdda_src) * vsupply_a#branch + v(vddd_src) * vsupply_d#branch)
+meas tran vin_max max vin from=3n to=18.875n
+meas tran vin_min min vin from=3n to=18.875n
+meas tran power_w avg power from=3n to=18.875n
+let vin_pp_mv = (vin_max - vin_min) * 1000
+let power_mw = power_w * 1000
+echo "vin_pp_mv = $&vin_pp_mv"
+echo "power_mw = $&power_mw"
+echo "rseries_ohm = $rseries_ohm"
+wrdata prbs.dat v(data_p) v(rx_out) v(xrx.sum_p) v(xrx.sum_n)
+.endc
+.end

@@ -1,0 +1,185 @@
+* Pre-amplifier pulse response
+.include transmitter.spice
+.include ../build/stimulus/prbs7_5g.spice
+
+.param rseries_bench=950
+
+* Supplies, each stage on its own meter
+Vsupply vdda 0 {vdd}
+Vstage1 vdda_1 0 {vdd}
+Vstage2 vdda_2 0 {vdd}
+Vstage3 vdda_3 0 {vdd}
+Vtransmitter vtx 0 {vddd}
+
+* Bias current and input common mode
+Ibias vdda ibias 50u
+Rbias vdda ibias 1meg
+Vcm vcm_src 0 {vdd-0.2}
+Rcm vcm_src vcm 1k
+xbias ibias vbn vdda 0 bias
+
+* Carry the stimulus timing into the control section
+Vstop_time stop_time 0 {stop_time}
+Vbit_period bit_period 0 {bit_period}
+Vchecked_start checked_start 0 {checked_start}
+Vchecked_stop checked_stop 0 {checked_stop}
+
+* Transmitter and input network
+xtx data_p data_n padp padn vtx 0 transmitter rseries={rseries_bench}
+xinput padp padn net_p net_n vcm 0 rx_input
+
+* Self-test injection, parked
+Vdigital vddd 0 {vddd}
+Vtest_en test_en_src 0 0
+Rtest_en test_en_src test_en 1k
+Vtest_data test_data_src 0 0
+Rtest_data test_data_src test_data 1k
+xinject test_data test_en inp inn vddd 0 inj_driver
+
+* Inject the AC test signal at the stage 1 gates
+* These sources are 0 V shorts in the transient runs.
+Vac_p net_p inp dc 0 ac 0.5
+Vac_n net_n inn dc 0 ac 0.5 180
+
+* Three stages with wire loads
+xstage1 inp inn pre1_p pre1_n vbn vdda_1 0 preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda_2 0 preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda_3 0 preamp_stage
+XCwire_inp inp 0 cparasitic c=4f
+XCwire_inn inn 0 cparasitic c=4f
+XCwire_pre1_p pre1_p 0 cparasitic c=3f
+XCwire_pre1_n pre1_n 0 cparasitic c=3f
+XCwire_pre2_p pre2_p 0 cparasitic c=3f
+XCwire_pre2_n pre2_n 0 cparasitic c=3f
+XCwire_pre3_p pre3_p 0 cparasitic c=6f
+XCwire_pre3_n pre3_n 0 cparasitic c=6f
+
+* Both paths on stage 3, wired as in the receiver, into the summer
+xhyst pre3_p pre3_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
+xlin pre3_p pre3_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
+xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda 0 summer
+XCwire_hyst_p hyst_p 0 cparasitic c=3f
+XCwire_hyst_n hyst_n 0 cparasitic c=3f
+XCwire_lin_p lin_p 0 cparasitic c=3f
+XCwire_lin_n lin_n 0 cparasitic c=3f
+XCwire_sum_p sum_p 0 cparasitic c=3f
+XCwire_sum_n sum_n 0 cparasitic c=3f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save v(data_p) v(inp) v(inn) v(pre3_p) v(pre3_n) i(vsupply) i(vstage1) i(vstage2) i(vstage3) v(stop_time) v(bit_period) v(checked_start) v(checked_stop)
+
+* Read the stimulus timing
+op
+let stop_value = v(stop_time)
+let period_value = v(bit_period)
+let start_value = v(checked_start)
+let end_value = v(checked_stop)
+set stop_time = $&stop_value
+set bit_period = $&period_value
+set checked_start = $&start_value
+set checked_stop = $&end_value
+
+* Compare the tail currents with the 1.2 mA they are sized for
+let stage_ma = -(i(vstage1) + i(vstage2) + i(vstage3)) / 3 * 1000
+let mirror_error_pct = (stage_ma / 1.2 - 1) * 100
+echo "stage_ma = $&stage_ma"
+echo "mirror_error_pct = $&mirror_error_pct"
+
+* Measure the loaded gain and bandwidth at the stage 1 gates
+ac dec 40 10meg 100g
+let gain = db(v(pre3_p) - v(pre3_n)) - db(v(inp) - v(inn))
+let gain_db = 0
+let bandwidth = 0
+meas ac gain_db find gain at=10meg
+let gain_drop = gain - gain_db
+meas ac bandwidth when gain_drop=-3 fall=1
+if gain_db <= 0 or bandwidth <= 0
+  echo "ac measurement failed"
+  quit 1
+end
+let bandwidth_ghz = bandwidth / 1e9
+echo "gain_db = $&gain_db"
+echo "bandwidth_ghz = $&bandwidth_ghz"
+let dc_gain = 10^(gain_db / 20)
+set dc_gain = $&dc_gain
+
+* Calibrate the amplitude on the lead-in
+* The inverters' own output resistance adds to rseries, so a second lead-in run finds it.
+set target_pp = 0.1
+tran 1p $checked_start 0 10p
+let vin = v(inp) - v(inn)
+let first_max = 0
+let first_min = 0
+meas tran first_max max vin from=1n to=$checked_start
+meas tran first_min min vin from=1n to=$checked_start
+let first_pp = first_max - first_min
+if first_pp <= 0
+  echo "calibration failed"
+  quit 1
+end
+let second_r = first_pp / $target_pp * 1000 - 50
+set first_pp = $&first_pp
+set second_r = $&second_r
+alterparam rseries_bench = $second_r
+reset
+
+tran 1p $checked_start 0 10p
+let vin = v(inp) - v(inn)
+let second_max = 0
+let second_min = 0
+meas tran second_max max vin from=1n to=$checked_start
+meas tran second_min min vin from=1n to=$checked_start
+let second_pp = second_max - second_min
+if second_pp <= 0
+  echo "calibration failed"
+  quit 1
+end
+let rnew = $second_r
+if abs(second_pp - $first_pp) > 1e-4
+  let source_r = (second_pp * ($second_r + 50) - $first_pp * 1000) / ($first_pp - second_pp)
+  let rnew = $first_pp * (1000 + source_r) / $target_pp - 50 - source_r
+end
+
+* Clamp the resistor when the transmitter cannot reach the target, and report the amplitude reached
+if rnew < 10
+  echo "calibration: transmitter swing short of the target"
+  let rnew = 10
+end
+set rnew = $&rnew
+alterparam rseries_bench = $rnew
+reset
+
+* Run the whole pattern
+tran 1p $stop_time 0 10p
+let vin_max = 0
+let vin_min = 0
+let vin = v(inp) - v(inn)
+meas tran vin_max max vin from=$checked_start to=$checked_stop
+meas tran vin_min min vin from=$checked_start to=$checked_stop
+if vin_max - vin_min <= 0
+  echo "pattern run failed"
+  quit 1
+end
+let vin_pp_mv = (vin_max - vin_min) * 1000
+echo "vin_pp_mv = $&vin_pp_mv"
+echo "rseries_ohm = $rnew"
+
+* Hand the waveforms to the post script
+let vout = v(pre3_p) - v(pre3_n)
+wrdata preamp.dat v(data_p) vin vout
+set vin_pp_mv = $&vin_pp_mv
+setplot new
+let index = vector(5)
+let settings = vector(5)
+setscale index
+let settings[0] = $dc_gain
+let settings[1] = $bit_period
+let settings[2] = $checked_start
+let settings[3] = $checked_stop
+let settings[4] = $vin_pp_mv
+wrdata preamp_settings.dat settings
+.endc
+.end

@@ -1,0 +1,33 @@
+* Receiver bench circuit
+.include ../design/acrx.spice
+.include transmitter.spice
+
+.param rseries_bench=950
+
+* Supplies with their own meters
+Vsupply_a vdda_src 0 {vdd}
+Ra vdda_src vdda 0.1
+Vsupply_d vddd_src 0 {vddd}
+Rd vddd_src vddd 0.1
+Vtransmitter vtx 0 {vddd}
+Vload vload 0 {vddd}
+
+* Bias current and input common mode
+Ibias vdda ibias 50u
+Rbias vdda ibias 1meg
+Vcm vcm_src 0 {vdd-0.2}
+Rcm vcm_src vcm 1k
+
+* Transmitter and channel
+xtx data_p data_n padp padn vtx 0 transmitter rseries={rseries_bench}
+
+* Receiver with the self-test parked
+Vtest_en test_en_src 0 0
+Rtest_en test_en_src test_en 1k
+Vtest_data test_data_src 0 0
+Rtest_data test_data_src test_data 1k
+xrx padp padn vcm ibias test_en test_data rx_out vdda vddd 0 acrx
+
+* Flip-flop D pin and wire
+xload q qn vload rx_out vload vload 0 sg13g2_dfrbp_1
+Cwire rx_out 0 20f

@@ -1,0 +1,108 @@
+* acrx production self-test
+.include ../design/acrx.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period=1.6n edge=30p
+.param t_reset=4.8n t_enable=8n cycles=155
+.param t_stop={t_enable + cycles * period}
+.csparam period={period}
+.csparam t_enable={t_enable}
+.csparam t_stop={t_stop}
+.csparam half={vddd / 2}
+
+* Supplies
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+
+* Bias reference and common mode
+ibias vdda ibias 50u
+rbias vdda ibias 1meg
+vcm_ref vcm_ref 0 {vdd - 0.2}
+rcm vcm_ref vcm 1k
+
+* Floating pads at wafer sort
+cpadp padp 0 30f
+cpadn padn 0 30f
+rpadp padp 0 1g
+rpadn padn 0 1g
+
+* Receiver under test
+xacrx padp padn vcm ibias test_en test_data rx_out vdda vddd 0 acrx
+
+* rx_out into the sampling flip-flop and its wire
+xsample rx_q rx_qn clk rx_out vddd vddd 0 sg13g2_dfrbp_1
+crx rx_out 0 20f
+
+* Tester clock, reset and enable
+vclk clk_src 0 pulse(0 {vddd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+xclk clk clk_src vddd 0 sg13g2_buf_2
+vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vddd})
+vten ten_src 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vddd})
+xten test_en ten_src vddd 0 sg13g2_buf_2
+
+* Bridges into the logic
+aclk [clk rst_src test_en rx_out] [d_clk d_rst d_ten d_rx] to_logic
+.model to_logic adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p)
+
+* Test logic in Verilator
+* tx_data leaves 600 ps after the clock edge, the routed block's slow-corner output delay less its clock latency.
+abist [d_clk d_rst d_ten d_rx]
++ [d_tx d_locked d_flag d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] bist
+.model bist d_cosim(simulation="$ROOT/build/cosim/acrx_bist_cosim.so" delay=600p)
+
+* Bridges out of the logic
+atx [d_tx] [tx_raw] from_logic
+xtx test_data tx_raw vddd 0 sg13g2_buf_2
+astatus [d_locked d_flag d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [locked flag e7 e6 e5 e4 e3 e2 e1 e0 c7 c6 c5 c4 c3 c2 c1 c0] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise={edge} t_fall={edge})
+
+.control
+save v(xacrx.inp) v(xacrx.inn) v(locked) v(flag) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0)
++ v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(rx_out) v(test_data)
+tran 5p $&t_stop 0 20p
+
+* Read the status at the end of the run
+let last = length(time) - 1
+let count = 0
+let checked = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7
+  let level = v(e$bit)
+  let count = count + weight * (level[last] gt half)
+  let level = v(c$bit)
+  let checked = checked + weight * (level[last] gt half)
+  let weight = weight * 2
+end
+let level = v(locked)
+let is_locked = level[last] gt half
+let level = v(flag)
+let is_flagged = level[last] gt half
+
+* Add every checked bit without lock, the bits short of one period, and a flag that counted nothing
+let run_bits = floor(($&t_stop - $&t_enable) / $&period)
+let errors = count
+if is_locked = 0
+  let errors = errors + run_bits
+end
+if checked < 127
+  let errors = errors + 127 - checked
+end
+if is_flagged & (count = 0)
+  let errors = errors + 1
+end
+
+* Injected amplitude while enabled
+let vin = v(xacrx.inp) - v(xacrx.inn)
+let window = time ge t_enable
+if vecmax(window) = 0
+  echo "selftest: the run ended before test_en"
+  quit 1
+end
+let vin_window = vin * window
+let vin_pp_mv = (vecmax(vin_window) - vecmin(vin_window)) * 1000
+
+echo "selftest: locked $&is_locked flag $&is_flagged count $&count checked $&checked"
+echo "errors = $&errors"
+echo "vin_pp_mv = $&vin_pp_mv"
+.endc

@@ -1,0 +1,42 @@
+* acrx receiver top
+.subckt acrx padp padn vcm ibias test_en test_data rx_out vdda vddd vss
+
+* Input network and self-test injection
+xinput padp padn inp inn vcm vss rx_input
+xinject test_data test_en inp inn vddd vss inj_driver
+
+* Bias
+xbias ibias vbn vdda vss bias
+
+* Pre-amplifier
+xstage1 inp inn pre1_p pre1_n vbn vdda vss preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda vss preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda vss preamp_stage
+
+* Dual path
+* The feedback pair of hyst sees its own output straight (positive loop), lin's sees it swapped (negative loop)
+xhyst pre3_p pre3_n hyst_p hyst_n hyst_p hyst_n vbn vdda vss hyst
+xlin pre3_p pre3_n lin_n lin_p lin_p lin_n vbn vdda vss lin
+
+* Summer and buffer
+xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda vss summer
+xbuffer sum_p sum_n rx_out vbn vdda vddd vss cml2cmos
+
+* Estimated wire loads
+* Input nodes carry about 30 um of Metal2 each, the pre-amp nets 20 um, and stage 3 fans out to both paths.
+XCwire_inp inp vss cparasitic c=4f
+XCwire_inn inn vss cparasitic c=4f
+XCwire_pre1_p pre1_p vss cparasitic c=3f
+XCwire_pre1_n pre1_n vss cparasitic c=3f
+XCwire_pre2_p pre2_p vss cparasitic c=3f
+XCwire_pre2_n pre2_n vss cparasitic c=3f
+XCwire_pre3_p pre3_p vss cparasitic c=6f
+XCwire_pre3_n pre3_n vss cparasitic c=6f
+XCwire_hyst_p hyst_p vss cparasitic c=3f
+XCwire_hyst_n hyst_n vss cparasitic c=3f
+XCwire_lin_p lin_p vss cparasitic c=3f
+XCwire_lin_n lin_n vss cparasitic c=3f
+XCwire_sum_p sum_p vss cparasitic c=3f
+XCwire_sum_n sum_n vss cparasitic c=3f
+XCwire_rx_out rx_out vss cparasitic c=2f
+.ends acrx

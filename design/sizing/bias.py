@@ -1,0 +1,66 @@
+"""Bias reference sizing"""
+from design.sizing.devices import Mos, Passive, snap
+from design.sizing.tables import load
+
+REFERENCE_A = 50e-6
+
+# Unit tail device, shared by the reference diode and every tail
+TAIL_L_UM = 0.5
+TAIL_GM_ID = 13.0
+REFERENCE_FINGERS = 4
+
+# Isolation resistor and decoupling of the vbn line
+ISOLATION_OHM = 2000.0
+RPPD_WIDTH_UM = 1.0
+RPPD_SHEET_OHM = 260.0
+RPPD_CONTACT_OHM_UM = 35.0
+RPPD_WIDTH_BIAS_UM = 0.006
+DECOUPLING_F = 1e-12
+CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM = 40e-18
+
+
+def _reference_width_um(tables):
+    point = tables["nmos"].at_gm_id(TAIL_L_UM, TAIL_GM_ID)
+    return snap(REFERENCE_A / point["id_per_um"])
+
+
+_TABLES = load()
+REFERENCE_W_UM = _reference_width_um(_TABLES)
+TAIL_CURRENT_PER_UM = REFERENCE_A / REFERENCE_W_UM
+TAIL_FINGER_WIDTH_UM = snap(REFERENCE_W_UM / REFERENCE_FINGERS)
+
+
+def tail_width_um(current_a):
+    """Width of a vbn mirror tail that carries current_a."""
+    return snap(current_a / TAIL_CURRENT_PER_UM)
+
+
+def tail_fingers(current_a):
+    """Finger count that keeps a tail near the reference finger width."""
+    return max(1, round(tail_width_um(current_a) / TAIL_FINGER_WIDTH_UM))
+
+
+def rppd_length_um(ohms, width_um=RPPD_WIDTH_UM):
+    """Body length of a straight rppd with its two contact resistances taken off."""
+    effective_width_um = width_um + RPPD_WIDTH_BIAS_UM
+    return snap((ohms - 2 * RPPD_CONTACT_OHM_UM / width_um) * effective_width_um / RPPD_SHEET_OHM)
+
+
+def cmim_side_um(farads):
+    """Side of a square cap_cmim of the given value, area and fringe included."""
+    a, b, c = CMIM_F_PER_UM2, 4 * CMIM_F_PER_UM, -farads
+    return snap((-b + (b * b - 4 * a * c) ** 0.5) / (2 * a))
+
+
+def devices(tables):
+    point = tables["nmos"].at_gm_id(TAIL_L_UM, TAIL_GM_ID)
+    overdrive = point["vgs"] - point["vth"]
+    side = cmim_side_um(DECOUPLING_F)
+    return [
+        Mos("bias", "M1", "nmos", REFERENCE_W_UM, TAIL_L_UM, REFERENCE_FINGERS,
+            f"reference diode, 50 uA at gm/ID {TAIL_GM_ID:g}, V_ov {overdrive:.2f} V, L {TAIL_L_UM:g} um for output resistance"),
+        Passive("bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM),
+                "2 kohm between diode and vbn, filters reference noise with the line capacitance"),
+        Passive("bias", "C1", "cap_cmim", side, side, "1 pF vbn decoupling against tail kickback"),
+    ]

@@ -1,0 +1,91 @@
+"""Injection driver sizing"""
+import math
+
+from .devices import Mos, Passive
+
+CELL = "inj_driver"
+
+# Pulse target at the pre-amp input, per side of a 100 mVp-p differential pulse, in V
+STEP_PER_SIDE_V = 0.025
+VDDD_V = 1.2
+
+# Input node with the pads floating at wafer sort, in fF (pre-amp pair of 18 um with its Miller load)
+COUPLING_FF = 80.0
+PAD_FF = 30.0
+PREAMP_INPUT_FF = 15.0
+WIRE_FF = 4.0
+
+# Share of the ideal step kept at the pulse peak, from the tt injection run. The input decays in about
+# 30 ps with the pads floating, which is not much longer than the driver's edge.
+EDGE_LOSS = 0.43
+
+# cap_cmim: 1.5 fF/um2 and 0.04 fF/um of edge at tt, smallest side 1.14 um
+CMIM_AREA_FF = 1.5
+CMIM_EDGE_FF = 0.04
+CMIM_MIN_UM = 1.14
+
+# Output edge target into the injection capacitor, its plate and wire, in s
+EDGE_S = 15e-12
+OUTPUT_LOAD_FF = 2.0
+
+# Each NAND drives the output inverter at a fan-out of 3, and the data stages stay near the smallest device
+FANOUT = 3
+LOGIC_N_UM = 0.5
+L_UM = 0.13
+
+
+def node_ff():
+    """Input node capacitance to ground, excluding the injection capacitor."""
+    series = COUPLING_FF * PAD_FF / (COUPLING_FF + PAD_FF)
+    return series + PREAMP_INPUT_FF + WIRE_FF
+
+
+def injection_ff():
+    """Injection capacitor for the per-side step, from the divider Cinj / (Cinj + Cnode)."""
+    ratio = STEP_PER_SIDE_V / (VDDD_V * EDGE_LOSS)
+    return ratio * node_ff() / (1 - ratio)
+
+
+def square_side_um(capacitance_ff):
+    """Side of a square cap_cmim of the given capacitance."""
+    a, b = CMIM_AREA_FF, 4 * CMIM_EDGE_FF
+    return max(CMIM_MIN_UM, (-b + math.sqrt(b * b + 4 * a * capacitance_ff)) / (2 * a))
+
+
+def devices(tables):
+    nmos = tables["nmos"].at_gm_id(L_UM, 3)
+    pmos = tables["pmos"].at_gm_id(L_UM, 3)
+    p_ratio = nmos["id_per_um"] / pmos["id_per_um"]
+
+    side = square_side_um(injection_ff())
+    capacitance = CMIM_AREA_FF * side * side + 4 * CMIM_EDGE_FF * side
+
+    # Output inverter width for the edge: I = C * 0.8 * VDD / t at full gate drive
+    load = (capacitance + OUTPUT_LOAD_FF) * 1e-15
+    out_n = load * 0.8 * VDDD_V / (EDGE_S * nmos["id_per_um"])
+    out_p = out_n * p_ratio
+
+    # NAND gates with the series NMOS at twice the width
+    nand_n = 2 * out_n / FANOUT
+    nand_p = out_p / FANOUT
+    logic_p = LOGIC_N_UM * p_ratio
+
+    size = f"{capacitance:.2f} fF, smallest cap_cmim, for {4000 * STEP_PER_SIDE_V:.0f} mVp-p with the pads floating"
+    records = []
+    for side_name, node in (("P", "p"), ("N", "n")):
+        records += [
+            Mos(CELL, f"MNAND{side_name}1", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
+            Mos(CELL, f"MNAND{side_name}2", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
+            Mos(CELL, f"MPNAND{side_name}1", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+            Mos(CELL, f"MPNAND{side_name}2", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+            Mos(CELL, f"MOUT{side_name}", "nmos", out_n, L_UM, 2, f"{EDGE_S * 1e12:.0f} ps edge into {capacitance + OUTPUT_LOAD_FF:.1f} fF"),
+            Mos(CELL, f"MPOUT{side_name}", "pmos", out_p, L_UM, 2, "matched to the NMOS by current per um at gm/ID 3"),
+            Passive(CELL, f"C{side_name}", "cap_cmim", side, side, f"{size}"),
+        ]
+    records += [
+        Mos(CELL, "MINV", "nmos", 2 * LOGIC_N_UM, L_UM, 1, "twice the unit, so the inverted path keeps up with the pass gate on a rising edge"),
+        Mos(CELL, "MPINV", "pmos", logic_p, L_UM, 1, "data inverter, balanced edges"),
+        Mos(CELL, "MPASS", "nmos", LOGIC_N_UM, L_UM, 1, "always-on pass gate, matches the inverter's delay"),
+        Mos(CELL, "MPPASS", "pmos", logic_p, L_UM, 1, "always-on pass gate, matches the inverter's delay"),
+    ]
+    return records
