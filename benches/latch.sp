@@ -3,6 +3,7 @@
 
 * Supply and bias
 Vsupply vdda 0 {vdd}
+Vdigital vddd 0 {vddd}
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
@@ -24,16 +25,7 @@ Xhyst inp inn outp outn outp outn vbn vdda 0 hyst
 Rlinp cm linp 150
 Rlinn cm linn 150
 Xsummer outp outn linp linn sump sumn vbn vdda 0 summer
-Xbuffer sump sumn vbn vdda 0 buffer_standin
-
-* Stand-in for the buffer's input pair
-.subckt buffer_standin inp inn vbn vdda vss
-XM1 outn inp tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
-XM2 outp inn tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
-XM3 tail vbn vss vss sg13_lv_nmos w=85.12u l=0.5u ng=32 as=16.6p ad=16.2p ps=101u pd=97u
-XR1 vdda outp vss rppd w=2u l=4.6u b=0
-XR2 vdda outn vss rppd w=2u l=4.6u b=0
-.ends buffer_standin
+Xbuffer sump sumn rx_out vbn vdda vddd 0 cml2cmos
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(drivep) v(driven)

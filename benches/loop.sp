@@ -3,6 +3,7 @@
 
 * Supply and bias
 Vsupply vdda 0 {vdd}
+Vdigital vddd 0 {vddd}
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
@@ -19,7 +20,7 @@ Vinjectp fbp_v outn_v DC 0 AC 0.5
 Vinjectn fbn_v outp_v DC 0 AC 0.5 180
 Rhold_v cm hold_v 150
 Xsummer_v hold_v hold_v outp_v outn_v sump_v sumn_v vbn vdda 0 summer
-Xbuffer_v sump_v sumn_v vbn vdda 0 buffer_standin
+Xbuffer_v sump_v sumn_v rx_out_v vbn vdda vddd 0 cml2cmos
 
 * Current injection into the same break on a second copy
 * The copies get their own drivers, because the current-injected copy swings far in AC and its Miller current would reach a shared driver.
@@ -33,16 +34,7 @@ Iinjectp 0 fbp_i DC 0 AC 0.5
 Iinjectn 0 fbn_i DC 0 AC 0.5 180
 Rhold_i cm hold_i 150
 Xsummer_i hold_i hold_i outp_i outn_i sump_i sumn_i vbn vdda 0 summer
-Xbuffer_i sump_i sumn_i vbn vdda 0 buffer_standin
-
-* Stand-in for the buffer's input pair
-.subckt buffer_standin inp inn vbn vdda vss
-XM1 outn inp tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
-XM2 outp inn tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
-XM3 tail vbn vss vss sg13_lv_nmos w=85.12u l=0.5u ng=32 as=16.6p ad=16.2p ps=101u pd=97u
-XR1 vdda outp vss rppd w=2u l=4.6u b=0
-XR2 vdda outn vss rppd w=2u l=4.6u b=0
-.ends buffer_standin
+Xbuffer_i sump_i sumn_i rx_out_i vbn vdda vddd 0 cml2cmos
 
 .control
 save v(outp_v) v(outn_v) v(fbp_v) v(fbn_v) i(vsensep) i(vsensen)

@@ -1,8 +1,9 @@
 * Latch and linear path delay match
-.param peak=0.13 tau=70p
+.param peak=0.1 tau=70p
 
 * Supply and bias
 Vsupply vdda 0 {vdd}
+Vdigital vddd 0 {vddd}
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
@@ -21,16 +22,7 @@ Xdriver drivep driven inp inn vbn vdda 0 preamp_stage
 Xhyst inp inn hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
 Xlin inp inn lin_n lin_p lin_p lin_n vbn vdda 0 lin
 Xsummer hyst_p hyst_n lin_p lin_n sump sumn vbn vdda 0 summer
-Xbuffer sump sumn vbn vdda 0 buffer_standin
-
-* Stand-in for the buffer's input pair
-.subckt buffer_standin inp inn vbn vdda vss
-XM1 outn inp tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
-XM2 outp inn tail vss sg13_lv_nmos w=10u l=0.13u ng=6 as=2.1p ad=2p ps=14u pd=12u
-XM3 tail vbn vss vss sg13_lv_nmos w=85.12u l=0.5u ng=32 as=16.6p ad=16.2p ps=101u pd=97u
-XR1 vdda outp vss rppd w=2u l=4.6u b=0
-XR2 vdda outn vss rppd w=2u l=4.6u b=0
-.ends buffer_standin
+Xbuffer sump sumn rx_out vbn vdda vddd 0 cml2cmos
 
 .control
 save v(inp) v(inn) v(hyst_p) v(hyst_n) v(lin_p) v(lin_n) v(sump) v(sumn)

@@ -8,29 +8,31 @@ set wr_vecnames
 save data_p rx_out xrx.sum_p xrx.sum_n xrx.inp xrx.inn vdda_src vddd_src vsupply_a#branch vsupply_d#branch
 
 * Calibrate the amplitude on the first two pulses, which are the largest of the pattern
-* The inverters' output resistance makes the swing bend with rseries, so a second run fits it.
-let target_pp = 0.1
+* The inverters' output resistance bends the swing against rseries, so the fit repeats twice.
 set target_pp = 0.1
+set old_rseries = 950
 tran 1p 2.6n 0 10p
 let vin = v(xrx.inp) - v(xrx.inn)
-meas tran first_max max vin from=1n to=2.6n
-meas tran first_min min vin from=1n to=2.6n
-let first_pp = first_max - first_min
-let second_rseries = first_pp * (950 + 50) / target_pp - 50
-set first_pp = $&first_pp
-set second_rseries = $&second_rseries
-set rseries_ohm = $&second_rseries
-alterparam rseries_bench = $rseries_ohm
-reset
-tran 1p 2.6n 0 10p
-let vin = v(xrx.inp) - v(xrx.inn)
-meas tran second_max max vin from=1n to=2.6n
-meas tran second_min min vin from=1n to=2.6n
-let second_pp = second_max - second_min
-let scale = ($second_rseries - 950) / (1 / second_pp - 1 / $first_pp)
-let offset = scale / $first_pp - 950
-let rnew = scale / $target_pp - offset
-set rseries_ohm = $&rnew
+meas tran top max vin from=1n to=2.6n
+meas tran bottom min vin from=1n to=2.6n
+let swing = top - bottom
+let estimate = swing * (950 + 50) / $target_pp - 50
+set old_swing = $&swing
+set rseries_ohm = $&estimate
+repeat 2
+  alterparam rseries_bench = $rseries_ohm
+  reset
+  tran 1p 2.6n 0 10p
+  let vin = v(xrx.inp) - v(xrx.inn)
+  meas tran top max vin from=1n to=2.6n
+  meas tran bottom min vin from=1n to=2.6n
+  let swing = top - bottom
+  let scale = ($rseries_ohm - $old_rseries) / (1 / swing - 1 / $old_swing)
+  let estimate = scale / $target_pp - (scale / swing - $rseries_ohm)
+  set old_rseries = $rseries_ohm
+  set old_swing = $&swing
+  set rseries_ohm = $&estimate
+end
 alterparam rseries_bench = $rseries_ohm
 reset
 

@@ -45,7 +45,7 @@ aclk [clk rst_src test_en rx_out] [d_clk d_rst d_ten d_rx] to_logic
 .model to_logic adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p)
 
 * Test logic in Verilator
-* tx_data leaves 600 ps after the clock edge, the routed block's slow-corner output delay less its clock latency.
+* tx_data leaves 600 ps after the clock edge, above the routed block's 0.5 ns slow-corner output delay less its clock latency.
 abist [d_clk d_rst d_ten d_rx]
 + [d_tx d_locked d_flag d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] bist
 .model bist d_cosim(simulation="$ROOT/build/cosim/acrx_bist_cosim.so" delay=600p)

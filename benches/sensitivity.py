@@ -25,9 +25,9 @@ def deck(target_mv, header, netlist):
 
     # Make the bench's includes absolute, since the run folder is elsewhere
     body = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {(ROOT / 'benches' / m[1]).resolve()}", body)
-    body, count = re.subn(r"(?m)^let target_pp = \S+", f"let target_pp = {target_mv / 1000:g}", body)
+    body, count = re.subn(r"(?m)^set target_pp = \S+", f"set target_pp = {target_mv / 1000:g}", body)
     if count != 1:
-        sys.exit("sensitivity: the prbs5g deck has no single 'let target_pp' line")
+        sys.exit("sensitivity: the prbs5g deck has no single 'set target_pp' line")
     return f"{title} at {target_mv} mVp-p\n.include {header}\n.include {netlist}\n{body}"
 
 

@@ -35,7 +35,7 @@ export POST_CTS_TCL = $(ACRX_ROOT)/flow/post_cts.tcl
 export MAKE_TRACKS = $(ACRX_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ACRX_ROOT)/flow/fastroute.tcl
 
-# Fill with plain fillers, because the decap cells are not clean after routing
+# Fill without decap cells, which are not clean after routing on this platform
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES = 2

@@ -34,7 +34,7 @@ module acrx_bist (
     logic bit_error;
     logic history_live;
 
-    // PRBS7 generator, x^7 + x^6 + 1
+    // Generate PRBS7, x^7 + x^6 + 1
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             generator <= SEED;
@@ -60,11 +60,11 @@ module acrx_bist (
     assign mismatch = sample != predicted;
     assign history_live = |history;
 
-    // A run of seven zeros never occurs in this PRBS7, so it marks a receiver stuck low
+    // Flag a seventh zero in a row, which this PRBS7 never sends, to catch a receiver stuck low
     assign zero_error = !sample && zero_run >= ZERO_LAST;
     assign bit_error = mismatch || zero_error;
 
-    // Checker history and zero run
+    // Shift the history and count zeros
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history <= '0;
@@ -114,15 +114,17 @@ module acrx_bist (
 
     // Count errors and checked bits after lock
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             err_count <= '0;
+        else if (error_late && err_count != 8'hff)
+            err_count <= err_count + 8'd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
             checked <= '0;
-        end else if (check_late) begin
-            if (error_late && err_count != 8'hff)
-                err_count <= err_count + 8'd1;
-            if (checked != 8'hff)
-                checked <= checked + 8'd1;
-        end
+        else if (check_late && checked != 8'hff)
+            checked <= checked + 8'd1;
     end
 
     // Set the sticky flag on an error after lock or on a lock time-out
