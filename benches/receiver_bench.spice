@@ -22,9 +22,10 @@ Rcm vcm_src vcm 1k
 xtx data_p data_n padp padn vtx 0 transmitter rseries={rseries_bench}
 
 * Receiver with the self-test parked
+* test_data toggles at the tester's rate, so a driver that leaks while parked shows up as errors.
 Vtest_en test_en_src 0 0
 Rtest_en test_en_src test_en 1k
-Vtest_data test_data_src 0 0
+Vtest_data test_data_src 0 PULSE(0 {vddd} 0.3n 30p 30p 1.57n 3.2n)
 Rtest_data test_data_src test_data 1k
 xrx padp padn vcm ibias test_en test_data rx_out vdda vddd 0 acrx
 

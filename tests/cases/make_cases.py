@@ -93,5 +93,35 @@ def main():
     write("garbled", {"sent": sent, "rx": received, "diff": nrz(bits, -0.3, 0.3, LATENCY)}, garble=True)
 
 
+
+def pulses(amplitudes, signs=None):
+    """Sent NRZ edges every two bits, each followed by a triangular pulse of the given height."""
+    sent, pulse = [(0.0, 0.0)], [(0.0, 0.0)]
+    level = 0.0
+    for k, height in enumerate(amplitudes):
+        edge = START + 2 * k * PERIOD
+        level = 1.2 - level
+        sign = (1 if level else -1) * (signs[k] if signs else 1)
+        sent += [(edge - EDGE / 2, 1.2 - level), (edge + EDGE / 2, level)]
+        pulse += [(edge + 10e-12, 0.0), (edge + 60e-12, sign * height), (edge + 160e-12, 0.0)]
+    end = START + (2 * len(amplitudes) + 2) * PERIOD
+    sent.append((end, level))
+    pulse.append((end, 0.0))
+    return sent, pulse
+
+
+def pulse_cases():
+    heights = [0.05, 0.045, 0.05, 0.048, 0.05, 0.05]
+    for name, values, signs in [
+        ("pulses_weak_third", heights[:2] + [0.02] + heights[3:], None),
+        ("pulses_weak_first", [0.02] + heights[1:], None),
+        ("pulses_weak_last", heights[:-1] + [0.02], None),
+        ("pulses_swapped", heights, [1, 1, -1, 1, 1, 1]),
+    ]:
+        sent, pulse = pulses(values, signs)
+        write(name, {"sent": sent, "pulse": pulse})
+
+
 if __name__ == "__main__":
     main()
+    pulse_cases()
