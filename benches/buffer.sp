@@ -14,13 +14,23 @@ xbias ibias vbn vdriver 0 bias
 
 * Attenuate the PRBS7 rails to 0.15 V per side at vdd - 0.2 V, 88 ohm behind each gate
 Vdrive_bias drive_bias 0 {(vdd - 0.2 - vddd / 16) * 8 / 7}
-Rdrive_p data_p gate_p 700
-Rshunt_p gate_p drive_bias 100
-Rdrive_n data_n gate_n 700
-Rshunt_n gate_n drive_bias 100
+Rdrive_p data_p latch_p 700
+Rshunt_p latch_p drive_bias 100
+Rdrive_n data_n latch_n 700
+Rshunt_n latch_n drive_bias 100
 
-* CML driver standing in for the summer
-xdriver gate_p gate_n inp inn vbn vdriver 0 preamp_stage
+* Slow the latch edges to the summer's own, about 80 ps from 10 to 90 percent
+Cedge_p latch_p 0 400f
+Cedge_n latch_n 0 400f
+
+* Hold the linear inputs at the CML common mode
+Vlinear_bias linear_bias 0 {vdd - 0.2}
+Rlinear_p linear_bias linear_p 100
+Rlinear_n linear_bias linear_n 100
+
+* Summer as the driver, its latch pair switched fully and its linear pair idle
+* The idle linear pair keeps 0.08 V on each load, so the outputs swing 0.24 V per side about vdd - 0.2 V as in prbs5g.
+xdriver latch_p latch_n linear_p linear_n inp inn vbn vdriver 0 summer
 XCwire_inp inp 0 cparasitic c=3f
 XCwire_inn inn 0 cparasitic c=3f
 

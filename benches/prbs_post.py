@@ -36,11 +36,13 @@ def main():
     try:
         errors, latency, _ = count_errors(time, trace[SENT], trace[OUTPUT], start, period,
                                           threshold=float(supply) / 2)
+        summer_errors, _, _ = count_errors(time, trace[SENT], summer, start, period, threshold=0.0)
         opening, edges = eye_opening(time, trace[SENT], summer, start, period)
     except TraceError as error:
         sys.exit(f"prbs_post: {error}")
     print(f"errors = {errors}")
     print(f"eye_ui = {opening:.4f}")
+    print(f"summer_errors = {summer_errors}")
     print(f"latency_ps = {latency * 1e12:.1f}")
     print(f"eye_edges = {edges}")
 

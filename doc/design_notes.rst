@@ -32,3 +32,33 @@ Calibration values lost across runs
 -----------------------------------
 
 In ngspice, the vectors made by ``let`` belong to the plot of the analysis that made them, so after ``reset`` and a new ``tran`` they are gone, and an ``echo`` of them fails. The benches keep values that cross analyses in variables made by ``set``. Braces are not evaluated in a control section either, so the pre-amp and buffer benches carry stimulus parameters into it through 0 V sources read at the operating point.
+
+Buffer swallowed narrow summer pulses
+-------------------------------------
+
+The first cml2cmos, an NMOS pair with a PMOS mirror load and two inverters, gave 9 errors at tt and 5 at ss_cold while the summer output itself had none. Its delay was about 140 ps, spent mostly in slewing the high-impedance mirror node, and its first inverter, sized 2 to 1, switched near 0.85 V. One-bit summer pulses 75 to 100 ps wide were lost. A resistively loaded gain stage now drives the mirror stage, and the inverters are sized nearer to equal strength, which cleared the errors at tt, ss_cold and ff_cold.
+
+Resistive stage into inverters does not reach the rails
+-------------------------------------------------------
+
+A buffer made of one resistively loaded stage with a large load, driving inverters directly, was tried to avoid the mirror. With the input common mode at vdd - 0.2 V the pair's source sits near 0.4 V, so the low output level cannot fall below about 0.45 V at tt before the off device conducts. The stage's common mode then sits above any plain inverter threshold, and the gap moves by about 50 mV over the corners, which gave duty-cycle errors of 0.10 to 0.2 UI. Cross-coupled keepers between the two sides added hysteresis that dropped short pulses. The mirror stage was kept.
+
+Buffer bench drove the buffer too well
+--------------------------------------
+
+The first buffer bench drove cml2cmos from a pre-amp stage fed with 25 ps PRBS7 edges, so its delay and duty-cycle figures were better than in the receiver. The bench now drives it from a summer instance whose edges are slowed to the summer's own in the prbs5g run.
+
+vlnggen names its library after a .v source
+-------------------------------------------
+
+ngspice's vlnggen takes the name of its shared library from a Verilog source ending in .v, and with only SystemVerilog sources it writes a library named .so. The make rule renames it to build/cosim/acrx_bist_cosim.so.
+
+Test logic missed timing at the slow corner
+-------------------------------------------
+
+The first routed acrx_bist missed setup by 0.20 ns on tx_data and by 0.13 ns on the error counter, and hold by 0.03 ns on rx_data. The constraints now split the 1.6 ns round trip as the receiver uses it (tx_data within 1.1 ns of the clock, rx_data arriving 0.5 to 1.5 ns after it), and each check is registered one cycle before it reaches the counters.
+
+Side pin against the power ring
+-------------------------------
+
+A Metal3 clk pin on the side of the block gave one spacing violation against the via stack of the power ring that the router could not clear. The pins are now placed on the top and bottom edges only.

@@ -28,10 +28,15 @@ def run(command, log, env):
         fail(f"{command[0]} failed, see {log}\n{tail}")
 
 
-def count_drc(report):
-    if not report.exists():
-        return 0
-    return len(re.findall(r"(?m)^\s*violation type", report.read_text()))
+def count_drc(report, route_log):
+    """Violations left by the detailed router, from its report and the last count in its log."""
+    if not report.exists() or not route_log.exists():
+        fail(f"{report.name} or {route_log.name} was not written")
+    listed = len(re.findall(r"(?m)^\s*violation type", report.read_text()))
+    counts = re.findall(r"Number of violations = (\d+)", route_log.read_text())
+    if not counts:
+        fail(f"{route_log} gives no violation count")
+    return max(listed, int(counts[-1]))
 
 
 def corner_figures(corner, env, results):
@@ -81,7 +86,8 @@ def main():
               flush=True)
 
     # Add up routing violations
-    drc = count_drc(reports / "5_route_drc.rpt")
+    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    drc = count_drc(reports / "5_route_drc.rpt", logs / "5_2_route.log")
     antenna = int(figures["slow"]["antenna_nets"])
     unrouted = int(figures["slow"]["unrouted_nets"])
     print(f"flow: {drc} DRC, {antenna} antenna, {unrouted} unrouted", flush=True)

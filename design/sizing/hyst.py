@@ -15,8 +15,8 @@ RPPD_HEAD_OHM_UM = 70.0
 
 TARGETS = {
     "input_current": 0.6e-3,
-    "input_gm_id": 10.0,
-    "feedback_current": 0.42e-3,
+    "input_gm_id": 8.0,
+    "feedback_current": 0.355e-3,
     "feedback_gm_id": 10.0,
     "output_current": 1.2e-3,
     "output_gm_id": 7.0,
@@ -66,11 +66,11 @@ def latch_stage(cell, targets, tables):
     devices += pair(cell, ["M1", "M2"], input_current, targets["input_gm_id"], nmos,
                     f"gm1, gm/ID {targets['input_gm_id']:g} at {input_current * 1e3:.2f} mA, small to spare stage 3")
     devices += pair(cell, ["M3", "M4"], feedback_current, targets["feedback_gm_id"], nmos,
-                    f"gm3, gm/ID {targets['feedback_gm_id']:g} at {feedback_current * 1e3:.2f} mA, sets the loop gain and T with gm1")
+                    f"gm3, gm/ID {targets['feedback_gm_id']:g} at {feedback_current * 1e3:.3g} mA, sets the loop gain and T with gm1")
     devices += pair(cell, ["M5", "M6"], output_current, targets["output_gm_id"], nmos,
                     f"gm2, gm/ID {targets['output_gm_id']:g} at {output_current * 1e3:.2f} mA, swings the summer pair fully")
     devices.append(tail(cell, "M7", input_current, tables, f"gm1 tail, {input_current * 1e3:.2f} mA"))
-    devices.append(tail(cell, "M8", feedback_current, tables, f"gm3 tail, {feedback_current * 1e3:.2f} mA"))
+    devices.append(tail(cell, "M8", feedback_current, tables, f"gm3 tail, {feedback_current * 1e3:.3g} mA"))
     devices.append(tail(cell, "M9", output_current, tables, f"gm2 tail, {output_current * 1e3:.2f} mA"))
 
     # Widen RL2 so its short body stays above the head resistance

@@ -3,7 +3,7 @@ from .hyst import latch_stage
 
 TARGETS = {
     "input_current": 0.6e-3,
-    "input_gm_id": 10.0,
+    "input_gm_id": 8.0,
     "feedback_current": 0.3e-3,
     "feedback_gm_id": 12.0,
     "output_current": 1.2e-3,

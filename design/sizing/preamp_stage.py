@@ -31,16 +31,16 @@ def offset_sigma_mv(width_um):
 
 def devices(tables):
     width = pair_width_um(tables)
-    pair_reason = (f"gm/ID {PAIR_GM_ID:g} at 0.6 mA, small because its gate and overlap load the stage before,"
+    pair_reason = (f"gm/ID {PAIR_GM_ID:g} at {TAIL_A / 2 * 1e3:g} mA, small because its gate and overlap load the stage before,"
                    f" {offset_sigma_mv(width):.1f} mV pair offset sigma")
     load = load_ohm()
     load_length = rppd_length_um(load, LOAD_WIDTH_UM)
-    load_reason = f"{load:.0f} ohm, 0.2 V drop at 0.6 mA, 2 um wide for current density"
+    load_reason = f"{load:.0f} ohm for {LOAD_DROP_V:g} V drop at {TAIL_A / 2 * 1e3:g} mA, 2 um wide for current density"
     return [
         Mos(CELL, "M1", "nmos", width, PAIR_L_UM, PAIR_FINGERS, pair_reason),
         Mos(CELL, "M2", "nmos", width, PAIR_L_UM, PAIR_FINGERS, pair_reason),
         Mos(CELL, "M3", "nmos", tail_width_um(TAIL_A), TAIL_L_UM, tail_fingers(TAIL_A),
-            "1.2 mA vbn mirror tail"),
+            f"{TAIL_A * 1e3:g} mA from the vbn unit"),
         Passive(CELL, "R1", "rppd", LOAD_WIDTH_UM, load_length, load_reason),
         Passive(CELL, "R2", "rppd", LOAD_WIDTH_UM, load_length, load_reason),
     ]
