@@ -62,3 +62,13 @@ Side pin against the power ring
 -------------------------------
 
 A Metal3 clk pin on the side of the block gave one spacing violation against the via stack of the power ring that the router could not clear. The pins are now placed on the top and bottom edges only.
+
+One gain stage could not resolve weak summer pulses
+---------------------------------------------------
+
+At ss_hot the summer's weakest bits, isolated ones inside 0101 runs, reach only 70 to 80 mV differential for about 150 ps, while ordinary bits swing about 250 mV. The buffer with one resistive gain stage ahead of its mirror stage read 1 to 3 of them wrong at rx_out while the summer output itself had none. A lower gain-stage drop of 0.22 V, a mirror pair at gm/ID of 8 to 10, and a push-pull converter with an NMOS mirror each did worse (up to 10 errors, or duty-cycle errors of 0.13 to 0.4 UI). A second resistive gain stage, for a gain of about 5 ahead of a mirror stage of half the size, cleared every corner. The buffer now draws 4.45 mA at tt against the 1.2 mA of the first budget.
+
+Latch threshold falls steeply at ss_hot
+---------------------------------------
+
+The threshold T referred to the receiver input is set by the gm3 tail against the gm1 pair, and it is far steeper in the gm3 current at ss_hot than at tt. With 0.42 mA it is 10 mV at tt and 6.9 mV at ss_hot, with 0.355 mA it is 8.9 mV and 6.2 mV. The lower value was taken for sensitivity, so T at ss_hot sits at about 1.1 offset sigma. A gm3 tail that tracks the pre-amp gain, as the plan describes, is the fix and is not built yet.
