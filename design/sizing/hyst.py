@@ -16,10 +16,10 @@ RPPD_HEAD_OHM_UM = 70.0
 TARGETS = {
     "input_current": 0.6e-3,
     "input_gm_id": 8.0,
-    "feedback_current": 0.355e-3,
+    "feedback_current": 0.245e-3,
     "feedback_gm_id": 10.0,
     "output_current": 1.2e-3,
-    "output_gm_id": 7.0,
+    "output_gm_id": 9.0,
     "latch_drop_v": 0.3,
     "output_drop_v": 0.25,
     "tap_fraction": 0.05,
