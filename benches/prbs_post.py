@@ -43,7 +43,8 @@ def main():
     print(f"errors = {errors}")
     print(f"eye_ui = {opening:.4f}")
     print(f"summer_errors = {summer_errors}")
-    print(f"latency_ps = {latency * 1e12:.1f}")
+    # Report the latency from the transmitter's input edge to the output edge, half a bit before the sampling instant
+    print(f"latency_ps = {(latency - period / 2) * 1e12:.1f}")
     print(f"eye_edges = {edges}")
 
 

@@ -71,4 +71,9 @@ At ss_hot the summer's weakest bits, isolated ones inside 0101 runs, reach only 
 Latch threshold falls steeply at ss_hot
 ---------------------------------------
 
-The threshold T referred to the receiver input is set by the gm3 tail against the gm1 pair, and it is far steeper in the gm3 current at ss_hot than at tt. With 0.42 mA it is 10 mV at tt and 6.9 mV at ss_hot, with 0.355 mA it is 8.9 mV and 6.2 mV. The lower value was taken for sensitivity, so T at ss_hot sits at about 1.1 offset sigma. A gm3 tail that tracks the pre-amp gain, as the plan describes, is the fix and is not built yet.
+The threshold T referred to the receiver input is set by the gm3 tail against the gm1 pair, and it is far steeper in the gm3 current at ss_hot than at tt. With 0.42 mA it is 10 mV at tt and 6.9 mV at ss_hot, with 0.355 mA it is 8.9 mV and 6.2 mV. A gm3 tail that tracks the pre-amp gain, as the plan describes, is the fix and is not built yet. Meanwhile the gm2 pair moved to gm/ID of 9 with the gm3 tail at 0.245 mA, which flattens T over the corners (6.2 mV at ss_hot, 6.8 mV at tt, 7.1 mV at ss_cold) and let the sensitivity reach 75 mVp-p at tt. T at ss_hot sits at about 1.1 offset sigma, so the untrimmed yield at 100 mVp-p still has to be measured.
+
+Lower gm/ID on gm2 collapsed the threshold at ss_hot
+----------------------------------------------------
+
+Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, but T at ss_hot fell to 0.95 mV. The pair had less gain and its tail lost headroom at ss_hot, so the loop gain of the latch collapsed there, and raising the gm3 current to compensate raised T at tt far faster than at ss_hot. The pair went the other way, to gm/ID of 9, with less gm3 current.

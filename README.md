@@ -13,24 +13,33 @@ Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devic
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/acrx.toml` made for this revision, on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, although the specification states several rows on extracted transistors. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input.
+The figures below come from `.ci/run` on a clean clone of this revision, which runs `signoff run signoff/acrx.toml` (its table is build/signoff/acrx/spec/table.md). They are simulated on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, although the specification states several rows on extracted transistors. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
 | PRBS7 errors at 5 Gb/s, typical | 0 | 0 | tt | met (schematic) |
-| PRBS7 errors at 5 Gb/s, every corner | 0 | 3 | ss_hot | missed (schematic) |
-| Eye opening at the summer output | at least 0.55 UI | 0.78 UI | ss_hot | met (schematic) |
-| Supply power at tt | at most 29 mW | 16.9 mW | tt | met (schematic) |
-| Sensitivity at tt | at most 80 mVp-p | 90.2 mVp-p | tt | missed (schematic) |
-| Offset sigma, 30 samples | at most 8 mV | 5.5 mV | tt | met (schematic) |
-| Self-test errors, every corner | 0 | 0 | all | met (schematic) |
-| Phase margin of the linear path | at least 60 degrees | 112 degrees | ss_cold | met (schematic) |
+| PRBS7 errors at 5 Gb/s, every corner | 0 | 0 | all | met (schematic) |
+| Eye opening at the summer output | at least 0.55 UI | 0.77 UI | ss_hot | met (schematic) |
+| Supply power at tt | at most 29 mW | 17.3 mW | tt | met (schematic) |
+| Sensitivity at tt | at most 80 mVp-p | 75.2 mVp-p | tt | met (schematic) |
+| Offset sigma, 30 samples | at most 8 mV | 5.47 mV | tt | met (schematic) |
+| Self-test errors, every corner | 0 | 0 | all | met (schematic and RTL in d_cosim) |
+| Phase margin of the linear path | at least 60 degrees | 111.6 degrees | ss_cold | met (schematic) |
 | Model against transistors | at most 0.1 UI | not built | | open |
 | Test logic bench and reset | 0 failures, 0 unknown outputs | 0, 0 | | met (RTL) |
-| Flow violations and slack | 0, slack at least 0 | 0, setup 0.074 ns, hold 0.151 ns | slow and fast | met (routed) |
-| 8 Gb/s errors (stretch) | 0 | 12 | tt | missed (schematic) |
+| Flow violations and slack | 0, slack at least 0 | 0, setup 0.074 ns, hold 0.151 ns | slow and fast | met (routed layout) |
+| 8 Gb/s errors (stretch) | 0 | 4 | tt | missed (schematic) |
 
-The corners are tt (1.2 V, 27 °C), ss_hot (1.08 V, 125 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C), with worst-case passives at the slow corners and best-case passives at the fast one. Every row that is not met stands in signoff/pending with its reason, and CI prints that list after the sign-off.
+The same run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out.
+
+| Corner | Supply, temperature | Eye (UI) | Power (mW) | Latency (ps) | Phase margin (degrees) | Self-test injected amplitude (mVp-p) |
+|---|---|---|---|---|---|---|
+| tt | 1.2 V, 27 °C | 0.85 | 17.3 | 248 | 128.5 | 103.4 |
+| ss_hot | 1.08 V, 125 °C | 0.77 | 13.9 | 318 | 144.5 | 87.5 |
+| ss_cold | 1.08 V, −40 °C | 0.84 | 12.9 | 279 | 111.6 | 89.4 |
+| ff_cold | 1.32 V, −40 °C | 0.90 | 21.3 | 212 | 122.2 | 113.6 |
+
+The slow corners use worst-case passives and the fast one best-case passives. Every row that is not met stands in signoff/pending with its reason, together with every part of the specification not built yet, and CI prints that list after the sign-off.
 
 ## Getting started
 
