@@ -47,4 +47,4 @@ CI runs ``make check``, which builds the device tables, the stimulus and the Ver
      - prbs5g at tt and the logic bench
      - about 25 s
 
-A prbs5g run at tt took 25.5 s for 37.8 ns of simulated time, about 0.67 s of one core for each simulated nanosecond of the whole receiver, and the self-test at tt took 161 s for 256 ns, about 0.63 s. The longest chain is the self-test at tt. The whole ``.ci/run`` on a clean clone took 4 minutes 58 s of wall time and 27 core-minutes, well inside the 30-minute aim. Each CI run prints its own time at its end.
+A prbs5g run at tt took 25.5 s for 37.8 ns of simulated time, about 0.67 s of one core for each simulated nanosecond of the whole receiver, and the self-test at tt took 161 s for 256 ns, about 0.63 s. The longest chain is the self-test at tt. The whole ``.ci/run`` on a clean clone took 5 minutes 28 s of wall time and about 27 core-minutes, well inside the 30-minute aim. Each CI run prints its own time at its end.
