@@ -21,8 +21,7 @@ CMIM_F_PER_UM = 40e-18
 
 
 def _reference_width_um(tables):
-    point = tables["nmos"].at_gm_id(TAIL_L_UM, TAIL_GM_ID)
-    return snap(REFERENCE_A / point["id_per_um"])
+    return snap(tables["nmos"].width_um(TAIL_L_UM, TAIL_GM_ID, REFERENCE_A))
 
 
 _TABLES = load()

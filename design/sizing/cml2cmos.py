@@ -26,7 +26,7 @@ SECOND_PMOS_RATIO = 1.5
 
 
 def width_um(tables, kind, gm_id, current_a):
-    return current_a / abs(tables[kind].at_gm_id(SIGNAL_L_UM, gm_id)["id_per_um"])
+    return tables[kind].width_um(SIGNAL_L_UM, gm_id, current_a)
 
 
 def fingers(width, finger_um=FINGER_UM):

@@ -40,7 +40,7 @@ def rppd_length(resistance, width_um):
 
 
 def pair(cell, names, current, gm_id, table, reason):
-    width = current / 2 / table.at_gm_id(SIGNAL_L_UM, gm_id)["id_per_um"]
+    width = table.width_um(SIGNAL_L_UM, gm_id, current / 2)
     return [Mos(cell, name, "nmos", width, SIGNAL_L_UM, fingers(width), reason) for name in names]
 
 

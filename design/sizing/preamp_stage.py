@@ -17,8 +17,7 @@ A_VT_MV_UM = 3.9
 
 
 def pair_width_um(tables):
-    density = tables["nmos"].at_gm_id(PAIR_L_UM, PAIR_GM_ID)["id_per_um"]
-    return TAIL_A / 2 / density
+    return tables["nmos"].width_um(PAIR_L_UM, PAIR_GM_ID, TAIL_A / 2)
 
 
 def load_ohm():

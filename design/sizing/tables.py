@@ -38,6 +38,10 @@ class Table:
                 return self._per_um({key: low[key] + t * (high[key] - low[key]) for key in low}, gm_id)
         raise ValueError(f"gm/ID of {gm_id} is outside the {self.kind} sweep at L={l_um} um")
 
+    def width_um(self, l_um, gm_id, current_a):
+        """Width that carries current_a at one gm/ID."""
+        return current_a / self.at_gm_id(l_um, gm_id)["id_per_um"]
+
     @staticmethod
     def _per_um(record, gm_id):
         width = record["w_um"]
