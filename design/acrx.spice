@@ -13,10 +13,13 @@ xstage1 inp inn pre1_p pre1_n vbn vdda vss preamp_stage
 xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda vss preamp_stage
 xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda vss preamp_stage
 
+* AC coupling to both paths
+xcoupling pre3_p pre3_n path_p path_n vss path_coupling
+
 * Dual path
 * The feedback pair of hyst sees its own output straight (positive loop), lin's sees it swapped (negative loop)
-xhyst pre3_p pre3_n hyst_p hyst_n hyst_p hyst_n vbn vdda vss hyst
-xlin pre3_p pre3_n lin_n lin_p lin_p lin_n vbn vdda vss lin
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda vss hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda vss lin
 
 * Summer and buffer
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda vss summer
@@ -24,6 +27,7 @@ xbuffer sum_p sum_n rx_out vbn vdda vddd vss cml2cmos
 
 * Estimated wire loads
 * Input nodes carry about 30 um of Metal2 each, the pre-amp nets 20 um, and stage 3 fans out to both paths.
+* The coupling capacitors' bottom plates add about 3 fF of Metal5 to substrate on stage 3.
 XCwire_inp inp vss cparasitic c=4f
 XCwire_inn inn vss cparasitic c=4f
 XCwire_pre1_p pre1_p vss cparasitic c=3f
@@ -32,6 +36,10 @@ XCwire_pre2_p pre2_p vss cparasitic c=3f
 XCwire_pre2_n pre2_n vss cparasitic c=3f
 XCwire_pre3_p pre3_p vss cparasitic c=6f
 XCwire_pre3_n pre3_n vss cparasitic c=6f
+XCplate_pre3_p pre3_p vss cparasitic c=3f
+XCplate_pre3_n pre3_n vss cparasitic c=3f
+XCwire_path_p path_p vss cparasitic c=4f
+XCwire_path_n path_n vss cparasitic c=4f
 XCwire_hyst_p hyst_p vss cparasitic c=3f
 XCwire_hyst_n hyst_n vss cparasitic c=3f
 XCwire_lin_p lin_p vss cparasitic c=3f

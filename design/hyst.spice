@@ -6,16 +6,16 @@ XM1 latn inp tail1 vss sg13_lv_nmos w=7.8u l=0.13u ng=4 as=2.067e-12 ad=1.482e-1
 XM2 latp inn tail1 vss sg13_lv_nmos w=7.8u l=0.13u ng=4 as=2.067e-12 ad=1.482e-12 ps=1.382e-05 pd=9.32e-06 ; gm1, gm/ID 8 at 0.60 mA, small to spare stage 3
 
 * Feedback pair gm3
-XM3 latn fbp tail3 vss sg13_lv_nmos w=5.97u l=0.13u ng=4 as=1.582e-12 ad=1.134e-12 ps=1.107e-05 pd=7.49e-06 ; gm3, gm/ID 10 at 0.245 mA, sets the loop gain and T with gm1
-XM4 latp fbn tail3 vss sg13_lv_nmos w=5.97u l=0.13u ng=4 as=1.582e-12 ad=1.134e-12 ps=1.107e-05 pd=7.49e-06 ; gm3, gm/ID 10 at 0.245 mA, sets the loop gain and T with gm1
+XM3 latn fbp tail3 vss sg13_lv_nmos w=5.96u l=0.13u ng=4 as=1.579e-12 ad=1.132e-12 ps=1.106e-05 pd=7.48e-06 ; gm3, gm/ID 10 at 0.245 mA, sets the loop gain and T with gm1
+XM4 latp fbn tail3 vss sg13_lv_nmos w=5.96u l=0.13u ng=4 as=1.579e-12 ad=1.132e-12 ps=1.106e-05 pd=7.48e-06 ; gm3, gm/ID 10 at 0.245 mA, sets the loop gain and T with gm1
 
 * Output pair gm2
-XM5 driven latp tail2 vss sg13_lv_nmos w=21.45u l=0.13u ng=12 as=4.612e-12 ad=4.075e-12 ps=3.018e-05 pd=2.601e-05 ; gm2, gm/ID 9 at 1.20 mA, swings the summer pair fully
-XM6 drivep latn tail2 vss sg13_lv_nmos w=21.45u l=0.13u ng=12 as=4.612e-12 ad=4.075e-12 ps=3.018e-05 pd=2.601e-05 ; gm2, gm/ID 9 at 1.20 mA, swings the summer pair fully
+XM5 driven latp tail2 vss sg13_lv_nmos w=21.48u l=0.13u ng=12 as=4.618e-12 ad=4.081e-12 ps=3.022e-05 pd=2.604e-05 ; gm2, gm/ID 9 at 1.20 mA, swings the summer pair fully
+XM6 drivep latn tail2 vss sg13_lv_nmos w=21.48u l=0.13u ng=12 as=4.618e-12 ad=4.081e-12 ps=3.022e-05 pd=2.604e-05 ; gm2, gm/ID 9 at 1.20 mA, swings the summer pair fully
 
 * Tails
 XM7 tail1 vbn vss vss sg13_lv_nmos w=127.68u l=0.5u ng=48 as=2.506e-11 ad=2.426e-11 ps=0.0001518 pd=0.0001459 ; gm1 tail, 0.60 mA
-XM8 tail3 vbn vss vss sg13_lv_nmos w=52.14u l=0.5u ng=20 as=1.069e-11 ad=9.907e-12 ps=6.555e-05 pd=5.974e-05 ; gm3 tail, 0.245 mA
+XM8 tail3 vbn vss vss sg13_lv_nmos w=52.2u l=0.5u ng=20 as=1.07e-11 ad=9.918e-12 ps=6.562e-05 pd=5.98e-05 ; gm3 tail, 0.245 mA
 XM9 tail2 vbn vss vss sg13_lv_nmos w=255.36u l=0.5u ng=96 as=4.932e-11 ad=4.852e-11 ps=0.0002978 pd=0.0002918 ; gm2 tail, 1.20 mA
 
 * Latch node load RL1

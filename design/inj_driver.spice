@@ -19,10 +19,10 @@ XMPNANDN1 an dn vddd vddd sg13_lv_pmos w=0.82u l=0.13u ng=1 as=2.788e-13 ad=2.78
 XMPNANDN2 an test_en vddd vddd sg13_lv_pmos w=0.82u l=0.13u ng=1 as=2.788e-13 ad=2.788e-13 ps=2.32e-06 pd=2.32e-06 ; output inverter over fan-out 3
 
 * Output inverters, both low while parked
-XMOUTP drvp ap vss vss sg13_lv_nmos w=1.11u l=0.13u ng=2 as=3.774e-13 ad=2.109e-13 ps=3.58e-06 pd=1.87e-06 ; 15 ps edge into 4.1 fF
-XMPOUTP drvp ap vddd vddd sg13_lv_pmos w=2.47u l=0.13u ng=2 as=8.398e-13 ad=4.693e-13 ps=6.3e-06 pd=3.23e-06 ; matched to the NMOS by current per um at gm/ID 3
-XMOUTN drvn an vss vss sg13_lv_nmos w=1.11u l=0.13u ng=2 as=3.774e-13 ad=2.109e-13 ps=3.58e-06 pd=1.87e-06 ; 15 ps edge into 4.1 fF
-XMPOUTN drvn an vddd vddd sg13_lv_pmos w=2.47u l=0.13u ng=2 as=8.398e-13 ad=4.693e-13 ps=6.3e-06 pd=3.23e-06 ; matched to the NMOS by current per um at gm/ID 3
+XMOUTP drvp ap vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2 as=3.74e-13 ad=2.09e-13 ps=3.56e-06 pd=1.86e-06 ; 15 ps edge into 4.1 fF
+XMPOUTP drvp ap vddd vddd sg13_lv_pmos w=2.48u l=0.13u ng=2 as=8.432e-13 ad=4.712e-13 ps=6.32e-06 pd=3.24e-06 ; matched to the NMOS by current per um at gm/ID 3
+XMOUTN drvn an vss vss sg13_lv_nmos w=1.1u l=0.13u ng=2 as=3.74e-13 ad=2.09e-13 ps=3.56e-06 pd=1.86e-06 ; 15 ps edge into 4.1 fF
+XMPOUTN drvn an vddd vddd sg13_lv_pmos w=2.48u l=0.13u ng=2 as=8.432e-13 ad=4.712e-13 ps=6.32e-06 pd=3.24e-06 ; matched to the NMOS by current per um at gm/ID 3
 
 * Injection capacitors, top plate on the input node
 XCP inp drvp cap_cmim w=1.14u l=1.14u ; 2.13 fF, smallest cap_cmim, for 100 mVp-p with the pads floating

@@ -10,8 +10,8 @@ XM3 latn fbp tail3 vss sg13_lv_nmos w=13.12u l=0.13u ng=8 as=2.985e-12 ad=2.493e
 XM4 latp fbn tail3 vss sg13_lv_nmos w=13.12u l=0.13u ng=8 as=2.985e-12 ad=2.493e-12 ps=2.004e-05 pd=1.616e-05 ; gm3, gm/ID 12 at 0.3 mA, sets the loop gain and T with gm1
 
 * Output pair gm2
-XM5 driven latp tail2 vss sg13_lv_nmos w=29.22u l=0.13u ng=16 as=6.1e-12 ad=5.552e-12 ps=3.955e-05 pd=3.53e-05 ; gm2, gm/ID 10 at 1.20 mA, swings the summer pair fully
-XM6 drivep latn tail2 vss sg13_lv_nmos w=29.22u l=0.13u ng=16 as=6.1e-12 ad=5.552e-12 ps=3.955e-05 pd=3.53e-05 ; gm2, gm/ID 10 at 1.20 mA, swings the summer pair fully
+XM5 driven latp tail2 vss sg13_lv_nmos w=29.28u l=0.13u ng=16 as=6.112e-12 ad=5.563e-12 ps=3.962e-05 pd=3.536e-05 ; gm2, gm/ID 10 at 1.20 mA, swings the summer pair fully
+XM6 drivep latn tail2 vss sg13_lv_nmos w=29.28u l=0.13u ng=16 as=6.112e-12 ad=5.563e-12 ps=3.962e-05 pd=3.536e-05 ; gm2, gm/ID 10 at 1.20 mA, swings the summer pair fully
 
 * Tails
 XM7 tail1 vbn vss vss sg13_lv_nmos w=127.68u l=0.5u ng=48 as=2.506e-11 ad=2.426e-11 ps=0.0001518 pd=0.0001459 ; gm1 tail, 0.60 mA

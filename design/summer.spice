@@ -2,12 +2,12 @@
 .subckt summer hp hn lp ln outp outn vbn vdda vss
 
 * Latch path pair
-XM1 outn hp tail_hyst vss sg13_lv_nmos w=19.49u l=0.13u ng=10 as=4.288e-12 ad=3.703e-12 ps=2.779e-05 pd=2.329e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
-XM2 outp hn tail_hyst vss sg13_lv_nmos w=19.49u l=0.13u ng=10 as=4.288e-12 ad=3.703e-12 ps=2.779e-05 pd=2.329e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
+XM1 outn hp tail_hyst vss sg13_lv_nmos w=19.5u l=0.13u ng=10 as=4.29e-12 ad=3.705e-12 ps=2.78e-05 pd=2.33e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
+XM2 outp hn tail_hyst vss sg13_lv_nmos w=19.5u l=0.13u ng=10 as=4.29e-12 ad=3.705e-12 ps=2.78e-05 pd=2.33e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
 
 * Linear path pair
-XM3 outn lp tail_lin vss sg13_lv_nmos w=24.35u l=0.13u ng=14 as=5.148e-12 ad=4.627e-12 ps=3.375e-05 pd=2.967e-05 ; lin pair, gm/ID 10, weight 0.67 of the hyst pair
-XM4 outp ln tail_lin vss sg13_lv_nmos w=24.35u l=0.13u ng=14 as=5.148e-12 ad=4.627e-12 ps=3.375e-05 pd=2.967e-05 ; lin pair, gm/ID 10, weight 0.67 of the hyst pair
+XM3 outn lp tail_lin vss sg13_lv_nmos w=24.36u l=0.13u ng=14 as=5.15e-12 ad=4.628e-12 ps=3.376e-05 pd=2.968e-05 ; lin pair, gm/ID 10, weight 0.67 of the hyst pair
+XM4 outp ln tail_lin vss sg13_lv_nmos w=24.36u l=0.13u ng=14 as=5.15e-12 ad=4.628e-12 ps=3.376e-05 pd=2.968e-05 ; lin pair, gm/ID 10, weight 0.67 of the hyst pair
 
 * Tails in the ratio of the path weights
 XM5 tail_hyst vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; hyst pair tail, 1.50 mA

@@ -26,8 +26,13 @@ class Mos:
     reason: str
 
     def __post_init__(self):
-        self.w_um = snap(self.w_um)
+        # Snap each finger, not the total, because the drawn finger must sit on the grid
+        self.w_um = round(snap(self.w_um / self.fingers) * self.fingers, 3)
         self.l_um = snap(self.l_um)
+
+    @property
+    def finger_um(self):
+        return snap(self.w_um / self.fingers)
 
     @property
     def model(self):

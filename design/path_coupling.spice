@@ -1,0 +1,14 @@
+* Path coupling
+.subckt path_coupling inp inn outp outn vss
+
+* Series capacitors
+* The bottom plate (MINUS) faces stage 3, which drives its substrate capacitance.
+XC1 outp inp cap_cmim w=14.09u l=14.09u ; 300 fF, divider 0.90 against about 33 fF of path input
+XC2 outn inn cap_cmim w=14.09u l=14.09u ; 300 fF, divider 0.90 against about 33 fF of path input
+
+* Bias to the centre tap of stage 3
+XR1 outp centre vss rppd w=0.5u l=58.17u b=0 ; 30 kohm, 10 ns coupling time constant
+XR2 outn centre vss rppd w=0.5u l=58.17u b=0 ; 30 kohm, 10 ns coupling time constant
+XR3 inp centre vss rppd w=0.5u l=38.65u b=0 ; 20 kohm, centre tap of stage 3 at a light load
+XR4 inn centre vss rppd w=0.5u l=38.65u b=0 ; 20 kohm, centre tap of stage 3 at a light load
+.ends path_coupling

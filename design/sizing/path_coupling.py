@@ -1,0 +1,39 @@
+"""Path coupling sizing"""
+from design.sizing.bias import cmim_side_um, rppd_length_um
+from design.sizing.devices import Passive
+
+CELL = "path_coupling"
+
+# Series capacitor against the paths' input
+SERIES_F = 300e-15
+PATH_INPUT_F = 33e-15
+TIME_CONSTANT_S = 10e-9
+
+# Centre tap across stage 3
+CENTRE_OHM = 20e3
+RESISTOR_WIDTH_UM = 0.5
+
+
+def divider():
+    return SERIES_F / (SERIES_F + PATH_INPUT_F)
+
+
+def bias_ohm():
+    """Resistor from each path input to the centre tap, for the coupling time constant."""
+    return TIME_CONSTANT_S / (SERIES_F + PATH_INPUT_F)
+
+
+def devices(tables):
+    side = cmim_side_um(SERIES_F)
+    bias = bias_ohm()
+    series_reason = f"{SERIES_F * 1e15:.0f} fF, divider {divider():.2f} against about {PATH_INPUT_F * 1e15:.0f} fF of path input"
+    bias_reason = f"{bias / 1e3:.0f} kohm, {TIME_CONSTANT_S * 1e9:.0f} ns coupling time constant"
+    centre_reason = f"{CENTRE_OHM / 1e3:.0f} kohm, centre tap of stage 3 at a light load"
+    return [
+        Passive(CELL, "C1", "cap_cmim", side, side, series_reason),
+        Passive(CELL, "C2", "cap_cmim", side, side, series_reason),
+        Passive(CELL, "R1", "rppd", RESISTOR_WIDTH_UM, rppd_length_um(bias, RESISTOR_WIDTH_UM), bias_reason),
+        Passive(CELL, "R2", "rppd", RESISTOR_WIDTH_UM, rppd_length_um(bias, RESISTOR_WIDTH_UM), bias_reason),
+        Passive(CELL, "R3", "rppd", RESISTOR_WIDTH_UM, rppd_length_um(CENTRE_OHM, RESISTOR_WIDTH_UM), centre_reason),
+        Passive(CELL, "R4", "rppd", RESISTOR_WIDTH_UM, rppd_length_um(CENTRE_OHM, RESISTOR_WIDTH_UM), centre_reason),
+    ]
