@@ -13,10 +13,10 @@ tables: build/tables/nmos.csv
 build/tables/nmos.csv: design/sweep_devices.py
 	$(PYTHON) design/sweep_devices.py build/tables
 
-# PRBS7 stimulus of the benches
+# Bit patterns of the benches
 stimulus: build/stimulus/prbs7_5g.spice
 
-build/stimulus/prbs7_5g.spice: benches/stimulus.py measure/prbs.py
+build/stimulus/prbs7_5g.spice: benches/stimulus.py measure/patterns.py measure/prbs.py measure/runs.py
 	$(PYTHON) benches/stimulus.py build/stimulus
 
 # Print every device size

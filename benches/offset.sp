@@ -1,46 +1,74 @@
-* Pre-amp and latch offset
-.param ramp=40n amplitude=0.1
+* Receiver offset from pulse thresholds
+.include receiver_bench.spice
 
-* Supply and bias
-Vsupply vdda 0 {vdd}
-Ibias vdda ibias 50u
-Rbias vdda ibias 1meg
-Xbias ibias vbn vdda 0 bias
+.param rising=1 start_state=-1
 
-* Slow triangle through 275 ohm per side
-Vcm cm 0 {vdd-0.2}
-Vtrianglep sourcep cm PWL(0 {-amplitude/2} {ramp} {amplitude/2} {2*ramp} {-amplitude/2})
-Vtrianglen cm sourcen PWL(0 {-amplitude/2} {ramp} {amplitude/2} {2*ramp} {-amplitude/2})
-Rsourcep sourcep inp 275
-Rsourcen sourcen inn 275
+* One edge of the transmitter, rising for the set threshold and falling for the reset threshold
+Vdata_p data_p 0 PWL(0 {vddd*(1-rising)} 0.99n {vddd*(1-rising)} 1.01n {vddd*rising})
+Vdata_n data_n 0 PWL(0 {vddd*rising} 0.99n {vddd*rising} 1.01n {vddd*(1-rising)})
 
-* Pre-amp and latch
-Xstage1 inp inn pre1_p pre1_n vbn vdda 0 preamp_stage
-Xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda 0 preamp_stage
-Xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda 0 preamp_stage
-Xhyst pre3_p pre3_n outp outn outp outn vbn vdda 0 hyst
-Xlin pre3_p pre3_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
-Xsummer outp outn lin_p lin_n sump sumn vbn vdda 0 summer
+* Start hyst latched against the pulse
+.ic v(xrx.hyst_p)={vdd-0.35+0.1*start_state} v(xrx.hyst_n)={vdd-0.35-0.1*start_state}
 
 .control
-save v(inp) v(inn) v(outp) v(outn)
-tran 50p 80n 0 50p
-let vin = v(inp) - v(inn)
-let vout = v(outp) - v(outn)
-meas tran time_up when vout=0 rise=1
-meas tran time_down when vout=0 fall=1
+save xrx.inp xrx.inn xrx.hyst_p xrx.hyst_n
 
-* Midpoint of both thresholds at the receiver input
-if (time_up > 0) & (time_down > time_up)
-  meas tran input_up find vin at=time_up
-  meas tran input_down find vin at=time_down
-  let offset_mv = 500 * (input_up + input_down)
-  let window_mv = 500 * (input_up - input_down)
-  echo "window_mv = $&window_mv"
-  echo "offset_mv = $&offset_mv"
-else
-  echo "offset: the latch did not switch both ways on the triangle"
-  quit 1
+* Search each threshold by bisection on the attenuator's conductance, which the pulse peak follows
+* The first trial at the strongest pulse must flip the latch, or the search has no bracket.
+foreach direction 1 0
+  alterparam rising = $direction
+  let start = 1 - 2 * $direction
+  alterparam start_state = $&start
+  set weakest = 4e-5
+  set strongest = 2.2e-3
+  set conductance = $strongest
+  set flipped_peak = 0
+  set trials = 0
+  repeat 9
+    let resistance = 1 / $conductance - 50
+    alterparam rseries_bench = $&resistance
+    reset
+    tran 1p 3n 0 10p
+    let vin = v(xrx.inp) - v(xrx.inn)
+    let vout = v(xrx.hyst_p) - v(xrx.hyst_n)
+    meas tran state find vout at=3n
+    if $direction = 1
+      meas tran peak max vin from=0.99n to=1.4n
+      let flipped = state gt 0
+    else
+      meas tran peak min vin from=0.99n to=1.4n
+      let flipped = state lt 0
+    end
+    if flipped
+      set flipped_peak = $&peak
+      set strongest = $conductance
+    else
+      if $trials = 0
+        echo "offset: the strongest pulse did not flip hyst, which therefore holds one state only"
+        quit 1
+      end
+      set weakest = $conductance
+    end
+    let next = ($weakest + $strongest) / 2
+    set conductance = $&next
+    let count = $trials + 1
+    set trials = $&count
+  end
+  if $direction = 1
+    set set_peak = $flipped_peak
+  else
+    set reset_peak = $flipped_peak
+  end
 end
+
+* Midpoint and half-window of both thresholds at the receiver input
+let offset_mv = 500 * ($set_peak + $reset_peak)
+let window_mv = 500 * ($set_peak - $reset_peak)
+let set_mv = 1000 * $set_peak
+let reset_mv = 1000 * $reset_peak
+echo "set_threshold_mv = $&set_mv"
+echo "reset_threshold_mv = $&reset_mv"
+echo "window_mv = $&window_mv"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

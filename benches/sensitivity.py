@@ -9,10 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure.errors import count_errors  # noqa: E402
+from measure.patterns import PATTERNS  # noqa: E402
 from measure.prbs import SETTLE_NS  # noqa: E402
 from measure.waveform import TraceError, read_wrdata  # noqa: E402
 
-PERIOD = 200e-12
+PATTERN = PATTERNS["prbs7_5g"]
 FIRST_ROUND_MV = [40, 65, 90, 115]
 STEP_MV = 5
 RUN_MINUTES = 25
@@ -53,9 +54,9 @@ def run_round(amplitudes, folder, header, netlist, supply):
             sys.exit(f"sensitivity: ngspice failed at {amplitude} mVp-p, see {where / 'run.log'}")
         measured = re.search(r"(?m)^vin_pp_mv = (\S+)", log)
         try:
-            trace = read_wrdata(where / "prbs.dat", ["v(data_p)", "v(rx_out)"])
+            trace = read_wrdata(where / "received.dat", ["v(data_p)", "v(rx_out)"])
             errors, _, _ = count_errors(trace["time"], trace["v(data_p)"], trace["v(rx_out)"],
-                                        SETTLE_NS * 1e-9, PERIOD, threshold=supply / 2)
+                                        SETTLE_NS * 1e-9, PATTERN.period, PATTERN.bits, threshold=supply / 2)
         except TraceError as error:
             sys.exit(f"sensitivity: {error} at {amplitude} mVp-p")
         if not measured:

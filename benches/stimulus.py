@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
-"""PRBS7 stimulus for the receiver benches."""
+"""Bit patterns for the receiver benches."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.prbs import CHECKED_BITS, LEAD_BITS, SETTLE_NS, prbs7  # noqa: E402
+from measure.patterns import PATTERNS  # noqa: E402
+from measure.prbs import LEAD_BITS, SETTLE_NS  # noqa: E402
 
 EDGE_PS = 25.0
-RATES_GBPS = {"5g": 5.0, "8g": 8.0}
+
+# The amplitude is calibrated on the first eight bits of the lead-in, whose pulses are the pattern's largest
+CALIBRATION_BITS = 8
+
+# Run on past the last bit, so the latency search has room
+TAIL_BITS = 3
 
 
 def pwl(bits, period_ps, invert):
@@ -26,27 +32,30 @@ def pwl(bits, period_ps, invert):
     return f"PWL({values})"
 
 
-def stimulus(name, rate_gbps):
-    period_ps = 1000.0 / rate_gbps
-    bits = prbs7(LEAD_BITS + CHECKED_BITS)
-    stop_ns = SETTLE_NS + (len(bits) + 2) * period_ps / 1000
-    return "\n".join([
-        f"* PRBS7 stimulus at {rate_gbps:g} Gb/s, written by benches/stimulus.py",
-        f".param bit_period={period_ps:g}p settle_time={SETTLE_NS:g}n stop_time={stop_ns:.4g}n",
-        f".param checked_start={SETTLE_NS + LEAD_BITS * period_ps / 1000:.4g}n",
-        f".param checked_stop={SETTLE_NS + (LEAD_BITS + CHECKED_BITS) * period_ps / 1000:.4g}n",
-        f"Vdata_p data_p 0 {pwl(bits, period_ps, invert=False)}",
-        f"Vdata_n data_n 0 {pwl(bits, period_ps, invert=True)}",
-        "",
-    ])
+def stimulus(pattern):
+    period_ns = 1.0 / pattern.rate_gbps
+    times = {
+        "settle_time": SETTLE_NS,
+        "calibration_stop": SETTLE_NS + CALIBRATION_BITS * period_ns,
+        "checked_start": SETTLE_NS + LEAD_BITS * period_ns,
+        "checked_stop": SETTLE_NS + len(pattern.bits) * period_ns,
+        "stop_time": SETTLE_NS + (len(pattern.bits) + TAIL_BITS) * period_ns,
+    }
+    lines = [f"* {pattern.title} stimulus at {pattern.rate_gbps:g} Gb/s, written by benches/stimulus.py",
+             f".param bit_period={period_ns * 1000:g}p"]
+    for name, value in times.items():
+        lines += [f".param {name}={value:.6g}n", f".csparam {name}={{{name}}}"]
+    lines += [f"Vdata_p data_p 0 {pwl(pattern.bits, period_ns * 1000, invert=False)}",
+              f"Vdata_n data_n 0 {pwl(pattern.bits, period_ns * 1000, invert=True)}", ""]
+    return "\n".join(lines)
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/stimulus")
     folder.mkdir(parents=True, exist_ok=True)
-    for name, rate in RATES_GBPS.items():
-        path = folder / f"prbs7_{name}.spice"
-        path.write_text(stimulus(name, rate))
+    for name, pattern in PATTERNS.items():
+        path = folder / f"{name}.spice"
+        path.write_text(stimulus(pattern))
         print(f"stimulus: wrote {path}", flush=True)
 
 

@@ -2,7 +2,7 @@
 import cmath
 import math
 
-from .prbs import CHECKED_BITS, LEAD_BITS, is_prbs7
+from .prbs import LEAD_BITS
 from .waveform import TraceError, crossings, value_at
 
 # Longest latency searched, in bits
@@ -13,12 +13,13 @@ def sample_bits(time, values, threshold, first_instant, period, count):
     return [int(value_at(time, values, first_instant + k * period) > threshold) for k in range(count)]
 
 
-def sent_bits(time, values, start, period, count):
-    """Bits of the transmitter's input, sampled at each bit centre."""
+def sent_bits(time, values, start, period, pattern):
+    """Bits of the transmitter's input at each bit centre, which must be the bench's own pattern."""
     threshold = (max(values) + min(values)) / 2
-    bits = sample_bits(time, values, threshold, start + period / 2, period, count)
-    if not is_prbs7(bits):
-        raise TraceError("the sent stream is not PRBS7 (x^7 + x^6 + 1)")
+    bits = sample_bits(time, values, threshold, start + period / 2, period, len(pattern))
+    if bits != list(pattern):
+        first = next(k for k, (got, want) in enumerate(zip(bits, pattern)) if got != want)
+        raise TraceError(f"the sent stream differs from the bench's pattern from bit {first} on")
     return bits
 
 
@@ -33,16 +34,19 @@ def eye_phase(time, values, threshold, start, stop, period):
     return (cmath.phase(vector) / (2 * math.pi)) % 1.0
 
 
-def count_errors(time, sent, received, start, period, threshold=None,
-                 lead_bits=LEAD_BITS, checked_bits=CHECKED_BITS):
-    """Errors over the checked bits, at the latency with fewest errors, sampled at the centre of the output's eye.
+def count_errors(time, sent, received, start, period, pattern, threshold=None, lead_bits=LEAD_BITS):
+    """Errors over the bits after the lead-in, at the latency with fewest errors, sampled at the centre of the output's eye.
 
-    start is the leading edge of the first sent bit. Returns (errors, latency in seconds, received bits).
+    pattern holds every bit that the bench sent, lead-in first, and start is the leading edge of its
+    first bit. Returns (errors, latency in seconds, received bits).
     """
-    total = lead_bits + checked_bits
+    total = len(pattern)
+    checked_bits = total - lead_bits
+    if checked_bits <= 0:
+        raise TraceError(f"the pattern of {total} bits holds nothing after its {lead_bits} lead-in bits")
     if time[-1] < start + total * period:
         raise TraceError(f"the trace ends at {time[-1]:.4g} s, before the {total} bits it must hold")
-    bits = sent_bits(time, sent, start, period, total)
+    bits = sent_bits(time, sent, start, period, pattern)
     if threshold is None:
         threshold = (max(received) + min(received)) / 2
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure.prbs import CHECKED_BITS, LEAD_BITS, SETTLE_NS, prbs7  # noqa: E402
+from measure.runs import run_length_pattern  # noqa: E402
 
 PERIOD = 200e-12
 START = SETTLE_NS * 1e-9
@@ -94,6 +95,28 @@ def main():
 
 
 
+def run_length_cases():
+    bits = run_length_pattern()
+    sent = nrz(bits, 0.0, 1.2, 0.0)
+    write("runs_clean", {"sent": sent, "rx": nrz(bits, 0.0, 1.2, LATENCY),
+                         "diff": nrz(bits, -0.3, 0.3, LATENCY, [-0.1, 0.1])})
+
+    # Lose the single 1 that ends the run of 13 zeros
+    lost = list(bits)
+    k = next(k for k in range(LEAD_BITS, len(bits) - 14)
+             if lost[k - 1] == 1 and lost[k:k + 13] == [0] * 13 and lost[k + 13] == 1)
+    lost[k + 13] = 0
+    write("runs_lost_bit", {"sent": sent, "rx": nrz(lost, 0.0, 1.2, LATENCY), "diff": nrz(lost, -0.3, 0.3, LATENCY)})
+
+    # Swap the last two bits of a 1010 stretch before a long run
+    swapped = list(bits)
+    k = next(k for k in range(LEAD_BITS + 40, len(bits) - 10) if swapped[k + 1:k + 10] == [swapped[k + 1]] * 9
+             and swapped[k] != swapped[k + 1])
+    swapped[k - 1], swapped[k] = swapped[k], swapped[k - 1]
+    write("runs_swapped_edge", {"sent": sent, "rx": nrz(swapped, 0.0, 1.2, LATENCY),
+                                "diff": nrz(swapped, -0.3, 0.3, LATENCY)})
+
+
 def pulses(amplitudes, signs=None):
     """Sent NRZ edges every two bits, each followed by a triangular pulse of the given height."""
     sent, pulse = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -124,4 +147,5 @@ def pulse_cases():
 
 if __name__ == "__main__":
     main()
+    run_length_cases()
     pulse_cases()
