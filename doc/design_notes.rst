@@ -77,3 +77,13 @@ Lower gm/ID on gm2 collapsed the threshold at ss_hot
 ----------------------------------------------------
 
 Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, but T at ss_hot fell to 0.95 mV. The pair had less gain and its tail lost headroom at ss_hot, so the loop gain of the latch collapsed there, and raising the gm3 current to compensate raised T at tt far faster than at ss_hot. The pair went the other way, to gm/ID of 9, with less gm3 current.
+
+Comparison read as a redirection
+--------------------------------
+
+The first offset bench with a pulse search moved its bisection the wrong way after every trial that did not flip the latch, and read thresholds of 3.3 mV. In ngspice's control language ``>`` redirects a command's output, so ``let flipped = state > 0`` wrote to a file named 0 and left ``flipped`` equal to ``state``, which is true whatever its sign. The bench now compares with ``gt`` and ``lt``, and the thresholds at tt read 29 mV of input pulse peak in the offset bench's nominal run.
+
+Buffer lost bits of long runs at ss_hot
+---------------------------------------
+
+The first run of the run-length bench at ss_hot, with the first cut's blocks and path_coupling added, gave 25 errors at rx_out while the summer output had none and an eye of 0.63 UI. The buffer is the block that loses the bits there, and the run-length row keeps the case in CI.

@@ -62,3 +62,68 @@ The plan of acrx was reviewed before design work by reviewers who had no part in
      - high
      - The selftest figure is non-zero whenever err_flag is set, whenever the checker never locked, and whenever fewer than 127 bits were checked after lock.
      - The logic bench's late-lock case.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut met every nominal row on the schematic at all four corners. It was then run with mismatch inside the PRBS bench, with a quasi-static threshold sweep, with an operating-point check of every tail, and with patterns that hold longer runs than PRBS7. Cases C1 to C5 come from those runs. The plan was then revised (AC coupling of the paths, a quasi-static threshold and a pulse threshold, a yield row, a run-length bench and a headroom rule) and read once more against the specification, which gave cases P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With mismatch inside the PRBS7 run at 100 mVp-p, 13 of 30 samples were error-free at tt and 1 of 30 at ss_hot, while every nominal row passed. A DC offset of 1 mV in one termination gave errors at ss_hot. The pre-amp's offset of 5.5 mV sigma exceeded the latch's hold margin.
+     - high
+     - path_coupling AC-couples stage 3 to both paths, so only the paths' own offset remains. The latch threshold rises to 10 to 13 mV quasi-static.
+     - The row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot.
+   * - C2
+     - The threshold bench swept its input at 2.5 mV/ns while the latch took 400 to 520 ps near its threshold, so it read the hysteresis 2.4 times too wide.
+     - high
+     - T is found quasi-statically in both directions from each latched state, T_pulse by a pulse search, and the delay at the real overdrive.
+     - The latch bench (threshold_mv, t_pulse_mv, delay_ps) and the offset bench, which searches the pulse thresholds within each sample.
+   * - C3
+     - The mirror-stage tail of cml2cmos had 38 mV of V_DS at ss_cold and carried 674 uA of its 1.5 mA. Two more tails lost 16 to 25% of their current at the slow corners.
+     - medium
+     - Every tail keeps 50 mV above its V_DSsat at ss_hot and ss_cold, and the reference sees the tails' V_DS, so every tail current stays within 10% of design.
+     - The operating-point bench (margin_mv and current_error_pct) at every corner, and the buffer bench's weak summer pulse.
+   * - C4
+     - A pattern with runs of up to 15 bits gave errors at ss_hot with nominal devices, on the last 1 of a 1010 stretch before 00 and on an isolated 1 after 13 ones and a 0.
+     - medium
+     - A run-length bench is added, error-free at every corner.
+     - The row runs_errors, from the runs bench at every corner.
+   * - C5
+     - The eye at rx_out was about half the summer's, because the buffer's delay depended on the pattern.
+     - medium
+     - The eye at rx_out, at the crossings of vddd/2, is printed beside the summer's with a target of 0.5 UI.
+     - The rows rx_eye_prbs and rx_eye_runs.
+   * - P1
+     - The flip rule used the quasi-static T plus 2 mV, which a 40 ps pulse cannot use, because the latch slows near its threshold like any saddle-node.
+     - high
+     - A pulse threshold T_pulse, searched with the pre-amp's own one-bit pulse through path_coupling, enters the flip rule. The delay match is taken at P − T_pulse.
+     - The latch bench (t_pulse_mv, p_mv, delay_ps) and the paths bench (delay_difference_ps).
+   * - P2
+     - The pulse budget left out the coupling divider and the upper end of T, and the self-test's injected pulse decays faster with the pads floating.
+     - high
+     - P is budgeted at the paths' input with the divider of at least 0.9, the flip rule uses each corner's own T, and the self-test prints its injected P.
+     - The preamp bench (P and the divider) and the selftest bench (p_mv beside vin_pp_mv).
+   * - P3
+     - A flip kicks the paths' input through gm1's Cgd by a few millivolts, which the series capacitor then holds for the coupling time constant.
+     - medium
+     - The baseline b enters the hold rule, and cross-coupled neutralising capacitors cancel most of the kick.
+     - The latch bench (baseline_mv, 1 ns after a flip).
+   * - P4
+     - hyst's offset budget left out gm2, whose threshold shift is referred to hyst's input by gm1·RL1, only 1 to 1.5.
+     - medium
+     - hyst's offset counts gm1, gm2, gm3 and the loads.
+     - The latch bench on 30 mismatch samples.
+   * - P5
+     - The error count insisted that the sent stream is PRBS7, so every run-length trace would be refused.
+     - low
+     - The error count takes the sent bits from the bench's own pattern, and only the PRBS benches also confirm PRBS7.
+     - The measurement tests of run-length traces (a lost single bit, a swapped edge, and a run-length trace judged against PRBS7, which must fail).
