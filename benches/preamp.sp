@@ -54,9 +54,15 @@ XCwire_pre2_n pre2_n 0 cparasitic c=3f
 XCwire_pre3_p pre3_p 0 cparasitic c=6f
 XCwire_pre3_n pre3_n 0 cparasitic c=6f
 
-* Both paths on stage 3, wired as in the receiver, into the summer
-xhyst pre3_p pre3_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
-xlin pre3_p pre3_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
+XCplate_pre3_p pre3_p 0 cparasitic c=3f
+XCplate_pre3_n pre3_n 0 cparasitic c=3f
+
+* Coupling onto both paths, wired as in the receiver, into the summer
+xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
+XCwire_path_p path_p 0 cparasitic c=4f
+XCwire_path_n path_n 0 cparasitic c=4f
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda 0 summer
 XCwire_hyst_p hyst_p 0 cparasitic c=3f
 XCwire_hyst_n hyst_n 0 cparasitic c=3f
@@ -69,7 +75,7 @@ XCwire_sum_n sum_n 0 cparasitic c=3f
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(data_p) v(inp) v(inn) v(pre3_p) v(pre3_n) i(vsupply) i(vstage1) i(vstage2) i(vstage3) v(stop_time) v(bit_period) v(checked_start) v(checked_stop)
+save v(data_p) v(inp) v(inn) v(pre3_p) v(pre3_n) v(path_p) v(path_n) i(vsupply) i(vstage1) i(vstage2) i(vstage3) v(stop_time) v(bit_period) v(checked_start) v(checked_stop)
 
 * Read the stimulus timing
 op
@@ -103,6 +109,16 @@ end
 let bandwidth_ghz = bandwidth / 1e9
 echo "gain_db = $&gain_db"
 echo "bandwidth_ghz = $&bandwidth_ghz"
+
+* Measure the coupling divider in the pass band
+let ratio = mag(v(path_p) - v(path_n)) / mag(v(pre3_p) - v(pre3_n))
+let divider = 0
+meas ac divider find ratio at=1g
+if divider <= 0
+  echo "divider measurement failed"
+  quit 1
+end
+echo "divider = $&divider"
 let dc_gain = 10^(gain_db / 20)
 set dc_gain = $&dc_gain
 
@@ -168,7 +184,7 @@ echo "vin_pp_mv = $&vin_pp_mv"
 echo "rseries_ohm = $rnew"
 
 * Hand the waveforms to the post script
-let vout = v(pre3_p) - v(pre3_n)
+let vout = v(path_p) - v(path_n)
 wrdata preamp.dat v(data_p) vin vout
 set vin_pp_mv = $&vin_pp_mv
 setplot new
