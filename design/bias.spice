@@ -1,10 +1,17 @@
 * Bias reference
 .subckt bias ibias vbn vdda vss
 
-* Reference diode
-XM1 ibias ibias vss vss sg13_lv_nmos w=10.64u l=0.5u ng=4 as=2.82e-12 ad=2.022e-12 ps=1.808e-05 pd=1.216e-05 ; 50 uA at gm/ID 13 (V_ov 0.10 V), L 0.5 um sets every tail's unit and output resistance
+* Reference with its drain at a tail's V_DS
+* M2 copies a pre-amp input device at the CML common mode, so M1 sits where the tails sit and the mirror error stays small at the slow corners.
+XM1 replica ibias vss vss sg13_lv_nmos w=10.64u l=0.5u ng=4 as=2.82e-12 ad=2.022e-12 ps=1.808e-05 pd=1.216e-05 ; reference, 50 uA at gm/ID 13, V_ov 0.10 V, L 0.5 um for output resistance
+XM2 ibias level replica vss sg13_lv_nmos w=2.15u l=0.13u ng=1 as=7.31e-13 ad=7.31e-13 ps=4.98e-06 pd=4.98e-06 ; replica pair device at gm/ID 9.6, holds M1's drain at a tail's V_DS
+
+* Common-mode level for the replica
+* A divider sets the level, because a vbn mirror here closed a loop with a stable state at full current.
+XR2 vdda level vss rppd w=0.5u l=38.65u b=0 ; 20 kohm, level 0.2 V below vdda at 1.08 V
+XR3 level vss vss rppd w=0.5u l=170.99u b=0 ; 88 kohm, lower leg of the level divider
 
 * Filter the gate line
-XR1 ibias vbn vss rppd w=1u l=7.47u b=0 ; 2 kohm isolation, the diode stays quiet when tails kick the line
-XC1 vbn vss cap_cmim w=25.77u l=25.77u ; 1 pF decoupling of vbn
+XR1 ibias vbn vss rppd w=1u l=7.47u b=0 ; 2 kohm between diode and vbn, filters reference noise with the line capacitance
+XC1 vbn vss cap_cmim w=25.77u l=25.77u ; 1 pF vbn decoupling against tail kickback
 .ends bias
