@@ -22,6 +22,7 @@ CMIM_F_PER_UM = 40e-18
 # Replica of a CML stage under the reference diode
 COMMON_MODE_DROP_V = 0.2
 REPLICA_L_UM = 0.13
+REPLICA_GM_ID = 12.0
 REPLICA_FINGERS = 1
 LEVEL_A = 10e-6
 LEVEL_SUPPLY_V = 1.08
@@ -61,19 +62,17 @@ def cmim_side_um(farads):
 
 
 def devices(tables):
-    from design.sizing.preamp_stage import PAIR_GM_ID
-
     point = tables["nmos"].at_gm_id(TAIL_L_UM, TAIL_GM_ID)
     overdrive = point["vgs"] - point["vth"]
     side = cmim_side_um(DECOUPLING_F)
-    replica = tables["nmos"].width_um(REPLICA_L_UM, PAIR_GM_ID, REFERENCE_A)
+    replica = tables["nmos"].width_um(REPLICA_L_UM, REPLICA_GM_ID, REFERENCE_A)
     top_ohm = COMMON_MODE_DROP_V / LEVEL_A
     bottom_ohm = (LEVEL_SUPPLY_V - COMMON_MODE_DROP_V) / LEVEL_A
     return [
         Mos("bias", "M1", "nmos", REFERENCE_W_UM, TAIL_L_UM, REFERENCE_FINGERS,
             f"reference, 50 uA at gm/ID {TAIL_GM_ID:g}, V_ov {overdrive:.2f} V, L {TAIL_L_UM:g} um for output resistance"),
         Mos("bias", "M2", "nmos", replica, REPLICA_L_UM, REPLICA_FINGERS,
-            f"replica pair device at gm/ID {PAIR_GM_ID:g}, holds M1's drain at a tail's V_DS"),
+            f"replica input device at gm/ID {REPLICA_GM_ID:g}, holds M1's drain near the tails' V_DS"),
         Passive("bias", "R2", "rppd", LEVEL_WIDTH_UM, rppd_length_um(top_ohm, LEVEL_WIDTH_UM),
                 f"{top_ohm / 1e3:g} kohm, level {COMMON_MODE_DROP_V:g} V below vdda at {LEVEL_SUPPLY_V:g} V"),
         Passive("bias", "R3", "rppd", LEVEL_WIDTH_UM, rppd_length_um(bottom_ohm, LEVEL_WIDTH_UM),
