@@ -77,3 +77,23 @@ Lower gm/ID on gm2 collapsed the threshold at ss_hot
 ----------------------------------------------------
 
 Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, but T at ss_hot fell to 0.95 mV. The pair had less gain and its tail lost headroom at ss_hot, so the loop gain of the latch collapsed there, and raising the gm3 current to compensate raised T at tt far faster than at ss_hot. The pair went the other way, to gm/ID of 9, with less gm3 current.
+
+Replica level taken from vbn latched at full current
+----------------------------------------------------
+
+The first replica reference set the gate of its replica device from a vbn mirror into a resistor. That closed a loop with a second stable state: a high vbn starved the replica device through the lower level, which raised vbn further. The oppoint bench at ss_hot and ss_cold found every tail at several times its design current. The level now comes from a resistor divider of vdda, which has no such state. With the replica device at gm/ID of 12, tails in saturation stay within -7% to +4% of design at ss_hot and ss_cold (oppoint bench, schematic), where the plain diode gave -10% to -18%. At ff_cold the divider sits lower than a CML common mode, so tails run 6% to 15% high.
+
+Pre-amp bandwidth against tail headroom
+---------------------------------------
+
+With path_coupling on stage 3 the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot, and its tails keep only 16 mV above V_DSsat there, because a vbn tail needs about 200 mV of V_DSsat at ss_hot. Raising the pair's gm/ID lowers V_GS and restores the margin, but the fT falls with it. At 1.2 mA per stage, gm/ID 10.5 gave 84 mV of margin with 2.77 GHz. At 2.4 mA, gm/ID 9.6 and a 0.17 V drop gave 51 to 55 mV, 10.2 dB and 4.76 GHz (preamp and oppoint benches, ss_hot, schematic). Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input.
+
+Wider pre-amp pairs starve the bench transmitter
+------------------------------------------------
+
+Stage 1 shares its cell with stages 2 and 3, so a pre-amp at 2.4 mA per stage put 50 fF on each input node instead of about 18 fF, and the termination fell from 669 to 512 ohm. In prbs5g at ss_hot the bench transmitter then fell short of 100 mVp-p at the pre-amp input, its calibration drove the series resistor below zero, and the run stopped. At 1.6 mA the same happened. The pre-amp stays at the first cut's size until stage 1 can be a cell of its own.
+
+Buffer mirror stage does not fit 1.08 V
+---------------------------------------
+
+The mirror stage of cml2cmos stacks the PMOS diode, the pair and the tail. At ss_hot the tail keeps 49 mV of V_DS against 201 mV of V_DSsat and carries 47% of its current (oppoint bench, schematic). A pair at gm/ID of 12, a PMOS mirror at gm/ID of 10 and 0.2 V gain-stage drops gave 96 to 106 mV of margin, but the buffer bench delay rose from 126 to 227 ps at tt with 0.34 UI of duty-cycle error. A PMOS mirror at gm/ID of 4 with the same pair left the tail at -72 mV, because the diode pulled the pair into triode. The original mirror stage behind 0.2 V gain stages gave 149 ps at tt and no margin, and a pair at gm/ID of 10 with a PMOS mirror at 7 gave -3.5 mV with 184 ps. The first cut's buffer is kept.

@@ -5,13 +5,13 @@ from design.sizing.bias import TAIL_L_UM, rppd_length_um, tail_fingers, tail_wid
 from design.sizing.devices import Mos, Passive
 
 CELL = "preamp_stage"
-TAIL_A = 2.4e-3
-LOAD_DROP_V = 0.17
+TAIL_A = 1.2e-3
+LOAD_DROP_V = 0.2
 LOAD_WIDTH_UM = 2.0
 
 # Input pair
 PAIR_L_UM = 0.13
-PAIR_GM_ID = 9.6
+PAIR_GM_ID = 8.5
 PAIR_FINGERS = 8
 A_VT_MV_UM = 3.9
 
@@ -30,7 +30,7 @@ def offset_sigma_mv(width_um):
 
 def devices(tables):
     width = pair_width_um(tables)
-    pair_reason = (f"gm/ID {PAIR_GM_ID:g} at {TAIL_A / 2 * 1e3:g} mA, low V_GS leaves the tail 50 mV above V_DSsat at ss_hot,"
+    pair_reason = (f"gm/ID {PAIR_GM_ID:g} at {TAIL_A / 2 * 1e3:g} mA, small because its gate and overlap load the stage before,"
                    f" {offset_sigma_mv(width):.1f} mV pair offset sigma")
     load = load_ohm()
     load_length = rppd_length_um(load, LOAD_WIDTH_UM)

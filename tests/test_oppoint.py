@@ -1,0 +1,39 @@
+"""Tail readings of the operating-point bench"""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from oppoint_post import Reading, mean_over_end, read_columns, worst_error, worst_margin  # noqa: E402
+from measure.waveform import TraceError  # noqa: E402
+
+
+def test_mean_over_end_of_a_ramp():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    values = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert mean_over_end(time, values, 2e-9) == pytest.approx(3.0)
+
+
+def test_mean_over_end_needs_the_whole_window():
+    with pytest.raises(TraceError):
+        mean_over_end([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_found_in_either_order(order):
+    readings = [Reading("a", 0.30, 0.15, 1.0e-3, 1.0e-3), Reading("b", 0.18, 0.15, 0.8e-3, 1.0e-3)][::order]
+    assert worst_margin(readings).label == "b"
+    assert worst_error(readings).label == "b"
+    assert worst_margin(readings).margin == pytest.approx(0.03)
+    assert worst_error(readings).error == pytest.approx(-0.2)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(TraceError):
+        read_columns(tmp_path / "absent.dat", ["x"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time x\n 0 1\n 1e-9 nope\n 2e-9 3\n")
+    with pytest.raises(TraceError):
+        read_columns(garbled, ["x"])
