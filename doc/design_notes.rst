@@ -96,4 +96,9 @@ Stage 1 shares its cell with stages 2 and 3, so a pre-amp at 2.4 mA per stage pu
 Buffer mirror stage does not fit 1.08 V
 ---------------------------------------
 
-The mirror stage of cml2cmos stacks the PMOS diode, the pair and the tail. At ss_hot the tail keeps 49 mV of V_DS against 201 mV of V_DSsat and carries 47% of its current (oppoint bench, schematic). A pair at gm/ID of 12, a PMOS mirror at gm/ID of 10 and 0.2 V gain-stage drops gave 96 to 106 mV of margin, but the buffer bench delay rose from 126 to 227 ps at tt with 0.34 UI of duty-cycle error. A PMOS mirror at gm/ID of 4 with the same pair left the tail at -72 mV, because the diode pulled the pair into triode. The original mirror stage behind 0.2 V gain stages gave 149 ps at tt and no margin, and a pair at gm/ID of 10 with a PMOS mirror at 7 gave -3.5 mV with 184 ps. The first cut's buffer is kept.
+The mirror stage of cml2cmos stacks the PMOS diode, the pair and the tail. At ss_hot the tail keeps 49 mV of V_DS against 201 mV of V_DSsat and carries 47% of its current (oppoint bench, schematic). A pair at gm/ID of 12, a PMOS mirror at gm/ID of 10 and 0.2 V gain-stage drops gave 96 to 131 mV of margin at ss_hot and ss_cold, but the buffer bench delay rose from 126 to 227 ps at tt with 0.34 UI of duty-cycle error. A PMOS mirror at gm/ID of 4 with the same pair left the tail at -72 mV, because the diode pulled the pair into triode. The original mirror stage behind 0.2 V gain stages gave 149 ps at tt and no margin, and a pair at gm/ID of 10 with a PMOS mirror at 7 gave -3.5 mV with 184 ps. The first cut's buffer is kept.
+
+One bit lost at rx_out at ss_hot with path_coupling
+---------------------------------------------------
+
+With path_coupling in the receiver and the first pre-amp, prbs5g at ss_hot reads one error at rx_out while the summer output has none. The summer eye is 0.76 UI with the plain diode reference and 0.70 UI with the replica reference, and tt stays error-free with 0.81 to 0.82 UI (prbs5g, schematic). The buffer's weak-pulse margin at ss_hot is the cause, as in the first cut, and the buffer's mirror stage above is where it must be mended.
