@@ -39,6 +39,26 @@ xbuffer inp inn out vbn vdda vddd 0 cml2cmos
 xload q qn vload out vload vload 0 sg13g2_dfrbp_1
 Cwire out 0 20f
 
+* Weak-pulse chain on its own supplies
+* Its latch pair steps from a full zero to a small one for about 150 ps, as the summer's weakest bits do at ss_hot.
+.param weak_level=0.1
+Vweak_a weak_vdda 0 {vdd}
+Vweak_d weak_vddd 0 {vddd}
+Vweak_p weak_src_p 0 PWL(0 {vdd - 0.35} 1.5n {vdd - 0.35} 1.55n {vdd - 0.2 + weak_level / 2} 1.7n {vdd - 0.2 + weak_level / 2} 1.75n {vdd - 0.35})
+Vweak_n weak_src_n 0 PWL(0 {vdd - 0.05} 1.5n {vdd - 0.05} 1.55n {vdd - 0.2 - weak_level / 2} 1.7n {vdd - 0.2 - weak_level / 2} 1.75n {vdd - 0.05})
+Rweak_p weak_src_p weak_latch_p 88
+Rweak_n weak_src_n weak_latch_n 88
+Cweak_p weak_latch_p 0 400f
+Cweak_n weak_latch_n 0 400f
+Rweak_linear_p linear_bias weak_linear_p 100
+Rweak_linear_n linear_bias weak_linear_n 100
+xweak_driver weak_latch_p weak_latch_n weak_linear_p weak_linear_n weak_in_p weak_in_n vbn weak_vdda 0 summer
+XCwire_weak_p weak_in_p 0 cparasitic c=3f
+XCwire_weak_n weak_in_n 0 cparasitic c=3f
+xweak_buffer weak_in_p weak_in_n weak_out vbn weak_vdda weak_vddd 0 cml2cmos
+xweak_load weak_q weak_qn vload weak_out vload vload 0 sg13g2_dfrbp_1
+Cweak_wire weak_out 0 20f
+
 * Carry the stimulus timing into the control section
 Vbit_period bit_period 0 {bit_period}
 Vchecked_start checked_start 0 {checked_start}
@@ -47,7 +67,7 @@ Vstop_time stop_time 0 {stop_time}
 
 .control
 option method=gear reltol=1e-4
-save v(inp) v(inn) v(out) i(vsupply_a) i(vsupply_d) v(vddd) v(bit_period) v(checked_start) v(checked_stop) v(stop_time)
+save v(inp) v(inn) v(out) v(weak_in_p) v(weak_in_n) v(weak_out) i(vsupply_a) i(vsupply_d) v(vddd) v(bit_period) v(checked_start) v(checked_stop) v(stop_time)
 
 * Read the timing and the output threshold
 op
@@ -109,5 +129,64 @@ echo "rise_delay_ps = $&rise_ps"
 echo "fall_delay_ps = $&fall_ps"
 echo "duty_error_ui = $&duty_error_ui"
 echo "supply_ma = $&supply_ma"
+
+* Fit the weak pulse to 75 mV at the buffer input by secant, from two first levels
+set weak_target = 0.075
+set level_old = 0.05
+set level = 0.15
+alterparam weak_level = $level_old
+reset
+tran 1p 2.5n 0 10p
+let weak_in = v(weak_in_p) - v(weak_in_n)
+let weak_peak = 0
+meas tran weak_peak max weak_in from=1.4n to=2.2n
+set peak_old = $&weak_peak
+repeat 3
+  alterparam weak_level = $level
+  reset
+  tran 1p 2.5n 0 10p
+  let weak_in = v(weak_in_p) - v(weak_in_n)
+  let weak_peak = 0
+  meas tran weak_peak max weak_in from=1.4n to=2.2n
+  let step = ($level - $level_old) / (weak_peak - $peak_old)
+  let level_new = $level + ($weak_target - weak_peak) * step
+  set level_old = $level
+  set peak_old = $&weak_peak
+  set level = $&level_new
+end
+alterparam weak_level = $level
+reset
+tran 1p 2.5n 0 10p
+let weak_in = v(weak_in_p) - v(weak_in_n)
+let weak_peak = 0
+let weak_start = 0
+let weak_stop = 0
+meas tran weak_peak max weak_in from=1.4n to=2.2n
+meas tran weak_start when weak_in=0 rise=1 from=1.4n
+meas tran weak_stop when weak_in=0 fall=1 from=1.4n
+if weak_peak <= 0 or weak_stop <= weak_start
+  echo "weak pulse fit failed"
+  quit 1
+end
+let weak_peak_mv = weak_peak * 1000
+let weak_input_ps = (weak_stop - weak_start) * 1e12
+echo "weak_peak_mv = $&weak_peak_mv"
+echo "weak_input_ps = $&weak_input_ps"
+
+* Measure the output pulse, zero wide when it never crosses vddd / 2
+let weak_rise = 0
+let weak_fall = 0
+let weak_width_ps = 0
+meas tran weak_rise when v(weak_out)=$half_vddd rise=1 from=1.4n
+if weak_rise > 0
+  meas tran weak_fall when v(weak_out)=$half_vddd fall=1 from=$&weak_rise
+  if weak_fall > weak_rise
+    let weak_width_ps = (weak_fall - weak_rise) * 1e12
+  end
+end
+if weak_width_ps = 0
+  echo "the weak pulse did not switch the buffer"
+end
+echo "weak_width_ps = $&weak_width_ps"
 .endc
 .end

@@ -47,8 +47,6 @@ XCwire_pre2_p pre2_p 0 cparasitic c=3f
 XCwire_pre2_n pre2_n 0 cparasitic c=3f
 XCwire_pre3_p pre3_p 0 cparasitic c=6f
 XCwire_pre3_n pre3_n 0 cparasitic c=6f
-XCplate_pre3_p pre3_p 0 cparasitic c=3f
-XCplate_pre3_n pre3_n 0 cparasitic c=3f
 XCwire_path_p path_p 0 cparasitic c=4f
 XCwire_path_n path_n 0 cparasitic c=4f
 XCwire_hyst_p hyst_p 0 cparasitic c=3f

@@ -54,8 +54,6 @@ XCwire_pre2_n pre2_n 0 cparasitic c=3f
 XCwire_pre3_p pre3_p 0 cparasitic c=6f
 XCwire_pre3_n pre3_n 0 cparasitic c=6f
 
-XCplate_pre3_p pre3_p 0 cparasitic c=3f
-XCplate_pre3_n pre3_n 0 cparasitic c=3f
 
 * Coupling onto both paths, wired as in the receiver, into the summer
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling

@@ -1,4 +1,6 @@
 """Path coupling sizing"""
+import math
+
 from design.sizing.bias import cmim_side_um, rppd_length_um
 from design.sizing.devices import Passive
 
@@ -8,6 +10,12 @@ CELL = "path_coupling"
 SERIES_F = 300e-15
 PATH_INPUT_F = 33e-15
 TIME_CONSTANT_S = 10e-9
+SETTLE_S = 50e-9
+
+# Bottom plate to substrate, from the kit's Metal5 extraction rules
+PLATE_ENCLOSURE_UM = 0.6
+METAL5_AREA_F_PER_UM2 = 7.136e-18
+METAL5_FRINGE_F_PER_UM = 27.527e-18
 
 # Centre tap across stage 3
 CENTRE_OHM = 20e3
@@ -23,11 +31,19 @@ def bias_ohm():
     return TIME_CONSTANT_S / (SERIES_F + PATH_INPUT_F)
 
 
+def plate_f():
+    """Metal5 bottom plate of one series capacitor, area and fringe to substrate."""
+    side = cmim_side_um(SERIES_F) + 2 * PLATE_ENCLOSURE_UM
+    return side * side * METAL5_AREA_F_PER_UM2 + 4 * side * METAL5_FRINGE_F_PER_UM
+
+
 def devices(tables):
     side = cmim_side_um(SERIES_F)
     bias = bias_ohm()
     series_reason = f"{SERIES_F * 1e15:.0f} fF, divider {divider():.2f} against about {PATH_INPUT_F * 1e15:.0f} fF of path input"
-    bias_reason = f"{bias / 1e3:.0f} kohm, {TIME_CONSTANT_S * 1e9:.0f} ns coupling time constant"
+    residue = math.exp(-SETTLE_S / TIME_CONSTANT_S) * 100
+    bias_reason = (f"{bias / 1e3:.0f} kohm, {TIME_CONSTANT_S * 1e9:.0f} ns coupling time constant,"
+                   f" {residue:.1f}% of the power-up step left after {SETTLE_S * 1e9:.0f} ns")
     centre_reason = f"{CENTRE_OHM / 1e3:.0f} kohm, centre tap of stage 3 at a light load"
     return [
         Passive(CELL, "C1", "cap_cmim", side, side, series_reason),
