@@ -40,12 +40,12 @@ xload q qn vload out vload vload 0 sg13g2_dfrbp_1
 Cwire out 0 20f
 
 * Weak-pulse chain on its own supplies
-* Its latch pair steps from a full zero to a small one for about 150 ps, as the summer's weakest bits do at ss_hot.
-.param weak_level=0.1
+* Its latch pair steps from a full level to a small opposite one for about 150 ps, as the summer's weakest bits do at ss_hot.
+.param weak_level=0.1 weak_sign=1
 Vweak_a weak_vdda 0 {vdd}
 Vweak_d weak_vddd 0 {vddd}
-Vweak_p weak_src_p 0 PWL(0 {vdd - 0.35} 1.5n {vdd - 0.35} 1.55n {vdd - 0.2 + weak_level / 2} 1.7n {vdd - 0.2 + weak_level / 2} 1.75n {vdd - 0.35})
-Vweak_n weak_src_n 0 PWL(0 {vdd - 0.05} 1.5n {vdd - 0.05} 1.55n {vdd - 0.2 - weak_level / 2} 1.7n {vdd - 0.2 - weak_level / 2} 1.75n {vdd - 0.05})
+Vweak_p weak_src_p 0 PWL(0 {vdd - 0.2 - 0.15 * weak_sign} 1.5n {vdd - 0.2 - 0.15 * weak_sign} 1.55n {vdd - 0.2 + weak_sign * weak_level / 2} 1.7n {vdd - 0.2 + weak_sign * weak_level / 2} 1.75n {vdd - 0.2 - 0.15 * weak_sign})
+Vweak_n weak_src_n 0 PWL(0 {vdd - 0.2 + 0.15 * weak_sign} 1.5n {vdd - 0.2 + 0.15 * weak_sign} 1.55n {vdd - 0.2 - weak_sign * weak_level / 2} 1.7n {vdd - 0.2 - weak_sign * weak_level / 2} 1.75n {vdd - 0.2 + 0.15 * weak_sign})
 Rweak_p weak_src_p weak_latch_p 88
 Rweak_n weak_src_n weak_latch_n 88
 Cweak_p weak_latch_p 0 400f
@@ -130,63 +130,73 @@ echo "fall_delay_ps = $&fall_ps"
 echo "duty_error_ui = $&duty_error_ui"
 echo "supply_ma = $&supply_ma"
 
-* Fit the weak pulse to 75 mV at the buffer input by secant, from two first levels
+* Run a weak one after zeros, then a weak zero after ones
 set weak_target = 0.075
-set level_old = 0.05
-set level = 0.15
-alterparam weak_level = $level_old
-reset
-tran 1p 2.5n 0 10p
-let weak_in = v(weak_in_p) - v(weak_in_n)
-let weak_peak = 0
-meas tran weak_peak max weak_in from=1.4n to=2.2n
-set peak_old = $&weak_peak
-repeat 3
+set weak_width = 1e6
+foreach sign 1 -1
+  alterparam weak_sign = $sign
+
+  * Fit the pulse to 75 mV at the buffer input by secant, from two first levels
+  set level_old = 0.05
+  set level = 0.15
+  alterparam weak_level = $level_old
+  reset
+  tran 1p 2.5n 0 10p
+  let weak_in = $sign * (v(weak_in_p) - v(weak_in_n))
+  let weak_peak = 0
+  meas tran weak_peak max weak_in from=1.4n to=2.2n
+  set peak_old = $&weak_peak
+  repeat 3
+    alterparam weak_level = $level
+    reset
+    tran 1p 2.5n 0 10p
+    let weak_in = $sign * (v(weak_in_p) - v(weak_in_n))
+    let weak_peak = 0
+    meas tran weak_peak max weak_in from=1.4n to=2.2n
+    let step = ($level - $level_old) / (weak_peak - $peak_old)
+    let level_new = $level + ($weak_target - weak_peak) * step
+    set level_old = $level
+    set peak_old = $&weak_peak
+    set level = $&level_new
+  end
   alterparam weak_level = $level
   reset
   tran 1p 2.5n 0 10p
-  let weak_in = v(weak_in_p) - v(weak_in_n)
+  let weak_in = $sign * (v(weak_in_p) - v(weak_in_n))
+  let weak_output = $sign * (v(weak_out) - $half_vddd)
   let weak_peak = 0
+  let weak_start = 0
+  let weak_stop = 0
   meas tran weak_peak max weak_in from=1.4n to=2.2n
-  let step = ($level - $level_old) / (weak_peak - $peak_old)
-  let level_new = $level + ($weak_target - weak_peak) * step
-  set level_old = $level
-  set peak_old = $&weak_peak
-  set level = $&level_new
-end
-alterparam weak_level = $level
-reset
-tran 1p 2.5n 0 10p
-let weak_in = v(weak_in_p) - v(weak_in_n)
-let weak_peak = 0
-let weak_start = 0
-let weak_stop = 0
-meas tran weak_peak max weak_in from=1.4n to=2.2n
-meas tran weak_start when weak_in=0 rise=1 from=1.4n
-meas tran weak_stop when weak_in=0 fall=1 from=1.4n
-if weak_peak <= 0 or weak_stop <= weak_start
-  echo "weak pulse fit failed"
-  quit 1
-end
-let weak_peak_mv = weak_peak * 1000
-let weak_input_ps = (weak_stop - weak_start) * 1e12
-echo "weak_peak_mv = $&weak_peak_mv"
-echo "weak_input_ps = $&weak_input_ps"
+  meas tran weak_start when weak_in=0 rise=1 from=1.4n
+  meas tran weak_stop when weak_in=0 fall=1 from=1.4n
+  if weak_peak <= 0 or weak_stop <= weak_start
+    echo "weak pulse fit failed"
+    quit 1
+  end
+  let weak_peak_mv = weak_peak * 1000
+  let weak_input_ps = (weak_stop - weak_start) * 1e12
+  echo "weak pulse of sign $sign: $&weak_peak_mv mV for $&weak_input_ps ps at the input"
 
-* Measure the output pulse, zero wide when it never crosses vddd / 2
-let weak_rise = 0
-let weak_fall = 0
-let weak_width_ps = 0
-meas tran weak_rise when v(weak_out)=$half_vddd rise=1 from=1.4n
-if weak_rise > 0
-  meas tran weak_fall when v(weak_out)=$half_vddd fall=1 from=$&weak_rise
-  if weak_fall > weak_rise
-    let weak_width_ps = (weak_fall - weak_rise) * 1e12
+  * Measure the output pulse, zero wide when it never crosses vddd / 2
+  let weak_rise = 0
+  let weak_fall = 0
+  let width_ps = 0
+  meas tran weak_rise when weak_output=0 rise=1 from=1.4n
+  if weak_rise > 0
+    meas tran weak_fall when weak_output=0 fall=1 from=$&weak_rise
+    if weak_fall > weak_rise
+      let width_ps = (weak_fall - weak_rise) * 1e12
+    end
+  end
+  if width_ps = 0
+    echo "the weak pulse of sign $sign did not switch the buffer"
+  end
+  echo "weak pulse of sign $sign: $&width_ps ps at the output"
+  if width_ps < $weak_width
+    set weak_width = $&width_ps
   end
 end
-if weak_width_ps = 0
-  echo "the weak pulse did not switch the buffer"
-end
-echo "weak_width_ps = $&weak_width_ps"
+echo "weak_width_ps = $weak_width"
 .endc
 .end

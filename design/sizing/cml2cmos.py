@@ -20,7 +20,7 @@ MIRROR_GM_ID = 4.0
 
 # Inverters on vddd, widths in um
 FIRST_NMOS_UM = 4.0
-FIRST_PMOS_RATIO = 1.25
+FIRST_PMOS_RATIO = 1.1
 SECOND_NMOS_UM = 8.0
 SECOND_PMOS_RATIO = 1.5
 
