@@ -26,7 +26,7 @@ XM11 tail_stage vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=
 
 * Inverters
 XM12 middle stage vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; first inverter, sized against the stage node's slew
-XM13 middle stage vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=4 as=1.166e-12 ad=8.36e-13 ps=8.72e-06 pd=5.92e-06 ; 1.1:1 centres the threshold between a weak one and a weak zero
+XM13 middle stage vddd vddd sg13_lv_pmos w=5u l=0.13u ng=5 as=1.1e-12 ad=1.1e-12 ps=8.2e-06 pd=8.2e-06 ; 1.25:1 raises the threshold to even out the stage node's slower fall
 XM14 out middle vss vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; output inverter into the flip-flop D pin and 20 fF
 XM15 out middle vddd vddd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; 1.5:1 for equal output edges
 .ends cml2cmos

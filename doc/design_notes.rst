@@ -81,24 +81,49 @@ Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, 
 Replica level taken from vbn latched at full current
 ----------------------------------------------------
 
-The first replica reference set the gate of its replica device from a vbn mirror into a resistor. That closed a loop with a second stable state: a high vbn starved the replica device through the lower level, which raised vbn further. The oppoint bench at ss_hot and ss_cold found every tail at several times its design current. The level now comes from a resistor divider of vdda, which has no such state. With the replica device at gm/ID of 12, tails in saturation stay within -7% to +4% of design at ss_hot and ss_cold (oppoint bench, schematic), where the plain diode gave -10% to -18%. At ff_cold the divider sits lower than a CML common mode, so tails run 6% to 15% high.
+The first replica reference set the gate of its replica device from a vbn mirror into a resistor. That closed a loop with a second stable state, in which a high vbn starved the replica device through the lower level and so raised vbn further. The oppoint bench at ss_hot and ss_cold found every tail at several times its design current. The level now comes from a resistor divider of vdda, which has no such state. With the replica device at gm/ID of 12, every tail that is in saturation stays within -7% to +4% of design at ss_hot and ss_cold (oppoint bench, schematic), where the plain diode gave -10% to -18%. At ff_cold the divider sits lower than a CML common mode, so tails run 6% to 15% high.
 
 Pre-amp bandwidth against tail headroom
 ---------------------------------------
 
-With path_coupling on stage 3 the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot, and its tails keep only 16 mV above V_DSsat there, because a vbn tail needs about 200 mV of V_DSsat at ss_hot. Raising the pair's gm/ID lowers V_GS and restores the margin, but the fT falls with it. At 1.2 mA per stage, gm/ID 10.5 gave 84 mV of margin with 2.77 GHz. At 2.4 mA, gm/ID 9.6 and a 0.17 V drop gave 51 to 55 mV, 10.2 dB and 4.76 GHz (preamp and oppoint benches, ss_hot, schematic). Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input.
+With path_coupling on stage 3, the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot (preamp bench, schematic), and its tails keep only 16 mV above V_DSsat there. A vbn tail needs about 200 mV of V_DS at ss_hot before its margin even starts, so the pair's V_GS must fall. A higher gm/ID lowers V_GS but also the fT, and the wider pair loads the stage before it. Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input. The attempts are listed below (ss_hot, schematic).
+
+=====================================  ======  ==========  =====  =================  =======================
+Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
+=====================================  ======  ==========  =====  =================  =======================
+first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
+gm/ID 10.5, 1.2 mA, 0.2 V              14.4    2.77        0.351  84                 not run
+gm/ID 9.6, 2.4 mA, 0.17 V              10.2    4.76        0.471  51                 transmitter short
+gm/ID 9.8, 1.2 mA, 0.18 V              11.2    3.68        0.431  51                 3 errors, rseries 174
+=====================================  ======  ==========  =====  =================  =======================
+
+The first row was run with the plain diode reference and the others with the replica reference, under which the first cut reads 9.6 dB, 4.39 GHz, a P of 0.486 and a stage-2 margin of -7 mV. The first cut is kept, because every variant with 50 mV of margin lost bandwidth or input signal.
 
 Wider pre-amp pairs starve the bench transmitter
 ------------------------------------------------
 
-Stage 1 shares its cell with stages 2 and 3, so a pre-amp at 2.4 mA per stage put 50 fF on each input node instead of about 18 fF, and the termination fell from 669 to 512 ohm. In prbs5g at ss_hot the bench transmitter then fell short of 100 mVp-p at the pre-amp input, its calibration drove the series resistor below zero, and the run stopped. At 1.6 mA the same happened. The pre-amp stays at the first cut's size until stage 1 can be a cell of its own.
+Stage 1 shares its cell with stages 2 and 3, so its input capacitance grows with every stage's pair. At 2.4 mA per stage each input node carried about 137 fF instead of 105 fF, and the termination fell from 669 to 512 ohm. In prbs5g at ss_hot the bench transmitter then fell short of 100 mVp-p at the pre-amp input, its calibration drove the series resistor below zero, and the run stopped. At 1.6 mA the same happened, and at 1.2 mA with gm/ID of 9.8 the calibration needed 174 ohm instead of 417 ohm. A stage 1 of its own, with a small pair, would remove this coupling between input loading and pre-amp bandwidth.
 
-Buffer mirror stage does not fit 1.08 V
----------------------------------------
+Buffer mirror stage cannot keep its tail
+----------------------------------------
 
-The mirror stage of cml2cmos stacks the PMOS diode, the pair and the tail. At ss_hot the tail keeps 49 mV of V_DS against 201 mV of V_DSsat and carries 47% of its current (oppoint bench, schematic). A pair at gm/ID of 12, a PMOS mirror at gm/ID of 10 and 0.2 V gain-stage drops gave 96 to 131 mV of margin at ss_hot and ss_cold, but the buffer bench delay rose from 126 to 227 ps at tt with 0.34 UI of duty-cycle error. A PMOS mirror at gm/ID of 4 with the same pair left the tail at -72 mV, because the diode pulled the pair into triode. The original mirror stage behind 0.2 V gain stages gave 149 ps at tt and no margin, and a pair at gm/ID of 10 with a PMOS mirror at 7 gave -3.5 mV with 184 ps. The first cut's buffer is kept.
+The mirror stage of cml2cmos stacks the PMOS diode, the input pair and the tail under 1.08 V. In either resting state the conducting pair device pulls its drain towards the tail, because the PMOS diode at gm/ID of 4 takes up to 0.95 V at ss_hot. The tail then keeps 49 mV of V_DS against 201 mV of V_DSsat and carries 47% of its current (oppoint bench, ss_hot, schematic). Every variant that keeps the tail in saturation needs a large PMOS at a low V_SG and a large pair at a low V_GS, and their capacitance slows the stage node. The attempts below come from the buffer bench (delay and weak pulse) and the oppoint bench (worst margin of the buffer's tails), all on the schematic.
+
+=====================================================  =========  ============  ==========  ===========================
+Buffer                                                 Delay tt   Delay ss_hot  Weak pulse  Worst buffer tail margin
+=====================================================  =========  ============  ==========  ===========================
+first cut                                              126 ps     179 ps        63 ps       -152 mV
+gain gm/ID 11 at 0.2 V, pair gm/ID 12, PMOS gm/ID 10   227        265           not run     +78
+gain gm/ID 10 at 0.2 V, pair gm/ID 8, PMOS gm/ID 9     156        199           46 (one)    -15
+pair and PMOS at gm/ID 10, mirror stage at 0.75 mA     not run    234           0 (one)     +53
+three gain stages, pair and PMOS at gm/ID 10           not run    238           0           +52
+three gain stages, first-cut mirror stage              not run    198           57          -145
+first cut with the first inverter at 1.1:1             129        179           75          -152
+=====================================================  =========  ============  ==========  ===========================
+
+The weak pulse is the narrower of the output pulses for a weak one and a weak zero of 75 mV for 150 ps at the buffer input, at ss_hot. Rows marked (one) were run before the weak zero was added to the bench. The first inverter at 1.1:1 balances the weak one (75 ps) against the weak zero (99 ps), where 1.25:1 gives 63 ps and 110 ps, but it raises the duty-cycle error from 0.020 to 0.059 UI at ss_cold and from 0.059 to 0.079 UI at ff_cold, and prbs5g at ss_hot still loses the same bit. The first cut is kept.
 
 One bit lost at rx_out at ss_hot with path_coupling
 ---------------------------------------------------
 
-With path_coupling in the receiver and the first pre-amp, prbs5g at ss_hot reads one error at rx_out while the summer output has none. The summer eye is 0.76 UI with the plain diode reference and 0.70 UI with the replica reference, and tt stays error-free with 0.81 to 0.82 UI (prbs5g, schematic). The buffer's weak-pulse margin at ss_hot is the cause, as in the first cut, and the buffer's mirror stage above is where it must be mended.
+With path_coupling in the receiver, prbs5g at ss_hot reads one error at rx_out while the summer output has none. The lost bit is an isolated one inside 10101001 whose summer pulse reaches only 74 mV for 139 ps, which the buffer does not pass. The summer eye is 0.76 UI with the plain diode reference and 0.70 UI with the replica reference, and tt stays error-free with 0.81 to 0.82 UI (prbs5g, schematic). A narrower summer pulse than the buffer bench's 150 ps is the limit, so the fix lies in the buffer's speed or in a stronger summer pulse.

@@ -20,7 +20,7 @@ MIRROR_GM_ID = 4.0
 
 # Inverters on vddd, widths in um
 FIRST_NMOS_UM = 4.0
-FIRST_PMOS_RATIO = 1.1
+FIRST_PMOS_RATIO = 1.25
 SECOND_NMOS_UM = 8.0
 SECOND_PMOS_RATIO = 1.5
 
@@ -74,7 +74,7 @@ def devices(tables):
         Mos(CELL, "M12", "nmos", FIRST_NMOS_UM, SIGNAL_L_UM, fingers(FIRST_NMOS_UM, 1.0),
             "first inverter, sized against the stage node's slew"),
         Mos(CELL, "M13", "pmos", first_pmos, SIGNAL_L_UM, fingers(first_pmos, 1.0),
-            f"{FIRST_PMOS_RATIO:g}:1 centres the threshold between a weak one and a weak zero"),
+            "1.25:1 raises the threshold to even out the stage node's slower fall"),
         Mos(CELL, "M14", "nmos", SECOND_NMOS_UM, SIGNAL_L_UM, fingers(SECOND_NMOS_UM, 1.0),
             "output inverter into the flip-flop D pin and 20 fF"),
         Mos(CELL, "M15", "pmos", second_pmos, SIGNAL_L_UM, fingers(second_pmos, 1.0),

@@ -27,8 +27,11 @@ def divider():
 
 
 def bias_ohm():
-    """Resistor from each path input to the centre tap, for the coupling time constant."""
-    return TIME_CONSTANT_S / (SERIES_F + PATH_INPUT_F)
+    """Resistor from each path input to the centre tap, for the coupling time constant.
+
+    The two centre resistors in parallel sit in series with it, so their share is taken off.
+    """
+    return TIME_CONSTANT_S / (SERIES_F + PATH_INPUT_F) - CENTRE_OHM / 2
 
 
 def plate_f():
