@@ -81,7 +81,12 @@ Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, 
 Replica level taken from vbn latched at full current
 ----------------------------------------------------
 
-The first replica reference set the gate of its replica device from a vbn mirror into a resistor. That closed a loop with a second stable state, in which a high vbn starved the replica device through the lower level and so raised vbn further. The oppoint bench at ss_hot and ss_cold found every tail at several times its design current. The level now comes from a resistor divider of vdda, which has no such state. With the replica device at gm/ID of 12, every tail that is in saturation stays within -7% to +4% of design at ss_hot and ss_cold (oppoint bench, schematic), where the plain diode gave -10% to -18%. At ff_cold the divider sits lower than a CML common mode, so tails run 6% to 15% high.
+The first replica reference set the gate of its replica device from a vbn mirror into a resistor. That closed a loop with a second stable state, in which a high vbn starved the replica device through the lower level and so raised vbn further. The oppoint bench at ss_hot and ss_cold found every tail at several times its design current. The level now comes from a resistor divider of vdda, which has no such state. With the replica device at gm/ID of 12, every tail that is in saturation stays within -4% to +4% of design at ss_hot and ss_cold (oppoint bench, schematic), where the plain diode gave -10% to -18%. At ff_cold the reference's drain cannot rise above its own gate (about 0.38 V) while the tails sit at 0.4 to 0.5 V, so tails run 6% to 15% high, about 1.5% more than with the plain diode.
+
+Bias line slow at power-up
+--------------------------
+
+The gates of every vbn tail hold about 10 pF, which the 50 uA reference charges alone. In the coupling bench vbn was still rising at 100 ns after power-up at ss_cold, and the pre-amp's common mode with it, so path_coupling's inputs followed a moving centre tap. A line driver was tried: a copy of the reference, six units wide, fed a PMOS mirror into a six-unit line diode with its own replica. The coupling bench then settled within 1 mV in 41 ns at tt and 47 ns at ss_cold, but the tails ran 15% to 25% high at ff_cold, with a cascoded PMOS mirror too. The copy keeps its replica V_DS of about 0.6 V at ff_cold, while the reference diode's drain cannot rise above its own gate (about 0.38 V), so the copy carries more than the reference. The plain replica reference is kept, and the start-up time stays a listed case.
 
 Pre-amp bandwidth against tail headroom
 ---------------------------------------
