@@ -18,15 +18,15 @@ XR4 vdda second_p vss rppd w=2u l=2.82u b=0 ; 400 ohm, 0.3 V drop keeps the next
 
 * Mirror stage
 * The gain stages switch this pair fully, so its tail can leave saturation near the crossing without moving the edges.
-XM7 mirror second_p tail_stage vss sg13_lv_nmos w=6.93u l=0.13u ng=3 as=1.663e-12 ad=1.663e-12 ps=1.068e-05 pd=1.068e-05 ; gm/ID 5 at 0.75 mA, small gate load on the second gain stage
-XM8 stage second_n tail_stage vss sg13_lv_nmos w=6.93u l=0.13u ng=3 as=1.663e-12 ad=1.663e-12 ps=1.068e-05 pd=1.068e-05 ; gm/ID 5 at 0.75 mA, small gate load on the second gain stage
-XM9 mirror mirror vdda vdda sg13_lv_pmos w=10.6u l=0.13u ng=4 as=2.809e-12 ad=2.014e-12 ps=1.802e-05 pd=1.212e-05 ; gm/ID 4 at 0.75 mA, fast mirror pole
-XM10 stage mirror vdda vdda sg13_lv_pmos w=10.6u l=0.13u ng=4 as=2.809e-12 ad=2.014e-12 ps=1.802e-05 pd=1.212e-05 ; gm/ID 4 at 0.75 mA, fast mirror pole
-XM11 tail_stage vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; 1.5 mA vbn mirror tail
+XM7 mirror second_p tail_stage vss sg13_lv_nmos w=13.86u l=0.13u ng=6 as=3.326e-12 ad=2.633e-12 ps=2.136e-05 pd=1.614e-05 ; gm/ID 5 at 1.5 mA, small gate load on the second gain stage
+XM8 stage second_n tail_stage vss sg13_lv_nmos w=13.86u l=0.13u ng=6 as=3.326e-12 ad=2.633e-12 ps=2.136e-05 pd=1.614e-05 ; gm/ID 5 at 1.5 mA, small gate load on the second gain stage
+XM9 mirror mirror vdda vdda sg13_lv_pmos w=21.2u l=0.13u ng=8 as=4.823e-12 ad=4.028e-12 ps=3.014e-05 pd=2.424e-05 ; gm/ID 4 at 1.5 mA, fast mirror pole
+XM10 stage mirror vdda vdda sg13_lv_pmos w=21.2u l=0.13u ng=8 as=4.823e-12 ad=4.028e-12 ps=3.014e-05 pd=2.424e-05 ; gm/ID 4 at 1.5 mA, fast mirror pole
+XM11 tail_stage vbn vss vss sg13_lv_nmos w=638.4u l=0.5u ng=240 as=1.221e-10 ad=1.213e-10 ps=0.0007355 pd=0.0007296 ; 3 mA vbn mirror tail, slews the stage node through weak pulses
 
 * Inverters
-XM12 middle stage vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06e-12 ad=7.6e-13 ps=8.12e-06 pd=5.52e-06 ; first inverter, sized against the stage node's slew
-XM13 middle stage vddd vddd sg13_lv_pmos w=5u l=0.13u ng=5 as=1.1e-12 ad=1.1e-12 ps=8.2e-06 pd=8.2e-06 ; 1.25:1 raises the threshold to even out the stage node's slower fall
+XM12 middle stage vss vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44e-12 ad=1.14e-12 ps=1.088e-05 pd=8.28e-06 ; first inverter, sized against the stage node's slew
+XM13 middle stage vddd vddd sg13_lv_pmos w=6.93u l=0.13u ng=7 as=1.465e-12 ad=1.465e-12 ps=1.088e-05 pd=1.088e-05 ; 1.15:1 evens out the stage node's rise and fall
 XM14 out middle vss vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; output inverter into the flip-flop D pin and 20 fF
 XM15 out middle vddd vddd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; 1.5:1 for equal output edges
 .ends cml2cmos

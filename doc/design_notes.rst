@@ -131,4 +131,4 @@ The weak pulse is the narrower of the output pulses for a weak one and a weak ze
 One bit lost at rx_out at ss_hot with path_coupling
 ---------------------------------------------------
 
-With path_coupling in the receiver, prbs5g at ss_hot reads one error at rx_out while the summer output has none. The lost bit is an isolated one inside 10101001 whose summer pulse reaches only 74 mV for 139 ps, which the buffer does not pass. The summer eye is 0.76 UI with the plain diode reference and 0.70 UI with the replica reference, and tt stays error-free with 0.81 to 0.82 UI (prbs5g, schematic). A narrower summer pulse than the buffer bench's 150 ps is the limit, so the fix lies in the buffer's speed or in a stronger summer pulse.
+With path_coupling in the receiver, prbs5g at ss_hot read one error at rx_out while the summer output had none. The lost bit was an isolated one inside 10101001 whose summer pulse reached only 74 mV for 139 ps, which the buffer did not pass. The summer eye was 0.76 UI with the plain diode reference and 0.70 UI with the replica reference. The mirror stage now runs at 3 mA instead of 1.5 mA, with the first inverter at 6 um and 1.15:1, so the stage node slews through the weak pulses. The buffer bench then reads a weak pulse of 96 ps at ss_hot (63 ps before), duty-cycle errors of 0.003 to 0.047 UI and delays of 100 to 166 ps over the corners, and prbs5g is error-free at all four corners with summer eyes of 0.70 to 0.87 UI (schematic). The buffer draws about 1 mA more at tt. A mirror stage at 4 mA with an 8 um inverter gave no further gain and 0.067 UI of duty-cycle error at ss_hot.

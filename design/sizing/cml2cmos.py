@@ -14,13 +14,13 @@ SECOND_TAIL_A = 1.5e-3
 LOAD_WIDTH_UM = 2.0
 
 # Mirror stage
-STAGE_TAIL_A = 1.5e-3
+STAGE_TAIL_A = 3.0e-3
 STAGE_GM_ID = 5.0
 MIRROR_GM_ID = 4.0
 
 # Inverters on vddd, widths in um
-FIRST_NMOS_UM = 4.0
-FIRST_PMOS_RATIO = 1.25
+FIRST_NMOS_UM = 6.0
+FIRST_PMOS_RATIO = 1.15
 SECOND_NMOS_UM = 8.0
 SECOND_PMOS_RATIO = 1.5
 
@@ -60,8 +60,9 @@ def devices(tables):
     first_pmos = FIRST_NMOS_UM * FIRST_PMOS_RATIO
     second_pmos = SECOND_NMOS_UM * SECOND_PMOS_RATIO
 
-    stage_reason = f"gm/ID {STAGE_GM_ID:g} at 0.75 mA, small gate load on the second gain stage"
-    mirror_reason = f"gm/ID {MIRROR_GM_ID:g} at 0.75 mA, fast mirror pole"
+    side_ma = STAGE_TAIL_A / 2 * 1e3
+    stage_reason = f"gm/ID {STAGE_GM_ID:g} at {side_ma:g} mA, small gate load on the second gain stage"
+    mirror_reason = f"gm/ID {MIRROR_GM_ID:g} at {side_ma:g} mA, fast mirror pole"
     return [
         *gain_stage(tables, ("M1", "M2", "M3", "R1", "R2"), FIRST_TAIL_A),
         *gain_stage(tables, ("M4", "M5", "M6", "R3", "R4"), SECOND_TAIL_A),
@@ -70,11 +71,11 @@ def devices(tables):
         Mos(CELL, "M9", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
         Mos(CELL, "M10", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
         Mos(CELL, "M11", "nmos", tail_width_um(STAGE_TAIL_A), TAIL_L_UM, tail_fingers(STAGE_TAIL_A),
-            "1.5 mA vbn mirror tail"),
+            f"{STAGE_TAIL_A * 1e3:g} mA vbn mirror tail, slews the stage node through weak pulses"),
         Mos(CELL, "M12", "nmos", FIRST_NMOS_UM, SIGNAL_L_UM, fingers(FIRST_NMOS_UM, 1.0),
             "first inverter, sized against the stage node's slew"),
         Mos(CELL, "M13", "pmos", first_pmos, SIGNAL_L_UM, fingers(first_pmos, 1.0),
-            "1.25:1 raises the threshold to even out the stage node's slower fall"),
+            f"{FIRST_PMOS_RATIO:g}:1 evens out the stage node's rise and fall"),
         Mos(CELL, "M14", "nmos", SECOND_NMOS_UM, SIGNAL_L_UM, fingers(SECOND_NMOS_UM, 1.0),
             "output inverter into the flip-flop D pin and 20 fF"),
         Mos(CELL, "M15", "pmos", second_pmos, SIGNAL_L_UM, fingers(second_pmos, 1.0),
