@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from oppoint_post import Reading, mean_over_end, read_columns, worst_error, worst_margin  # noqa: E402
 from measure.waveform import TraceError  # noqa: E402
@@ -37,3 +38,15 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled.write_text(" time x\n 0 1\n 1e-9 nope\n 2e-9 3\n")
     with pytest.raises(TraceError):
         read_columns(garbled, ["x"])
+
+
+def test_probes_find_every_pre_amp_tail_at_its_design_current():
+    from oppoint_probes import tails
+    from design.sizing.preamp_stage import TAIL_A
+
+    found = {tail.label: tail for tail in tails()}
+    for stage in (1, 2, 3):
+        tail = found[f"xrx.xstage{stage}.tail"]
+        assert tail.design_a == pytest.approx(TAIL_A, rel=0.01)
+    assert "xrx.xbuffer.tail_stage" in found
+    assert not any(label.startswith("xrx.xbias.") for label in found)
