@@ -1,5 +1,8 @@
 * Operating point of every tail
 .include receiver_bench.spice
+
+* Copy every vbn tail beside the receiver
+* Each copy's drain is held at its tail's net, so only net names are needed and drawn blocks with renamed devices still read.
 .include ../build/oppoint/probes.spice
 
 * Hold the transmitter still
