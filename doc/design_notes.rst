@@ -128,7 +128,7 @@ mirror stage at 3 mA, first inverter 6 um at 1.15:1    118        166           
 the same with gain stages at gm/ID 10 and 0.2 V         not run    188           0           not run
 =====================================================  =========  ============  ==========  ===========================
 
-The weak pulse is the narrower of the output pulses for a weak one and a weak zero of 75 mV for 150 ps at the buffer input, at ss_hot. Rows marked (one) were run before the weak zero was added to the bench. The first inverter at 1.1:1 balances the weak one (75 ps) against the weak zero (99 ps), where 1.25:1 gives 63 ps and 110 ps, but it raises the duty-cycle error from 0.020 to 0.059 UI at ss_cold and from 0.059 to 0.079 UI at ff_cold, and prbs5g at ss_hot still loses the same bit. The last row is kept, as the next note describes.
+The weak pulse is the narrower of the output pulses for a weak one and a weak zero of 75 mV for 150 ps at the buffer input, at ss_hot. Rows marked (one) were run before the weak zero was added to the bench. The first inverter at 1.1:1 balances the weak one (75 ps) against the weak zero (99 ps), where 1.25:1 gives 63 ps and 110 ps, but it raises the duty-cycle error from 0.020 to 0.059 UI at ss_cold and from 0.059 to 0.079 UI at ff_cold, and prbs5g at ss_hot still loses the same bit. The row with the mirror stage at 3 mA is kept, as the next note describes.
 
 One bit lost at rx_out at ss_hot with path_coupling
 ---------------------------------------------------
