@@ -27,7 +27,6 @@ xbuffer sum_p sum_n rx_out vbn vdda vddd vss cml2cmos
 
 * Estimated wire loads
 * Input nodes carry about 30 um of Metal2 each, the pre-amp nets 20 um, and stage 3 fans out to both paths.
-* The coupling capacitors' bottom plates add about 3 fF of Metal5 to substrate on stage 3.
 XCwire_inp inp vss cparasitic c=4f
 XCwire_inn inn vss cparasitic c=4f
 XCwire_pre1_p pre1_p vss cparasitic c=3f
@@ -36,8 +35,6 @@ XCwire_pre2_p pre2_p vss cparasitic c=3f
 XCwire_pre2_n pre2_n vss cparasitic c=3f
 XCwire_pre3_p pre3_p vss cparasitic c=6f
 XCwire_pre3_n pre3_n vss cparasitic c=6f
-XCplate_pre3_p pre3_p vss cparasitic c=3f
-XCplate_pre3_n pre3_n vss cparasitic c=3f
 XCwire_path_p path_p vss cparasitic c=4f
 XCwire_path_n path_n vss cparasitic c=4f
 XCwire_hyst_p hyst_p vss cparasitic c=3f

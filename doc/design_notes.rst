@@ -87,3 +87,59 @@ Buffer lost bits of long runs at ss_hot
 ---------------------------------------
 
 The first run of the run-length bench at ss_hot, with the first cut's blocks and path_coupling added, gave 25 errors at rx_out while the summer output had none and an eye of 0.63 UI. The buffer is the block that loses the bits there, and the run-length row keeps the case in CI.
+Replica level taken from vbn latched at full current
+----------------------------------------------------
+
+The first replica reference set the gate of its replica device from a vbn mirror into a resistor. That closed a loop with a second stable state, in which a high vbn starved the replica device through the lower level and so raised vbn further. The oppoint bench at ss_hot and ss_cold found every tail at several times its design current. The level now comes from a resistor divider of vdda, which has no such state. With the replica device at gm/ID of 12, every tail that is in saturation stays within -4% to +4% of design at ss_hot and ss_cold (oppoint bench, schematic), where the plain diode gave -10% to -18%. At ff_cold the reference's drain cannot rise above its own gate (about 0.38 V) while the tails sit at 0.4 to 0.5 V, so tails run 6% to 15% high, about 1.5% more than with the plain diode.
+
+Bias line slow at power-up
+--------------------------
+
+The gates of every vbn tail hold about 10 pF, which the 50 uA reference charges alone. In the coupling bench vbn was still rising at 100 ns after power-up at ss_cold, and the pre-amp's common mode with it, so path_coupling's inputs followed a moving centre tap. A line driver was tried: a copy of the reference, six units wide, fed a PMOS mirror into a six-unit line diode with its own replica. The coupling bench then settled within 1 mV in 41 ns at tt and 47 ns at ss_cold, but the tails ran 15% to 25% high at ff_cold, with a cascoded PMOS mirror too. The copy keeps its replica V_DS of about 0.6 V at ff_cold, while the reference diode's drain cannot rise above its own gate (about 0.38 V), so the copy carries more than the reference. The plain replica reference is kept, and the start-up time stays a listed case.
+
+Pre-amp bandwidth against tail headroom
+---------------------------------------
+
+With path_coupling on stage 3, the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot (preamp bench, schematic), and its tails keep only 16 mV above V_DSsat there. A vbn tail needs about 200 mV of V_DS at ss_hot before its margin even starts, so the pair's V_GS must fall. A higher gm/ID lowers V_GS but also the fT, and the wider pair loads the stage before it. Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input. The attempts are listed below (ss_hot, schematic).
+
+=====================================  ======  ==========  =====  =================  =======================
+Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
+=====================================  ======  ==========  =====  =================  =======================
+first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
+gm/ID 10.5, 1.2 mA, 0.2 V              14.4    2.77        0.351  84                 not run
+gm/ID 9.6, 2.4 mA, 0.17 V              10.2    4.76        0.471  51                 transmitter short
+gm/ID 9.8, 1.2 mA, 0.18 V              11.2    3.68        0.431  51                 3 errors, rseries 174
+=====================================  ======  ==========  =====  =================  =======================
+
+The first row was run with the plain diode reference and the others with the replica reference, under which the first cut reads 9.6 dB, 4.39 GHz, a P of 0.486 and a stage-2 margin of -7 mV. The first cut is kept, because every variant with 50 mV of margin lost bandwidth or input signal.
+
+Wider pre-amp pairs starve the bench transmitter
+------------------------------------------------
+
+Stage 1 shares its cell with stages 2 and 3, so its input capacitance grows with every stage's pair. At 2.4 mA per stage each input node carried about 137 fF instead of 105 fF, and the termination fell from 669 to 512 ohm. In prbs5g at ss_hot the bench transmitter then fell short of 100 mVp-p at the pre-amp input, its calibration drove the series resistor below zero, and the run stopped. At 1.6 mA the same happened, and at 1.2 mA with gm/ID of 9.8 the calibration needed 174 ohm instead of 417 ohm. A stage 1 of its own, with a small pair, would remove this coupling between input loading and pre-amp bandwidth.
+
+Buffer mirror stage cannot keep its tail
+----------------------------------------
+
+The mirror stage of cml2cmos stacks the PMOS diode, the input pair and the tail under 1.08 V. In either resting state the conducting pair device pulls its drain towards the tail, because the PMOS diode at gm/ID of 4 takes up to 0.95 V at ss_hot. The tail then keeps 49 mV of V_DS against 201 mV of V_DSsat and carries 47% of its current (oppoint bench, ss_hot, schematic). Every variant that keeps the tail in saturation needs a large PMOS at a low V_SG and a large pair at a low V_GS, and their capacitance slows the stage node. The attempts below come from the buffer bench (delay and weak pulse) and the oppoint bench (worst margin of the buffer's tails), all on the schematic.
+
+=====================================================  =========  ============  ==========  ===========================
+Buffer                                                 Delay tt   Delay ss_hot  Weak pulse  Worst buffer tail margin
+=====================================================  =========  ============  ==========  ===========================
+first cut                                              126 ps     179 ps        63 ps       -152 mV
+gain gm/ID 11 at 0.2 V, pair gm/ID 12, PMOS gm/ID 10   227        265           not run     +78
+gain gm/ID 10 at 0.2 V, pair gm/ID 8, PMOS gm/ID 9     156        199           46 (one)    -15
+pair and PMOS at gm/ID 10, mirror stage at 0.75 mA     not run    234           0 (one)     +53
+three gain stages, pair and PMOS at gm/ID 10           not run    238           0           +52
+three gain stages, first-cut mirror stage              not run    198           57          -145
+first cut with the first inverter at 1.1:1             129        179           75          -152
+mirror stage at 3 mA, first inverter 6 um at 1.15:1    118        166           96          -152
+the same with gain stages at gm/ID 10 and 0.2 V         not run    188           0           not run
+=====================================================  =========  ============  ==========  ===========================
+
+The weak pulse is the narrower of the output pulses for a weak one and a weak zero of 75 mV for 150 ps at the buffer input, at ss_hot. Rows marked (one) were run before the weak zero was added to the bench. The first inverter at 1.1:1 balances the weak one (75 ps) against the weak zero (99 ps), where 1.25:1 gives 63 ps and 110 ps, but it raises the duty-cycle error from 0.020 to 0.059 UI at ss_cold and from 0.059 to 0.079 UI at ff_cold, and prbs5g at ss_hot still loses the same bit. The row with the mirror stage at 3 mA is kept, as the next note describes.
+
+One bit lost at rx_out at ss_hot with path_coupling
+---------------------------------------------------
+
+With path_coupling in the receiver, prbs5g at ss_hot read one error at rx_out while the summer output had none. The lost bit was an isolated one inside 10101001 whose summer pulse reached only 74 mV for 139 ps, which the buffer did not pass. The summer eye was 0.76 UI with the plain diode reference and 0.70 UI with the replica reference. The mirror stage now runs at 3 mA instead of 1.5 mA, with the first inverter at 6 um and 1.15:1, so the stage node slews through the weak pulses. The buffer bench then reads a weak pulse of 96 ps at ss_hot (63 ps before), duty-cycle errors of 0.003 to 0.047 UI and delays of 100 to 166 ps over the corners, and prbs5g is error-free at all four corners with summer eyes of 0.70 to 0.87 UI (schematic). The buffer draws about 1 mA more at tt. A mirror stage at 4 mA with an 8 um inverter gave no further gain and 0.067 UI of duty-cycle error at ss_hot.
