@@ -1,63 +1,56 @@
 * Latch and linear path delay match
-.param peak=0.1 tau=70p
-
-* Supply and bias
-Vsupply vdda 0 {vdd}
-Vdigital vddd 0 {vddd}
-Ibias vdda ibias 50u
-Rbias vdda ibias 1meg
-Xbias ibias vbn vdda 0 bias
-
-* Pulses of the channel, a negative one to set the latch low and then a positive one
-Vcm cm 0 {vdd-0.2}
-Vpulsep sourcep cm EXP(0 {-peak/2} 0.5n 8p 0.52n {tau})
-Vsecondp pulsep sourcep EXP(0 {peak/2} 2n 8p 2.02n {tau})
-Vpulsen cm sourcen EXP(0 {-peak/2} 0.5n 8p 0.52n {tau})
-Vsecondn sourcen pulsen EXP(0 {peak/2} 2n 8p 2.02n {tau})
-Rsourcep pulsep drivep 150
-Rsourcen pulsen driven 150
-
-* Stage 3 of the pre-amp drives both paths
-Xdriver drivep driven inp inn vbn vdda 0 preamp_stage
-Xhyst inp inn hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
-Xlin inp inn lin_n lin_p lin_p lin_n vbn vdda 0 lin
-Xsummer hyst_p hyst_n lin_p lin_n sump sumn vbn vdda 0 summer
-Xbuffer sump sumn rx_out vbn vdda vddd 0 cml2cmos
+.include paths_bench.spice
 
 .control
-save v(inp) v(inn) v(hyst_p) v(hyst_n) v(lin_p) v(lin_n) v(sump) v(sumn)
-tran 1p 3.5n 0 1p
+save inp inn path_p path_n hyst_p hyst_n lin_p lin_n sum_p sum_n
+
+* Scale the pulse pair to 100 mVp-p at the pre-amp input
+alterparam hold = 200u
+reset
+tran 2p 2.6n 0 2p
 let vin = v(inp) - v(inn)
+meas tran top max vin from=1.4n to=2.6n
+meas tran bottom min vin from=1.4n to=2.6n
+let calibrated = 0.06 * 0.1 / (top - bottom)
+set full_peak = $&calibrated
+
+* Run the same pulse pair as the latch bench, so hyst sees the real overdrive P - T_pulse
+alterparam peak = $full_peak
+reset
+tran 1p 3n 0 1p
+let vin = v(inp) - v(inn)
+let vpath = v(path_p) - v(path_n)
 let vhyst = v(hyst_p) - v(hyst_n)
 let vlin = v(lin_p) - v(lin_n)
-let vsum = v(sump) - v(sumn)
-
-* Find the positive pulse at the path inputs and at the linear output
-meas tran input_peak max vin from=1.9n to=2.5n
-meas tran lin_peak max vlin from=1.9n to=2.6n
-let input_half = input_peak / 2
-meas tran lin_start find vlin at=1.95n
-let lin_half = (lin_peak + lin_start) / 2
-meas tran time_in when vin=input_half rise=1 from=1.9n
-meas tran time_lin when vlin=lin_half rise=1 from=1.9n
-meas tran time_hyst when vhyst=0 rise=1 from=1.9n
-meas tran time_sum when vsum=0 rise=1 from=1.9n
-
-* The summer adds the same delay to both paths, so the match is taken at the path outputs
-if (time_in > 0) & (time_hyst > time_in) & (time_lin > time_in) & (time_sum > time_in)
-  let input_peak_mv = 1000 * input_peak
-  let delay_hyst_ps = 1e12 * (time_hyst - time_in)
-  let delay_lin_ps = 1e12 * (time_lin - time_in)
-  let delay_difference_ps = delay_hyst_ps - delay_lin_ps
-  let latency_ps = 1e12 * (time_sum - time_in)
-  echo "input_peak_mv = $&input_peak_mv"
-  echo "delay_hyst_ps = $&delay_hyst_ps"
-  echo "delay_lin_ps = $&delay_lin_ps"
-  echo "delay_difference_ps = $&delay_difference_ps"
-  echo "latency_ps = $&latency_ps"
-else
-  echo "paths: the latch did not flip on the positive pulse"
+let vsum = v(sum_p) - v(sum_n)
+meas tran top max vin from=1.4n to=3n
+meas tran bottom min vin from=1.4n to=3n
+meas tran rest_hyst find vhyst at=1.45n
+meas tran path_rest find vpath at=1.45n
+meas tran path_top max vpath from=1.45n to=1.75n
+meas tran lin_rest find vlin at=1.45n
+meas tran lin_top max vlin from=1.45n to=1.8n
+let path_half = path_rest + (path_top - path_rest) / 2
+let lin_half = lin_rest + (lin_top - lin_rest) / 2
+meas tran time_in when vpath=path_half rise=1 from=1.45n
+meas tran time_hyst when vhyst=0 rise=1 from=1.45n
+meas tran time_lin when vlin=lin_half rise=1 from=1.45n
+meas tran time_sum when vsum=0 rise=1 from=1.45n
+if rest_hyst > -0.1
+  echo "paths: the latch was not low before the pulse"
   quit 1
 end
+
+* The summer adds the same delay to both paths, so the match is taken at the path outputs
+let vin_pp_mv = 1000 * (top - bottom)
+let delay_hyst_ps = 1e12 * (time_hyst - time_in)
+let delay_lin_ps = 1e12 * (time_lin - time_in)
+let delay_difference_ps = delay_hyst_ps - delay_lin_ps
+let latency_ps = 1e12 * (time_sum - time_in)
+echo "vin_pp_mv = $&vin_pp_mv"
+echo "delay_hyst_ps = $&delay_hyst_ps"
+echo "delay_lin_ps = $&delay_lin_ps"
+echo "delay_difference_ps = $&delay_difference_ps"
+echo "latency_ps = $&latency_ps"
 .endc
 .end

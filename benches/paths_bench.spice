@@ -1,0 +1,60 @@
+* Pre-amp, coupling and both paths under a pulse pair
+.param peak=0.06 second=1 hold=0 offset=0
+
+* Supplies and bias
+Vsupply_a vdda_src 0 {vdd}
+Ra vdda_src vdda 0.1
+Vsupply_d vddd_src 0 {vddd}
+Rd vddd_src vddd 0.1
+Ibias vdda ibias 50u
+Rbias vdda ibias 1meg
+xbias ibias vbn vdda 0 bias
+
+* One-bit pulse pair of the channel, a rising edge at 1.5 ns and a falling one a bit later
+* offset is a DC differential input for the gain sweep, and 0 V in every transient.
+Vcm cm 0 {vdd-0.2}
+Vfirstp firstp cm EXP(0 {peak/2} 1.5n 8p 1.52n 70p)
+Vsecondp secondp firstp EXP(0 {-second*peak/2} 1.7n 8p 1.72n 70p)
+Voffset sourcep secondp DC {offset/2}
+Vfirstn cm firstn EXP(0 {peak/2} 1.5n 8p 1.52n 70p)
+Vsecondn firstn secondn EXP(0 {-second*peak/2} 1.7n 8p 1.72n 70p)
+Voffsetn secondn sourcen DC {offset/2}
+Rsourcep sourcep inp 150
+Rsourcen sourcen inn 150
+
+* Pre-amp and coupling as in the receiver
+xstage1 inp inn pre1_p pre1_n vbn vdda 0 preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda 0 preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda 0 preamp_stage
+xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
+
+* Both paths, summer and buffer
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
+xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda 0 summer
+xbuffer sum_p sum_n rx_out vbn vdda vddd 0 cml2cmos
+Cload rx_out 0 22f
+
+* Wire loads of the top level
+XCwire_pre1_p pre1_p 0 cparasitic c=3f
+XCwire_pre1_n pre1_n 0 cparasitic c=3f
+XCwire_pre2_p pre2_p 0 cparasitic c=3f
+XCwire_pre2_n pre2_n 0 cparasitic c=3f
+XCwire_pre3_p pre3_p 0 cparasitic c=9f
+XCwire_pre3_n pre3_n 0 cparasitic c=9f
+XCwire_path_p path_p 0 cparasitic c=4f
+XCwire_path_n path_n 0 cparasitic c=4f
+XCwire_hyst_p hyst_p 0 cparasitic c=3f
+XCwire_hyst_n hyst_n 0 cparasitic c=3f
+XCwire_lin_p lin_p 0 cparasitic c=3f
+XCwire_lin_n lin_n 0 cparasitic c=3f
+XCwire_sum_p sum_p 0 cparasitic c=3f
+XCwire_sum_n sum_n 0 cparasitic c=3f
+
+* Quasi-static input, a current through path_coupling's own bias resistors
+Iinject path_n path_p DC 0
+
+* Start the transients latched low
+* The operating point of a symmetric latch is metastable, so a current into the outputs holds it low and is released before the pulse, far from the input.
+Ihold hyst_p hyst_n PWL(0 {hold} 0.4n {hold} 1.1n 0)
+
