@@ -28,4 +28,10 @@ XR3 driven outn vss rppd w=10u l=0.57u b=0 ; RL2, between gm2 drain and the outp
 XR4 drivep outp vss rppd w=10u l=0.57u b=0 ; RL2, between gm2 drain and the output tap, 22 ohm
 XR5 vdda outn vss rppd w=4u l=6.15u b=0 ; RL3, 0.25 V output common-mode drop, 417 ohm
 XR6 vdda outp vss rppd w=4u l=6.15u b=0 ; RL3, 0.25 V output common-mode drop, 417 ohm
+
+* Kickback neutralisation
+* Each capacitor copies gm1's Cgd from a latch node to the other side's gate.
+* Without them a flip leaves charge on the paths' input, which path_coupling holds for its time constant.
+XC1 latp inp cap_cmim w=1.46u l=1.46u ; 3.4 fF, gm1 Cgd, cancels the kickback onto the paths' input
+XC2 latn inn cap_cmim w=1.46u l=1.46u ; 3.4 fF, gm1 Cgd, cancels the kickback onto the paths' input
 .ends hyst

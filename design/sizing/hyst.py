@@ -1,7 +1,7 @@
 """Hysteresis latch sizing"""
 import math
 
-from .bias import TAIL_L_UM, tail_fingers, tail_width_um
+from .bias import TAIL_L_UM, cmim_side_um, tail_fingers, tail_width_um
 from .devices import Mos, Passive
 
 SIGNAL_L_UM = 0.13
@@ -25,6 +25,7 @@ TARGETS = {
     "tap_fraction": 0.05,
     "resistor_width_um": 4.0,
     "tap_width_um": 10.0,
+    "neutralise": True,
 }
 
 
@@ -84,6 +85,15 @@ def latch_stage(cell, targets, tables):
     ]:
         devices.append(Passive(cell, name, "rppd", body_width, rppd_length(value, body_width),
                                f"{reason}, {value:.0f} ohm"))
+
+    # Cancel gm1's Cgd with a capacitor from the opposite latch node
+    if targets.get("neutralise"):
+        gm1 = devices[0]
+        cgd = tables["nmos"].at_gm_id(SIGNAL_L_UM, targets["input_gm_id"])["cgd_per_um"] * gm1.w_um
+        side = cmim_side_um(cgd)
+        for name in ["C1", "C2"]:
+            devices.append(Passive(cell, name, "cap_cmim", side, side,
+                                   f"{cgd * 1e15:.1f} fF, gm1 Cgd, cancels the kickback onto the paths' input"))
     return devices
 
 

@@ -5,7 +5,7 @@ from .hyst import LOAD_DROP_V, pair, rppd_length, tail
 TARGETS = {
     "hyst_current": 1.5e-3,
     "hyst_gm_id": 8.0,
-    "lin_current": 1.0e-3,
+    "lin_current": 0.9e-3,
     "lin_gm_id": 10.0,
     "resistor_width_um": 4.0,
 }
