@@ -36,9 +36,29 @@ Rhold_i cm hold_i 150
 Xsummer_i hold_i hold_i outp_i outn_i sump_i sumn_i vbn vdda 0 summer
 Xbuffer_i sump_i sumn_i rx_out_i vbn vdda vddd 0 cml2cmos
 
+* Closed loop on a third copy for lin's own gain and bandwidth
+Vdrivep_c cm drivep_c DC 0 AC 0.5
+Vdriven_c cm driven_c DC 0 AC 0.5 180
+Rsourcep_c drivep_c stagep_c 150
+Rsourcen_c driven_c stagen_c 150
+Xdriver_c stagep_c stagen_c inp_c inn_c vbn vdda 0 preamp_stage
+Xlin_c inp_c inn_c outn_c outp_c outp_c outn_c vbn vdda 0 lin
+Rhold_c cm hold_c 150
+Xsummer_c hold_c hold_c outp_c outn_c sump_c sumn_c vbn vdda 0 summer
+Xbuffer_c sump_c sumn_c rx_out_c vbn vdda vddd 0 cml2cmos
+
 .control
-save v(outp_v) v(outn_v) v(fbp_v) v(fbn_v) i(vsensep) i(vsensen)
+save v(outp_v) v(outn_v) v(fbp_v) v(fbn_v) i(vsensep) i(vsensen) v(inp_c) v(inn_c) v(outp_c) v(outn_c)
 ac dec 40 10meg 200g
+
+* Read lin's gain and its 3 dB bandwidth
+let closed_db = db((v(outp_c) - v(outn_c)) / (v(inp_c) - v(inn_c)))
+meas ac gain_db find closed_db at=10meg
+let corner_db = gain_db - 3
+meas ac bandwidth_hz when closed_db=corner_db fall=1
+let bandwidth_ghz = bandwidth_hz / 1e9
+echo "gain_db = $&gain_db"
+echo "bandwidth_ghz = $&bandwidth_ghz"
 
 * Combine both injections into the loop gain
 let voltage_ratio = -(v(outn_v) - v(outp_v)) / (v(fbp_v) - v(fbn_v))
