@@ -15,8 +15,8 @@ RPPD_HEAD_OHM_UM = 70.0
 
 TARGETS = {
     "input_current": 0.6e-3,
-    "input_gm_id": 8.0,
-    "feedback_current": 0.245e-3,
+    "input_gm_id": 10.5,
+    "feedback_current": 0.28e-3,
     "feedback_gm_id": 10.0,
     "output_current": 1.2e-3,
     "output_gm_id": 9.0,
