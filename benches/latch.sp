@@ -60,9 +60,9 @@ meas tran lin_gm3_margin find lin_gm3_vector at=1.4n
 let lin_gm2_vector = v(xlin.tail2) - @n.xlin.xm9.nsg13_lv_nmos[vdss]
 meas tran lin_gm2_margin find lin_gm2_vector at=1.4n
 let summer_hyst_vector = v(xsummer.tail_hyst) - @n.xsummer.xm5.nsg13_lv_nmos[vdss]
-meas tran summer_hyst_ampsrgin find summer_hyst_vector at=1.4n
+meas tran summer_hyst_margin find summer_hyst_vector at=1.4n
 let summer_lin_vector = v(xsummer.tail_lin) - @n.xsummer.xm6.nsg13_lv_nmos[vdss]
-meas tran summer_lin_ampsrgin find summer_lin_vector at=1.4n
+meas tran summer_lin_margin find summer_lin_vector at=1.4n
 let tail_margin_mv = 1000 * hyst_gm1_margin
 if hyst_gm3_margin * 1000 < tail_margin_mv
   let tail_margin_mv = 1000 * hyst_gm3_margin
@@ -79,11 +79,11 @@ end
 if lin_gm2_margin * 1000 < tail_margin_mv
   let tail_margin_mv = 1000 * lin_gm2_margin
 end
-if summer_hyst_ampsrgin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * summer_hyst_ampsrgin
+if summer_hyst_margin * 1000 < tail_margin_mv
+  let tail_margin_mv = 1000 * summer_hyst_margin
 end
-if summer_lin_ampsrgin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * summer_lin_ampsrgin
+if summer_lin_margin * 1000 < tail_margin_mv
+  let tail_margin_mv = 1000 * summer_lin_margin
 end
 let hyst_tail_current = @n.xsummer.xm5.nsg13_lv_nmos[ids]
 let lin_tail_current = @n.xsummer.xm6.nsg13_lv_nmos[ids]

@@ -77,3 +77,38 @@ Lower gm/ID on gm2 collapsed the threshold at ss_hot
 ----------------------------------------------------
 
 Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, but T at ss_hot fell to 0.95 mV. The pair had less gain and its tail lost headroom at ss_hot, so the loop gain of the latch collapsed there, and raising the gm3 current to compensate raised T at tt far faster than at ss_hot. The pair went the other way, to gm/ID of 9, with less gm3 current.
+
+Latch thresholds measured behind the real pre-amp
+-------------------------------------------------
+
+The latch bench now drives hyst the way the receiver does, through three pre-amp stages and path_coupling, with lin, the summer and cml2cmos as its load. T comes from a DC sweep of a current through path_coupling's own bias resistors, up from the low state and back down from the high one, and is referred to the input by the pre-amp's DC gain from a DC sweep in the same deck. T_pulse is bisected in eight runs of a channel-like one-bit pulse pair. A symmetric latch has a metastable operating point, so a current into hyst's outputs sets the low state at the operating point and is released 0.4 ns before the pulse, far from the input. On the first cut the bench read T as 3.80 mV at tt, 2.37 mV at ss_hot, 4.42 mV at ss_cold and 4.06 mV at ff_cold, against 6.2 to 7.1 mV from the old ramp, and T_pulse as 16.8, 19.7, 14.7 and 15.3 mV (schematic, latch bench, every corner).
+
+Stronger latch misses one-bit pulses at ss_hot
+----------------------------------------------
+
+A latch with gm2 at gm/ID of 8, a 0.35 V output drop and a 0.32 mA gm3 tail held T between 10.4 and 12.0 mV at every corner, but its T_pulse was 23.7 mV at tt and it did not flip at all on the 100 mVp-p pulse at ss_hot (P of 30.3 mV). With the gm3 tail lowered to 0.26 mA (T of 6.2 to 7.1 mV) the receiver lost an isolated bit inside a 0101 run at ss_hot (prbs5g, 6 errors, eye 0 UI), where the smallest pulse at the paths' input is about 23 mV referred to the input. The latch node and the output node each settle in about 30 ps, and at ss_hot gm2's tail sits 67 mV below its V_DSsat and carries 0.94 mA instead of 1.2 mA, so regeneration is too slow for a pulse that stays near its peak for about 40 ps. The loop strength of the first cut was kept (T of 2.7 to 4.4 mV), because every stronger latch tried broke reception at ss_hot (trial sizings of the latch bench and prbs5g, schematic).
+
+Headroom-first latch is slower still
+------------------------------------
+
+Drops of 0.22 V at the latch node and 0.25 V at the output, with every pair at gm/ID of 10 to 12, put each tail of hyst and the summer 50 mV or more above V_DSsat at ss_hot, but T_pulse rose to 25.6 mV at tt at a T of 10 mV and passed P at ss_hot. A gm2 pair at gm/ID of 12 with a 0.28 V latch drop, which would clear gm2's tail, gave 46 errors in prbs5g at ss_hot. The wider pairs load the latch node more than the full tail current gains back (trial sizings, latch bench and prbs5g, schematic, ss_hot).
+
+Neutralising the Miller capacitance slowed the receiver
+-------------------------------------------------------
+
+Cross-coupled capacitors across gm2 and gm3 as well as gm1 lowered the summer eye at ss_hot from 0.76 to 0.71 UI, because each adds its own capacitance to the output node. Only the pair across gm1 is kept. On the first-cut latch it alone raised the eye at ss_hot to 0.82 UI and took the CML-to-CMOS errors there from 1 to 0 (trial sizing, prbs5g, schematic). In the committed cell it holds the baseline that a flip leaves on the paths' input to 0.07 to 0.67 mV, against 0.93 to 1.28 mV on the first cut (schematic, latch bench, every corner).
+
+Linear path below unity gain
+----------------------------
+
+lin's closed-loop gain read -2.4 to -3.6 dB over the corners, below the 0 to 6 dB target, because its feedback pair took 0.3 mA against a gm1·RL1 of about 1. The feedback tail went to 0.15 mA, gm2 to gm/ID of 7 and the output drop to 0.3 V, which gives 1.3 to 2.8 dB at 8.7 to 10.7 GHz. Its loop gain now stays below unity, so the loop bench prints a margin of 180 degrees (schematic, loop bench, every corner).
+
+Summer weight drifted above 0.7
+-------------------------------
+
+The summer's latch-pair tail leaves saturation at ss_hot and carried 1.30 mA against the linear tail's 0.92 mA, a weight of 0.70 at the edge of its range. The linear tail went from 1.0 to 0.9 mA, which gives 0.58 to 0.60 at every corner (schematic, latch bench).
+
+Latch offset above its budget
+-----------------------------
+
+hyst's own offset, the midpoint of its quasi-static thresholds with path_coupling blocking the pre-amp's offset, read 1.98 mV sigma referred to the input over 30 samples at tt, against 1.5 mV. Shifting one gate by 1 mV at a time moved the midpoint by 0.25 mV for gm1, 0.17 mV for gm2 and 0.08 mV for gm3, and a 1% shorter RL1 moved it by 0.50 mV. With the kit's mismatch of 3.9 mV·um over the square root of the gate area, gm1 at 1 um² was the largest share (about 1.4 mV), ahead of gm2 and gm3 (about 0.55 mV each). gm1 was widened from 7.8 to 17 um at the same current, with the gm3 tail raised from 0.245 to 0.28 mA to keep T, which gives 1.56 mV sigma (schematic, latch_offset bench, 30 samples at tt).
