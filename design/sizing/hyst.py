@@ -1,7 +1,7 @@
 """Hysteresis latch sizing"""
 import math
 
-from .bias import TAIL_L_UM, cmim_side_um, tail_fingers, tail_width_um
+from .bias import TAIL_L_UM, tail_fingers, tail_width_um
 from .devices import Mos, Passive
 
 SIGNAL_L_UM = 0.13
@@ -15,8 +15,8 @@ RPPD_HEAD_OHM_UM = 70.0
 
 TARGETS = {
     "input_current": 0.6e-3,
-    "input_gm_id": 10.5,
-    "feedback_current": 0.28e-3,
+    "input_gm_id": 9.0,
+    "feedback_current": 0.26e-3,
     "feedback_gm_id": 10.0,
     "output_current": 1.2e-3,
     "output_gm_id": 9.0,
@@ -25,7 +25,6 @@ TARGETS = {
     "tap_fraction": 0.05,
     "resistor_width_um": 4.0,
     "tap_width_um": 10.0,
-    "neutralise": True,
 }
 
 
@@ -85,15 +84,6 @@ def latch_stage(cell, targets, tables):
     ]:
         devices.append(Passive(cell, name, "rppd", body_width, rppd_length(value, body_width),
                                f"{reason}, {value:.0f} ohm"))
-
-    # Cancel gm1's Cgd with a capacitor from the opposite latch node
-    if targets.get("neutralise"):
-        gm1 = devices[0]
-        cgd = tables["nmos"].at_gm_id(SIGNAL_L_UM, targets["input_gm_id"])["cgd_per_um"] * gm1.w_um
-        side = cmim_side_um(cgd)
-        for name in ["C1", "C2"]:
-            devices.append(Passive(cell, name, "cap_cmim", side, side,
-                                   f"{cgd * 1e15:.1f} fF, gm1 Cgd, cancels the kickback onto the paths' input"))
     return devices
 
 
