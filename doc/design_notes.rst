@@ -86,17 +86,17 @@ The latch bench now drives hyst the way the receiver does, through three pre-amp
 Stronger latch misses one-bit pulses at ss_hot
 ----------------------------------------------
 
-A latch with gm2 at gm/ID of 8, a 0.35 V output drop and a 0.32 mA gm3 tail held T between 10.4 and 12.0 mV at every corner, but its T_pulse was 23.7 mV at tt and it did not flip at all on the 100 mVp-p pulse at ss_hot (P of 30.3 mV). With the gm3 tail lowered to 0.26 mA (T of 6.2 to 7.1 mV) the receiver lost an isolated bit inside a 0101 run at ss_hot (prbs5g, 6 errors, eye 0 UI), where the smallest pulse at the paths' input is about 23 mV referred to the input. The latch node and the output node each settle in about 30 ps, and at ss_hot gm2's tail sits 67 mV below its V_DSsat and carries 0.94 mA instead of 1.2 mA, so regeneration is too slow for a pulse that stays near its peak for about 40 ps. The loop strength of the first cut was kept (T of 2.7 to 4.4 mV), because every stronger latch tried broke reception at ss_hot (trial sizings of the latch bench and prbs5g, schematic).
+A latch with gm2 at gm/ID of 8, a 0.35 V output drop and a 0.32 mA gm3 tail held T between 10.4 and 12.0 mV at every corner, but its T_pulse was 23.7 mV at tt and it did not flip at all on the 100 mVp-p pulse at ss_hot (P of 30.3 mV). With the gm3 tail lowered to 0.26 mA (T of 6.2 to 7.1 mV) the receiver lost an isolated bit inside a 0101 run at ss_hot (prbs5g, 6 errors, eye 0 UI), where the smallest pulse at the paths' input is about 23 mV referred to the input. The latch node and the output node each settle in about 30 ps, and at ss_hot gm2's tail sits 67 mV below its V_DSsat and carries 0.94 mA instead of 1.2 mA, so regeneration is too slow for a pulse that stays near its peak for about 40 ps. The loop strength of the first cut was kept (T of 2.5 to 4.4 mV), because every stronger latch tried broke reception at ss_hot (trial sizings of the latch bench and prbs5g, schematic).
 
 Headroom-first latch is slower still
 ------------------------------------
 
 Drops of 0.22 V at the latch node and 0.25 V at the output, with every pair at gm/ID of 10 to 12, put each tail of hyst and the summer 50 mV or more above V_DSsat at ss_hot, but T_pulse rose to 25.6 mV at tt at a T of 10 mV and passed P at ss_hot. A gm2 pair at gm/ID of 12 with a 0.28 V latch drop, which would clear gm2's tail, gave 46 errors in prbs5g at ss_hot. The wider pairs load the latch node more than the full tail current gains back (trial sizings, latch bench and prbs5g, schematic, ss_hot).
 
-Neutralising the Miller capacitance slowed the receiver
--------------------------------------------------------
+Neutralising capacitors slowed the latch
+----------------------------------------
 
-Cross-coupled capacitors across gm2 and gm3 as well as gm1 lowered the summer eye at ss_hot from 0.76 to 0.71 UI, because each adds its own capacitance to the output node. Only the pair across gm1 is kept. On the first-cut latch it alone raised the eye at ss_hot to 0.82 UI and took the CML-to-CMOS errors there from 1 to 0 (trial sizing, prbs5g, schematic). In the committed cell it holds the baseline that a flip leaves on the paths' input to 0.07 to 0.67 mV, against 0.93 to 1.28 mV on the first cut (schematic, latch bench, every corner).
+Cross-coupled capacitors that copy a pair's Cgd were tried across gm1, gm2 and gm3. Those across gm2 and gm3 lowered the summer eye at ss_hot from 0.76 to 0.71 UI (trial sizing, prbs5g, schematic). The pair across gm1 alone cut the baseline b from 0.93 to 1.28 mV to 0.07 to 0.67 mV (latch bench, every corner), but at 80 mVp-p at tt it narrowed the summer eye from 0.66 to 0.35 UI and gave 2 errors at rx_out (prbs5g with the amplitude set to 80 mVp-p, schematic), because each capacitor adds to the latch node. Every neutralising capacitor was removed. b is now 1.1 to 1.5 mV, inside its 2 mV budget (schematic, latch bench, every corner).
 
 Linear path below unity gain
 ----------------------------
@@ -111,4 +111,4 @@ The summer's latch-pair tail leaves saturation at ss_hot and carried 1.30 mA aga
 Latch offset above its budget
 -----------------------------
 
-hyst's own offset, the midpoint of its quasi-static thresholds with path_coupling blocking the pre-amp's offset, read 1.98 mV sigma referred to the input over 30 samples at tt, against 1.5 mV. Shifting one gate by 1 mV at a time moved the midpoint by 0.25 mV for gm1, 0.17 mV for gm2 and 0.08 mV for gm3, and a 1% shorter RL1 moved it by 0.50 mV. With the kit's mismatch of 3.9 mV·um over the square root of the gate area, gm1 at 1 um² was the largest share (about 1.4 mV), ahead of gm2 and gm3 (about 0.55 mV each). gm1 was widened from 7.8 to 17 um at the same current, with the gm3 tail raised from 0.245 to 0.28 mA to keep T, which gives 1.56 mV sigma (schematic, latch_offset bench, 30 samples at tt).
+hyst's own offset, the midpoint of its quasi-static thresholds with path_coupling blocking the pre-amp's offset, read 1.98 mV sigma referred to the input over 30 samples at tt, against 1.5 mV. Shifting one gate by 1 mV at a time moved the midpoint by 0.25 mV for gm1, 0.17 mV for gm2 and 0.08 mV for gm3, and a 1% shorter RL1 moved it by 0.50 mV. With the kit's threshold mismatch of 3.9 mV·um over the square root of the gate area, gm1 at 1 um² was the largest share (about 1.4 mV), ahead of gm2 and gm3 (about 0.55 mV each). A gm1 of 17 um gave 1.56 mV but one error at rx_out at ss_hot (trial sizing, prbs5g, schematic). gm1 is now 10.7 um at gm/ID of 9 with the gm3 tail at 0.26 mA, which gives 1.78 mV (schematic, latch_offset bench, 30 samples at tt).
