@@ -112,3 +112,8 @@ Latch offset above its budget
 -----------------------------
 
 hyst's own offset, the midpoint of its quasi-static thresholds with path_coupling blocking the pre-amp's offset, read 1.98 mV sigma referred to the input over 30 samples at tt, against 1.5 mV. Shifting one gate by 1 mV at a time moved the midpoint by 0.25 mV for gm1, 0.17 mV for gm2 and 0.08 mV for gm3, and a 1% shorter RL1 moved it by 0.50 mV. With the kit's threshold mismatch of 3.9 mV·um over the square root of the gate area, gm1 at 1 um² was the largest share (about 1.4 mV), ahead of gm2 and gm3 (about 0.55 mV each). A gm1 of 17 um gave 1.56 mV but one error at rx_out at ss_hot (trial sizing, prbs5g, schematic). gm1 is now 10.7 um at gm/ID of 9 with the gm3 tail at 0.26 mA, which gives 1.78 mV (schematic, latch_offset bench, 30 samples at tt).
+
+Untrimmed yield lost at ss_hot
+------------------------------
+
+prbs5g at 100 mVp-p on 30 fixed-seed mismatch samples was error-free at rx_out in 23 samples at tt and in none at ss_hot. At the summer output 25 and 12 samples were error-free. At ss_hot the latch holds a run only while its own offset stays below T of 2.5 mV, which is about 1.4 offset sigma, and a latch strong enough to raise T loses one-bit pulses there (see the notes above). Most samples that fail at rx_out but not at the summer show 3 to 16 errors, which points at the CML-to-CMOS buffer's own offset (schematic, prbs5g with 30 samples at tt and at ss_hot).
