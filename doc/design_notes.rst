@@ -102,8 +102,7 @@ Pre-amp bandwidth against tail headroom
 
 With path_coupling on stage 3, the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot (preamp bench, schematic), and its tails keep only 16 mV above V_DSsat there. A vbn tail needs about 200 mV of V_DS at ss_hot before its margin even starts, so the pair's V_GS must fall. A higher gm/ID lowers V_GS but also the fT, and the wider pair loads the stage before it. Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input. The attempts are listed below (ss_hot, schematic).
 
-=====================================  ======  ==========  =====  =================  =======================
-Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
+=====================================  ======  ==========  =====  =================  ================Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
 =====================================  ======  ==========  =====  =================  =======================
 first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
 gm/ID 10.5, 1.2 mA, 0.2 V              14.4    2.77        0.351  84                 not run
@@ -143,3 +142,43 @@ One bit lost at rx_out at ss_hot with path_coupling
 ---------------------------------------------------
 
 With path_coupling in the receiver, prbs5g at ss_hot read one error at rx_out while the summer output had none. The lost bit was an isolated one inside 10101001 whose summer pulse reached only 74 mV for 139 ps, which the buffer did not pass. The summer eye was 0.76 UI with the plain diode reference and 0.70 UI with the replica reference. The mirror stage now runs at 3 mA instead of 1.5 mA, with the first inverter at 6 um and 1.15:1, so the stage node slews through the weak pulses. The buffer bench then reads a weak pulse of 96 ps at ss_hot (63 ps before), duty-cycle errors of 0.003 to 0.047 UI and delays of 100 to 166 ps over the corners, and prbs5g is error-free at all four corners with summer eyes of 0.70 to 0.87 UI (schematic). The buffer draws about 1 mA more at tt. A mirror stage at 4 mA with an 8 um inverter gave no further gain and 0.067 UI of duty-cycle error at ss_hot.
+=======
+Latch thresholds measured behind the real pre-amp
+-------------------------------------------------
+
+The latch bench now drives hyst the way the receiver does, through three pre-amp stages and path_coupling, with lin, the summer and cml2cmos as its load. T comes from a DC sweep of a current through path_coupling's own bias resistors, up from the low state and back down from the high one, and is referred to the input by the pre-amp's DC gain from a DC sweep in the same deck. T_pulse is bisected in eight runs of a channel-like one-bit pulse pair. A symmetric latch has a metastable operating point, so a current into hyst's outputs sets the low state at the operating point and is released 0.4 ns before the pulse, far from the input. On the first cut the bench read T as 3.80 mV at tt, 2.37 mV at ss_hot, 4.42 mV at ss_cold and 4.06 mV at ff_cold, against 6.2 to 7.1 mV from the old ramp, and T_pulse as 16.8, 19.7, 14.7 and 15.3 mV (schematic, latch bench, every corner).
+
+Stronger latch misses one-bit pulses at ss_hot
+----------------------------------------------
+
+A latch with gm2 at gm/ID of 8, a 0.35 V output drop and a 0.32 mA gm3 tail held T between 10.4 and 12.0 mV at every corner, but its T_pulse was 23.7 mV at tt and it did not flip at all on the 100 mVp-p pulse at ss_hot (P of 30.3 mV). With the gm3 tail lowered to 0.26 mA (T of 6.2 to 7.1 mV) the receiver lost an isolated bit inside a 0101 run at ss_hot (prbs5g, 6 errors, eye 0 UI), where the smallest pulse at the paths' input is about 23 mV referred to the input. The latch node and the output node each settle in about 30 ps, and at ss_hot gm2's tail sits 67 mV below its V_DSsat and carries 0.94 mA instead of 1.2 mA, so regeneration is too slow for a pulse that stays near its peak for about 40 ps. The loop strength of the first cut was kept (T of 2.5 to 4.4 mV), because every stronger latch tried broke reception at ss_hot (trial sizings of the latch bench and prbs5g, schematic).
+
+Headroom-first latch is slower still
+------------------------------------
+
+Drops of 0.22 V at the latch node and 0.25 V at the output, with every pair at gm/ID of 10 to 12, put each tail of hyst and the summer 50 mV or more above V_DSsat at ss_hot, but T_pulse rose to 25.6 mV at tt at a T of 10 mV and passed P at ss_hot. A gm2 pair at gm/ID of 12 with a 0.28 V latch drop, which would clear gm2's tail, gave 46 errors in prbs5g at ss_hot. The wider pairs load the latch node more than the full tail current gains back (trial sizings, latch bench and prbs5g, schematic, ss_hot).
+
+Neutralising capacitors slowed the latch
+----------------------------------------
+
+Cross-coupled capacitors that copy a pair's Cgd were tried across gm1, gm2 and gm3. Those across gm2 and gm3 lowered the summer eye at ss_hot from 0.76 to 0.71 UI (trial sizing, prbs5g, schematic). The pair across gm1 alone cut the baseline b from 0.93 to 1.28 mV to 0.07 to 0.67 mV (latch bench, every corner), but at 80 mVp-p at tt it narrowed the summer eye from 0.66 to 0.35 UI and gave 2 errors at rx_out (prbs5g with the amplitude set to 80 mVp-p, schematic), because each capacitor adds to the latch node. Every neutralising capacitor was removed. b is now 1.1 to 1.5 mV, inside its 2 mV budget (schematic, latch bench, every corner).
+
+Linear path below unity gain
+----------------------------
+
+lin's closed-loop gain read -2.4 to -3.6 dB over the corners, below the 0 to 6 dB target, because its feedback pair took 0.3 mA against a gm1·RL1 of about 1. The feedback tail went to 0.15 mA, gm2 to gm/ID of 7 and the output drop to 0.3 V, which gives 1.3 to 2.8 dB at 8.7 to 10.7 GHz. Its loop gain now stays below unity, so the loop bench prints a margin of 180 degrees (schematic, loop bench, every corner).
+
+Summer weight drifted above 0.7
+-------------------------------
+
+The summer's latch-pair tail leaves saturation at ss_hot and carried 1.30 mA against the linear tail's 0.92 mA, a weight of 0.70 at the edge of its range. The linear tail went from 1.0 to 0.9 mA, which gives 0.58 to 0.60 at every corner (schematic, latch bench).
+
+Latch offset above its budget
+-----------------------------
+
+hyst's own offset, the midpoint of its quasi-static thresholds with path_coupling blocking the pre-amp's offset, read 1.98 mV sigma referred to the input over 30 samples at tt, against 1.5 mV. Shifting one gate by 1 mV at a time moved the midpoint by 0.25 mV for gm1, 0.17 mV for gm2 and 0.08 mV for gm3, and a 1% shorter RL1 moved it by 0.50 mV. With the kit's threshold mismatch of 3.9 mV·um over the square root of the gate area, gm1 at 1 um² was the largest share (about 1.4 mV), ahead of gm2 and gm3 (about 0.55 mV each). A gm1 of 17 um gave 1.56 mV but one error at rx_out at ss_hot (trial sizing, prbs5g, schematic). gm1 is now 10.7 um at gm/ID of 9 with the gm3 tail at 0.26 mA, which gives 1.78 mV (schematic, latch_offset bench, 30 samples at tt).
+
+Untrimmed yield lost at ss_hot
+------------------------------
+
+prbs5g at 100 mVp-p on 30 fixed-seed mismatch samples was error-free at rx_out in 23 samples at tt and in none at ss_hot. At the summer output 25 and 12 samples were error-free. At ss_hot the latch holds a run only while its own offset stays below T of 2.5 mV, which is about 1.4 offset sigma, and a latch strong enough to raise T loses one-bit pulses there (see the notes above). Most samples that fail at rx_out but not at the summer show 3 to 16 errors, which points at the CML-to-CMOS buffer's own offset (schematic, prbs5g with 30 samples at tt and at ss_hot).
