@@ -1,0 +1,437 @@
+"""Layout of hyst, lin and summer"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from design.size import all_devices  # noqa: E402
+from design.sizing.devices import Mos  # noqa: E402
+
+# Placement groups, top row first: devices of a MOS group are interleaved about one centroid
+# and may be spread over several rows, resistors and capacitors are placed in the order given.
+PLACEMENT = {
+    "hyst": [
+        (["R5", "R3", "R1", "R2", "R4", "R6"], 1),
+        (["M5", "M6"], 1),
+        (["M1", "M2"], 1),
+        (["M3", "M4"], 1),
+        (["M7", "M8", "M9"], 4),
+    ],
+    "lin": [
+        (["R5", "R3", "R1", "R2", "R4", "R6"], 1),
+        (["M5", "M6"], 1),
+        (["M1", "M2"], 1),
+        (["M3", "M4"], 1),
+        (["M7", "M8", "M9"], 4),
+    ],
+    "summer": [
+        (["R1", "R2"], 1),
+        (["M1", "M2"], 1),
+        (["M3", "M4"], 1),
+        (["M5", "M6"], 6),
+    ],
+}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+PORT_TEXT = (30, 25)
+MODELS = ("sg13_lv_nmos", "rppd", "cap_cmim")
+SUPPLIES = ("vdda", "vss")
+
+# Device rules, in um
+GRID = 0.005
+CONT = 0.16
+CONT_PITCH = 0.34
+CONT_IN_ACTIV = 0.07
+CONT_TO_GATE = 0.11
+END_DIFFUSION = 0.34
+SHARED_DIFFUSION = 0.38
+POLY_EXTENSION = 0.18
+ISLAND_GAP = 0.3
+STRAP_GAP = 0.25
+STRAP_HEIGHT = 0.34
+POLY_AROUND_CONT = 0.07
+METAL1_STRIP = 0.26
+METAL1_END = 0.05
+VIA = 0.19
+
+# Wiring pitches, in um
+TRACK = 0.4
+SUPPLY_TRACK = 0.6
+TRACK_SPACE = 0.3
+TRACK_MARGIN = 0.5
+TRUNK = 0.6
+SUPPLY_TRUNK = 1.0
+TRUNK_SPACE = 0.4
+ROW_GAP = 1.0
+PASSIVE_GAP = 1.2
+TERMINAL_STRIP = 0.5
+TAP_HEIGHT = 0.6
+PSD_AROUND_TAP = 0.1
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=number, datatype=datatype))
+
+
+def square(cell, layer, x, y, side):
+    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def read_netlist(cell):
+    """Ports and device terminals of one subcircuit."""
+    lines = []
+    for raw in (ROOT / "design" / f"{cell}.spice").read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+
+    ports, terminals, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            model = next((word for word in words[1:] if word in MODELS), None)
+            if model is None:
+                raise SystemExit(f"layout: {cell}/{words[0]} uses a model this script does not draw")
+            terminals[words[0][1:]] = (model, words[1:words.index(model)])
+    if ports is None:
+        raise SystemExit(f"layout: design/{cell}.spice has no subcircuit {cell}")
+    return ports, terminals
+
+
+class Row:
+    """One row of devices in its own coordinates, with the M2 tracks it needs."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.tracks = []
+        self.right = 0.0
+        self.mos = False
+
+    def add_tracks(self, nets, first_y, direction):
+        positions = {}
+        y = first_y
+        for net in nets:
+            width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            y += direction * width / 2
+            positions[net] = snap(y)
+            self.tracks.append((net, snap(y), width))
+            y += direction * (width / 2 + TRACK_SPACE)
+        return positions
+
+    def strip(self, x, y_from, y_to, width=METAL1_STRIP):
+        """Metal1 from a terminal to its track, with a Via1 at the track."""
+        reach = VIA / 2 + METAL1_END
+        end = y_to + reach if y_to > y_from else y_to - reach
+        box(self.cell, "metal1", x - width / 2, y_from, x + width / 2, end)
+        square(self.cell, "via1", x, y_to, VIA)
+        self.right = max(self.right, x + width / 2)
+
+    def extent(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        for _, y, width in self.tracks:
+            y0, y1 = min(y0, y - width / 2), max(y1, y + width / 2)
+        return y0, y1
+
+
+def unique(items):
+    return list(dict.fromkeys(items))
+
+
+def centroid_order(counts):
+    """Unit order that is a palindrome, with odd leftovers in the middle."""
+    halves = {name: count // 2 for name, count in counts.items()}
+    placed = {name: 0 for name in counts}
+    half = []
+    for _ in range(sum(halves.values())):
+        name = max((n for n in halves if placed[n] < halves[n]), key=lambda n: (halves[n] - placed[n]) / halves[n])
+        half.append(name)
+        placed[name] += 1
+    middle = [name for name, count in counts.items() if count % 2]
+    return half + middle + half[::-1]
+
+
+def split_counts(counts, rows):
+    """Units of each device for every row, extras spread from both ends."""
+    order = []
+    for index in range(rows):
+        order.append(index // 2 if index % 2 == 0 else rows - 1 - index // 2)
+    shares = [dict() for _ in range(rows)]
+    for name, count in counts.items():
+        for row in range(rows):
+            shares[row][name] = count // rows
+        for row in order[:count % rows]:
+            shares[row][name] += 1
+    return [{name: count for name, count in share.items() if count} for share in shares]
+
+
+def shared_net(names, terminals, cell):
+    common = None
+    for name in names:
+        drain, _, source, _ = terminals[name][1]
+        common = {drain, source} if common is None else common & {drain, source}
+    if not common:
+        raise SystemExit(f"layout: {cell} group {names} shares no diffusion net, so it cannot be interleaved")
+    return sorted(common)[0]
+
+
+def mos_row(row_name, order, devices, terminals, outer):
+    """A row of two-finger units with the outer net on the shared diffusions and dummies at both ends."""
+    row = Row(row_name)
+    row.mos = True
+    lengths = {devices[name].l_um for name in order}
+    if len(lengths) != 1:
+        raise SystemExit(f"layout: row {row_name} mixes gate lengths {sorted(lengths)}")
+    length = lengths.pop()
+
+    # Split into Activ islands wherever the finger width changes
+    islands = []
+    for index, name in enumerate(order):
+        width = devices[name].finger_um
+        drain, gate, source, _ = terminals[name][1]
+        inner = source if drain == outer else drain
+        if not islands or islands[-1]["width"] != width:
+            islands.append({"width": width, "diffusions": [outer], "gates": []})
+        island = islands[-1]
+        if index == 0:
+            island["gates"].append((outer, "dummy_left"))
+            island["diffusions"].append(outer)
+        island["gates"] += [(gate, index), (gate, index)]
+        island["diffusions"] += [inner, outer]
+        if index == len(order) - 1:
+            island["gates"].append((outer, "dummy_right"))
+            island["diffusions"].append(outer)
+
+    # Place the tracks above and below
+    top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
+    north = unique(net for island in islands for net in island["diffusions"])
+    south = unique(net for island in islands for net, _ in island["gates"])
+    strap_bottom = -STRAP_GAP - STRAP_HEIGHT
+    north_y = row.add_tracks(north, top, 1)
+    south_y = row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
+
+    x = 0.0
+    for island in islands:
+        width = island["width"]
+        diffusions, gates = island["diffusions"], island["gates"]
+        left = x
+        count = ((width - 2 * CONT_IN_ACTIV - CONT) // CONT_PITCH) + 1
+        span = (count - 1) * CONT_PITCH + CONT
+        first = snap((width - span) / 2)
+
+        # Draw diffusions and fingers
+        fingers = []
+        for index, net in enumerate(diffusions):
+            start = x
+            x += END_DIFFUSION if index in (0, len(diffusions) - 1) else SHARED_DIFFUSION
+            center = x - CONT_TO_GATE - CONT / 2 if index == 0 else start + CONT_TO_GATE + CONT / 2
+            for step in range(int(count)):
+                y = first + step * CONT_PITCH
+                box(row.cell, "cont", center - CONT / 2, y, center + CONT / 2, y + CONT)
+            row.strip(center, first - METAL1_END, north_y[net])
+            if index < len(gates):
+                fingers.append(x)
+                box(row.cell, "poly", x, strap_bottom, x + length, width + POLY_EXTENSION)
+                x += length
+        box(row.cell, "activ", left, 0, x, width)
+
+        # Strap each unit's gates and take them down to the gate tracks
+        units = {}
+        for (net, unit), finger in zip(gates, fingers):
+            units.setdefault(unit, (net, []))[1].append(finger)
+        for net, unit_fingers in units.values():
+            center = (unit_fingers[0] + unit_fingers[-1] + length) / 2
+            half = max((unit_fingers[-1] + length - unit_fingers[0]) / 2, CONT / 2 + POLY_AROUND_CONT)
+            box(row.cell, "poly", center - half, strap_bottom, center + half, -STRAP_GAP)
+            contact_y = strap_bottom + STRAP_HEIGHT / 2
+            square(row.cell, "cont", center, contact_y, CONT)
+            row.strip(center, contact_y + CONT / 2 + METAL1_END, south_y[net])
+        x += ISLAND_GAP
+    return row
+
+
+def pcell(model, device):
+    """Flat kit PCell of one passive, made once per size by the kit's own Python."""
+    if model == "rppd":
+        name, parameters = "rppd", {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u", "b": str(device.bends)}
+    else:
+        name, parameters = "cmim", {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u"}
+    stem = f"{name}_" + "_".join(f"{key}{value}" for key, value in parameters.items()).replace(".", "p")
+    path = ROOT / "build" / "pcells" / f"{stem}.gds"
+    if not path.exists():
+        python = os.environ.get("PYTHON_EXE", "python3")
+        subprocess.run([python, str(ROOT / "layout" / "pcell.py"), name, str(path)]
+                       + [f"{key}={value}" for key, value in parameters.items()], check=True)
+    library = gdstk.read_gds(str(path))
+    return library.top_level()[0]
+
+
+def passive_row(row_name, order, devices, terminals):
+    """Resistors or capacitors side by side, each terminal strapped to its track."""
+    row = Row(row_name)
+    shapes = []
+    x = 0.0
+    for name in order:
+        model, nets = terminals[name]
+        source = pcell(model, devices[name])
+        (x0, y0), (x1, y1) = source.bounding_box()
+        dx = x - x0
+        shapes.append((name, model, nets, source, dx))
+        x += x1 - x0 + PASSIVE_GAP
+
+    # Resistor terminals are the lowest and highest Metal1 bars
+    top = max(source.bounding_box()[1][1] for _, _, _, source, _ in shapes) + TRACK_MARGIN
+    bottom = min(source.bounding_box()[0][1] for _, _, _, source, _ in shapes) - TRACK_MARGIN
+    for _, model, _, _, _ in shapes:
+        if model != "rppd":
+            raise SystemExit(f"layout: {row_name} holds a {model}, which this script cannot wire yet")
+    north = unique(nets[0] for _, _, nets, _, _ in shapes)
+    south = unique(nets[1] for _, _, nets, _, _ in shapes)
+    north_y = row.add_tracks(north, top, 1)
+    south_y = row.add_tracks(south, bottom, -1)
+
+    for name, model, nets, source, dx in shapes:
+        for polygon in source.polygons:
+            row.cell.add(polygon.copy().translate(dx, 0))
+        bars = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS["metal1"]]
+        high = max(bars, key=lambda bar: bar[1][1])
+        low = min(bars, key=lambda bar: bar[0][1])
+        for bar, net, target in [(high, nets[0], north_y), (low, nets[1], south_y)]:
+            center = dx + (bar[0][0] + bar[1][0]) / 2
+            start = bar[0][1] if target is north_y else bar[1][1]
+            row.strip(snap(center), start, target[net], TERMINAL_STRIP)
+    return row
+
+
+def tap(cell, y_top, left, width):
+    """A ptap strip with its vss track on top."""
+    y = snap(y_top - PSD_AROUND_TAP - TAP_HEIGHT / 2)
+    box(cell, "activ", left, y - TAP_HEIGHT / 2, left + width, y + TAP_HEIGHT / 2)
+    box(cell, "psd", left - PSD_AROUND_TAP, y - TAP_HEIGHT / 2 - PSD_AROUND_TAP,
+        left + width + PSD_AROUND_TAP, y + TAP_HEIGHT / 2 + PSD_AROUND_TAP)
+    box(cell, "metal1", left, y - TAP_HEIGHT / 2 + 0.05, left + width, y + TAP_HEIGHT / 2 - 0.05)
+    step = 0
+    while 0.3 + step * 2 * CONT_PITCH + CONT < width - 0.1:
+        x = left + 0.3 + step * 2 * CONT_PITCH + CONT / 2
+        square(cell, "cont", x, y, CONT)
+        if step % 2 == 0:
+            square(cell, "via1", x, y, VIA)
+        step += 1
+    return ("vss", y, SUPPLY_TRACK, left + width)
+
+
+def draw(cell_name, sizes):
+    ports, terminals = read_netlist(cell_name)
+    devices = {device.name: device for device in sizes[cell_name]}
+    if set(devices) != set(terminals):
+        raise SystemExit(f"layout: {cell_name} netlist and size.py differ: {sorted(set(devices) ^ set(terminals))}")
+    placed = [name for names, _ in PLACEMENT[cell_name] for name in names]
+    missing = sorted(set(devices) - set(placed))
+    unknown = sorted(set(placed) - set(devices))
+    if missing or unknown:
+        raise SystemExit(f"layout: {cell_name} has no place for {missing} and places unknown {unknown}")
+
+    # Build every row
+    rows = []
+    for group, (names, count) in enumerate(PLACEMENT[cell_name]):
+        kinds = {isinstance(devices[name], Mos) for name in names}
+        if kinds == {True}:
+            for name in names:
+                if devices[name].fingers % 2:
+                    raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
+                                     "interleaved units take an even count")
+            outer = shared_net(names, terminals, cell_name)
+            counts = {name: devices[name].fingers // 2 for name in names}
+            for index, share in enumerate(split_counts(counts, count)):
+                rows.append(mos_row(f"row{group}_{index}", centroid_order(share), devices, terminals, outer))
+        elif kinds == {False}:
+            rows.append(passive_row(f"row{group}", names, devices, terminals))
+        else:
+            raise SystemExit(f"layout: {cell_name} group {names} mixes MOS and passive devices")
+
+    # Order the trunks: ports, then inner nets
+    nets = unique(list(ports) + [net for row in rows for net, _, _ in row.tracks])
+    trunk_x, x = {}, 0.0
+    for net in nets:
+        width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
+        trunk_x[net] = (snap(x + width / 2), width)
+        x += width + TRUNK_SPACE
+    origin = snap(x + 1.0)
+
+    # Stack the rows downwards
+    top = gdstk.Cell(cell_name)
+    tracks = []
+    cursor = 0.0
+    right = max(row.right for row in rows)
+    for row in rows:
+        low, high = row.extent()
+        dy = snap(cursor - high)
+        for polygon in row.cell.polygons:
+            top.add(polygon.copy().translate(origin, dy))
+        tracks += [(net, y + dy, width, origin + row.right) for net, y, width in row.tracks]
+        cursor = dy + low - ROW_GAP
+
+        # Tie the substrate below every MOS row to keep each device within the latch-up distance
+        if row.mos:
+            tracks.append(tap(top, cursor, origin, right))
+            cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
+
+    # Run every track to its net's trunk
+    spans = {}
+    for net, y, width, end in tracks:
+        if net not in trunk_x:
+            raise SystemExit(f"layout: {cell_name} net {net} has no trunk")
+        x, trunk_width = trunk_x[net]
+        box(top, "metal2", x - trunk_width / 2, y - width / 2, end, y + width / 2)
+        square(top, "via2", x, y, VIA)
+        low, high = spans.get(net, (y, y))
+        spans[net] = (min(low, y), max(high, y))
+    for net, (low, high) in spans.items():
+        x, width = trunk_x[net]
+        box(top, "metal3", x - width / 2, low - 0.5, x + width / 2, high + 0.5)
+        if net in ports:
+            top.add(gdstk.Label(net, (x, snap(high + 0.2)), layer=PORT_TEXT[0], texttype=PORT_TEXT[1]))
+    unused = [net for net in ports if net not in spans]
+    if unused:
+        raise SystemExit(f"layout: {cell_name} ports {unused} reach no device")
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    output = ROOT / "build" / "gds" / f"{cell_name}.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"layout: {cell_name} {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(rows)} rows -> {output.relative_to(ROOT)}")
+
+
+def main():
+    cells = sys.argv[1:] or list(PLACEMENT)
+    sizes = all_devices()
+    for cell_name in cells:
+        if cell_name not in PLACEMENT:
+            raise SystemExit(f"layout: no placement table for {cell_name}")
+        draw(cell_name, sizes)
+
+
+if __name__ == "__main__":
+    main()
