@@ -5,7 +5,7 @@ CONFIG := signoff/acrx.toml
 
 .PHONY: all tables stimulus test check signoff prbs5g pending clean
 
-all: tables stimulus cosim
+all: tables stimulus cosim layout
 
 # Device tables for gm/ID sizing
 tables: build/tables/nmos.csv
@@ -32,9 +32,13 @@ test: all
 prbs5g: all
 	signoff sim $(CONFIG) prbs5g --corner tt
 
-# Whole sign-off, then the open items
+# Whole sign-off of every configuration, then the open items
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff: $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -28,6 +28,7 @@ xbuffer sum_p sum_n rx_out vbn vdda vddd vss cml2cmos
 * Estimated wire loads
 * Input nodes carry about 30 um of Metal2 each, the pre-amp nets 20 um, and stage 3 fans out to both paths.
 * The coupling capacitors' bottom plates add about 3 fF of Metal5 to substrate on stage 3.
+* hyst, lin and summer are drawn, so their output wiring comes from extraction instead.
 XCwire_inp inp vss cparasitic c=4f
 XCwire_inn inn vss cparasitic c=4f
 XCwire_pre1_p pre1_p vss cparasitic c=3f
@@ -40,11 +41,5 @@ XCplate_pre3_p pre3_p vss cparasitic c=3f
 XCplate_pre3_n pre3_n vss cparasitic c=3f
 XCwire_path_p path_p vss cparasitic c=4f
 XCwire_path_n path_n vss cparasitic c=4f
-XCwire_hyst_p hyst_p vss cparasitic c=3f
-XCwire_hyst_n hyst_n vss cparasitic c=3f
-XCwire_lin_p lin_p vss cparasitic c=3f
-XCwire_lin_n lin_n vss cparasitic c=3f
-XCwire_sum_p sum_p vss cparasitic c=3f
-XCwire_sum_n sum_n vss cparasitic c=3f
 XCwire_rx_out rx_out vss cparasitic c=2f
 .ends acrx

@@ -15,24 +15,26 @@ from design.sizing.devices import Mos  # noqa: E402
 # and may be spread over several rows, resistors and capacitors are placed in the order given.
 PLACEMENT = {
     "hyst": [
-        (["R5", "R3", "R1", "R2", "R4", "R6"], 1),
+        (["R3", "R4"], 1),
+        (["R5", "R1", "R2", "R6"], 1),
         (["M5", "M6"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
-        (["M7", "M8", "M9"], 4),
+        (["M7", "M8", "M9"], 8),
     ],
     "lin": [
-        (["R5", "R3", "R1", "R2", "R4", "R6"], 1),
+        (["R3", "R4"], 1),
+        (["R5", "R1", "R2", "R6"], 1),
         (["M5", "M6"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
-        (["M7", "M8", "M9"], 4),
+        (["M7", "M8", "M9"], 8),
     ],
     "summer": [
         (["R1", "R2"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
-        (["M5", "M6"], 6),
+        (["M5", "M6"], 10),
     ],
 }
 
@@ -64,18 +66,20 @@ METAL1_END = 0.05
 VIA = 0.19
 
 # Wiring pitches, in um
-TRACK = 0.4
+TRACK = 0.3
 SUPPLY_TRACK = 0.6
-TRACK_SPACE = 0.3
+TRACK_SPACE = 0.5
 TRACK_MARGIN = 0.5
-TRUNK = 0.6
+TRUNK = 0.5
 SUPPLY_TRUNK = 1.0
-TRUNK_SPACE = 0.4
+TRUNK_SPACE = 0.6
+CHANNEL_GAP = 1.0
 ROW_GAP = 1.0
 PASSIVE_GAP = 1.2
 TERMINAL_STRIP = 0.5
 TAP_HEIGHT = 0.6
 PSD_AROUND_TAP = 0.1
+TAP_SPAN = 9.0
 
 
 def snap(value):
@@ -125,10 +129,15 @@ class Row:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.tracks = []
-        self.right = 0.0
+        self.reach = {}
+        self.first = {}
         self.mos = False
 
     def add_tracks(self, nets, first_y, direction):
+        # Keep the halves of a differential net apart, with the other tracks between them
+        halves = [net for net in nets if partner(net) != net and partner(net) in nets]
+        nets = ([net for net in halves if net.endswith("p")] + [net for net in nets if net not in halves]
+                + [net for net in halves if net.endswith("n")])
         positions = {}
         y = first_y
         for net in nets:
@@ -139,13 +148,14 @@ class Row:
             y += direction * (width / 2 + TRACK_SPACE)
         return positions
 
-    def strip(self, x, y_from, y_to, width=METAL1_STRIP):
+    def strip(self, net, x, y_from, y_to, width=METAL1_STRIP):
         """Metal1 from a terminal to its track, with a Via1 at the track."""
         reach = VIA / 2 + METAL1_END
         end = y_to + reach if y_to > y_from else y_to - reach
         box(self.cell, "metal1", x - width / 2, y_from, x + width / 2, end)
         square(self.cell, "via1", x, y_to, VIA)
-        self.right = max(self.right, x + width / 2)
+        self.reach[net] = max(self.reach.get(net, x), x)
+        self.first[net] = min(self.first.get(net, x), x)
 
     def extent(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
@@ -213,14 +223,20 @@ def mos_row(row_name, order, devices, terminals, outer):
         if not islands or islands[-1]["width"] != width:
             islands.append({"width": width, "diffusions": [outer], "gates": []})
         island = islands[-1]
-        if index == 0:
-            island["gates"].append((outer, "dummy_left"))
-            island["diffusions"].append(outer)
         island["gates"] += [(gate, index), (gate, index)]
         island["diffusions"] += [inner, outer]
-        if index == len(order) - 1:
-            island["gates"].append((outer, "dummy_right"))
-            island["diffusions"].append(outer)
+
+    # Add a dummy at each end, tied wholly to the bulk. A dummy with its drain and source on a tail
+    # makes Magic lump the tail's whole diffusion onto it, which inflates the tail capacitance.
+    bulk = terminals[order[0]][1][3]
+    for island, side in [(islands[0], "dummy_left"), (islands[-1], "dummy_right")]:
+        if outer == bulk:
+            position = 0 if side == "dummy_left" else len(island["gates"])
+            island["gates"].insert(position, (bulk, side))
+            island["diffusions"].insert(position, bulk)
+        else:
+            dummy = {"width": island["width"], "diffusions": [bulk, bulk], "gates": [(bulk, side)]}
+            islands.insert(0 if side == "dummy_left" else len(islands), dummy)
 
     # Place the tracks above and below
     top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
@@ -248,7 +264,7 @@ def mos_row(row_name, order, devices, terminals, outer):
             for step in range(int(count)):
                 y = first + step * CONT_PITCH
                 box(row.cell, "cont", center - CONT / 2, y, center + CONT / 2, y + CONT)
-            row.strip(center, first - METAL1_END, north_y[net])
+            row.strip(net, center, first - METAL1_END, north_y[net])
             if index < len(gates):
                 fingers.append(x)
                 box(row.cell, "poly", x, strap_bottom, x + length, width + POLY_EXTENSION)
@@ -265,7 +281,7 @@ def mos_row(row_name, order, devices, terminals, outer):
             box(row.cell, "poly", center - half, strap_bottom, center + half, -STRAP_GAP)
             contact_y = strap_bottom + STRAP_HEIGHT / 2
             square(row.cell, "cont", center, contact_y, CONT)
-            row.strip(center, contact_y + CONT / 2 + METAL1_END, south_y[net])
+            row.strip(net, center, contact_y + CONT / 2 + METAL1_END, south_y[net])
         x += ISLAND_GAP
     return row
 
@@ -319,8 +335,26 @@ def passive_row(row_name, order, devices, terminals):
         for bar, net, target in [(high, nets[0], north_y), (low, nets[1], south_y)]:
             center = dx + (bar[0][0] + bar[1][0]) / 2
             start = bar[0][1] if target is north_y else bar[1][1]
-            row.strip(snap(center), start, target[net], TERMINAL_STRIP)
+            row.strip(net, snap(center), start, target[net], TERMINAL_STRIP)
     return row
+
+
+def partner(net):
+    return net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1])
+
+
+def track_span(row, net, rightwards, x0, x1):
+    """Track from the row's edge on its trunk's side to the farthest strip of the net.
+
+    Both halves of a differential net run equally far into the row, so their wiring loads match.
+    """
+    def depth(name, right):
+        return x1 - row.first[name] if right else row.reach[name] - x0
+
+    reach = depth(net, rightwards)
+    if partner(net) != net and partner(net) in row.reach:
+        reach = max(reach, depth(partner(net), not rightwards))
+    return (x1 - reach, x1) if rightwards else (x0, x0 + reach)
 
 
 def tap(cell, y_top, left, width):
@@ -337,7 +371,7 @@ def tap(cell, y_top, left, width):
         if step % 2 == 0:
             square(cell, "via1", x, y, VIA)
         step += 1
-    return ("vss", y, SUPPLY_TRACK, left + width)
+    return ("vss", y, SUPPLY_TRACK, left, left + width)
 
 
 def draw(cell_name, sizes):
@@ -369,46 +403,66 @@ def draw(cell_name, sizes):
         else:
             raise SystemExit(f"layout: {cell_name} group {names} mixes MOS and passive devices")
 
-    # Order the trunks: ports, then inner nets
+    # Split the trunks into two channels, the n half of every differential net on the right
     nets = unique(list(ports) + [net for row in rows for net, _, _ in row.tracks])
+    right_side = {net for net in nets if net.endswith("n") and partner(net) in nets}
+    spans = {}
+    for row in rows:
+        (x0, _), (x1, _) = row.cell.bounding_box()
+        spans[row] = (x0, x1)
+    width = max(x1 - x0 for x0, x1 in spans.values())
+    # Place the signal trunks next to the rows and the supply and bias trunks outside them
+    signals = [net for net in nets if partner(net) in right_side and net not in right_side]
+    left_nets = [net for net in nets if net not in right_side and net not in signals] + signals[::-1]
     trunk_x, x = {}, 0.0
-    for net in nets:
-        width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
-        trunk_x[net] = (snap(x + width / 2), width)
-        x += width + TRUNK_SPACE
-    origin = snap(x + 1.0)
+    for net in left_nets:
+        trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
+        trunk_x[net] = (snap(x + trunk / 2), trunk)
+        x += trunk + TRUNK_SPACE
+    left = snap(x - TRUNK_SPACE + CHANNEL_GAP)
+    x = left + width + CHANNEL_GAP
+    for net in left_nets[::-1]:
+        if partner(net) in right_side:
+            trunk_x[partner(net)] = (snap(x + TRUNK / 2), TRUNK)
+            x += TRUNK + TRUNK_SPACE
 
-    # Stack the rows downwards
+    # Stack the rows downwards, each centred between the channels
     top = gdstk.Cell(cell_name)
     tracks = []
     cursor = 0.0
-    right = max(row.right for row in rows)
+    untapped = None
     for row in rows:
         low, high = row.extent()
+        x0, x1 = spans[row]
+        dx = snap(left + (width - (x1 - x0)) / 2 - x0)
         dy = snap(cursor - high)
         for polygon in row.cell.polygons:
-            top.add(polygon.copy().translate(origin, dy))
-        tracks += [(net, y + dy, width, origin + row.right) for net, y, width in row.tracks]
+            top.add(polygon.copy().translate(dx, dy))
+        for net, y, track in row.tracks:
+            start, end = track_span(row, net, net in right_side, x0, x1)
+            tracks.append((net, y + dy, track, dx + start - track / 2, dx + end + track / 2))
         cursor = dy + low - ROW_GAP
 
-        # Tie the substrate below every MOS row to keep each device within the latch-up distance
-        if row.mos:
-            tracks.append(tap(top, cursor, origin, right))
+        # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
+        if row.mos and untapped is None:
+            untapped = dy + high
+        last = row is rows[-1] or not rows[rows.index(row) + 1].mos
+        if untapped is not None and (last or untapped - cursor > TAP_SPAN):
+            tracks.append(tap(top, cursor, left, width))
             cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
+            untapped = None
 
     # Run every track to its net's trunk
     spans = {}
-    for net, y, width, end in tracks:
-        if net not in trunk_x:
-            raise SystemExit(f"layout: {cell_name} net {net} has no trunk")
-        x, trunk_width = trunk_x[net]
-        box(top, "metal2", x - trunk_width / 2, y - width / 2, end, y + width / 2)
+    for net, y, track, start, end in tracks:
+        x, trunk = trunk_x[net]
+        box(top, "metal2", min(start, x - trunk / 2), y - track / 2, max(end, x + trunk / 2), y + track / 2)
         square(top, "via2", x, y, VIA)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
-        x, width = trunk_x[net]
-        box(top, "metal3", x - width / 2, low - 0.5, x + width / 2, high + 0.5)
+        x, trunk = trunk_x[net]
+        box(top, "metal3", x - trunk / 2, low - 0.5, x + trunk / 2, high + 0.5)
         if net in ports:
             top.add(gdstk.Label(net, (x, snap(high + 0.2)), layer=PORT_TEXT[0], texttype=PORT_TEXT[1]))
     unused = [net for net in ports if net not in spans]
