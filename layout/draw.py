@@ -12,22 +12,21 @@ from design.size import all_devices  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
-# and may be spread over several rows, resistors and capacitors are placed in the order given.
+# and may be spread over several rows, groups in a tuple share a row, and resistors and
+# capacitors are placed in the order given.
 PLACEMENT = {
     "hyst": [
         (["R3", "R4"], 1),
         (["R5", "R1", "R2", "R6"], 1),
         (["M5", "M6"], 1),
-        (["M1", "M2"], 1),
-        (["M3", "M4"], 1),
+        ([("M1", "M2"), ("M3", "M4")], 1),
         (["M7", "M8", "M9"], 8),
     ],
     "lin": [
         (["R3", "R4"], 1),
         (["R5", "R1", "R2", "R6"], 1),
         (["M5", "M6"], 1),
-        (["M1", "M2"], 1),
-        (["M3", "M4"], 1),
+        ([("M1", "M2"), ("M3", "M4")], 1),
         (["M7", "M8", "M9"], 8),
     ],
     "summer": [
@@ -66,11 +65,12 @@ METAL1_END = 0.05
 VIA = 0.19
 
 # Wiring pitches, in um
-TRACK = 0.3
+TRACK = 0.24
 SUPPLY_TRACK = 0.6
-TRACK_SPACE = 0.5
-TRACK_MARGIN = 0.5
-TRUNK = 0.5
+TRACK_SPACE = 0.4
+TRACK_MARGIN = 0.35
+TRACK_END = 0.15
+TRUNK = 0.3
 SUPPLY_TRUNK = 1.0
 TRUNK_SPACE = 0.6
 CHANNEL_GAP = 1.0
@@ -79,7 +79,7 @@ PASSIVE_GAP = 1.2
 TERMINAL_STRIP = 0.5
 TAP_HEIGHT = 0.6
 PSD_AROUND_TAP = 0.1
-TAP_SPAN = 9.0
+TAP_SPAN = 15.0
 
 
 def snap(value):
@@ -205,38 +205,42 @@ def shared_net(names, terminals, cell):
     return sorted(common)[0]
 
 
-def mos_row(row_name, order, devices, terminals, outer):
-    """A row of two-finger units with the outer net on the shared diffusions and dummies at both ends."""
+def mos_row(row_name, segments, devices, terminals):
+    """Groups of two-finger units side by side, each with its outer net on the shared diffusions
+    and a dummy at both ends."""
     row = Row(row_name)
     row.mos = True
-    lengths = {devices[name].l_um for name in order}
+    lengths = {devices[name].l_um for order, _ in segments for name in order}
     if len(lengths) != 1:
         raise SystemExit(f"layout: row {row_name} mixes gate lengths {sorted(lengths)}")
     length = lengths.pop()
 
-    # Split into Activ islands wherever the finger width changes
     islands = []
-    for index, name in enumerate(order):
-        width = devices[name].finger_um
-        drain, gate, source, _ = terminals[name][1]
-        inner = source if drain == outer else drain
-        if not islands or islands[-1]["width"] != width:
-            islands.append({"width": width, "diffusions": [outer], "gates": []})
-        island = islands[-1]
-        island["gates"] += [(gate, index), (gate, index)]
-        island["diffusions"] += [inner, outer]
+    for segment, (order, outer) in enumerate(segments):
+        # Split into Activ islands wherever the finger width changes
+        group = []
+        for index, name in enumerate(order):
+            width = devices[name].finger_um
+            drain, gate, source, _ = terminals[name][1]
+            inner = source if drain == outer else drain
+            if not group or group[-1]["width"] != width:
+                group.append({"width": width, "diffusions": [outer], "gates": []})
+            island = group[-1]
+            island["gates"] += [(gate, (segment, index)), (gate, (segment, index))]
+            island["diffusions"] += [inner, outer]
 
-    # Add a dummy at each end, tied wholly to the bulk. A dummy with its drain and source on a tail
-    # makes Magic lump the tail's whole diffusion onto it, which inflates the tail capacitance.
-    bulk = terminals[order[0]][1][3]
-    for island, side in [(islands[0], "dummy_left"), (islands[-1], "dummy_right")]:
-        if outer == bulk:
-            position = 0 if side == "dummy_left" else len(island["gates"])
-            island["gates"].insert(position, (bulk, side))
-            island["diffusions"].insert(position, bulk)
-        else:
-            dummy = {"width": island["width"], "diffusions": [bulk, bulk], "gates": [(bulk, side)]}
-            islands.insert(0 if side == "dummy_left" else len(islands), dummy)
+        # Add a dummy at each end, tied wholly to the bulk. A dummy with its drain and source on a tail
+        # makes Magic lump the tail's whole diffusion onto it, which inflates the tail capacitance.
+        bulk = terminals[order[0]][1][3]
+        for island, side in [(group[0], (segment, "left")), (group[-1], (segment, "right"))]:
+            if outer == bulk:
+                position = 0 if side[1] == "left" else len(island["gates"])
+                island["gates"].insert(position, (bulk, side))
+                island["diffusions"].insert(position, bulk)
+            else:
+                dummy = {"width": island["width"], "diffusions": [bulk, bulk], "gates": [(bulk, side)]}
+                group.insert(0 if side[1] == "left" else len(group), dummy)
+        islands += group
 
     # Place the tracks above and below
     top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
@@ -379,7 +383,8 @@ def draw(cell_name, sizes):
     devices = {device.name: device for device in sizes[cell_name]}
     if set(devices) != set(terminals):
         raise SystemExit(f"layout: {cell_name} netlist and size.py differ: {sorted(set(devices) ^ set(terminals))}")
-    placed = [name for names, _ in PLACEMENT[cell_name] for name in names]
+    placed = [name for names, _ in PLACEMENT[cell_name] for part in names
+              for name in ([part] if isinstance(part, str) else part)]
     missing = sorted(set(devices) - set(placed))
     unknown = sorted(set(placed) - set(devices))
     if missing or unknown:
@@ -388,16 +393,21 @@ def draw(cell_name, sizes):
     # Build every row
     rows = []
     for group, (names, count) in enumerate(PLACEMENT[cell_name]):
-        kinds = {isinstance(devices[name], Mos) for name in names}
+        members = [name for part in names for name in ([part] if isinstance(part, str) else part)]
+        kinds = {isinstance(devices[name], Mos) for name in members}
         if kinds == {True}:
-            for name in names:
+            for name in members:
                 if devices[name].fingers % 2:
                     raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
                                      "interleaved units take an even count")
-            outer = shared_net(names, terminals, cell_name)
-            counts = {name: devices[name].fingers // 2 for name in names}
-            for index, share in enumerate(split_counts(counts, count)):
-                rows.append(mos_row(f"row{group}_{index}", centroid_order(share), devices, terminals, outer))
+            parts = [list(part) for part in names] if isinstance(names[0], tuple) else [names]
+            shares = []
+            for part in parts:
+                outer = shared_net(part, terminals, cell_name)
+                counts = {name: devices[name].fingers // 2 for name in part}
+                shares.append([(centroid_order(share), outer) for share in split_counts(counts, count)])
+            for index, segments in enumerate(zip(*shares)):
+                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals))
         elif kinds == {False}:
             rows.append(passive_row(f"row{group}", names, devices, terminals))
         else:
@@ -440,7 +450,7 @@ def draw(cell_name, sizes):
             top.add(polygon.copy().translate(dx, dy))
         for net, y, track in row.tracks:
             start, end = track_span(row, net, net in right_side, x0, x1)
-            tracks.append((net, y + dy, track, dx + start - track / 2, dx + end + track / 2))
+            tracks.append((net, y + dy, track, dx + start - TRACK_END, dx + end + TRACK_END))
         cursor = dy + low - ROW_GAP
 
         # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
