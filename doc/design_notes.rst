@@ -77,3 +77,52 @@ Lower gm/ID on gm2 collapsed the threshold at ss_hot
 ----------------------------------------------------
 
 Moving the latch's gm2 pair to gm/ID of 5 made 70 to 80 mVp-p error-free at tt, but T at ss_hot fell to 0.95 mV. The pair had less gain and its tail lost headroom at ss_hot, so the loop gain of the latch collapsed there, and raising the gm3 current to compensate raised T at tt far faster than at ss_hot. The pair went the other way, to gm/ID of 9, with less gm3 current.
+
+Tail diffusion lumped onto the row-end dummies
+----------------------------------------------
+
+The first layout of hyst ended each pair row with a dummy whose gate, drain and source sat on the pair's tail. Magic then gave each such dummy the tail net's whole diffusion as its source junction (84 um² and 679 um of perimeter on the gm2 tail against 57 um² drawn), so the extracted netlist carried more than twice the real tail junction. The dummies of a pair row now stand on their own Activ islands with the gate and both ends on vss, where a lumped junction does no harm. The extracted tail junctions of hyst then match the schematic's ``as`` and ``ad``. The lump shows in the netlist that ``signoff run signoff/hyst.toml`` extracts.
+
+Wiring load of the drawn cells
+------------------------------
+
+The first layout ran every net on Metal2 tracks across the whole row and on adjacent Metal3 trunks in one channel. Extracted, hyst's latch nodes carried 39 fF each (14 fF of it from latn to latp), the gm2 drains 35 fF and the outputs 14 fF, and prbs5g at tt with the extracted hyst, lin and summer made 64 errors where the schematic made none. A series of layout changes brought the extracted receiver to 2 errors (see below):
+
+1. Tracks end at the last strip of their net, and the n half of every differential net has its trunk in a second channel on the right.
+2. The halves of a differential net never run on adjacent tracks, and the tail rows are split into eight (ten in summer) to narrow the cell.
+3. Dummies sit on the bulk, as in the note above.
+4. A net that has a single track in the cell (inp, inn, fbp, fbn of hyst and lin, and every input of summer) gets no trunk, and its port label sits on its Metal2 track. On the receiver's path nodes, which sit behind the series capacitors of path_coupling, each femtofarad takes pulse away, and when the hyst input pair shared a row with the gm3 pair, 2 fF coupled inp to fbp, that is to hyst's own output.
+5. Metal1 strips over the contacts are 0.16 um wide, widened only under the Via1, which lowers the drain-to-tail coupling of the summer by about 15%.
+
+The table lists the wiring that extraction now adds to the drawn cells, from ``signoff run`` of each cell's configuration. The estimated loads of 3 fF on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n are gone from the receiver netlist, because extraction supplies them.
+
+========================  ===============  =============  =============  ============
+Net (extracted layout)    Estimate before  hyst           lin            summer
+========================  ===============  =============  =============  ============
+outputs (p, n)            3 fF each        WIRE_HYST_OUT  WIRE_LIN_OUT   WIRE_SUM_OUT
+latch nodes (latp, latn)  none             WIRE_HYST_LAT  WIRE_LIN_LAT
+gm2 drains (drivep, n)    none             WIRE_HYST_DRV  WIRE_LIN_DRV
+inputs (p, n)             none             WIRE_HYST_IN   WIRE_LIN_IN    WIRE_SUM_IN
+whole cell                                 WIRE_HYST_ALL  WIRE_LIN_ALL   WIRE_SUM_ALL
+========================  ===============  =============  =============  ============
+
+.. image:: layout_hyst.png
+.. image:: layout_lin.png
+.. image:: layout_summer.png
+
+Receiver errors on the extracted core
+-------------------------------------
+
+prbs5g at tt gives 0 errors, an eye of 0.817 UI and 17.25 mW on the schematic, but RESULT_EXTRACTED with the drawn hyst, lin and summer extracted. In the later runs the summer output itself is error-free, so the errors arise between the summer and rx_out, in the buffer that an earlier note found sensitive to narrow summer pulses. The paths bench at tt puts hyst's delay at 130 ps on the layout of step 3 against 75 ps on the schematic, and lin's at 34 ps against 25 ps. The first-cut latch and buffer have no margin for the extracted wiring, so their redesign must size against the loads in the table above. The runs of each layout step were:
+
+RESULT_TABLE
+
+lin gain below its budget
+-------------------------
+
+The lin bench reads a closed-loop gain of LIN_GAIN on the extracted layout (-2.79 dB at tt on the schematic too), against the budget of 0 to 6 dB. The row stands in the pending list until lin is resized.
+
+Summer weight above its budget
+------------------------------
+
+The summer bench switches each input pair fully in turn and reads the ratio of the two output steps. It gives SUM_WEIGHT on the extracted layout against the budget of 0.3 to 0.7. The linear pair's step is 351 mV against 477 mV for the latch pair at tt, so the linear pair delivers more than the 0.67 that the ratio of the tail widths sets. The row stands in the pending list until the summer is resized.

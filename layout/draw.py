@@ -16,17 +16,19 @@ from design.sizing.devices import Mos  # noqa: E402
 # capacitors are placed in the order given.
 PLACEMENT = {
     "hyst": [
-        (["R3", "R4"], 1),
         (["R5", "R1", "R2", "R6"], 1),
+        (["R3", "R4"], 1),
         (["M5", "M6"], 1),
-        ([("M1", "M2"), ("M3", "M4")], 1),
+        (["M1", "M2"], 1),
+        (["M3", "M4"], 1),
         (["M7", "M8", "M9"], 8),
     ],
     "lin": [
-        (["R3", "R4"], 1),
         (["R5", "R1", "R2", "R6"], 1),
+        (["R3", "R4"], 1),
         (["M5", "M6"], 1),
-        ([("M1", "M2"), ("M3", "M4")], 1),
+        (["M1", "M2"], 1),
+        (["M3", "M4"], 1),
         (["M7", "M8", "M9"], 8),
     ],
     "summer": [
@@ -44,6 +46,7 @@ LAYERS = {
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 PORT_TEXT = (30, 25)
+LOCAL_TEXT = (10, 25)
 MODELS = ("sg13_lv_nmos", "rppd", "cap_cmim")
 SUPPLIES = ("vdda", "vss")
 
@@ -60,9 +63,10 @@ ISLAND_GAP = 0.3
 STRAP_GAP = 0.25
 STRAP_HEIGHT = 0.34
 POLY_AROUND_CONT = 0.07
-METAL1_STRIP = 0.26
+METAL1_STRIP = 0.16
 METAL1_END = 0.05
 VIA = 0.19
+VIA_PAD = 0.21
 
 # Wiring pitches, in um
 TRACK = 0.24
@@ -133,14 +137,23 @@ class Row:
         self.first = {}
         self.mos = False
 
-    def add_tracks(self, nets, first_y, direction):
-        # Keep the halves of a differential net apart, with the other tracks between them
-        halves = [net for net in nets if partner(net) != net and partner(net) in nets]
-        nets = ([net for net in halves if net.endswith("p")] + [net for net in nets if net not in halves]
-                + [net for net in halves if net.endswith("n")])
+    def add_tracks(self, nets, first_y, direction, nearest=()):
+        # Put the shared diffusion nearest, so its many strips stay short, then mirror the halves
+        # of each differential net about the other tracks, so that they never run side by side
+        first = [net for net in nets if net in nearest]
+        halves = [net for net in nets if partner(net) != net and partner(net) in nets and net not in first]
+        others = [net for net in nets if net not in halves and net not in first]
+        positive = [net for net in halves if net.endswith("p")]
+        negative = [partner(net) for net in positive[::-1]]
+        nets = first + positive + others + negative
+
+        # Leave a free track between the halves where no other net separates them
+        gap = negative[0] if negative and not others else None
         positions = {}
         y = first_y
         for net in nets:
+            if net == gap:
+                y += direction * (TRACK + TRACK_SPACE)
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
             y += direction * width / 2
             positions[net] = snap(y)
@@ -153,6 +166,7 @@ class Row:
         reach = VIA / 2 + METAL1_END
         end = y_to + reach if y_to > y_from else y_to - reach
         box(self.cell, "metal1", x - width / 2, y_from, x + width / 2, end)
+        box(self.cell, "metal1", x - VIA_PAD / 2, y_to - reach, x + VIA_PAD / 2, y_to + reach)
         square(self.cell, "via1", x, y_to, VIA)
         self.reach[net] = max(self.reach.get(net, x), x)
         self.first[net] = min(self.first.get(net, x), x)
@@ -247,7 +261,7 @@ def mos_row(row_name, segments, devices, terminals):
     north = unique(net for island in islands for net in island["diffusions"])
     south = unique(net for island in islands for net, _ in island["gates"])
     strap_bottom = -STRAP_GAP - STRAP_HEIGHT
-    north_y = row.add_tracks(north, top, 1)
+    north_y = row.add_tracks(north, top, 1, [outer for _, outer in segments])
     south_y = row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
 
     x = 0.0
@@ -413,8 +427,16 @@ def draw(cell_name, sizes):
         else:
             raise SystemExit(f"layout: {cell_name} group {names} mixes MOS and passive devices")
 
+    # Keep a net that has one track in the whole cell local to its row, with no trunk
+    counts = {}
+    for row in rows:
+        for net, _, _ in row.tracks:
+            counts[net] = counts.get(net, 0) + 1
+    local = {net for net, count in counts.items() if count == 1 and net not in SUPPLIES}
+
     # Split the trunks into two channels, the n half of every differential net on the right
-    nets = unique(list(ports) + [net for row in rows for net, _, _ in row.tracks])
+    nets = unique([net for net in ports if net not in local]
+                  + [net for row in rows for net, _, _ in row.tracks if net not in local])
     right_side = {net for net in nets if net.endswith("n") and partner(net) in nets}
     spans = {}
     for row in rows:
@@ -449,7 +471,12 @@ def draw(cell_name, sizes):
         for polygon in row.cell.polygons:
             top.add(polygon.copy().translate(dx, dy))
         for net, y, track in row.tracks:
-            start, end = track_span(row, net, net in right_side, x0, x1)
+            if net in local:
+                names = [name for name in (net, partner(net)) if name in row.reach]
+                start = min(row.first[name] for name in names)
+                end = max(row.reach[name] for name in names)
+            else:
+                start, end = track_span(row, net, net in right_side, x0, x1)
             tracks.append((net, y + dy, track, dx + start - TRACK_END, dx + end + TRACK_END))
         cursor = dy + low - ROW_GAP
 
@@ -465,12 +492,20 @@ def draw(cell_name, sizes):
     # Run every track to its net's trunk
     spans = {}
     for net, y, track, start, end in tracks:
+        if net in local:
+            box(top, "metal2", start, y - track / 2, end, y + track / 2)
+            if net in ports:
+                top.add(gdstk.Label(net, (snap((start + end) / 2), y), layer=LOCAL_TEXT[0], texttype=LOCAL_TEXT[1]))
+            spans[net] = (y, y)
+            continue
         x, trunk = trunk_x[net]
         box(top, "metal2", min(start, x - trunk / 2), y - track / 2, max(end, x + trunk / 2), y + track / 2)
         square(top, "via2", x, y, VIA)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
+        if net in local:
+            continue
         x, trunk = trunk_x[net]
         box(top, "metal3", x - trunk / 2, low - 0.5, x + trunk / 2, high + 0.5)
         if net in ports:
