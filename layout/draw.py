@@ -77,7 +77,8 @@ TRACK_END = 0.15
 TRUNK = 0.3
 SUPPLY_TRUNK = 1.0
 TRUNK_SPACE = 0.6
-CHANNEL_GAP = 1.0
+TRUNK_STEP = 0.15
+TRUNK_END = 0.5
 ROW_GAP = 1.0
 PASSIVE_GAP = 1.2
 TERMINAL_STRIP = 0.5
@@ -361,20 +362,6 @@ def partner(net):
     return net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1])
 
 
-def track_span(row, net, rightwards, x0, x1):
-    """Track from the row's edge on its trunk's side to the farthest strip of the net.
-
-    Both halves of a differential net run equally far into the row, so their wiring loads match.
-    """
-    def depth(name, right):
-        return x1 - row.first[name] if right else row.reach[name] - x0
-
-    reach = depth(net, rightwards)
-    if partner(net) != net and partner(net) in row.reach:
-        reach = max(reach, depth(partner(net), not rightwards))
-    return (x1 - reach, x1) if rightwards else (x0, x0 + reach)
-
-
 def tap(cell, y_top, left, width):
     """A ptap strip with its vss track on top."""
     y = snap(y_top - PSD_AROUND_TAP - TAP_HEIGHT / 2)
@@ -434,31 +421,14 @@ def draw(cell_name, sizes):
             counts[net] = counts.get(net, 0) + 1
     local = {net for net, count in counts.items() if count == 1 and net not in SUPPLIES}
 
-    # Split the trunks into two channels, the n half of every differential net on the right
-    nets = unique([net for net in ports if net not in local]
-                  + [net for row in rows for net, _, _ in row.tracks if net not in local])
-    right_side = {net for net in nets if net.endswith("n") and partner(net) in nets}
+    # Centre every row on the widest one
     spans = {}
     for row in rows:
         (x0, _), (x1, _) = row.cell.bounding_box()
         spans[row] = (x0, x1)
     width = max(x1 - x0 for x0, x1 in spans.values())
-    # Place the signal trunks next to the rows and the supply and bias trunks outside them
-    signals = [net for net in nets if partner(net) in right_side and net not in right_side]
-    left_nets = [net for net in nets if net not in right_side and net not in signals] + signals[::-1]
-    trunk_x, x = {}, 0.0
-    for net in left_nets:
-        trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
-        trunk_x[net] = (snap(x + trunk / 2), trunk)
-        x += trunk + TRUNK_SPACE
-    left = snap(x - TRUNK_SPACE + CHANNEL_GAP)
-    x = left + width + CHANNEL_GAP
-    for net in left_nets[::-1]:
-        if partner(net) in right_side:
-            trunk_x[partner(net)] = (snap(x + TRUNK / 2), TRUNK)
-            x += TRUNK + TRUNK_SPACE
 
-    # Stack the rows downwards, each centred between the channels
+    # Stack the rows downwards
     top = gdstk.Cell(cell_name)
     tracks = []
     cursor = 0.0
@@ -466,17 +436,16 @@ def draw(cell_name, sizes):
     for row in rows:
         low, high = row.extent()
         x0, x1 = spans[row]
-        dx = snap(left + (width - (x1 - x0)) / 2 - x0)
+        dx = snap((width - (x1 - x0)) / 2 - x0)
         dy = snap(cursor - high)
         for polygon in row.cell.polygons:
             top.add(polygon.copy().translate(dx, dy))
+
+        # Run both halves of a differential net over the same span, so their loads match
         for net, y, track in row.tracks:
-            if net in local:
-                names = [name for name in (net, partner(net)) if name in row.reach]
-                start = min(row.first[name] for name in names)
-                end = max(row.reach[name] for name in names)
-            else:
-                start, end = track_span(row, net, net in right_side, x0, x1)
+            names = [name for name in (net, partner(net)) if name in row.reach]
+            start = min(row.first[name] for name in names)
+            end = max(row.reach[name] for name in names)
             tracks.append((net, y + dy, track, dx + start - TRACK_END, dx + end + TRACK_END))
         cursor = dy + low - ROW_GAP
 
@@ -485,9 +454,32 @@ def draw(cell_name, sizes):
             untapped = dy + high
         last = row is rows[-1] or not rows[rows.index(row) + 1].mos
         if untapped is not None and (last or untapped - cursor > TAP_SPAN):
-            tracks.append(tap(top, cursor, left, width))
+            tracks.append(tap(top, cursor, 0.0, width))
             cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
             untapped = None
+
+    # Place each trunk over the middle of its net's tracks, clear of every trunk beside it
+    reach = {}
+    for net, y, track, start, end in tracks:
+        if net not in local:
+            low, high, inner, outer = reach.get(net, (y, y, start, end))
+            reach[net] = (min(low, y), max(high, y), max(inner, start), min(outer, end))
+    order = sorted(reach, key=lambda net: (net in SUPPLIES, partner(net) not in reach or partner(net) == net))
+    trunk_x, placed = {}, []
+    for net in order:
+        low, high, inner, outer = reach[net]
+        trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
+        ideal = (inner + outer) / 2
+        for step in range(400):
+            x = snap(ideal + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1))
+            if all(high + TRUNK_END + TRUNK_SPACE <= other_low or other_high + TRUNK_SPACE <= low - TRUNK_END
+                   or abs(x - other_x) >= (trunk + other_trunk) / 2 + TRUNK_SPACE
+                   for other_x, other_trunk, other_low, other_high in placed):
+                break
+        else:
+            raise SystemExit(f"layout: {cell_name} has no room for the trunk of {net}")
+        trunk_x[net] = (x, trunk)
+        placed.append((x, trunk, low - TRUNK_END, high + TRUNK_END))
 
     # Run every track to its net's trunk
     spans = {}
@@ -507,7 +499,7 @@ def draw(cell_name, sizes):
         if net in local:
             continue
         x, trunk = trunk_x[net]
-        box(top, "metal3", x - trunk / 2, low - 0.5, x + trunk / 2, high + 0.5)
+        box(top, "metal3", x - trunk / 2, low - TRUNK_END, x + trunk / 2, high + TRUNK_END)
         if net in ports:
             top.add(gdstk.Label(net, (x, snap(high + 0.2)), layer=PORT_TEXT[0], texttype=PORT_TEXT[1]))
     unused = [net for net in ports if net not in spans]
