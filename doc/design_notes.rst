@@ -86,43 +86,54 @@ The first layout of hyst ended each pair row with a dummy whose gate, drain and 
 Wiring load of the drawn cells
 ------------------------------
 
-The first layout ran every net on Metal2 tracks across the whole row and on adjacent Metal3 trunks in one channel. Extracted, hyst's latch nodes carried 39 fF each (14 fF of it from latn to latp), the gm2 drains 35 fF and the outputs 14 fF, and prbs5g at tt with the extracted hyst, lin and summer made 64 errors where the schematic made none. A series of layout changes brought the extracted receiver to 2 errors (see below):
+The first layout ran every net on Metal2 tracks across the whole row and on adjacent Metal3 trunks in one channel beside the rows. Extracted, hyst's latch nodes carried 39 fF each (14 fF of it from latn to latp), the gm2 drains 35 fF and the outputs 14 fF, and prbs5g at tt with the extracted hyst, lin and summer made 64 errors where the schematic made none. These changes, in order, brought the receiver back to 0 errors:
 
-1. Tracks end at the last strip of their net, and the n half of every differential net has its trunk in a second channel on the right.
-2. The halves of a differential net never run on adjacent tracks, and the tail rows are split into eight (ten in summer) to narrow the cell.
-3. Dummies sit on the bulk, as in the note above.
-4. A net that has a single track in the cell (inp, inn, fbp, fbn of hyst and lin, and every input of summer) gets no trunk, and its port label sits on its Metal2 track. On the receiver's path nodes, which sit behind the series capacitors of path_coupling, each femtofarad takes pulse away, and when the hyst input pair shared a row with the gm3 pair, 2 fF coupled inp to fbp, that is to hyst's own output.
-5. Metal1 strips over the contacts are 0.16 um wide, widened only under the Via1, which lowers the drain-to-tail coupling of the summer by about 15%.
+1. Tracks end at the last strip of their net, the n half of every differential net has its trunk in a second channel, and the two halves never run on adjacent tracks or trunks.
+2. Dummies sit on the bulk, as in the note above, and the tail rows are split into eight (ten in summer) to narrow the cell.
+3. A net with a single track in the cell (inp, inn, fbp and fbn of hyst and lin, and every input of summer) gets no trunk, and its port label sits on the Metal2 track. The receiver's path nodes sit behind the series capacitors of path_coupling, so every femtofarad there takes pulse away. The input pair must not share a row with the gm3 pair either, because 2 fF then coupled inp to fbp, which is hyst's own output.
+4. The shared diffusion's track comes nearest the devices, and the Metal1 strips over the contacts are 0.16 um wide, widened only under the Via1, which lowers the drain-to-tail coupling by about 15%.
+5. Each trunk runs over its own net's tracks inside the cell instead of in a channel beside it, which narrowed hyst from 40 um to 24 um.
 
-The table lists the wiring that extraction now adds to the drawn cells, from ``signoff run`` of each cell's configuration. The estimated loads of 3 fF on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n are gone from the receiver netlist, because extraction supplies them.
+Every run below is prbs5g at tt with the drawn cells extracted. Power was 17.24 mW in each run but the first (16.66 mW, with the receiver stuck), against 17.25 mW on the schematic, where the eye is 0.817 UI.
 
-========================  ===============  =============  =============  ============
-Net (extracted layout)    Estimate before  hyst           lin            summer
-========================  ===============  =============  =============  ============
-outputs (p, n)            3 fF each        WIRE_HYST_OUT  WIRE_LIN_OUT   WIRE_SUM_OUT
-latch nodes (latp, latn)  none             WIRE_HYST_LAT  WIRE_LIN_LAT
-gm2 drains (drivep, n)    none             WIRE_HYST_DRV  WIRE_LIN_DRV
-inputs (p, n)             none             WIRE_HYST_IN   WIRE_LIN_IN    WIRE_SUM_IN
-whole cell                                 WIRE_HYST_ALL  WIRE_LIN_ALL   WIRE_SUM_ALL
-========================  ===============  =============  =============  ============
+====  ===================================================  ======  ========
+Run   Layout                                               Errors  Eye (UI)
+====  ===================================================  ======  ========
+1     first layout                                         64      0
+2     step 1                                               7       0
+3     step 2                                               3       0
+4     step 2, tighter pitches, gm1 and gm3 pairs in a row  5       0
+5     step 2, tighter pitches                              3       0
+6     step 3                                               2       0.346
+7     step 4, shared diffusion's track nearest             2       0.267
+8     step 4, with the thin strips too                     2       0.353
+9     step 5                                               0       0.469
+====  ===================================================  ======  ========
+
+The eye of the last run is still below the 0.55 UI of the eye_5g row, so the latch and buffer need more speed than the first cut has. In the runs from step 3 on, the summer output itself is error-free, and the errors arise between the summer and rx_out, in the buffer that an earlier note found sensitive to narrow summer pulses. The paths bench at tt put hyst's delay at 130 ps on the layout of step 2, against 75 ps on the schematic, and lin's at 34 ps against 25 ps.
+
+The table lists the wiring that extraction now adds, from ``signoff run`` of each cell's configuration on the final layout. The estimated loads of 3 fF on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n are gone from the receiver netlist, because extraction supplies them. The redesign of hyst, lin and summer must size against these loads.
+
+========================  ========  ===============  ===============  ===============
+Net                       Estimate  hyst             lin              summer
+========================  ========  ===============  ===============  ===============
+outputs (p, n)            3 fF      7.5, 7.9 fF      7.6, 8.0 fF      17.2, 16.7 fF
+latch nodes (latp, latn)  none      15.1, 15.5 fF    19.0, 19.7 fF
+gm2 drains (drivep, n)    none      11.2, 11.4 fF    13.5, 13.6 fF
+inputs (p, n)             none      1.5, 1.7 fF      1.5, 1.7 fF      3.7 to 6.2 fF
+whole cell                          295 fF           309 fF           287 fF
+========================  ========  ===============  ===============  ===============
 
 .. image:: layout_hyst.png
 .. image:: layout_lin.png
 .. image:: layout_summer.png
 
-Receiver errors on the extracted core
--------------------------------------
-
-prbs5g at tt gives 0 errors, an eye of 0.817 UI and 17.25 mW on the schematic, but RESULT_EXTRACTED with the drawn hyst, lin and summer extracted. In the later runs the summer output itself is error-free, so the errors arise between the summer and rx_out, in the buffer that an earlier note found sensitive to narrow summer pulses. The paths bench at tt puts hyst's delay at 130 ps on the layout of step 3 against 75 ps on the schematic, and lin's at 34 ps against 25 ps. The first-cut latch and buffer have no margin for the extracted wiring, so their redesign must size against the loads in the table above. The runs of each layout step were:
-
-RESULT_TABLE
-
 lin gain below its budget
 -------------------------
 
-The lin bench reads a closed-loop gain of LIN_GAIN on the extracted layout (-2.79 dB at tt on the schematic too), against the budget of 0 to 6 dB. The row stands in the pending list until lin is resized.
+The lin bench reads a closed-loop gain of -2.6 to -3.6 dB (worst at ss_hot) on the extracted layout (-2.79 dB at tt on the schematic too), against the budget of 0 to 6 dB. The row stands in the pending list until lin is resized.
 
 Summer weight above its budget
 ------------------------------
 
-The summer bench switches each input pair fully in turn and reads the ratio of the two output steps. It gives SUM_WEIGHT on the extracted layout against the budget of 0.3 to 0.7. The linear pair's step is 351 mV against 477 mV for the latch pair at tt, so the linear pair delivers more than the 0.67 that the ratio of the tail widths sets. The row stands in the pending list until the summer is resized.
+The summer bench switches each input pair fully in turn and reads the ratio of the two output steps. It gives 0.736 to 0.738 at tt, ss_hot and ff_cold on the extracted layout against the budget of 0.3 to 0.7. The linear pair's step is 351 mV against 477 mV for the latch pair at tt, so the linear pair delivers more than the 0.67 that the ratio of the tail widths sets. The row stands in the pending list until the summer is resized.

@@ -12,8 +12,8 @@ from design.size import all_devices  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
-# and may be spread over several rows, groups in a tuple share a row, and resistors and
-# capacitors are placed in the order given.
+# and may be spread over several rows, groups in a tuple share a row, and resistors are
+# placed in the order given.
 PLACEMENT = {
     "hyst": [
         (["R5", "R1", "R2", "R6"], 1),
@@ -42,8 +42,6 @@ PLACEMENT = {
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 PORT_TEXT = (30, 25)
 LOCAL_TEXT = (10, 25)
@@ -306,11 +304,8 @@ def mos_row(row_name, segments, devices, terminals):
 
 
 def pcell(model, device):
-    """Flat kit PCell of one passive, made once per size by the kit's own Python."""
-    if model == "rppd":
-        name, parameters = "rppd", {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u", "b": str(device.bends)}
-    else:
-        name, parameters = "cmim", {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u"}
+    """Flat kit PCell of one resistor, made once per size by the kit's own Python."""
+    name, parameters = model, {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u", "b": str(device.bends)}
     stem = f"{name}_" + "_".join(f"{key}{value}" for key, value in parameters.items()).replace(".", "p")
     path = ROOT / "build" / "pcells" / f"{stem}.gds"
     if not path.exists():
@@ -322,12 +317,14 @@ def pcell(model, device):
 
 
 def passive_row(row_name, order, devices, terminals):
-    """Resistors or capacitors side by side, each terminal strapped to its track."""
+    """Resistors side by side, each terminal strapped to its track."""
     row = Row(row_name)
     shapes = []
     x = 0.0
     for name in order:
         model, nets = terminals[name]
+        if model != "rppd":
+            raise SystemExit(f"layout: {row_name} holds {name}, a {model}; passive rows are drawn for rppd only")
         source = pcell(model, devices[name])
         (x0, y0), (x1, y1) = source.bounding_box()
         dx = x - x0
@@ -337,9 +334,6 @@ def passive_row(row_name, order, devices, terminals):
     # Resistor terminals are the lowest and highest Metal1 bars
     top = max(source.bounding_box()[1][1] for _, _, _, source, _ in shapes) + TRACK_MARGIN
     bottom = min(source.bounding_box()[0][1] for _, _, _, source, _ in shapes) - TRACK_MARGIN
-    for _, model, _, _, _ in shapes:
-        if model != "rppd":
-            raise SystemExit(f"layout: {row_name} holds a {model}, which this script cannot wire yet")
     north = unique(nets[0] for _, _, nets, _, _ in shapes)
     south = unique(nets[1] for _, _, nets, _, _ in shapes)
     north_y = row.add_tracks(north, top, 1)

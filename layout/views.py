@@ -6,7 +6,7 @@ import pya
 # Read the arguments given with -rd
 gds = globals().get("gds") or os.environ.get("GDS")
 png = globals().get("png") or os.environ.get("PNG")
-size = int(globals().get("size", 640))
+size = int(globals().get("size", 900))
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # Load the cell with the kit's colours
