@@ -12,8 +12,8 @@ from design.size import all_devices  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
-# and may be spread over several rows, groups in a tuple share a row, and resistors are
-# placed in the order given.
+# and may be spread over several rows, groups in a tuple share a row, and resistors and
+# capacitors are placed in the order given.
 PLACEMENT = {
     "hyst": [
         (["R5", "R1", "R2", "R6"], 1),
@@ -42,6 +42,8 @@ PLACEMENT = {
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 PORT_TEXT = (30, 25)
 LOCAL_TEXT = (10, 25)
@@ -65,6 +67,11 @@ METAL1_STRIP = 0.16
 METAL1_END = 0.05
 VIA = 0.19
 VIA_PAD = 0.21
+STACK_PAD = 0.4
+TOP_VIA = 0.42
+TOP_VIA_PAD = 0.62
+TOP_VIA_IN_TOP_METAL = 0.42
+CAP_MARGIN = 1.0
 
 # Wiring pitches, in um
 TRACK = 0.24
@@ -72,6 +79,7 @@ SUPPLY_TRACK = 0.6
 TRACK_SPACE = 0.4
 TRACK_MARGIN = 0.35
 TRACK_END = 0.15
+TRACK_MIN = 0.8
 TRUNK = 0.3
 SUPPLY_TRUNK = 1.0
 TRUNK_SPACE = 0.6
@@ -134,6 +142,7 @@ class Row:
         self.tracks = []
         self.reach = {}
         self.first = {}
+        self.obstacles = []
         self.mos = False
 
     def add_tracks(self, nets, first_y, direction, nearest=()):
@@ -304,8 +313,11 @@ def mos_row(row_name, segments, devices, terminals):
 
 
 def pcell(model, device):
-    """Flat kit PCell of one resistor, made once per size by the kit's own Python."""
-    name, parameters = model, {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u", "b": str(device.bends)}
+    """Flat kit PCell of one passive, made once per size by the kit's own Python."""
+    if model == "rppd":
+        name, parameters = "rppd", {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u", "b": str(device.bends)}
+    else:
+        name, parameters = "cmim", {"w": f"{device.w_um:g}u", "l": f"{device.l_um:g}u"}
     stem = f"{name}_" + "_".join(f"{key}{value}" for key, value in parameters.items()).replace(".", "p")
     path = ROOT / "build" / "pcells" / f"{stem}.gds"
     if not path.exists():
@@ -317,23 +329,22 @@ def pcell(model, device):
 
 
 def passive_row(row_name, order, devices, terminals):
-    """Resistors side by side, each terminal strapped to its track."""
+    """Resistors or capacitors side by side, each terminal strapped to its track."""
     row = Row(row_name)
     shapes = []
     x = 0.0
     for name in order:
         model, nets = terminals[name]
-        if model != "rppd":
-            raise SystemExit(f"layout: {row_name} holds {name}, a {model}; passive rows are drawn for rppd only")
         source = pcell(model, devices[name])
         (x0, y0), (x1, y1) = source.bounding_box()
         dx = x - x0
         shapes.append((name, model, nets, source, dx))
         x += x1 - x0 + PASSIVE_GAP
 
-    # Resistor terminals are the lowest and highest Metal1 bars
-    top = max(source.bounding_box()[1][1] for _, _, _, source, _ in shapes) + TRACK_MARGIN
-    bottom = min(source.bounding_box()[0][1] for _, _, _, source, _ in shapes) - TRACK_MARGIN
+    # Leave room for the Metal5 pads of capacitor terminals beside the bottom plates
+    margin = CAP_MARGIN if any(model == "cap_cmim" for _, model, _, _, _ in shapes) else TRACK_MARGIN
+    top = max(source.bounding_box()[1][1] for _, _, _, source, _ in shapes) + margin
+    bottom = min(source.bounding_box()[0][1] for _, _, _, source, _ in shapes) - margin
     north = unique(nets[0] for _, _, nets, _, _ in shapes)
     south = unique(nets[1] for _, _, nets, _, _ in shapes)
     north_y = row.add_tracks(north, top, 1)
@@ -342,6 +353,11 @@ def passive_row(row_name, order, devices, terminals):
     for name, model, nets, source, dx in shapes:
         for polygon in source.polygons:
             row.cell.add(polygon.copy().translate(dx, 0))
+        if model == "cap_cmim":
+            capacitor_terminals(row, source, dx, nets, north_y, south_y)
+            continue
+
+        # Resistor terminals are the lowest and highest Metal1 bars
         bars = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS["metal1"]]
         high = max(bars, key=lambda bar: bar[1][1])
         low = min(bars, key=lambda bar: bar[0][1])
@@ -350,6 +366,40 @@ def passive_row(row_name, order, devices, terminals):
             start = bar[0][1] if target is north_y else bar[1][1]
             row.strip(net, snap(center), start, target[net], TERMINAL_STRIP)
     return row
+
+
+def capacitor_terminals(row, source, dx, nets, north_y, south_y):
+    """Top plate up through TopMetal1 and bottom plate down through Metal5, each by a via stack."""
+    def plate(layer):
+        boxes = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
+        (x0, y0), (x1, y1) = boxes[0]
+        return x0 + dx, y0, x1 + dx, y1
+
+    top_x0, _, top_x1, top_y1 = plate("topmetal1")
+    _, bottom_y0, _, _ = plate("metal5")
+    x = snap((top_x0 + top_x1) / 2)
+
+    # Run TopMetal1 as wide as the plate, so it leaves the plate with no inner corner
+    y = north_y[nets[0]]
+    box(row.cell, "topmetal1", top_x0, top_y1 - 0.1, top_x1, y + TOP_VIA / 2 + TOP_VIA_IN_TOP_METAL)
+    square(row.cell, "topvia1", x, y, TOP_VIA)
+    square(row.cell, "metal5", x, y, TOP_VIA_PAD)
+    stack(row, nets[0], x, y)
+
+    y = south_y[nets[1]]
+    box(row.cell, "metal5", x - TOP_VIA_PAD / 2, y - TOP_VIA_PAD / 2, x + TOP_VIA_PAD / 2, bottom_y0 + 0.1)
+    stack(row, nets[1], x, y)
+
+
+def stack(row, net, x, y):
+    """Vias from Metal5 down to the Metal2 track, whose Metal3 pad keeps trunks away."""
+    for via, metal in [("via4", "metal4"), ("via3", "metal3"), ("via2", None)]:
+        square(row.cell, via, x, y, VIA)
+        if metal:
+            square(row.cell, metal, x, y, STACK_PAD)
+    row.obstacles.append((x, STACK_PAD, y - STACK_PAD / 2, y + STACK_PAD / 2))
+    row.reach[net] = max(row.reach.get(net, x), x)
+    row.first[net] = min(row.first.get(net, x), x)
 
 
 def partner(net):
@@ -424,7 +474,7 @@ def draw(cell_name, sizes):
 
     # Stack the rows downwards
     top = gdstk.Cell(cell_name)
-    tracks = []
+    tracks, obstacles = [], []
     cursor = 0.0
     untapped = None
     for row in rows:
@@ -434,6 +484,7 @@ def draw(cell_name, sizes):
         dy = snap(cursor - high)
         for polygon in row.cell.polygons:
             top.add(polygon.copy().translate(dx, dy))
+        obstacles += [(x + dx, size, low_y + dy, high_y + dy) for x, size, low_y, high_y in row.obstacles]
 
         # Run both halves of a differential net over the same span, so their loads match
         for net, y, track in row.tracks:
@@ -459,7 +510,7 @@ def draw(cell_name, sizes):
             low, high, inner, outer = reach.get(net, (y, y, start, end))
             reach[net] = (min(low, y), max(high, y), max(inner, start), min(outer, end))
     order = sorted(reach, key=lambda net: (net in SUPPLIES, partner(net) not in reach or partner(net) == net))
-    trunk_x, placed = {}, []
+    trunk_x, placed = {}, list(obstacles)
     for net in order:
         low, high, inner, outer = reach[net]
         trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
@@ -479,13 +530,18 @@ def draw(cell_name, sizes):
     spans = {}
     for net, y, track, start, end in tracks:
         if net in local:
+            if end - start < TRACK_MIN:
+                start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
             box(top, "metal2", start, y - track / 2, end, y + track / 2)
             if net in ports:
                 top.add(gdstk.Label(net, (snap((start + end) / 2), y), layer=LOCAL_TEXT[0], texttype=LOCAL_TEXT[1]))
             spans[net] = (y, y)
             continue
         x, trunk = trunk_x[net]
-        box(top, "metal2", min(start, x - trunk / 2), y - track / 2, max(end, x + trunk / 2), y + track / 2)
+        start, end = min(start, x - trunk / 2), max(end, x + trunk / 2)
+        if end - start < TRACK_MIN:
+            start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
+        box(top, "metal2", start, y - track / 2, end, y + track / 2)
         square(top, "via2", x, y, VIA)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
