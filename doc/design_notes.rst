@@ -103,8 +103,7 @@ Pre-amp bandwidth against tail headroom
 With path_coupling on stage 3, the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot (preamp bench, schematic), and its tails keep only 16 mV above V_DSsat there. A vbn tail needs about 200 mV of V_DS at ss_hot before its margin even starts, so the pair's V_GS must fall. A higher gm/ID lowers V_GS but also the fT, and the wider pair loads the stage before it. Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input. The attempts are listed below (ss_hot, schematic).
 
 =====================================  ======  ==========  =====  =================  ================Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
-=====================================  ======  ==========  =====  =================  =======================
-first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
+=====================================  ======  ==========  =====  =================  ================first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
 gm/ID 10.5, 1.2 mA, 0.2 V              14.4    2.77        0.351  84                 not run
 gm/ID 9.6, 2.4 mA, 0.17 V              10.2    4.76        0.471  51                 transmitter short
 gm/ID 9.8, 1.2 mA, 0.18 V              11.2    3.68        0.431  51                 3 errors, rseries 174
@@ -182,3 +181,68 @@ Untrimmed yield lost at ss_hot
 ------------------------------
 
 prbs5g at 100 mVp-p on 30 fixed-seed mismatch samples was error-free at rx_out in 23 samples at tt and in none at ss_hot. At the summer output 25 and 12 samples were error-free. At ss_hot the latch holds a run only while its own offset stays below T of 2.5 mV, which is about 1.4 offset sigma, and a latch strong enough to raise T loses one-bit pulses there (see the notes above). Most samples that fail at rx_out but not at the summer show 3 to 16 errors, which points at the CML-to-CMOS buffer's own offset (schematic, prbs5g with 30 samples at tt and at ss_hot).
+=======
+Tail diffusion lumped onto the row-end dummies
+----------------------------------------------
+
+The first layout of hyst ended each pair row with a dummy whose gate, drain and source sat on the pair's tail. Magic then gave each such dummy the tail net's whole diffusion as its source junction (84 um² and 679 um of perimeter on the gm2 tail against 57 um² drawn), so the extracted netlist carried more than twice the real tail junction. The dummies of a pair row now stand on their own Activ islands with the gate and both ends on vss, where a lumped junction does no harm. The extracted tail junctions of hyst then match the schematic's ``as`` and ``ad``. The lump shows in the netlist that ``signoff run signoff/hyst.toml`` extracts.
+
+Wiring load of the drawn cells
+------------------------------
+
+The first layout ran every net on Metal2 tracks across the whole row and on adjacent Metal3 trunks in one channel beside the rows. Extracted, hyst's latch nodes carried 39 fF each (14 fF of it from latn to latp), the gm2 drains 35 fF and the outputs 14 fF, and prbs5g at tt with the extracted hyst, lin and summer made 64 errors where the schematic made none. These changes, in order, brought the receiver back to 0 errors:
+
+1. Tracks end at the last strip of their net, the n half of every differential net has its trunk in a second channel, and the two halves never run on adjacent tracks or trunks.
+2. Dummies sit on the bulk, as in the note above, and the tail rows are split into eight (ten in summer) to narrow the cell.
+3. A net with a single track in the cell (inp, inn, fbp and fbn of hyst and lin, and every input of summer) gets no trunk, and its port label sits on the Metal2 track. The receiver's path nodes sit behind the series capacitors of path_coupling, so every femtofarad there takes pulse away. The input pair must not share a row with the gm3 pair either, because 2 fF then coupled inp to fbp, which is hyst's own output.
+4. The shared diffusion's track comes nearest the devices, and the Metal1 strips over the contacts are 0.16 um wide, widened only under the Via1, which lowers the drain-to-tail coupling by about 15%.
+5. Each trunk runs over its own net's tracks inside the cell instead of in a channel beside it, which narrowed hyst from 40 um to 24 um.
+
+Every run below is prbs5g at tt with the drawn cells extracted. Power was 17.24 mW in each run but the first (16.66 mW, with the receiver stuck), against 17.25 mW on the schematic, where the eye is 0.817 UI.
+
+====  ===================================================  ======  ========
+Run   Layout                                               Errors  Eye (UI)
+====  ===================================================  ======  ========
+1     first layout                                         64      0
+2     step 1                                               7       0
+3     step 2                                               3       0
+4     step 2, tighter pitches, gm1 and gm3 pairs in a row  5       0
+5     step 2, tighter pitches                              3       0
+6     step 3                                               2       0.346
+7     step 4, shared diffusion's track nearest             2       0.267
+8     step 4, with the thin strips too                     2       0.353
+9     step 5                                               0       0.469
+====  ===================================================  ======  ========
+
+The eye of the last run is still below the 0.55 UI of the eye_5g row, so the latch and buffer need more speed than the first cut has. In the runs from step 3 on, the summer output itself is error-free, and the errors arise between the summer and rx_out, in the buffer that an earlier note found sensitive to narrow summer pulses. The paths bench at tt put hyst's delay at 130 ps on the layout of step 2, against 75 ps on the schematic, and lin's at 34 ps against 25 ps.
+
+The table lists the wiring that extraction now adds, from ``signoff run`` of each cell's configuration on the final layout. The estimated loads of 3 fF on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n are gone from the receiver netlist, because extraction supplies them. The redesign of hyst, lin and summer must size against these loads.
+
+========================  ========  ===============  ===============  ===============
+Net                       Estimate  hyst             lin              summer
+========================  ========  ===============  ===============  ===============
+outputs (p, n)            3 fF      7.5, 7.9 fF      7.6, 8.0 fF      17.2, 16.7 fF
+latch nodes (latp, latn)  none      15.1, 15.5 fF    19.0, 19.7 fF
+gm2 drains (drivep, n)    none      11.2, 11.4 fF    13.5, 13.6 fF
+inputs (p, n)             none      1.5, 1.7 fF      1.5, 1.7 fF      3.7 to 6.2 fF
+whole cell                          295 fF           309 fF           287 fF
+========================  ========  ===============  ===============  ===============
+
+.. image:: layout_hyst.png
+.. image:: layout_lin.png
+.. image:: layout_summer.png
+
+lin gain below its budget
+-------------------------
+
+The lin bench reads a closed-loop gain of -2.6 to -3.6 dB (worst at ss_hot) on the extracted layout (-2.79 dB at tt on the schematic too), against the budget of 0 to 6 dB. The row stands in the pending list until lin is resized.
+
+Summer weight above its budget
+------------------------------
+
+The summer bench switches each input pair fully in turn and reads the ratio of the two output steps. It gives 0.736 to 0.738 at tt, ss_hot and ff_cold on the extracted layout against the budget of 0.3 to 0.7. The linear pair's step is 351 mV against 477 mV for the latch pair at tt, so the linear pair delivers more than the 0.67 that the ratio of the tail widths sets. The row stands in the pending list until the summer is resized.
+
+Receiver errors at ss_hot
+-------------------------
+
+prbs5g at ss_hot makes 33 errors with no eye when hyst, lin and summer are extracted from the final layout, and 1 error at rx_out (eye 0.747 UI at the summer output, 13.86 mW) on the schematic, which now carries no wire load on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n. Both runs were made with ``signoff sim`` on the same netlists. The slow corner needs the speed that the redesign of hyst, lin and the buffer is to bring, sized against the extracted loads in the wiring table above.
