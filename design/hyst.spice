@@ -15,7 +15,7 @@ XM6 drivep latn tail2 vss sg13_lv_nmos w=21.48u l=0.13u ng=12 as=4.618e-12 ad=4.
 
 * Tails
 XM7 tail1 vbn vss vss sg13_lv_nmos w=127.68u l=0.5u ng=48 as=2.506e-11 ad=2.426e-11 ps=0.0001518 pd=0.0001459 ; gm1 tail, 0.60 mA
-XM8 tail3 vbn vss vss sg13_lv_nmos w=55.23u l=0.5u ng=21 as=1.089e-11 ad=1.089e-11 ps=6.614e-05 pd=6.614e-05 ; gm3 tail, 0.26 mA
+XM8 tail3 vbn vss vss sg13_lv_nmos w=55.4u l=0.5u ng=20 as=1.136e-11 ad=1.053e-11 ps=6.914e-05 pd=6.3e-05 ; gm3 tail, 0.26 mA
 XM9 tail2 vbn vss vss sg13_lv_nmos w=255.36u l=0.5u ng=96 as=4.932e-11 ad=4.852e-11 ps=0.0002978 pd=0.0002918 ; gm2 tail, 1.20 mA
 
 * Latch node load RL1

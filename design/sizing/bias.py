@@ -45,8 +45,8 @@ def tail_width_um(current_a):
 
 
 def tail_fingers(current_a):
-    """Finger count that keeps a tail near the reference finger width."""
-    return max(1, round(tail_width_um(current_a) / TAIL_FINGER_WIDTH_UM))
+    """Even finger count that keeps a tail near the reference finger width, so the drawn tail can be split in two."""
+    return max(2, 2 * round(tail_width_um(current_a) / TAIL_FINGER_WIDTH_UM / 2))
 
 
 def rppd_length_um(ohms, width_um=RPPD_WIDTH_UM):
