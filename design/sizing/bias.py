@@ -1,5 +1,6 @@
 """Bias reference sizing"""
 from design.sizing.devices import Mos, Passive, snap
+from design.sizing.kit import cmim_side_um, rppd_length_um
 from design.sizing.tables import load
 
 REFERENCE_A = 50e-6
@@ -12,12 +13,7 @@ REFERENCE_FINGERS = 4
 # Isolation resistor and decoupling of the vbn line
 ISOLATION_OHM = 2000.0
 RPPD_WIDTH_UM = 1.0
-RPPD_SHEET_OHM = 260.0
-RPPD_CONTACT_OHM_UM = 35.0
-RPPD_WIDTH_BIAS_UM = 0.006
 DECOUPLING_F = 1e-12
-CMIM_F_PER_UM2 = 1.5e-15
-CMIM_F_PER_UM = 40e-18
 
 # Replica of a CML stage under the reference diode
 COMMON_MODE_DROP_V = 0.2
@@ -49,18 +45,6 @@ def tail_fingers(current_a):
     return max(2, 2 * round(tail_width_um(current_a) / TAIL_FINGER_WIDTH_UM / 2))
 
 
-def rppd_length_um(ohms, width_um=RPPD_WIDTH_UM):
-    """Body length of a straight rppd with its two contact resistances taken off."""
-    effective_width_um = width_um + RPPD_WIDTH_BIAS_UM
-    return snap((ohms - 2 * RPPD_CONTACT_OHM_UM / width_um) * effective_width_um / RPPD_SHEET_OHM)
-
-
-def cmim_side_um(farads):
-    """Side of a square cap_cmim of the given value, area and fringe included."""
-    a, b, c = CMIM_F_PER_UM2, 4 * CMIM_F_PER_UM, -farads
-    return snap((-b + (b * b - 4 * a * c) ** 0.5) / (2 * a))
-
-
 def devices(tables):
     point = tables["nmos"].at_gm_id(TAIL_L_UM, TAIL_GM_ID)
     overdrive = point["vgs"] - point["vth"]
@@ -77,7 +61,7 @@ def devices(tables):
                 f"{top_ohm / 1e3:g} kohm, level {COMMON_MODE_DROP_V:g} V below vdda at {LEVEL_SUPPLY_V:g} V"),
         Passive("bias", "R3", "rppd", LEVEL_WIDTH_UM, rppd_length_um(bottom_ohm, LEVEL_WIDTH_UM),
                 f"{bottom_ohm / 1e3:g} kohm, lower leg of the level divider"),
-        Passive("bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM),
+        Passive("bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM, RPPD_WIDTH_UM),
                 "2 kohm between diode and vbn, filters reference noise with the line capacitance"),
         Passive("bias", "C1", "cap_cmim", side, side, "1 pF vbn decoupling against tail kickback"),
     ]

@@ -1,17 +1,10 @@
 """Hysteresis latch sizing"""
-import math
-
 from .bias import TAIL_L_UM, tail_fingers, tail_width_um
 from .devices import Mos, Passive
+from .kit import pair_fingers, rppd_length_um
 
 SIGNAL_L_UM = 0.13
 LOAD_DROP_V = 0.2
-FINGER_UM = 2.0
-
-# rppd sheet and head resistance of the kit model, typical
-RPPD_SHEET_OHM = 260.0
-RPPD_WIDTH_OFFSET_UM = 0.006
-RPPD_HEAD_OHM_UM = 70.0
 
 TARGETS = {
     "input_current": 0.6e-3,
@@ -28,20 +21,9 @@ TARGETS = {
 }
 
 
-def fingers(width_um):
-    count = max(1, math.ceil(width_um / FINGER_UM))
-    return count + count % 2
-
-
-def rppd_length(resistance, width_um):
-    """Length for a straight rppd of the given resistance."""
-    body = resistance - RPPD_HEAD_OHM_UM / width_um
-    return body * (width_um + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM
-
-
 def pair(cell, names, current, gm_id, table, reason):
     width = table.width_um(SIGNAL_L_UM, gm_id, current / 2)
-    return [Mos(cell, name, "nmos", width, SIGNAL_L_UM, fingers(width), reason) for name in names]
+    return [Mos(cell, name, "nmos", width, SIGNAL_L_UM, pair_fingers(width), reason) for name in names]
 
 
 def tail(cell, name, current, tables, reason):
@@ -82,7 +64,7 @@ def latch_stage(cell, targets, tables):
         ("R5", output_load, width, f"RL3, {targets['output_drop_v']:g} V output common-mode drop"),
         ("R6", output_load, width, f"RL3, {targets['output_drop_v']:g} V output common-mode drop"),
     ]:
-        devices.append(Passive(cell, name, "rppd", body_width, rppd_length(value, body_width),
+        devices.append(Passive(cell, name, "rppd", body_width, rppd_length_um(value, body_width),
                                f"{reason}, {value:.0f} ohm"))
     return devices
 

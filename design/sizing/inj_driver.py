@@ -1,7 +1,6 @@
 """Injection driver sizing"""
-import math
-
 from .devices import Mos, Passive
+from .kit import cmim_capacitance_f, cmim_side_um
 
 CELL = "inj_driver"
 
@@ -20,9 +19,6 @@ WIRE_FF = 4.0
 EDGE_LOSS = 0.43
 
 # cap_cmim: 1.5 fF/um2 and 0.04 fF/um of edge at tt, smallest side 1.14 um
-CMIM_AREA_FF = 1.5
-CMIM_EDGE_FF = 0.04
-CMIM_MIN_UM = 1.14
 
 # Output edge target into the injection capacitor, its plate and wire, in s
 EDGE_S = 15e-12
@@ -46,19 +42,13 @@ def injection_ff():
     return ratio * node_ff() / (1 - ratio)
 
 
-def square_side_um(capacitance_ff):
-    """Side of a square cap_cmim of the given capacitance."""
-    a, b = CMIM_AREA_FF, 4 * CMIM_EDGE_FF
-    return max(CMIM_MIN_UM, (-b + math.sqrt(b * b + 4 * a * capacitance_ff)) / (2 * a))
-
-
 def devices(tables):
     nmos = tables["nmos"].at_gm_id(L_UM, 3)
     pmos = tables["pmos"].at_gm_id(L_UM, 3)
     p_ratio = nmos["id_per_um"] / pmos["id_per_um"]
 
-    side = square_side_um(injection_ff())
-    capacitance = CMIM_AREA_FF * side * side + 4 * CMIM_EDGE_FF * side
+    side = cmim_side_um(injection_ff() * 1e-15)
+    capacitance = cmim_capacitance_f(side) * 1e15
 
     # Output inverter width for the edge: I = C * 0.8 * VDD / t at full gate drive
     load = (capacitance + OUTPUT_LOAD_FF) * 1e-15

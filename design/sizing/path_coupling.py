@@ -1,7 +1,7 @@
 """Path coupling sizing"""
 import math
 
-from design.sizing.bias import cmim_side_um, rppd_length_um
+from design.sizing.kit import cmim_side_um, rppd_length_um
 from design.sizing.devices import Passive
 
 CELL = "path_coupling"

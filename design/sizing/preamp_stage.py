@@ -1,8 +1,9 @@
 """Pre-amplifier stage sizing"""
 import math
 
-from design.sizing.bias import TAIL_L_UM, rppd_length_um, tail_fingers, tail_width_um
+from design.sizing.bias import TAIL_L_UM, tail_fingers, tail_width_um
 from design.sizing.devices import Mos, Passive
+from design.sizing.kit import rppd_length_um
 
 CELL = "preamp_stage"
 TAIL_A = 1.2e-3

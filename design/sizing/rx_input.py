@@ -1,5 +1,5 @@
 """Input network sizing"""
-from design.sizing.bias import cmim_side_um, rppd_length_um
+from design.sizing.kit import cmim_side_um, rppd_length_um
 from design.sizing.devices import Passive
 from design.sizing.preamp_stage import pair_width_um
 

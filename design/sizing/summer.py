@@ -1,6 +1,7 @@
 """Summer sizing"""
 from .devices import Passive
-from .hyst import LOAD_DROP_V, pair, rppd_length, tail
+from .hyst import LOAD_DROP_V, pair, tail
+from .kit import rppd_length_um
 
 TARGETS = {
     "hyst_current": 1.5e-3,
@@ -27,6 +28,6 @@ def devices(tables):
     devices.append(tail("summer", "M5", hyst_current, tables, f"hyst pair tail, {hyst_current * 1e3:.2f} mA"))
     devices.append(tail("summer", "M6", lin_current, tables, f"lin pair tail, {lin_current * 1e3:.2f} mA"))
     for name in ["R1", "R2"]:
-        devices.append(Passive("summer", name, "rppd", width, rppd_length(load, width),
+        devices.append(Passive("summer", name, "rppd", width, rppd_length_um(load, width),
                                f"shared load, 0.2 V drop at {load:.0f} ohm"))
     return devices
