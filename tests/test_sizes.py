@@ -21,7 +21,7 @@ def number(text):
 
 
 def netlist_devices(cell):
-    """Sized kit devices of one subcircuit file, by instance name without the X."""
+    """Sized kit devices of one subcircuit file, by instance name without the X, with the comment beside each."""
     found = {}
     lines = (ROOT / "design" / f"{cell}.spice").read_text().splitlines()
     joined = []
@@ -31,7 +31,8 @@ def netlist_devices(cell):
         else:
             joined.append(line)
     for line in joined:
-        line = line.split(";")[0].strip()
+        line, _, comment = line.partition(";")
+        line = line.strip()
         if not line.upper().startswith("X"):
             continue
         words = line.split()
@@ -39,7 +40,7 @@ def netlist_devices(cell):
         if model is None:
             continue
         values = {key.lower(): number(value) for key, value in (w.split("=", 1) for w in words if "=" in w)}
-        found[words[0][1:]] = (model, values)
+        found[words[0][1:]] = (model, values, comment.strip())
     return found
 
 
@@ -54,9 +55,17 @@ def test_netlist_matches_size_script(cell, sized):
     expected = {device.name: device for device in sized[cell]}
     assert sorted(netlist) == sorted(expected), f"{cell}: devices differ between netlist and size.py"
     for name, device in expected.items():
-        model, values = netlist[name]
+        model, values, _ = netlist[name]
         assert model == device.model, f"{cell}.X{name}: model {model}, size.py says {device.model}"
         for key, value in device.parameters().items():
             assert key in values, f"{cell}.X{name}: {key} missing in the netlist"
             assert values[key] == pytest.approx(value, rel=5e-3, abs=1e-21), (
                 f"{cell}.X{name}: {key}={values[key]:g} in the netlist, size.py prints {value:g}")
+
+
+@pytest.mark.parametrize("cell", size.CELLS)
+def test_netlist_reasons_match_size_script(cell, sized):
+    netlist = netlist_devices(cell)
+    for device in sized[cell]:
+        _, _, comment = netlist[device.name]
+        assert comment == device.reason, f"{cell}.X{device.name}: the netlist says '{comment}', size.py '{device.reason}'"
