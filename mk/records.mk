@@ -1,4 +1,4 @@
-# Crossings of the specification's ranges, outside CI
+# Records made outside CI: crossings, the assembled self-test and the latch margins
 
 CROSSINGS_CONFIG := signoff/crossings/acrx_crossings.toml
 CROSSINGS_CORNERS := ff_hot_low,ss_bcs,ff_wcs
@@ -16,3 +16,9 @@ crossings: all
 # Self-test with the pads held by an idle transmitter, a listed case run outside CI
 selftest-assembled: all
 	signoff sim -j 2 signoff/acrx.toml selftest --corner tt,ss_hot --at pads_held=1 --out build/selftest_assembled
+
+.PHONY: margins
+
+# Hold and flip margins from the last whole sign-off run
+margins:
+	python3 benches/margins.py build/signoff/acrx/spec > doc/margins.rst
