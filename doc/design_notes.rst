@@ -235,12 +235,12 @@ whole cell                          295 fF           309 fF           287 fF
 lin gain below its budget
 -------------------------
 
-The lin bench reads a closed-loop gain of -2.6 to -3.6 dB (worst at ss_hot) on the extracted layout (-2.79 dB at tt on the schematic too), against the budget of 0 to 6 dB. The row stands in the pending list until lin is resized.
+The lin bench reads a closed-loop gain of -2.6 to -3.6 dB (worst at ss_hot) on the extracted layout (-2.79 dB at tt on the schematic too), against the budget of 0 to 6 dB. lin's gm2 pair then moved to gm/ID of 7 with a 0.3 V output drop, which gives 1.58 to 2.58 dB on the extracted layout (lin configuration, tt, ss_hot and ff_cold), so the row is met.
 
 Summer weight above its budget
 ------------------------------
 
-The summer bench switches each input pair fully in turn and reads the ratio of the two output steps. It gives 0.736 to 0.738 at tt, ss_hot and ff_cold on the extracted layout against the budget of 0.3 to 0.7. The linear pair's step is 351 mV against 477 mV for the latch pair at tt, so the linear pair delivers more than the 0.67 that the ratio of the tail widths sets. The row stands in the pending list until the summer is resized.
+The summer bench switches each input pair fully in turn and reads the ratio of the two output steps. It gives 0.736 to 0.738 at tt, ss_hot and ff_cold on the extracted layout against the budget of 0.3 to 0.7. The linear pair's step is 351 mV against 477 mV for the latch pair at tt, so the linear pair delivers more than the 0.67 that the ratio of the tail widths sets. The linear tail then fell to 0.9 mA, which gives 0.676 to 0.684 on the extracted layout (summer configuration, tt, ss_hot and ff_cold), so the row is met with little room.
 
 Receiver errors at ss_hot
 -------------------------
