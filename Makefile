@@ -5,7 +5,7 @@ CONFIG := signoff/acrx.toml
 
 .PHONY: all tables stimulus test check signoff prbs5g pending clean
 
-all: tables stimulus cosim layout
+all: tables stimulus cosim layout extracted
 
 # Device tables for gm/ID sizing
 tables: build/tables/nmos.csv
