@@ -246,3 +246,8 @@ Receiver errors at ss_hot
 -------------------------
 
 prbs5g at ss_hot makes 33 errors with no eye when hyst, lin and summer are extracted from the final layout, and 1 error at rx_out (eye 0.747 UI at the summer output, 13.86 mW) on the schematic, which now carries no wire load on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n. Both runs were made with ``signoff sim`` on the same netlists. The slow corner needs the speed that the redesign of hyst, lin and the buffer is to bring, sized against the extracted loads in the wiring table above.
+
+Per-finger extracted devices run slower than merged ones
+--------------------------------------------------------
+
+Magic writes every finger of a drawn device as a device of its own, so the extracted hyst, lin and summer hold about 700 MOS instances against 24 in their schematics. With them, prbs5g at tt took about six times as long and gave 2 errors at rx_out with a summer eye of 0.38 UI, while the same extracted netlist with the parallel fingers of each device merged into one device (ng fingers, junctions summed, every extracted capacitor kept) gave 0 errors and 0.78 UI. A standalone run of the extracted hyst with a 100 mV differential step showed the same split with every capacitor removed (output crossing at 222 ps per-finger against 195 ps merged, tt), so the difference comes from the device model and not from the wiring. Its cause within the kit's PSP model was not found. The receiver benches simulate the merged netlist, which layout/merge_fingers.py writes from Magic's, because it matches the schematic's own form of a multi-finger device. The per-finger figures stand in the pending list.
