@@ -1,17 +1,23 @@
 """CML to CMOS buffer sizing"""
-from design.sizing.bias import TAIL_L_UM, rppd_length_um, tail_fingers, tail_width_um
+from design.sizing.bias import TAIL_L_UM, cmim_side_um, rppd_length_um, tail_fingers, tail_width_um
 from design.sizing.devices import Mos, Passive
+from design.sizing.path_coupling import METAL5_AREA_F_PER_UM2, METAL5_FRINGE_F_PER_UM, PLATE_ENCLOSURE_UM
 
 CELL = "cml2cmos"
 SIGNAL_L_UM = 0.13
 FINGER_UM = 2.5
 
-# Two resistively loaded gain stages
+# Resistively loaded gain stages
 GAIN_GM_ID = 8.0
 GAIN_DROP_V = 0.3
 FIRST_TAIL_A = 2.0e-3
-SECOND_TAIL_A = 1.5e-3
+LATER_TAIL_A = 1.5e-3
 LOAD_WIDTH_UM = 2.0
+
+# Source degeneration of the first stage, one tail on each side
+DEGENERATION_OHM = 1000.0
+DEGENERATION_WIDTH_UM = 1.0
+DEGENERATION_F = 250e-15
 
 # Mirror stage
 STAGE_TAIL_A = 3.0e-3
@@ -37,20 +43,53 @@ def load_ohm(tail_a):
     return GAIN_DROP_V / (tail_a / 2)
 
 
-def gain_stage(tables, names, tail_a):
+def boost():
+    """Ratio of high-frequency to DC gain of the first stage, at the tables' gm."""
+    side_a = FIRST_TAIL_A / 2
+    return 1 + GAIN_GM_ID * side_a * DEGENERATION_OHM / 2
+
+
+def plate_f():
+    """Metal5 bottom plate of the degeneration capacitor, area and fringe to substrate."""
+    side = cmim_side_um(DEGENERATION_F) + 2 * PLATE_ENCLOSURE_UM
+    return side * side * METAL5_AREA_F_PER_UM2 + 4 * side * METAL5_FRINGE_F_PER_UM
+
+
+def pair_and_loads(tables, names, tail_a):
     pair_width = width_um(tables, "nmos", GAIN_GM_ID, tail_a / 2)
     load_length = rppd_length_um(load_ohm(tail_a), LOAD_WIDTH_UM)
-    milliamps = tail_a * 1e3
-    pair_reason = f"gm/ID {GAIN_GM_ID:g} at {milliamps / 2:g} mA, gain about 2.4"
+    pair_reason = f"gm/ID {GAIN_GM_ID:g} at {tail_a * 1e3 / 2:g} mA, gain about 2.4"
     load_reason = f"{load_ohm(tail_a):.0f} ohm, {GAIN_DROP_V:g} V drop keeps the next pair in saturation"
-    pair_p, pair_n, tail, load_p, load_n = names
+    pair_p, pair_n, load_p, load_n = names
     return [
         Mos(CELL, pair_p, "nmos", pair_width, SIGNAL_L_UM, fingers(pair_width), pair_reason),
         Mos(CELL, pair_n, "nmos", pair_width, SIGNAL_L_UM, fingers(pair_width), pair_reason),
-        Mos(CELL, tail, "nmos", tail_width_um(tail_a), TAIL_L_UM, tail_fingers(tail_a),
-            f"{milliamps:g} mA vbn mirror tail"),
         Passive(CELL, load_p, "rppd", LOAD_WIDTH_UM, load_length, load_reason),
         Passive(CELL, load_n, "rppd", LOAD_WIDTH_UM, load_length, load_reason),
+    ]
+
+
+def equalizing_stage(tables):
+    side_a = FIRST_TAIL_A / 2
+    side = cmim_side_um(DEGENERATION_F)
+    tail_reason = f"{side_a * 1e3:g} mA vbn mirror tail, one for each source"
+    return [
+        *pair_and_loads(tables, ("M1", "M2", "R1", "R2"), FIRST_TAIL_A),
+        Mos(CELL, "M3", "nmos", tail_width_um(side_a), TAIL_L_UM, tail_fingers(side_a), tail_reason),
+        Mos(CELL, "M4", "nmos", tail_width_um(side_a), TAIL_L_UM, tail_fingers(side_a), tail_reason),
+        Passive(CELL, "R3", "rppd", DEGENERATION_WIDTH_UM, rppd_length_um(DEGENERATION_OHM, DEGENERATION_WIDTH_UM),
+                f"{DEGENERATION_OHM / 1e3:g} kohm, DC gain down by {boost():.0f} against the summer's long runs"),
+        Passive(CELL, "C1", "cap_cmim", side, side,
+                f"{DEGENERATION_F * 1e15:.0f} fF, zero near 0.6 GHz restores the gain of single bits"),
+    ]
+
+
+def gain_stage(tables, names):
+    *pair_names, tail = names
+    return [
+        *pair_and_loads(tables, pair_names, LATER_TAIL_A),
+        Mos(CELL, tail, "nmos", tail_width_um(LATER_TAIL_A), TAIL_L_UM, tail_fingers(LATER_TAIL_A),
+            f"{LATER_TAIL_A * 1e3:g} mA vbn mirror tail"),
     ]
 
 
@@ -61,23 +100,24 @@ def devices(tables):
     second_pmos = SECOND_NMOS_UM * SECOND_PMOS_RATIO
 
     side_ma = STAGE_TAIL_A / 2 * 1e3
-    stage_reason = f"gm/ID {STAGE_GM_ID:g} at {side_ma:g} mA, small gate load on the second gain stage"
+    stage_reason = f"gm/ID {STAGE_GM_ID:g} at {side_ma:g} mA, small gate load on the third gain stage"
     mirror_reason = f"gm/ID {MIRROR_GM_ID:g} at {side_ma:g} mA, fast mirror pole"
     return [
-        *gain_stage(tables, ("M1", "M2", "M3", "R1", "R2"), FIRST_TAIL_A),
-        *gain_stage(tables, ("M4", "M5", "M6", "R3", "R4"), SECOND_TAIL_A),
-        Mos(CELL, "M7", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
-        Mos(CELL, "M8", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
-        Mos(CELL, "M9", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
-        Mos(CELL, "M10", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
-        Mos(CELL, "M11", "nmos", tail_width_um(STAGE_TAIL_A), TAIL_L_UM, tail_fingers(STAGE_TAIL_A),
+        *equalizing_stage(tables),
+        *gain_stage(tables, ("M5", "M6", "R4", "R5", "M7")),
+        *gain_stage(tables, ("M8", "M9", "R6", "R7", "M10")),
+        Mos(CELL, "M11", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
+        Mos(CELL, "M12", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
+        Mos(CELL, "M13", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
+        Mos(CELL, "M14", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
+        Mos(CELL, "M15", "nmos", tail_width_um(STAGE_TAIL_A), TAIL_L_UM, tail_fingers(STAGE_TAIL_A),
             f"{STAGE_TAIL_A * 1e3:g} mA vbn mirror tail, slews the stage node through weak pulses"),
-        Mos(CELL, "M12", "nmos", FIRST_NMOS_UM, SIGNAL_L_UM, fingers(FIRST_NMOS_UM, 1.0),
+        Mos(CELL, "M16", "nmos", FIRST_NMOS_UM, SIGNAL_L_UM, fingers(FIRST_NMOS_UM, 1.0),
             "first inverter, sized against the stage node's slew"),
-        Mos(CELL, "M13", "pmos", first_pmos, SIGNAL_L_UM, fingers(first_pmos, 1.0),
+        Mos(CELL, "M17", "pmos", first_pmos, SIGNAL_L_UM, fingers(first_pmos, 1.0),
             f"{FIRST_PMOS_RATIO:g}:1 evens out the stage node's rise and fall"),
-        Mos(CELL, "M14", "nmos", SECOND_NMOS_UM, SIGNAL_L_UM, fingers(SECOND_NMOS_UM, 1.0),
+        Mos(CELL, "M18", "nmos", SECOND_NMOS_UM, SIGNAL_L_UM, fingers(SECOND_NMOS_UM, 1.0),
             "output inverter into the flip-flop D pin and 20 fF"),
-        Mos(CELL, "M15", "pmos", second_pmos, SIGNAL_L_UM, fingers(second_pmos, 1.0),
+        Mos(CELL, "M19", "pmos", second_pmos, SIGNAL_L_UM, fingers(second_pmos, 1.0),
             "1.5:1 for equal output edges"),
     ]
