@@ -1,4 +1,6 @@
 """CML to CMOS buffer sizing"""
+import math
+
 from design.sizing.bias import TAIL_L_UM, cmim_side_um, rppd_length_um, tail_fingers, tail_width_um
 from design.sizing.devices import Mos, Passive
 from design.sizing.path_coupling import METAL5_AREA_F_PER_UM2, METAL5_FRINGE_F_PER_UM, PLATE_ENCLOSURE_UM
@@ -8,16 +10,17 @@ SIGNAL_L_UM = 0.13
 FINGER_UM = 2.5
 
 # Resistively loaded gain stages
-GAIN_GM_ID = 8.0
-GAIN_DROP_V = 0.3
+FIRST_GM_ID = 14.0
+LATER_GM_ID = 12.0
+GAIN_DROP_V = 0.22
 FIRST_TAIL_A = 2.0e-3
 LATER_TAIL_A = 1.5e-3
 LOAD_WIDTH_UM = 2.0
 
 # Source degeneration of the first stage, one tail on each side
-DEGENERATION_OHM = 1000.0
+DEGENERATION_OHM = 700.0
 DEGENERATION_WIDTH_UM = 1.0
-DEGENERATION_F = 250e-15
+DEGENERATION_F = 350e-15
 
 # Mirror stage
 STAGE_TAIL_A = 3.0e-3
@@ -46,7 +49,11 @@ def load_ohm(tail_a):
 def boost():
     """Ratio of high-frequency to DC gain of the first stage, at the tables' gm."""
     side_a = FIRST_TAIL_A / 2
-    return 1 + GAIN_GM_ID * side_a * DEGENERATION_OHM / 2
+    return 1 + FIRST_GM_ID * side_a * DEGENERATION_OHM / 2
+
+
+def zero_hz():
+    return 1 / (2 * math.pi * DEGENERATION_OHM * DEGENERATION_F)
 
 
 def plate_f():
@@ -55,10 +62,10 @@ def plate_f():
     return side * side * METAL5_AREA_F_PER_UM2 + 4 * side * METAL5_FRINGE_F_PER_UM
 
 
-def pair_and_loads(tables, names, tail_a):
-    pair_width = width_um(tables, "nmos", GAIN_GM_ID, tail_a / 2)
+def pair_and_loads(tables, names, tail_a, gm_id):
+    pair_width = width_um(tables, "nmos", gm_id, tail_a / 2)
     load_length = rppd_length_um(load_ohm(tail_a), LOAD_WIDTH_UM)
-    pair_reason = f"gm/ID {GAIN_GM_ID:g} at {tail_a * 1e3 / 2:g} mA, gain about 2.4"
+    pair_reason = f"gm/ID {gm_id:g} at {tail_a * 1e3 / 2:g} mA, gain about {gm_id * GAIN_DROP_V:.1f}"
     load_reason = f"{load_ohm(tail_a):.0f} ohm, {GAIN_DROP_V:g} V drop keeps the next pair in saturation"
     pair_p, pair_n, load_p, load_n = names
     return [
@@ -74,20 +81,20 @@ def equalizing_stage(tables):
     side = cmim_side_um(DEGENERATION_F)
     tail_reason = f"{side_a * 1e3:g} mA vbn mirror tail, one for each source"
     return [
-        *pair_and_loads(tables, ("M1", "M2", "R1", "R2"), FIRST_TAIL_A),
+        *pair_and_loads(tables, ("M1", "M2", "R1", "R2"), FIRST_TAIL_A, FIRST_GM_ID),
         Mos(CELL, "M3", "nmos", tail_width_um(side_a), TAIL_L_UM, tail_fingers(side_a), tail_reason),
         Mos(CELL, "M4", "nmos", tail_width_um(side_a), TAIL_L_UM, tail_fingers(side_a), tail_reason),
         Passive(CELL, "R3", "rppd", DEGENERATION_WIDTH_UM, rppd_length_um(DEGENERATION_OHM, DEGENERATION_WIDTH_UM),
                 f"{DEGENERATION_OHM / 1e3:g} kohm, DC gain down by {boost():.0f} against the summer's long runs"),
         Passive(CELL, "C1", "cap_cmim", side, side,
-                f"{DEGENERATION_F * 1e15:.0f} fF, zero near 0.6 GHz restores the gain of single bits"),
+                f"{DEGENERATION_F * 1e15:.0f} fF, zero at {zero_hz() / 1e9:.2f} GHz restores the gain of single bits"),
     ]
 
 
 def gain_stage(tables, names):
     *pair_names, tail = names
     return [
-        *pair_and_loads(tables, pair_names, LATER_TAIL_A),
+        *pair_and_loads(tables, pair_names, LATER_TAIL_A, LATER_GM_ID),
         Mos(CELL, tail, "nmos", tail_width_um(LATER_TAIL_A), TAIL_L_UM, tail_fingers(LATER_TAIL_A),
             f"{LATER_TAIL_A * 1e3:g} mA vbn mirror tail"),
     ]
