@@ -143,3 +143,79 @@ One bit lost at rx_out at ss_hot with path_coupling
 ---------------------------------------------------
 
 With path_coupling in the receiver, prbs5g at ss_hot read one error at rx_out while the summer output had none. The lost bit was an isolated one inside 10101001 whose summer pulse reached only 74 mV for 139 ps, which the buffer did not pass. The summer eye was 0.76 UI with the plain diode reference and 0.70 UI with the replica reference. The mirror stage now runs at 3 mA instead of 1.5 mA, with the first inverter at 6 um and 1.15:1, so the stage node slews through the weak pulses. The buffer bench then reads a weak pulse of 96 ps at ss_hot (63 ps before), duty-cycle errors of 0.003 to 0.047 UI and delays of 100 to 166 ps over the corners, and prbs5g is error-free at all four corners with summer eyes of 0.70 to 0.87 UI (schematic). The buffer draws about 1 mA more at tt. A mirror stage at 4 mA with an 8 um inverter gave no further gain and 0.067 UI of duty-cycle error at ss_hot.
+
+Single ones after long runs of zeros lost in the buffer
+--------------------------------------------------------
+
+The run-length bench at ss_hot gave 18 errors at rx_out with the buffer of the previous note, while the summer output had none and an eye of 0.50 UI (runs bench, ss_hot, schematic). Every lost bit was a single one after a run of zeros. Its summer pulse reached only 45 to 50 mV for 100 to 110 ps, and single zeros of the same width after runs of ones were passed. After a run of zeros the mirror stage rests with its stage node low. The pair device on that side then has no current source above it, so the mirror-stage tail falls below 20 mV of V_DS (buffer bench at ss_hot) and the next single one must restart the tail and the mirror first. When the recorded summer output of the failing run was replayed into the buffer through 50 ohm, the two gain stages passed only about +0.1 V of that pulse to the mirror pair.
+
+The first gain stage now has split sources, each with its own 1 mA tail, joined by R3 and C1. This lowers the stage's DC gain against the long runs while the single bits keep their gain, and a third gain stage makes up the gain. The attempts below come from the run-length deck at ss_hot (schematic), with plain R and C elements for the degeneration in every row above the kit-device rows. Lost single bits were counted from the summer and rx_out crossings. Errors and eyes come from the bench's own post-processing.
+
+=========================================================  ==================  ==============
+Buffer                                                     Lost bits, errors   rx eye, ss_hot
+=========================================================  ==================  ==============
+previous note (two gain stages, mirror stage at 3 mA)      18 errors           0 UI
+second stage with a 0.45 V load drop                       13 lost             not run
+three gain stages                                          9 lost              not run
+three gain stages, degeneration 200 ohm and 300 fF         5 lost              not run
+degeneration 500 ohm and 200 fF                            0 errors            0.45
+degeneration 700 ohm and 200 fF                            0 errors            0.59
+degeneration 500 ohm and 300 fF                            0 errors            0.60
+degeneration 700 ohm and 300 fF                            0 errors            0.68
+degeneration 1 kohm and 250 fF                             0 errors            0.72
+degeneration 1 kohm and 400 fF                             0 errors            0.73
+degeneration 1.5 kohm and 250 fF                           0 errors            0.75
+kit devices, 1 kohm and 250 fF, gain pairs at gm/ID 8      0 errors            0.74
+=========================================================  ==================  ==============
+
+The kit-device row was run at every corner. runs and prbs5g were error-free with rx eyes of 0.74 to 0.84 UI, and the buffer bench gave delays of 82 to 145 ps and duty-cycle errors of 0.017 to 0.055 UI (0.055 at ff_cold). Its gain-stage tails were short of headroom at ss_hot, as the next table shows. Stronger degeneration opens the eye further, but it also cuts the DC gain that holds the runs, so 1 kohm was the upper end tried in the kit-device design.
+
+Buffer gain-stage tails short at ss_hot
+---------------------------------------
+
+With three gain stages at gm/ID 8 and a 0.3 V load drop, the second-stage tail kept -82 mV of margin over its V_DSsat and the low-side tail of the first stage -71 mV at ss_hot (oppoint bench, schematic). The first stage sees the summer's common mode of vdda - 0.2 V, and at rest its low-side gate sits about 0.1 V lower still, so its V_GS must be small. Wider pairs at a higher gm/ID and a lower load drop, which raises the next stage's common mode, fixed the later stages. The attempts below come from the runs and oppoint benches at ss_hot (schematic), and every row was error-free in runs.
+
+==============================================================  ======================  ==============
+Gain stages                                                     Worst gain-stage tail   rx eye, ss_hot
+==============================================================  ======================  ==============
+first gm/ID 8, later gm/ID 8, 0.3 V drop, 1 kohm and 250 fF     -82 mV (second)         0.74
+later stages at gm/ID 10                                        -72 mV (first, low)     0.72
+first gm/ID 10, later gm/ID 12                                  -22 mV (first, low)     0.69
+the same with a 0.25 V drop                                     -18 mV (first, low)     0.69
+first and later gm/ID 12, 0.22 V drop                           +28 mV (first, low)     0.66
+the same with 700 ohm and 350 fF                                +32 mV (first, low)     0.66
+first gm/ID 14, later gm/ID 12, 0.22 V drop, 700 ohm, 350 fF    +58 mV (second)         0.61
+==============================================================  ======================  ==============
+
+The last row is kept. The wider first pair loads the summer, whose eye in the run-length bench at ss_hot fell from 0.52 to 0.50 UI. The buffer's delay rose from 145 to 176 ps at ss_hot. The low-side tail of the first stage keeps only 26.5 mV at ss_cold. At ff_cold the gain-stage tails keep 0.36 to 0.50 V of margin and carry 13% to 21% above design, because their drains sit far above the replica reference's drain (see the note on the replica level).
+
+The kept buffer gives these figures (schematic, runs of the benches named in the header).
+
+=====================================  ======  ======  =======  =======
+Figure                                 tt      ss_hot  ss_cold  ff_cold
+=====================================  ======  ======  =======  =======
+runs errors at rx_out                  0       0       0        0
+runs rx eye (UI)                       0.75    0.61    0.71     0.80
+prbs5g errors at rx_out                0       0       0        0
+prbs5g rx eye (UI)                     0.75    0.65    0.71     0.79
+prbs5g latency (ps)                    280     339     299      249
+receiver power in prbs5g (mW)          21.4    17.4    17.4     26.1
+buffer delay (ps)                      137     176     165      122
+buffer duty-cycle error (UI)           0.010   0.022   0.031    0.046
+buffer weak pulse at the output (ps)   172     183     174      159
+buffer supply current (mA)             7.7     6.5     6.3      8.7
+mirror-stage tail margin (mV)          -42     -146    -97      118
+mirror-stage tail current              -18%    -49%    -50%     -5%
+=====================================  ======  ======  =======  =======
+
+Mirror-stage tail cannot stay in saturation
+-------------------------------------------
+
+When the stage node is low, M12 conducts with no current source above it, so its drain follows the tail's drain. A tail kept in saturation therefore holds the stage node at or above its own drain voltage, which is the third stage's common mode less V_GS. At ff_cold that level rises with the supply and with the lower V_GS, so a stage node held there cannot swing clearly below the first inverter's threshold. This holds for every sizing of a mirror stage with a vbn tail. The output stages below were tried to avoid it. Unless a line says otherwise, their figures come from copies of the buffer bench's PRBS run at ss_hot (schematic), with each candidate in place of cml2cmos and the weak-pulse chain left out.
+
+- Both pair drains into PMOS diodes, with the pull-down side mirrored again through an NMOS diode (a push-pull stage). The tail kept at least 246 mV of V_DS during the run, but the delay was 229 ps rising and 280 ps falling, a duty-cycle error of 0.26 UI. At 3 mA the delays were 195 and 256 ps and the tail fell to 171 mV.
+- The mirror stage without a tail, its pair sources on vss and its gates on the gain stages. The delay was 183 and 177 ps, and the stage's current is set only by the gain stages' common mode less V_th.
+- Each pair drain into an inverter with a resistor from its output to its input, so that the input rests at the inverter's own threshold, with resistor pull-ups carrying half the tail. At ss_hot the inverters are too weak to hold their inputs. In the replay of the recorded summer output their outputs swung only 0.32 to 0.77 V, and the output showed 21 of 45 edges.
+- A capacitively compensated divider that moves the third stage's outputs down to the inverter threshold. The inverters then saw only about 80 mV of overdrive at ss_hot, and only 3 to 8 of 20 output edges appeared.
+
+The mirror stage is kept, and its tail stays the worst tail of the receiver at ss_hot and ss_cold.
