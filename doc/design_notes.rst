@@ -187,7 +187,7 @@ the same with 700 ohm and 350 fF                                +32 mV (first, l
 first gm/ID 14, later gm/ID 12, 0.22 V drop, 700 ohm, 350 fF    +58 mV (second)         0.61
 ==============================================================  ======================  ==============
 
-The last row is kept. The wider first pair loads the summer, whose eye in the run-length bench at ss_hot fell from 0.52 to 0.50 UI. The buffer's delay rose from 145 to 176 ps at ss_hot. The low-side tail of the first stage keeps only 26.5 mV at ss_cold. At ff_cold the gain-stage tails keep 0.36 to 0.50 V of margin and carry 13% to 21% above design, because their drains sit far above the replica reference's drain (see the note on the replica level).
+The last row is kept. The wider first pair loads the summer, whose eye in the run-length bench at ss_hot fell from 0.52 to 0.50 UI. The buffer's delay rose from 145 to 176 ps at ss_hot. The low-side tail of the first stage keeps only 26.5 mV at ss_cold. A first stage at 1.5 mA instead of 2 mA, with 930 ohm and 260 fF for the same zero and boost, gave the same margins, a summer eye of 0.51 UI and an rx eye of 0.56 UI at ss_hot, and a delay of 182 ps, so it was not kept. At ff_cold the gain-stage tails keep 0.36 to 0.50 V of margin and carry 13% to 21% above design, because their drains sit far above the replica reference's drain (see the note on the replica level).
 
 The kept buffer gives these figures (schematic, runs of the benches named in the header).
 
