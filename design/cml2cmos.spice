@@ -4,12 +4,12 @@
 * Equalizing gain stage
 * Each source has its own tail, and R3 with C1 joins them. The stage gives less DC gain to the summer's long runs and keeps
 * its gain for the single bits that follow them, which reach only about 45 mV at ss_hot.
-XM1 gain_n inp source_n vss sg13_lv_nmos w=148.09u l=0.13u ng=59 as=2.851e-11 ad=2.851e-11 ps=0.0001733 pd=0.0001733 ; gm/ID 14 at 1 mA, gain about 3.1
-XM2 gain_p inn source_p vss sg13_lv_nmos w=148.09u l=0.13u ng=59 as=2.851e-11 ad=2.851e-11 ps=0.0001733 pd=0.0001733 ; gm/ID 14 at 1 mA, gain about 3.1
+XM1 gain_n inp source_n vss sg13_lv_nmos w=148.09u l=0.13u ng=59 as=2.851e-11 ad=2.851e-11 ps=0.0001733 pd=0.0001733 ; gm/ID 14 at 1 mA, low V_GS for the tail under the low input
+XM2 gain_p inn source_p vss sg13_lv_nmos w=148.09u l=0.13u ng=59 as=2.851e-11 ad=2.851e-11 ps=0.0001733 pd=0.0001733 ; gm/ID 14 at 1 mA, low V_GS for the tail under the low input
 XM3 source_n vbn vss vss sg13_lv_nmos w=212.8u l=0.5u ng=80 as=4.123e-11 ad=4.043e-11 ps=0.0002491 pd=0.0002432 ; 1 mA vbn mirror tail, one for each source
 XM4 source_p vbn vss vss sg13_lv_nmos w=212.8u l=0.5u ng=80 as=4.123e-11 ad=4.043e-11 ps=0.0002491 pd=0.0002432 ; 1 mA vbn mirror tail, one for each source
-XR1 vdda gain_n vss rppd w=2u l=1.43u b=0 ; 220 ohm, 0.22 V drop keeps the next pair in saturation
-XR2 vdda gain_p vss rppd w=2u l=1.43u b=0 ; 220 ohm, 0.22 V drop keeps the next pair in saturation
+XR1 vdda gain_n vss rppd w=2u l=1.43u b=0 ; 220 ohm, a 0.22 V drop leaves the next tail its headroom
+XR2 vdda gain_p vss rppd w=2u l=1.43u b=0 ; 220 ohm, a 0.22 V drop leaves the next tail its headroom
 XR3 source_n source_p vss rppd w=1u l=2.44u b=0 ; 0.7 kohm, DC gain down by 6 against the summer's long runs
 XC1 source_n source_p cap_cmim w=15.22u l=15.22u ; 350 fF, zero at 0.65 GHz restores the gain of single bits
 XCplate source_p vss cparasitic c=3.73f ; Metal5 bottom plate of C1, which the model leaves out
@@ -18,15 +18,15 @@ XCplate source_p vss cparasitic c=3.73f ; Metal5 bottom plate of C1, which the m
 XM5 second_n gain_p tail_second vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 2.6
 XM6 second_p gain_n tail_second vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 2.6
 XM7 tail_second vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; 1.5 mA vbn mirror tail
-XR4 vdda second_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, 0.22 V drop keeps the next pair in saturation
-XR5 vdda second_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, 0.22 V drop keeps the next pair in saturation
+XR4 vdda second_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
+XR5 vdda second_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
 
 * Third gain stage
 XM8 third_n second_p tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 2.6
 XM9 third_p second_n tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 2.6
 XM10 tail_third vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; 1.5 mA vbn mirror tail
-XR6 vdda third_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, 0.22 V drop keeps the next pair in saturation
-XR7 vdda third_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, 0.22 V drop keeps the next pair in saturation
+XR6 vdda third_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
+XR7 vdda third_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
 
 * Mirror stage
 XM11 mirror third_p tail_stage vss sg13_lv_nmos w=13.86u l=0.13u ng=6 as=3.326e-12 ad=2.633e-12 ps=2.136e-05 pd=1.614e-05 ; gm/ID 5 at 1.5 mA, small gate load on the third gain stage

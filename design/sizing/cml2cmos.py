@@ -62,11 +62,11 @@ def plate_f():
     return side * side * METAL5_AREA_F_PER_UM2 + 4 * side * METAL5_FRINGE_F_PER_UM
 
 
-def pair_and_loads(tables, names, tail_a, gm_id):
+def pair_and_loads(tables, names, tail_a, gm_id, purpose):
     pair_width = width_um(tables, "nmos", gm_id, tail_a / 2)
     load_length = rppd_length_um(load_ohm(tail_a), LOAD_WIDTH_UM)
-    pair_reason = f"gm/ID {gm_id:g} at {tail_a * 1e3 / 2:g} mA, gain about {gm_id * GAIN_DROP_V:.1f}"
-    load_reason = f"{load_ohm(tail_a):.0f} ohm, {GAIN_DROP_V:g} V drop keeps the next pair in saturation"
+    pair_reason = f"gm/ID {gm_id:g} at {tail_a * 1e3 / 2:g} mA, {purpose}"
+    load_reason = f"{load_ohm(tail_a):.0f} ohm, a {GAIN_DROP_V:g} V drop leaves the next tail its headroom"
     pair_p, pair_n, load_p, load_n = names
     return [
         Mos(CELL, pair_p, "nmos", pair_width, SIGNAL_L_UM, fingers(pair_width), pair_reason),
@@ -81,7 +81,8 @@ def equalizing_stage(tables):
     side = cmim_side_um(DEGENERATION_F)
     tail_reason = f"{side_a * 1e3:g} mA vbn mirror tail, one for each source"
     return [
-        *pair_and_loads(tables, ("M1", "M2", "R1", "R2"), FIRST_TAIL_A, FIRST_GM_ID),
+        *pair_and_loads(tables, ("M1", "M2", "R1", "R2"), FIRST_TAIL_A, FIRST_GM_ID,
+                         "low V_GS for the tail under the low input"),
         Mos(CELL, "M3", "nmos", tail_width_um(side_a), TAIL_L_UM, tail_fingers(side_a), tail_reason),
         Mos(CELL, "M4", "nmos", tail_width_um(side_a), TAIL_L_UM, tail_fingers(side_a), tail_reason),
         Passive(CELL, "R3", "rppd", DEGENERATION_WIDTH_UM, rppd_length_um(DEGENERATION_OHM, DEGENERATION_WIDTH_UM),
@@ -94,7 +95,8 @@ def equalizing_stage(tables):
 def gain_stage(tables, names):
     *pair_names, tail = names
     return [
-        *pair_and_loads(tables, pair_names, LATER_TAIL_A, LATER_GM_ID),
+        *pair_and_loads(tables, pair_names, LATER_TAIL_A, LATER_GM_ID,
+                         f"gain about {LATER_GM_ID * GAIN_DROP_V:.1f}"),
         Mos(CELL, tail, "nmos", tail_width_um(LATER_TAIL_A), TAIL_L_UM, tail_fingers(LATER_TAIL_A),
             f"{LATER_TAIL_A * 1e3:g} mA vbn mirror tail"),
     ]
