@@ -219,3 +219,8 @@ When the stage node is low, M12 conducts with no current source above it, so its
 - A capacitively compensated divider that moves the third stage's outputs down to the inverter threshold. The inverters then saw only about 80 mV of overdrive at ss_hot, and only 3 to 8 of 20 output edges appeared.
 
 The mirror stage is kept, and its tail stays the worst tail of the receiver at ss_hot and ss_cold.
+
+Buffer in the mismatch run at ss_hot
+------------------------------------
+
+The 30-sample prbs5g run at ss_hot was made with both buffers (schematic, fixed seeds). With the buffer of the earlier note, 3 of 30 samples were error-free at rx_out. With the equalizing buffer, 6 of 30 were, and every sample had fewer errors at rx_out than before. In 23 of the 24 failing samples the summer output itself had errors, so the yield is set by the paths' offset, not by the buffer. In the remaining sample (sample 22) the summer was error-free with an eye of 0.13 UI, and rx_out had 7 errors (13 with the earlier buffer).
