@@ -13,31 +13,43 @@ from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
 # and may be spread over several rows, groups in a tuple share a row, and resistors and
-# capacitors are placed in the order given.
+# capacitors are placed in the order given. A differential pair in a row of its own is split
+# into halves, the first device on the left and its mirror image on the right, so every net of
+# the left half is the mirror of its partner on the right.
 PLACEMENT = {
     "hyst": [
-        (["R5", "R1", "R2", "R6"], 1),
-        (["R3", "R4"], 1),
-        (["M5", "M6"], 1),
+        (["R6", "R2", "R1", "R5"], 1),
+        (["R4", "R3"], 1),
+        (["M6", "M5"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
-        (["M7", "M8", "M9"], 8),
+        (["M8"], 1),
+        (["M7"], 3),
+        (["M9"], 5),
     ],
     "lin": [
-        (["R5", "R1", "R2", "R6"], 1),
-        (["R3", "R4"], 1),
-        (["M5", "M6"], 1),
+        (["R6", "R2", "R1", "R5"], 1),
+        (["R4", "R3"], 1),
+        (["M6", "M5"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
-        (["M7", "M8", "M9"], 8),
+        (["M8"], 1),
+        (["M7"], 3),
+        (["M9"], 5),
     ],
     "summer": [
-        (["R1", "R2"], 1),
+        (["R2", "R1"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
-        (["M5", "M6"], 10),
+        (["M6"], 4),
+        (["M5"], 6),
     ],
 }
+
+# Split pairs whose shared diffusion leaves downwards with the gates, which keeps it away from the
+# drain strips. The tail strips then cross the gate track, so the pairs driven through the series
+# capacitors of path_coupling keep it above.
+TAIL_BELOW = {"hyst": {"M1", "M2", "M3", "M4", "M5", "M6"}, "lin": {"M1", "M2", "M3", "M4", "M5", "M6"}, "summer": {"M1", "M2", "M3", "M4"}}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
@@ -146,26 +158,20 @@ class Row:
         self.mos = False
 
     def add_tracks(self, nets, first_y, direction, nearest=()):
-        # Put the shared diffusion nearest, so its many strips stay short, then mirror the halves
-        # of each differential net about the other tracks, so that they never run side by side
+        # Put the shared diffusion nearest, so its many strips stay short. Both halves of a
+        # differential net share one track height, each over its own half of the cell.
         first = [net for net in nets if net in nearest]
         halves = [net for net in nets if partner(net) != net and partner(net) in nets and net not in first]
-        others = [net for net in nets if net not in halves and net not in first]
         positive = [net for net in halves if net.endswith("p")]
-        negative = [partner(net) for net in positive[::-1]]
-        nets = first + positive + others + negative
-
-        # Leave a free track between the halves where no other net separates them
-        gap = negative[0] if negative and not others else None
+        others = [net for net in nets if net not in halves and net not in first]
         positions = {}
         y = first_y
-        for net in nets:
-            if net == gap:
-                y += direction * (TRACK + TRACK_SPACE)
+        for net in first + positive + others:
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
             y += direction * width / 2
-            positions[net] = snap(y)
-            self.tracks.append((net, snap(y), width))
+            for name in ([net, partner(net)] if net in positive else [net]):
+                positions[name] = snap(y)
+                self.tracks.append((name, snap(y), width))
             y += direction * (width / 2 + TRACK_SPACE)
         return positions
 
@@ -227,9 +233,10 @@ def shared_net(names, terminals, cell):
     return sorted(common)[0]
 
 
-def mos_row(row_name, segments, devices, terminals):
+def mos_row(row_name, segments, devices, terminals, split=False, tail_below=False):
     """Groups of two-finger units side by side, each with its outer net on the shared diffusions
-    and a dummy at both ends."""
+    and a dummy at both ends. A split row takes its dummies, and on request its shared diffusion,
+    down to the gate side."""
     row = Row(row_name)
     row.mos = True
     lengths = {devices[name].l_um for order, _ in segments for name in order}
@@ -266,9 +273,13 @@ def mos_row(row_name, segments, devices, terminals):
 
     # Place the tracks above and below
     top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
-    north = unique(net for island in islands for net in island["diffusions"])
-    south = unique(net for island in islands for net, _ in island["gates"])
+    bulk = terminals[segments[0][0][0]][1][3]
+    down = ({outer for _, outer in segments} if tail_below else set()) | {bulk} if split else set()
+    north = unique(net for island in islands for net in island["diffusions"] if net not in down)
+    south = unique([net for island in islands for net, _ in island["gates"]]
+                   + [net for island in islands for net in island["diffusions"] if net in down])
     strap_bottom = -STRAP_GAP - STRAP_HEIGHT
+    contact_y = strap_bottom + STRAP_HEIGHT / 2
     north_y = row.add_tracks(north, top, 1, [outer for _, outer in segments])
     south_y = row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
 
@@ -282,7 +293,8 @@ def mos_row(row_name, segments, devices, terminals):
         first = snap((width - span) / 2)
 
         # Draw diffusions and fingers
-        fingers = []
+        fingers, tied = [], []
+        dummy = split and set(diffusions) | {net for net, _ in gates} == {bulk}
         for index, net in enumerate(diffusions):
             start = x
             x += END_DIFFUSION if index in (0, len(diffusions) - 1) else SHARED_DIFFUSION
@@ -290,7 +302,12 @@ def mos_row(row_name, segments, devices, terminals):
             for step in range(int(count)):
                 y = first + step * CONT_PITCH
                 box(row.cell, "cont", center - CONT / 2, y, center + CONT / 2, y + CONT)
-            row.strip(net, center, first - METAL1_END, north_y[net])
+            if dummy:
+                tied.append(center)
+            elif net in down:
+                row.strip(net, center, first + span + METAL1_END, south_y[net])
+            else:
+                row.strip(net, center, first - METAL1_END, north_y[net])
             if index < len(gates):
                 fingers.append(x)
                 box(row.cell, "poly", x, strap_bottom, x + length, width + POLY_EXTENSION)
@@ -305,9 +322,18 @@ def mos_row(row_name, segments, devices, terminals):
             center = (unit_fingers[0] + unit_fingers[-1] + length) / 2
             half = max((unit_fingers[-1] + length - unit_fingers[0]) / 2, CONT / 2 + POLY_AROUND_CONT)
             box(row.cell, "poly", center - half, strap_bottom, center + half, -STRAP_GAP)
-            contact_y = strap_bottom + STRAP_HEIGHT / 2
             square(row.cell, "cont", center, contact_y, CONT)
             row.strip(net, center, contact_y + CONT / 2 + METAL1_END, south_y[net])
+
+        # Join a dummy's diffusions to its gate contact in Metal1, because vias side by side
+        # on the bulk track would break the Via1 spacing
+        reach = CONT / 2 + METAL1_END
+        for center in tied:
+            box(row.cell, "metal1", center - METAL1_STRIP / 2, first + span + METAL1_END,
+                center + METAL1_STRIP / 2, contact_y - reach)
+        if tied:
+            box(row.cell, "metal1", min(tied) - METAL1_STRIP / 2, contact_y - reach,
+                max(tied) + METAL1_STRIP / 2, contact_y + reach)
         x += ISLAND_GAP
     return row
 
@@ -406,6 +432,14 @@ def partner(net):
     return net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1])
 
 
+def mirrored(names, terminals):
+    """True for two devices whose terminals are each other's partners."""
+    if len(names) != 2:
+        return False
+    first, second = (terminals[name][1] for name in names)
+    return first != second and all(other in (net, partner(net)) for net, other in zip(first, second))
+
+
 def tap(cell, y_top, left, width):
     """A ptap strip with its vss track on top."""
     y = snap(y_top - PSD_AROUND_TAP - TAP_HEIGHT / 2)
@@ -413,13 +447,14 @@ def tap(cell, y_top, left, width):
     box(cell, "psd", left - PSD_AROUND_TAP, y - TAP_HEIGHT / 2 - PSD_AROUND_TAP,
         left + width + PSD_AROUND_TAP, y + TAP_HEIGHT / 2 + PSD_AROUND_TAP)
     box(cell, "metal1", left, y - TAP_HEIGHT / 2 + 0.05, left + width, y + TAP_HEIGHT / 2 - 0.05)
-    step = 0
-    while 0.3 + step * 2 * CONT_PITCH + CONT < width - 0.1:
-        x = left + 0.3 + step * 2 * CONT_PITCH + CONT / 2
+
+    # Centre the contacts, so the strip is its own mirror image
+    count = int((width - 0.6 - CONT) // (2 * CONT_PITCH)) + 1
+    first = left + (width - (count - 1) * 2 * CONT_PITCH) / 2
+    for step in range(count):
+        x = snap(first + step * 2 * CONT_PITCH)
         square(cell, "cont", x, y, CONT)
-        if step % 2 == 0:
-            square(cell, "via1", x, y, VIA)
-        step += 1
+        square(cell, "via1", x, y, VIA)
     return ("vss", y, SUPPLY_TRACK, left, left + width)
 
 
@@ -446,13 +481,19 @@ def draw(cell_name, sizes):
                     raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
                                      "interleaved units take an even count")
             parts = [list(part) for part in names] if isinstance(names[0], tuple) else [names]
-            shares = []
+            shares, split = [], False
             for part in parts:
                 outer = shared_net(part, terminals, cell_name)
                 counts = {name: devices[name].fingers // 2 for name in part}
+                if count == 1 and len(parts) == 1 and mirrored(part, terminals):
+                    left, right = part
+                    shares.append([([left] * counts[left] + [right] * counts[right], outer)])
+                    split = True
+                    continue
                 shares.append([(centroid_order(share), outer) for share in split_counts(counts, count)])
             for index, segments in enumerate(zip(*shares)):
-                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals))
+                below = split and set(members) <= TAIL_BELOW.get(cell_name, set())
+                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, split, below))
         elif kinds == {False}:
             rows.append(passive_row(f"row{group}", names, devices, terminals))
         else:
@@ -486,12 +527,9 @@ def draw(cell_name, sizes):
             top.add(polygon.copy().translate(dx, dy))
         obstacles += [(x + dx, size, low_y + dy, high_y + dy) for x, size, low_y, high_y in row.obstacles]
 
-        # Run both halves of a differential net over the same span, so their loads match
+        # Run each track from the first strip of its net to the last
         for net, y, track in row.tracks:
-            names = [name for name in (net, partner(net)) if name in row.reach]
-            start = min(row.first[name] for name in names)
-            end = max(row.reach[name] for name in names)
-            tracks.append((net, y + dy, track, dx + start - TRACK_END, dx + end + TRACK_END))
+            tracks.append((net, y + dy, track, dx + row.first[net] - TRACK_END, dx + row.reach[net] + TRACK_END))
         cursor = dy + low - ROW_GAP
 
         # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
@@ -503,55 +541,87 @@ def draw(cell_name, sizes):
             cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
             untapped = None
 
-    # Place each trunk over the middle of its net's tracks, clear of every trunk beside it
+    # Place each trunk over the middle of its net's tracks, clear of every trunk beside it. The
+    # halves of a differential net take mirror-image places, and any other net takes the axis or
+    # a mirror-image pair of trunks, so both halves cross the same wires.
     reach = {}
     for net, y, track, start, end in tracks:
         if net not in local:
             low, high, inner, outer = reach.get(net, (y, y, start, end))
             reach[net] = (min(low, y), max(high, y), max(inner, start), min(outer, end))
-    order = sorted(reach, key=lambda net: (net in SUPPLIES, partner(net) not in reach or partner(net) == net))
+    axis = snap(width / 2)
+    differential = {net for net in reach if partner(net) != net and partner(net) in reach}
+    order = sorted(reach, key=lambda net: (net in SUPPLIES, net not in differential))
     trunk_x, placed = {}, list(obstacles)
+
+    def clear(x, trunk, low, high):
+        return all(high + TRUNK_END + TRUNK_SPACE <= other_low or other_high + TRUNK_SPACE <= low - TRUNK_END
+                   or abs(x - other_x) >= (trunk + other_trunk) / 2 + TRUNK_SPACE
+                   for other_x, other_trunk, other_low, other_high in placed)
+
     for net in order:
+        if net in trunk_x:
+            continue
         low, high, inner, outer = reach[net]
         trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
-        ideal = (inner + outer) / 2
-        for step in range(400):
-            x = snap(ideal + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1))
-            if all(high + TRUNK_END + TRUNK_SPACE <= other_low or other_high + TRUNK_SPACE <= low - TRUNK_END
-                   or abs(x - other_x) >= (trunk + other_trunk) / 2 + TRUNK_SPACE
-                   for other_x, other_trunk, other_low, other_high in placed):
+        if net in differential:
+            low, high = min(low, reach[partner(net)][0]), max(high, reach[partner(net)][1])
+            ideal = (inner + outer) / 2
+            side = -1 if ideal < axis else 1
+            candidates = [snap(ideal + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)) for step in range(400)]
+            candidates = [[x, snap(2 * axis - x)] for x in candidates
+                          if (x - axis) * side >= (trunk + TRUNK_SPACE) / 2]
+        else:
+            candidates = [[axis]] + [[snap(axis - step * TRUNK_STEP), snap(axis + step * TRUNK_STEP)]
+                                     for step in range(1, 400) if 2 * step * TRUNK_STEP >= trunk + TRUNK_SPACE]
+        for xs in candidates:
+            if all(clear(x, trunk, low, high) for x in xs):
                 break
         else:
             raise SystemExit(f"layout: {cell_name} has no room for the trunk of {net}")
-        trunk_x[net] = (x, trunk)
-        placed.append((x, trunk, low - TRUNK_END, high + TRUNK_END))
+        if net in differential:
+            trunk_x[net], trunk_x[partner(net)] = [(xs[0], trunk)], [(xs[1], trunk)]
+        else:
+            trunk_x[net] = [(x, trunk) for x in xs]
+        placed += [(x, trunk, low - TRUNK_END, high + TRUNK_END) for x in xs]
 
     # Run every track to its net's trunk
-    spans = {}
+    spans, drawn = {}, {}
     for net, y, track, start, end in tracks:
         if net in local:
             if end - start < TRACK_MIN:
                 start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
             box(top, "metal2", start, y - track / 2, end, y + track / 2)
+            drawn.setdefault(y, []).append((start, end, net))
             if net in ports:
                 top.add(gdstk.Label(net, (snap((start + end) / 2), y), layer=LOCAL_TEXT[0], texttype=LOCAL_TEXT[1]))
             spans[net] = (y, y)
             continue
-        x, trunk = trunk_x[net]
-        start, end = min(start, x - trunk / 2), max(end, x + trunk / 2)
+        for x, trunk in trunk_x[net]:
+            start, end = min(start, x - trunk / 2), max(end, x + trunk / 2)
         if end - start < TRACK_MIN:
             start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
         box(top, "metal2", start, y - track / 2, end, y + track / 2)
-        square(top, "via2", x, y, VIA)
+        drawn.setdefault(y, []).append((start, end, net))
+        for x, _ in trunk_x[net]:
+            square(top, "via2", x, y, VIA)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
     for net, (low, high) in spans.items():
         if net in local:
             continue
-        x, trunk = trunk_x[net]
-        box(top, "metal3", x - trunk / 2, low - TRUNK_END, x + trunk / 2, high + TRUNK_END)
+        for x, trunk in trunk_x[net]:
+            box(top, "metal3", x - trunk / 2, low - TRUNK_END, x + trunk / 2, high + TRUNK_END)
         if net in ports:
+            x = trunk_x[net][0][0]
             top.add(gdstk.Label(net, (x, snap(high + 0.2)), layer=PORT_TEXT[0], texttype=PORT_TEXT[1]))
+
+    # Refuse halves of a track that meet
+    for y, segments in drawn.items():
+        segments.sort()
+        for (_, end, net), (start, _, other) in zip(segments, segments[1:]):
+            if start - end < TRACK_SPACE and net != other:
+                raise SystemExit(f"layout: {cell_name} tracks of {net} and {other} meet at y = {y:.2f}")
     unused = [net for net in ports if net not in spans]
     if unused:
         raise SystemExit(f"layout: {cell_name} ports {unused} reach no device")
