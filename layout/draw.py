@@ -84,6 +84,9 @@ TOP_VIA = 0.42
 TOP_VIA_PAD = 0.62
 TOP_VIA_IN_TOP_METAL = 0.42
 CAP_MARGIN = 1.0
+SOURCE_LENGTH = 0.5
+SOURCE_CONTACTS = 2
+PAIR_TAIL_CONTACTS = 2
 
 # Wiring pitches, in um
 TRACK = 0.24
@@ -292,6 +295,13 @@ def mos_row(row_name, segments, devices, terminals, split=False, tail_below=Fals
         span = (count - 1) * CONT_PITCH + CONT
         first = snap((width - span) / 2)
 
+        # Contact current sources near the track end only, which shortens the strips that
+        # run side by side. The few microamps per finger need no more contacts.
+        if length >= SOURCE_LENGTH and count > SOURCE_CONTACTS:
+            count = SOURCE_CONTACTS
+            first = snap(first + span - ((count - 1) * CONT_PITCH + CONT))
+            span = (count - 1) * CONT_PITCH + CONT
+
         # Draw diffusions and fingers
         fingers, tied = [], []
         dummy = split and set(diffusions) | {net for net, _ in gates} == {bulk}
@@ -299,13 +309,16 @@ def mos_row(row_name, segments, devices, terminals, split=False, tail_below=Fals
             start = x
             x += END_DIFFUSION if index in (0, len(diffusions) - 1) else SHARED_DIFFUSION
             center = x - CONT_TO_GATE - CONT / 2 if index == 0 else start + CONT_TO_GATE + CONT / 2
-            for step in range(int(count)):
+            steps = range(int(count))
+            if net in down and net != bulk:
+                steps = steps[:PAIR_TAIL_CONTACTS]
+            for step in steps:
                 y = first + step * CONT_PITCH
                 box(row.cell, "cont", center - CONT / 2, y, center + CONT / 2, y + CONT)
             if dummy:
                 tied.append(center)
             elif net in down:
-                row.strip(net, center, first + span + METAL1_END, south_y[net])
+                row.strip(net, center, first + steps[-1] * CONT_PITCH + CONT + METAL1_END, south_y[net])
             else:
                 row.strip(net, center, first - METAL1_END, north_y[net])
             if index < len(gates):
