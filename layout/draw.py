@@ -98,6 +98,7 @@ TRACK_MIN = 0.8
 TRUNK = 0.3
 SUPPLY_TRUNK = 1.0
 TRUNK_SPACE = 0.6
+WIDE_TRUNK_SPACE = 1.5
 TRUNK_STEP = 0.15
 TRUNK_END = 0.5
 ROW_GAP = 1.0
@@ -567,9 +568,9 @@ def draw(cell_name, sizes):
     order = sorted(reach, key=lambda net: (net in SUPPLIES, net not in differential))
     trunk_x, placed = {}, list(obstacles)
 
-    def clear(x, trunk, low, high):
+    def clear(x, trunk, low, high, space):
         return all(high + TRUNK_END + TRUNK_SPACE <= other_low or other_high + TRUNK_SPACE <= low - TRUNK_END
-                   or abs(x - other_x) >= (trunk + other_trunk) / 2 + TRUNK_SPACE
+                   or abs(x - other_x) >= (trunk + other_trunk) / 2 + space
                    for other_x, other_trunk, other_low, other_high in placed)
 
     for net in order:
@@ -587,8 +588,10 @@ def draw(cell_name, sizes):
         else:
             candidates = [[axis]] + [[snap(axis - step * TRUNK_STEP), snap(axis + step * TRUNK_STEP)]
                                      for step in range(1, 400) if 2 * step * TRUNK_STEP >= trunk + TRUNK_SPACE]
+        # Keep the long trunks of the tails and the bias wider apart, since they run side by side
+        space = TRUNK_SPACE if net in differential or net in SUPPLIES else WIDE_TRUNK_SPACE
         for xs in candidates:
-            if all(clear(x, trunk, low, high) for x in xs):
+            if all(clear(x, trunk, low, high, space) for x in xs):
                 break
         else:
             raise SystemExit(f"layout: {cell_name} has no room for the trunk of {net}")
