@@ -246,3 +246,66 @@ Receiver errors at ss_hot
 -------------------------
 
 prbs5g at ss_hot makes 33 errors with no eye when hyst, lin and summer are extracted from the final layout, and 1 error at rx_out (eye 0.747 UI at the summer output, 13.86 mW) on the schematic, which now carries no wire load on hyst_p, hyst_n, lin_p, lin_n, sum_p and sum_n. Both runs were made with ``signoff sim`` on the same netlists. The slow corner needs the speed that the redesign of hyst, lin and the buffer is to bring, sized against the extracted loads in the wiring table above.
+
+Skewed parasitics on the differential nets
+------------------------------------------
+
+The first layout loaded the two halves of each differential net of hyst unequally. The shared tail's track lay beside the p half only, the strips of the n half crossed the vss track, and the three tails were interleaved over all eight tail rows. Extracted, latn carried 8.0 fF to vss against 5.7 fF on latp, latp 3.0 fF to tail1 against 1.7 fF on latn, and drivep 4.5 fF to tail2 against 3.2 fF on driven. The skew moved the crossings with the pattern, so prbs5g with the extracted hyst, lin and summer made 2 errors at tt and 42 at ss_hot, where the schematic made none.
+
+Every pair that has a row of its own is now drawn as two mirror images. The first device of the pair in the placement table fills the left half of its row and its partner the right half, so each net on the left is the mirror of its partner on the right (latn, drivep, outp, inp and fbp in hyst and lin, and outn, hp and lp in summer). Both halves of a differential net share one track height, each over its own half, and their trunks take mirror-image places about the axis. Any other net takes the axis, or a mirror-image pair of trunks where the axis is taken. The extracted capacitance of every differential net now equals its partner's to every other net within 0.01 fF, so each half crosses the same neighbours. You can check the balance in the netlist that ``signoff extract`` writes for the cell.
+
+These changes then made the nets lighter:
+
+1. The split rows take their dummies and their shared diffusion down to the gate side, so only the drains rise to the tracks above and the drain strips no longer run beside the tail strips up to the tracks. The diffusions of a dummy are joined to its gate contact in Metal1, because three Via1 side by side on the bulk track would break the Via1 spacing.
+2. Each tail has rows of its own, in the order tail3, tail1, tail2 in hyst and lin and tail_lin, tail_hyst in summer, instead of all tails sharing every row.
+3. The current sources and the shared diffusions of the pairs have two contacts at the end toward their track, which shortens the strips that run side by side. A tail finger carries at most 25 uA and a shared diffusion of a pair at most 200 uA. Note that extraction with parasitics "c" does not see the diffusion resistance this adds.
+4. The trunks of the tails and of vbn keep 1.5 um from each other instead of 0.6 um, which took tail1 to tail2 from 5.1 fF to below 1 fF.
+
+The table lists the wiring that extraction adds on the final layout (``signoff extract`` of each cell's configuration), for one half of each differential net.
+
+========================  ============  ============  ============
+Net                       hyst          lin           summer
+========================  ============  ============  ============
+outputs                   3.5 fF        3.4 fF        5.2 fF
+latch nodes (latp, latn)  7.8 fF        6.1 fF
+gm2 drains (drivep, n)    4.4 fF        3.7 fF
+inputs                    1.9 fF        1.9 fF        3.1, 3.8 fF
+feedback inputs           1.2 fF        1.2 fF
+tails                     27, 44, 10    27, 40, 8     48, 35 fF
+whole cell                212 fF        203 fF        207 fF
+========================  ============  ============  ============
+
+The tails of hyst and lin are listed as tail1, tail2 and tail3, those of summer as tail_hyst and tail_lin. Taking the shared diffusion down costs the inputs 0.5 fF. In gm2's row, keeping it above made the latch nodes 1.1 fF lighter but the gm2 drains 1.7 fF heavier.
+
+Every run below was made with ``signoff sim`` on the receiver with hyst, lin and summer extracted, and the eye is the summer's. On the schematic, in the same tree, prbs5g gives 0 errors with an eye of 0.823 UI at tt and 0.664 UI at ss_hot, and runs gives 0 errors and 0.837 UI at tt, and 18 errors at rx_out with none at the summer and 0.556 UI at ss_hot.
+
+====  =========================================  ==============  ======  ======  ========
+Run   Layout                                     Bench, corner   rx_out  Summer  Eye (UI)
+====  =========================================  ==============  ======  ======  ========
+0     first layout                               prbs5g tt       2       0       0.38
+0     first layout                               prbs5g ss_hot   42      21      0
+0     first layout                               runs tt         40      0       0.20
+0     first layout                               runs ss_hot     161     161     0
+1     mirror-image halves                        prbs5g tt       0       0       0.557
+1     mirror-image halves                        prbs5g ss_hot   2       0       0.480
+1     mirror-image halves                        runs tt         0       0       0.518
+1     mirror-image halves                        runs ss_hot     46      21      0
+2     run 1, step 1                              prbs5g ss_hot   2       0       0.470
+3     run 2, step 2                              prbs5g ss_hot   1       0       0.536
+3     run 2, step 2                              runs ss_hot     44      18      0
+4     run 3, step 3                              prbs5g tt       0       0       0.619
+4     run 3, step 3                              prbs5g ss_hot   1       0       0.560
+4     run 3, step 3                              runs ss_hot     39      13      0
+5     run 4, step 4                              prbs5g ss_hot   1       0       0.569
+5     run 4, step 4                              prbs5g tt       0       0       0.624
+5     run 4, step 4                              prbs5g ss_cold  0       0       0.802
+5     run 4, step 4                              prbs5g ff_cold  0       0       0.734
+5     run 4, step 4                              runs ss_hot     35      10      0
+====  =========================================  ==============  ======  ======  ========
+
+The summer output is error-free in prbs5g at every corner, and its eye meets the 0.55 UI of eye_5g at every corner, with 0.569 UI at ss_hot as the worst. The single error at rx_out at ss_hot arises between the summer and rx_out, where the schematic's own rx_out eye is only 0.210 UI at ss_hot. In the runs bench at ss_hot the extracted core still loses 10 bits at the summer output, where the schematic loses none. The extracted eye also stays below the schematic's at tt (0.624 against 0.823 UI).
+
+lin gain and summer weight within budget
+----------------------------------------
+
+On the mirrored layout, ``signoff run signoff/lin.toml`` reads a closed-loop gain of 1.58 to 2.58 dB (extracted, worst at ss_hot), and ``signoff run signoff/summer.toml`` a weight of 0.676 to 0.684 (extracted, every corner). Both are within their budgets of 0 to 6 dB and 0.3 to 0.7, so signoff now reports the pending rows lin:spec:gain and summer:spec:weight as rows that no longer fail and asks for them to be removed from the pending list.

@@ -46,11 +46,6 @@ PLACEMENT = {
     ],
 }
 
-# Split pairs whose shared diffusion leaves downwards with the gates, which keeps it away from the
-# drain strips. The tail strips then cross the gate track, so the pairs driven through the series
-# capacitors of path_coupling keep it above.
-TAIL_BELOW = {"hyst": {"M1", "M2", "M3", "M4", "M5", "M6"}, "lin": {"M1", "M2", "M3", "M4", "M5", "M6"}, "summer": {"M1", "M2", "M3", "M4"}}
-
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
@@ -237,10 +232,10 @@ def shared_net(names, terminals, cell):
     return sorted(common)[0]
 
 
-def mos_row(row_name, segments, devices, terminals, split=False, tail_below=False):
+def mos_row(row_name, segments, devices, terminals, split=False):
     """Groups of two-finger units side by side, each with its outer net on the shared diffusions
-    and a dummy at both ends. A split row takes its dummies, and on request its shared diffusion,
-    down to the gate side."""
+    and a dummy at both ends. A split row takes its shared diffusion and dummies down to the
+    gate side, so only the drains rise to the tracks above and the drain strips stay short."""
     row = Row(row_name)
     row.mos = True
     lengths = {devices[name].l_um for order, _ in segments for name in order}
@@ -278,7 +273,7 @@ def mos_row(row_name, segments, devices, terminals, split=False, tail_below=Fals
     # Place the tracks above and below
     top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
     bulk = terminals[segments[0][0][0]][1][3]
-    down = ({outer for _, outer in segments} if tail_below else set()) | {bulk} if split else set()
+    down = {outer for _, outer in segments} | {bulk} if split else set()
     north = unique(net for island in islands for net in island["diffusions"] if net not in down)
     south = unique([net for island in islands for net, _ in island["gates"]]
                    + [net for island in islands for net in island["diffusions"] if net in down])
@@ -506,8 +501,7 @@ def draw(cell_name, sizes):
                     continue
                 shares.append([(centroid_order(share), outer) for share in split_counts(counts, count)])
             for index, segments in enumerate(zip(*shares)):
-                below = split and set(members) <= TAIL_BELOW.get(cell_name, set())
-                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, split, below))
+                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, split))
         elif kinds == {False}:
             rows.append(passive_row(f"row{group}", names, devices, terminals))
         else:
