@@ -275,7 +275,7 @@ tails                     27, 44, 10    27, 40, 8     48, 35 fF
 whole cell                212 fF        203 fF        207 fF
 ========================  ============  ============  ============
 
-The tails of hyst and lin are listed as tail1, tail2 and tail3, those of summer as tail_hyst and tail_lin. Taking the shared diffusion down costs the inputs 0.5 fF. In gm2's row, keeping it above made the latch nodes 1.1 fF lighter but the gm2 drains 1.7 fF heavier.
+The tails of hyst and lin are listed as tail1, tail2 and tail3, those of summer as tail_hyst and tail_lin. Taking the shared diffusion down costs the inputs 0.5 fF. In gm2's row, keeping it above made the latch nodes 1.1 fF lighter but the gm2 drains 1.7 fF heavier, and run 6 below shows that this gained only 0.004 UI, so the final layout takes it down.
 
 Every run below was made with ``signoff sim`` on the receiver with hyst, lin and summer extracted, and the eye is the summer's. On the schematic, in the same tree, prbs5g gives 0 errors with an eye of 0.823 UI at tt and 0.664 UI at ss_hot, and runs gives 0 errors and 0.837 UI at tt, and 18 errors at rx_out with none at the summer and 0.556 UI at ss_hot.
 
@@ -300,7 +300,9 @@ Run   Layout                                     Bench, corner   rx_out  Summer 
 5     run 4, step 4                              prbs5g tt       0       0       0.624
 5     run 4, step 4                              prbs5g ss_cold  0       0       0.802
 5     run 4, step 4                              prbs5g ff_cold  0       0       0.734
+5     run 4, step 4                              runs tt         0       0       0.567
 5     run 4, step 4                              runs ss_hot     35      10      0
+6     run 5, gm2's shared diffusion above        prbs5g ss_hot   1       0       0.573
 ====  =========================================  ==============  ======  ======  ========
 
 The summer output is error-free in prbs5g at every corner, and its eye meets the 0.55 UI of eye_5g at every corner, with 0.569 UI at ss_hot as the worst. The single error at rx_out at ss_hot arises between the summer and rx_out, where the schematic's own rx_out eye is only 0.210 UI at ss_hot. In the runs bench at ss_hot the extracted core still loses 10 bits at the summer output, where the schematic loses none. The extracted eye also stays below the schematic's at tt (0.624 against 0.823 UI).
