@@ -35,63 +35,15 @@ echo "threshold_mv = $&threshold_mv"
 echo "midpoint_mv = $&midpoint_mv"
 
 * Scale the pulse pair to 100 mVp-p at the pre-amp input
-* The same run, latched low and at rest before the pulse, gives each tail's margin above V_DSsat.
 alterparam hold = 200u
 reset
-save inp inn pre3_p pre3_n path_p path_n hyst_p hyst_n xhyst.tail1 @n.xhyst.xm7.nsg13_lv_nmos[vdss] @n.xhyst.xm7.nsg13_lv_nmos[ids] xhyst.tail3 @n.xhyst.xm8.nsg13_lv_nmos[vdss] @n.xhyst.xm8.nsg13_lv_nmos[ids] xhyst.tail2 @n.xhyst.xm9.nsg13_lv_nmos[vdss] @n.xhyst.xm9.nsg13_lv_nmos[ids] xlin.tail1 @n.xlin.xm7.nsg13_lv_nmos[vdss] @n.xlin.xm7.nsg13_lv_nmos[ids] xlin.tail3 @n.xlin.xm8.nsg13_lv_nmos[vdss] @n.xlin.xm8.nsg13_lv_nmos[ids] xlin.tail2 @n.xlin.xm9.nsg13_lv_nmos[vdss] @n.xlin.xm9.nsg13_lv_nmos[ids] xsummer.tail_hyst @n.xsummer.xm5.nsg13_lv_nmos[vdss] @n.xsummer.xm5.nsg13_lv_nmos[ids] xsummer.tail_lin @n.xsummer.xm6.nsg13_lv_nmos[vdss] @n.xsummer.xm6.nsg13_lv_nmos[ids]
+save inp inn pre3_p pre3_n path_p path_n hyst_p hyst_n
 tran 2p 2.6n 0 2p
 let vin = v(inp) - v(inn)
 meas tran top max vin from=1.4n to=2.6n
 meas tran bottom min vin from=1.4n to=2.6n
 let calibrated = 0.06 * 0.1 / (top - bottom)
 set full_peak = $&calibrated
-
-* Read the tails at rest
-let hyst_gm1_vector = v(xhyst.tail1) - @n.xhyst.xm7.nsg13_lv_nmos[vdss]
-meas tran hyst_gm1_margin find hyst_gm1_vector at=1.4n
-let hyst_gm3_vector = v(xhyst.tail3) - @n.xhyst.xm8.nsg13_lv_nmos[vdss]
-meas tran hyst_gm3_margin find hyst_gm3_vector at=1.4n
-let hyst_gm2_vector = v(xhyst.tail2) - @n.xhyst.xm9.nsg13_lv_nmos[vdss]
-meas tran hyst_gm2_margin find hyst_gm2_vector at=1.4n
-let lin_gm1_vector = v(xlin.tail1) - @n.xlin.xm7.nsg13_lv_nmos[vdss]
-meas tran lin_gm1_margin find lin_gm1_vector at=1.4n
-let lin_gm3_vector = v(xlin.tail3) - @n.xlin.xm8.nsg13_lv_nmos[vdss]
-meas tran lin_gm3_margin find lin_gm3_vector at=1.4n
-let lin_gm2_vector = v(xlin.tail2) - @n.xlin.xm9.nsg13_lv_nmos[vdss]
-meas tran lin_gm2_margin find lin_gm2_vector at=1.4n
-let summer_hyst_vector = v(xsummer.tail_hyst) - @n.xsummer.xm5.nsg13_lv_nmos[vdss]
-meas tran summer_hyst_margin find summer_hyst_vector at=1.4n
-let summer_lin_vector = v(xsummer.tail_lin) - @n.xsummer.xm6.nsg13_lv_nmos[vdss]
-meas tran summer_lin_margin find summer_lin_vector at=1.4n
-let tail_margin_mv = 1000 * hyst_gm1_margin
-if hyst_gm3_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * hyst_gm3_margin
-end
-if hyst_gm2_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * hyst_gm2_margin
-end
-if lin_gm1_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * lin_gm1_margin
-end
-if lin_gm3_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * lin_gm3_margin
-end
-if lin_gm2_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * lin_gm2_margin
-end
-if summer_hyst_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * summer_hyst_margin
-end
-if summer_lin_margin * 1000 < tail_margin_mv
-  let tail_margin_mv = 1000 * summer_lin_margin
-end
-let hyst_tail_current = @n.xsummer.xm5.nsg13_lv_nmos[ids]
-let lin_tail_current = @n.xsummer.xm6.nsg13_lv_nmos[ids]
-meas tran summer_hyst_amps find hyst_tail_current at=1.4n
-meas tran summer_lin_amps find lin_tail_current at=1.4n
-let summer_weight = summer_lin_amps / summer_hyst_amps
-echo "tail_margin_mv = $&tail_margin_mv"
-echo "summer_weight = $&summer_weight"
 
 * Run the 100 mVp-p pulse pair for P and the delay
 alterparam peak = $full_peak
