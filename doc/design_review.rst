@@ -78,20 +78,20 @@ The first transistor cut met every nominal row on the schematic at all four corn
      - Fix
      - Covered by
    * - C1
-     - With mismatch inside the PRBS7 run at 100 mVp-p, 13 of 30 samples were error-free at tt and 1 of 30 at ss_hot, while every nominal row passed. A DC offset of 1 mV in one termination gave errors at ss_hot. The pre-amp's offset of 5.5 mV sigma exceeded the latch's hold margin.
+     - With mismatch inside the PRBS7 run at 100 mVp-p (first cut, schematic, 30 fixed-seed samples), 13 of 30 samples were error-free at tt and 1 of 30 at ss_hot, while every nominal row passed. A DC offset of 1 mV in one termination gave errors at ss_hot. The pre-amp's offset of 5.5 mV sigma exceeded the latch's hold margin.
      - high
      - path_coupling AC-couples stage 3 to both paths, so only the paths' own offset remains. The latch threshold rises to 10 to 13 mV quasi-static.
-     - The row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot.
+     - The row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot. It is still missed and stands in the pending list with its count.
    * - C2
      - The threshold bench swept its input at 2.5 mV/ns while the latch took 400 to 520 ps near its threshold, so it read the hysteresis 2.4 times too wide.
      - high
      - T is found quasi-statically in both directions from each latched state, T_pulse by a pulse search, and the delay at the real overdrive.
-     - The latch bench (threshold_mv, t_pulse_mv, delay_ps) and the offset bench, which searches the pulse thresholds within each sample.
+     - The latch bench (threshold_mv, t_pulse_mv, delay_ps) and the offset bench, which searches the pulse thresholds within each sample. The row latch_threshold is still missed and stands in the pending list.
    * - C3
      - The mirror-stage tail of cml2cmos had 38 mV of V_DS at ss_cold and carried 674 uA of its 1.5 mA. Two more tails lost 16 to 25% of their current at the slow corners.
      - medium
      - Every tail keeps 50 mV above its V_DSsat at ss_hot and ss_cold, and the reference sees the tails' V_DS, so every tail current stays within 10% of design.
-     - The operating-point bench (margin_mv and current_error_pct) at every corner, and the buffer bench's weak summer pulse.
+     - The operating-point bench (margin_mv and current_error_pct) at every corner, and the buffer bench's weak summer pulse. The buffer's mirror-stage tail still misses both rows, which stand in the pending list.
    * - C4
      - A pattern with runs of up to 15 bits gave errors at ss_hot with nominal devices, on the last 1 of a 1010 stretch before 00 and on an isolated 1 after 13 ones and a 0.
      - medium

@@ -1,0 +1,108 @@
+Runs outside CI
+===============
+
+Some cases are too long or too far from the locked corners to run in every CI job. Each is run by a make target, and its result is recorded here with the run that made it. Every figure on this page comes from ``signoff sim`` with hyst, lin and summer simulated from their extracted layouts (parallel fingers merged, see the design notes) and every other block from its schematic.
+
+Crossings
+---------
+
+``make crossings`` runs the block benches, prbs5g and the run-length bench at three crossings of the specification's ranges. The configuration ``signoff/crossings/acrx_crossings.toml`` adds these corners to the locked ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply, temperature
+     - Passives
+   * - ff_hot_low
+     - ff
+     - 1.08 V, 125 °C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.08 V, 125 °C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32 V, −40 °C
+     - wcs
+
+The run was made on revision 0d6e79c, and the latch and paths benches again on revision 3c910a9, whose circuits are the same, after the latch bench stopped reading device parameters that the extracted cells do not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - preamp, gain (dB)
+     - 6.5
+     - 5.6
+     - 16.2
+   * - preamp, bandwidth (GHz)
+     - 5.21
+     - 5.36
+     - 3.84
+   * - latch, T (mV)
+     - 0.12
+     - 0 (no hysteresis)
+     - 5.21
+   * - latch, T_pulse (mV)
+     - 12.4
+     - not measured
+     - 11.0
+   * - paths, delay difference (ps)
+     - 32.5
+     - not measured
+     - 30.2
+   * - loop, phase margin (degrees)
+     - 180 (loop gain under unity)
+     - 180 (loop gain under unity)
+     - 149
+   * - buffer, delay (ps)
+     - 160
+     - 202
+     - 122
+   * - buffer, duty-cycle error (UI)
+     - 0.092
+     - 0.151
+     - 0.056
+   * - prbs5g, errors at rx_out
+     - 0
+     - 3
+     - 0
+   * - prbs5g, summer eye (UI)
+     - 0.67
+     - 0.61
+     - 0.82
+   * - runs, errors at rx_out (at the summer)
+     - 13 (0)
+     - 54 (29)
+     - 0 (0)
+
+The crossings with slow or hot transistors and low-value resistors fail. The pre-amp's gain falls to 5.6 to 6.5 dB and hyst's loop gain falls below unity, so the latch loses its hysteresis and long runs are lost. These two crossings stand in the pending list, and the gm3 tail that tracks the pre-amp gain is the fix that the plan names for them. The lin loop with wcs passives keeps 149 degrees of phase margin.
+
+Self-test with the pads held
+----------------------------
+
+At wafer sort the pads float, and the injection capacitors are sized for that case. ``make selftest-assembled`` runs the selftest bench with each pad held by an idle transmitter (48 ohm to AC ground), as in the package. It was run on revision 3c910a9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Injected amplitude (mVp-p)
+     - Injected P (mV)
+     - Errors
+   * - tt
+     - 64.4
+     - 17.9
+     - 0
+   * - ss_hot
+     - 54.7
+     - 17.7
+     - 0
+
+The assembled part passes its self-test at both corners, with about two thirds of the wafer-sort amplitude.
