@@ -3,47 +3,59 @@
 acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled die-to-die link in IHP SG13G2. The channel passes only edges, so the receiver sees a positive pulse at each rising bit edge and a negative pulse at each falling one. A three-stage CML pre-amplifier feeds two matched paths. A hysteresis latch turns each pulse into a level and holds it through runs of equal bits, and a linear amplifier of the same topology, with its feedback nodes swapped, passes the pulses themselves. A weighted summer adds the two paths, so the linear pulses sharpen the latch's slow edges, and a CML-to-CMOS buffer gives rail-to-rail data. The receiver takes no clock. A production self-test, clocked by a tester at 625 MHz, injects a PRBS7 pattern through small capacitors onto the input and checks what comes out.
 
 ```
- padp ─┤├─┬─ inp ─► preamp ─► preamp ─► preamp ─┬─► hyst (feedback straight) ─┐
- padn ─┤├─┼─ inn    stage 1   stage 2   stage 3 └─► lin  (feedback swapped) ──┴► summer ─► cml2cmos ─► rx_out
- 80 fF    ├─ rppd termination to vcm                                                                     │
-          └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄───────────┘
+ padp ─┤├─┬─ inp ─► preamp ─► preamp ─► preamp ─► path_coupling ─┬─► hyst (feedback straight) ─┐
+ padn ─┤├─┼─ inn    stage 1   stage 2   stage 3   (series C,     └─► lin  (feedback swapped) ──┴► summer ─► cml2cmos ─► rx_out
+ 80 fF    ├─ rppd termination to vcm              R to centre tap)                                                    │
+          └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, every pair interleaved about one centroid and mirror-symmetric in its wiring, and the receiver benches simulate their extracted netlists.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of this revision, which runs `signoff run signoff/acrx.toml` (its table is build/signoff/acrx/spec/table.md). They are simulated on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, although the specification states several rows on extracted transistors. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input.
+The figures below come from the clean-clone CI run of revision a0e86d6 (`.ci/run`, 16 min 14 s on 8 cores), which runs `signoff run` on signoff/acrx.toml and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input. The last line of `signoff run signoff/acrx.toml` is SIGNOFF OPEN, because the rows marked missed stand in signoff/pending. hyst, lin and summer each end in SIGNOFF PASS.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| PRBS7 errors at 5 Gb/s, typical | 0 | 0 | tt | met (schematic) |
-| PRBS7 errors at 5 Gb/s, every corner | 0 | 0 | all | met (schematic) |
-| Eye opening at the summer output | at least 0.55 UI | 0.77 UI | ss_hot | met (schematic) |
-| Supply power at tt | at most 29 mW | 17.3 mW | tt | met (schematic) |
-| Sensitivity at tt | at most 80 mVp-p | 75.2 mVp-p | tt | met (schematic) |
-| Offset sigma, 30 samples | at most 8 mV | 5.47 mV | tt | met (schematic) |
-| Self-test errors, every corner | 0 | 0 | all | met (schematic and RTL in d_cosim) |
-| Phase margin of the linear path | at least 60 degrees | 111.6 degrees | ss_cold | met (schematic) |
+| PRBS7 errors at 5 Gb/s, typical | 0 | 0 | tt | met (extracted core) |
+| PRBS7 errors at 5 Gb/s, every corner | 0 | 0 | all | met (extracted core) |
+| Eye opening at the summer output | at least 0.55 UI | 0.686 UI | ss_hot | met (extracted core) |
+| Supply power at tt | at most 29 mW | 21.0 mW | tt | met (extracted core) |
+| Sensitivity at tt | at most 80 mVp-p | 65.1 mVp-p | tt | met (extracted core) |
+| Offset sigma, 30 samples | at most 8 mV | 3 of 30 samples hold one state only, 6.93 mV over the other 27 | tt | missed (extracted core) |
+| Self-test errors, every corner | 0 | 0 | all | met (extracted core, RTL in d_cosim) |
+| Phase margin of the linear path | at least 60 degrees | 169 degrees | ss_cold | met (extracted core) |
 | Model against transistors | at most 0.1 UI | not built | | open |
 | Test logic bench and reset | 0 failures, 0 unknown outputs | 0, 0 | | met (RTL) |
 | Flow violations and slack | 0, slack at least 0 | 0, setup 0.074 ns, hold 0.151 ns | slow and fast | met (routed layout) |
-| 8 Gb/s errors (stretch) | 0 | 4 | tt | missed (schematic) |
+| 8 Gb/s errors (stretch) | 0 | 12 | tt | missed (extracted core) |
 
-The same run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out.
+The project's own rows, from the same run:
 
-| Corner | Supply, temperature | Eye (UI) | Power (mW) | Latency (ps) | Phase margin (degrees) | Self-test injected amplitude (mVp-p) |
-|---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 °C | 0.85 | 17.3 | 248 | 128.5 | 103.4 |
-| ss_hot | 1.08 V, 125 °C | 0.77 | 13.9 | 318 | 144.5 | 87.5 |
-| ss_cold | 1.08 V, −40 °C | 0.84 | 12.9 | 279 | 111.6 | 89.4 |
-| ff_cold | 1.32 V, −40 °C | 0.90 | 21.3 | 212 | 122.2 | 113.6 |
+| Row | Limit | Result | Worst corner | Status |
+|---|---|---|---|---|
+| PRBS7 on 30 mismatch samples at tt and ss_hot | 0 errors in every sample | 27 of 30 and 16 of 30 error-free | ss_hot | missed (extracted core) |
+| Runs of up to 15 bits, every corner | 0 errors | 0 | all | met (extracted core) |
+| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.642 and 0.643 UI | ss_hot | met (extracted core) |
+| Quasi-static latch threshold T | 10 to 13 mV | 3.45 to 4.90 mV | ss_hot | missed (extracted core) |
+| Path delay match | within 15 ps | 33.8 to 62.3 ps | ss_hot | missed (extracted core) |
+| Tail margin above V_DSsat | at least 50 mV | −146 mV, at the buffer's mirror-stage tail | ss_hot | missed (extracted core) |
+| Tail current against design | within 10% | 49.8%, at the same tail | ss_cold | missed (extracted core) |
 
-The slow corners use worst-case passives and the fast one best-case passives. Every row that is not met stands in signoff/pending with its reason, together with every part of the specification not built yet, and CI prints that list after the sign-off.
+The same run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and P are referred to the receiver input.
+
+| Corner | Supply, temperature | Summer eye (UI) | rx_out eye (UI) | Power (mW) | Latency (ps) | T (mV) | T_pulse (mV) | P (mV) | Input noise (mV rms) | Self-test amplitude (mVp-p) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 V, 27 °C | 0.83 | 0.78 | 21.0 | 267 | 4.44 | 15.0 | 29.2 | 0.37 | 103.1 |
+| ss_hot | 1.08 V, 125 °C | 0.69 | 0.64 | 17.0 | 325 | 3.45 | 18.4 | 29.2 | 0.46 | 87.1 |
+| ss_cold | 1.08 V, −40 °C | 0.82 | 0.73 | 17.0 | 287 | 4.90 | 11.8 | 27.4 | 0.29 | 88.3 |
+| ff_cold | 1.32 V, −40 °C | 0.88 | 0.80 | 25.6 | 234 | 4.44 | 13.6 | 29.3 | 0.31 | 113.5 |
+
+The slow corners use worst-case passives and the fast one best-case passives. The crossings of the ranges and the self-test with the pads held are recorded in Runs outside CI, and the latch's hold and flip margins in Latch margins, both in doc/. The latch's quasi-static threshold is far below the 10 mV that holding a run against its own offset needs, which is why the mismatch yield and the offset row miss. Every row that is not met stands in signoff/pending with its reason, together with every part of the specification not built yet, and CI prints that list after the sign-off.
 
 ## Getting started
 
-The project needs the tools of an open-source chip workstation on PATH: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, Verilator, OpenROAD with its flow scripts in FLOW_HOME, Python 3 with pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the tools of an open-source chip workstation on PATH: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, Verilator, OpenROAD with its flow scripts in FLOW_HOME, Magic and KLayout with the kit's PCells (PYTHON_EXE names a Python that has the klayout module), Python 3 with pytest and gdstk, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
 
@@ -51,23 +63,26 @@ To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
 make prbs5g
 ```
 
+To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled` or `make margins`.
+
 To build everything from source and run every test and the whole sign-off, as CI does, run:
 
 ```
 make check
 ```
 
-`.ci/run` installs the Python packages that the tests use and then runs `make check`.
+`.ci/run` installs the Python packages that the build and the tests use (pytest and gdstk) and then runs `make check`.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | design | one subcircuit file a block, the top level, the device sweep and the sizing scripts |
+| layout | the gdstk drawing of hyst, lin and summer, the kit PCell helper, the view renderer and the finger merge of extracted netlists |
 | benches | ngspice benches, the bench transmitter, the stimulus generator and the post scripts |
 | measure | eye, error and pulse measurements used by the benches |
 | rtl | the self-test logic and its d_cosim wrapper |
 | flow | the OpenROAD flow script and constraints of the self-test logic |
 | tests | measurement, sizing and logic tests, synthetic cases and planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review, design notes and the CI budget |
+| signoff | the sign-off configurations of the receiver and of each drawn cell, the crossings configuration, the locked limits and the pending list |
+| doc | the design review, design notes, the CI budget, the runs outside CI, the latch margins and the layout views |
