@@ -32,7 +32,7 @@ def figure(folder, bench, corner, name):
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/acrx/spec")
-    run = sys.argv[2] if len(sys.argv) > 2 else folder.as_posix()
+    run = sys.argv[2] if len(sys.argv) > 2 else f"the sign-off run in {folder.as_posix()}"
 
     # Take hyst's own offset sigma from the typical-corner samples
     samples = sorted(folder.glob("latch_offset/tt_sample_*/run.log"))
@@ -65,7 +65,7 @@ def main():
           f" weakest pulse only if T_pulse + |V_os| plus {NOISE_SIGMAS} times the noise stays below P. The table gives both"
           f" margins at each corner with |V_os| taken as {OFFSET_SIGMAS} times hyst's own offset sigma at tt"
           f" ({sigma:.2f} mV from {len(offsets)} samples of the latch_offset bench). A negative margin is a rule that fails."
-          f" Every figure is referred to the receiver input and comes from the run in {run}.")
+          f" Every figure is referred to the receiver input and comes from {run}, with hyst, lin and summer extracted.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
