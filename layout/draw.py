@@ -16,27 +16,21 @@ from design.sizing.devices import Mos  # noqa: E402
 # capacitors are placed in the order given. A differential pair in a row of its own is split
 # into halves, the first device on the left and its mirror image on the right, so every net of
 # the left half is the mirror of its partner on the right.
+LATCH_STAGE = [
+    (["R6", "R2", "R1", "R5"], 1),
+    (["R4", "R3"], 1),
+    (["M6", "M5"], 1),
+    (["M1", "M2"], 1),
+    (["M3", "M4"], 1),
+    (["M8"], 1),
+    (["M7"], 3),
+    (["M9"], 5),
+]
+
+# hyst and lin are one topology with their own sizes, so they share one floor plan
 PLACEMENT = {
-    "hyst": [
-        (["R6", "R2", "R1", "R5"], 1),
-        (["R4", "R3"], 1),
-        (["M6", "M5"], 1),
-        (["M1", "M2"], 1),
-        (["M3", "M4"], 1),
-        (["M8"], 1),
-        (["M7"], 3),
-        (["M9"], 5),
-    ],
-    "lin": [
-        (["R6", "R2", "R1", "R5"], 1),
-        (["R4", "R3"], 1),
-        (["M6", "M5"], 1),
-        (["M1", "M2"], 1),
-        (["M3", "M4"], 1),
-        (["M8"], 1),
-        (["M7"], 3),
-        (["M9"], 5),
-    ],
+    "hyst": LATCH_STAGE,
+    "lin": LATCH_STAGE,
     "summer": [
         (["R2", "R1"], 1),
         (["M1", "M2"], 1),
