@@ -396,3 +396,13 @@ lin gain and summer weight within budget
 ----------------------------------------
 
 On the mirrored layout, ``signoff run signoff/lin.toml`` reads a closed-loop gain of 1.58 to 2.58 dB (extracted, worst at ss_hot), and ``signoff run signoff/summer.toml`` a weight of 0.676 to 0.684 (extracted, every corner). Both are within their budgets of 0 to 6 dB and 0.3 to 0.7, so signoff now reports the pending rows lin:spec:gain and summer:spec:weight as rows that no longer fail and asks for them to be removed from the pending list.
+
+Odd tail finger count refused by the layout
+-------------------------------------------
+
+After the latch was resized, hyst's gm3 tail came out of size.py with 21 fingers, and layout/draw.py stopped, because interleaved units need an even count. Tail finger counts are now rounded to the nearest even number, which moved no tail current by more than half a finger.
+
+Latch bench read device parameters that extraction renames
+----------------------------------------------------------
+
+The first whole sign-off with hyst, lin and summer extracted left the rows latch_threshold and path_delay_match unmeasured, because the latch bench also read each tail's V_DSsat from device parameters such as ``@n.xhyst.xm7.nsg13_lv_nmos[vdss]``, and the extracted cells name their devices differently. The latch bench now reads only nets, and the tails are left to the operating-point bench, whose probe devices sit in the bench itself.
