@@ -1,4 +1,4 @@
-"""Plate parasitics of path_coupling against its sizing"""
+"""Plate parasitics of cap_cmim against the sizing"""
 import re
 import sys
 from pathlib import Path
@@ -7,12 +7,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from design.sizing.path_coupling import plate_f  # noqa: E402
+from design.sizing import cml2cmos, path_coupling  # noqa: E402
 
 
-def test_plate_estimate_matches_the_netlist():
-    text = (ROOT / "design" / "path_coupling.spice").read_text()
-    values = [float(value) * 1e-15 for value in re.findall(r"^XCplate_\w+ .* cparasitic c=([0-9.]+)f", text, re.M)]
-    assert len(values) == 2
+@pytest.mark.parametrize("module, count", [(path_coupling, 2), (cml2cmos, 1)])
+def test_plate_estimate_matches_the_netlist(module, count):
+    text = (ROOT / "design" / f"{module.CELL}.spice").read_text()
+    values = [float(value) * 1e-15 for value in re.findall(r"^XCplate\w* .* cparasitic c=([0-9.]+)f", text, re.M)]
+    assert len(values) == count
     for value in values:
-        assert value == pytest.approx(plate_f(), rel=0.01)
+        assert value == pytest.approx(module.plate_f(), rel=0.01)

@@ -1,9 +1,9 @@
 """CML to CMOS buffer sizing"""
 import math
 
-from design.sizing.bias import TAIL_L_UM, cmim_side_um, rppd_length_um, tail_fingers, tail_width_um
+from design.sizing.bias import TAIL_L_UM, tail_fingers, tail_width_um
 from design.sizing.devices import Mos, Passive
-from design.sizing.path_coupling import METAL5_AREA_F_PER_UM2, METAL5_FRINGE_F_PER_UM, PLATE_ENCLOSURE_UM
+from design.sizing.kit import cmim_plate_f, cmim_side_um, rppd_length_um
 
 CELL = "cml2cmos"
 SIGNAL_L_UM = 0.13
@@ -57,9 +57,8 @@ def zero_hz():
 
 
 def plate_f():
-    """Metal5 bottom plate of the degeneration capacitor, area and fringe to substrate."""
-    side = cmim_side_um(DEGENERATION_F) + 2 * PLATE_ENCLOSURE_UM
-    return side * side * METAL5_AREA_F_PER_UM2 + 4 * side * METAL5_FRINGE_F_PER_UM
+    """Metal5 bottom plate of the degeneration capacitor."""
+    return cmim_plate_f(DEGENERATION_F)
 
 
 def pair_and_loads(tables, names, tail_a, gm_id, purpose):

@@ -18,8 +18,6 @@ WIRE_FF = 4.0
 # 30 ps with the pads floating, which is not much longer than the driver's edge.
 EDGE_LOSS = 0.43
 
-# cap_cmim: 1.5 fF/um2 and 0.04 fF/um of edge at tt, smallest side 1.14 um
-
 # Output edge target into the injection capacitor, its plate and wire, in s
 EDGE_S = 15e-12
 OUTPUT_LOAD_FF = 2.0

@@ -1,7 +1,7 @@
 """Path coupling sizing"""
 import math
 
-from design.sizing.kit import cmim_side_um, rppd_length_um
+from design.sizing.kit import cmim_plate_f, cmim_side_um, rppd_length_um
 from design.sizing.devices import Passive
 
 CELL = "path_coupling"
@@ -11,11 +11,6 @@ SERIES_F = 300e-15
 PATH_INPUT_F = 33e-15
 TIME_CONSTANT_S = 10e-9
 SETTLE_S = 50e-9
-
-# Bottom plate to substrate, from the kit's Metal5 extraction rules
-PLATE_ENCLOSURE_UM = 0.6
-METAL5_AREA_F_PER_UM2 = 7.136e-18
-METAL5_FRINGE_F_PER_UM = 27.527e-18
 
 # Centre tap across stage 3
 CENTRE_OHM = 20e3
@@ -35,9 +30,8 @@ def bias_ohm():
 
 
 def plate_f():
-    """Metal5 bottom plate of one series capacitor, area and fringe to substrate."""
-    side = cmim_side_um(SERIES_F) + 2 * PLATE_ENCLOSURE_UM
-    return side * side * METAL5_AREA_F_PER_UM2 + 4 * side * METAL5_FRINGE_F_PER_UM
+    """Metal5 bottom plate of one series capacitor."""
+    return cmim_plate_f(SERIES_F)
 
 
 def devices(tables):
