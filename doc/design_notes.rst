@@ -180,7 +180,7 @@ Untrimmed yield lost at ss_hot
 ------------------------------
 
 prbs5g at 100 mVp-p on 30 fixed-seed mismatch samples was error-free at rx_out in 23 samples at tt and in none at ss_hot. At the summer output 25 and 12 samples were error-free. At ss_hot the latch holds a run only while its own offset stays below T of 2.5 mV, which is about 1.4 offset sigma, and a latch strong enough to raise T loses one-bit pulses there (see the notes above). Most samples that fail at rx_out but not at the summer show 3 to 16 errors, which points at the CML-to-CMOS buffer's own offset (schematic, prbs5g with 30 samples at tt and at ss_hot).
-=======
+
 Tail diffusion lumped onto the row-end dummies
 ----------------------------------------------
 
@@ -331,7 +331,7 @@ Buffer in the mismatch run at ss_hot
 ------------------------------------
 
 The 30-sample prbs5g run at ss_hot was made with both buffers (schematic, fixed seeds). With the buffer of the earlier note, 3 of 30 samples were error-free at rx_out. With the equalizing buffer, 6 of 30 were, and every sample had fewer errors at rx_out than before. In 23 of the 24 failing samples the summer output itself had errors, so the yield is set by the paths' offset, not by the buffer. In the remaining sample (sample 22) the summer was error-free with an eye of 0.13 UI, and rx_out had 7 errors (13 with the earlier buffer).
-=======
+
 Skewed parasitics on the differential nets
 ------------------------------------------
 
