@@ -112,5 +112,11 @@ let time_after = time_out + 1n
 meas tran path_after find vpath at=$&time_after
 let baseline_mv = -1000 * (path_after - path_rest) / $preamp_gain
 echo "baseline_mv = $&baseline_mv"
+
+* Settled output swing of hyst, half its peak to peak
+meas tran out_rest find vout at=1.45n
+meas tran out_after find vout at=$&time_after
+let hyst_swing_mv = 500 * (out_after - out_rest)
+echo "hyst_swing_mv = $&hyst_swing_mv"
 .endc
 .end
