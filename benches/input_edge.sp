@@ -58,16 +58,16 @@ end
 let rise_ps = 1e12 * (time_80 - time_20)
 
 * Decay of the input pulse from half its peak to a fifth
+* The first falling crossings after the edge lie past the peak, since the pulse only rises before it.
 meas tran vin_rest find vin at=0.95n
 meas tran vin_peak max vin from=0.95n to=1.5n
-meas tran peak_time when vin=vin_peak from=0.95n
 let pulse = vin_peak - vin_rest
 let vin_50 = vin_rest + 0.5 * pulse
 let vin_20 = vin_rest + 0.2 * pulse
 let time_50 = 0
 let time_decayed = 0
-meas tran time_50 when vin=vin_50 fall=1 from=$&peak_time
-meas tran time_decayed when vin=vin_20 fall=1 from=$&peak_time
+meas tran time_50 when vin=vin_50 fall=1 from=0.95n
+meas tran time_decayed when vin=vin_20 fall=1 from=0.95n
 if (pulse <= 0) | (time_50 <= 0) | (time_decayed <= time_50)
   echo "input_edge: the input pulse did not decay"
   quit 1
