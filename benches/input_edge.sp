@@ -13,7 +13,7 @@ Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
 
-* One data edge at 1 ns with the stimulus's 25 ps ramp
+* Step the data once at 1 ns with the stimulus's 25 ps ramp
 Vdata_p data_p 0 PWL(0 0 0.9875n 0 1.0125n {vddd})
 Vdata_n data_n 0 PWL(0 {vddd} 0.9875n {vddd} 1.0125n 0)
 xtx data_p data_n padp padn vtx 0 transmitter rseries=950
@@ -37,7 +37,7 @@ tran 0.5p 2.5n 0 0.5p
 let vpad = v(padp) - v(padn)
 let vin = v(inp) - v(inn)
 
-* Pad edge from 20 to 80 percent of the settled step
+* Time the pad edge from 20 to 80 percent of its step
 meas tran pad_low find vpad at=0.95n
 meas tran pad_high find vpad at=2.4n
 let pad_step = pad_high - pad_low
@@ -57,7 +57,7 @@ if (time_20 <= 0) | (time_80 <= time_20)
 end
 let rise_ps = 1e12 * (time_80 - time_20)
 
-* Decay of the input pulse from half its peak to a fifth
+* Time the input pulse's decay from half its peak to a fifth
 * The first falling crossings after the edge lie past the peak, since the pulse only rises before it.
 meas tran vin_rest find vin at=0.95n
 meas tran vin_peak max vin from=0.95n to=1.5n

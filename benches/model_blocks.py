@@ -32,7 +32,7 @@ class Run:
     cut: str = ""
 
 
-# Block runs, longest first
+# List the block runs, longest first
 # The pre-amp and buffer decks are cut before their long pattern runs, which give no block figure.
 BLOCK_RUNS = [
     Run("latch", "latch.sp", 20),
@@ -75,6 +75,7 @@ def netlist_cells(netlist):
 
 def flatten(path, cells):
     """The deck with its includes read in and its own copies of the netlist's cells dropped."""
+    # Read the includes in place
     lines = []
     for line in Path(path).read_text().splitlines():
         include = re.match(r"(?i)^\.include\s+(\S+)", line)

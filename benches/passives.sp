@@ -1,7 +1,5 @@
 * Input network and path_coupling passives
-.param unused=0
-
-* Coupling capacitor: pad driven, input node held at the common mode
+* Drive the pad and hold the input node, for the coupling capacitor
 Vcm_c vcm_c 0 {vdd-0.2}
 Vpad_c pad_c 0 DC 0 AC 1
 Vpadn_c padn_c 0 0
@@ -9,7 +7,7 @@ Vheld_c inp_c vcm_c 0
 Vheldn_c inn_c vcm_c 0
 xinput_c pad_c padn_c inp_c inn_c vcm_c 0 rx_input
 
-* Termination: input node driven against the common mode, pads held
+* Drive the input node against the common mode and hold the pads, for the termination
 Vcm_r vcm_r 0 {vdd-0.2}
 Vdrive_r inp_r vcm_r DC 0 AC 1
 Vheldn_r inn_r vcm_r 0
@@ -17,7 +15,7 @@ Vpad_r pad_r 0 0
 Vpadn_r padn_r 0 0
 xinput_r pad_r padn_r inp_r inn_r vcm_r 0 rx_input
 
-* path_coupling: path side driven differentially, stage 3 side held
+* Drive path_coupling's path side differentially and hold its stage 3 side
 * The centre tap stays at AC ground by symmetry, so each side reads its own resistor and capacitor.
 Vmid mid 0 {vdd-0.2}
 Vpath_p path_p mid DC 0 AC 0.5

@@ -27,7 +27,7 @@ LOGS = {
     "noise": "noise_mv = 0.3\n",
 }
 
-# Key, run and printed name, with the value the logs above give
+# Pair each key with its run, its printed name and the value the logs above give
 FIGURES = [
     ("vin_pp", "latch", "vin_pp_mv", 0.1005),
     ("coupling_f", "passives", "coupling_ff", 80e-15),
