@@ -141,3 +141,40 @@ def test_deck_cut_must_exist(tmp_path, monkeypatch):
     assert "tran" not in (tmp_path / "run" / "run.sp").read_text()
     with pytest.raises(BlockRunError, match="no single line"):
         write_deck(Run("bench", "bench.sp", 1, cut="* Not there"), tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """A stand-in ngspice on PATH, and a deck, header and netlist for it."""
+    import model_blocks
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    (tmp_path / "bench.sp").write_text("* Bench\n.end\n")
+    (tmp_path / "cells.spice").write_text("* Cells\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    monkeypatch.setattr(model_blocks, "BENCHES", tmp_path)
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
+
+
+def test_overrun_is_killed(tmp_path, monkeypatch):
+    from model_blocks import run_all
+    header, netlist = fake_ngspice(tmp_path, monkeypatch, "sleep 30")
+    with pytest.raises(BlockRunError, match=rf"slow did not finish in 0.01 minutes, see {tmp_path}/runs/slow"):
+        run_all([Run("slow", "bench.sp", 0.01)], tmp_path / "runs", header, netlist)
+
+
+@pytest.mark.parametrize("script", ["echo 'Error: measure  foo  when(WHEN) : out of interval'", "exit 1"])
+def test_ngspice_failure_raises(tmp_path, monkeypatch, script):
+    from model_blocks import run_all
+    header, netlist = fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(BlockRunError, match=rf"ngspice failed in bad, see {tmp_path}/runs/bad/run.log"):
+        run_all([Run("bad", "bench.sp", 1)], tmp_path / "runs", header, netlist)
+
+
+def test_clean_run_gives_its_log(tmp_path, monkeypatch):
+    from model_blocks import run_all
+    header, netlist = fake_ngspice(tmp_path, monkeypatch, "echo 'noise_mv = 0.3'")
+    results = run_all([Run("good", "bench.sp", 1), Run("also", "bench.sp", 1)], tmp_path / "runs", header, netlist)
+    assert results["good"][0] == "noise_mv = 0.3\n" and set(results) == {"good", "also"}
