@@ -36,8 +36,8 @@ class Run:
 # The pre-amp and buffer decks are cut before their long pattern runs, which give no block figure.
 BLOCK_RUNS = [
     Run("latch", "latch.sp", 20),
-    Run("buffer", "buffer.sp", 20, cut="* Run a weak one after zeros"),
     Run("hyst_tau", "hyst_tau.sp", 15),
+    Run("buffer", "buffer.sp", 20, cut="* Run a weak one after zeros"),
     Run("paths", "paths.sp", 10),
     Run("noise", "noise.sp", 10),
     Run("summer", "summer.sp", 10),
