@@ -1,0 +1,177 @@
+"""Receiver model from the transmitter to rx_out"""
+import math
+import sys
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.errors import count_errors  # noqa: E402
+from measure.eye import eye_opening  # noqa: E402
+from measure.patterns import PATTERNS  # noqa: E402
+from measure.prbs import LEAD_BITS  # noqa: E402
+from measure.pulses import pulse_peaks  # noqa: E402
+from measure.waveform import crossings  # noqa: E402
+
+from .cml2cmos import cml2cmos  # noqa: E402
+from .figures import validate  # noqa: E402
+from .fit import fit  # noqa: E402
+from .front import front  # noqa: E402
+from .hyst import hyst  # noqa: E402
+from .lin import lin  # noqa: E402
+from .margins import flip_margin, hold_margin  # noqa: E402
+from .noise import TARGET_BER, bathtub, decision_noise, eye_centre, open_width, tail  # noqa: E402
+from .summer import summer  # noqa: E402
+
+
+@dataclass
+class Result:
+    time: np.ndarray
+    sent: np.ndarray
+    vin: np.ndarray
+    path: np.ndarray
+    hyst: np.ndarray
+    lin: np.ndarray
+    summer: np.ndarray
+    rx_out: np.ndarray
+    errors: int
+    summer_errors: int
+    eye_ui: float
+    rx_eye_ui: float
+    pulse_v: float
+    bathtub: tuple
+    bathtub_ui: float
+    centre_ber: float
+
+
+def fitted(figures, rate_gbps=5.0):
+    """Checked figures and the latch and delays fitted to them."""
+    checked = validate(figures)
+    return checked, fit(tuple(sorted(checked.items())), rate_gbps)
+
+
+@lru_cache(maxsize=64)
+def cached_front(items, pattern):
+    chosen = PATTERNS[pattern]
+    return front(dict(items), chosen.bits, chosen.rate_gbps)
+
+
+def worst(outcomes):
+    """The outcome with the most errors, then the narrowest eye."""
+    return min(outcomes, key=lambda outcome: (-outcome[0], outcome[1]))
+
+
+def paths(figures, model, path, step):
+    """hyst and lin on the paths' input, both seeing hyst's kick, into the summer."""
+    hyst_out, kicks, _ = hyst(path, step, model.latch, figures["coupling_tau_s"])
+    lin_out = lin(path + kicks, step, figures["lin_gain"], figures["lin_bandwidth_hz"], model.lin_extra_delay_s)
+    added = summer(hyst_out, lin_out, step, figures["summer_weight_hyst"], figures["summer_weight_lin"],
+                   figures["summer_bandwidth_hz"])
+    return hyst_out, lin_out, added
+
+
+def buffered(figures, trace, added):
+    """rx_out with the buffer's duty error taken both ways, the worse kept, as (errors, eye, rx_out)."""
+    time, sent = trace.time.tolist(), trace.sent.tolist()
+    supply = figures["vdd"]
+    outcomes = []
+    for sign in (1.0, -1.0):
+        rx_out = cml2cmos(trace.time, added, supply, figures["buffer_delay_s"],
+                          sign * figures["buffer_duty_error_ui"] * trace.period)
+        rx_list = rx_out.tolist()
+        errors, _, _ = count_errors(time, sent, rx_list, trace.start, trace.period, trace.bits, threshold=supply / 2)
+        eye, _ = eye_opening(time, sent, rx_list, trace.start, trace.period, trace.bits, threshold=supply / 2)
+        outcomes.append((errors, eye, rx_out))
+    return worst(outcomes)
+
+
+def summer_crossings(trace, added, latency):
+    """Deviation of each summer crossing from its sent edge and the slope there, paired as eye_opening pairs them."""
+    bits, period = trace.bits, trace.period
+    expected = [trace.start + k * period + latency - period / 2
+                for k in range(LEAD_BITS + 1, len(bits)) if bits[k] != bits[k - 1]]
+    first = trace.start + LEAD_BITS * period + latency
+    last = trace.start + (len(bits) - 1) * period + latency
+    found = crossings(trace.time.tolist(), added.tolist(), 0.0, first, last)
+    if len(found) != len(expected) or not found:
+        return None
+    slopes = np.interp(found, trace.time, np.gradient(added, trace.step))
+    return [crossing - edge for edge, crossing in zip(expected, found)], slopes.tolist()
+
+
+def centre_ratio(deviations, slopes, sigma_v, period, checked_bits):
+    """Bit error ratio at the middle of the deterministic eye."""
+    instant = eye_centre(deviations, period)
+    total = 0.0
+    for deviation, slope in zip(deviations, slopes):
+        sigma_t = sigma_v / abs(slope) if slope else math.inf
+        total += tail(instant - deviation, sigma_t) + tail(period + deviation - instant, sigma_t)
+    return total / checked_bits
+
+
+def run(figures, pattern="prbs7_5g", vin_pp=None, with_bathtub=True):
+    """One pattern through the model at the block figures, or at another input amplitude."""
+    chosen = PATTERNS[pattern]
+    checked, model = fitted(figures, chosen.rate_gbps)
+    trace = cached_front(tuple(sorted(checked.items())), pattern)
+    scale = 1.0 if vin_pp is None else vin_pp / checked["vin_pp"]
+    path = scale * trace.path
+    hyst_out, lin_out, added = paths(checked, model, path, trace.step)
+
+    # Count errors and open the eyes with the benches' own measurements
+    time, sent = trace.time.tolist(), trace.sent.tolist()
+    summer_errors, latency, _ = count_errors(time, sent, added.tolist(), trace.start, trace.period, trace.bits,
+                                             threshold=0.0)
+    eye, _ = eye_opening(time, sent, added.tolist(), trace.start, trace.period, trace.bits)
+    errors, rx_eye, rx_out = buffered(checked, trace, added)
+
+    # Find the weakest pulse at the paths' input
+    stop = trace.start + len(trace.bits) * trace.period - trace.period
+    peaks = pulse_peaks(time, sent, path.tolist(), trace.start + LEAD_BITS * trace.period, stop, trace.period)
+    weakest = min(peak for _, peak in peaks)
+
+    # Refer the noise to each crossing of the summer output
+    sigma = decision_noise(checked)
+    checked_bits = len(trace.bits) - LEAD_BITS
+    curve, width, centre = (np.zeros(0), np.zeros(0)), 0.0, 1.0
+    paired = summer_crossings(trace, added, latency) if summer_errors == 0 else None
+    if paired:
+        deviations, slopes = paired
+        centre = centre_ratio(deviations, slopes, sigma, trace.period, checked_bits)
+        if with_bathtub:
+            curve = bathtub(deviations, slopes, sigma, trace.period, checked_bits)
+            width = open_width(*curve, trace.period)
+    return Result(trace.time, trace.sent, scale * trace.vin, path, hyst_out, lin_out, added, rx_out,
+                  errors, summer_errors, eye, rx_eye, weakest, curve, width, centre)
+
+
+def receives(figures, vin_pp, pattern="prbs7_5g"):
+    """True when the pattern arrives without errors and the bathtub lies below 1e-12 at the eye centre."""
+    result = run(figures, pattern, vin_pp, with_bathtub=False)
+    return result.errors == 0 and result.summer_errors == 0 and result.centre_ber < TARGET_BER
+
+
+def sensitivity(figures, pattern="prbs7_5g", step_v=1e-3, highest_v=0.5):
+    """Smallest input amplitude, a whole number of step_v, that receives the pattern, or None up to highest_v."""
+    low, high = 0, int(round(highest_v / step_v))
+    if not receives(figures, high * step_v, pattern):
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        if receives(figures, middle * step_v, pattern):
+            high = middle
+        else:
+            low = middle
+    return high * step_v
+
+
+def margins(figures, result):
+    """Hold and flip margins referred to the receiver input (V), P the weaker of the model's and the measured pulse."""
+    checked = validate(figures)
+    hold = hold_margin(checked["hyst_threshold_v"], checked["hyst_baseline_v"], checked["preamp_gain"],
+                       checked["offset_sigma_v"], checked["noise_rms_v"])
+    flip = flip_margin([result.pulse_v, checked["path_pulse_v"]], checked["hyst_threshold_pulse_v"],
+                       checked["preamp_gain"], checked["offset_sigma_v"], checked["noise_rms_v"])
+    return hold, flip
