@@ -1,0 +1,129 @@
+"""Receiver model"""
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import model  # noqa: E402
+from model.channel import EDGE_SHARE_20_80, input_node, step_peak, transmitter  # noqa: E402
+from model.fit import Pulse  # noqa: E402
+from model.hyst import hyst  # noqa: E402
+from model.margins import flip_margin  # noqa: E402
+from model.receiver import worst  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = json.loads((CASES / "figures_tt.json").read_text())["figures"]
+
+
+def changed(**values):
+    figures = dict(FIGURES)
+    figures.update(values)
+    return figures
+
+
+def test_channel_pulse_matches_a_step_through_c_into_r_parallel_c():
+    coupling, resistance, node = 80e-15, 667.0, 50e-15
+    tau = resistance * (coupling + node)
+    step = 0.05e-12
+    time = np.arange(0, 1e-9, step)
+
+    # Send one rising edge of 2 V differential at 0.2 ns, nearly a step and then a slower ramp
+    for rise in (0.5e-12, 10e-12):
+        pad = transmitter(time, [1], 0.2e-9, 1e-9, rise)
+        vin = input_node(pad, step, coupling, resistance, node)
+        assert vin.max() == pytest.approx(step_peak(coupling, resistance, node, 2.0, rise / EDGE_SHARE_20_80), rel=2e-3)
+
+        # Compare the decay with the closed form
+        top = int(np.argmax(vin))
+        later = top + int(round(2 * tau / step))
+        assert vin[later] / vin[top] == pytest.approx(math.exp(-2.0), rel=0.01)
+
+    # Compare the near step with C_c / (C_c + C_in)
+    pad = transmitter(time, [1], 0.2e-9, 1e-9, 0.5e-12)
+    vin = input_node(pad, step, coupling, resistance, node)
+    assert vin.max() == pytest.approx(2.0 * coupling / (coupling + node), rel=0.01)
+
+
+def test_latch_holds_a_15_bit_run_and_flips_only_above_t_pulse():
+    figures, fit = model.fitted(FIGURES)
+    threshold = figures["hyst_threshold_pulse_v"]
+    pulse = Pulse(figures, [1], 5.0)
+    assert fit.pulse_threshold_v == pytest.approx(threshold, rel=1e-3)
+
+    # Drive the one-bit pulse just above and just below T_pulse
+    for share, flips in ((1.03, True), (0.97, False)):
+        scale = share * threshold / pulse.top
+        _, _, instants = hyst(scale * pulse.trace.path, pulse.trace.step, fit.latch, figures["coupling_tau_s"])
+        assert bool(instants) is flips, f"{share} of T_pulse"
+
+    # Hold a run of 15 ones, kick included
+    run = Pulse(figures, [1] * 15, 5.0)
+    output, _, instants = hyst(run.trace.path, run.trace.step, fit.latch, figures["coupling_tau_s"])
+    last_bit = run.trace.start + (4 + 14.5) * run.trace.period
+    assert len([instant for instant in instants if instant < last_bit]) == 1
+    assert np.interp(last_bit, run.trace.time, output) > 0.9 * figures["hyst_swing_v"]
+
+    # Receive the run-length pattern, runs of up to 15 bits
+    result = model.run(FIGURES, "runs_5g")
+    assert result.errors == 0 and result.rx_eye_ui > 0.5
+
+
+def test_prbs7_at_tt_is_fast_and_error_free():
+    model.run(FIGURES)
+    began = time.perf_counter()
+    result = model.run(FIGURES)
+    elapsed = time.perf_counter() - began
+    print(f"model: PRBS7 in {elapsed * 1000:.0f} ms, eye {result.eye_ui:.3f} UI, rx eye {result.rx_eye_ui:.3f} UI")
+    assert elapsed < 0.5
+    assert result.errors == 0 and result.summer_errors == 0
+    assert 0.0 < result.bathtub_ui <= result.eye_ui
+    assert result.centre_ber < 1e-12
+
+
+@pytest.mark.parametrize("name", ["preamp_gain", "summer_weight_lin"])
+def test_doubled_gain_moves_the_eye(name):
+    base = model.run(FIGURES).eye_ui
+    doubled = model.run(changed(**{name: 2 * FIGURES[name]})).eye_ui
+    assert abs(doubled - base) > 0.01
+
+
+def test_sensitivity_lies_between_a_failing_and_a_passing_amplitude():
+    least = model.sensitivity(FIGURES)
+    assert least is not None and 0.02 < least < 0.1
+    assert model.receives(FIGURES, least)
+    assert not model.receives(FIGURES, least - 1e-3)
+
+
+@pytest.mark.parametrize("figures", [
+    {name: value for name, value in FIGURES.items() if name != "hyst_tau_s"},
+    changed(preamp_gain="3.76"),
+    changed(lin_gain=float("nan")),
+    changed(summer_bandwidth_hz=float("inf")),
+    changed(coupling_divider=True),
+    changed(summer_weight_lin=-0.671),
+    changed(termination_ohm=0.0),
+    changed(preamp_stages=2.5),
+    changed(hyst_threshold_pulse_v=0.01),
+    dict(FIGURES, preamp_gain_db=11.5),
+    [],
+])
+def test_missing_and_garbled_figures_raise(figures):
+    with pytest.raises(model.FigureError):
+        model.run(figures)
+
+
+def test_worst_is_taken_in_either_order():
+    # Weaker pulse in the flip margin
+    gain, threshold = 3.76, 0.0566
+    assert flip_margin([0.09, 0.11], threshold, gain, 0.0, 0.0) == flip_margin([0.11, 0.09], threshold, gain, 0.0, 0.0)
+    assert flip_margin([0.11, 0.09], threshold, gain, 0.0, 0.0) == pytest.approx((0.09 - threshold) / gain)
+
+    # More errors, then the narrower eye, of the two buffer duty-error signs
+    narrow, wide, failing = (0, 0.70, "narrow"), (0, 0.80, "wide"), (2, 0.0, "failing")
+    assert worst([narrow, wide])[2] == worst([wide, narrow])[2] == "narrow"
+    assert worst([wide, failing])[2] == worst([failing, wide])[2] == "failing"
