@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Model against a transistor run"""
+import math
+import os
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# Put the project first, since this script's own name would hide the model package
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[0] = str(ROOT)
+sys.path.append(str(ROOT / "benches"))
+import model  # noqa: E402
+from model_blocks import measure_blocks, run_transistor_prbs5g  # noqa: E402
+
+TRANSISTOR_FIGURES = ("eye_ui", "rx_eye_ui", "errors")
+
+
+def fail(message):
+    sys.exit(f"model: {message}")
+
+
+def finished(job, what):
+    """Result of a block or transistor job, or exit naming what failed."""
+    try:
+        return job.result()
+    except Exception as error:
+        traceback.print_exc()
+        fail(f"the {what} failed: {error}")
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        fail(f"{', '.join(missing)} not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # Start the transistor run and the block runs together
+    print("model: starting the transistor prbs5g run and the block runs", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_job = pool.submit(run_transistor_prbs5g, folder, header, netlist)
+        blocks_job = pool.submit(measure_blocks, folder, header, netlist)
+        figures = finished(blocks_job, "block runs")
+        print("model: block runs done", flush=True)
+        transistor = finished(transistor_job, "transistor prbs5g run")
+        print("model: transistor run done", flush=True)
+
+    # Check both sets of figures
+    try:
+        figures = model.validate(figures)
+    except model.FigureError as error:
+        fail(str(error))
+    for name, value in sorted(figures.items()):
+        print(f"model: {name} = {value:.6g} {model.figures.UNITS[name]}".rstrip(), flush=True)
+    if not isinstance(transistor, dict):
+        fail("the transistor run returned no figures")
+    absent = [name for name in TRANSISTOR_FIGURES
+              if not isinstance(transistor.get(name), (int, float)) or not math.isfinite(transistor[name])]
+    if absent:
+        fail(f"the transistor run gave no usable {', '.join(absent)}")
+
+    # Run PRBS7 and the run-length pattern through the model
+    fit = model.fitted(figures)[1]
+    print(f"model: latch time constant {fit.latch.tau_s * 1e12:.1f} ps fitted to T_pulse,"
+          f" extra delay {fit.latch.extra_delay_s * 1e12:.1f} ps on hyst and {fit.lin_extra_delay_s * 1e12:.1f} ps on lin",
+          flush=True)
+    prbs = model.run(figures, "prbs7_5g")
+    runs = model.run(figures, "runs_5g", with_bathtub=False)
+    print(f"model: PRBS7 {prbs.errors} errors, run-length pattern {runs.errors} errors", flush=True)
+    least = model.sensitivity(figures)
+    hold, flip = model.margins(figures, prbs)
+    if figures["offset_sigma_v"] == 0:
+        print("model: offset_sigma_v is 0, so the margins leave hyst's offset out", flush=True)
+
+    # Report
+    print(f"eye_delta_ui = {abs(prbs.eye_ui - transistor['eye_ui']):.4f}")
+    print(f"model_eye_ui = {prbs.eye_ui:.4f}")
+    print(f"transistor_eye_ui = {transistor['eye_ui']:.4f}")
+    print(f"model_rx_eye_ui = {prbs.rx_eye_ui:.4f}")
+    print(f"transistor_rx_eye_ui = {transistor['rx_eye_ui']:.4f}")
+    print(f"model_errors = {prbs.errors}")
+    print(f"transistor_errors = {int(transistor['errors'])}")
+    print(f"model_runs_errors = {runs.errors}")
+    print(f"model_runs_rx_eye_ui = {runs.rx_eye_ui:.4f}")
+    print(f"model_bathtub_ui = {prbs.bathtub_ui:.4f}")
+    print(f"hold_margin_mv = {hold * 1000:.3f}")
+    print(f"flip_margin_mv = {flip * 1000:.3f}")
+    print(f"model_p_mv = {prbs.pulse_v / figures['preamp_gain'] * 1000:.3f}")
+    print(f"model_hyst_tau_ps = {fit.regeneration_tau_s * 1e12:.2f}")
+    if least is None:
+        fail("the model receives no amplitude up to 500 mVp-p, so sens_mv is missing")
+    print(f"sens_mv = {least * 1000:.0f}")
+
+
+if __name__ == "__main__":
+    main()
