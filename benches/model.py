@@ -67,7 +67,7 @@ def main():
           f" extra delay {fit.latch.extra_delay_s * 1e12:.1f} ps on hyst and {fit.lin_extra_delay_s * 1e12:.1f} ps on lin",
           flush=True)
     prbs = model.run(figures, "prbs7_5g")
-    runs = model.run(figures, "runs_5g", with_bathtub=False)
+    runs = model.run(figures, "runs_5g", detailed=False)
     print(f"model: PRBS7 {prbs.errors} errors, run-length pattern {runs.errors} errors", flush=True)
     least = model.sensitivity(figures)
     hold, flip = model.margins(figures, prbs)

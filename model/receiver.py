@@ -111,7 +111,7 @@ def centre_ratio(deviations, slopes, sigma_v, period, checked_bits):
     return total / checked_bits
 
 
-def run(figures, pattern="prbs7_5g", vin_pp=None, with_bathtub=True):
+def run(figures, pattern="prbs7_5g", vin_pp=None, detailed=True):
     """One pattern through the model at the block figures, or at another input amplitude."""
     chosen = PATTERNS[pattern]
     checked, model = fitted(figures, chosen.rate_gbps)
@@ -128,9 +128,11 @@ def run(figures, pattern="prbs7_5g", vin_pp=None, with_bathtub=True):
     errors, rx_eye, rx_out = buffered(checked, trace, added)
 
     # Find the weakest pulse at the paths' input
-    stop = trace.start + len(trace.bits) * trace.period - trace.period
-    peaks = pulse_peaks(time, sent, path.tolist(), trace.start + LEAD_BITS * trace.period, stop, trace.period)
-    weakest = min(peak for _, peak in peaks)
+    weakest = math.nan
+    if detailed:
+        stop = trace.start + len(trace.bits) * trace.period - trace.period
+        peaks = pulse_peaks(time, sent, path.tolist(), trace.start + LEAD_BITS * trace.period, stop, trace.period)
+        weakest = min(peak for _, peak in peaks)
 
     # Refer the noise to each crossing of the summer output
     sigma = decision_noise(checked)
@@ -140,7 +142,7 @@ def run(figures, pattern="prbs7_5g", vin_pp=None, with_bathtub=True):
     if paired:
         deviations, slopes = paired
         centre = centre_ratio(deviations, slopes, sigma, trace.period, checked_bits)
-        if with_bathtub:
+        if detailed:
             curve = bathtub(deviations, slopes, sigma, trace.period, checked_bits)
             width = open_width(*curve, trace.period)
     return Result(trace.time, trace.sent, scale * trace.vin, path, hyst_out, lin_out, added, rx_out,
@@ -149,7 +151,7 @@ def run(figures, pattern="prbs7_5g", vin_pp=None, with_bathtub=True):
 
 def receives(figures, vin_pp, pattern="prbs7_5g"):
     """True when the pattern arrives without errors and the bathtub lies below 1e-12 at the eye centre."""
-    result = run(figures, pattern, vin_pp, with_bathtub=False)
+    result = run(figures, pattern, vin_pp, detailed=False)
     return result.errors == 0 and result.summer_errors == 0 and result.centre_ber < TARGET_BER
 
 
