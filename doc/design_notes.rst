@@ -406,3 +406,8 @@ Latch bench read device parameters that extraction renames
 ----------------------------------------------------------
 
 The first whole sign-off with hyst, lin and summer extracted left the rows latch_threshold and path_delay_match unmeasured, because the latch bench also read each tail's V_DSsat from device parameters such as ``@n.xhyst.xm7.nsg13_lv_nmos[vdss]``, and the extracted cells name their devices differently. The latch bench now reads only nets, and the tails are left to the operating-point bench, whose probe devices sit in the bench itself.
+
+Linear path moves the crossings, not their spread, at tt
+--------------------------------------------------------
+
+With lin wired into the summer with its outputs swapped, so that its pulses subtract from the latch level, prbs5g at tt still gave no error and a summer eye of 0.831 UI against 0.832 UI as wired. Only the latency changed, from 267 to 306 ps (schematic with hyst, lin and summer extracted, revision ecee5c0). hyst's flip sets every crossing, and lin's pulse shifts each crossing by about the same time, so at tt the linear path changes the latency and not the eye. The receiver model agrees, since halving or doubling lin's weight in it moves the summer eye by under 0.02 UI at tt. The weight was left as it is, because the slow corners, where the latch is slowest, were not run with lin swapped.

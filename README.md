@@ -81,6 +81,7 @@ make check
 | layout | the gdstk drawing of hyst, lin and summer, the kit PCell helper, the view renderer and the finger merge of extracted netlists |
 | benches | ngspice benches, the bench transmitter, the stimulus generator and the post scripts |
 | measure | eye, error and pulse measurements used by the benches |
+| model | the Python receiver model that the model bench runs on block figures |
 | rtl | the self-test logic and its d_cosim wrapper |
 | flow | the OpenROAD flow script and constraints of the self-test logic |
 | tests | measurement, sizing and logic tests, synthetic cases and planted faults |
