@@ -88,7 +88,10 @@ def main():
     print(f"hold_margin_mv = {hold * 1000:.3f}")
     print(f"flip_margin_mv = {flip * 1000:.3f}")
     print(f"model_p_mv = {prbs.pulse_v / figures['preamp_gain'] * 1000:.3f}")
-    print(f"model_hyst_tau_ps = {fit.regeneration_tau_s * 1e12:.2f}")
+    if math.isfinite(fit.regeneration_tau_s):
+        print(f"model_hyst_tau_ps = {fit.regeneration_tau_s * 1e12:.2f}")
+    else:
+        print("model: the smaller pulse of the overdrive check did not flip the fitted latch", flush=True)
     if least is None:
         fail("the model receives no amplitude up to 500 mVp-p, so sens_mv is missing")
     print(f"sens_mv = {least * 1000:.0f}")

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 from model.channel import EDGE_SHARE_20_80, input_node, step_peak, transmitter  # noqa: E402
-from model.fit import Pulse  # noqa: E402
+from model.fit import QUIET_BITS, Pulse  # noqa: E402
 from model.hyst import hyst  # noqa: E402
 from model.margins import flip_margin  # noqa: E402
 from model.receiver import worst  # noqa: E402
@@ -64,7 +64,7 @@ def test_latch_holds_a_15_bit_run_and_flips_only_above_t_pulse():
     # Hold a run of 15 ones, kick included
     run = Pulse(figures, [1] * 15, 5.0)
     output, _, instants = hyst(run.trace.path, run.trace.step, fit.latch, figures["coupling_tau_s"])
-    last_bit = run.trace.start + (4 + 14.5) * run.trace.period
+    last_bit = run.trace.start + (QUIET_BITS + 14.5) * run.trace.period
     assert len([instant for instant in instants if instant < last_bit]) == 1
     assert np.interp(last_bit, run.trace.time, output) > 0.9 * figures["hyst_swing_v"]
 
