@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 sys.path.append(str(ROOT / "benches"))
 import model  # noqa: E402
+from measure.patterns import PATTERNS  # noqa: E402
 from model_blocks import measure_blocks, run_transistor_prbs5g  # noqa: E402
 
 TRANSISTOR_FIGURES = ("eye_ui", "rx_eye_ui", "errors")
+PERIOD = PATTERNS["prbs7_5g"].period
 
 
 def fail(message):
@@ -73,6 +75,12 @@ def main():
     hold, flip = model.margins(figures, prbs)
     if figures["offset_sigma_v"] == 0:
         print("model: offset_sigma_v is 0, so the margins leave hyst's offset out", flush=True)
+
+    # Write the bathtub curve beside the run
+    instants, ratios = prbs.bathtub
+    lines = ["instant_ui,ber"] + [f"{instant / PERIOD:.4f},{ratio:.4e}" for instant, ratio in zip(instants, ratios)]
+    (folder / "bathtub.csv").write_text("\n".join(lines) + "\n")
+    print(f"model: wrote {folder / 'bathtub.csv'}", flush=True)
 
     # Report
     print(f"eye_delta_ui = {abs(prbs.eye_ui - transistor['eye_ui']):.4f}")
