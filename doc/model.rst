@@ -1,7 +1,7 @@
 Receiver model
 ==============
 
-The model in ``model/`` rebuilds the receiver from the figures of short block runs at one corner and receives the benches' own bit patterns with them. It is written with numpy, one module a block, and the project's eye and error measurements judge its traces exactly as they judge a transistor run. A PRBS7 run takes about 0.2 s once the latch has been fitted.
+The model in ``model/`` rebuilds the receiver from the figures of short block runs at one corner and receives the benches' own bit patterns with them. It is written with numpy, one module a block, and the project's eye and error measurements judge its traces exactly as they judge a transistor run. A PRBS7 run takes about 0.1 to 0.2 s once the latch has been fitted, and the fit about 0.2 s.
 
 Blocks
 ------
@@ -20,7 +20,7 @@ Each block is a small set of equations on a uniform time grid of 40 steps a bit.
    * - path_coupling
      - The divider times a high-pass of coupling_tau_s.
    * - hyst
-     - A cubic latch, τ dx/dt = (2 / 3√3) u / T + x − x³, with output swing times x. It leaves the low state exactly at the quasi-static T. τ is fitted so that the one-bit pulse at vin_pp, scaled, flips it from T_pulse up. Each flip kicks the paths' input against the new state by enough to leave b after 1 ns, and the kick decays with coupling_tau_s. A transport delay makes up what the regeneration leaves short of hyst_delay_s.
+     - A cubic latch, τ dx/dt = (2 / 3√3) u / T + x − x³, with output swing times x. It leaves the low state exactly at the quasi-static T. τ is fitted so that the latch bench's own pulse pair (a rise of 8 ps to the peak, a decay of 70 ps and the opposite pulse a bit later, scaled to vin_pp at the pre-amp input) flips it from T_pulse up. Each flip kicks the paths' input against the new state by enough to leave b after 1 ns, and the kick decays with coupling_tau_s. A transport delay makes up what the regeneration leaves short of hyst_delay_s on the same pulse pair.
    * - lin
      - Gain and one pole at lin_bandwidth_hz, plus a transport delay that makes up lin_delay_s on the same pulse.
    * - Summer
@@ -28,7 +28,7 @@ Each block is a small set of equations on a uniform time grid of 40 steps a bit.
    * - cml2cmos
      - A comparator at zero, buffer_delay_s late, with rising and falling edges split by the duty-cycle error. Both signs of the error are run and the worse result is kept.
 
-The fitted τ of hyst is not the regeneration time constant that the block runs measure, because the cubic has a single time scale while the transistor latch regenerates slowly near its fold and follows a large input quickly. The model bench therefore measures the fitted latch's own delay against overdrive, exactly as hyst_tau_s is defined, and prints it as model_hyst_tau_ps beside the measured figure.
+The fitted τ is not the regeneration time constant of the block runs, because the cubic has a single time scale while the transistor latch regenerates slowly near its fold and follows a large input quickly. The model bench therefore measures the fitted latch's own delay against overdrive, exactly as hyst_tau_s is defined, and prints it as model_hyst_tau_ps. It reads 31.8 ps against the measured 31.2 ps at tt and 33.8 ps against 32.7 ps at ss_hot. A latch fitted on the channel's own pulse instead, which decays more slowly than the bench's, came out too slow and gave a summer eye 0.09 UI below the transistor run at ss_hot.
 
 Noise and bathtub
 -----------------
@@ -73,7 +73,7 @@ The model takes one dict of floats in SI units with exactly the keys below, and 
    * - noise_rms_v, offset_sigma_v
      - input-referred noise and hyst's own input-referred offset sigma
 
-The summer bench switches each pair fully with a 0.8 V step, so its step_hyst_mv and step_lin_mv over that step are large-signal ratios (0.643 and 0.426 at tt) and not the small-signal weights (0.910 and 0.671 from an AC run of the extracted summer into cml2cmos at tt, each pair driven through 150 ohm). At tt the model's eye moves by only 0.002 UI between the two, but a weight taken from the step understates lin's share.
+The summer bench switches each pair fully with a 0.8 V step, so its step_hyst_mv and step_lin_mv over that step are large-signal ratios (0.643 and 0.426 at tt) and not the small-signal weights (0.910 and 0.671 from an AC run of the extracted summer into cml2cmos at tt, each pair driven through 150 ohm). At tt the model's eye moves by only 0.001 UI between the two, but a weight taken from the step understates lin's share.
 
 Model bench
 -----------
@@ -98,4 +98,31 @@ The command bench ``benches/model.py`` runs once a corner. It starts one transis
    * - model_bathtub_ui, model_p_mv, model_hyst_tau_ps
      - bathtub width at 1e-12, the model's P referred to the input, and the fitted latch's delay against overdrive
 
-At tt the model on figures from block runs of revision ecee5c0 (schematic with hyst, lin and summer extracted, tests/cases) gives a summer eye of 0.818 UI and an rx_out eye of 0.811 UI with no error, against 0.832 and 0.781 UI from prbs5g at tt on the same revision, so eye_delta_ui is 0.013. Its sensitivity is 65 mVp-p against 65.1 mVp-p from the sensitivity bench in the CI run of revision a0e86d6, and its P of 24.0 mV matches the pre-amp bench's 23.99 mV at tt on revision ecee5c0.
+The model was compared with prbs5g on the same revision (ecee5c0, schematic with hyst, lin and summer extracted) at two corners, with the block figures of the test cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model summer eye (UI)
+     - prbs5g summer eye (UI)
+     - eye_delta_ui
+     - Model rx_out eye (UI)
+     - prbs5g rx_out eye (UI)
+     - sens_mv
+   * - tt
+     - 0.830
+     - 0.832
+     - 0.002
+     - 0.822
+     - 0.781
+     - 62
+   * - ss_hot
+     - 0.672
+     - 0.686
+     - 0.015
+     - 0.653
+     - 0.642
+     - 72
+
+Both runs are error-free on both sides. The sensitivity bench gave 65.1 mVp-p at tt in the CI run of revision a0e86d6. The model's P at tt (24.0 mV) matches the pre-amp bench's 23.99 mV on revision ecee5c0. The model's rx_out eye runs ahead of the transistors', because its comparator passes every summer crossing, while the real buffer narrows weak pulses.

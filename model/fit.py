@@ -5,13 +5,18 @@ from functools import lru_cache
 
 import numpy as np
 
-from .front import STEPS_PER_BIT, front, rising_instant
+from .front import STEPS_PER_BIT, rising_instant
 from .hyst import Latch, hyst
 from .lin import lin
+from .path_coupling import path_coupling
+from .preamp import preamp
 
-# Quiet bits either side of the fitting pulses
-QUIET_BITS = 4
-LONG_RUN_BITS = 10
+# Pulse of the latch and paths benches, as their EXP sources give it
+BENCH_EDGE_S = 0.5e-9
+BENCH_RISE_S = 8e-12
+BENCH_RISE_TIME_S = 20e-12
+BENCH_DECAY_S = 70e-12
+BENCH_SPAN_S = 2.5e-9
 ROUNDS = 16
 
 # Range searched for the latch's time constant
@@ -35,24 +40,44 @@ class Fit:
 
 
 class Pulse:
-    """The one-bit pulse at vin_pp on the paths' input, with its rest level, peak and half-rise instant."""
+    """The latch bench's pulse pair on the paths' input, scaled to vin_pp at the pre-amp input.
 
-    def __init__(self, figures, bits, rate_gbps):
-        self.trace = front(figures, [0] * QUIET_BITS + bits + [0] * QUIET_BITS, rate_gbps, lead_bits=0)
-        self.edge = int(round((self.trace.start + QUIET_BITS * self.trace.period) / self.trace.step))
+    The latch and paths benches drive the pre-amp with a rise of BENCH_RISE_S to the peak and a decay of
+    BENCH_DECAY_S, and the opposite pulse one bit later unless second is False. T_pulse and both path delays
+    are measured on it, so the model is fitted on the same shape.
+    """
+
+    def __init__(self, figures, rate_gbps, second=True):
+        period = 1e-9 / rate_gbps
+        step = period / STEPS_PER_BIT
+        time = np.arange(round(BENCH_SPAN_S / step) + 1) * step
+        vin = bench_edge(time, BENCH_EDGE_S)
+        if second:
+            vin -= bench_edge(time, BENCH_EDGE_S + period)
+        vin *= figures["vin_pp"] / (vin.max() - vin.min())
+        amplified = preamp(vin, step, figures["preamp_gain"], figures["preamp_bandwidth_hz"], figures["preamp_stages"])
+        self.time, self.step, self.period = time, step, period
+        self.path = path_coupling(amplified, step, figures["coupling_divider"], figures["coupling_tau_s"])
+        self.edge = int(round(BENCH_EDGE_S / step))
         self.before = self.edge - STEPS_PER_BIT // 4
-        path = self.trace.path
-        self.rest = path[self.before]
-        self.top = path[self.edge:self.edge + 2 * STEPS_PER_BIT].max() - self.rest
+        self.rest = self.path[self.before]
+        self.top = self.path[self.edge:self.edge + 2 * STEPS_PER_BIT].max() - self.rest
 
     def half_rise(self, signal):
         rest = signal[self.before]
         top = signal[self.edge:self.edge + 2 * STEPS_PER_BIT].max()
-        return rising_instant(self.trace.time, signal, rest + (top - rest) / 2, self.before)
+        return rising_instant(self.time, signal, rest + (top - rest) / 2, self.before)
+
+
+def bench_edge(time, start):
+    """One pulse of the latch bench's source: an exponential rise for BENCH_RISE_TIME_S, then an exponential decay."""
+    rising = 1.0 - np.exp(-np.clip(time - start, 0.0, None) / BENCH_RISE_S)
+    after = np.clip(time - start - BENCH_RISE_TIME_S, 0.0, None)
+    return rising - (1.0 - np.exp(-after / BENCH_DECAY_S)) * (after > 0)
 
 
 def flips(latch, pulse, scale, coupling_tau_s):
-    return bool(hyst(scale * pulse.trace.path, pulse.trace.step, latch, coupling_tau_s)[2])
+    return bool(hyst(scale * pulse.path, pulse.step, latch, coupling_tau_s)[2])
 
 
 def pulse_threshold(latch, pulse, coupling_tau_s, highest):
@@ -71,10 +96,10 @@ def pulse_threshold(latch, pulse, coupling_tau_s, highest):
 
 def hyst_delay(latch, pulse, scale, coupling_tau_s):
     """Half rise of the paths' input to hyst's zero crossing, as the paths bench measures it."""
-    path = scale * pulse.trace.path
-    output, _, _ = hyst(path, pulse.trace.step, latch, coupling_tau_s)
+    path = scale * pulse.path
+    output, _, _ = hyst(path, pulse.step, latch, coupling_tau_s)
     start = pulse.half_rise(path)
-    crossing = rising_instant(pulse.trace.time, output, 0.0, pulse.before)
+    crossing = rising_instant(pulse.time, output, 0.0, pulse.before)
     if start is None or crossing is None:
         return None
     return crossing - start
@@ -86,7 +111,7 @@ def fit(items, rate_gbps):
     figures = dict(items)
     coupling_tau = figures["coupling_tau_s"]
     target = figures["hyst_threshold_pulse_v"]
-    pulse = Pulse(figures, [1], rate_gbps)
+    pulse = Pulse(figures, rate_gbps)
 
     def latch_of(tau, kick=0.0, extra=0.0):
         return Latch(figures["hyst_threshold_v"], tau, figures["hyst_swing_v"], kick, extra)
@@ -103,11 +128,11 @@ def fit(items, rate_gbps):
     reached = pulse_threshold(latch_of(tau), pulse, coupling_tau, 4 * target)
 
     # Kick the input by what the coupling's own baseline leaves short of b
-    run = Pulse(figures, [1] * LONG_RUN_BITS, rate_gbps)
-    _, _, instants = hyst(run.trace.path, run.trace.step, latch_of(tau), coupling_tau)
+    edge = Pulse(figures, rate_gbps, second=False)
+    _, _, instants = hyst(edge.path, edge.step, latch_of(tau), coupling_tau)
     own = 0.0
     if instants:
-        own = run.rest - np.interp(instants[0] + BASELINE_AFTER_S, run.trace.time, run.trace.path)
+        own = edge.rest - np.interp(instants[0] + BASELINE_AFTER_S, edge.time, edge.path)
     kick = (figures["hyst_baseline_v"] - own) * math.exp(BASELINE_AFTER_S / coupling_tau)
 
     # Delay hyst by what its regeneration leaves short of the measured delay
@@ -123,8 +148,8 @@ def fit(items, rate_gbps):
         regeneration = (smaller - extra - own_delay) / math.log(first / second)
 
     # Delay lin likewise
-    lin_out = lin(pulse.trace.path, pulse.trace.step, figures["lin_gain"], figures["lin_bandwidth_hz"])
-    lin_start, path_start = pulse.half_rise(lin_out), pulse.half_rise(pulse.trace.path)
+    lin_out = lin(pulse.path, pulse.step, figures["lin_gain"], figures["lin_bandwidth_hz"])
+    lin_start, path_start = pulse.half_rise(lin_out), pulse.half_rise(pulse.path)
     lin_extra = 0.0
     if lin_start is not None and path_start is not None:
         lin_extra = max(0.0, figures["lin_delay_s"] - (lin_start - path_start))

@@ -11,13 +11,15 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 from model.channel import EDGE_SHARE_20_80, input_node, step_peak, transmitter  # noqa: E402
-from model.fit import QUIET_BITS, Pulse  # noqa: E402
+from model.fit import Pulse  # noqa: E402
+from model.front import front  # noqa: E402
 from model.hyst import hyst  # noqa: E402
 from model.margins import flip_margin  # noqa: E402
 from model.receiver import worst  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = json.loads((CASES / "figures_tt.json").read_text())["figures"]
+SLOW = json.loads((CASES / "figures_ss_hot.json").read_text())["figures"]
 
 
 def changed(**values):
@@ -52,21 +54,21 @@ def test_channel_pulse_matches_a_step_through_c_into_r_parallel_c():
 def test_latch_holds_a_15_bit_run_and_flips_only_above_t_pulse():
     figures, fit = model.fitted(FIGURES)
     threshold = figures["hyst_threshold_pulse_v"]
-    pulse = Pulse(figures, [1], 5.0)
+    pulse = Pulse(figures, 5.0)
     assert fit.pulse_threshold_v == pytest.approx(threshold, rel=1e-3)
 
-    # Drive the one-bit pulse just above and just below T_pulse
+    # Drive the latch bench's pulse pair just above and just below T_pulse
     for share, flips in ((1.03, True), (0.97, False)):
         scale = share * threshold / pulse.top
-        _, _, instants = hyst(scale * pulse.trace.path, pulse.trace.step, fit.latch, figures["coupling_tau_s"])
+        _, _, instants = hyst(scale * pulse.path, pulse.step, fit.latch, figures["coupling_tau_s"])
         assert bool(instants) is flips, f"{share} of T_pulse"
 
-    # Hold a run of 15 ones, kick included
-    run = Pulse(figures, [1] * 15, 5.0)
-    output, _, instants = hyst(run.trace.path, run.trace.step, fit.latch, figures["coupling_tau_s"])
-    last_bit = run.trace.start + (QUIET_BITS + 14.5) * run.trace.period
+    # Hold a run of 15 ones after four zeros, kick included
+    run = front(figures, [0] * 4 + [1] * 15 + [0] * 4, 5.0, lead_bits=0)
+    output, _, instants = hyst(run.path, run.step, fit.latch, figures["coupling_tau_s"])
+    last_bit = run.start + (4 + 14.5) * run.period
     assert len([instant for instant in instants if instant < last_bit]) == 1
-    assert np.interp(last_bit, run.trace.time, output) > 0.9 * figures["hyst_swing_v"]
+    assert np.interp(last_bit, run.time, output) > 0.9 * figures["hyst_swing_v"]
 
     # Receive the run-length pattern, runs of up to 15 bits
     result = model.run(FIGURES, "runs_5g")
@@ -83,6 +85,12 @@ def test_prbs7_at_tt_is_fast_and_error_free():
     assert result.errors == 0 and result.summer_errors == 0
     assert 0.0 < result.bathtub_ui <= result.eye_ui
     assert result.centre_ber < 1e-12
+
+
+def test_slow_corner_receives_with_a_narrower_eye():
+    typical, slow = model.run(FIGURES), model.run(SLOW)
+    print(f"model: summer eye {typical.eye_ui:.3f} UI at tt, {slow.eye_ui:.3f} UI at ss_hot")
+    assert slow.errors == 0 and 0.0 < slow.eye_ui < typical.eye_ui
 
 
 @pytest.mark.parametrize("name", ["preamp_gain", "summer_weight_lin"])
