@@ -1,4 +1,4 @@
-"""Linear front of the receiver, from the transmitter to the paths' input"""
+"""Linear front of the receiver"""
 import sys
 from dataclasses import dataclass
 from pathlib import Path
