@@ -411,3 +411,8 @@ Linear path moves the crossings, not their spread, at tt
 --------------------------------------------------------
 
 With lin wired into the summer with its outputs swapped, so that its pulses subtract from the latch level, prbs5g at tt still gave no error and a summer eye of 0.831 UI against 0.832 UI as wired. Only the latency changed, from 267 to 306 ps (schematic with hyst, lin and summer extracted, revision ecee5c0). hyst's flip sets every crossing, and lin's pulse shifts each crossing by about the same time, so at tt the linear path changes the latency and not the eye. The receiver model agrees, since halving or doubling lin's weight in it moves the summer eye by under 0.02 UI at tt. The weight was left as it is, because the slow corners, where the latch is slowest, were not run with lin swapped.
+
+Coupling time constant read from the common-mode path
+-----------------------------------------------------
+
+path_coupling's bias resistors were sized for a 10 ns time constant with the two centre-tap resistors counted in series. That holds for the common mode only. For a differential pulse the centre tap is a virtual ground, and the passives run of the model bench reads 19.8 kohm and 302 fF for R1 and C1 at tt, about 6 ns with the paths' input added (schematic of path_coupling, revision 9fa21b6). The resistors were kept. A pulse of about 100 ps sees the same divider with either time constant, and the kick b of each flip decays with the differential time constant, so the shorter one helps the hold rule. Power-up settling follows the common-mode time constant of 10 ns. size.py now states both time constants.

@@ -9,7 +9,7 @@ CELL = "path_coupling"
 # Series capacitor against the paths' input
 SERIES_F = 300e-15
 PATH_INPUT_F = 33e-15
-TIME_CONSTANT_S = 10e-9
+COMMON_MODE_TAU_S = 10e-9
 SETTLE_S = 50e-9
 
 # Centre tap across stage 3
@@ -22,11 +22,16 @@ def divider():
 
 
 def bias_ohm():
-    """Resistor from each path input to the centre tap, for the coupling time constant.
+    """Resistor from each path input to the centre tap, for the common-mode time constant.
 
-    The two centre resistors in parallel sit in series with it, so their share is taken off.
+    The two centre resistors in parallel sit in series with it for the common mode, so their share is taken off.
     """
-    return TIME_CONSTANT_S / (SERIES_F + PATH_INPUT_F) - CENTRE_OHM / 2
+    return COMMON_MODE_TAU_S / (SERIES_F + PATH_INPUT_F) - CENTRE_OHM / 2
+
+
+def differential_tau_s():
+    """The centre tap is a virtual ground for a differential pulse, so only the bias resistor counts."""
+    return bias_ohm() * (SERIES_F + PATH_INPUT_F)
 
 
 def plate_f():
@@ -38,8 +43,9 @@ def devices(tables):
     side = cmim_side_um(SERIES_F)
     bias = bias_ohm()
     series_reason = f"{SERIES_F * 1e15:.0f} fF, divider {divider():.2f} against about {PATH_INPUT_F * 1e15:.0f} fF of path input"
-    residue = math.exp(-SETTLE_S / TIME_CONSTANT_S) * 100
-    bias_reason = (f"{bias / 1e3:.0f} kohm, {TIME_CONSTANT_S * 1e9:.0f} ns coupling time constant,"
+    residue = math.exp(-SETTLE_S / COMMON_MODE_TAU_S) * 100
+    bias_reason = (f"{bias / 1e3:.0f} kohm, {differential_tau_s() * 1e9:.1f} ns differential and"
+                   f" {COMMON_MODE_TAU_S * 1e9:.0f} ns common-mode time constant,"
                    f" {residue:.1f}% of the power-up step left after {SETTLE_S * 1e9:.0f} ns")
     centre_reason = f"{CENTRE_OHM / 1e3:.0f} kohm, centre tap of stage 3 at a light load"
     return [
