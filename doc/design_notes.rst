@@ -415,4 +415,4 @@ With lin wired into the summer with its outputs swapped, so that its pulses subt
 Coupling time constant read from the common-mode path
 -----------------------------------------------------
 
-path_coupling's bias resistors were sized for a 10 ns time constant with the two centre-tap resistors counted in series. That holds for the common mode only. For a differential pulse the centre tap is a virtual ground, and the passives run of the model bench reads 19.8 kohm and 302 fF for R1 and C1 at tt, about 6 ns with the paths' input added (schematic of path_coupling, revision 9fa21b6). The resistors were kept. A pulse of about 100 ps sees the same divider with either time constant, and the kick b of each flip decays with the differential time constant, so the shorter one helps the hold rule. Power-up settling follows the common-mode time constant of 10 ns. size.py now states both time constants.
+path_coupling's bias resistors were sized for a 10 ns time constant with the two centre-tap resistors counted in series. That holds for the common mode only. For a differential pulse the centre tap is a virtual ground, and the passives run of the model bench reads 19.8 kohm and 302 fF for R1 and C1 at tt, which give 5.98 ns, and about 6.6 ns with the paths' 33 fF of input added (schematic of path_coupling, model bench at tt on revision 9fa21b6). The resistors were kept. A pulse of about 100 ps sees the same divider with either time constant, and the kick b of each flip decays with the differential time constant, so the shorter one helps the hold rule. Power-up settling follows the common-mode time constant of 10 ns. size.py now states both time constants.
