@@ -30,6 +30,7 @@ class Run:
     deck: str
     minutes: float
     cut: str = ""
+    closing: str = ".endc\n.end\n"
 
 
 # List the block runs, longest first
@@ -42,7 +43,7 @@ BLOCK_RUNS = [
     Run("noise", "noise.sp", 10),
     Run("summer", "summer.sp", 10),
     Run("input_edge", "input_edge.sp", 10),
-    Run("preamp", "preamp.sp", 10, cut="* Calibrate the amplitude on the lead-in"),
+    Run("preamp", "preamp.sp", 10, cut="* Calibrate the amplitude on the lead-in", closing=".end\n"),
     Run("loop", "loop.sp", 10),
     Run("summer_ac", "summer_ac.sp", 10),
     Run("passives", "passives.sp", 5),
@@ -104,7 +105,7 @@ def write_deck(run, where, header, netlist):
     if run.cut:
         if body.count(run.cut) != 1:
             raise BlockRunError(f"{run.deck} has no single line '{run.cut}' to cut at")
-        body = body[:body.index(run.cut)] + ".endc\n.end\n"
+        body = body[:body.index(run.cut)] + run.closing
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}\n")
 

@@ -118,52 +118,17 @@ echo "divider = $&divider"
 let dc_gain = 10^(gain_db / 20)
 set dc_gain = $&dc_gain
 
+.endc
+
 * Calibrate the amplitude on the lead-in
-* The inverters' own output resistance adds to rseries, so a second lead-in run finds it.
+.control
 set target_pp = 0.1
-tran 1p $checked_start 0 10p
-let vin = v(inp) - v(inn)
-let first_max = 0
-let first_min = 0
-meas tran first_max max vin from=1n to=$checked_start
-meas tran first_min min vin from=1n to=$checked_start
-let first_pp = first_max - first_min
-if first_pp <= 0
-  echo "calibration failed"
-  quit 1
-end
-let second_r = first_pp / $target_pp * 1000 - 50
-set first_pp = $&first_pp
-set second_r = $&second_r
-alterparam rseries_bench = $second_r
-reset
+set input_p = inp
+set input_n = inn
+.endc
+.include calibrate.spice
 
-tran 1p $checked_start 0 10p
-let vin = v(inp) - v(inn)
-let second_max = 0
-let second_min = 0
-meas tran second_max max vin from=1n to=$checked_start
-meas tran second_min min vin from=1n to=$checked_start
-let second_pp = second_max - second_min
-if second_pp <= 0
-  echo "calibration failed"
-  quit 1
-end
-let rnew = $second_r
-if abs(second_pp - $first_pp) > 1e-4
-  let source_r = (second_pp * ($second_r + 50) - $first_pp * 1000) / ($first_pp - second_pp)
-  let rnew = $first_pp * (1000 + source_r) / $target_pp - 50 - source_r
-end
-
-* Clamp the resistor when the transmitter cannot reach the target, and report the amplitude reached
-if rnew < 10
-  echo "calibration: transmitter swing short of the target"
-  let rnew = 10
-end
-set rnew = $&rnew
-alterparam rseries_bench = $rnew
-reset
-
+.control
 * Run the whole pattern
 tran 1p $stop_time 0 10p
 let vin_max = 0
@@ -177,7 +142,7 @@ if vin_max - vin_min <= 0
 end
 let vin_pp_mv = (vin_max - vin_min) * 1000
 echo "vin_pp_mv = $&vin_pp_mv"
-echo "rseries_ohm = $rnew"
+echo "rseries_ohm = $rseries_ohm"
 
 * Hand the waveforms to the post script
 let vout = v(path_p) - v(path_n)

@@ -4,6 +4,8 @@
 
 .control
 set target_pp = 0.1
+set input_p = xrx.inp
+set input_n = xrx.inn
 .endc
 .include calibrate.spice
 .include receive.spice
