@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model against a transistor run"""
+import json
 import math
 import os
 import sys
@@ -81,6 +82,11 @@ def main():
     lines = ["instant_ui,ber"] + [f"{instant / PERIOD:.4f},{ratio:.4e}" for instant, ratio in zip(instants, ratios)]
     (folder / "bathtub.csv").write_text("\n".join(lines) + "\n")
     print(f"model: wrote {folder / 'bathtub.csv'}", flush=True)
+
+    # Keep the block figures and the transistor run's figures beside it for the sweeps
+    kept = {name: float(transistor[name]) for name in TRANSISTOR_FIGURES + ("vin_pp_mv",)}
+    (folder / "figures.json").write_text(json.dumps({"figures": figures, "transistor": kept}, indent=1) + "\n")
+    print(f"model: wrote {folder / 'figures.json'}", flush=True)
 
     # Report
     print(f"eye_delta_ui = {abs(prbs.eye_ui - transistor['eye_ui']):.4f}")

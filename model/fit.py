@@ -13,6 +13,7 @@ from .preamp import preamp
 
 # Pulse of the latch and paths benches, as their EXP sources give it
 BENCH_EDGE_S = 0.5e-9
+BENCH_PAIR_S = 0.2e-9
 BENCH_RISE_S = 8e-12
 BENCH_RISE_TIME_S = 20e-12
 BENCH_DECAY_S = 70e-12
@@ -43,12 +44,12 @@ class Pulse:
     """The latch bench's pulse pair on the paths' input, scaled to vin_pp at the pre-amp input.
 
     The latch and paths benches drive the pre-amp with a rise of BENCH_RISE_S to the peak and a decay of
-    BENCH_DECAY_S, and the opposite pulse one bit later unless second is False. T_pulse and both path delays
-    are measured on it, so the model is fitted on the same shape.
+    BENCH_DECAY_S, and the opposite pulse BENCH_PAIR_S later unless second is False. T_pulse and both path
+    delays are measured on it, so the model is fitted on the same shape whatever the rate of the pattern.
     """
 
-    def __init__(self, figures, rate_gbps, second=True):
-        period = 1e-9 / rate_gbps
+    def __init__(self, figures, second=True):
+        period = BENCH_PAIR_S
         step = period / STEPS_PER_BIT
         time = np.arange(round(BENCH_SPAN_S / step) + 1) * step
         vin = bench_edge(time, BENCH_EDGE_S)
@@ -106,12 +107,12 @@ def hyst_delay(latch, pulse, scale, coupling_tau_s):
 
 
 @lru_cache(maxsize=32)
-def fit(items, rate_gbps):
+def fit(items):
     """Fit the latch's time constant to T_pulse, its kick to b and both paths' extra delay to their measured delays."""
     figures = dict(items)
     coupling_tau = figures["coupling_tau_s"]
     target = figures["hyst_threshold_pulse_v"]
-    pulse = Pulse(figures, rate_gbps)
+    pulse = Pulse(figures)
 
     def latch_of(tau, kick=0.0, extra=0.0):
         return Latch(figures["hyst_threshold_v"], tau, figures["hyst_swing_v"], kick, extra)
@@ -128,7 +129,7 @@ def fit(items, rate_gbps):
     reached = pulse_threshold(latch_of(tau), pulse, coupling_tau, 4 * target)
 
     # Kick the input by what the coupling's own baseline leaves short of b
-    edge = Pulse(figures, rate_gbps, second=False)
+    edge = Pulse(figures, second=False)
     _, _, instants = hyst(edge.path, edge.step, latch_of(tau), coupling_tau)
     own = 0.0
     if instants:

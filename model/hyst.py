@@ -20,14 +20,15 @@ class Latch:
     swing_v: float
     kick_v: float = 0.0
     extra_delay_s: float = 0.0
+    offset_v: float = 0.0
 
 
 def hyst(signal, step, latch, coupling_tau_s, state=-1.0):
     """Regenerative latch on the paths' input.
 
-    The state x follows tau dx/dt = FOLD * u / T + x - x^3. It rests at x = +-1 and leaves the low state
-    exactly when a slow input u passes T, while a short pulse must overshoot T by a margin that grows
-    with tau. Each flip kicks the paths' input by kick_v against the new state, and the kick decays with
+    The state x follows tau dx/dt = FOLD * (u + V_os) / T + x - x^3. It rests at x = +-1 and leaves the low
+    state exactly when a slow input u passes T - V_os, while a short pulse must overshoot that by a margin
+    that grows with tau. Each flip kicks the paths' input by kick_v against the new state, and the kick decays with
     the coupling time constant. Returns the output (swing times x, delayed), the kick at each sample and
     the flip instants.
     """
@@ -46,7 +47,7 @@ def hyst(signal, step, latch, coupling_tau_s, state=-1.0):
     previous = values[0]
     for index, value in enumerate(values):
         for part in range(1, substeps + 1):
-            seen = previous + (value - previous) * part / substeps + kick
+            seen = previous + (value - previous) * part / substeps + kick + latch.offset_v
             before = state
             state += rate * (drive * seen + state - state * state * state)
             kick *= fade

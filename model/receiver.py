@@ -1,7 +1,7 @@
 """Receiver model from the transmitter to rx_out"""
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -46,16 +46,20 @@ class Result:
     centre_ber: float
 
 
-def fitted(figures, rate_gbps=5.0):
+def fitted(figures):
     """Checked figures and the latch and delays fitted to them."""
     checked = validate(figures)
-    return checked, fit(tuple(sorted(checked.items())), rate_gbps)
+    return checked, fit(tuple(sorted(checked.items())))
+
+
+def pattern_of(pattern):
+    """A pattern of the benches by name, or a Pattern as given."""
+    return PATTERNS[pattern] if isinstance(pattern, str) else pattern
 
 
 @lru_cache(maxsize=64)
 def cached_front(items, pattern):
-    chosen = PATTERNS[pattern]
-    return front(dict(items), chosen.bits, chosen.rate_gbps)
+    return front(dict(items), pattern.bits, pattern.rate_gbps)
 
 
 def worst(outcomes):
@@ -63,9 +67,10 @@ def worst(outcomes):
     return min(outcomes, key=lambda outcome: (-outcome[0], outcome[1]))
 
 
-def paths(figures, model, path, step):
-    """hyst and lin on the paths' input, both seeing hyst's kick, into the summer."""
-    hyst_out, kicks, _ = hyst(path, step, model.latch, figures["coupling_tau_s"])
+def paths(figures, model, path, step, offset_v=0.0):
+    """hyst and lin on the paths' input, both seeing hyst's kick, into the summer, with offset_v added at hyst alone."""
+    latch = replace(model.latch, offset_v=offset_v)
+    hyst_out, kicks, _ = hyst(path, step, latch, figures["coupling_tau_s"])
     lin_out = lin(path + kicks, step, figures["lin_gain"], figures["lin_bandwidth_hz"], model.lin_extra_delay_s)
     added = summer(hyst_out, lin_out, step, figures["summer_weight_hyst"], figures["summer_weight_lin"],
                    figures["summer_bandwidth_hz"])
@@ -111,14 +116,16 @@ def centre_ratio(deviations, slopes, sigma_v, period, checked_bits):
     return total / checked_bits
 
 
-def run(figures, pattern="prbs7_5g", vin_pp=None, detailed=True):
-    """One pattern through the model at the block figures, or at another input amplitude."""
-    chosen = PATTERNS[pattern]
-    checked, model = fitted(figures, chosen.rate_gbps)
-    trace = cached_front(tuple(sorted(checked.items())), pattern)
+def run(figures, pattern="prbs7_5g", vin_pp=None, detailed=True, offset_v=0.0):
+    """One pattern through the model at the block figures, or at another input amplitude.
+
+    offset_v is an offset added at hyst's input, at the paths' input like T.
+    """
+    checked, model = fitted(figures)
+    trace = cached_front(tuple(sorted(checked.items())), pattern_of(pattern))
     scale = 1.0 if vin_pp is None else vin_pp / checked["vin_pp"]
     path = scale * trace.path
-    hyst_out, lin_out, added = paths(checked, model, path, trace.step)
+    hyst_out, lin_out, added = paths(checked, model, path, trace.step, offset_v)
 
     # Count errors and open the eyes with the benches' own measurements
     time, sent = trace.time.tolist(), trace.sent.tolist()

@@ -1,4 +1,5 @@
 """Receiver model"""
+import dataclasses
 import json
 import math
 import sys
@@ -12,10 +13,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 from model.channel import EDGE_SHARE_20_80, input_node, step_peak, transmitter  # noqa: E402
 from model.fit import Pulse  # noqa: E402
-from model.front import front  # noqa: E402
+from model.front import STEPS_PER_BIT, front  # noqa: E402
 from model.hyst import hyst  # noqa: E402
 from model.margins import flip_margin  # noqa: E402
 from model.receiver import worst  # noqa: E402
+from measure.patterns import PATTERNS, Pattern  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = json.loads((CASES / "figures_tt.json").read_text())["figures"]
@@ -54,7 +56,7 @@ def test_channel_pulse_matches_a_step_through_c_into_r_parallel_c():
 def test_latch_holds_a_15_bit_run_and_flips_only_above_t_pulse():
     figures, fit = model.fitted(FIGURES)
     threshold = figures["hyst_threshold_pulse_v"]
-    pulse = Pulse(figures, 5.0)
+    pulse = Pulse(figures)
     assert fit.pulse_threshold_v == pytest.approx(threshold, rel=1e-3)
 
     # Drive the latch bench's pulse pair just above and just below T_pulse
@@ -73,6 +75,47 @@ def test_latch_holds_a_15_bit_run_and_flips_only_above_t_pulse():
     # Receive the run-length pattern, runs of up to 15 bits
     result = model.run(FIGURES, "runs_5g")
     assert result.errors == 0 and result.rx_eye_ui > 0.5
+
+
+def test_offset_moves_the_quasi_static_threshold_by_its_own_size_and_sign():
+    figures, fit = model.fitted(FIGURES)
+    threshold = figures["hyst_threshold_v"]
+    step = 5e-12
+    ramp = np.linspace(-2 * threshold, 2 * threshold, 40001)
+
+    # Ramp slowly up from the low state and find the flip
+    def flip_level(offset):
+        latch = dataclasses.replace(fit.latch, kick_v=0.0, extra_delay_s=0.0, offset_v=offset)
+        _, _, instants = hyst(ramp, step, latch, 1.0)
+        assert len(instants) == 1
+        return np.interp(instants[0] / step, np.arange(len(ramp)), ramp)
+
+    # Shift the flip by the offset, less for a positive one
+    plain = flip_level(0.0)
+    assert plain == pytest.approx(threshold, rel=0.1)
+    for share in (0.3, -0.3):
+        assert flip_level(share * threshold) - plain == pytest.approx(-share * threshold, rel=0.03), f"offset {share} T"
+
+
+def test_offset_at_hyst_gives_errors_only_when_large():
+    threshold = model.fitted(FIGURES)[0]["hyst_threshold_v"]
+    assert model.run(FIGURES, offset_v=0.2 * threshold, detailed=False).errors == 0
+    assert model.run(FIGURES, offset_v=2 * threshold, detailed=False).errors > 0
+    assert model.run(FIGURES, offset_v=-2 * threshold, detailed=False).errors > 0
+
+
+def test_pattern_at_another_rate_keeps_the_bench_fit():
+    # Space the fitted pulse pair as the latch bench does, whatever the pattern's rate
+    figures = model.fitted(FIGURES)[0]
+    pulse = Pulse(figures)
+    spacing = (np.argmin(pulse.path) - np.argmax(pulse.path)) * pulse.step
+    assert spacing == pytest.approx(200e-12, abs=20e-12)
+
+    # Run a pattern given as a Pattern, at 5 Gb/s as by name and then at 4 Gb/s
+    same = Pattern("PRBS7", PATTERNS["prbs7_5g"].bits, 5.0, True)
+    assert model.run(FIGURES, same, detailed=False).eye_ui == model.run(FIGURES, detailed=False).eye_ui
+    slower = model.run(FIGURES, Pattern("PRBS7", PATTERNS["prbs7_5g"].bits, 4.0, True), detailed=False)
+    assert slower.errors == 0 and (slower.time[1] - slower.time[0]) * STEPS_PER_BIT == pytest.approx(250e-12)
 
 
 def test_prbs7_at_tt_is_fast_and_error_free():
