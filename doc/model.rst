@@ -20,7 +20,7 @@ Each block is a small set of equations on a uniform time grid of 40 steps a bit.
    * - path_coupling
      - The divider times a high-pass of coupling_tau_s.
    * - hyst
-     - A cubic latch, τ dx/dt = (2 / 3√3) u / T + x − x³, with output swing times x. It leaves the low state exactly at the quasi-static T. τ is fitted so that the latch bench's own pulse pair (a rise of 8 ps to the peak, a decay of 70 ps and the opposite pulse a bit later, scaled to vin_pp at the pre-amp input) flips it from T_pulse up. Each flip kicks the paths' input against the new state by enough to leave b after 1 ns, and the kick decays with coupling_tau_s. A transport delay makes up what the regeneration leaves short of hyst_delay_s on the same pulse pair.
+     - A cubic latch, τ dx/dt = (2 / 3√3) u / T + x − x³, with output swing times x. It leaves the low state exactly at the quasi-static T. τ is fitted so that the latch bench's own pulse pair (a rise of 8 ps to the peak, a decay of 70 ps and the opposite pulse 200 ps later, scaled to vin_pp at the pre-amp input), whatever the rate of the pattern flips it from T_pulse up. Each flip kicks the paths' input against the new state by enough to leave b after 1 ns, and the kick decays with coupling_tau_s. A transport delay makes up what the regeneration leaves short of hyst_delay_s on the same pulse pair.
    * - lin
      - Gain and one pole at lin_bandwidth_hz, plus a transport delay that makes up lin_delay_s on the same pulse.
    * - Summer
@@ -39,6 +39,8 @@ Sensitivity and margins
 -----------------------
 
 The sensitivity is the smallest vin_pp, in steps of 1 mVp-p, at which PRBS7 arrives with no error at the summer or at rx_out and the bathtub lies below 1e-12 at the eye centre. The hold and flip margins follow Latch margins, referred to the receiver input by the pre-amp's DC gain, with P the weaker of the model's smallest pulse over PRBS7 and the measured path_pulse_v. When offset_sigma_v is 0 the margins leave hyst's offset out, and the bench says so.
+
+``model.run`` and ``model.sensitivity`` take a bench pattern by name, or a ``Pattern`` of any bits at any rate. ``model.run`` also takes ``offset_v``, an offset added at hyst's input alone and given at the paths' input like T. The Model sweeps page uses both for its rate and offset sweeps.
 
 Block figures
 -------------

@@ -63,7 +63,7 @@ To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
 make prbs5g
 ```
 
-To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled` or `make margins`.
+To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled` or `make margins`. To run the model bench at the supply and temperature points and record the model's sweeps over supply, temperature, rate and offset in doc/, run `make sweeps`. `make curves` then draws the datasheet's curves from those runs, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
 
 To build everything from source and run every test and the whole sign-off, as CI does, run:
 
@@ -86,4 +86,4 @@ make check
 | flow | the OpenROAD flow script and constraints of the self-test logic |
 | tests | measurement, sizing and logic tests, synthetic cases and planted faults |
 | signoff | the sign-off configurations of the receiver and of each drawn cell, the crossings configuration, the locked limits and the pending list |
-| doc | the design review, design notes, the CI budget, the runs outside CI, the latch margins and the layout views |
+| doc | the datasheet and its curves, the design review, design notes, the CI budget, the runs outside CI, the model sweeps, the latch margins and the layout views |
