@@ -106,3 +106,8 @@ At wafer sort the pads float, and the injection capacitors are sized for that ca
      - 0
 
 The assembled part passes its self-test at both corners, with about two thirds of the wafer-sort amplitude.
+
+Model sweeps
+------------
+
+``make sweeps`` runs the model bench at tt, at ss_hot and at four more tt points (1.08 V and 1.32 V at 27 °C, −40 °C and 125 °C at 1.2 V), two at a time, with the configuration ``signoff/sweeps/acrx_sweeps.toml``. ``benches/sweeps.py`` then writes the Model sweeps page from those runs, with the sweeps over rate and over hyst's offset, and ``make curves`` draws the datasheet's curves from the same runs.

@@ -1,0 +1,467 @@
+acrx datasheet
+==============
+
+acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled die-to-die link in IHP SG13G2. The channel passes only edges, so the receiver sees a positive pulse at each rising bit edge and a negative pulse at each falling one. A three-stage CML pre-amplifier feeds two matched paths through path_coupling, which AC-couples them to stage 3 so that the offsets of the input network and the pre-amp never reach the latch. A hysteresis latch (hyst) turns each pulse into a level and holds it through runs of equal bits, and a linear amplifier of the same topology (lin), with its feedback nodes swapped, passes the pulses themselves. A weighted summer adds the two paths, so the linear pulses sharpen the latch's slow edges, and a CML-to-CMOS buffer (cml2cmos) gives rail-to-rail data at rx_out. The receiver takes no clock.
+
+A production self-test, acrx_bist, runs on a 625 MHz tester clock. It injects a PRBS7 pattern through two small capacitors onto the receiver input and checks what arrives at rx_out, so a tester can screen the receiver at wafer sort without a high-speed source.
+
+::
+
+    padp ─┤├─┬─ inp ─► preamp ─► preamp ─► preamp ─► path_coupling ─┬─► hyst (feedback straight) ─┐
+    padn ─┤├─┼─ inn    stage 1   stage 2   stage 3   (series C,     └─► lin  (feedback swapped) ──┴► summer ─► cml2cmos ─► rx_out
+    80 fF    ├─ rppd termination to vcm              R to centre tap)                                                    │
+             └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
+
+Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. hyst, lin and summer are drawn with every pair common-centroid, and the figures below simulate their extracted netlists.
+
+.. image:: layout_hyst.png
+   :alt: Layout of hyst
+
+.. image:: layout_lin.png
+   :alt: Layout of lin
+
+.. image:: layout_summer.png
+   :alt: Layout of summer
+
+Ports
+-----
+
+acrx is the subcircuit ``acrx`` in design/acrx.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - padp, padn
+     - in
+     - differential channel input, each through an 80 fF cap_cmim coupling capacitor to inp and inn
+   * - vcm
+     - in
+     - common-mode reference of the rppd termination (669 Ω from inp and inn), decoupled inside by 400 fF
+   * - ibias
+     - in
+     - bias reference current, sunk from vdda into a diode-connected NMOS
+   * - test_en
+     - in
+     - unparks inj_driver when high. Hold it low in mission mode.
+   * - test_data
+     - in
+     - self-test data from acrx_bist's tx_data, injected onto inp and inn through 2.13 fF when test_en is high
+   * - rx_out
+     - out
+     - received data, CMOS levels on vddd
+   * - vdda
+     - supply
+     - analog supply of the bias, pre-amp, paths, summer and the buffer's CML stages
+   * - vddd
+     - supply
+     - supply of inj_driver and the buffer's CMOS output
+   * - vss
+     - ground
+     - common ground
+
+acrx_bist is the SystemVerilog module ``acrx_bist`` in rtl/acrx_bist.sv, built from sg13g2_stdcell cells. Every register is reset asynchronously by rst_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - tester clock, 625 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - test_en
+     - in
+     - runs the PRBS7 generator and the checker. Connect it to acrx's test_en as well.
+   * - rx_data
+     - in
+     - acrx's rx_out
+   * - tx_data
+     - out
+     - PRBS7 bit (x^7 + x^6 + 1) to acrx's test_data
+   * - locked
+     - out
+     - the checker has predicted 16 bits in a row from a history that is not all zero
+   * - err_flag
+     - out
+     - sticky, set by an error after lock or by a lock time-out 64 cycles after test_en
+   * - err_count[7:0]
+     - out
+     - saturating count of errors after lock
+   * - checked[7:0]
+     - out
+     - saturating count of bits checked after lock
+
+Operating conditions
+--------------------
+
+Every figure on this page was simulated under the conditions below, which the receiver benches apply. The specification's range of supply and temperature is covered by the four corners in the results, and the crossings of those ranges by the Runs outside CI page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - vdda
+     - 1.08 to 1.32 V (1.2 V typical)
+   * - vddd
+     - equal to vdda
+   * - Junction temperature
+     - −40 to 125 °C (27 °C typical)
+   * - Bias current into ibias
+     - 50 µA from vdda, from a source of 1 MΩ output resistance
+   * - vcm
+     - vdda − 0.2 V through 1 kΩ
+   * - Input amplitude
+     - 100 mVp-p differential at inp and inn, over the checked bits
+   * - Data rate
+     - 5 Gb/s NRZ
+   * - Channel
+     - an inverter transmitter with edges of about 25 ps, about 50 Ω behind each pad, and 30 fF of bump capacitance a pad
+   * - Load at rx_out
+     - the D pin of an sg13g2_dfrbp_1 flip-flop and 20 fF of wire
+
+The amplitude is defined at the pre-amp input, after the coupling capacitors, and each run calibrates the transmitter so that every corner sees 100 mVp-p there. The benches make the common mode and the bias current with ideal sources behind the resistances given. Your references should give the same level and current, with at least that much source resistance for the current. During the self-test at wafer sort the pads float with their bump capacitance, and in the package they are held by the idle transmitter.
+
+Results
+-------
+
+The figures below come from the clean-clone CI run of revision a0e86d6, which runs the sign-off on the receiver and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted with their parallel fingers merged, and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The rows of the model come from the model bench run by ``make sweeps`` on revision ab79563, on the same extracted core and the same circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst corner
+     - Status
+   * - PRBS7 errors at 5 Gb/s, typical
+     - 0
+     - 0
+     - tt
+     - met (extracted core)
+   * - PRBS7 errors at 5 Gb/s, every corner
+     - 0
+     - 0
+     - all
+     - met (extracted core)
+   * - Eye opening at the summer output
+     - at least 0.55 UI
+     - 0.686 UI
+     - ss_hot
+     - met (extracted core)
+   * - Supply power at tt
+     - at most 29 mW
+     - 21.0 mW
+     - tt
+     - met (extracted core)
+   * - Sensitivity at tt
+     - at most 80 mVp-p
+     - 65.1 mVp-p
+     - tt
+     - met (extracted core)
+   * - Offset sigma, 30 samples
+     - at most 8 mV
+     - 3 of 30 samples hold one state only, 6.93 mV over the other 27
+     - tt
+     - missed (extracted core)
+   * - Self-test errors, every corner
+     - 0
+     - 0
+     - all
+     - met (extracted core, RTL in d_cosim)
+   * - Phase margin of the linear path
+     - at least 60 degrees
+     - 169 degrees
+     - ss_cold
+     - met (extracted core)
+   * - Model against transistors
+     - at most 0.1 UI
+     - 0.002 UI (model bench, revision ab79563)
+     - tt
+     - met (model against extracted core)
+   * - Test logic bench and reset
+     - 0 failures, 0 unknown outputs
+     - 0, 0
+     -
+     - met (RTL)
+   * - Flow violations and slack
+     - 0, slack at least 0
+     - 0, setup 0.074 ns, hold 0.151 ns
+     - slow and fast
+     - met (routed layout)
+   * - 8 Gb/s errors (stretch)
+     - 0
+     - 12
+     - tt
+     - missed (extracted core)
+   * - Sensitivity (stretch)
+     - at most 50 mVp-p
+     - 63 mVp-p (model bench, revision ab79563)
+     - tt
+     - missed (model)
+
+The project's own rows, from the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst corner
+     - Status
+   * - PRBS7 on 30 mismatch samples at tt and ss_hot
+     - 0 errors in every sample
+     - 27 of 30 and 16 of 30 error-free
+     - ss_hot
+     - missed (extracted core)
+   * - Runs of up to 15 bits, every corner
+     - 0 errors
+     - 0
+     - all
+     - met (extracted core)
+   * - Eye at rx_out, PRBS7 and runs
+     - at least 0.5 UI
+     - 0.642 and 0.643 UI
+     - ss_hot
+     - met (extracted core)
+   * - Quasi-static latch threshold T
+     - 10 to 13 mV
+     - 3.45 to 4.90 mV
+     - ss_hot
+     - missed (extracted core)
+   * - Path delay match
+     - within 15 ps
+     - 33.8 to 62.3 ps
+     - ss_hot
+     - missed (extracted core)
+   * - Tail margin above V_DSsat
+     - at least 50 mV
+     - −146 mV, at the buffer's mirror-stage tail
+     - ss_hot
+     - missed (extracted core)
+   * - Tail current against design
+     - within 10%
+     - 49.8%, at the same tail
+     - ss_cold
+     - missed (extracted core)
+
+The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and P are referred to the receiver input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply, temperature
+     - Summer eye (UI)
+     - rx_out eye (UI)
+     - Power (mW)
+     - Latency (ps)
+     - T (mV)
+     - T_pulse (mV)
+     - P (mV)
+     - Input noise (mV rms)
+     - Self-test amplitude (mVp-p)
+   * - tt
+     - 1.2 V, 27 °C
+     - 0.83
+     - 0.78
+     - 21.0
+     - 267
+     - 4.44
+     - 15.0
+     - 29.2
+     - 0.37
+     - 103.1
+   * - ss_hot
+     - 1.08 V, 125 °C
+     - 0.69
+     - 0.64
+     - 17.0
+     - 325
+     - 3.45
+     - 18.4
+     - 29.2
+     - 0.46
+     - 87.1
+   * - ss_cold
+     - 1.08 V, −40 °C
+     - 0.82
+     - 0.73
+     - 17.0
+     - 287
+     - 4.90
+     - 11.8
+     - 27.4
+     - 0.29
+     - 88.3
+   * - ff_cold
+     - 1.32 V, −40 °C
+     - 0.88
+     - 0.80
+     - 25.6
+     - 234
+     - 4.44
+     - 13.6
+     - 29.3
+     - 0.31
+     - 113.5
+
+The slow corners use worst-case passives and the fast one best-case passives.
+
+The model bench fits the model to its own block runs at one corner and compares it with its own transistor prbs5g run there. Its figures from ``make sweeps`` on revision ab79563 are given below. The sensitivity and the bathtub width are the model's. The hold and flip margins leave hyst's offset out, and the Latch margins page gives them with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Summer eye, model and extracted (UI)
+     - eye_delta_ui
+     - rx_out eye, model and extracted (UI)
+     - Errors, model and extracted
+     - Bathtub at 1e-12, model (UI)
+     - Sensitivity, model (mVp-p)
+     - Hold and flip margin, model (mV)
+   * - tt
+     - 0.834 and 0.832
+     - 0.002
+     - 0.826 and 0.781
+     - 0 and 0
+     - 0.815
+     - 63
+     - 0.51 and 6.42
+   * - ss_hot
+     - 0.661 and 0.686
+     - 0.025
+     - 0.643 and 0.642
+     - 0 and 0
+     - 0.630
+     - 74
+     - −1.06 and 2.05
+
+The model's eye agrees with the extracted core within 0.025 UI at both corners, against the specification's 0.1 UI. Its rx_out eye runs ahead of the transistors' at tt, because its comparator passes every summer crossing while the real buffer narrows weak pulses.
+
+Curves
+------
+
+The eyes below are the transistor prbs5g run at tt, 1.2 V and 27 °C on the extracted core, made by the model bench in ``make sweeps`` on revision ab79563. Each bit after the lead-in is drawn from one bit before its sampling instant to one bit after it, where the sampling instant is the one that the error count found.
+
+.. image:: eye_summer.png
+   :alt: Eye at the summer output, PRBS7 at 5 Gb/s, tt, extracted core
+
+.. image:: eye_rx_out.png
+   :alt: Eye at rx_out, PRBS7 at 5 Gb/s, tt, extracted core
+
+The bathtub is the model's, from the block figures of the same run and the input-referred noise of the noise bench. It is an estimate from .noise, because ngspice has no periodic noise analysis, and hyst's own noise near its flips is not counted.
+
+.. image:: bathtub_tt.png
+   :alt: Bathtub at 5 Gb/s, tt, model
+
+The sensitivity over rate is the model's on the block figures measured at tt at 5 Gb/s. The blocks were not measured at any other rate, so treat the points away from 5 Gb/s as the model's estimate. The sensitivity over supply and temperature is also the model's, each point on block figures measured at that point (tt transistors and passives).
+
+.. image:: sensitivity_rate.png
+   :alt: Sensitivity over rate, tt, model
+
+.. image:: sensitivity_points.png
+   :alt: Sensitivity over supply and temperature, tt, model
+
+The tables behind these curves, and the yield over hyst's offset, are on the Model sweeps page.
+
+Self-test
+---------
+
+The self-test is run at wafer sort with the pads floating. acrx_bist drives a PRBS7 pattern on tx_data at the tester's clock, acrx injects each edge onto its input, and the checker predicts each received bit from the seven before it, so it needs no alignment to the sent pattern. The checker samples rx_data on the rising edge after each launch, which leaves the analog round trip about 1 ns at 625 MHz.
+
+To run the test:
+
+1. Apply vdda, vddd, the bias current and vcm as in Operating conditions, with test_en low.
+2. Run clk at 625 MHz and hold rst_n low for at least one clock cycle, then release it. The bench holds reset for three cycles.
+3. Assert test_en. The driver unparks and the generator starts on the next rising edge. The bench asserts test_en two cycles after reset is released.
+4. Keep test_en high for at least 155 cycles (248 ns). The checker needs one cycle to sample, seven to fill its history and 16 correct predictions, so a working receiver asserts locked about 25 cycles after test_en. The remaining cycles check at least 127 bits.
+5. Deassert test_en, which stops the checks and parks the driver, and read locked, err_flag, err_count and checked. They hold their values until the next reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outputs
+     - Result
+   * - locked = 1, err_flag = 0, err_count = 0, checked ≥ 127
+     - pass
+   * - locked = 0 (err_flag is then set by the time-out)
+     - fail, no lock within 64 cycles of test_en
+   * - err_flag = 1 or err_count > 0
+     - fail, errors after lock
+   * - checked < 127
+     - fail, the run was too short to check a full PRBS7 period
+
+A receiver stuck low would fill the history with zeros, which the recurrence predicts. The checker therefore refuses to lock on an all-zero history and counts a seventh zero in a row as an error, since this PRBS7 never sends more than six. A receiver stuck high or inverting never locks, so the time-out sets err_flag.
+
+The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The assembled part still passed with no error at tt and ss_hot, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
+
+Items not met and open
+----------------------
+
+Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the same clean-clone CI run of revision a0e86d6 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Status
+     - Reason
+   * - PRBS7 on 30 mismatch samples at tt and ss_hot
+     - missed (extracted core)
+     - 27 of 30 samples are error-free at tt and 16 of 30 at ss_hot. hyst's quasi-static T of 3.5 to 4.9 mV is under four times its own offset sigma of 1.31 mV, so many dies cannot hold a run at ss_hot. The Model sweeps page shows that hyst's own offset alone would predict 99.96 % and 91.34 %, so the rest of the mismatch takes a larger share. An offset trim at hyst's latch node is the next step.
+   * - Offset sigma, 30 samples
+     - missed (extracted core)
+     - 3 of 30 samples at tt hold one state only, because hyst's own offset exceeds its threshold, so they have no midpoint. The other 27 give 6.93 mV sigma against 8 mV (offset bench).
+   * - Quasi-static latch threshold T
+     - missed (extracted core)
+     - 3.45 to 4.90 mV against 10 to 13 mV after three recorded attempts. Every stronger latch tried lost isolated bits at ss_hot, because it regenerated too slowly there.
+   * - Path delay match
+     - missed (extracted core)
+     - hyst lags lin by 34 to 62 ps on the 100 mVp-p one-bit pulse (paths bench, worst ss_hot). The summer eye stays at 0.69 UI or more.
+   * - Tail margin above V_DSsat
+     - missed (extracted core)
+     - −146 mV at ss_hot, −97 mV at ss_cold and −43 mV at tt, all at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages lost delay, swing or bits.
+   * - Tail current against design
+     - missed (extracted core)
+     - The same mirror-stage tail carries about half its design current at the slow corners and 82 % at tt, and the buffer's gain-stage tails run 13 to 21 % high at ff_cold (oppoint bench).
+   * - Latch hold rule
+     - missed (extracted core)
+     - The hold rule fails at every corner by 2.1 to 5.0 mV while the flip rule holds with 3.6 to 9.7 mV to spare, because T is far below the 10 mV that the hold rule needs (Latch margins page).
+   * - T tracking with the corner
+     - not built
+     - The gm3 tail is mirrored from the bench current like every tail, so T follows the corner only through sizing (0.1 mV at ff, 1.08 V and 125 °C against 4.4 mV at tt). No replica bias for it is built.
+   * - Crossing ss with bcs passives, 1.08 V, 125 °C
+     - fails (extracted core, revision 0d6e79c)
+     - hyst holds no hysteresis, prbs5g gives 3 errors at rx_out and the run-length bench 54 (29 at the summer), and the buffer's duty-cycle error is 0.15 UI (Runs outside CI page).
+   * - Crossing ff, 1.08 V, 125 °C
+     - fails (extracted core, revision 0d6e79c)
+     - T falls to 0.12 mV and the run-length bench gives 13 errors at rx_out with none at the summer (Runs outside CI page).
+   * - Extraction with one device a finger
+     - open
+     - Magic's netlist with one device a finger gave 2 errors and a 0.38 UI eye in prbs5g at tt, where the same netlist with its fingers merged gives none. The benches simulate the merged netlist, and the cause in the device model is not found.
+   * - 8 Gb/s errors (stretch)
+     - missed (extracted core)
+     - 12 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model gives 6 errors at 8 Gb/s on the tt block figures (Model sweeps page).
+   * - Sensitivity of 50 mVp-p (stretch)
+     - missed (model)
+     - The model bench gives 63 mVp-p at tt (model, revision ab79563). It falls to 50 mVp-p only at 3 Gb/s (Model sweeps page).
+   * - Pre-amp bandwidth budget
+     - missed (extracted core)
+     - 3.95 to 4.77 GHz against 5 GHz (preamp bench, worst ss_cold) after four recorded attempts. Wider stages or stages at higher gm/ID lost bandwidth or loaded the input node until the bench transmitter fell short at ss_hot.
+   * - Pre-amp pulse ratio budget
+     - missed (extracted core)
+     - 0.454 to 0.480 against 0.5 (preamp bench, worst ss_cold). It follows the bandwidth.
+   * - path_coupling settling budget
+     - missed (extracted core)
+     - 40 to 54 ns against 50 ns (coupling bench, worst ss_cold). path_coupling follows the pre-amp's common mode, which moves while the 50 µA reference charges about 10 pF of tail gates.

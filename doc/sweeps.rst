@@ -1,0 +1,181 @@
+.. Written by benches/sweeps.py from the runs of make sweeps. Run make sweeps to remake it.
+
+Model sweeps
+============
+
+The runs on this page were made by ``make sweeps`` on revision ab79563. At each point the model bench ran its block runs and one transistor prbs5g run on the extracted core (hyst, lin and summer from their extracted layouts, every other block from its schematic), and the model was fitted to that point's own block figures. Every transistor figure below is extracted, and every model figure is the model's. The input is 100 mVp-p at the pre-amp input, calibrated at each point.
+
+Supply and temperature
+----------------------
+
+The points are tt transistors and typical passives at the supply and temperature given, and ss_hot for the offset sweep below. The sensitivity is the model's (PRBS7 at 5 Gb/s, 1 mVp-p steps, bathtub below 1e-12 at the eye centre).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Supply, temperature
+     - Extracted errors
+     - Extracted summer eye (UI)
+     - Extracted rx_out eye (UI)
+     - Model errors, PRBS7 (runs)
+     - Model summer eye (UI)
+     - Model rx_out eye (UI)
+     - eye_delta_ui
+     - Model bathtub at 1e-12 (UI)
+     - Model sensitivity (mVp-p)
+   * - tt
+     - 1.2 V, 27 °C
+     - 0
+     - 0.832
+     - 0.781
+     - 0 (0)
+     - 0.834
+     - 0.826
+     - 0.002
+     - 0.815
+     - 63
+   * - tt_1v08
+     - 1.08 V, 27 °C
+     - 0
+     - 0.828
+     - 0.782
+     - 0 (0)
+     - 0.826
+     - 0.811
+     - 0.002
+     - 0.807
+     - 63
+   * - tt_1v32
+     - 1.32 V, 27 °C
+     - 0
+     - 0.840
+     - 0.760
+     - 0 (0)
+     - 0.843
+     - 0.817
+     - 0.003
+     - 0.825
+     - 62
+   * - tt_cold
+     - 1.2 V, -40 °C
+     - 0
+     - 0.856
+     - 0.782
+     - 0 (0)
+     - 0.857
+     - 0.847
+     - 0.001
+     - 0.843
+     - 58
+   * - tt_hot
+     - 1.2 V, 125 °C
+     - 0
+     - 0.792
+     - 0.673
+     - 0 (0)
+     - 0.785
+     - 0.738
+     - 0.007
+     - 0.755
+     - 70
+   * - ss_hot
+     - 1.08 V, 125 °C
+     - 0
+     - 0.686
+     - 0.642
+     - 0 (0)
+     - 0.661
+     - 0.643
+     - 0.025
+     - 0.630
+     - 74
+
+Rate
+----
+
+These figures come from the model alone, on the block figures measured at tt at 5 Gb/s. The blocks were not measured at any other rate, and the latch stays fitted on the latch bench's pulse pair, 200 ps apart. At each rate the input is calibrated to 100 mVp-p over the checked bits of PRBS7, and the input noise is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate (Gb/s)
+     - Model errors at rx_out (summer)
+     - Model summer eye (UI)
+     - Model rx_out eye (UI)
+     - Model bathtub at 1e-12 (UI)
+     - Model sensitivity (mVp-p)
+   * - 2
+     - 0 (0)
+     - 0.992
+     - 0.985
+     - 0.985
+     - 48
+   * - 3
+     - 0 (0)
+     - 0.969
+     - 0.961
+     - 0.957
+     - 50
+   * - 4
+     - 0 (0)
+     - 0.918
+     - 0.910
+     - 0.905
+     - 55
+   * - 5
+     - 0 (0)
+     - 0.834
+     - 0.826
+     - 0.815
+     - 63
+   * - 6
+     - 0 (0)
+     - 0.733
+     - 0.725
+     - 0.707
+     - 74
+   * - 8
+     - 6 (6)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 125
+   * - 10
+     - 11 (10)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 230
+
+The sensitivity is searched up to 500 mVp-p, so a rate that fails at 100 mVp-p still has one. The prbs8g bench gave 12 errors at 8 Gb/s at tt (extracted core, clean-clone CI run of revision a0e86d6), so the transistors fail there too.
+
+Yield over hyst's offset
+------------------------
+
+An offset added at hyst's input alone (the model's latch, referred to the receiver input by the pre-amp's gain) was scanned from −10 to 10 mV in 0.25 mV steps with PRBS7 at 100 mVp-p, and each edge of the error-free range refined to 0.004 mV. The predicted untrimmed yield is the share of a normal offset of sigma 1.31 mV (hyst's own offset, latch_offset bench, extracted core, 30 samples at tt, clean-clone CI run of revision a0e86d6) that falls in that range. The same sigma is used at ss_hot, where it was not measured. The measured yield is the prbs5g run on 30 mismatch samples of the same CI run (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model error-free offset (mV)
+     - Predicted yield (model)
+     - Measured (extracted)
+     - Chance of the measured count or fewer at the predicted yield
+     - Sigma that would give the measured yield (mV)
+   * - tt
+     - -4.49 to 4.77
+     - 99.96 %
+     - 27 of 30
+     - 3.4e-07
+     - 2.81
+   * - ss_hot
+     - -2.15 to 2.36
+     - 91.34 %
+     - 16 of 30
+     - 5e-08
+     - 3.09
+
+The measured yield lies far below the prediction at both corners, so hyst's own offset does not explain the errors of the mismatch run. An offset at hyst of 2.8 to 3.1 mV sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, lin, the summer and the buffer), then acts like a further 2.5 to 2.8 mV sigma at hyst, more than hyst's own offset.
+
