@@ -42,7 +42,7 @@ acrx is the subcircuit ``acrx`` in design/acrx.spice.
      - common-mode reference of the rppd termination (669 Ω from inp and inn), decoupled inside by 400 fF
    * - ibias
      - in
-     - bias reference current, sunk from vdda into a diode-connected NMOS
+     - bias reference, a current into the pin that the bias block's NMOS reference sinks and mirrors to every tail
    * - test_en
      - in
      - unparks inj_driver when high. Hold it low in mission mode.
@@ -404,7 +404,7 @@ To run the test:
 
 A receiver stuck low would fill the history with zeros, which the recurrence predicts. The checker therefore refuses to lock on an all-zero history and counts a seventh zero in a row as an error, since this PRBS7 never sends more than six. A receiver stuck high or inverting never locks, so the time-out sets err_flag.
 
-The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The assembled part still passed with no error at tt and ss_hot, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
+The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
 
 Items not met and open
 ----------------------
