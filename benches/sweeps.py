@@ -8,7 +8,7 @@ from pathlib import Path
 
 # Put the project first, since this folder holds a model.py of its own
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[0] = str(ROOT)
+sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from measure.patterns import PATTERNS, Pattern  # noqa: E402
 
