@@ -416,3 +416,8 @@ Coupling time constant read from the common-mode path
 -----------------------------------------------------
 
 path_coupling's bias resistors were sized for a 10 ns time constant with the two centre-tap resistors counted in series. That holds for the common mode only. For a differential pulse the centre tap is a virtual ground, and the passives run of the model bench reads 19.8 kohm and 302 fF for R1 and C1 at tt, which give 5.98 ns, and about 6.6 ns with the paths' 33 fF of input added (schematic of path_coupling, model bench at tt on revision 9fa21b6). The resistors were kept. A pulse of about 100 ps sees the same divider with either time constant, and the kick b of each flip decays with the differential time constant, so the shorter one helps the hold rule. Power-up settling follows the common-mode time constant of 10 ns. size.py now states both time constants.
+
+Mismatch yield below the hold rule's prediction at ss_hot
+---------------------------------------------------------
+
+The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision b794540) reads T of 3.07 to 3.98 mV, b of 1.05 to 1.55 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.66 mV sigma, all referred to the receiver input. Only 4 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 26 of 30 error-free samples, while prbs5g on 30 samples at ss_hot gives 16 (clean-clone CI run of revision a0e86d6). The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Most failing samples lose 15 to 60 bits at the summer output, which is the pattern of a latch that drops runs rather than of single late crossings. The mismatch that the latch bench and the model leave out (lin, the summer, the buffer, and the load that the other path puts on the paths' input) therefore costs more yield than hyst's own offset. This was not traced further, and the yield row stays missed.
