@@ -1,5 +1,6 @@
 * Hysteresis latch swing into the summer
 .include ../design/bias.spice
+.include ../design/track_bias.spice
 .include ../design/summer.spice
 .param amplitude=0.05
 
@@ -9,6 +10,7 @@ Rsupply supply vdda 0.1
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
+Xtrack vbn vbt vdda 0 track_bias
 
 * Differential steps down, up and down again, 150 ohm behind each input
 Vcm cm 0 {vdd-0.2}
@@ -18,7 +20,7 @@ Rsourcep sourcep inp 150
 Rsourcen sourcen inn 150
 
 * Latch with its feedback wired straight
-Xhyst inp inn outp outn outp outn vbn vdda 0 hyst
+Xhyst inp inn outp outn outp outn vbn vbt vdda 0 hyst
 
 * Summer load, its linear inputs held at common mode
 Rlinp cm linp 150

@@ -18,7 +18,7 @@ Rsourcep sourcep inp 150
 Rsourcen sourcen inn 150
 
 * Linear path with its feedback swapped, as in the receiver
-Xlin inp inn outn outp outp outn vbn vdda 0 lin
+Xlin inp inn outn outp outp outn vbn vbn vdda 0 lin
 
 * Summer load, its latch inputs held at common mode
 Rhystp cm hystp 150

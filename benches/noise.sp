@@ -12,6 +12,7 @@ Rbias vdda ibias 1meg
 Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
+xtrack vbn vbt vdda 0 track_bias
 
 * Transmitter at rest, its output impedance on the pads
 Vdata_p data_p 0 0
@@ -34,8 +35,8 @@ xstage1 inp inn pre1_p pre1_n vbn vdda 0 preamp_stage
 xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda 0 preamp_stage
 xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda 0 preamp_stage
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
-xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vbt vdda 0 hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda 0 lin
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda 0 summer
 
 * Estimated wire and plate loads of the receiver

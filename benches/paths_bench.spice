@@ -9,6 +9,7 @@ Rd vddd_src vddd 0.1
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 xbias ibias vbn vdda 0 bias
+xtrack vbn vbt vdda 0 track_bias
 
 * One-bit pulse pair of the channel, a rising edge at 1.5 ns and a falling one a bit later
 * offset is a DC differential input for the gain sweep, and 0 V in every transient.
@@ -29,8 +30,8 @@ xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda 0 preamp_stage
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 
 * Both paths, summer and buffer
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
-xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vbt vdda 0 hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda 0 lin
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda 0 summer
 xbuffer sum_p sum_n rx_out vbn vdda vddd 0 cml2cmos
 Cload rx_out 0 22f

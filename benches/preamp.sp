@@ -17,6 +17,7 @@ Rbias vdda ibias 1meg
 Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
+xtrack vbn vbt vdda 0 track_bias
 
 * Carry the stimulus timing into the control section
 Vstop_time stop_time 0 {stop_time}
@@ -59,8 +60,8 @@ XCwire_pre3_n pre3_n 0 cparasitic c=6f
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 XCwire_path_p path_p 0 cparasitic c=4f
 XCwire_path_n path_n 0 cparasitic c=4f
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda 0 hyst
-xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda 0 lin
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vbt vdda 0 hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda 0 lin
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda 0 summer
 XCwire_hyst_p hyst_p 0 cparasitic c=3f
 XCwire_hyst_n hyst_n 0 cparasitic c=3f

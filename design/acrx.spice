@@ -7,6 +7,7 @@ xinject test_data test_en inp inn vddd vss inj_driver
 
 * Bias
 xbias ibias vbn vdda vss bias
+xtrack vbn vbt vdda vss track_bias
 
 * Pre-amplifier
 xstage1 inp inn pre1_p pre1_n vbn vdda vss preamp_stage
@@ -18,8 +19,9 @@ xcoupling pre3_p pre3_n path_p path_n vss path_coupling
 
 * Dual path
 * The feedback pair of hyst sees its own output straight (positive loop), lin's sees it swapped (negative loop)
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vdda vss hyst
-xlin path_p path_n lin_n lin_p lin_p lin_n vbn vdda vss lin
+* hyst's gm3 tail takes the tracking line vbt, lin's stays on vbn to keep its loop gain fixed
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n vbn vbt vdda vss hyst
+xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda vss lin
 
 * Summer and buffer
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda vss summer

@@ -1,5 +1,5 @@
 * Hysteresis latch
-.subckt hyst inp inn fbp fbn outp outn vbn vdda vss
+.subckt hyst inp inn fbp fbn outp outn vbn vbt vdda vss
 
 * Input pair gm1
 XM1 latn inp tail1 vss sg13_lv_nmos w=10.74u l=0.13u ng=6 as=2.578e-12 ad=2.041e-12 ps=1.72e-05 pd=1.302e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
@@ -15,7 +15,7 @@ XM6 drivep latn tail2 vss sg13_lv_nmos w=21.48u l=0.13u ng=12 as=4.618e-12 ad=4.
 
 * Tails
 XM7 tail1 vbn vss vss sg13_lv_nmos w=127.68u l=0.5u ng=48 as=2.506e-11 ad=2.426e-11 ps=0.0001518 pd=0.0001459 ; gm1 tail, 0.60 mA
-XM8 tail3 vbn vss vss sg13_lv_nmos w=55.4u l=0.5u ng=20 as=1.136e-11 ad=1.053e-11 ps=6.914e-05 pd=6.3e-05 ; gm3 tail, 0.26 mA
+XM8 tail3 vbt vss vss sg13_lv_nmos w=55.4u l=0.5u ng=20 as=1.136e-11 ad=1.053e-11 ps=6.914e-05 pd=6.3e-05 ; gm3 tail, 0.26 mA
 XM9 tail2 vbn vss vss sg13_lv_nmos w=255.36u l=0.5u ng=96 as=4.932e-11 ad=4.852e-11 ps=0.0002978 pd=0.0002918 ; gm2 tail, 1.20 mA
 
 * Latch node load RL1

@@ -1,0 +1,53 @@
+"""Tracking bias sizing"""
+from .bias import REFERENCE_A, REFERENCE_FINGERS, REFERENCE_W_UM, TAIL_L_UM, TAIL_FINGER_WIDTH_UM
+from .devices import Mos, Passive
+from .kit import cmim_side_um, rppd_length_um
+
+# Strongly inverted diode against a weakly inverted follower, with rppd between them
+DIODE_GM_ID = 5.0
+FOLLOWER_W_UM = 40.0
+FOLLOWER_FINGERS = 8
+FOLLOWER_OHM = 4500.0
+RPPD_WIDTH_UM = 1.0
+OUTPUT_A = 78e-6
+
+# PMOS mirrors at a low V_SG for headroom at 1.08 V
+MIRROR_L_UM = 0.5
+MIRROR_GM_ID = 12.0
+
+# Line diode of tail fingers, sized so that T at tt stays near its value under vbn
+LINE_FINGERS = 6
+
+# Filter of the vbt line
+ISOLATION_OHM = 2000.0
+DECOUPLING_F = 1e-12
+
+
+def devices(tables):
+    nmos, pmos = tables["nmos"], tables["pmos"]
+    diode = nmos.width_um(TAIL_L_UM, DIODE_GM_ID, REFERENCE_A)
+    mirror = pmos.width_um(MIRROR_L_UM, MIRROR_GM_ID, OUTPUT_A)
+    side = cmim_side_um(DECOUPLING_F)
+    return [
+        Mos("track_bias", "M1", "nmos", REFERENCE_W_UM, TAIL_L_UM, REFERENCE_FINGERS,
+            "vbn copy, 50 uA into the PMOS mirror"),
+        Mos("track_bias", "M2", "pmos", mirror, MIRROR_L_UM, 4,
+            f"PMOS diode, gm/ID {MIRROR_GM_ID:g} at the larger current for headroom"),
+        Mos("track_bias", "M3", "pmos", mirror, MIRROR_L_UM, 4,
+            "copy of M2, feeds the strong diode"),
+        Mos("track_bias", "M4", "nmos", diode, TAIL_L_UM, 1,
+            f"strong diode, gm/ID {DIODE_GM_ID:g}, V_GS rises with temperature and V_th"),
+        Mos("track_bias", "M5", "nmos", FOLLOWER_W_UM, TAIL_L_UM, FOLLOWER_FINGERS,
+            "weak follower, V_GS near V_th, so the overdrive difference falls across R1"),
+        Mos("track_bias", "M6", "pmos", mirror, MIRROR_L_UM, 4,
+            "PMOS diode of the tracking current"),
+        Mos("track_bias", "M7", "pmos", mirror, MIRROR_L_UM, 4,
+            "copy of M6 into the line diode"),
+        Mos("track_bias", "M8", "nmos", LINE_FINGERS * TAIL_FINGER_WIDTH_UM, TAIL_L_UM, LINE_FINGERS,
+            "line diode, tail fingers, holds T at tt near its value under vbn"),
+        Passive("track_bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(FOLLOWER_OHM, RPPD_WIDTH_UM),
+                f"{FOLLOWER_OHM / 1e3:g} kohm, sets the current from the overdrive difference"),
+        Passive("track_bias", "R2", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM, RPPD_WIDTH_UM),
+                "2 kohm between diode and vbt, filters with the line capacitance"),
+        Passive("track_bias", "C1", "cap_cmim", side, side, "1 pF vbt decoupling against tail kickback"),
+    ]
