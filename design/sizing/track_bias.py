@@ -7,7 +7,7 @@ from .kit import cmim_side_um, rppd_length_um
 DIODE_GM_ID = 5.0
 FOLLOWER_W_UM = 40.0
 FOLLOWER_FINGERS = 8
-FOLLOWER_OHM = 4500.0
+FOLLOWER_OHM = 4900.0
 RPPD_WIDTH_UM = 1.0
 OUTPUT_A = 78e-6
 
@@ -18,6 +18,14 @@ MIRROR_GM_ID = 12.0
 # Line diode of tail fingers, sized so that T at tt stays near its value under vbn
 LINE_FINGERS = 6
 
+# Replica of a gm3 device over the line diode, so the diode's drain sits at the gm3 tail's V_DS
+REPLICA_L_UM = 0.13
+REPLICA_GM_ID = 10.0
+OUTPUT_DROP_V = 0.25
+LEVEL_A = 10e-6
+LEVEL_SUPPLY_V = 1.08
+LEVEL_WIDTH_UM = 0.5
+
 # Filter of the vbt line
 ISOLATION_OHM = 2000.0
 DECOUPLING_F = 1e-12
@@ -27,6 +35,9 @@ def devices(tables):
     nmos, pmos = tables["nmos"], tables["pmos"]
     diode = nmos.width_um(TAIL_L_UM, DIODE_GM_ID, REFERENCE_A)
     mirror = pmos.width_um(MIRROR_L_UM, MIRROR_GM_ID, OUTPUT_A)
+    replica = nmos.width_um(REPLICA_L_UM, REPLICA_GM_ID, OUTPUT_A)
+    top_ohm = OUTPUT_DROP_V / LEVEL_A
+    bottom_ohm = (LEVEL_SUPPLY_V - OUTPUT_DROP_V) / LEVEL_A
     side = cmim_side_um(DECOUPLING_F)
     return [
         Mos("track_bias", "M1", "nmos", REFERENCE_W_UM, TAIL_L_UM, REFERENCE_FINGERS,
@@ -45,9 +56,15 @@ def devices(tables):
             "copy of M6 into the line diode"),
         Mos("track_bias", "M8", "nmos", LINE_FINGERS * TAIL_FINGER_WIDTH_UM, TAIL_L_UM, LINE_FINGERS,
             "line diode, tail fingers, holds T at tt near its value under vbn"),
+        Mos("track_bias", "M9", "nmos", replica, REPLICA_L_UM, 2,
+            f"replica gm3 device at gm/ID {REPLICA_GM_ID:g}, holds M8's drain near the gm3 tail's V_DS"),
         Passive("track_bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(FOLLOWER_OHM, RPPD_WIDTH_UM),
                 f"{FOLLOWER_OHM / 1e3:g} kohm, sets the current from the overdrive difference"),
         Passive("track_bias", "R2", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM, RPPD_WIDTH_UM),
                 "2 kohm between diode and vbt, filters with the line capacitance"),
+        Passive("track_bias", "R3", "rppd", LEVEL_WIDTH_UM, rppd_length_um(top_ohm, LEVEL_WIDTH_UM),
+                f"{top_ohm / 1e3:g} kohm, level at hyst's output common mode"),
+        Passive("track_bias", "R4", "rppd", LEVEL_WIDTH_UM, rppd_length_um(bottom_ohm, LEVEL_WIDTH_UM),
+                f"{bottom_ohm / 1e3:g} kohm, lower leg of the level divider"),
         Passive("track_bias", "C1", "cap_cmim", side, side, "1 pF vbt decoupling against tail kickback"),
     ]
