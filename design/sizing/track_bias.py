@@ -15,6 +15,10 @@ OUTPUT_A = 78e-6
 MIRROR_L_UM = 0.5
 MIRROR_GM_ID = 12.0
 
+# Share of the tracking current in the line, and fixed current copied from vbn
+TRACK_SHARE = 0.65
+FIXED_A = 16e-6
+
 # Line diode of tail fingers, sized so that T at tt stays near its value under vbn
 LINE_FINGERS = 6
 
@@ -52,8 +56,10 @@ def devices(tables):
             "weak follower, V_GS near V_th, so the overdrive difference falls across R1"),
         Mos("track_bias", "M6", "pmos", mirror, MIRROR_L_UM, 4,
             "PMOS diode of the tracking current"),
-        Mos("track_bias", "M7", "pmos", mirror, MIRROR_L_UM, 4,
-            "copy of M6 into the line diode"),
+        Mos("track_bias", "M7", "pmos", mirror * TRACK_SHARE, MIRROR_L_UM, 4,
+            f"copy of M6 at {TRACK_SHARE:g} into the line diode"),
+        Mos("track_bias", "M10", "pmos", mirror * FIXED_A / REFERENCE_A, MIRROR_L_UM, 4,
+            f"copy of M2, {FIXED_A * 1e6:g} uA of fixed current into the line diode"),
         Mos("track_bias", "M8", "nmos", LINE_FINGERS * TAIL_FINGER_WIDTH_UM, TAIL_L_UM, LINE_FINGERS,
             "line diode, tail fingers, holds T at tt near its value under vbn"),
         Mos("track_bias", "M9", "nmos", replica, REPLICA_L_UM, 2,
