@@ -53,7 +53,7 @@ def subcircuit_ports(cell):
 
 
 def top_instances():
-    """Leaf instances of the top level whose bias line is the top's vbn."""
+    """Leaf instances of the top level with a port on the top's vbn, and the ports wired to it."""
     instances = []
     for line in logical_lines(ROOT / "design" / f"{TOP}.spice"):
         words = line.split()
@@ -64,20 +64,21 @@ def top_instances():
             continue
         nets = words[1:-1]
         ports = subcircuit_ports(cell)
-        if BIAS_LINE in nets and BIAS_LINE in ports and nets[ports.index(BIAS_LINE)] == BIAS_LINE:
-            instances.append((words[0].lower(), cell))
+        on_line = {port for port, net in zip(ports, nets) if net == BIAS_LINE}
+        if on_line:
+            instances.append((words[0].lower(), cell, on_line))
     return instances
 
 
-def cell_tails(cell):
-    """(device, drain net) of each NMOS with its gate on vbn and its source on vss."""
+def cell_tails(cell, on_line):
+    """(device, drain net) of each NMOS with its gate on a port wired to vbn and its source on vss."""
     tails = []
     for line in logical_lines(ROOT / "design" / f"{cell}.spice"):
         words = line.split()
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_lv_nmos":
             continue
         drain, gate, source = words[1:4]
-        if gate == BIAS_LINE and source == GROUND:
+        if gate in on_line and source == GROUND:
             tails.append((words[0][1:], drain))
     return tails
 
@@ -86,9 +87,9 @@ def tails():
     """Every tail of the receiver, with its design current from the sizing modules."""
     sized = size.all_devices()
     found = []
-    for instance, cell in top_instances():
+    for instance, cell, on_line in top_instances():
         devices = {device.name: device for device in sized[cell]}
-        for name, net in cell_tails(cell):
+        for name, net in cell_tails(cell, on_line):
             device = devices[name]
             found.append(Tail(len(found), instance, cell, name, net, device.w_um * TAIL_CURRENT_PER_UM))
     if not found:

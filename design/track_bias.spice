@@ -7,12 +7,12 @@ XM2 pdiode pdiode vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.
 XM3 strong pdiode vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; copy of M2, feeds the strong diode
 
 * Overdrive difference across R1
-* M4 runs strongly inverted and M5 weakly, so R1 carries the difference of their overdrives, which rises with temperature and V_th and falls with rppd.
-XM4 strong strong vss vss sg13_lv_nmos w=1.11u l=0.5u ng=1 as=3.774e-13 ad=3.774e-13 ps=2.9e-06 pd=2.9e-06 ; strong diode, gm/ID 5, V_GS rises with temperature and V_th
+* M4 runs strongly inverted and M5 weakly, so R1 carries the difference of their overdrives. It grows as the mobility falls with temperature, and R1 is rppd, so the current also follows 1/R as hyst's loop gain does.
+XM4 strong strong vss vss sg13_lv_nmos w=1.11u l=0.5u ng=1 as=3.774e-13 ad=3.774e-13 ps=2.9e-06 pd=2.9e-06 ; strong diode, gm/ID 5, its overdrive grows with temperature
 XM5 track strong follow vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1e-12 ad=7.6e-12 ps=5.364e-05 pd=4.304e-05 ; weak follower, V_GS near V_th, so the overdrive difference falls across R1
 XR1 follow vss vss rppd w=1u l=18.69u b=0 ; 4.9 kohm, sets the current from the overdrive difference
 
-* Mirror into the line diode
+* Tracking and fixed shares into the line diode
 XM6 track track vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; PMOS diode of the tracking current
 XM7 line track vdda vdda sg13_lv_pmos w=27.72u l=0.5u ng=4 as=7.346e-12 ad=5.267e-12 ps=4.37e-05 pd=2.924e-05 ; copy of M6 at 0.65 into the line diode
 XM10 line pdiode vdda vdda sg13_lv_pmos w=13.64u l=0.5u ng=4 as=3.615e-12 ad=2.592e-12 ps=2.258e-05 pd=1.516e-05 ; copy of M2, 16 uA of fixed current into the line diode

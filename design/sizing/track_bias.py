@@ -15,7 +15,7 @@ OUTPUT_A = 78e-6
 MIRROR_L_UM = 0.5
 MIRROR_GM_ID = 12.0
 
-# Share of the tracking current in the line, and fixed current copied from vbn
+# Tracking share and fixed vbn current in the line, from the latch bench at ss_hot and the hot crossings
 TRACK_SHARE = 0.65
 FIXED_A = 16e-6
 
@@ -51,7 +51,7 @@ def devices(tables):
         Mos("track_bias", "M3", "pmos", mirror, MIRROR_L_UM, 4,
             "copy of M2, feeds the strong diode"),
         Mos("track_bias", "M4", "nmos", diode, TAIL_L_UM, 1,
-            f"strong diode, gm/ID {DIODE_GM_ID:g}, V_GS rises with temperature and V_th"),
+            f"strong diode, gm/ID {DIODE_GM_ID:g}, its overdrive grows with temperature"),
         Mos("track_bias", "M5", "nmos", FOLLOWER_W_UM, TAIL_L_UM, FOLLOWER_FINGERS,
             "weak follower, V_GS near V_th, so the overdrive difference falls across R1"),
         Mos("track_bias", "M6", "pmos", mirror, MIRROR_L_UM, 4,
