@@ -406,3 +406,28 @@ Latch bench read device parameters that extraction renames
 ----------------------------------------------------------
 
 The first whole sign-off with hyst, lin and summer extracted left the rows latch_threshold and path_delay_match unmeasured, because the latch bench also read each tail's V_DSsat from device parameters such as ``@n.xhyst.xm7.nsg13_lv_nmos[vdss]``, and the extracted cells name their devices differently. The latch bench now reads only nets, and the tails are left to the operating-point bench, whose probe devices sit in the bench itself.
+
+gm3 tail on a tracking bias
+---------------------------
+
+hyst's threshold sits where its loop gain barely exceeds unity. At tt the quasi-static threshold at the paths' input is about 17 mV, a sixth of the 96 mV that the gm3 tail current over gm1 would allow with a strong loop, so T moves steeply with anything that changes the loop gain. That gain is gm3·RL1 times gm2·RL3. With fixed tail currents it falls with the square of rppd's sheet resistance (about -19% with bcs passives) and with gm/ID at 125 °C, so the two crossings with hot transistors and bcs passives lose the hysteresis (T of 0.12 mV at ff_hot_low and 0 mV at ss_bcs on revision 3c910a9, Runs outside CI).
+
+To find the current that the gm3 tail must follow, a copy of the latch bench's DC sweep fed the gm3 tail from a diode of its own and swept its current (extracted hyst, lin and summer). For T of 4.4 mV the tail needs, relative to its vbn design, 1.06 at tt, 1.19 at ss_hot, 1.14 at ss_cold, 1.07 at ff_cold, 1.45 at ff_hot_low and 1.7 at ss_bcs. A constant-gm reference with an rppd resistor holds gm·R of its own device, but an operating-point run of a trial cell (NMOS pair of 1:2 at L of 0.5 um, 4 kohm, PMOS mirror, schematic) gave 0.55 of its tt current at ss_cold, because its devices run near moderate inversion, where the current is about proportional to absolute temperature. Read off the same sweep, that current gives about 1.4 mV at ss_cold, so the constant-gm reference was not used.
+
+The bias cell track_bias instead takes the difference of the overdrives of a strongly inverted diode (gm/ID of 5) and a wide, weakly inverted follower across an rppd resistor. The threshold voltage cancels, the difference grows as the mobility falls with temperature, and the resistor makes the current follow 1/R like the loop gain's loss. A PMOS mirror sums this current with a fixed copy of the vbn current into a line diode of tail fingers, whose drain a replica gm3 device holds at the gm3 tail's V_DS. The replica restores the extra current that the slow corners get from the vbn reference's own replica, which lifts T at ss_cold. hyst's gm3 tail takes the new line vbt, and lin's gm3 tail port is wired to vbn in the receiver, because lin's loop gain stays below unity and its phase margin needs no tracking. The cell follows vbn and has no self-biased loop, so it needs no start-up device.
+
+The line current must not rise too far at the hot corners. A stronger loop raises T_pulse faster than T there, because regeneration near a loop gain of one is slow, and hyst then misses the weaker one-bit pulses. The attempts below come from the latch bench (T and T_pulse in mV referred to the input, extracted core) and from the runs and prbs5g benches at the corners named.
+
+=====================================  =======  =======  =======  =======  ==========  =======
+Line, revision                         tt       ss_hot   ss_cold  ff_cold  ff_hot_low  ss_bcs
+=====================================  =======  =======  =======  =======  ==========  =======
+vbn, T                                 4.44     3.45     4.90     4.44     0.12        0
+overdrive difference only (9db89d3)    4.65     3.74     2.33     5.23     3.45        0.99
+  T_pulse                              15.3     18.9     7.2      14.8     24.9        18.8
+with the replica (775dca4)             4.91     5.06     3.49     4.88     3.54        2.91
+  T_pulse                              15.7     22.2     9.2      14.2     25.2        26.4
+kept line (595707d)                    4.22     3.82     3.61     4.53     1.57        0.80
+  T_pulse                              14.5     19.1     9.5      13.5     18.9        17.9
+=====================================  =======  =======  =======  =======  ==========  =======
+
+The vbn row comes from the clean-clone CI run of revision a0e86d6 and from the crossings on revision 3c910a9. With the overdrive difference alone the run-length bench lost 136 bits at ff_hot_low (no edges at the summer, because hyst stayed latched), and with the replica 150 bits. With the replica prbs5g at ss_hot was error-free, but its summer eye fell to 0.534 UI against the 0.55 UI of eye_5g. The kept line mixes a 0.65 share of the tracking current with 16 uA from vbn. It holds T between 3.61 and 4.53 mV at the four corners, and the run-length bench reads 0 errors at ff_hot_low (rx_out eye 0.69 UI) and at ss_bcs (summer eye 0.84 UI). At ss_bcs the eye at rx_out is only 0.05 UI, which is the buffer's duty-cycle error at that crossing. prbs5g and the run-length bench stay error-free at the four corners, with summer eyes of 0.675 UI or more and rx_out eyes of 0.637 UI or more (worst ss_hot), and the receiver draws 21.33 mW at tt, 0.3 mW more than with vbn.

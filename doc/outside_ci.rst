@@ -28,7 +28,7 @@ Crossings
      - 1.32 V, −40 °C
      - wcs
 
-The run was made on revision 0d6e79c, and the latch and paths benches again on revision 3c910a9, whose circuits are the same, after the latch bench stopped reading device parameters that the extracted cells do not have.
+The latch, paths, loop, prbs5g and run-length benches were run on revision 56a5a0f, with hyst's gm3 tail on the tracking bias. The pre-amp and buffer rows come from revision 0d6e79c, whose pre-amp and buffer are the same.
 
 .. list-table::
    :header-rows: 1
@@ -46,17 +46,21 @@ The run was made on revision 0d6e79c, and the latch and paths benches again on r
      - 5.36
      - 3.84
    * - latch, T (mV)
-     - 0.12
-     - 0 (no hysteresis)
-     - 5.21
+     - 1.57
+     - 0.80
+     - 4.30
    * - latch, T_pulse (mV)
-     - 12.4
-     - not measured
-     - 11.0
+     - 18.9
+     - 17.9
+     - 9.6
+   * - latch, P (mV)
+     - 31.3
+     - 31.6
+     - 27.0
    * - paths, delay difference (ps)
-     - 32.5
-     - not measured
-     - 30.2
+     - 57.0
+     - 52.7
+     - 25.3
    * - loop, phase margin (degrees)
      - 180 (loop gain under unity)
      - 180 (loop gain under unity)
@@ -69,20 +73,24 @@ The run was made on revision 0d6e79c, and the latch and paths benches again on r
      - 0.092
      - 0.151
      - 0.056
-   * - prbs5g, errors at rx_out
-     - 0
-     - 3
-     - 0
-   * - prbs5g, summer eye (UI)
-     - 0.67
-     - 0.61
-     - 0.82
-   * - runs, errors at rx_out (at the summer)
-     - 13 (0)
-     - 54 (29)
+   * - prbs5g, errors at rx_out (at the summer)
      - 0 (0)
+     - 1 (0)
+     - 0 (0)
+   * - prbs5g, summer eye and rx_out eye (UI)
+     - 0.87, 0.68
+     - 0.84, 0
+     - 0.81, 0.72
+   * - runs, errors at rx_out (at the summer)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - runs, summer eye and rx_out eye (UI)
+     - 0.86, 0.69
+     - 0.84, 0.05
+     - 0.81, 0.73
 
-The crossings with slow or hot transistors and low-value resistors fail. The pre-amp's gain falls to 5.6 to 6.5 dB and hyst's loop gain falls below unity, so the latch loses its hysteresis and long runs are lost. These two crossings stand in the pending list, and the gm3 tail that tracks the pre-amp gain is the fix that the plan names for them. The lin loop with wcs passives keeps 149 degrees of phase margin.
+With the gm3 tail on vbn, T fell to 0.12 mV at ff_hot_low and to 0 mV at ss_bcs (revision 3c910a9), where the pre-amp's gain is only 5.6 to 6.5 dB and hyst's loop gain drops below unity, and the run-length bench lost 13 and 54 bits at rx_out. The tracking bias keeps some hysteresis there, and the summer output is now error-free at every crossing. At ss_bcs the buffer still loses a bit in prbs5g and closes the eye at rx_out, because its duty-cycle error is 0.15 UI at that crossing, and T stays below hyst's 1.2 mV baseline. That crossing stands in the pending list. The lin loop with wcs passives keeps 149 degrees of phase margin.
 
 Self-test with the pads held
 ----------------------------
