@@ -412,7 +412,7 @@ gm3 tail on a tracking bias
 
 hyst's threshold sits where its loop gain barely exceeds unity. At tt the quasi-static threshold at the paths' input is about 17 mV, a sixth of the 96 mV that the gm3 tail current over gm1 would allow with a strong loop, so T moves steeply with anything that changes the loop gain. That gain is gm3·RL1 times gm2·RL3. With fixed tail currents it falls with the square of rppd's sheet resistance (about -19% with bcs passives) and with gm/ID at 125 °C, so the two crossings with hot transistors and bcs passives lose the hysteresis (T of 0.12 mV at ff_hot_low and 0 mV at ss_bcs on revision 3c910a9, Runs outside CI).
 
-To find the current that the gm3 tail must follow, a copy of the latch bench's DC sweep fed the gm3 tail from a diode of its own and swept its current (extracted hyst, lin and summer). For T of 4.4 mV the tail needs, relative to its vbn design, 1.06 at tt, 1.19 at ss_hot, 1.14 at ss_cold, 1.07 at ff_cold, 1.45 at ff_hot_low and 1.7 at ss_bcs. A constant-gm reference with an rppd resistor holds gm·R of its own device, but an operating-point run of a trial cell (NMOS pair of 1:2 at L of 0.5 um, 4 kohm, PMOS mirror, schematic) gave 0.55 of its tt current at ss_cold, because its devices run near moderate inversion, where the current is about proportional to absolute temperature. Read off the same sweep, that current gives about 1.4 mV at ss_cold, so the constant-gm reference was not used.
+To find the current that the gm3 tail must follow, a copy of the latch bench's DC sweep fed the gm3 tail from a diode of its own and swept its current (extracted hyst, lin and summer). For T of 4.4 mV the tail needs, relative to its vbn design, 1.06 at tt, 1.19 at ss_hot, 1.14 at ss_cold, 1.07 at ff_cold, 1.45 at ff_hot_low and 1.7 at ss_bcs. A constant-gm reference with an rppd resistor holds gm·R of its own device, but an operating-point run of a trial cell (NMOS pair of 1:2 at L of 0.5 um, about 1.1 kohm, PMOS mirror, schematic) gave 0.55 of its tt current at ss_cold, because its devices run near moderate inversion, where the current is about proportional to absolute temperature. Read off the same sweep, that current gives about 1.4 mV at ss_cold, so the constant-gm reference was not used.
 
 The bias cell track_bias instead takes the difference of the overdrives of a strongly inverted diode (gm/ID of 5) and a wide, weakly inverted follower across an rppd resistor. The threshold voltage cancels, the difference grows as the mobility falls with temperature, and the resistor makes the current follow 1/R like the loop gain's loss. A PMOS mirror sums this current with a fixed copy of the vbn current into a line diode of tail fingers, whose drain a replica gm3 device holds at the gm3 tail's V_DS. The replica restores the extra current that the slow corners get from the vbn reference's own replica, which lifts T at ss_cold. hyst's gm3 tail takes the new line vbt, and lin's gm3 tail port is wired to vbn in the receiver, because lin's loop gain stays below unity and its phase margin needs no tracking. The cell follows vbn and has no self-biased loop, so it needs no start-up device.
 
