@@ -28,7 +28,7 @@ Crossings
      - 1.32 V, −40 °C
      - wcs
 
-The latch, paths, loop, prbs5g and run-length benches were run on revision 56a5a0f, with hyst's gm3 tail on the tracking bias. The pre-amp and buffer rows come from revision 0d6e79c, whose pre-amp and buffer are the same.
+Every bench was run on revision 56a5a0f, with hyst's gm3 tail on the tracking bias. The pre-amp and buffer figures are the same as on revision 0d6e79c, before the tracking bias.
 
 .. list-table::
    :header-rows: 1
