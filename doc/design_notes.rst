@@ -414,7 +414,7 @@ hyst's threshold sits where its loop gain barely exceeds unity. At tt the quasi-
 
 To find the current that the gm3 tail must follow, a copy of the latch bench's DC sweep fed the gm3 tail from a diode of its own and swept its current (extracted hyst, lin and summer). For T of 4.4 mV the tail needs, relative to its vbn design, 1.06 at tt, 1.19 at ss_hot, 1.14 at ss_cold, 1.07 at ff_cold, 1.45 at ff_hot_low and 1.7 at ss_bcs. A constant-gm reference with an rppd resistor holds gm·R of its own device, but an operating-point run of a trial cell (NMOS pair of 1:2 at L of 0.5 um, about 1.1 kohm, PMOS mirror, schematic) gave 0.55 of its tt current at ss_cold, because its devices run near moderate inversion, where the current is about proportional to absolute temperature. Read off the same sweep, that current gives about 1.4 mV at ss_cold, so the constant-gm reference was not used.
 
-The bias cell track_bias instead takes the difference of the overdrives of a strongly inverted diode (gm/ID of 5) and a wide, weakly inverted follower across an rppd resistor. The threshold voltage cancels, the difference grows as the mobility falls with temperature, and the resistor makes the current follow 1/R like the loop gain's loss. A PMOS mirror sums this current with a fixed copy of the vbn current into a line diode of tail fingers, whose drain a replica gm3 device holds at the gm3 tail's V_DS. The replica restores the extra current that the slow corners get from the vbn reference's own replica, which lifts T at ss_cold. hyst's gm3 tail takes the new line vbt, and lin's gm3 tail port is wired to vbn in the receiver, because lin's loop gain stays below unity and its phase margin needs no tracking. The cell follows vbn and has no self-biased loop, so it needs no start-up device.
+The bias cell track_bias instead takes the difference of the overdrives of a strongly inverted diode (gm/ID of 5) and a wide, weakly inverted follower across an rppd resistor. The threshold voltage cancels, the difference grows as the mobility falls with temperature, and the resistor makes the current follow 1/R like the loop gain's loss. A PMOS mirror sums this current with a fixed copy of the vbn current into a line diode of tail fingers, whose drain a replica gm3 device holds at the gm3 tail's V_DS. The replica restores the extra current that the slow corners get from the vbn reference's own replica, which lifts T at ss_cold. hyst's gm3 tail takes the new line vbt, and lin's gm3 tail port is wired to vbn in the receiver, because lin's loop gain stays below unity and its phase margin needs no tracking. The cell follows vbn and has no self-biased loop, so it needs no start-up device. The startup bench still holds its power-up to a row of its own (gm3_line_startup): 50 ns after vdda ramps up in 1 ns or in 1 us, a copy of hyst's gm3 tail is within 2.6% of its settled current at every corner (worst ss_hot, schematic). The copy carries 265 uA at tt, 288 uA at ss_hot, 250 uA at ss_cold and 270 uA at ff_cold, and 325 uA at ff_hot_low and 329 uA at ss_bcs, against 260 uA on vbn.
 
 The line current must not rise too far at the hot corners. A stronger loop raises T_pulse faster than T there, because regeneration near a loop gain of one is slow, and hyst then misses the weaker one-bit pulses. The attempts below come from the latch bench (T and T_pulse in mV referred to the input, extracted core) and from the runs and prbs5g benches at the corners named.
 
