@@ -1,0 +1,76 @@
+"""Tracking bias sizing"""
+from .bias import REFERENCE_A, REFERENCE_FINGERS, REFERENCE_W_UM, TAIL_L_UM, TAIL_FINGER_WIDTH_UM
+from .devices import Mos, Passive
+from .kit import cmim_side_um, rppd_length_um
+
+# Strongly inverted diode against a weakly inverted follower, with rppd between them
+DIODE_GM_ID = 5.0
+FOLLOWER_W_UM = 40.0
+FOLLOWER_FINGERS = 8
+FOLLOWER_OHM = 4900.0
+RPPD_WIDTH_UM = 1.0
+OUTPUT_A = 78e-6
+
+# PMOS mirrors at a low V_SG for headroom at 1.08 V
+MIRROR_L_UM = 0.5
+MIRROR_GM_ID = 12.0
+
+# Tracking share and fixed vbn current in the line, from the latch bench at ss_hot and the hot crossings
+TRACK_SHARE = 0.65
+FIXED_A = 16e-6
+
+# Line diode of tail fingers, sized so that T at tt stays near its value under vbn
+LINE_FINGERS = 6
+
+# Replica of a gm3 device over the line diode, so the diode's drain sits at the gm3 tail's V_DS
+REPLICA_L_UM = 0.13
+REPLICA_GM_ID = 10.0
+OUTPUT_DROP_V = 0.25
+LEVEL_A = 10e-6
+LEVEL_SUPPLY_V = 1.08
+LEVEL_WIDTH_UM = 0.5
+
+# Filter of the vbt line
+ISOLATION_OHM = 2000.0
+DECOUPLING_F = 1e-12
+
+
+def devices(tables):
+    nmos, pmos = tables["nmos"], tables["pmos"]
+    diode = nmos.width_um(TAIL_L_UM, DIODE_GM_ID, REFERENCE_A)
+    mirror = pmos.width_um(MIRROR_L_UM, MIRROR_GM_ID, OUTPUT_A)
+    replica = nmos.width_um(REPLICA_L_UM, REPLICA_GM_ID, OUTPUT_A)
+    top_ohm = OUTPUT_DROP_V / LEVEL_A
+    bottom_ohm = (LEVEL_SUPPLY_V - OUTPUT_DROP_V) / LEVEL_A
+    side = cmim_side_um(DECOUPLING_F)
+    return [
+        Mos("track_bias", "M1", "nmos", REFERENCE_W_UM, TAIL_L_UM, REFERENCE_FINGERS,
+            "vbn copy, 50 uA into the PMOS mirror"),
+        Mos("track_bias", "M2", "pmos", mirror, MIRROR_L_UM, 4,
+            f"PMOS diode, gm/ID {MIRROR_GM_ID:g} at the larger current for headroom"),
+        Mos("track_bias", "M3", "pmos", mirror, MIRROR_L_UM, 4,
+            "copy of M2, feeds the strong diode"),
+        Mos("track_bias", "M4", "nmos", diode, TAIL_L_UM, 1,
+            f"strong diode, gm/ID {DIODE_GM_ID:g}, its overdrive grows with temperature"),
+        Mos("track_bias", "M5", "nmos", FOLLOWER_W_UM, TAIL_L_UM, FOLLOWER_FINGERS,
+            "weak follower, V_GS near V_th, so the overdrive difference falls across R1"),
+        Mos("track_bias", "M6", "pmos", mirror, MIRROR_L_UM, 4,
+            "PMOS diode of the tracking current"),
+        Mos("track_bias", "M7", "pmos", mirror * TRACK_SHARE, MIRROR_L_UM, 4,
+            f"copy of M6 at {TRACK_SHARE:g} into the line diode"),
+        Mos("track_bias", "M10", "pmos", mirror * FIXED_A / REFERENCE_A, MIRROR_L_UM, 4,
+            f"copy of M2, {FIXED_A * 1e6:g} uA of fixed current into the line diode"),
+        Mos("track_bias", "M8", "nmos", LINE_FINGERS * TAIL_FINGER_WIDTH_UM, TAIL_L_UM, LINE_FINGERS,
+            "line diode, tail fingers, holds T at tt near its value under vbn"),
+        Mos("track_bias", "M9", "nmos", replica, REPLICA_L_UM, 2,
+            f"replica gm3 device at gm/ID {REPLICA_GM_ID:g}, holds M8's drain near the gm3 tail's V_DS"),
+        Passive("track_bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(FOLLOWER_OHM, RPPD_WIDTH_UM),
+                f"{FOLLOWER_OHM / 1e3:g} kohm, sets the current from the overdrive difference"),
+        Passive("track_bias", "R2", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM, RPPD_WIDTH_UM),
+                "2 kohm between diode and vbt, filters with the line capacitance"),
+        Passive("track_bias", "R3", "rppd", LEVEL_WIDTH_UM, rppd_length_um(top_ohm, LEVEL_WIDTH_UM),
+                f"{top_ohm / 1e3:g} kohm, level at hyst's output common mode"),
+        Passive("track_bias", "R4", "rppd", LEVEL_WIDTH_UM, rppd_length_um(bottom_ohm, LEVEL_WIDTH_UM),
+                f"{bottom_ohm / 1e3:g} kohm, lower leg of the level divider"),
+        Passive("track_bias", "C1", "cap_cmim", side, side, "1 pF vbt decoupling against tail kickback"),
+    ]
