@@ -3,7 +3,7 @@
 Model sweeps
 ============
 
-The runs on this page were made by ``make sweeps`` on revision ab79563. At each point the model bench ran its block runs and one transistor prbs5g run on the extracted core (hyst, lin and summer from their extracted layouts, every other block from its schematic), and the model was fitted to that point's own block figures. Every transistor figure below is extracted, and every model figure is the model's. The input is 100 mVp-p at the pre-amp input, calibrated at each point.
+The runs on this page were made by ``make sweeps`` on revision ee782c3. At each point the model bench ran its block runs and one transistor prbs5g run on the extracted core (hyst, lin and summer from their extracted layouts, every other block from its schematic), and the model was fitted to that point's own block figures. Every transistor figure below is extracted, and every model figure is the model's. The input is 100 mVp-p at the pre-amp input, calibrated at each point.
 
 Supply and temperature
 ----------------------
@@ -27,69 +27,69 @@ The points are tt transistors and typical passives at the supply and temperature
    * - tt
      - 1.2 V, 27 °C
      - 0
-     - 0.832
-     - 0.781
+     - 0.825
+     - 0.788
      - 0 (0)
-     - 0.834
-     - 0.826
-     - 0.002
-     - 0.815
-     - 63
+     - 0.837
+     - 0.830
+     - 0.012
+     - 0.817
+     - 61
    * - tt_1v08
      - 1.08 V, 27 °C
      - 0
-     - 0.828
-     - 0.782
+     - 0.823
+     - 0.786
      - 0 (0)
-     - 0.826
-     - 0.811
-     - 0.002
-     - 0.807
-     - 63
+     - 0.829
+     - 0.814
+     - 0.005
+     - 0.810
+     - 60
    * - tt_1v32
      - 1.32 V, 27 °C
      - 0
-     - 0.840
-     - 0.760
+     - 0.832
+     - 0.771
      - 0 (0)
-     - 0.843
-     - 0.817
-     - 0.003
-     - 0.825
-     - 62
+     - 0.845
+     - 0.820
+     - 0.013
+     - 0.827
+     - 61
    * - tt_cold
      - 1.2 V, -40 °C
      - 0
-     - 0.856
-     - 0.782
+     - 0.850
+     - 0.796
      - 0 (0)
-     - 0.857
-     - 0.847
-     - 0.001
-     - 0.843
-     - 58
+     - 0.860
+     - 0.850
+     - 0.010
+     - 0.845
+     - 50
    * - tt_hot
      - 1.2 V, 125 °C
      - 0
-     - 0.792
-     - 0.673
+     - 0.791
+     - 0.721
      - 0 (0)
-     - 0.785
-     - 0.738
-     - 0.007
-     - 0.755
-     - 70
+     - 0.765
+     - 0.718
+     - 0.026
+     - 0.735
+     - 84
    * - ss_hot
      - 1.08 V, 125 °C
      - 0
-     - 0.686
-     - 0.642
+     - 0.675
+     - 0.637
      - 0 (0)
-     - 0.661
-     - 0.643
-     - 0.025
-     - 0.630
-     - 74
+     - 0.634
+     - 0.615
+     - 0.041
+     - 0.602
+     - 77
 
 Rate
 ----
@@ -107,46 +107,46 @@ These figures come from the model alone, on the block figures measured at tt at 
      - Model sensitivity (mVp-p)
    * - 2
      - 0 (0)
-     - 0.992
+     - 0.993
      - 0.985
      - 0.985
-     - 48
+     - 46
    * - 3
      - 0 (0)
      - 0.969
-     - 0.961
-     - 0.957
-     - 50
+     - 0.962
+     - 0.960
+     - 48
    * - 4
      - 0 (0)
-     - 0.918
-     - 0.910
+     - 0.919
+     - 0.911
      - 0.905
-     - 55
+     - 53
    * - 5
      - 0 (0)
-     - 0.834
-     - 0.826
-     - 0.815
-     - 63
+     - 0.837
+     - 0.830
+     - 0.817
+     - 61
    * - 6
      - 0 (0)
-     - 0.733
-     - 0.725
-     - 0.707
-     - 74
+     - 0.737
+     - 0.730
+     - 0.715
+     - 71
    * - 8
      - 6 (6)
      - 0.000
      - 0.000
      - 0.000
-     - 125
+     - 121
    * - 10
-     - 11 (10)
+     - 10 (10)
      - 0.000
      - 0.000
      - 0.000
-     - 230
+     - 223
 
 The sensitivity is searched up to 500 mVp-p, so a rate that fails at 100 mVp-p still has one. The prbs8g bench gave 12 errors at 8 Gb/s at tt (extracted core, clean-clone CI run of revision a0e86d6), so the transistors fail there too.
 
@@ -165,17 +165,17 @@ An offset added at hyst's input alone (the model's latch, referred to the receiv
      - Chance of the measured count or fewer at the predicted yield
      - Sigma that would give the measured yield (mV)
    * - tt
-     - -4.49 to 4.77
-     - 99.96 %
+     - -4.38 to 4.57
+     - 99.93 %
      - 27 of 30
-     - 3.4e-07
-     - 2.81
+     - 1.1e-06
+     - 2.72
    * - ss_hot
-     - -2.15 to 2.36
-     - 91.34 %
+     - -1.96 to 2.17
+     - 88.45 %
      - 16 of 30
-     - 5e-08
-     - 3.09
+     - 1.8e-06
+     - 2.84
 
-The measured yield lies far below the prediction at both corners, so hyst's own offset does not explain the errors of the mismatch run. An offset at hyst of 2.8 to 3.1 mV sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, lin, the summer and the buffer), then acts like a further 2.5 to 2.8 mV sigma at hyst, more than hyst's own offset.
+The measured yield lies far below the prediction at both corners, so hyst's own offset does not explain the errors of the mismatch run. An offset at hyst of 2.7 to 2.8 mV sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, lin, the summer and the buffer), then acts like a further 2.4 to 2.5 mV sigma at hyst, more than hyst's own offset.
 
