@@ -16,10 +16,12 @@ from measure.patterns import PATTERNS, Pattern  # noqa: E402
 POINTS = ("tt", "tt_1v08", "tt_1v32", "tt_cold", "tt_hot", "ss_hot")
 RATES_GBPS = (2, 3, 4, 5, 6, 8, 10)
 
-# hyst's own offset sigma and the 30-sample prbs5g run, both from the clean-clone CI run of revision a0e86d6
-OFFSET_SIGMA_MV = 1.31
+# hyst's own offset sigma, the 30-sample prbs5g run and prbs8g, all from one clean-clone CI run
+CI_REVISION = "9879f21"
+OFFSET_SIGMA_MV = 1.47
 SAMPLES = 30
-ERROR_FREE = {"tt": 27, "ss_hot": 16}
+ERROR_FREE = {"tt": 28, "ss_hot": 18}
+ERRORS_8G = 11
 
 # Offsets scanned at the receiver input, then each edge refined by bisection
 SCAN_LIMIT_MV = 10.0
@@ -221,7 +223,7 @@ def record(revision, points, rates, yields):
     out.append(table(["Rate (Gb/s)", "Model errors at rx_out (summer)", "Model summer eye (UI)",
                       "Model rx_out eye (UI)", "Model bathtub at 1e-12 (UI)", "Model sensitivity (mVp-p)"], rows))
     out += ["", "The sensitivity is searched up to 500 mVp-p, so a rate that fails at 100 mVp-p still has one. The prbs8g "
-            "bench gave 12 errors at 8 Gb/s at tt (extracted core, clean-clone CI run of revision a0e86d6), so the "
+            f"bench gave {ERRORS_8G} errors at 8 Gb/s at tt (extracted core, clean-clone CI run of revision {CI_REVISION}), so the "
             "transistors fail there too.", ""]
 
     # Offset
@@ -233,7 +235,7 @@ def record(revision, points, rates, yields):
         f"gain) was scanned from −{SCAN_LIMIT_MV:g} to {SCAN_LIMIT_MV:g} mV in {SCAN_STEP_MV:g} mV steps with PRBS7 at "
         f"100 mVp-p, and each edge of the error-free range refined to {SCAN_STEP_MV / 2 ** EDGE_ROUNDS:.3f} mV. The "
         f"predicted untrimmed yield is the share of a normal offset of sigma {OFFSET_SIGMA_MV} mV (hyst's own offset, "
-        f"latch_offset bench, extracted core, {SAMPLES} samples at tt, clean-clone CI run of revision a0e86d6) that "
+        f"latch_offset bench, extracted core, {SAMPLES} samples at tt, clean-clone CI run of revision {CI_REVISION}) that "
         f"falls in that range. The same sigma is used at ss_hot, where it was not measured. The measured yield is "
         f"the prbs5g run on {SAMPLES} mismatch samples of the same CI run (extracted core).",
         "",

@@ -132,7 +132,7 @@ The amplitude is defined at the pre-amp input, after the coupling capacitors, an
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision a0e86d6, which runs the sign-off on the receiver and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted with their parallel fingers merged, and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The rows of the model come from the model bench run by ``make sweeps`` on revision ab79563, on the same extracted core and the same circuits.
+The figures below come from the clean-clone CI run of revision 9879f21, which runs the sign-off on the receiver and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted with their parallel fingers merged, and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The model's rows come from the model bench in the same run, on the same extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -154,12 +154,12 @@ The figures below come from the clean-clone CI run of revision a0e86d6, which ru
      - met (extracted core)
    * - Eye opening at the summer output
      - at least 0.55 UI
-     - 0.686 UI
+     - 0.675 UI
      - ss_hot
      - met (extracted core)
    * - Supply power at tt
      - at most 29 mW
-     - 21.0 mW
+     - 21.3 mW
      - tt
      - met (extracted core)
    * - Sensitivity at tt
@@ -169,7 +169,7 @@ The figures below come from the clean-clone CI run of revision a0e86d6, which ru
      - met (extracted core)
    * - Offset sigma, 30 samples
      - at most 8 mV
-     - 3 of 30 samples hold one state only, 6.93 mV over the other 27
+     - 3 of 30 samples hold one state only, 5.5 mV over the other 27
      - tt
      - missed (extracted core)
    * - Self-test errors, every corner
@@ -182,9 +182,9 @@ The figures below come from the clean-clone CI run of revision a0e86d6, which ru
      - 169 degrees
      - ss_cold
      - met (extracted core)
-   * - Model against transistors
+   * - Model against transistors, horizontal eye at 5 Gb/s
      - at most 0.1 UI
-     - 0.002 UI (model bench, revision ab79563)
+     - 0.012 UI
      - tt
      - met (model against extracted core)
    * - Test logic bench and reset
@@ -199,12 +199,12 @@ The figures below come from the clean-clone CI run of revision a0e86d6, which ru
      - met (routed layout)
    * - 8 Gb/s errors (stretch)
      - 0
-     - 12
+     - 11
      - tt
      - missed (extracted core)
-   * - Sensitivity (stretch)
+   * - Model sensitivity at 5 Gb/s (stretch)
      - at most 50 mVp-p
-     - 63 mVp-p (model bench, revision ab79563)
+     - 61 mVp-p
      - tt
      - missed (model)
 
@@ -220,7 +220,7 @@ The project's own rows, from the same CI run:
      - Status
    * - PRBS7 on 30 mismatch samples at tt and ss_hot
      - 0 errors in every sample
-     - 27 of 30 and 16 of 30 error-free
+     - 28 of 30 and 18 of 30 error-free
      - ss_hot
      - missed (extracted core)
    * - Runs of up to 15 bits, every corner
@@ -230,17 +230,22 @@ The project's own rows, from the same CI run:
      - met (extracted core)
    * - Eye at rx_out, PRBS7 and runs
      - at least 0.5 UI
-     - 0.642 and 0.643 UI
+     - 0.637 and 0.638 UI
      - ss_hot
      - met (extracted core)
+   * - gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps
+     - within 10% of settled
+     - 2.6%
+     - ss_hot
+     - met (schematic)
    * - Quasi-static latch threshold T
      - 10 to 13 mV
-     - 3.45 to 4.90 mV
-     - ss_hot
+     - 3.61 to 4.53 mV
+     - ss_cold
      - missed (extracted core)
    * - Path delay match
      - within 15 ps
-     - 33.8 to 62.3 ps
+     - 25.6 to 65.5 ps
      - ss_hot
      - missed (extracted core)
    * - Tail margin above V_DSsat
@@ -272,52 +277,52 @@ The same CI run gives these figures at each corner. The latency runs from the ed
      - Self-test amplitude (mVp-p)
    * - tt
      - 1.2 V, 27 °C
-     - 0.83
-     - 0.78
-     - 21.0
-     - 267
-     - 4.44
-     - 15.0
+     - 0.82
+     - 0.79
+     - 21.3
+     - 266
+     - 4.22
+     - 14.5
      - 29.2
      - 0.37
      - 103.1
    * - ss_hot
      - 1.08 V, 125 °C
-     - 0.69
+     - 0.68
      - 0.64
-     - 17.0
-     - 325
-     - 3.45
-     - 18.4
+     - 17.3
+     - 327
+     - 3.82
+     - 19.1
      - 29.2
      - 0.46
      - 87.1
    * - ss_cold
      - 1.08 V, −40 °C
      - 0.82
-     - 0.73
-     - 17.0
-     - 287
-     - 4.90
-     - 11.8
+     - 0.74
+     - 17.2
+     - 281
+     - 3.61
+     - 9.5
      - 27.4
-     - 0.29
+     - 0.28
      - 88.3
    * - ff_cold
      - 1.32 V, −40 °C
      - 0.88
-     - 0.80
-     - 25.6
-     - 234
-     - 4.44
-     - 13.6
+     - 0.81
+     - 26.0
+     - 235
+     - 4.53
+     - 13.5
      - 29.3
      - 0.31
      - 113.5
 
 The slow corners use worst-case passives and the fast one best-case passives.
 
-The model bench fits the model to its own block runs at one corner and compares it with its own transistor prbs5g run there. Its figures from ``make sweeps`` on revision ab79563 are given below. The sensitivity and the bathtub width are the model's. The hold and flip margins leave hyst's offset out, and the Latch margins page gives them with it.
+The model bench fits the model to its own block runs at one corner and compares it with its own transistor prbs5g run there. Its figures from ``make sweeps`` on revision ee782c3 are given below. The sensitivity and the bathtub width are the model's. The hold and flip margins leave hyst's offset out, and the Latch margins page gives them with it.
 
 .. list-table::
    :header-rows: 1
@@ -331,28 +336,28 @@ The model bench fits the model to its own block runs at one corner and compares 
      - Sensitivity, model (mVp-p)
      - Hold and flip margin, model (mV)
    * - tt
-     - 0.834 and 0.832
-     - 0.002
-     - 0.826 and 0.781
+     - 0.837 and 0.825
+     - 0.012
+     - 0.830 and 0.788
      - 0 and 0
-     - 0.815
-     - 63
-     - 0.51 and 6.42
+     - 0.818
+     - 61
+     - 0.34 and 6.98
    * - ss_hot
-     - 0.661 and 0.686
-     - 0.025
-     - 0.643 and 0.642
+     - 0.634 and 0.675
+     - 0.041
+     - 0.615 and 0.637
      - 0 and 0
-     - 0.630
-     - 74
-     - −1.06 and 2.05
+     - 0.603
+     - 77
+     - −0.72 and 1.36
 
-The model's eye agrees with the extracted core within 0.025 UI at both corners, against the specification's 0.1 UI. Its rx_out eye runs ahead of the transistors' at tt, because its comparator passes every summer crossing while the real buffer narrows weak pulses.
+The model's eye agrees with the extracted core within 0.041 UI at both corners, against the specification's 0.1 UI, which the sign-off judges at tt only. Its rx_out eye runs ahead of the transistors' at tt, because its comparator passes every summer crossing while the real buffer narrows weak pulses.
 
 Curves
 ------
 
-The eyes below are the transistor prbs5g run at tt, 1.2 V and 27 °C on the extracted core, made by the model bench in ``make sweeps`` on revision ab79563. Each bit after the lead-in is drawn from one bit before its sampling instant to one bit after it, where the sampling instant is the one that the error count found.
+The eyes below are the transistor prbs5g run at tt, 1.2 V and 27 °C on the extracted core, made by the model bench in ``make sweeps`` on revision ee782c3. Each bit after the lead-in is drawn from one bit before its sampling instant to one bit after it, where the sampling instant is the one that the error count found.
 
 .. image:: eye_summer.png
    :alt: Eye at the summer output, PRBS7 at 5 Gb/s, tt, extracted core
@@ -409,7 +414,7 @@ The injection capacitors are sized for 100 mVp-p at the input at tt with the pad
 Items not met and open
 ----------------------
 
-Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the same clean-clone CI run of revision a0e86d6 unless another run is named.
+Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the same clean-clone CI run of revision 9879f21 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -419,49 +424,43 @@ Each item below is not met or still open, and stands in the project's pending li
      - Reason
    * - PRBS7 on 30 mismatch samples at tt and ss_hot
      - missed (extracted core)
-     - 27 of 30 samples are error-free at tt and 16 of 30 at ss_hot. hyst's quasi-static T of 3.5 to 4.9 mV is under four times its own offset sigma of 1.31 mV, so many dies cannot hold a run at ss_hot. The Model sweeps page shows that hyst's own offset alone would predict 99.96 % and 91.34 %, so the rest of the mismatch takes a larger share. An offset trim at hyst's latch node is the next step.
+     - 28 of 30 samples are error-free at tt and 18 of 30 at ss_hot. hyst's quasi-static T of 3.6 to 4.5 mV is under four times its own offset sigma of 1.47 mV, so some dies cannot hold a run at ss_hot. The Model sweeps page shows that hyst's own offset alone would predict 99.8 % and 84 %, so the rest of the mismatch takes a larger share. The offset trim at hyst's latch node, the next step, is not built.
    * - Offset sigma, 30 samples
      - missed (extracted core)
-     - 3 of 30 samples at tt hold one state only, because hyst's own offset exceeds its threshold, so they have no midpoint. The other 27 give 6.93 mV sigma against 8 mV (offset bench).
+     - 3 of 30 samples at tt hold one state only, because hyst's own offset exceeds its threshold, so they have no midpoint. The other 27 give 5.5 mV sigma against 8 mV (offset bench).
    * - Quasi-static latch threshold T
      - missed (extracted core)
-     - 3.45 to 4.90 mV against 10 to 13 mV after three recorded attempts. Every stronger latch tried lost isolated bits at ss_hot, because it regenerated too slowly there.
+     - 3.61 to 4.53 mV against 10 to 13 mV after three recorded attempts. Every stronger latch tried lost isolated bits at ss_hot, because it regenerated too slowly there.
    * - Path delay match
      - missed (extracted core)
-     - hyst lags lin by 34 to 62 ps on the 100 mVp-p one-bit pulse (paths bench, worst ss_hot). The summer eye stays at 0.69 UI or more.
+     - hyst lags lin by 26 to 66 ps on the 100 mVp-p one-bit pulse (paths bench, worst ss_hot). The summer eye stays at 0.675 UI or more.
    * - Tail margin above V_DSsat
      - missed (extracted core)
-     - −146 mV at ss_hot, −97 mV at ss_cold and −43 mV at tt, all at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages lost delay, swing or bits.
+     - −146 mV at ss_hot, −97 mV at ss_cold and −42 mV at tt, all at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages lost delay, swing or bits.
    * - Tail current against design
      - missed (extracted core)
-     - The same mirror-stage tail carries about half its design current at the slow corners and 82 % at tt, and the buffer's gain-stage tails run 13 to 21 % high at ff_cold (oppoint bench).
+     - The same mirror-stage tail carries about half its design current at the slow corners and 82 % at tt, the buffer's gain-stage tails run 13 to 21 % high at ff_cold, and the vbn copy inside track_bias runs 21 to 34 % high at every corner (oppoint bench).
    * - Latch hold rule
      - missed (extracted core)
-     - The hold rule fails at every corner by 2.1 to 5.0 mV while the flip rule holds with 3.6 to 9.7 mV to spare, because T is far below the 10 mV that the hold rule needs (Latch margins page).
-   * - T tracking with the corner
-     - not built
-     - The gm3 tail is mirrored from the bench current like every tail, so T follows the corner only through sizing (0.1 mV at ff, 1.08 V and 125 °C against 4.4 mV at tt). No replica bias for it is built.
+     - The hold rule fails at every corner by 3.5 to 5.1 mV while the flip rule holds with 2.4 to 11.5 mV to spare, because T is far below the 10 mV that the hold rule needs (Latch margins page).
    * - Crossing ss with bcs passives, 1.08 V, 125 °C
-     - fails (extracted core, revision 0d6e79c)
-     - hyst holds no hysteresis, prbs5g gives 3 errors at rx_out and the run-length bench 54 (29 at the summer), and the buffer's duty-cycle error is 0.15 UI (Runs outside CI page).
-   * - Crossing ff, 1.08 V, 125 °C
-     - fails (extracted core, revision 0d6e79c)
-     - T falls to 0.12 mV and the run-length bench gives 13 errors at rx_out with none at the summer (Runs outside CI page).
+     - fails at rx_out (extracted core, revision 56a5a0f)
+     - The summer output is error-free in prbs5g and in the run-length bench, but rx_out reads 1 error in prbs5g and a 0.05 UI eye in the run-length bench, because the buffer's duty-cycle error is 0.15 UI there. hyst keeps a T of only 0.80 mV (Runs outside CI page).
    * - Extraction with one device a finger
      - open
      - Magic's netlist with one device a finger gave 2 errors and a 0.38 UI eye in prbs5g at tt, where the same netlist with its fingers merged gives none. The benches simulate the merged netlist, and the cause in the device model is not found.
    * - 8 Gb/s errors (stretch)
      - missed (extracted core)
-     - 12 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model gives 6 errors at 8 Gb/s on the tt block figures (Model sweeps page).
+     - 11 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model also fails at 8 Gb/s on the tt block figures (Model sweeps page).
    * - Sensitivity of 50 mVp-p (stretch)
      - missed (model)
-     - The model bench gives 63 mVp-p at tt (model, revision ab79563). It falls to 50 mVp-p only at 3 Gb/s (Model sweeps page).
+     - The model bench gives 61 mVp-p at tt. The model reaches 50 mVp-p only at 3 Gb/s and below, and at 5 Gb/s at −40 °C (Model sweeps page).
    * - Pre-amp bandwidth budget
      - missed (extracted core)
-     - 3.95 to 4.77 GHz against 5 GHz (preamp bench, worst ss_cold) after four recorded attempts. Wider stages or stages at higher gm/ID lost bandwidth or loaded the input node until the bench transmitter fell short at ss_hot.
+     - 3.94 to 4.77 GHz against 5 GHz (preamp bench, worst ss_cold) after four recorded attempts. Wider stages or stages at higher gm/ID lost bandwidth or loaded the input node until the bench transmitter fell short at ss_hot.
    * - Pre-amp pulse ratio budget
      - missed (extracted core)
-     - 0.454 to 0.480 against 0.5 (preamp bench, worst ss_cold). It follows the bandwidth.
+     - 0.450 to 0.479 against 0.5 (preamp bench, worst ss_cold). It follows the bandwidth.
    * - path_coupling settling budget
      - missed (extracted core)
-     - 40 to 54 ns against 50 ns (coupling bench, worst ss_cold). path_coupling follows the pre-amp's common mode, which moves while the 50 µA reference charges about 10 pF of tail gates.
+     - 40 to 55 ns against 50 ns (coupling bench, worst ss_cold). path_coupling follows the pre-amp's common mode, which moves while the 50 µA reference charges about 10 pF of tail gates.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of acrx was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second reading of the plan and the specification added two more cases (S1 and S2). Each finding below is stated with its failing case, its severity, the fix taken into the plan, and the run or test that covers it. A finding marked "not yet covered" has no run that shows it yet, and the part that will cover it is named.
+The plan of acrx was reviewed before design work by reviewers who had no part in it, working concrete cases through it. A second reading of the plan and the specification added two more cases (S1 and S2). Each finding below is stated with its failing case, its severity, the fix taken into the plan, and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of acrx was reviewed before design work by reviewers who had no part in
      - The hysteresis was budgeted against the pulse at the pins. The latch sees the pulse after the pre-amp, about half of the isolated peak for a one-bit pulse, and with fixed bench currents its threshold grows 1.6 to 2.3 times from tt to ss_hot, so errors appear at ss_hot and at 80 mVp-p.
      - high
      - The hold and flip conditions are written on P, the smallest pulse at the latch referred to the input, at every corner. The threshold T sits near 14 mV within 25% over the corners.
-     - The preamp bench prints P at every corner, the latch bench prints T. Tracking of T by a gm3 tail that follows gm1 is not built yet and stands in signoff/pending.
+     - The preamp bench prints P at every corner, the latch bench prints T. hyst's gm3 tail runs on the line of track_bias, which follows the loop gain's loss over the corners, and the startup bench (row gm3_line_startup) shows the line settled after power-up. The crossings are in Runs outside CI.
    * - R2
      - With P of 22 to 25 mV and 6.4 mV of offset sigma, the best T tolerates under 2 sigma, so 5 to 7% of dies fail at 100 mVp-p while CI, without mismatch in the prbs rows, shows nothing.
      - high
      - The offset target is 3 mV sigma with a first pair of about 5 um2, and an offset trim is the first mode to add.
-     - The offset row (30 samples). The 30-sample prbs5g yield run is not made yet and stands in signoff/pending.
+     - The offset row and the row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot. Both are still missed and stand in signoff/pending. The offset trim is not built.
    * - R3
      - A receiver stuck low fills the self-synchronising checker with zeros, which it predicts, so a dead die locks and passes. Stuck high never locks and raises no flag.
      - high
@@ -46,7 +46,7 @@ The plan of acrx was reviewed before design work by reviewers who had no part in
      - At wafer sort the bumps float, so the same injection capacitor gives 1.6 times the pulse of the assembled part, and a marginal die passes the screen.
      - medium
      - The screen is defined at wafer sort with floating pads, the injection capacitors are sized for 100 mVp-p there, and the selftest bench prints its injected amplitude. The assembled case is a listed case.
-     - The selftest bench prints vin_pp_mv at every corner. The assembled case is not run yet and stands in signoff/pending.
+     - The selftest bench prints vin_pp_mv and the injected P at every corner. The assembled case is run by ``make selftest-assembled`` and recorded in Runs outside CI.
    * - R8
      - The linear path's group delay of about 24 ps against up to 60 ps in the hysteresis path misses the 15 ps match by 31 ps.
      - medium
@@ -56,7 +56,7 @@ The plan of acrx was reviewed before design work by reviewers who had no part in
      - The flip condition left out noise. At ss_hot with P of 27 mV, T of 17.5 mV and 7.5 mV of offset the 2 mV of overdrive is met exactly, and a 4-sigma excursion of 0.5 mV rms noise removes it, so about 3e-5 of the weakest pulses are missed while no noiseless 127-bit transient shows it.
      - high
      - The flip condition carries seven times the input noise beside the 2 mV of overdrive, as the hold condition does. P, T and the offset are budgeted again on it, which leaves about 4 mV of offset room at the plan's figures.
-     - Not yet covered. The input noise comes from the .noise runs of the error model, which is not built yet, and the case stands in signoff/pending.
+     - The noise bench gives the input noise at every corner, and the model bench prints the flip margin with seven times that noise (flip_margin_mv). The margins at every corner are in Latch margins.
    * - S2
      - A receiver that makes errors while its bias settles after test_en sets err_flag by the lock time-out, then locks late. err_count covers only errors after lock, so the selftest figure read zero while the chip reported a failure, and fewer than 127 bits were checked.
      - high

@@ -148,12 +148,12 @@ These figures come from the model alone, on the block figures measured at tt at 
      - 0.000
      - 223
 
-The sensitivity is searched up to 500 mVp-p, so a rate that fails at 100 mVp-p still has one. The prbs8g bench gave 12 errors at 8 Gb/s at tt (extracted core, clean-clone CI run of revision a0e86d6), so the transistors fail there too.
+The sensitivity is searched up to 500 mVp-p, so a rate that fails at 100 mVp-p still has one. The prbs8g bench gave 11 errors at 8 Gb/s at tt (extracted core, clean-clone CI run of revision 9879f21), so the transistors fail there too.
 
 Yield over hyst's offset
 ------------------------
 
-An offset added at hyst's input alone (the model's latch, referred to the receiver input by the pre-amp's gain) was scanned from −10 to 10 mV in 0.25 mV steps with PRBS7 at 100 mVp-p, and each edge of the error-free range refined to 0.004 mV. The predicted untrimmed yield is the share of a normal offset of sigma 1.31 mV (hyst's own offset, latch_offset bench, extracted core, 30 samples at tt, clean-clone CI run of revision a0e86d6) that falls in that range. The same sigma is used at ss_hot, where it was not measured. The measured yield is the prbs5g run on 30 mismatch samples of the same CI run (extracted core).
+An offset added at hyst's input alone (the model's latch, referred to the receiver input by the pre-amp's gain) was scanned from −10 to 10 mV in 0.25 mV steps with PRBS7 at 100 mVp-p, and each edge of the error-free range refined to 0.004 mV. The predicted untrimmed yield is the share of a normal offset of sigma 1.47 mV (hyst's own offset, latch_offset bench, extracted core, 30 samples at tt, clean-clone CI run of revision 9879f21) that falls in that range. The same sigma is used at ss_hot, where it was not measured. The measured yield is the prbs5g run on 30 mismatch samples of the same CI run (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -166,16 +166,16 @@ An offset added at hyst's input alone (the model's latch, referred to the receiv
      - Sigma that would give the measured yield (mV)
    * - tt
      - -4.38 to 4.57
-     - 99.93 %
-     - 27 of 30
-     - 1.1e-06
-     - 2.72
+     - 99.76 %
+     - 28 of 30
+     - 0.0024
+     - 2.44
    * - ss_hot
      - -1.96 to 2.17
-     - 88.45 %
-     - 16 of 30
-     - 1.8e-06
-     - 2.84
+     - 83.96 %
+     - 18 of 30
+     - 0.0014
+     - 2.46
 
-The measured yield lies far below the prediction at both corners, so hyst's own offset does not explain the errors of the mismatch run. An offset at hyst of 2.7 to 2.8 mV sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, lin, the summer and the buffer), then acts like a further 2.4 to 2.5 mV sigma at hyst, more than hyst's own offset.
+The measured yield lies far below the prediction at both corners, so hyst's own offset does not explain the errors of the mismatch run. An offset at hyst of 2.4 to 2.5 mV sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, lin, the summer and the buffer), then acts like a further 1.9 to 2.0 mV sigma at hyst, more than hyst's own offset.
 

@@ -9,36 +9,38 @@ acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled 
           └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, every pair interleaved about one centroid and mirror-symmetric in its wiring, and the receiver benches simulate their extracted netlists.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, every pair interleaved about one centroid and mirror-symmetric in its wiring, and the receiver benches simulate their extracted netlists. A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision a0e86d6 (`.ci/run`, 16 min 14 s on 8 cores), which runs `signoff run` on signoff/acrx.toml and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input. The last line of `signoff run signoff/acrx.toml` is SIGNOFF OPEN, because the rows marked missed stand in signoff/pending. hyst, lin and summer each end in SIGNOFF PASS.
+The figures below come from the clean-clone CI run of revision 9879f21 (`.ci/run`, 17 min 52 s on 8 cores), which runs `signoff run` on signoff/acrx.toml and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input. The last line of `signoff run signoff/acrx.toml` is SIGNOFF OPEN, because the rows marked missed stand in signoff/pending. hyst, lin and summer each end in SIGNOFF PASS, and the three planted faults of signoff/acrx.toml are caught.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
 | PRBS7 errors at 5 Gb/s, typical | 0 | 0 | tt | met (extracted core) |
 | PRBS7 errors at 5 Gb/s, every corner | 0 | 0 | all | met (extracted core) |
-| Eye opening at the summer output | at least 0.55 UI | 0.686 UI | ss_hot | met (extracted core) |
-| Supply power at tt | at most 29 mW | 21.0 mW | tt | met (extracted core) |
+| Eye opening at the summer output | at least 0.55 UI | 0.675 UI | ss_hot | met (extracted core) |
+| Supply power at tt | at most 29 mW | 21.3 mW | tt | met (extracted core) |
 | Sensitivity at tt | at most 80 mVp-p | 65.1 mVp-p | tt | met (extracted core) |
-| Offset sigma, 30 samples | at most 8 mV | 3 of 30 samples hold one state only, 6.93 mV over the other 27 | tt | missed (extracted core) |
+| Offset sigma, 30 samples | at most 8 mV | 3 of 30 samples hold one state only, 5.5 mV over the other 27 | tt | missed (extracted core) |
 | Self-test errors, every corner | 0 | 0 | all | met (extracted core, RTL in d_cosim) |
 | Phase margin of the linear path | at least 60 degrees | 169 degrees | ss_cold | met (extracted core) |
-| Model against transistors | at most 0.1 UI | not built | | open |
+| Model against transistors, horizontal eye at 5 Gb/s | at most 0.1 UI | 0.012 UI | tt | met (model against extracted core) |
 | Test logic bench and reset | 0 failures, 0 unknown outputs | 0, 0 | | met (RTL) |
 | Flow violations and slack | 0, slack at least 0 | 0, setup 0.074 ns, hold 0.151 ns | slow and fast | met (routed layout) |
-| 8 Gb/s errors (stretch) | 0 | 12 | tt | missed (extracted core) |
+| 8 Gb/s errors (stretch) | 0 | 11 | tt | missed (extracted core) |
+| Model sensitivity at 5 Gb/s (stretch) | at most 50 mVp-p | 61 mVp-p | tt | missed (model) |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| PRBS7 on 30 mismatch samples at tt and ss_hot | 0 errors in every sample | 27 of 30 and 16 of 30 error-free | ss_hot | missed (extracted core) |
+| PRBS7 on 30 mismatch samples at tt and ss_hot | 0 errors in every sample | 28 of 30 and 18 of 30 error-free | ss_hot | missed (extracted core) |
 | Runs of up to 15 bits, every corner | 0 errors | 0 | all | met (extracted core) |
-| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.642 and 0.643 UI | ss_hot | met (extracted core) |
-| Quasi-static latch threshold T | 10 to 13 mV | 3.45 to 4.90 mV | ss_hot | missed (extracted core) |
-| Path delay match | within 15 ps | 33.8 to 62.3 ps | ss_hot | missed (extracted core) |
+| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.637 and 0.638 UI | ss_hot | met (extracted core) |
+| gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps | within 10% of settled | 2.6% | ss_hot | met (schematic) |
+| Quasi-static latch threshold T | 10 to 13 mV | 3.61 to 4.53 mV | ss_cold | missed (extracted core) |
+| Path delay match | within 15 ps | 25.6 to 65.5 ps | ss_hot | missed (extracted core) |
 | Tail margin above V_DSsat | at least 50 mV | −146 mV, at the buffer's mirror-stage tail | ss_hot | missed (extracted core) |
 | Tail current against design | within 10% | 49.8%, at the same tail | ss_cold | missed (extracted core) |
 
@@ -46,16 +48,16 @@ The same run gives these figures at each corner. The latency runs from the edge 
 
 | Corner | Supply, temperature | Summer eye (UI) | rx_out eye (UI) | Power (mW) | Latency (ps) | T (mV) | T_pulse (mV) | P (mV) | Input noise (mV rms) | Self-test amplitude (mVp-p) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 °C | 0.83 | 0.78 | 21.0 | 267 | 4.44 | 15.0 | 29.2 | 0.37 | 103.1 |
-| ss_hot | 1.08 V, 125 °C | 0.69 | 0.64 | 17.0 | 325 | 3.45 | 18.4 | 29.2 | 0.46 | 87.1 |
-| ss_cold | 1.08 V, −40 °C | 0.82 | 0.73 | 17.0 | 287 | 4.90 | 11.8 | 27.4 | 0.29 | 88.3 |
-| ff_cold | 1.32 V, −40 °C | 0.88 | 0.80 | 25.6 | 234 | 4.44 | 13.6 | 29.3 | 0.31 | 113.5 |
+| tt | 1.2 V, 27 °C | 0.82 | 0.79 | 21.3 | 266 | 4.22 | 14.5 | 29.2 | 0.37 | 103.1 |
+| ss_hot | 1.08 V, 125 °C | 0.68 | 0.64 | 17.3 | 327 | 3.82 | 19.1 | 29.2 | 0.46 | 87.1 |
+| ss_cold | 1.08 V, −40 °C | 0.82 | 0.74 | 17.2 | 281 | 3.61 | 9.5 | 27.4 | 0.28 | 88.3 |
+| ff_cold | 1.32 V, −40 °C | 0.88 | 0.81 | 26.0 | 235 | 4.53 | 13.5 | 29.3 | 0.31 | 113.5 |
 
-The slow corners use worst-case passives and the fast one best-case passives. The crossings of the ranges and the self-test with the pads held are recorded in Runs outside CI, and the latch's hold and flip margins in Latch margins, both in doc/. The latch's quasi-static threshold is far below the 10 mV that holding a run against its own offset needs, which is why the mismatch yield and the offset row miss. Every row that is not met stands in signoff/pending with its reason, together with every part of the specification not built yet, and CI prints that list after the sign-off.
+The slow corners use worst-case passives and the fast one best-case passives. The model bench fits the receiver model to block runs at tt and compares its summer eye with a transistor prbs5g run of its own, and Model sweeps in doc/ gives the model's sensitivity and bathtub over supply, temperature and rate. The crossings of the ranges and the self-test with the pads held are recorded in Runs outside CI, and the latch's hold and flip margins in Latch margins, all in doc/. The latch's quasi-static threshold is far below the 10 mV that holding a run against its own offset needs, which is why the mismatch yield and the offset row miss. Every row that is not met stands in signoff/pending with its reason, and CI prints that list after the sign-off.
 
 ## Getting started
 
-The project needs the tools of an open-source chip workstation on PATH: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, Verilator, OpenROAD with its flow scripts in FLOW_HOME, Magic and KLayout with the kit's PCells (PYTHON_EXE names a Python that has the klayout module), Python 3 with pytest and gdstk, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the tools of an open-source chip workstation on PATH: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, Verilator, OpenROAD with its flow scripts in FLOW_HOME, Magic and KLayout with the kit's PCells (PYTHON_EXE names a Python that has the klayout module), Python 3 with pytest, gdstk and numpy, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
 
@@ -71,7 +73,7 @@ To build everything from source and run every test and the whole sign-off, as CI
 make check
 ```
 
-`.ci/run` installs the Python packages that the build and the tests use (pytest and gdstk) and then runs `make check`.
+`.ci/run` installs the Python packages that the build and the tests use (pytest, gdstk and numpy) and then runs `make check`.
 
 ## Contents
 
@@ -84,6 +86,6 @@ make check
 | model | the Python receiver model that the model bench runs on block figures |
 | rtl | the self-test logic and its d_cosim wrapper |
 | flow | the OpenROAD flow script and constraints of the self-test logic |
-| tests | measurement, sizing and logic tests, synthetic cases and planted faults |
-| signoff | the sign-off configurations of the receiver and of each drawn cell, the crossings configuration, the locked limits and the pending list |
+| tests | measurement, sizing, model and logic tests, synthetic cases and planted faults |
+| signoff | the sign-off configurations of the receiver and of each drawn cell, the crossings and sweeps configurations, the locked limits and the pending list |
 | doc | the datasheet and its curves, the design review, design notes, the CI budget, the runs outside CI, the model sweeps, the latch margins and the layout views |
