@@ -7,6 +7,7 @@ from pathlib import Path
 
 import matplotlib
 from PIL import Image
+from PIL.PngImagePlugin import PngInfo
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -36,13 +37,20 @@ def say(message):
     print(f"curves: {message}", flush=True)
 
 
+def made_by():
+    """PNG text that names the generator, since the file is committed."""
+    info = PngInfo()
+    info.add_text("Software", "doc/curves.py, from the runs of make sweeps (make curves)")
+    return info
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
     # Reduce to a small palette, which keeps each file a few tens of kB
-    Image.open(path).convert("RGB").quantize(colors=COLOURS).save(path, optimize=True)
+    Image.open(path).convert("RGB").quantize(colors=COLOURS).save(path, optimize=True, pnginfo=made_by())
     size = path.stat().st_size
     if size > LIMIT_BYTES:
         sys.exit(f"curves: {path} is {size} bytes, over {LIMIT_BYTES}")
