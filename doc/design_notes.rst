@@ -421,7 +421,7 @@ path_coupling's bias resistors were sized for a 10 ns time constant with the two
 Mismatch yield below the hold rule's prediction at ss_hot
 ---------------------------------------------------------
 
-The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision 9879f21, with hyst's gm3 tail on the tracking line) reads T of 3.12 to 4.52 mV, b of 0.28 to 1.52 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.84 mV sigma, all referred to the receiver input. Only 3 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 27 of 30 error-free samples. prbs5g on 30 samples at ss_hot gives 18 in the clean-clone CI run of the same revision. The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Of the 12 failing samples, 3 are error-free at the summer output and lose 3 to 5 bits in the buffer, and 9 have errors at the summer output, 7 of them 12 bits or more. The mismatch that the latch bench and the model leave out (lin, the summer, the buffer, and the load that the other path puts on the paths' input) therefore costs more yield than hyst's own offset. This was not traced further, and the yield row stays missed.
+The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision 9879f21, with hyst's gm3 tail on the tracking line) reads T of 3.12 to 4.52 mV, b of 0.28 to 1.52 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.84 mV sigma, all referred to the receiver input. Only 3 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 27 of 30 error-free samples. prbs5g on 30 samples at ss_hot gives 18 in the clean-clone CI run of the same revision. The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Of the 12 failing samples, 3 are error-free at the summer output and lose 3 to 5 bits in the buffer, and 9 have errors at the summer output, 7 of them 12 bits or more. The mismatch that the latch bench and the model leave out (lin, the summer, the buffer, and the load that the other path puts on the paths' input) therefore costs more yield than hyst's own offset. The same prbs5g run was repeated at ss_hot for the first 17 samples with hyst's outputs and the paths' input saved as well (outside CI, revision ee7b24d, the receive control script given a longer save list and nothing else changed). It reproduced every sample's error count. In the 7 failing samples hyst made 22 to 64 flips where the data has 66 edges, while the paths' input averaged within 1.1 mV of zero. In sample 17, the worst, hyst sat low for 96% of the pattern and fell back after each upward flip, so inside the receiver that sample's latch holds one state only, although none of the 30 latch bench samples at ss_hot does. The cause of this difference between the receiver and the latch bench was not found, and the yield row stays missed.
 
 hyst's threshold sits where its loop gain barely exceeds unity. At tt the quasi-static threshold at the paths' input is about 17 mV, a sixth of the 96 mV that the gm3 tail current over gm1 would allow with a strong loop, so T moves steeply with anything that changes the loop gain. That gain is gm3·RL1 times gm2·RL3. With fixed tail currents it falls with the square of rppd's sheet resistance (about -19% with bcs passives) and with gm/ID at 125 °C, so the two crossings with hot transistors and bcs passives lose the hysteresis (T of 0.12 mV at ff_hot_low and 0 mV at ss_bcs on revision 3c910a9, Runs outside CI).
 
