@@ -445,3 +445,8 @@ kept line (595707d)                    4.22     3.82     3.61     4.53     1.57 
 
 The vbn row comes from the clean-clone CI run of revision a0e86d6 and from the crossings on revision 3c910a9. With the overdrive difference alone the run-length bench lost 136 bits at ff_hot_low (no edges at the summer, because hyst stayed latched), and with the replica 150 bits. With the replica prbs5g at ss_hot was error-free, but its summer eye fell to 0.534 UI against the 0.55 UI of eye_5g. The kept line mixes a 0.65 share of the tracking current with 16 uA from vbn. It holds T between 3.61 and 4.53 mV at the four corners, and the run-length bench reads 0 errors at ff_hot_low (rx_out eye 0.69 UI) and at ss_bcs (summer eye 0.84 UI). At ss_bcs the eye at rx_out is only 0.05 UI, which is the buffer's duty-cycle error at that crossing. prbs5g and the run-length bench stay error-free at the four corners, with summer eyes of 0.673 UI or more and rx_out eyes of 0.637 UI or more (worst ss_hot), and the receiver draws 21.33 mW at tt, 0.3 mW more than with vbn. track_bias's vbn copy (M1) has its drain on the PMOS diode, 0.53 to 0.85 V above vss, so it carries 60 to 67 uA instead of 50 uA (oppoint bench, every corner, +34% at ff_cold). The line was tuned with this error in place, and a replica device over M1, like the one over the line diode, is the next step for that row. prbs5g on 30 fixed-seed mismatch samples is error-free in 28 of 30 at tt and 18 of 30 at ss_hot (21 of 30 at the summer output), against 27 and 16 on vbn.
 >>>>>>> gm3
+
+Input pulse decays slower than the termination's sizing
+-------------------------------------------------------
+
+rx_input's termination is sized for a 70 ps decay on an estimated 105 fF at each input node. The input_edge run of the model bench reads a decay of 86 ps at tt (clean-clone CI run of revision 9879f21, schematic of rx_input), which the model takes as 49 fF at the input node besides the 80 fF coupling capacitor. The estimate leaves out the pad side of the coupling capacitor. In the benches each pad carries 30 fF of bump capacitance behind the transmitter's attenuator of about 950 ohm, so the pad does not stay at AC ground during the pulse. The termination was kept, because the one-bit pulse that reaches the latch (P) is set by the pre-amp's bandwidth far more than by this decay, and a longer decay only widens the pulse.
