@@ -449,4 +449,4 @@ The vbn row comes from the clean-clone CI run of revision a0e86d6 and from the c
 Input pulse decays slower than the termination's sizing
 -------------------------------------------------------
 
-rx_input's termination is sized for a 70 ps decay on an estimated 105 fF at each input node. The input_edge run of the model bench reads a decay of 86 ps at tt (clean-clone CI run of revision 9879f21, schematic of rx_input), which the model takes as 49 fF at the input node besides the 80 fF coupling capacitor. The estimate leaves out the pad side of the coupling capacitor. In the benches each pad carries 30 fF of bump capacitance behind the transmitter's attenuator of about 950 ohm, so the pad does not stay at AC ground during the pulse. The termination was kept, because the one-bit pulse that reaches the latch (P) is set by the pre-amp's bandwidth far more than by this decay, and a longer decay only widens the pulse.
+rx_input's termination is sized for a 70 ps decay on an estimated 105 fF at each input node. The input_edge run of the model bench reads a decay of 86 ps at tt (clean-clone CI run of revision 9879f21, schematic of rx_input), which the model takes as 49 fF at the input node besides the 80 fF coupling capacitor. The estimate leaves out the pad side of the coupling capacitor. In the benches each pad carries 30 fF of bump capacitance behind the transmitter's attenuator of about 950 ohm, so the pad does not stay at AC ground during the pulse. The termination was kept, because the one-bit pulse that reaches the latch (P) is set by the pre-amp's bandwidth far more than by this decay, and the longer decay leaves about 10% of a pulse one bit (200 ps) later, against 6% for 70 ps.
