@@ -61,9 +61,9 @@ def main():
     print("Latch margins")
     print("=============")
     print()
-    print(f"The latch holds a run only if T − |V_os| − b exceeds {NOISE_SIGMAS} times the input noise, and it flips on the"
-          f" weakest pulse only if T_pulse + |V_os| plus {NOISE_SIGMAS} times the noise stays below P. The table gives both"
-          f" margins at each corner with |V_os| taken as {OFFSET_SIGMAS} times hyst's own offset sigma at tt"
+    print(f"The latch holds a run only if T − \\|V_os\\| − b exceeds {NOISE_SIGMAS} times the input noise, and it flips on the"
+          f" weakest pulse only if T_pulse + \\|V_os\\| plus {NOISE_SIGMAS} times the noise stays below P. The table gives both"
+          f" margins at each corner with \\|V_os\\| taken as {OFFSET_SIGMAS} times hyst's own offset sigma at tt"
           f" ({sigma:.2f} mV from {len(offsets)} samples of the latch_offset bench). A negative margin is a rule that fails."
           f" Every figure is referred to the receiver input and comes from {run}, with hyst, lin and summer extracted.")
     print()

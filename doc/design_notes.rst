@@ -102,8 +102,10 @@ Pre-amp bandwidth against tail headroom
 
 With path_coupling on stage 3, the first pre-amp gives 8.7 dB and 4.43 GHz at ss_hot (preamp bench, schematic), and its tails keep only 16 mV above V_DSsat there. A vbn tail needs about 200 mV of V_DS at ss_hot before its margin even starts, so the pair's V_GS must fall. A higher gm/ID lowers V_GS but also the fT, and the wider pair loads the stage before it. Neutralisation does not help at a stage gain near 1.5, because the cross-coupled capacitor costs the output as much as it saves the input. The attempts are listed below (ss_hot, schematic).
 
-=====================================  ======  ==========  =====  =================  ================Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
-=====================================  ======  ==========  =====  =================  ================first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
+=====================================  ======  ==========  =====  =================  =======================
+Pre-amp stage                          Gain    Bandwidth   P      Stage-1 margin     prbs5g at ss_hot
+=====================================  ======  ==========  =====  =================  =======================
+first cut, gm/ID 8.5, 1.2 mA, 0.2 V    8.7 dB  4.43 GHz    0.489  16 mV              1 error at rx_out
 gm/ID 10.5, 1.2 mA, 0.2 V              14.4    2.77        0.351  84                 not run
 gm/ID 9.6, 2.4 mA, 0.17 V              10.2    4.76        0.471  51                 transmitter short
 gm/ID 9.8, 1.2 mA, 0.18 V              11.2    3.68        0.431  51                 3 errors, rseries 174
@@ -407,21 +409,8 @@ Latch bench read device parameters that extraction renames
 
 The first whole sign-off with hyst, lin and summer extracted left the rows latch_threshold and path_delay_match unmeasured, because the latch bench also read each tail's V_DSsat from device parameters such as ``@n.xhyst.xm7.nsg13_lv_nmos[vdss]``, and the extracted cells name their devices differently. The latch bench now reads only nets, and the tails are left to the operating-point bench, whose probe devices sit in the bench itself.
 
-<<<<<<< HEAD
-Linear path moves the crossings, not their spread, at tt
---------------------------------------------------------
-
-With lin wired into the summer with its outputs swapped, so that its pulses subtract from the latch level, prbs5g at tt still gave no error and a summer eye of 0.831 UI against 0.832 UI as wired. Only the latency changed, from 267 to 306 ps (schematic with hyst, lin and summer extracted, revision ecee5c0). hyst's flip sets every crossing, and lin's pulse shifts each crossing by about the same time, so at tt the linear path changes the latency and not the eye. The receiver model agrees, since halving or doubling lin's weight in it moves the summer eye by under 0.02 UI at tt. The weight was left as it is, because the slow corners, where the latch is slowest, were not run with lin swapped.
-
-Coupling time constant read from the common-mode path
------------------------------------------------------
-
-path_coupling's bias resistors were sized for a 10 ns time constant with the two centre-tap resistors counted in series. That holds for the common mode only. For a differential pulse the centre tap is a virtual ground, and the passives run of the model bench reads 19.8 kohm and 302 fF for R1 and C1 at tt, which give 5.98 ns, and about 6.6 ns with the paths' 33 fF of input added (schematic of path_coupling, model bench at tt on revision 9fa21b6). The resistors were kept. A pulse of about 100 ps sees the same divider with either time constant, and the kick b of each flip decays with the differential time constant, so the shorter one helps the hold rule. Power-up settling follows the common-mode time constant of 10 ns. size.py now states both time constants.
-
-Mismatch yield below the hold rule's prediction at ss_hot
----------------------------------------------------------
-
-The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision 9879f21, with hyst's gm3 tail on the tracking line) reads T of 3.12 to 4.52 mV, b of 0.28 to 1.52 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.84 mV sigma, all referred to the receiver input. Only 3 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 27 of 30 error-free samples. prbs5g on 30 samples at ss_hot gives 18 in the clean-clone CI run of the same revision. The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Of the 12 failing samples, 3 are error-free at the summer output and lose 3 to 5 bits in the buffer, and 9 have errors at the summer output, 7 of them 12 bits or more. The mismatch that the latch bench and the model leave out (lin, the summer, the buffer, and the load that the other path puts on the paths' input) therefore costs more yield than hyst's own offset. The same prbs5g run was repeated at ss_hot for the first 17 samples with hyst's outputs and the paths' input saved as well (outside CI, revision ee7b24d, the receive control script given a longer save list and nothing else changed). It reproduced every sample's error count. In the 7 failing samples hyst made 22 to 64 flips where the data has 66 edges, while the paths' input averaged within 1.1 mV of zero. In sample 17, the worst, hyst sat low for 96% of the pattern and fell back after each upward flip, so inside the receiver that sample's latch holds one state only, although none of the 30 latch bench samples at ss_hot does. The cause of this difference between the receiver and the latch bench was not found, and the yield row stays missed.
+gm3 tail on a tracking bias
+---------------------------
 
 hyst's threshold sits where its loop gain barely exceeds unity. At tt the quasi-static threshold at the paths' input is about 17 mV, a sixth of the 96 mV that the gm3 tail current over gm1 would allow with a strong loop, so T moves steeply with anything that changes the loop gain. That gain is gm3·RL1 times gm2·RL3. With fixed tail currents it falls with the square of rppd's sheet resistance (about -19% with bcs passives) and with gm/ID at 125 °C, so the two crossings with hot transistors and bcs passives lose the hysteresis (T of 0.12 mV at ff_hot_low and 0 mV at ss_bcs on revision 3c910a9, Runs outside CI).
 
@@ -444,7 +433,21 @@ kept line (595707d)                    4.22     3.82     3.61     4.53     1.57 
 =====================================  =======  =======  =======  =======  ==========  =======
 
 The vbn row comes from the clean-clone CI run of revision a0e86d6 and from the crossings on revision 3c910a9. With the overdrive difference alone the run-length bench lost 136 bits at ff_hot_low (no edges at the summer, because hyst stayed latched), and with the replica 150 bits. With the replica prbs5g at ss_hot was error-free, but its summer eye fell to 0.534 UI against the 0.55 UI of eye_5g. The kept line mixes a 0.65 share of the tracking current with 16 uA from vbn. It holds T between 3.61 and 4.53 mV at the four corners, and the run-length bench reads 0 errors at ff_hot_low (rx_out eye 0.69 UI) and at ss_bcs (summer eye 0.84 UI). At ss_bcs the eye at rx_out is only 0.05 UI, which is the buffer's duty-cycle error at that crossing. prbs5g and the run-length bench stay error-free at the four corners, with summer eyes of 0.673 UI or more and rx_out eyes of 0.637 UI or more (worst ss_hot), and the receiver draws 21.33 mW at tt, 0.3 mW more than with vbn. track_bias's vbn copy (M1) has its drain on the PMOS diode, 0.53 to 0.85 V above vss, so it carries 60 to 67 uA instead of 50 uA (oppoint bench, every corner, +34% at ff_cold). The line was tuned with this error in place, and a replica device over M1, like the one over the line diode, is the next step for that row. prbs5g on 30 fixed-seed mismatch samples is error-free in 28 of 30 at tt and 18 of 30 at ss_hot (21 of 30 at the summer output), against 27 and 16 on vbn.
->>>>>>> gm3
+
+Linear path moves the crossings, not their spread, at tt
+--------------------------------------------------------
+
+With lin wired into the summer with its outputs swapped, so that its pulses subtract from the latch level, prbs5g at tt still gave no error and a summer eye of 0.831 UI against 0.832 UI as wired. Only the latency changed, from 267 to 306 ps (schematic with hyst, lin and summer extracted, revision ecee5c0). hyst's flip sets every crossing, and lin's pulse shifts each crossing by about the same time, so at tt the linear path changes the latency and not the eye. The receiver model agrees, since halving or doubling lin's weight in it moves the summer eye by under 0.02 UI at tt. The weight was left as it is, because the slow corners, where the latch is slowest, were not run with lin swapped.
+
+Coupling time constant read from the common-mode path
+-----------------------------------------------------
+
+path_coupling's bias resistors were sized for a 10 ns time constant with the two centre-tap resistors counted in series. That holds for the common mode only. For a differential pulse the centre tap is a virtual ground, and the passives run of the model bench reads 19.8 kohm and 302 fF for R1 and C1 at tt, which give 5.98 ns, and about 6.6 ns with the paths' 33 fF of input added (schematic of path_coupling, model bench at tt on revision 9fa21b6). The resistors were kept. A pulse of about 100 ps sees the same divider with either time constant, and the kick b of each flip decays with the differential time constant, so the shorter one helps the hold rule. Power-up settling follows the common-mode time constant of 10 ns. size.py now states both time constants.
+
+Mismatch yield below the hold rule's prediction at ss_hot
+---------------------------------------------------------
+
+The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision 9879f21, with hyst's gm3 tail on the tracking line) reads T of 3.12 to 4.52 mV, b of 0.28 to 1.52 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.84 mV sigma, all referred to the receiver input. Only 3 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 27 of 30 error-free samples. prbs5g on 30 samples at ss_hot gives 18 in the clean-clone CI run of the same revision. The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Of the 12 failing samples, 3 are error-free at the summer output and lose 3 to 5 bits in the buffer, and 9 have errors at the summer output, 7 of them 12 bits or more. The mismatch that the latch bench and the model leave out (lin, the summer, the buffer, and the load that the other path puts on the paths' input) therefore costs more yield than hyst's own offset. The same prbs5g run was repeated at ss_hot for the first 17 samples with hyst's outputs and the paths' input saved as well (outside CI, revision ee7b24d, the receive control script given a longer save list and nothing else changed). It reproduced every sample's error count. In the 7 failing samples hyst made 22 to 64 flips where the data has 66 edges, while the paths' input averaged within 1.1 mV of zero. In sample 17, the worst, hyst sat low for 96% of the pattern and fell back after each upward flip, so inside the receiver that sample's latch holds one state only, although none of the 30 latch bench samples at ss_hot does. The cause of this difference between the receiver and the latch bench was not found, and the yield row stays missed.
 
 Input pulse decays slower than the termination's sizing
 -------------------------------------------------------
