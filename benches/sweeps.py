@@ -263,12 +263,12 @@ def conclusion(yields):
         return "The model made errors at zero offset, so no yield was predicted."
     if all(result[4] < 0.01 for result in found.values()):
         sigmas = sorted(result[5] for result in found.values())
-        others = [math.sqrt(max(sigma ** 2 - OFFSET_SIGMA_MV ** 2, 0.0)) for sigma in sigmas]
-        return (f"The measured yield lies far below the prediction at both corners, so hyst's own offset does not "
-                f"explain the errors of the mismatch run. An offset at hyst of {sigmas[0]:.1f} to {sigmas[-1]:.1f} mV "
-                f"sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, "
-                f"lin, the summer and the buffer), then acts like a further {others[0]:.1f} to {others[-1]:.1f} mV "
-                f"sigma at hyst, more than hyst's own offset.")
+        return (f"The measured yield lies far below the prediction at both corners. An offset at hyst of "
+                f"{sigmas[0]:.1f} to {sigmas[-1]:.1f} mV sigma would give the measured counts, against the "
+                f"{OFFSET_SIGMA_MV} mV that the latch_offset bench reads over its {SAMPLES} seeds. Taken die by die "
+                f"inside the receiver, hyst's own offset and this error-free range account for the yield, so the "
+                f"shortfall lies in a sigma read from too few seeds (design notes, Hyst inside the receiver against "
+                f"the latch bench).")
     if all(result[4] >= 0.05 for result in found.values()):
         return "The measured yield is consistent with the prediction at every corner."
     return "The measured yield matches the prediction at some corners and falls far below it at others."

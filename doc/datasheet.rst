@@ -424,7 +424,7 @@ Each item below is not met or still open, and stands in the project's pending li
      - Reason
    * - PRBS7 on 30 mismatch samples at tt and ss_hot
      - missed (extracted core)
-     - 28 of 30 samples are error-free at tt and 18 of 30 at ss_hot. hyst's quasi-static T of 3.6 to 4.5 mV is under four times its own offset sigma of 1.47 mV, so some dies cannot hold a run at ss_hot. The Model sweeps page shows that hyst's own offset alone would predict 99.8 % and 84 %, so the rest of the mismatch takes a larger share. The offset trim at hyst's latch node, the next step, is not built.
+     - 28 of 30 samples are error-free at tt and 18 of 30 at ss_hot. hyst's quasi-static T of 3.0 to 4.9 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there. Die by die, that offset accounts for the failing samples (design notes). A longer input and output pair against the length mismatch and an offset trim at hyst's latch node are the next steps, and neither is built.
    * - Offset sigma, 30 samples
      - missed (extracted core)
      - 3 of 30 samples at tt hold one state only, because hyst's own offset exceeds its threshold, so they have no midpoint. The other 27 give 5.5 mV sigma against 8 mV (offset bench).

@@ -447,7 +447,31 @@ path_coupling's bias resistors were sized for a 10 ns time constant with the two
 Mismatch yield below the hold rule's prediction at ss_hot
 ---------------------------------------------------------
 
-The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision 9879f21, with hyst's gm3 tail on the tracking line) reads T of 3.12 to 4.52 mV, b of 0.28 to 1.52 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.84 mV sigma, all referred to the receiver input. Only 3 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 27 of 30 error-free samples. prbs5g on 30 samples at ss_hot gives 18 in the clean-clone CI run of the same revision. The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Of the 12 failing samples, 3 are error-free at the summer output and lose 3 to 5 bits in the buffer, and 9 have errors at the summer output, 7 of them 12 bits or more. The mismatch that the latch bench and the model leave out (lin, the summer, the buffer, and the load that the other path puts on the paths' input) therefore costs more yield than hyst's own offset. The same prbs5g run was repeated at ss_hot for the first 17 samples with hyst's outputs and the paths' input saved as well (outside CI, revision ee7b24d, the receive control script given a longer save list and nothing else changed). It reproduced every sample's error count. In the 7 failing samples hyst made 22 to 64 flips where the data has 66 edges, while the paths' input averaged within 1.1 mV of zero. In sample 17, the worst, hyst sat low for 96% of the pattern and fell back after each upward flip, so inside the receiver that sample's latch holds one state only, although none of the 30 latch bench samples at ss_hot does. The cause of this difference between the receiver and the latch bench was not found, and the yield row stays missed.
+The latch bench on 30 fixed-seed mismatch samples at ss_hot (extracted core, revision 9879f21, with hyst's gm3 tail on the tracking line) reads T of 3.12 to 4.52 mV, b of 0.28 to 1.52 mV and hyst's offset, the midpoint of its quasi-static thresholds, of 1.84 mV sigma, all referred to the receiver input. Only 3 of those 30 samples have an offset larger than T less b, so the hold rule without noise predicts about 27 of 30 error-free samples. prbs5g on 30 samples at ss_hot gives 18 in the clean-clone CI run of the same revision. The receiver model, with an offset added at hyst alone, agrees with the hold rule (Model sweeps, yield over hyst's offset). Of the 12 failing samples, 3 are error-free at the summer output and lose 3 to 5 bits in the buffer, and 9 have errors at the summer output, 7 of them 12 bits or more. The same prbs5g run was repeated at ss_hot for the first 17 samples with hyst's outputs and the paths' input saved as well (outside CI, revision ee7b24d, the receive control script given a longer save list and nothing else changed). It reproduced every sample's error count. In the 7 failing samples hyst made 22 to 64 flips where the data has 66 edges, while the paths' input averaged within 1.1 mV of zero. In sample 17, the worst, hyst sat low for 96% of the pattern and fell back after each upward flip, so inside the receiver that sample's latch holds one state only, although none of the 30 latch bench samples at ss_hot does. The next note traces the difference to the set of dies that 30 seeds draw, not to the receiver.
+
+Hyst inside the receiver against the latch bench
+------------------------------------------------
+
+hyst's quasi-static window was measured inside the receiver on copies of the prbs5g decks at ss_hot (revision c85d682, hyst, lin and summer extracted, runs outside CI). Each copy keeps the run's header, seed and cells, so every device keeps its mismatch draw. The transmitter stays parked, a current through path_coupling's bias resistors sweeps the paths' input up and back down as in the latch bench, and a differential current into the input network gives the pre-amp's DC gain. The receiver and the latch bench read the same window for the same devices. Without mismatch both give a gain of 3.044, a vbt of 406.8 mV, T of 3.817 mV and a midpoint of 0, and 1 mV added at one gm1 gate moves the midpoint by -0.328 mV in both (copies of the prbs5g and latch_offset decks with the mismatch libraries removed, one with a source in series with the gate).
+
+The samples whose saved waveforms showed hyst holding one state have no window around zero inside the receiver. The figures are referred to the receiver input, and the errors come from prbs5g on 30 samples at ss_hot on the same revision.
+
+======  ======  ===========  ======  =============  ===============================
+Sample  T (mV)  Offset (mV)  Errors  At the summer  Window at the paths' input (mV)
+======  ======  ===========  ======  =============  ===============================
+17      4.29    5.57         47      57             3.9 to 30.2
+11      4.12    -5.76        26      55             -31.5 to -5.2
+13      3.56    3.90         26      33             1.0 to 23.1
+5       4.38    0.00         0       0              -13.4 to 13.4
+======  ======  ===========  ======  =============  ===============================
+
+The offset here is hyst's own. The pre-amp's offset stops at path_coupling (sample 17 has -9.06 mV at stage 3 and 7 nV at the paths' input at the operating point), and the bias lines, lin and the summer reach the window only through common-mode levels, which the runs without mismatch show to be equal in both benches. What differs is the set of dies. Over seeds 1 to 50 in the receiver the offset is 2.22 mV sigma, with 4 dies beyond T (11, 13, 17 and 32), and T runs from 2.96 to 4.88 mV. The latch_offset bench at ss_hot gives 1.84 mV sigma over its own seeds 1 to 30, 2.30 mV over seeds 31 to 63 and 2.10 mV over all 63, with 2 dies beyond T (33 and 47). With a sigma near 2.1 mV and T near 3.8 mV about 7% of dies have no window around zero, so a set of 30 without one, as in the latch bench, is not unusual.
+
+Taken die by die, hyst's offset explains the yield. The model's error-free range at ss_hot (-1.96 to 2.17 mV, Model sweeps, yield over hyst's offset) holds the in-situ offset of 18 of the 30 prbs5g dies, and 18 are error-free. It misclassifies 4, each within 0.35 mV of an edge: 3 and 20 (-2.29 and -2.24 mV) pass, while 9 and 19 (1.96 and 2.01 mV) lose 5 and 3 bits in the buffer with none at the summer. Every die with T less the offset's magnitude at 1.0 mV or less failed (6 of 6), every die above 2.6 mV passed (10 of 10), and 6 of the 14 between failed. The earlier reading, that mismatch outside hyst costs more yield than hyst's own offset, therefore does not hold. The shortfall comes from an offset sigma of 1.84 mV at ss_hot (and 1.47 mV from tt) that is too small. With 2.1 to 2.2 mV the model predicts 19 to 20 error-free dies of 30.
+
+Two runs on the receiver copy without mismatch show a term that the offset budget of gm1 left out. The kit draws each device's length with 2 nm sigma regardless of its area, and 1 nm more on one gm1 device moves the midpoint by -0.256 mV, or 1 nm on one gm2 device by -0.218 mV. At L of 0.13 um this gives about 0.72 mV sigma from gm1 and 0.62 mV from gm2, which no added width reduces. In sample 17 the gm1 pair differs by 7.5 mV in threshold and 5.2 nm in length.
+
+The fixes that follow are these. The offset sigma in the margins and in the yield prediction must come from more than 30 seeds at the corner where it is used, or from the in-situ sweep described here. For the circuit, hyst's offset must shrink against T, and a longer gm1 and gm2 is the step that reduces the length term. It was not tried, and it slows regeneration, so T_pulse at ss_hot must be checked with it. A run that turned mismatch off outside hyst in the receiver copy is void, because it changed the draws of hyst's own devices. Noise, b inside the receiver and the flip rule were not measured here.
 
 Input pulse decays slower than the termination's sizing
 -------------------------------------------------------

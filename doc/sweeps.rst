@@ -177,5 +177,5 @@ An offset added at hyst's input alone (the model's latch, referred to the receiv
      - 0.0014
      - 2.46
 
-The measured yield lies far below the prediction at both corners, so hyst's own offset does not explain the errors of the mismatch run. An offset at hyst of 2.4 to 2.5 mV sigma would give the measured counts. The rest of the mismatch, which the model leaves out (T itself, lin, the summer and the buffer), then acts like a further 1.9 to 2.0 mV sigma at hyst, more than hyst's own offset.
+The measured yield lies far below the prediction at both corners. An offset at hyst of 2.4 to 2.5 mV sigma would give the measured counts, against the 1.47 mV that the latch_offset bench reads over its 30 seeds. Taken die by die inside the receiver, hyst's own offset and this error-free range account for the yield, so the shortfall lies in a sigma read from too few seeds (design notes, Hyst inside the receiver against the latch bench).
 
