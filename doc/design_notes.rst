@@ -477,3 +477,27 @@ Input pulse decays slower than the termination's sizing
 -------------------------------------------------------
 
 rx_input's termination is sized for a 70 ps decay on an estimated 105 fF at each input node. The input_edge run of the model bench reads a decay of 86 ps at tt (clean-clone CI run of revision 9879f21, schematic of rx_input), which the model takes as 49 fF at the input node besides the 80 fF coupling capacitor. The estimate leaves out the pad side of the coupling capacitor. In the benches each pad carries 30 fF of bump capacitance behind the transmitter's attenuator of about 950 ohm, so the pad does not stay at AC ground during the pulse. The termination was kept, because the one-bit pulse that reaches the latch (P) is set by the pre-amp's bandwidth far more than by this decay, and the longer decay leaves about 10% of a pulse one bit (200 ps) later, against 6% for 70 ps.
+
+Longer latch pairs against the length mismatch
+----------------------------------------------
+
+The kit's length mismatch does not fall with area, so hyst's gm1 (M1, M2) and gm2 (M5, M6) pairs were lengthened from 0.13 to 0.2 um at the same gm/ID of 9 and the same currents. The gm/ID tables give 12.88 um in 8 fingers for gm1 (was 10.74 um) and 25.76 um in 14 fingers for gm2 (was 21.48 um). gm3 stays at 0.13 um, and lin keeps every size, because each pair has a row of its own in the shared floor plan. hyst passes its own sign-off with the new rows (area 2593 um²). If the length term scales as 1/L, it should fall to about 0.47 mV sigma from gm1 and 0.40 mV from gm2, which was not measured.
+
+The attempt failed at the second step, prbs5g at ss_hot without mismatch, so neither the yield nor the other corners were run. The figures below come from the latch and prbs5g benches at ss_hot without mismatch (hyst, lin and summer extracted, runs outside CI). T, T_pulse and P are referred to the receiver input. The 0.13 um column is revision e3df69d, which repeats the clean-clone CI run of revision 9879f21 (T 3.82 mV, T_pulse 19.1 mV, summer eye 0.675 UI and rx_out eye 0.637 UI at ss_hot).
+
+=============================  ===========  =========  ==============
+Figure at ss_hot               Bench        L 0.13 um  L 0.2 um
+                                            (e3df69d)  (09fd740)
+=============================  ===========  =========  ==============
+T (mV)                         latch        3.82       3.89
+T_pulse (mV)                   latch        19.14      24.06
+P (mV)                         latch        29.21      28.12
+Delay (ps)                     latch        92.1       139.1
+Errors, rx_out and summer      prbs5g       0 and 0    1 and 1
+Summer eye (UI)                prbs5g       0.675      0 (bit error)
+rx_out eye (UI)                prbs5g       0.637      0 (bit error)
+Latency (ps)                   prbs5g       327        342
+Power (mW)                     prbs5g       17.30      17.36
+=============================  ===========  =========  ==============
+
+The longer pairs slow hyst's flip. The margin between P and T_pulse falls from 10.1 to 4.1 mV, and the latch bench's delay rises by 47 ps. In prbs5g every sent edge still gets its crossing at the summer output, but the crossings spread over 188 ps about their edges instead of about 65 ps. The latest one, into a run of four ones that follows alternating bits, is sampled on the wrong side, so the summer output and rx_out each lose that bit. The added gate area of gm1 on the paths' input and of gm2 on the latch nodes is the likely cause of the lower P and the slower regeneration. The change does not meet prbs5g at ss_hot, so it cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). A longer gm1 alone, which carries the larger length term and leaves gm2's load on the latch nodes as it is, was not tried.
