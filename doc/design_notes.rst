@@ -501,3 +501,31 @@ Power (mW)                     prbs5g       17.30      17.36
 =============================  ===========  =========  ==============
 
 The longer pairs slow hyst's flip. The margin between P and T_pulse falls from 10.1 to 4.1 mV, and the latch bench's delay rises by 47 ps. In prbs5g every sent edge still gets its crossing at the summer output, but the crossings spread over 188 ps about their edges instead of about 65 ps. The latest one, into a run of four ones that follows alternating bits, is sampled on the wrong side, so the summer output and rx_out each lose that bit. The added gate area of gm1 on the paths' input and of gm2 on the latch nodes is the likely cause of the lower P and the slower regeneration. The change does not meet prbs5g at ss_hot, so it cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). A longer gm1 alone, which carries the larger length term and leaves gm2's load on the latch nodes as it is, was not tried.
+
+Longer input pair alone at 0.16 um
+----------------------------------
+
+hyst's gm1 pair (M1, M2) was lengthened from 0.13 to 0.16 um at the same gm/ID of 9 and the same 0.60 mA, to reduce the length term while gm2's load on the latch nodes stays as it is. The gm/ID tables, which now hold a sweep at 0.16 um, give 11.64 um in 6 fingers (was 10.74 um). gm2, gm3 and every size in lin are unchanged. hyst passes its own sign-off with the new pair (area 2599.2 um², revision 4f7e885). If the length term scales as 1/L, gm1's share should fall from about 0.72 to 0.59 mV sigma, which was not measured.
+
+The figures below come from the latch and prbs5g benches at ss_hot (hyst, lin and summer extracted, runs outside CI). T, T_pulse and P are referred to the receiver input. The 0.13 um column is the clean-clone CI run of revision 9879f21, except for the delay, latency and power, which come from revision e3df69d (Longer latch pairs against the length mismatch).
+
+==============================  =================  =========  =========
+Figure at ss_hot                Bench              L 0.13 um  L 0.16 um
+                                                   (9879f21)  (4f7e885)
+==============================  =================  =========  =========
+T (mV)                          latch              3.82       3.82
+T_pulse (mV)                    latch              19.14      19.37
+P (mV)                          latch              29.21      28.72
+Delay (ps)                      latch              92.1       96.4
+Errors, rx_out and summer       prbs5g             0 and 0    0 and 0
+Summer eye (UI)                 prbs5g             0.675      0.659
+rx_out eye (UI)                 prbs5g             0.637      0.632
+Latency (ps)                    prbs5g             327        330
+Power (mW)                      prbs5g             17.30      17.31
+Error-free dies, rx_out         prbs5g, 30 dies    18         16
+Error-free dies, summer output  prbs5g, 30 dies    21         22
+==============================  =================  =========  =========
+
+Without mismatch the shorter step costs little. T holds, the margin between P and T_pulse falls from 10.1 to 9.3 mV, the delay rises by 4 ps, and both eyes stay well above their limits. The latch bench's latch_threshold row stays missed, as before. On 30 mismatch samples at ss_hot, however, 16 dies are error-free at rx_out against 18. Eight dies have errors at the summer output (1 to 52 bits), and six lose 2 to 4 bits in the buffer alone (samples 1, 7, 10, 13, 17 and 29). A difference of two dies in 30 is within the spread of a 30-die set, so the run shows no gain rather than a proven loss. hyst's in-situ offset was not measured with the longer pair, and the dies were not compared one by one with the 0.13 um run.
+
+Because the yield at ss_hot did not improve, prbs5g, runs and latch at tt, ss_cold and ff_cold and the yield at tt were not run. The 0.16 um pair gives no reason to leave the 0.13 um pair, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21).
