@@ -529,3 +529,30 @@ Error-free dies, summer output  prbs5g, 30 dies    21         22
 Without mismatch the shorter step costs little. T holds, the margin between P and T_pulse falls from 10.1 to 9.3 mV, the delay rises by 4 ps, and both eyes stay well above their limits. The latch bench's latch_threshold row stays missed, as before. On 30 mismatch samples at ss_hot, however, 16 dies are error-free at rx_out against 18. Eight dies have errors at the summer output (1 to 52 bits), and six lose 2 to 4 bits in the buffer alone (samples 1, 7, 10, 13, 17 and 29). A difference of two dies in 30 is within the spread of a 30-die set, so the run shows no gain rather than a proven loss. hyst's in-situ offset was not measured with the longer pair, and the dies were not compared one by one with the 0.13 um run.
 
 Because the yield at ss_hot did not improve, prbs5g, runs and latch at tt, ss_cold and ff_cold and the yield at tt were not run. The 0.16 um pair gives no reason to leave the 0.13 um pair, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21).
+
+Longer input pair alone at 0.2 um
+---------------------------------
+
+hyst's gm1 pair (M1, M2) alone was lengthened from 0.13 to 0.2 um at the same gm/ID of 9 and 0.60 mA, which the gm/ID tables turn into 12.88 um in 8 fingers (was 10.74 um in 6). gm2, gm3 and lin keep every size, so gm2's load on the latch nodes is unchanged. hyst passes its own sign-off with the new pair (area 2592 um²).
+
+The attempt passed the latch bench and prbs5g at ss_hot without mismatch but did not improve the yield at ss_hot, so tt, ss_cold and ff_cold were not run. The figures below come from revision a51a802 with hyst, lin and summer extracted (runs outside CI). T, T_pulse and P are referred to the receiver input. The 0.13 um column is the clean-clone CI run of revision 9879f21, except for the delay, latency and power, which come from its repeat at revision e3df69d (Longer latch pairs against the length mismatch).
+
+=============================  ===========  =========  ==========
+Figure at ss_hot               Bench        L 0.13 um  L 0.2 um
+                                            (9879f21)  (a51a802)
+=============================  ===========  =========  ==========
+T (mV)                         latch        3.82       3.89
+T_pulse (mV)                   latch        19.1       19.92
+P (mV)                         latch        29.2       27.93
+Delay (ps)                     latch        92.1       104.5
+Errors, rx_out and summer      prbs5g       0 and 0    0 and 0
+Summer eye (UI)                prbs5g       0.675      0.621
+rx_out eye (UI)                prbs5g       0.637      0.634
+Latency (ps)                   prbs5g       327        335
+Power (mW)                     prbs5g       17.30      17.31
+Error-free samples of 30       yield_5g     18         11
+=============================  ===========  =========  ==========
+
+Without mismatch the longer gm1 costs less than the longer gm1 and gm2 together. The margin between P and T_pulse falls from 10.1 to 8.0 mV instead of 4.1 mV, and the delay rises by 12 ps instead of 47 ps. The summer eye still loses 0.054 UI at ss_hot.
+
+With mismatch, 11 of the 30 dies are error-free (samples 1, 12, 13, 14, 16, 21, 23, 25, 26, 27 and 29). To rule out a difference from the CI machine, the yield was run again on the unchanged tree (revision e33d560, outside CI). It reproduces 18 of 30 and the per-sample errors given in Hyst inside the receiver against the latch bench (sample 17 loses 47 bits, 11 and 13 lose 26). Note that the two sets of dies are not the same dies. The extracted hyst lists its devices in another order and with one more dummy, so a fixed seed gives each device a different draw. Sample 17, for example, loses 9 bits with the longer pair, and samples 3 to 8, 10 and 15, which were error-free, now fail. A drop from 18 to 11 between two independent sets of 30 dies is not conclusive by itself (two-sided Fisher test, p of 0.12), but the change shows no gain, and its lower P and slower flip at ss_hot go against it. The change cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). The length term of gm1 was not measured with the new pair, and hyst's offset inside the receiver was not read for the new dies.
