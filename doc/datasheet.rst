@@ -424,7 +424,7 @@ Each item below is not met or still open, and stands in the project's pending li
      - Reason
    * - PRBS7 on 30 mismatch samples at tt and ss_hot
      - missed (extracted core)
-     - 28 of 30 samples are error-free at tt and 18 of 30 at ss_hot. hyst's quasi-static T of 3.0 to 4.9 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there. Die by die, that offset accounts for the failing samples (design notes). Longer input and output pairs against the length mismatch lost a bit at ss_hot and were not kept. A longer input pair alone and an offset trim at hyst's latch node are the next steps, and neither is built.
+     - 28 of 30 samples are error-free at tt and 18 of 30 at ss_hot. hyst's quasi-static T of 3.0 to 4.9 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there. Die by die, that offset accounts for the failing samples (design notes). Three attempts with longer input and output pairs against the length mismatch did not raise the yield and were not kept (design notes). An offset trim at hyst's latch node is the next step, and it is not built.
    * - Offset sigma, 30 samples
      - missed (extracted core)
      - 3 of 30 samples at tt hold one state only, because hyst's own offset exceeds its threshold, so they have no midpoint. The other 27 give 5.5 mV sigma against 8 mV (offset bench).
