@@ -5,9 +5,14 @@ import statistics
 import sys
 from pathlib import Path
 
+# Put the project first, since benches/ holds a script named like the model package
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.margins import NOISE_SIGMAS, OFFSET_SIGMAS, flip_margin, hold_margin  # noqa: E402
+
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-OFFSET_SIGMAS = 3
-NOISE_SIGMAS = 7
+
+# The bench figures are already referred to the receiver input
+REFERRED_GAIN = 1.0
 
 
 def figures(log):
@@ -49,8 +54,8 @@ def main():
         peak = figure(folder, "latch", corner, "p_mv")
         baseline = figure(folder, "latch", corner, "baseline_mv")
         noise = figure(folder, "noise", corner, "noise_mv")
-        hold = threshold - OFFSET_SIGMAS * sigma - abs(baseline) - NOISE_SIGMAS * noise
-        flip = peak - pulse - OFFSET_SIGMAS * sigma - NOISE_SIGMAS * noise
+        hold = hold_margin(threshold, baseline, REFERRED_GAIN, sigma, noise)
+        flip = flip_margin([peak], pulse, REFERRED_GAIN, sigma, noise)
         rows.append([corner, threshold, pulse, peak, baseline, noise, hold, flip])
         print(f"margins: {corner} hold {hold:.2f} mV, flip {flip:.2f} mV", file=sys.stderr)
 
