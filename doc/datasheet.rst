@@ -447,8 +447,8 @@ Each item below is not met or still open, and stands in the project's pending li
      - fails at rx_out (extracted core, revision 56a5a0f)
      - The summer output is error-free in prbs5g and in the run-length bench, but rx_out reads 1 error in prbs5g and a 0.05 UI eye in the run-length bench, because the buffer's duty-cycle error is 0.15 UI there. hyst keeps a T of only 0.80 mV (Runs outside CI page).
    * - Extraction with one device a finger
-     - open
-     - Magic's netlist with one device a finger gave 2 errors and a 0.38 UI eye in prbs5g at tt, where the same netlist with its fingers merged gives none. The benches simulate the merged netlist, and the cause in the device model is not found.
+     - fails at ss_hot (per-finger netlists, revision 9e21251)
+     - Magic's netlists of one device a finger give 0 errors at tt and 1 error at ss_hot in prbs5g, where the merged netlists that the benches simulate give none. The kit's card divides the outer fringe capacitance of a device by its number of fingers, so the split form carries about 10.6 fF more at each latch node (Runs outside CI page).
    * - 8 Gb/s errors (stretch)
      - missed (extracted core)
      - 11 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model also fails at 8 Gb/s on the tt block figures (Model sweeps page).

@@ -251,7 +251,11 @@ prbs5g at ss_hot makes 33 errors with no eye when hyst, lin and summer are extra
 Per-finger extracted devices run slower than merged ones
 --------------------------------------------------------
 
-Magic writes every finger of a drawn device as a device of its own, so the extracted hyst, lin and summer hold about 700 MOS instances against 24 in their schematics. With them, prbs5g at tt took about six times as long and gave 2 errors at rx_out with a summer eye of 0.38 UI, while the same extracted netlist with the parallel fingers of each device merged into one device (ng fingers, junctions summed, every extracted capacitor kept) gave 0 errors and 0.78 UI. A standalone run of the extracted hyst with a 100 mV differential step showed the same split with every capacitor removed (output crossing at 222 ps per-finger against 195 ps merged, tt), so the difference comes from the device model and not from the wiring. Its cause within the kit's PSP model was not found. The receiver benches simulate the merged netlist, which layout/merge_fingers.py writes from Magic's, because it matches the schematic's own form of a multi-finger device. The per-finger figures stand in the pending list.
+Magic writes every finger of a drawn device as a device of its own, so the extracted hyst, lin and summer hold about 700 MOS instances against 24 in their schematics. With them, prbs5g at tt took about six times as long and gave 2 errors at rx_out with a summer eye of 0.38 UI, while the same extracted netlist with the parallel fingers of each device merged into one device (ng fingers, junctions summed, every extracted capacitor kept) gave 0 errors and 0.78 UI. A standalone run of the extracted hyst with a 100 mV differential step showed the same split with every capacitor removed (output crossing at 222 ps per-finger against 195 ps merged, tt), so the difference comes from the device model and not from the wiring. The receiver benches simulate the merged netlist, which layout/merge_fingers.py writes from Magic's, because it matches the schematic's own form of a multi-finger device.
+
+The cause is the kit's outer fringe capacitance. The kit's parameter set divides the fringe term (cfrw, 0.2 fF a micron of gate edge on each side for sg13_lv_nmos and 0.1 fF for sg13_lv_pmos) by ng, so a device written with ng fingers carries 1/ng of the fringe that the same fingers carry as single devices. The fringe bench (benches/fringe.sp, run by ``make per-finger``) reads it on hyst's gm1 device. Written as one device with six fingers, the gate takes 10.11 fF at tt, and written as six single fingers it takes 13.67 fF, with the same drain current of 795.5 uA. The difference of 3.56 fF matches the kit's term, 2 x 0.2 fF/um x 10.74 um x 5/6 = 3.58 fF, and is the same at ss_hot. Two linear capacitors of that size from gate to drain and from gate to source make the merged device match the split one within 0.02 fF of gate capacitance at every bias tried. At each of hyst's latch nodes the split form adds about 10.6 fF (gm2's gate, gm1's and gm3's drains) to the 15 fF of wiring.
+
+The layout draws separate fingers, so the split form counts the fringe of every gate edge, while the merged form follows the kit's own card for a multi-finger device, which the schematics use as well. Which of the two the silicon follows is the kit's to say. On revision 9e21251 the per-finger record (``make per-finger``, schematic with hyst, lin and summer from Magic's per-finger netlists) gives 0 errors and a summer eye of 0.679 UI in prbs5g at tt, and 1 error at the summer output at ss_hot. The merged netlists of the same circuits gave 0 errors and summer eyes of 0.825 UI at tt and 0.675 UI at ss_hot in the clean-clone CI run of revision 9879f21. The latch regenerates too slowly at ss_hot with the extra load, as in the attempts on the latch threshold. The per-finger figures stand in the pending list.
 
 Single ones after long runs of zeros lost in the buffer
 --------------------------------------------------------

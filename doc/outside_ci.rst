@@ -115,6 +115,32 @@ At wafer sort the pads float, and the injection capacitors are sized for that ca
 
 The assembled part passes its self-test at both corners, with about two thirds of the wafer-sort amplitude.
 
+Per-finger netlists
+-------------------
+
+``make per-finger`` runs the fringe bench and prbs5g at tt and ss_hot on a copy of the receiver's configuration that takes Magic's netlists of one device a finger instead of the merged ones. It was run on revision 9e21251.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt
+     - ss_hot
+   * - fringe, gate of gm1 as one device with six fingers (fF)
+     - 10.11
+     - 9.69
+   * - fringe, gate of gm1 as six single fingers (fF)
+     - 13.67
+     - 13.25
+   * - prbs5g, errors at rx_out (at the summer)
+     - 0 (0)
+     - 1 (1)
+   * - prbs5g, summer eye and rx_out eye (UI)
+     - 0.679, 0.739
+     - 0, 0
+
+The split fingers carry the kit's outer fringe capacitance of every gate edge, which the kit's card divides by ng for a device with several fingers (design notes, per-finger extracted devices). With that load the latch loses one bit at ss_hot. The merged netlists, which CI simulates, give 0 errors at both corners. The case stands in the pending list.
+
 Model sweeps
 ------------
 

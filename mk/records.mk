@@ -1,4 +1,4 @@
-# Records made outside CI: crossings, the assembled self-test and the latch margins
+# Records made outside CI: crossings, the assembled self-test, the latch margins and the per-finger netlists
 
 CROSSINGS_CONFIG := signoff/crossings/acrx_crossings.toml
 CROSSINGS_CORNERS := ff_hot_low,ss_bcs,ff_wcs
@@ -22,3 +22,14 @@ selftest-assembled: all
 # Hold and flip margins from the last whole sign-off run
 margins:
 	python3 benches/margins.py build/signoff/acrx/spec > doc/margins.rst
+
+.PHONY: per-finger
+
+# Gate capacitance of merged and split fingers, then prbs5g on Magic's netlists of one device a finger
+# The configuration is a copy of the receiver's with the per-finger netlists, written into build/ by this rule.
+per-finger: all
+	mkdir -p build/per_finger
+	{ sed 's#build/extracted/\([a-z]*\)\.merged\.spice#build/extracted/\1.spice#' $(CONFIG); \
+	  printf '\n[[bench]]\nname = "fringe"\ndeck = "benches/fringe.sp"\n'; } > build/per_finger/acrx_per_finger.toml
+	signoff sim -j 2 build/per_finger/acrx_per_finger.toml fringe prbs5g --corner tt,ss_hot --samples 0 --out build/per_finger/run; \
+	status=$$?; cat build/per_finger/run/spec/table.md; exit $$status
