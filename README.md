@@ -65,7 +65,7 @@ To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
 make prbs5g
 ```
 
-To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled` or `make margins`. To run the model bench at the supply and temperature points and record the model's sweeps over supply, temperature, rate and offset in doc/, run `make sweeps`. `make curves` then draws the datasheet's curves from those runs, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
+To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, the receiver on Magic's per-finger netlists, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled`, `make per-finger` or `make margins`. To run the model bench at the supply and temperature points and record the model's sweeps over supply, temperature, rate and offset in doc/, run `make sweeps`. `make curves` then draws the datasheet's curves from those runs, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
 
 To build everything from source and run every test and the whole sign-off, as CI does, run:
 
