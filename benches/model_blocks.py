@@ -31,6 +31,7 @@ class Run:
     minutes: float
     cut: str = ""
     closing: str = ".endc\n.end\n"
+    setting: tuple = ()
 
 
 # List the block runs, longest first
@@ -106,6 +107,13 @@ def write_deck(run, where, header, netlist):
         if body.count(run.cut) != 1:
             raise BlockRunError(f"{run.deck} has no single line '{run.cut}' to cut at")
         body = body[:body.index(run.cut)] + run.closing
+
+    # Replace the one line that a setting names
+    if run.setting:
+        prefix, value = run.setting
+        body, count = re.subn(rf"(?m)^{re.escape(prefix)} = \S+", f"{prefix} = {value}", body)
+        if count != 1:
+            raise BlockRunError(f"{run.deck} has no single line '{prefix} = ...' to set")
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}\n")
 
