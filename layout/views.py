@@ -1,5 +1,7 @@
 """Layout views as PNG"""
 import os
+import struct
+import zlib
 
 import pya
 
@@ -24,4 +26,14 @@ box = view.active_cellview().cell.dbbox()
 height = max(1, int(size * box.height() / box.width())) if box.width() > box.height() else size
 width = size if box.width() > box.height() else max(1, int(size * box.width() / box.height()))
 view.save_image(png, width, height)
+
+# Name the generator in a text chunk after the header
+# KLayout's own Python has no imaging library, so the chunk is written by hand.
+with open(png, "rb") as image:
+    data = image.read()
+text = b"Software\0layout/views.py with KLayout"
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+header_end = 8 + 8 + 13 + 4
+with open(png, "wb") as image:
+    image.write(data[:header_end] + chunk + data[header_end:])
 print(f"views: {gds} -> {png} ({width} x {height})")
