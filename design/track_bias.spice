@@ -6,11 +6,11 @@
 XM1 copy vbn vss vss sg13_lv_nmos w=10.64u l=0.5u ng=4 as=2.82e-12 ad=2.022e-12 ps=1.808e-05 pd=1.216e-05 ; vbn copy, 50 uA into the PMOS mirror
 XM11 held reference_level copy vss sg13_lv_nmos w=4.37u l=0.13u ng=1 as=1.486e-12 ad=1.486e-12 ps=9.42e-06 pd=9.42e-06 ; replica input device as in bias, holds M1's drain at the reference's V_DS
 XM12 pdiode hold_gate held vss sg13_lv_nmos w=9.45u l=0.13u ng=5 as=2.079e-12 ad=2.079e-12 ps=1.354e-05 pd=1.354e-05 ; follower, 5 fingers of M13, holds M11's drain at M14's V_GS
-XM2 pdiode pdiode vdda vdda sg13_lv_pmos w=34.12u l=0.5u ng=4 as=9.042e-12 ad=6.483e-12 ps=5.33e-05 pd=3.564e-05 ; PMOS diode, 1.25 times narrower than its copies, V_SG as at the larger current
-XM3 strong pdiode vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; 1.25 times M2, feeds the strong diode
+XM2 pdiode pdiode vdda vdda sg13_lv_pmos w=34.68u l=0.5u ng=4 as=9.19e-12 ad=6.589e-12 ps=5.414e-05 pd=3.62e-05 ; PMOS diode, 1.23 times narrower than its copies, V_SG as at the larger current
+XM3 strong pdiode vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; 1.23 times M2, feeds the strong diode
 
 * Gate of the follower, one V_GS above vbn
-XM15 hold_gate pdiode vdda vdda sg13_lv_pmos w=6.83u l=0.5u ng=1 as=2.322e-12 ad=2.322e-12 ps=1.434e-05 pd=1.434e-05 ; copy of M2, 10 uA into the diode stack
+XM15 hold_gate pdiode vdda vdda sg13_lv_pmos w=6.94u l=0.5u ng=1 as=2.36e-12 ad=2.36e-12 ps=1.456e-05 pd=1.456e-05 ; copy of M2, 10 uA into the diode stack
 XM13 hold_gate hold_gate vbn_level vss sg13_lv_nmos w=1.89u l=0.13u ng=1 as=6.426e-13 ad=6.426e-13 ps=4.46e-06 pd=4.46e-06 ; diode, gm/ID 15, one finger of M12, lifts M12's gate by its V_GS
 XM14 vbn_level vbn_level vss vss sg13_lv_nmos w=2.13u l=0.5u ng=1 as=7.242e-13 ad=7.242e-13 ps=4.94e-06 pd=4.94e-06 ; diode at the reference's current density, V_GS at vbn
 
@@ -23,7 +23,7 @@ XR1 follow vss vss rppd w=1u l=18.69u b=0 ; 4.9 kohm, sets the current from the 
 * Tracking and fixed shares into the line diode
 XM6 track track vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; PMOS diode of the tracking current
 XM7 line track vdda vdda sg13_lv_pmos w=27.72u l=0.5u ng=4 as=7.346e-12 ad=5.267e-12 ps=4.37e-05 pd=2.924e-05 ; copy of M6 at 0.65 into the line diode
-XM10 line pdiode vdda vdda sg13_lv_pmos w=13.64u l=0.5u ng=4 as=3.615e-12 ad=2.592e-12 ps=2.258e-05 pd=1.516e-05 ; copy of M2, 20 uA of fixed current into the line diode
+XM10 line pdiode vdda vdda sg13_lv_pmos w=13.88u l=0.5u ng=4 as=3.678e-12 ad=2.637e-12 ps=2.294e-05 pd=1.54e-05 ; copy of M2, 20 uA of fixed current into the line diode
 XM8 replica line vss vss sg13_lv_nmos w=15.96u l=0.5u ng=6 as=3.83e-12 ad=3.032e-12 ps=2.416e-05 pd=1.824e-05 ; line diode, tail fingers, holds T at tt near its value under vbn
 XM9 line level replica vss sg13_lv_nmos w=3.8u l=0.13u ng=2 as=1.292e-12 ad=7.22e-13 ps=8.96e-06 pd=4.56e-06 ; replica gm3 device at gm/ID 10, holds M8's drain near the gm3 tail's V_DS
 

@@ -24,7 +24,7 @@ HOLD_RATIO = 5
 
 # Mirror gain from the vbn copy into the strong diode and the fixed share
 # The line was tuned while the copy ran 21% to 34% high, so the PMOS diode is narrowed to keep those currents.
-COPY_GAIN = 1.25
+COPY_GAIN = 1.23
 
 # Tracking share and fixed vbn current in the line, from the latch bench at ss_hot and the hot crossings
 TRACK_SHARE = 0.65
