@@ -556,3 +556,28 @@ Error-free samples of 30       yield_5g     18         11
 Without mismatch the longer gm1 costs less than the longer gm1 and gm2 together. The margin between P and T_pulse falls from 10.1 to 8.0 mV instead of 4.1 mV, and the delay rises by 12 ps instead of 47 ps. The summer eye still loses 0.054 UI at ss_hot.
 
 With mismatch, 11 of the 30 dies are error-free (samples 1, 12, 13, 14, 16, 21, 23, 25, 26, 27 and 29). To rule out a difference from the CI machine, the yield was run again on the unchanged tree (revision e33d560, outside CI). It reproduces 18 of 30 and the per-sample errors given in Hyst inside the receiver against the latch bench (sample 17 loses 47 bits, 11 and 13 lose 26). Note that the two sets of dies are not the same dies. The extracted hyst lists its devices in another order and with one more dummy, so a fixed seed gives each device a different draw. Sample 17, for example, loses 9 bits with the longer pair, and samples 3 to 8, 10 and 15, which were error-free, now fail. A drop from 18 to 11 between two independent sets of 30 dies is not conclusive by itself (two-sided Fisher test, p of 0.12), but the change shows no gain, and its lower P and slower flip at ss_hot go against it. The change cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). The length term of gm1 was not measured with the new pair, and hyst's offset inside the receiver was not read for the new dies.
+
+vbn copy of the tracking bias held at the reference's V_DS
+----------------------------------------------------------
+
+track_bias's vbn copy (M1) had its drain on the PMOS diode, 0.53 to 0.85 V above vss, while the reference's drain sits at 0.22 to 0.35 V. It carried 62.2 uA at tt, 60.3 uA at ss_hot, 63.0 uA at ss_cold and 66.7 uA at ff_cold against 50 uA (oppoint bench, revision 9e21251, schematic with hyst, lin and summer extracted, as every figure in this note).
+
+A copy of bias's replica device (M11) over M1, with its gate on a tap of the level divider at the same level as in bias, was tried first (trial netlist on revision 9e21251). It left the copy 5.4% high at tt, 3.2% at ss_hot, 2.9% at ss_cold and 12.3% at ff_cold, because M1's drain then sat at 385 and 491 mV at tt and ff_cold against the reference's 332 and 347 mV. In bias the replica device has its drain on M1's gate, so it runs out of saturation at tt and ff_cold, while M11 with its drain on the PMOS diode saturates.
+
+A follower (M12) now holds M11's drain at about vbn. Its gate sits one V_GS of a matched finger (M13) above a diode at the reference's current density (M14), which a 10 uA copy of the PMOS diode (M15) feeds. M1's drain then sits at 320, 258, 210 and 347 mV against the reference's 332, 270, 218 and 347 mV, and the copy carries 50.6, 50.5, 51.0 and 51.3 uA (+1.2%, +0.9%, +2.1% and +2.5%) at tt, ss_hot, ss_cold and ff_cold (oppoint bench, revision cb2798d). The oppoint bench lists the copy as the tail xrx.xtrack.copy. The stack has no loop of its own, since every branch follows vbn.
+
+The line was tuned with the copy's error in place, so the PMOS diode (M2) was narrowed to give its copies the currents they carried before. The old error ran from +20.7% at ss_hot to +33.5% at ff_cold, so no single ratio restores every corner. A ratio of 1.25 centred the gm3 tail on its old value at tt and raised it by 2.4% at ss_hot. The kept ratio of 1.23, with 20 uA of fixed current, holds tt and ss_cold and leaves ss_hot 1.9% high and ff_cold 3.2% low. The table gives the gm3 tail copy of the startup bench and T and T_pulse of the latch bench, in mV referred to the input.
+
+========================  ====================  ====================  ====================
+Figure                    Copy on the diode     Held copy, 1.25       Held copy, 1.23
+                          (9e21251)             (2a8dcbd)             (cb2798d)
+========================  ====================  ====================  ====================
+gm3 tail (uA)             265.2, 287.5,         266.7, 294.4,         265.5, 293.1,
+                          250.3, 269.9          251.4, 262.2          250.4, 261.2
+T                         4.22, 3.82,           4.28, 4.11,           4.23, 4.04,
+                          3.61, 4.53            3.65, 4.18            3.61, 4.13
+T_pulse                   14.49, 19.14,         14.60, 19.82,         14.49, 19.70,
+                          9.47, 13.54           9.47, 13.08           9.47, 12.96
+========================  ====================  ====================  ====================
+
+Each cell lists tt, ss_hot, ss_cold and ff_cold in that order. At ss_hot prbs5g stays error-free, with a summer eye of 0.655 UI and an rx_out eye of 0.636 UI against 0.675 and 0.637 UI on revision 9e21251 (0.647 and 0.636 UI with the ratio of 1.25). The run-length bench at ss_hot is error-free with eyes of 0.624 and 0.636 UI against 0.673 and 0.638 UI. The higher gm3 current at ss_hot slows hyst's flip, which costs the summer eye but not rx_out. At tt nothing moves. prbs5g reads 0 errors and eyes of 0.825 and 0.788 UI, the run-length bench 0 errors and 0.828 and 0.785 UI, and the receiver draws 21.33 mW, each within 0.002 of revision 9e21251.
