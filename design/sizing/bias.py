@@ -30,6 +30,7 @@ BOOST_L_UM = 0.13
 BOOST_GM_ID = 8.0
 DETECTOR_A = 10e-6
 PULL_UP_OHM = 300e3
+KICK_F = 100e-15
 
 
 def _reference_width_um(tables):
@@ -78,4 +79,6 @@ def devices(tables):
             f"detector at the reference's current density, {DETECTOR_A * 1e6:g} uA once settled"),
         Passive("bias", "R4", "rppd", LEVEL_WIDTH_UM, rppd_length_um(PULL_UP_OHM, LEVEL_WIDTH_UM),
                 f"{PULL_UP_OHM / 1e3:g} kohm pull-up of ready, trips below the settled detector current"),
+        Passive("bias", "C2", "cap_cmim", cmim_side_um(KICK_F), cmim_side_um(KICK_F),
+                f"{KICK_F * 1e15:g} fF from vdda, lifts ready with a fast supply ramp"),
     ]
