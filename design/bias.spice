@@ -14,11 +14,4 @@ XR3 level vss vss rppd w=0.5u l=170.99u b=0 ; 88 kohm, lower leg of the level di
 * Filter the gate line
 XR1 ibias vbn vss rppd w=1u l=7.47u b=0 ; 2 kohm between diode and vbn, filters reference noise with the line capacitance
 XC1 vbn vss cap_cmim w=25.77u l=25.77u ; 1 pF vbn decoupling against tail kickback
-
-* Start-up boost of the vbn line
-* Until the reference's gate nears its settled level, R4 holds ready high and M3 charges the tail gates. M4 then pulls ready to vss, and M3 stays off with its gate below its source.
-XR4 vdda ready vss rppd w=0.5u l=583.57u b=0 ; 300 kohm pull-up of ready, trips below the settled detector current
-XC2 vdda ready cap_cmim w=8.11u l=8.11u ; 100 fF from vdda, lifts ready with a fast supply ramp
-XM4 ready ibias vss vss sg13_lv_nmos w=2.13u l=0.5u ng=1 as=7.242e-13 ad=7.242e-13 ps=4.94e-06 pd=4.94e-06 ; detector at the reference's current density, 10 uA once settled
-XM3 vdda ready vbn vss sg13_lv_nmos w=5.2u l=0.13u ng=2 as=1.768e-12 ad=9.88e-13 ps=1.176e-05 pd=5.96e-06 ; boost follower, 200 uA at gm/ID 8, off once ready falls
 .ends bias

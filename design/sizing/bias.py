@@ -24,14 +24,6 @@ LEVEL_A = 10e-6
 LEVEL_SUPPLY_V = 1.08
 LEVEL_WIDTH_UM = 0.5
 
-# Start-up boost of the vbn line
-BOOST_A = 200e-6
-BOOST_L_UM = 0.13
-BOOST_GM_ID = 8.0
-DETECTOR_A = 10e-6
-PULL_UP_OHM = 300e3
-KICK_F = 100e-15
-
 
 def _reference_width_um(tables):
     return snap(tables["nmos"].width_um(TAIL_L_UM, TAIL_GM_ID, REFERENCE_A))
@@ -58,7 +50,6 @@ def devices(tables):
     overdrive = point["vgs"] - point["vth"]
     side = cmim_side_um(DECOUPLING_F)
     replica = tables["nmos"].width_um(REPLICA_L_UM, REPLICA_GM_ID, REFERENCE_A)
-    boost = tables["nmos"].width_um(BOOST_L_UM, BOOST_GM_ID, BOOST_A)
     top_ohm = COMMON_MODE_DROP_V / LEVEL_A
     bottom_ohm = (LEVEL_SUPPLY_V - COMMON_MODE_DROP_V) / LEVEL_A
     return [
@@ -73,12 +64,4 @@ def devices(tables):
         Passive("bias", "R1", "rppd", RPPD_WIDTH_UM, rppd_length_um(ISOLATION_OHM, RPPD_WIDTH_UM),
                 "2 kohm between diode and vbn, filters reference noise with the line capacitance"),
         Passive("bias", "C1", "cap_cmim", side, side, "1 pF vbn decoupling against tail kickback"),
-        Mos("bias", "M3", "nmos", boost, BOOST_L_UM, 2,
-            f"boost follower, {BOOST_A * 1e6:g} uA at gm/ID {BOOST_GM_ID:g}, off once ready falls"),
-        Mos("bias", "M4", "nmos", REFERENCE_W_UM * DETECTOR_A / REFERENCE_A, TAIL_L_UM, 1,
-            f"detector at the reference's current density, {DETECTOR_A * 1e6:g} uA once settled"),
-        Passive("bias", "R4", "rppd", LEVEL_WIDTH_UM, rppd_length_um(PULL_UP_OHM, LEVEL_WIDTH_UM),
-                f"{PULL_UP_OHM / 1e3:g} kohm pull-up of ready, trips below the settled detector current"),
-        Passive("bias", "C2", "cap_cmim", cmim_side_um(KICK_F), cmim_side_um(KICK_F),
-                f"{KICK_F * 1e15:g} fF from vdda, lifts ready with a fast supply ramp"),
     ]
