@@ -581,3 +581,24 @@ T_pulse                   14.49, 19.14,         14.60, 19.82,         14.49, 19.
 ========================  ====================  ====================  ====================
 
 Each cell lists tt, ss_hot, ss_cold and ff_cold in that order. At ss_hot prbs5g stays error-free, with a summer eye of 0.655 UI and an rx_out eye of 0.636 UI against 0.675 and 0.637 UI on revision 9e21251 (0.647 and 0.636 UI with the ratio of 1.25). The run-length bench at ss_hot is error-free with eyes of 0.624 and 0.636 UI against 0.673 and 0.638 UI. The higher gm3 current at ss_hot slows hyst's flip, which costs the summer eye but not rx_out. At tt nothing moves. prbs5g reads 0 errors and eyes of 0.825 and 0.788 UI, the run-length bench 0 errors and 0.828 and 0.785 UI, and the receiver draws 21.33 mW, each within 0.002 of revision 9e21251.
+
+Power-up settling of path_coupling against the bias line
+--------------------------------------------------------
+
+The coupling bench reads 46.81 ns at tt, 53.39 ns at ss_hot, 52.94 ns at ss_cold and 40.43 ns at ff_cold with the held vbn copy (revision cb2798d, schematic), against 46.37, 52.99 and 55.41 ns at tt, ss_hot and ss_cold on revision 9e21251. The paths' common mode starts about 20 mV below the centre tap when the supply has risen, and this step decays with path_coupling's common-mode time constant, which reads about 13 ns at tt and 16 ns at ss_hot and ss_cold from the decay. The pre-amp's common mode falls by about 0.18 V while vbn rises, which adds a smaller shift of the other sign.
+
+Two start-up boosts were tried in bias. Each drives the vbn line from vdda through an NMOS follower (M3, 200 uA at gm/ID 8), whose gate (ready) a 300 kohm rppd pulls up until a detector at the reference's current density (M4, gate on the reference's gate) pulls it down. The detector cannot sit on vbn itself, because the oppoint bench would count it as a tail.
+
+=====================================  ========  ========  ==========================
+Attempt, revision                      tt (ns)   ss_cold   oppoint and startup
+                                                 (ns)
+=====================================  ========  ========  ==========================
+Follower and detector (e90698d)        46.82     52.96     no operating point at
+                                                           ss_cold
+With 100 fF from vdda to ready         43.90     50.62     no operating point at
+(497d7d7)                                                  ss_cold
+=====================================  ========  ========  ==========================
+
+Without a kick, ready rose through the resistor's own capacitance to only 0.66 V at ss_cold, and the follower never conducted. The capacitor lifted ready to 0.85 V with the 2 ns supply ramp, and vbn reached 0.30 V at 10 ns instead of 0.23 V. With either boost the oppoint bench stopped at its initial operating point at ss_cold (timestep too small), while at tt it read the same currents as without the boost. The startup bench held the gm3 tail copy within 0.62% at ss_cold and 0.03% at tt 50 ns after power-up, as before. Each boost also draws about 4 uA through the pull-up once settled. Both were removed (revision eb5f567).
+
+A copy of the coupling deck with vbn held by an ideal source at its settled level from the start of the ramp sets a bound for any change to the bias cells. It settles in about 43.1 ns at tt, 50.3 ns at ss_hot and ss_cold and 36.7 ns at ff_cold (revision cb2798d, schematic, outside CI). Even an ideal bias line therefore misses 50 ns at the slow corners, and a faster vbn can take at most 3 ns off the coupling bench's figure. No third attempt was made in the bias cells. The row needs a shorter common-mode time constant in path_coupling, for example smaller centre-tap resistors (R3, R4), which leave the differential time constant as it is.
