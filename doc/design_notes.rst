@@ -601,4 +601,4 @@ With 100 fF from vdda to ready         43.90     50.62     no operating point at
 
 Without a kick, ready rose through the resistor's own capacitance to only 0.66 V at ss_cold, and the follower never conducted. The capacitor lifted ready to 0.85 V with the 2 ns supply ramp, and vbn reached 0.30 V at 10 ns instead of 0.23 V. With either boost the oppoint bench stopped at its initial operating point at ss_cold (timestep too small), while at tt it read the same currents as without the boost. The startup bench held the gm3 tail copy within 0.62% at ss_cold and 0.03% at tt 50 ns after power-up, as before. Each boost also draws about 4 uA through the pull-up once settled. Both were removed (revision eb5f567).
 
-A copy of the coupling deck with vbn held by an ideal source at its settled level from the start of the ramp sets a bound for any change to the bias cells. It settles in about 43.1 ns at tt, 50.3 ns at ss_hot and ss_cold and 36.7 ns at ff_cold (revision cb2798d, schematic, outside CI). Even an ideal bias line therefore misses 50 ns at the slow corners, and a faster vbn can take at most 3 ns off the coupling bench's figure. No third attempt was made in the bias cells. The row needs a shorter common-mode time constant in path_coupling, for example smaller centre-tap resistors (R3, R4), which leave the differential time constant as it is.
+A copy of the coupling deck with vbn held by an ideal source at its settled level from the start of the ramp sets a bound for any change to the bias cells. It settles in about 43.1 ns at tt, 50.3 ns at ss_hot and ss_cold and 36.7 ns at ff_cold (revision cb2798d, schematic, outside CI). Even an ideal bias line therefore misses 50 ns at the slow corners, and a faster vbn can take at most 3 ns off the coupling bench's figure. No third attempt was made in the bias cells. The row needs a shorter common-mode time constant in path_coupling, for example smaller centre-tap resistors (R3, R4), which leave the differential time constant as it is but load stage 3 more.
