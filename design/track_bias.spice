@@ -6,7 +6,7 @@
 XM1 copy vbn vss vss sg13_lv_nmos w=10.64u l=0.5u ng=4 as=2.82e-12 ad=2.022e-12 ps=1.808e-05 pd=1.216e-05 ; vbn copy, 50 uA into the PMOS mirror
 XM11 held reference_level copy vss sg13_lv_nmos w=4.37u l=0.13u ng=1 as=1.486e-12 ad=1.486e-12 ps=9.42e-06 pd=9.42e-06 ; replica input device as in bias, holds M1's drain at the reference's V_DS
 XM12 pdiode hold_gate held vss sg13_lv_nmos w=9.45u l=0.13u ng=5 as=2.079e-12 ad=2.079e-12 ps=1.354e-05 pd=1.354e-05 ; follower, 5 fingers of M13, holds M11's drain at M14's V_GS
-XM2 pdiode pdiode vdda vdda sg13_lv_pmos w=34.68u l=0.5u ng=4 as=9.19e-12 ad=6.589e-12 ps=5.414e-05 pd=3.62e-05 ; PMOS diode, 1.23 times narrower than its copies, V_SG as at the larger current
+XM2 pdiode pdiode vdda vdda sg13_lv_pmos w=34.68u l=0.5u ng=4 as=9.19e-12 ad=6.589e-12 ps=5.414e-05 pd=3.62e-05 ; PMOS diode at 50 uA, M3 over 1.23, V_SG as when the line was tuned
 XM3 strong pdiode vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; 1.23 times M2, feeds the strong diode
 
 * Gate of the follower, one V_GS above vbn

@@ -71,7 +71,7 @@ def devices(tables):
         Mos("track_bias", "M15", "pmos", mirror / COPY_GAIN * HOLD_A / REFERENCE_A, MIRROR_L_UM, 1,
             f"copy of M2, {HOLD_A * 1e6:g} uA into the diode stack"),
         Mos("track_bias", "M2", "pmos", mirror / COPY_GAIN, MIRROR_L_UM, 4,
-            f"PMOS diode, {COPY_GAIN:g} times narrower than its copies, V_SG as at the larger current"),
+            f"PMOS diode at 50 uA, M3 over {COPY_GAIN:g}, V_SG as when the line was tuned"),
         Mos("track_bias", "M3", "pmos", mirror, MIRROR_L_UM, 4,
             f"{COPY_GAIN:g} times M2, feeds the strong diode"),
         Mos("track_bias", "M4", "nmos", diode, TAIL_L_UM, 1,
