@@ -1,6 +1,6 @@
 """Tracking bias sizing"""
-from .bias import (COMMON_MODE_DROP_V, REFERENCE_A, REFERENCE_FINGERS, REFERENCE_W_UM, REPLICA_FINGERS as COPY_REPLICA_FINGERS,
-                   REPLICA_GM_ID as COPY_REPLICA_GM_ID, REPLICA_L_UM as COPY_REPLICA_L_UM, TAIL_L_UM, TAIL_FINGER_WIDTH_UM)
+from . import bias
+from .bias import COMMON_MODE_DROP_V, REFERENCE_A, REFERENCE_FINGERS, REFERENCE_W_UM, TAIL_L_UM, TAIL_FINGER_WIDTH_UM
 from .devices import Mos, Passive
 from .kit import cmim_side_um, rppd_length_um
 
@@ -22,7 +22,7 @@ HOLD_L_UM = 0.13
 HOLD_GM_ID = 15.0
 HOLD_RATIO = 5
 
-# Mirror gain from the vbn copy into the strong diode and the fixed share
+# Mirror gain from the vbn copy into the strong diode
 # The line was tuned while the copy ran 21% to 34% high, so the PMOS diode is narrowed to keep those currents.
 COPY_GAIN = 1.23
 
@@ -51,7 +51,7 @@ def devices(tables):
     diode = nmos.width_um(TAIL_L_UM, DIODE_GM_ID, REFERENCE_A)
     mirror = pmos.width_um(MIRROR_L_UM, MIRROR_GM_ID, OUTPUT_A)
     replica = nmos.width_um(REPLICA_L_UM, REPLICA_GM_ID, OUTPUT_A)
-    copy_replica = nmos.width_um(COPY_REPLICA_L_UM, COPY_REPLICA_GM_ID, REFERENCE_A)
+    copy_replica = nmos.width_um(bias.REPLICA_L_UM, bias.REPLICA_GM_ID, REFERENCE_A)
     hold_finger = nmos.width_um(HOLD_L_UM, HOLD_GM_ID, HOLD_A)
     top_ohm = COMMON_MODE_DROP_V / LEVEL_A
     middle_ohm = (OUTPUT_DROP_V - COMMON_MODE_DROP_V) / LEVEL_A
@@ -60,7 +60,7 @@ def devices(tables):
     return [
         Mos("track_bias", "M1", "nmos", REFERENCE_W_UM, TAIL_L_UM, REFERENCE_FINGERS,
             "vbn copy, 50 uA into the PMOS mirror"),
-        Mos("track_bias", "M11", "nmos", copy_replica, COPY_REPLICA_L_UM, COPY_REPLICA_FINGERS,
+        Mos("track_bias", "M11", "nmos", copy_replica, bias.REPLICA_L_UM, bias.REPLICA_FINGERS,
             "replica input device as in bias, holds M1's drain at the reference's V_DS"),
         Mos("track_bias", "M12", "nmos", HOLD_RATIO * hold_finger, HOLD_L_UM, HOLD_RATIO,
             f"follower, {HOLD_RATIO} fingers of M13, holds M11's drain at M14's V_GS"),
