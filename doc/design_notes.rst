@@ -582,7 +582,7 @@ T_pulse                   14.49, 19.14,         14.60, 19.82,         14.49, 19.
 
 Each cell lists tt, ss_hot, ss_cold and ff_cold in that order. At tt nothing else moves. prbs5g reads 0 errors and eyes of 0.825 and 0.788 UI at the summer output and rx_out, the run-length bench 0 errors and 0.828 and 0.785 UI, and the receiver draws 21.33 mW, with the eyes within 0.001 UI and the power within 0.01 mW of revision 9e21251, and the noise bench reads 0.368 mV rms as before. At ss_hot prbs5g stays error-free, with eyes of 0.655 and 0.636 UI against 0.675 and 0.637 UI on revision 9e21251 (0.647 and 0.636 UI with the ratio of 1.25). The run-length bench at ss_hot is error-free with eyes of 0.624 and 0.636 UI against 0.673 and 0.638 UI. The higher gm3 current at ss_hot slows hyst's flip, which costs the summer eye but not rx_out, and in the paths bench hyst lags lin by 68.5 ps there against 65.5 ps (25.6 to 42.1 ps at the other corners). The noise bench reads 0.460 mV rms at ss_hot.
 
-The held copy adds five devices and a resistor ahead of the pre-amp and hyst in the netlist, so a fixed seed draws other dies than before. prbs5g on 30 fixed-seed mismatch samples at ss_hot is error-free in 14 of 30 (revision cb2798d). A control run of the old track_bias with inert copies of the added devices at the end of the cell, so that every later block gets the same draws, is error-free in 15 of 30 (outside CI). The same dies fail in both runs except samples 4 and 16, which lose 2 and 4 bits with the held copy, and sample 5, which loses 1 bit without it. The change from the 18 of 30 of the clean-clone CI run of revision 9879f21 therefore comes from the new set of dies, not from the held copy.
+The held copy adds five devices and a resistor ahead of the pre-amp and hyst in the netlist, so a fixed seed draws other dies than before. prbs5g on 30 fixed-seed mismatch samples at ss_hot is error-free in 14 of 30 (revision cb2798d). A control run of revision cb2798d with the old track_bias and inert copies of the added devices at the end of the cell, so that every later block gets the same draws, is error-free in 15 of 30 (outside CI). The same dies fail in both runs except samples 4 and 16, which lose 2 and 4 bits with the held copy, and sample 5, which loses 1 bit without it. The change from the 18 of 30 of the clean-clone CI run of revision 9879f21 therefore comes from the new set of dies, not from the held copy.
 
 Power-up settling of path_coupling against the bias line
 --------------------------------------------------------
