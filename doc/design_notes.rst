@@ -584,7 +584,7 @@ Each cell lists tt, ss_hot, ss_cold and ff_cold in that order. At tt nothing els
 
 The held copy adds five devices and a resistor ahead of the pre-amp and hyst in the netlist, so a fixed seed draws other dies than before. prbs5g on 30 fixed-seed mismatch samples at ss_hot is error-free in 14 of 30 (revision cb2798d). A control run of revision cb2798d with the old track_bias and inert copies of the added devices at the end of the cell, so that every later block gets the same draws, is error-free in 15 of 30 (outside CI). The same dies fail in both runs except samples 4 and 16, which lose 2 and 4 bits with the held copy, and sample 5, which loses 1 bit without it. The change from the 18 of 30 of the clean-clone CI run of revision 9879f21 therefore comes from the new set of dies, not from the held copy.
 
-At the hot crossings (revision cb2798d, outside CI) the gm3 tail copy carries 325.0 uA at ff_hot_low and 335.3 uA at ss_bcs, against 325 and 329 uA before. The latch bench reads T of 1.57 and 1.09 mV with T_pulse of 18.8 and 19.0 mV, against 1.57 and 0.80 mV and 18.9 and 17.9 mV on revision 56a5a0f (Runs outside CI, Crossings). prbs5g and the run-length bench are error-free at both crossings. At ss_bcs their rx_out eyes are 0.237 and 0.339 UI, where revision 56a5a0f lost one bit at rx_out in prbs5g and read 0.05 UI in the run-length bench, and their summer eyes are 0.869 and 0.886 UI. At ff_hot_low the rx_out eyes are 0.676 and 0.690 UI against 0.68 and 0.69 UI. ss_bcs stays below hyst's 1.2 mV baseline, and its rx_out eyes stay below the 0.5 UI of the eye rows, since the buffer's duty-cycle error there is unchanged.
+At the hot crossings (revision cb2798d, outside CI) the gm3 tail copy carries 325.0 uA at ff_hot_low and 335.3 uA at ss_bcs, against 325 and 329 uA before. The latch bench reads T of 1.57 and 1.09 mV with T_pulse of 18.8 and 19.0 mV, against 1.57 and 0.80 mV and 18.9 and 17.9 mV on revision 56a5a0f (Runs outside CI, Crossings). prbs5g and the run-length bench are error-free at both crossings. At ss_bcs their rx_out eyes are 0.237 and 0.339 UI, where revision 56a5a0f lost one bit at rx_out in prbs5g and read 0.05 UI in the run-length bench, and their summer eyes are 0.869 and 0.886 UI. At ff_hot_low the rx_out eyes are 0.676 and 0.690 UI against 0.68 and 0.69 UI. ss_bcs stays below hyst's 1.2 mV baseline, and its rx_out eyes stay below the 0.5 UI of the eye rows, because the buffer, which sits on vbn, keeps its duty-cycle error of 0.151 UI there.
 
 Power-up settling of path_coupling against the bias line
 --------------------------------------------------------
