@@ -560,3 +560,53 @@ Error-free samples of 30       yield_5g     18         11
 Without mismatch the longer gm1 costs less than the longer gm1 and gm2 together. The margin between P and T_pulse falls from 10.1 to 8.0 mV instead of 4.1 mV, and the delay rises by 12 ps instead of 47 ps. The summer eye still loses 0.054 UI at ss_hot.
 
 With mismatch, 11 of the 30 dies are error-free (samples 1, 12, 13, 14, 16, 21, 23, 25, 26, 27 and 29). To rule out a difference from the CI machine, the yield was run again on the unchanged tree (revision e33d560, outside CI). It reproduces 18 of 30 and the per-sample errors given in Hyst inside the receiver against the latch bench (sample 17 loses 47 bits, 11 and 13 lose 26). Note that the two sets of dies are not the same dies. The extracted hyst lists its devices in another order and with one more dummy, so a fixed seed gives each device a different draw. Sample 17, for example, loses 9 bits with the longer pair, and samples 3 to 8, 10 and 15, which were error-free, now fail. A drop from 18 to 11 between two independent sets of 30 dies is not conclusive by itself (two-sided Fisher test, p of 0.12), but the change shows no gain, and its lower P and slower flip at ss_hot go against it. The change cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). The length term of gm1 was not measured with the new pair, and hyst's offset inside the receiver was not read for the new dies.
+
+vbn copy of the tracking bias held at the reference's V_DS
+----------------------------------------------------------
+
+track_bias's vbn copy (M1) had its drain on the PMOS diode, 0.53 to 0.85 V above vss, while the reference's drain sits at 0.22 to 0.35 V. It carried 62.2 uA at tt, 60.3 uA at ss_hot, 63.0 uA at ss_cold and 66.7 uA at ff_cold against 50 uA (oppoint bench, revision 9e21251, schematic with hyst, lin and summer extracted, as every figure in this note).
+
+A copy of bias's replica device (M11) over M1, with its gate on a tap of the level divider at the same level as in bias, was tried first (trial netlist on revision 9e21251). It left the copy 5.4% high at tt, 3.2% at ss_hot, 2.9% at ss_cold and 12.3% at ff_cold, because M1's drain then sat at 385 and 491 mV at tt and ff_cold against the reference's 332 and 347 mV. In bias the replica device has its drain on M1's gate, so it runs out of saturation at tt and ff_cold, while M11 with its drain on the PMOS diode saturates.
+
+A follower (M12) now holds M11's drain at about vbn. Its gate sits one V_GS of a matched finger (M13) above a diode at the reference's current density (M14), which a 10 uA copy of the PMOS diode (M15) feeds. M1's drain then sits at 320, 258, 210 and 347 mV against the reference's 332, 270, 218 and 347 mV, and the copy carries 50.6, 50.5, 51.0 and 51.3 uA (+1.2%, +0.9%, +2.1% and +2.5%) at tt, ss_hot, ss_cold and ff_cold (oppoint bench, revision cb2798d). The oppoint bench lists the copy as the tail xrx.xtrack.copy. The stack has no loop of its own, since every branch follows vbn.
+
+The line was tuned with the copy's error in place, so the PMOS diode (M2) was narrowed to give its copies the currents they carried before. The old error ran from +20.7% at ss_hot to +33.5% at ff_cold, so no single ratio restores every corner. A ratio of 1.25 centred the gm3 tail on its old value at tt and raised it by 2.4% at ss_hot. The kept ratio of 1.23, with 20 uA of fixed current, holds tt and ss_cold and leaves ss_hot 1.9% high and ff_cold 3.2% low. The table gives the gm3 tail copy of the startup bench and T and T_pulse of the latch bench, in mV referred to the input.
+
+========================  ====================  ====================  ====================
+Figure                    Copy on the diode     Held copy, 1.25       Held copy, 1.23
+                          (9e21251)             (2a8dcbd)             (cb2798d)
+========================  ====================  ====================  ====================
+gm3 tail (uA)             265.2, 287.5,         266.7, 294.4,         265.5, 293.1,
+                          250.3, 269.9          251.4, 262.2          250.4, 261.2
+T                         4.22, 3.82,           4.28, 4.11,           4.23, 4.04,
+                          3.61, 4.53            3.65, 4.18            3.61, 4.13
+T_pulse                   14.49, 19.14,         14.60, 19.82,         14.49, 19.70,
+                          9.47, 13.54           9.47, 13.08           9.47, 12.96
+========================  ====================  ====================  ====================
+
+Each cell lists tt, ss_hot, ss_cold and ff_cold in that order. At tt nothing else moves. prbs5g reads 0 errors and eyes of 0.825 and 0.788 UI at the summer output and rx_out, the run-length bench 0 errors and 0.828 and 0.785 UI, and the receiver draws 21.33 mW, with the eyes within 0.001 UI and the power within 0.01 mW of revision 9e21251, and the noise bench reads 0.368 mV rms as before. At ss_hot prbs5g stays error-free, with eyes of 0.655 and 0.636 UI against 0.675 and 0.637 UI on revision 9e21251 (0.647 and 0.636 UI with the ratio of 1.25). The run-length bench at ss_hot is error-free with eyes of 0.624 and 0.636 UI against 0.673 and 0.638 UI. The higher gm3 current at ss_hot slows hyst's flip, which costs the summer eye but not rx_out, and in the paths bench hyst lags lin by 68.5 ps there against 65.5 ps (25.6 to 42.1 ps at the other corners). The noise bench reads 0.460 mV rms at ss_hot.
+
+The held copy adds five devices and a resistor ahead of the pre-amp and hyst in the netlist, so a fixed seed draws other dies than before. prbs5g on 30 fixed-seed mismatch samples at ss_hot is error-free in 14 of 30 (revision cb2798d). A control run of revision cb2798d with the old track_bias and inert copies of the added devices at the end of the cell, so that every later block gets the same draws, is error-free in 15 of 30 (outside CI). The same dies fail in both runs except samples 4 and 16, which lose 2 and 4 bits with the held copy, and sample 5, which loses 1 bit without it. The change from the 18 of 30 of the clean-clone CI run of revision 9879f21 therefore comes from the new set of dies, not from the held copy.
+
+At the hot crossings (revision cb2798d, outside CI) the gm3 tail copy carries 325.0 uA at ff_hot_low and 335.3 uA at ss_bcs, against 325 and 329 uA before. The latch bench reads T of 1.57 and 1.09 mV with T_pulse of 18.8 and 19.0 mV, against 1.57 and 0.80 mV and 18.9 and 17.9 mV on revision 56a5a0f (Runs outside CI, Crossings). prbs5g and the run-length bench are error-free at both crossings. At ss_bcs their rx_out eyes are 0.237 and 0.339 UI, where revision 56a5a0f lost one bit at rx_out in prbs5g and read 0.05 UI in the run-length bench, and their summer eyes are 0.869 and 0.886 UI. At ff_hot_low the rx_out eyes are 0.676 and 0.690 UI against 0.68 and 0.69 UI. ss_bcs stays below hyst's 1.2 mV baseline, and its rx_out eyes stay below the 0.5 UI of the eye rows, because the buffer, which sits on vbn, keeps its duty-cycle error of 0.151 UI there.
+
+Power-up settling of path_coupling against the bias line
+--------------------------------------------------------
+
+The coupling bench reads 46.81 ns at tt, 53.39 ns at ss_hot, 52.94 ns at ss_cold and 40.43 ns at ff_cold with the held vbn copy (revision cb2798d, schematic), against 46.37, 52.99 and 55.41 ns at tt, ss_hot and ss_cold on revision 9e21251. The paths' common mode starts about 20 mV below the centre tap when the supply has risen, and this step decays with path_coupling's common-mode time constant, which reads about 13 ns at tt and 16 ns at ss_hot and ss_cold from the decay. The pre-amp's common mode falls by about 0.18 V while vbn rises, which adds a smaller shift of the other sign.
+
+Two start-up boosts were tried in bias. Each drives the vbn line from vdda through an NMOS follower (M3, 200 uA at gm/ID 8), whose gate (ready) a 300 kohm rppd pulls up until a detector at the reference's current density (M4, gate on the reference's gate) pulls it down. The detector cannot sit on vbn itself, because the oppoint bench would count it as a tail.
+
+=====================================  ========  ========  ==========================
+Attempt, revision                      tt (ns)   ss_cold   oppoint and startup
+                                                 (ns)
+=====================================  ========  ========  ==========================
+Follower and detector (e90698d)        46.82     52.96     no operating point at
+                                                           ss_cold
+With 100 fF from vdda to ready         43.90     50.62     no operating point at
+(497d7d7)                                                  ss_cold
+=====================================  ========  ========  ==========================
+
+Without a kick, ready rose through the resistor's own capacitance to only 0.66 V at ss_cold, and the follower never conducted. The capacitor lifted ready to 0.85 V with the 2 ns supply ramp, and vbn reached 0.30 V at 10 ns instead of 0.23 V. With either boost the oppoint bench stopped at its initial operating point at ss_cold (timestep too small), while at tt it read the same currents as without the boost. The startup bench held the gm3 tail copy within 0.62% at ss_cold and 0.03% at tt 50 ns after power-up, as before. Each boost also draws about 4 uA through the pull-up once settled. Both were removed (revision eb5f567).
+
+A copy of the coupling deck with vbn held by an ideal source at its settled level from the start of the ramp sets a bound for any change to the bias cells. It settles in about 43.1 ns at tt, 50.3 ns at ss_hot and ss_cold and 36.7 ns at ff_cold (revision cb2798d, schematic, outside CI). Even an ideal bias line therefore misses 50 ns at the slow corners, and a faster vbn can take at most 3 ns off the coupling bench's figure. No third attempt was made in the bias cells. The row needs a shorter common-mode time constant in path_coupling, for example smaller centre-tap resistors (R3, R4), which leave the differential time constant as it is but load stage 3 more.
