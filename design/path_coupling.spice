@@ -7,8 +7,8 @@ XC1 outp inp cap_cmim w=14.09u l=14.09u ; 300 fF, divider 0.90 against about 33 
 XC2 outn inn cap_cmim w=14.09u l=14.09u ; 300 fF, divider 0.90 against about 33 fF of path input
 
 * Bias to the centre tap of stage 3
-XR1 outp centre vss rppd w=0.5u l=38.71u b=0 ; 20 kohm, 6.7 ns differential and 10 ns common-mode time constant, 0.7% of the power-up step left after 50 ns
-XR2 outn centre vss rppd w=0.5u l=38.71u b=0 ; 20 kohm, 6.7 ns differential and 10 ns common-mode time constant, 0.7% of the power-up step left after 50 ns
+XR1 outp centre vss rppd w=0.5u l=29.94u b=0 ; 16 kohm, 5.2 ns differential and 8.5 ns common-mode time constant, 0.3% of the power-up step left after 50 ns
+XR2 outn centre vss rppd w=0.5u l=29.94u b=0 ; 16 kohm, 5.2 ns differential and 8.5 ns common-mode time constant, 0.3% of the power-up step left after 50 ns
 XR3 inp centre vss rppd w=0.5u l=38.65u b=0 ; 20 kohm, centre tap of stage 3 at a light load
 XR4 inn centre vss rppd w=0.5u l=38.65u b=0 ; 20 kohm, centre tap of stage 3 at a light load
 

@@ -610,3 +610,22 @@ With 100 fF from vdda to ready         43.90     50.62     no operating point at
 Without a kick, ready rose through the resistor's own capacitance to only 0.66 V at ss_cold, and the follower never conducted. The capacitor lifted ready to 0.85 V with the 2 ns supply ramp, and vbn reached 0.30 V at 10 ns instead of 0.23 V. With either boost the oppoint bench stopped at its initial operating point at ss_cold (timestep too small), while at tt it read the same currents as without the boost. The startup bench held the gm3 tail copy within 0.62% at ss_cold and 0.03% at tt 50 ns after power-up, as before. Each boost also draws about 4 uA through the pull-up once settled. Both were removed (revision eb5f567).
 
 A copy of the coupling deck with vbn held by an ideal source at its settled level from the start of the ramp sets a bound for any change to the bias cells. It settles in about 43.1 ns at tt, 50.3 ns at ss_hot and ss_cold and 36.7 ns at ff_cold (revision cb2798d, schematic, outside CI). Even an ideal bias line therefore misses 50 ns at the slow corners, and a faster vbn can take at most 3 ns off the coupling bench's figure. No third attempt was made in the bias cells. The row needs a shorter common-mode time constant in path_coupling, for example smaller centre-tap resistors (R3, R4), which leave the differential time constant as it is but load stage 3 more.
+
+Shorter path_coupling time constant for power-up settling
+---------------------------------------------------------
+
+The third attempt at coupling_settling changes path_coupling itself. Each path input relaxes towards the centre tap through its bias resistor, so the bias resistors R1 and R2 set the tail of the settling, and the centre-tap resistors only move the centre with stage 3. R1 and R2 went from 20 kohm to 16 kohm, which sizes the common-mode time constant at 8.5 ns instead of 10 ns and the differential one at 5.2 ns instead of 6.7 ns. The input pulses last about 90 ps and the longest run of the run-length bench 3 ns, so the shorter differential time constant leaves the data path as it was.
+
+The figures below come from ``signoff sim`` with hyst, lin and summer extracted and the other blocks from their schematics, on the held vbn copy of the tracking bias.
+
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt          ss_hot      ss_cold     ff_cold
+==================================  ==========  ==========  ==========  ==========
+coupling settling, 20 kohm (ns)     46.81       53.39       52.94       40.43
+coupling settling, 16 kohm (ns)     40.31       45.81       46.03       34.95
+prbs5g summer eye, 16 kohm (UI)     0.825       0.655       not run     not run
+runs summer eye, 16 kohm (UI)       not read    0.619       not run     not run
+input noise, 16 kohm (mV rms)       0.314       0.462       not run     not run
+==================================  ==========  ==========  ==========  ==========
+
+prbs5g and the run-length bench stay error-free at tt and ss_hot with rx_out eyes of 0.787 and 0.637 UI (prbs5g) and 0.783 and 0.637 UI (runs). The model bench reads an eye_delta_ui of 0.011 at tt. The change is kept, and coupling_settling is met at the four corners.

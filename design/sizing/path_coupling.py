@@ -9,7 +9,7 @@ CELL = "path_coupling"
 # Series capacitor against the paths' input
 SERIES_F = 300e-15
 PATH_INPUT_F = 33e-15
-COMMON_MODE_TAU_S = 10e-9
+COMMON_MODE_TAU_S = 8.5e-9
 SETTLE_S = 50e-9
 
 # Centre tap across stage 3
@@ -45,7 +45,7 @@ def devices(tables):
     series_reason = f"{SERIES_F * 1e15:.0f} fF, divider {divider():.2f} against about {PATH_INPUT_F * 1e15:.0f} fF of path input"
     residue = math.exp(-SETTLE_S / COMMON_MODE_TAU_S) * 100
     bias_reason = (f"{bias / 1e3:.0f} kohm, {differential_tau_s() * 1e9:.1f} ns differential and"
-                   f" {COMMON_MODE_TAU_S * 1e9:.0f} ns common-mode time constant,"
+                   f" {COMMON_MODE_TAU_S * 1e9:g} ns common-mode time constant,"
                    f" {residue:.1f}% of the power-up step left after {SETTLE_S * 1e9:.0f} ns")
     centre_reason = f"{CENTRE_OHM / 1e3:.0f} kohm, centre tap of stage 3 at a light load"
     return [
