@@ -22,11 +22,11 @@ XR4 vdda second_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the 
 XR5 vdda second_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
 
 * Third gain stage
-XM8 third_n second_p tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 2.6
-XM9 third_p second_n tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 2.6
+XM8 third_n second_p tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 4.2
+XM9 third_p second_n tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 4.2
 XM10 tail_third vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; 1.5 mA vbn mirror tail
-XR6 vdda third_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
-XR7 vdda third_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
+XR6 vdda third_n vss rppd w=2u l=3.33u b=0 ; 467 ohm, a 0.35 V drop switches the mirror pair fully with low rppd
+XR7 vdda third_p vss rppd w=2u l=3.33u b=0 ; 467 ohm, a 0.35 V drop switches the mirror pair fully with low rppd
 
 * Mirror stage
 XM11 mirror third_p tail_stage vss sg13_lv_nmos w=13.86u l=0.13u ng=6 as=3.326e-12 ad=2.633e-12 ps=2.136e-05 pd=1.614e-05 ; gm/ID 5 at 1.5 mA, small gate load on the third gain stage
@@ -37,7 +37,7 @@ XM15 tail_stage vbn vss vss sg13_lv_nmos w=638.4u l=0.5u ng=240 as=1.221e-10 ad=
 
 * Inverters
 XM16 middle stage vss vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44e-12 ad=1.14e-12 ps=1.088e-05 pd=8.28e-06 ; first inverter, sized against the stage node's slew
-XM17 middle stage vddd vddd sg13_lv_pmos w=6.93u l=0.13u ng=7 as=1.465e-12 ad=1.465e-12 ps=1.088e-05 pd=1.088e-05 ; 1.15:1 evens out the stage node's rise and fall
+XM17 middle stage vddd vddd sg13_lv_pmos w=7.52u l=0.13u ng=8 as=1.711e-12 ad=1.429e-12 ps=1.304e-05 pd=1.056e-05 ; 1.25:1 evens out the stage node's rise and fall
 XM18 out middle vss vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82e-12 ad=1.52e-12 ps=1.364e-05 pd=1.104e-05 ; output inverter into the flip-flop D pin and 20 fF
 XM19 out middle vddd vddd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58e-12 ad=2.28e-12 ps=1.916e-05 pd=1.656e-05 ; 1.5:1 for equal output edges
 .ends cml2cmos

@@ -13,6 +13,7 @@ FINGER_UM = 2.5
 FIRST_GM_ID = 14.0
 LATER_GM_ID = 12.0
 GAIN_DROP_V = 0.22
+THIRD_DROP_V = 0.35
 FIRST_TAIL_A = 2.0e-3
 LATER_TAIL_A = 1.5e-3
 LOAD_WIDTH_UM = 2.0
@@ -29,7 +30,7 @@ MIRROR_GM_ID = 4.0
 
 # Inverters on vddd, widths in um
 FIRST_NMOS_UM = 6.0
-FIRST_PMOS_RATIO = 1.15
+FIRST_PMOS_RATIO = 1.25
 SECOND_NMOS_UM = 8.0
 SECOND_PMOS_RATIO = 1.5
 
@@ -42,8 +43,8 @@ def fingers(width, finger_um=FINGER_UM):
     return max(1, round(width / finger_um))
 
 
-def load_ohm(tail_a):
-    return GAIN_DROP_V / (tail_a / 2)
+def load_ohm(tail_a, drop_v=GAIN_DROP_V):
+    return drop_v / (tail_a / 2)
 
 
 def boost():
@@ -61,11 +62,12 @@ def plate_f():
     return cmim_plate_f(DEGENERATION_F)
 
 
-def pair_and_loads(tables, names, tail_a, gm_id, purpose):
+def pair_and_loads(tables, names, tail_a, gm_id, purpose, load_purpose=None, drop_v=GAIN_DROP_V):
     pair_width = width_um(tables, "nmos", gm_id, tail_a / 2)
-    load_length = rppd_length_um(load_ohm(tail_a), LOAD_WIDTH_UM)
+    load_length = rppd_length_um(load_ohm(tail_a, drop_v), LOAD_WIDTH_UM)
     pair_reason = f"gm/ID {gm_id:g} at {tail_a * 1e3 / 2:g} mA, {purpose}"
-    load_reason = f"{load_ohm(tail_a):.0f} ohm, a {GAIN_DROP_V:g} V drop leaves the next tail its headroom"
+    load_purpose = load_purpose or "leaves the next tail its headroom"
+    load_reason = f"{load_ohm(tail_a, drop_v):.0f} ohm, a {drop_v:g} V drop {load_purpose}"
     pair_p, pair_n, load_p, load_n = names
     return [
         Mos(CELL, pair_p, "nmos", pair_width, SIGNAL_L_UM, fingers(pair_width), pair_reason),
@@ -91,11 +93,11 @@ def equalizing_stage(tables):
     ]
 
 
-def gain_stage(tables, names):
+def gain_stage(tables, names, drop_v=GAIN_DROP_V, load_purpose=None):
     *pair_names, tail = names
     return [
         *pair_and_loads(tables, pair_names, LATER_TAIL_A, LATER_GM_ID,
-                         f"gain about {LATER_GM_ID * GAIN_DROP_V:.1f}"),
+                         f"gain about {LATER_GM_ID * drop_v:.1f}", load_purpose, drop_v),
         Mos(CELL, tail, "nmos", tail_width_um(LATER_TAIL_A), TAIL_L_UM, tail_fingers(LATER_TAIL_A),
             f"{LATER_TAIL_A * 1e3:g} mA vbn mirror tail"),
     ]
@@ -113,7 +115,8 @@ def devices(tables):
     return [
         *equalizing_stage(tables),
         *gain_stage(tables, ("M5", "M6", "R4", "R5", "M7")),
-        *gain_stage(tables, ("M8", "M9", "R6", "R7", "M10")),
+        *gain_stage(tables, ("M8", "M9", "R6", "R7", "M10"), THIRD_DROP_V,
+                    "switches the mirror pair fully with low rppd"),
         Mos(CELL, "M11", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
         Mos(CELL, "M12", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
         Mos(CELL, "M13", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
