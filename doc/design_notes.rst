@@ -556,3 +556,52 @@ Error-free samples of 30       yield_5g     18         11
 Without mismatch the longer gm1 costs less than the longer gm1 and gm2 together. The margin between P and T_pulse falls from 10.1 to 8.0 mV instead of 4.1 mV, and the delay rises by 12 ps instead of 47 ps. The summer eye still loses 0.054 UI at ss_hot.
 
 With mismatch, 11 of the 30 dies are error-free (samples 1, 12, 13, 14, 16, 21, 23, 25, 26, 27 and 29). To rule out a difference from the CI machine, the yield was run again on the unchanged tree (revision e33d560, outside CI). It reproduces 18 of 30 and the per-sample errors given in Hyst inside the receiver against the latch bench (sample 17 loses 47 bits, 11 and 13 lose 26). Note that the two sets of dies are not the same dies. The extracted hyst lists its devices in another order and with one more dummy, so a fixed seed gives each device a different draw. Sample 17, for example, loses 9 bits with the longer pair, and samples 3 to 8, 10 and 15, which were error-free, now fail. A drop from 18 to 11 between two independent sets of 30 dies is not conclusive by itself (two-sided Fisher test, p of 0.12), but the change shows no gain, and its lower P and slower flip at ss_hot go against it. The change cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). The length term of gm1 was not measured with the new pair, and hyst's offset inside the receiver was not read for the new dies.
+
+Buffer duty-cycle error with low rppd at ss_bcs
+-----------------------------------------------
+
+At the ss_bcs crossing the buffer bench read a rising delay of 202 ps against a falling delay of 172 ps, a duty-cycle error of 0.151 UI, and prbs5g lost 1 bit at rx_out with no eye while the summer output was error-free (revision 56a5a0f, Runs outside CI). ss_bcs differs from ss_hot only in its passives. With rppd at 234 ohm per square instead of 286, each gain stage loses about a fifth of its gain, and the third stage's outputs swung only ±0.27 V differential against ±0.44 V at ss_hot (a copy of the buffer bench's PRBS run on revision 9e21251, schematic of cml2cmos). The mirror pair was then never switched fully. Its tail sat at 40 to 70 mV, deep in triode, so the pair worked as two common-source devices, and the stage node rose through the slow PMOS mirror while M12 pulled it down directly. The stage node crossed 0.54 V 104 ps after the input when rising and 71 ps after it when falling.
+
+The third stage's 0.22 V load drop was chosen to keep the next tail in saturation, but that tail is the mirror stage's, which stays in triode at the slow corners with any drop (Mirror-stage tail cannot stay in saturation). The third stage now has a 0.35 V drop (467 ohm), which switches the mirror pair fully at ss_bcs. With it every corner's rising edge came early, so the first inverter moved from 1.15:1 to 1.25:1.
+
+The trials below ran copies of the buffer bench's decks with each candidate in place of cml2cmos (schematic, revision 9e21251). Each entry is the duty-cycle error in UI, with the sign of rising less falling delay.
+
+=======================================  ========  ========  ========  ========  ========
+Buffer                                   ss_bcs    ss_hot    ss_cold   ff_cold   tt
+=======================================  ========  ========  ========  ========  ========
+third stage at 293 ohm, 1.15:1 (before)  +0.151    +0.018    -0.032    -0.047    +0.008
+third stage at 400 ohm                   +0.024    -0.029    -0.031    -0.048    not run
+third stage at 467 ohm                   -0.006    -0.033    -0.014    -0.043    not run
+third stage at 533 ohm                   -0.022    -0.021    +0.005    -0.037    -0.034
+467 ohm with the inverter at 1.25:1      +0.012    -0.015    +0.004    -0.034    -0.019
+=======================================  ========  ========  ========  ========  ========
+
+The last row is kept. Its figures come from ``signoff sim`` on revision 4c6eedf, with cml2cmos from its schematic and hyst, lin and summer extracted. The ss_bcs, ff_hot_low and ff_wcs columns use the crossings configuration.
+
+=====================================  ======  ======  =======  =======  ======  ==========  ======
+Figure                                 tt      ss_hot  ss_cold  ff_cold  ss_bcs  ff_hot_low  ff_wcs
+=====================================  ======  ======  =======  =======  ======  ==========  ======
+buffer delay (ps)                      143     190     182      122      187     153         123
+buffer duty-cycle error (UI)           0.019   0.014   0.005    0.034    0.013   0.004       0.031
+buffer weak pulse at the output (ps)   169     180     166      157      170     not read    not read
+buffer supply current (mA)             6.99    5.99    6.02     8.21     6.31    not read    not read
+prbs5g errors at rx_out (summer)       0 (0)   0 (0)   0 (0)    0 (0)    0 (0)   0 (0)       0 (0)
+prbs5g summer eye (UI)                 0.826   0.670   0.824    0.871    0.842   0.874       0.808
+prbs5g rx_out eye (UI)                 0.774   0.640   0.759    0.833    0.699   0.786       0.753
+runs errors at rx_out (summer)         0 (0)   0 (0)   0 (0)    0 (0)    0 (0)   0 (0)       0 (0)
+runs rx_out eye (UI)                   0.773   0.640   0.762    0.833    0.696   0.797       0.756
+receiver power in prbs5g (mW)          20.55   16.89   17.12    25.10    17.53   19.21       24.43
+=====================================  ======  ======  =======  =======  ======  ==========  ======
+
+The lower common mode of the third stage lowers the mirror stage's current, so the receiver draws 20.55 mW at tt against 21.33 mW, and the mirror-stage tail loses more of its V_DS. The oppoint bench (schematic, four corners) gives these figures for that tail, on revision 9e21251 before the change and 4c6eedf after it.
+
+==============================  ======  ======  =======  =======
+Mirror-stage tail               tt      ss_hot  ss_cold  ff_cold
+==============================  ======  ======  =======  =======
+margin before (mV)              -42     -146    -97      117
+margin after (mV)               -75     -160    -99      72
+current before                  -18%    -49%    -50%     -5%
+current after                   -27%    -59%    -51%     -8%
+==============================  ======  ======  =======  =======
+
+The buffer's other tails moved by less than 25 mV of margin and 2% of current at every corner. At ss_hot the second and third gain-stage tails keep 56 and 59 mV, and at ff_cold the gain-stage tails still run 13% to 22% high.
