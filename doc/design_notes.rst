@@ -604,4 +604,4 @@ current before                  -18%    -49%    -50%     -5%
 current after                   -27%    -59%    -51%     -8%
 ==============================  ======  ======  =======  =======
 
-The buffer's other tails moved by less than 25 mV of margin and 2% of current at every corner. At ss_hot the second and third gain-stage tails keep 56 and 59 mV, and at ff_cold the gain-stage tails still run 13% to 22% high.
+The third-stage tail loses 25 to 53 mV of margin, because its conducting pair device now drops more of its drain voltage across the larger load, and keeps 59 mV at ss_hot and 85 mV at ss_cold. The other tails of the buffer moved by less than 5 mV and 3% at every corner. The first stage's low-side tail still keeps only 28 mV at ss_cold (32 mV before), and at ff_cold the gain-stage tails still run 13% to 22% high.
