@@ -22,11 +22,11 @@ XR4 vdda second_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the 
 XR5 vdda second_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
 
 * Third gain stage
-XM8 third_n second_p tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 4.2
-XM9 third_p second_n tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 4.2
+XM8 third_n second_p tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 3.1
+XM9 third_p second_n tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 3.1
 XM10 tail_third vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; 1.5 mA vbn mirror tail
-XR6 vdda third_n vss rppd w=2u l=3.33u b=0 ; 467 ohm, a 0.35 V drop switches the mirror pair fully with low rppd
-XR7 vdda third_p vss rppd w=2u l=3.33u b=0 ; 467 ohm, a 0.35 V drop switches the mirror pair fully with low rppd
+XR6 vdda third_n vss rppd w=2u l=2.4u b=0 ; 347 ohm, a 0.26 V drop lowers the mirror pair's low level with low rppd
+XR7 vdda third_p vss rppd w=2u l=2.4u b=0 ; 347 ohm, a 0.26 V drop lowers the mirror pair's low level with low rppd
 
 * Mirror stage
 XM11 mirror third_p tail_stage vss sg13_lv_nmos w=13.86u l=0.13u ng=6 as=3.326e-12 ad=2.633e-12 ps=2.136e-05 pd=1.614e-05 ; gm/ID 5 at 1.5 mA, small gate load on the third gain stage

@@ -13,7 +13,7 @@ FINGER_UM = 2.5
 FIRST_GM_ID = 14.0
 LATER_GM_ID = 12.0
 GAIN_DROP_V = 0.22
-THIRD_DROP_V = 0.35
+THIRD_DROP_V = 0.26
 FIRST_TAIL_A = 2.0e-3
 LATER_TAIL_A = 1.5e-3
 LOAD_WIDTH_UM = 2.0
@@ -116,7 +116,7 @@ def devices(tables):
         *equalizing_stage(tables),
         *gain_stage(tables, ("M5", "M6", "R4", "R5", "M7")),
         *gain_stage(tables, ("M8", "M9", "R6", "R7", "M10"), THIRD_DROP_V,
-                    "switches the mirror pair fully with low rppd"),
+                    "lowers the mirror pair's low level with low rppd"),
         Mos(CELL, "M11", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
         Mos(CELL, "M12", "nmos", stage_width, SIGNAL_L_UM, fingers(stage_width), stage_reason),
         Mos(CELL, "M13", "pmos", mirror_width, SIGNAL_L_UM, fingers(mirror_width), mirror_reason),
