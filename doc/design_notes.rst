@@ -560,48 +560,68 @@ With mismatch, 11 of the 30 dies are error-free (samples 1, 12, 13, 14, 16, 21, 
 Buffer duty-cycle error with low rppd at ss_bcs
 -----------------------------------------------
 
-At the ss_bcs crossing the buffer bench read a rising delay of 202 ps against a falling delay of 172 ps, a duty-cycle error of 0.151 UI, and prbs5g lost 1 bit at rx_out with no eye while the summer output was error-free (revision 56a5a0f, Runs outside CI). ss_bcs differs from ss_hot only in its passives. With rppd at 234 ohm per square instead of 286, each gain stage loses about a fifth of its gain, and the third stage's outputs swung only ±0.27 V differential against ±0.44 V at ss_hot (a copy of the buffer bench's PRBS run on revision 9e21251, schematic of cml2cmos). The mirror pair was then never switched fully. Its tail sat at 40 to 70 mV, deep in triode, so the pair worked as two common-source devices, and the stage node rose through the slow PMOS mirror while M12 pulled it down directly. The stage node crossed 0.54 V 104 ps after the input when rising and 71 ps after it when falling.
+At the ss_bcs crossing the buffer bench read a rising delay of 202 ps against a falling delay of 172 ps, a duty-cycle error of 0.151 UI, and prbs5g lost 1 bit at rx_out with no eye while the summer output was error-free (revision 56a5a0f, Runs outside CI). ss_bcs differs from ss_hot only in its passives. With rppd at 234 ohm per square instead of 286, each gain stage loses about a fifth of its gain, and the third stage's outputs swung only ±0.27 V differential against ±0.44 V at ss_hot, with their low level at 0.73 V (a copy of the buffer bench's PRBS run on revision 9e21251, schematic of cml2cmos). The mirror-stage tail sat at 40 to 70 mV, deep in triode, so the mirror pair worked as two common-source devices and its off side kept conducting. The stage node then rose slowly, because the PMOS mirror at gm/ID of 4 leaves saturation as the node nears the inverter threshold while M12 still sinks current. The stage node crossed 0.54 V 104 ps after the input when rising and 71 ps after it when falling.
 
-The third stage's 0.22 V load drop was chosen to keep the next tail in saturation, but that tail is the mirror stage's, which stays in triode at the slow corners with any drop (Mirror-stage tail cannot stay in saturation). The third stage now has a 0.35 V drop (467 ohm), which switches the mirror pair fully at ss_bcs. With it every corner's rising edge came early, so the first inverter moved from 1.15:1 to 1.25:1.
+The third stage's 0.22 V load drop was chosen to keep the next tail in saturation, but that tail is the mirror stage's, which stays in triode at the slow corners with any drop (Mirror-stage tail cannot stay in saturation). A larger drop lowers the low level of the third stage, so the off side of the mirror pair carries less. It also lowers the mirror stage's current and slows the third stage's recovery from a long run, which costs the narrowest summer pulses of the weaker mismatch dies. The third stage now has a 0.26 V drop (347 ohm), and the first inverter is at 1.25:1 instead of 1.15:1, because the larger drop made the rising edge early at every corner.
 
-The trials below ran copies of the buffer bench's decks with each candidate in place of cml2cmos (schematic, revision 9e21251). Each entry is the duty-cycle error in UI, with the sign of rising less falling delay.
+The trials below ran copies of the buffer bench's decks with each candidate in place of cml2cmos (schematic, revision 9e21251). The duty-cycle error is given in UI with the sign of rising less falling delay. The last column replays prbs5g at ss_hot for mismatch samples 3 and 20 with each candidate (copies of those samples' decks, hyst, lin and summer extracted). Both samples are error-free at the summer output with eyes of 0.24 to 0.30 UI, and in sample 20 the weakest summer pulses are 48 to 70 ps wide with peaks of 15 to 29 mV.
 
-=======================================  ========  ========  ========  ========  ========
-Buffer                                   ss_bcs    ss_hot    ss_cold   ff_cold   tt
-=======================================  ========  ========  ========  ========  ========
-third stage at 293 ohm, 1.15:1 (before)  +0.151    +0.018    -0.032    -0.047    +0.008
-third stage at 400 ohm                   +0.024    -0.029    -0.031    -0.048    not run
-third stage at 467 ohm                   -0.006    -0.033    -0.014    -0.043    not run
-third stage at 533 ohm                   -0.022    -0.021    +0.005    -0.037    -0.034
-467 ohm with the inverter at 1.25:1      +0.012    -0.015    +0.004    -0.034    -0.019
-=======================================  ========  ========  ========  ========  ========
+=============================================  ======  ======  =======  =======  =====================
+Buffer                                         ss_bcs  ss_hot  ss_cold  ff_cold  Errors, samples 3, 20
+=============================================  ======  ======  =======  =======  =====================
+third stage 293 ohm, inverter 1.15:1 (before)  +0.151  +0.018  -0.032   -0.047   0, 0
+the same with the inverter at 1.25:1           not run not run not run  not run  0, 0
+third stage 400 ohm                            +0.024  -0.029  -0.031   -0.048   1, 2
+third stage 467 ohm                            -0.006  -0.033  -0.014   -0.043   4, 4
+third stage 533 ohm                            -0.022  -0.021  +0.005   -0.037   not run
+350 ohm, inverter 1.25:1                       +0.087  +0.005  -0.019   -0.039   0, 0
+375 ohm, inverter 1.25:1                       +0.063  not run not run  -0.039   1, 1
+400 ohm, inverter 1.25:1                       +0.045  -0.010  -0.013   -0.038   1, 1
+467 ohm, inverter 1.25:1                       +0.012  -0.015  +0.004   -0.034   4, 4
+293 ohm below a shared 87 ohm                  +0.018  -0.035  -0.030   -0.048   2, 2
+293 ohm below a shared 130 ohm, 1.25:1         +0.009  -0.016  +0.019   -0.035   5, 4
+467 ohm, 1.25:1, mirror pair and PMOS 1.5x     -0.015  -0.038  -0.021   -0.067   5, 5
+467 ohm, 1.25:1, mirror-stage tail at 1.5 mA   -0.028  -0.039  -0.011   -0.101   5, 5
+mirror-stage tail at 1.5 mA                    +0.019  -0.050  -0.070   -0.135   1, 2
+PMOS mirror 1.5x                               +0.029  -0.040  -0.061   -0.090   not run
+PMOS mirror 2x                                 -0.023  -0.068  -0.074   -0.112   not run
+fourth gain stage like the second              +0.063  -0.013  -0.039   -0.054   not run
+fourth gain stage, inverter 1.25:1             +0.083  +0.006  -0.020   -0.044   not run
+30 fF from third_n to the mirror gate          +0.153  +0.017  -0.039   -0.043   0, 0
+=============================================  ======  ======  =======  =======  =====================
 
-The last row is kept. Its figures come from ``signoff sim`` on revision 4c6eedf, with cml2cmos from its schematic and hyst, lin and summer extracted. The ss_bcs, ff_hot_low and ff_wcs columns use the crossings configuration.
+A fourth gain stage raised the swing at the mirror pair without lowering its common mode and left most of the error at ss_bcs, so the low level matters more than the swing. A feed-forward capacitor that speeds the mirror gate changed nothing, so the mirror's delay is not the cause. A wider PMOS mirror stays in saturation higher up and helps ss_bcs, but it moves ff_cold out by as much.
+
+The 467 ohm stage with the inverter at 1.25:1 was committed first (revision 4c6eedf). It held the duty-cycle error to 0.034 UI or less at the four corners and 0.013 UI at ss_bcs, and gave rx_out eyes of 0.699 UI in prbs5g and 0.696 UI in the run-length bench at ss_bcs. prbs5g on 30 fixed-seed mismatch samples at ss_hot then gave 16 error-free dies against 18 on revision 9e21251 with the same seeds (runs outside CI). Only the buffer differs between the two runs, and it is the last instance of the receiver netlist, so the other blocks keep their draws. Samples 3 and 20 lost 4 bits each in the buffer. The 0.26 V drop keeps those dies and still opens the eye at ss_bcs, so it is kept, and the buffer's duty-cycle error at ss_bcs stays above its 0.05 UI budget.
+
+The kept buffer gives these figures from ``signoff sim`` on revision 99aeb81, with cml2cmos from its schematic and hyst, lin and summer extracted. The last three columns use the crossings configuration.
 
 =====================================  ======  ======  =======  =======  ======  ==========  ======
 Figure                                 tt      ss_hot  ss_cold  ff_cold  ss_bcs  ff_hot_low  ff_wcs
 =====================================  ======  ======  =======  =======  ======  ==========  ======
-buffer delay (ps)                      143     190     182      122      187     153         123
-buffer duty-cycle error (UI)           0.019   0.014   0.005    0.034    0.013   0.004       0.031
-buffer weak pulse at the output (ps)   169     180     166      157      170     not read    not read
-buffer supply current (mA)             6.99    5.99    6.02     8.21     6.31    not read    not read
+buffer delay (ps)                      137     179     167      121      192     156         121
+buffer duty-cycle error (UI)           0.003   0.006   0.019    0.039    0.091   0.059       0.043
+buffer weak pulse at the output (ps)   172     183     175      158      160     163         170
+buffer supply current (mA)             7.45    6.32    6.16     8.55     6.72    7.68        8.22
 prbs5g errors at rx_out (summer)       0 (0)   0 (0)   0 (0)    0 (0)    0 (0)   0 (0)       0 (0)
-prbs5g summer eye (UI)                 0.826   0.670   0.824    0.871    0.842   0.874       0.808
-prbs5g rx_out eye (UI)                 0.774   0.640   0.759    0.833    0.699   0.786       0.753
+prbs5g summer eye (UI)                 0.825   0.677   0.824    0.874    0.840   0.869       0.811
+prbs5g rx_out eye (UI)                 0.785   0.643   0.753    0.817    0.555   0.721       0.739
 runs errors at rx_out (summer)         0 (0)   0 (0)   0 (0)    0 (0)    0 (0)   0 (0)       0 (0)
-runs rx_out eye (UI)                   0.773   0.640   0.762    0.833    0.696   0.797       0.756
-receiver power in prbs5g (mW)          20.55   16.89   17.12    25.10    17.53   19.21       24.43
+runs rx_out eye (UI)                   0.780   0.643   0.761    0.822    0.555   0.732       0.740
+receiver power in prbs5g (mW)          21.01   17.12   17.19    25.74    17.97   19.73       25.11
 =====================================  ======  ======  =======  =======  ======  ==========  ======
 
-The lower common mode of the third stage lowers the mirror stage's current, so the receiver draws 20.55 mW at tt against 21.33 mW, and the mirror-stage tail loses more of its V_DS. The oppoint bench (schematic, four corners) gives these figures for that tail, on revision 9e21251 before the change and 4c6eedf after it.
+Before the change the buffer's duty-cycle error was 0.092 UI at ff_hot_low and 0.056 UI at ff_wcs (Runs outside CI). prbs5g on 30 fixed-seed mismatch samples at ss_hot gives 19 error-free dies on revision 99aeb81 against 18 on revision 9e21251. Sample 19, which lost 3 bits in the buffer alone, is now error-free, and samples 9, 21 and 27 still lose 3 or 4 bits in the buffer with none at the summer output.
+
+The lower common mode of the third stage lowers the mirror stage's current, and its tail keeps less V_DS. The oppoint bench (schematic, four corners) gives these figures for that tail on revision 9e21251 before the change and 99aeb81 after it.
 
 ==============================  ======  ======  =======  =======
 Mirror-stage tail               tt      ss_hot  ss_cold  ff_cold
 ==============================  ======  ======  =======  =======
 margin before (mV)              -42     -146    -97      117
-margin after (mV)               -75     -160    -99      72
+margin after (mV)               -57     -152    -98      99
 current before                  -18%    -49%    -50%     -5%
-current after                   -27%    -59%    -51%     -8%
+current after                   -22%    -54%    -51%     -6%
 ==============================  ======  ======  =======  =======
 
-The third-stage tail loses 25 to 53 mV of margin, because its conducting pair device now drops more of its drain voltage across the larger load, and keeps 59 mV at ss_hot and 85 mV at ss_cold. The other tails of the buffer moved by less than 5 mV and 3% at every corner. The first stage's low-side tail still keeps only 28 mV at ss_cold (32 mV before), and at ff_cold the gain-stage tails still run 13% to 22% high.
+The third-stage tail keeps 78 mV at ss_hot and 131 mV at ss_cold (83 and 138 mV before). The other tails of the buffer moved by less than 5 mV and 1% at every corner. The first stage's low-side tail still keeps only 31 mV at ss_cold, and at ff_cold the gain-stage tails still run 12.5% to 21.7% high.
