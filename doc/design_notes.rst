@@ -566,29 +566,29 @@ The third stage's 0.22 V load drop was chosen to keep the next tail in saturatio
 
 The trials below ran copies of the buffer bench's decks with each candidate in place of cml2cmos (schematic, revision 9e21251). The duty-cycle error is given in UI with the sign of rising less falling delay. The last column replays prbs5g at ss_hot for mismatch samples 3 and 20 with each candidate (copies of those samples' decks, hyst, lin and summer extracted). Both samples are error-free at the summer output with eyes of 0.24 to 0.30 UI, and in sample 20 the weakest summer pulses are 48 to 70 ps wide with peaks of 15 to 29 mV.
 
-=============================================  ======  ======  =======  =======  =====================
-Buffer                                         ss_bcs  ss_hot  ss_cold  ff_cold  Errors, samples 3, 20
-=============================================  ======  ======  =======  =======  =====================
-third stage 293 ohm, inverter 1.15:1 (before)  +0.151  +0.018  -0.032   -0.047   0, 0
-the same with the inverter at 1.25:1           not run not run not run  not run  0, 0
-third stage 400 ohm                            +0.024  -0.029  -0.031   -0.048   1, 2
-third stage 467 ohm                            -0.006  -0.033  -0.014   -0.043   4, 4
-third stage 533 ohm                            -0.022  -0.021  +0.005   -0.037   not run
-350 ohm, inverter 1.25:1                       +0.087  +0.005  -0.019   -0.039   0, 0
-375 ohm, inverter 1.25:1                       +0.063  not run not run  -0.039   1, 1
-400 ohm, inverter 1.25:1                       +0.045  -0.010  -0.013   -0.038   1, 1
-467 ohm, inverter 1.25:1                       +0.012  -0.015  +0.004   -0.034   4, 4
-293 ohm below a shared 87 ohm                  +0.018  -0.035  -0.030   -0.048   2, 2
-293 ohm below a shared 130 ohm, 1.25:1         +0.009  -0.016  +0.019   -0.035   5, 4
-467 ohm, 1.25:1, mirror pair and PMOS 1.5x     -0.015  -0.038  -0.021   -0.067   5, 5
-467 ohm, 1.25:1, mirror-stage tail at 1.5 mA   -0.028  -0.039  -0.011   -0.101   5, 5
-mirror-stage tail at 1.5 mA                    +0.019  -0.050  -0.070   -0.135   1, 2
-PMOS mirror 1.5x                               +0.029  -0.040  -0.061   -0.090   not run
-PMOS mirror 2x                                 -0.023  -0.068  -0.074   -0.112   not run
-fourth gain stage like the second              +0.063  -0.013  -0.039   -0.054   not run
-fourth gain stage, inverter 1.25:1             +0.083  +0.006  -0.020   -0.044   not run
-30 fF from third_n to the mirror gate          +0.153  +0.017  -0.039   -0.043   0, 0
-=============================================  ======  ======  =======  =======  =====================
+=============================================  =======  =======  =======  =======  =====================
+Buffer                                         ss_bcs   ss_hot   ss_cold  ff_cold  Errors, samples 3, 20
+=============================================  =======  =======  =======  =======  =====================
+third stage 293 ohm, inverter 1.15:1 (before)  +0.151   +0.018   -0.032   -0.047   0, 0
+the same with the inverter at 1.25:1           not run  not run  not run  not run  0, 0
+third stage 400 ohm                            +0.024   -0.029   -0.031   -0.048   1, 2
+third stage 467 ohm                            -0.006   -0.033   -0.014   -0.043   4, 4
+third stage 533 ohm                            -0.022   -0.021   +0.005   -0.037   not run
+350 ohm, inverter 1.25:1                       +0.087   +0.005   -0.019   -0.039   0, 0
+375 ohm, inverter 1.25:1                       +0.063   not run  not run  -0.039   1, 1
+400 ohm, inverter 1.25:1                       +0.045   -0.010   -0.013   -0.038   1, 1
+467 ohm, inverter 1.25:1                       +0.012   -0.015   +0.004   -0.034   4, 4
+293 ohm below a shared 87 ohm                  +0.018   -0.035   -0.030   -0.048   2, 2
+293 ohm below a shared 130 ohm, 1.25:1         +0.009   -0.016   +0.019   -0.035   5, 4
+467 ohm, 1.25:1, mirror pair and PMOS 1.5x     -0.015   -0.038   -0.021   -0.067   5, 5
+467 ohm, 1.25:1, mirror-stage tail at 1.5 mA   -0.028   -0.039   -0.011   -0.101   5, 5
+mirror-stage tail at 1.5 mA                    +0.019   -0.050   -0.070   -0.135   1, 2
+PMOS mirror 1.5x                               +0.029   -0.040   -0.061   -0.090   not run
+PMOS mirror 2x                                 -0.023   -0.068   -0.074   -0.112   not run
+fourth gain stage like the second              +0.063   -0.013   -0.039   -0.054   not run
+fourth gain stage, inverter 1.25:1             +0.083   +0.006   -0.020   -0.044   not run
+30 fF from third_n to the mirror gate          +0.153   +0.017   -0.039   -0.043   0, 0
+=============================================  =======  =======  =======  =======  =====================
 
 A fourth gain stage raised the swing at the mirror pair without lowering its common mode and left most of the error at ss_bcs, so the low level matters more than the swing. A feed-forward capacitor that speeds the mirror gate changed nothing, so the mirror's delay is not the cause. A wider PMOS mirror stays in saturation higher up and helps ss_bcs, but it moves ff_cold out by as much.
 
