@@ -625,3 +625,23 @@ current after                   -22%    -54%    -51%     -6%
 ==============================  ======  ======  =======  =======
 
 The third-stage tail keeps 78 mV at ss_hot and 131 mV at ss_cold (83 and 138 mV before). The other tails of the buffer moved by less than 5 mV and 1% at every corner. The first stage's low-side tail still keeps only 31 mV at ss_cold, and at ff_cold the gain-stage tails still run 12.5% to 21.7% high.
+
+Supply-tracking sinks against the ff_cold tail currents
+-------------------------------------------------------
+
+The buffer's gain-stage tails carry 12.5% to 21.7% above design at ff_cold (oppoint bench, schematic, revision 99aeb81), because their V_DS of 0.49 to 0.64 V sits far above the replica reference's own (Replica level taken from vbn latched at full current). Over the receiver's tails at ff_cold the error grows by about 0.6% for every 10 mV of V_DS, so a tail needs about 0.44 V or less to stay within 10%. Their V_DS follows the stage inputs' common mode, which rises with vdda from ss_hot to ff_cold, while the second- and third-stage tails keep only 58 and 78 mV over V_DSsat at ss_hot. A resistor or MOS load drops less at ff_cold than at ss_hot, so the extra drop at ff_cold has to come from a current that grows with vdda.
+
+One such current was tried. An NMOS at L of 0.5 um on each output of the first and second stages, with its gate at vdda / 2 from a divider of two 20 kohm rppd, pulls extra current through the loads (7.2 um on the first stage, 5.4 um on the second, for about 0.1 V more drop at ff_cold). A DC sweep of one such device at V_DS of 0.6 V gives only about 4 times more current at ff_cold than at ss_hot for any gate level from 0.3 to 0.7 of vdda, because the threshold falls with temperature at ss_hot. The oppoint bench (schematic, revision 99aeb81 with the sinks added, not committed) read these figures.
+
+==================================  ==============  ==============
+Figure                              Kept            With sinks
+==================================  ==============  ==============
+second-stage tail, ff_cold current  +13.6%          +7.8%
+third-stage tail, ff_cold current   +15.9%          +11.0%
+first-stage tails, ff_cold current  +21.7%, +12.5%  +21.3%, +12.1%
+second-stage tail, ss_hot margin    58 mV           35 mV
+second-stage tail, ss_cold margin   61 mV           43 mV
+third-stage tail, ss_hot margin     78 mV           59 mV
+==================================  ==============  ==============
+
+The sinks bring the second-stage tail within 10% at ff_cold and the third-stage tail to 11.0%, but they take the second-stage tail below 50 mV of margin at ss_hot and ss_cold. The first-stage tails follow the summer's common mode and do not move. The sinks were not kept. The ff_cold currents need a reference whose drain sits nearer the tails' V_DS at the fast corners, which is a change to the bias cell.
