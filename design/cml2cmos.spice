@@ -22,6 +22,8 @@ XR4 vdda second_n vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the 
 XR5 vdda second_p vss rppd w=2u l=1.99u b=0 ; 293 ohm, a 0.22 V drop leaves the next tail its headroom
 
 * Third gain stage
+* Its drop is larger than the others', because the mirror-stage tail below is in triode at the slow corners anyway. The lower
+* low level keeps the mirror pair's off side off with low rppd, and a larger drop loses the narrowest pulses of weak dies at ss_hot.
 XM8 third_n second_p tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 3.1
 XM9 third_p second_n tail_third vss sg13_lv_nmos w=65.52u l=0.13u ng=26 as=1.32e-11 ad=1.245e-11 ps=8.104e-05 pd=7.54e-05 ; gm/ID 12 at 0.75 mA, gain about 3.1
 XM10 tail_third vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; 1.5 mA vbn mirror tail
