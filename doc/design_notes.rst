@@ -611,7 +611,7 @@ runs rx_out eye (UI)                   0.780   0.643   0.761    0.822    0.555  
 receiver power in prbs5g (mW)          21.01   17.12   17.19    25.74    17.97   19.73       25.11
 =====================================  ======  ======  =======  =======  ======  ==========  ======
 
-Before the change the buffer's duty-cycle error was 0.092 UI at ff_hot_low and 0.056 UI at ff_wcs (Runs outside CI). prbs5g on 30 fixed-seed mismatch samples at ss_hot gives 19 error-free dies on revision 99aeb81 against 18 on revision 9e21251. Sample 19, which lost 3 bits in the buffer alone, is now error-free, and samples 9, 21 and 27 still lose 3 or 4 bits in the buffer with none at the summer output.
+Before the change the buffer's duty-cycle error was 0.092 UI at ff_hot_low and 0.056 UI at ff_wcs (Runs outside CI). prbs5g on 30 fixed-seed mismatch samples at ss_hot gives 19 error-free dies on revision 99aeb81 against 18 on revision 9e21251. Sample 19, which lost 3 bits in the buffer alone, is now error-free, and samples 9, 21 and 27 still lose 3 or 4 bits in the buffer with none at the summer output. At tt the same run on revision 99aeb81 gives 29 error-free dies of 30 (28 in the clean-clone CI run of revision 9879f21), and the failing sample 11 has its 1 error at the summer output too.
 
 The lower common mode of the third stage lowers the mirror stage's current, and its tail keeps less V_DS. The oppoint bench (schematic, four corners) gives these figures for that tail on revision 9e21251 before the change and 99aeb81 after it.
 
