@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 import size  # noqa: E402
-from design.sizing.bias import TAIL_CURRENT_PER_UM  # noqa: E402
+from design.sizing.bias import TAIL_CURRENT_PER_UM, TAIL_L_UM  # noqa: E402
 
 TOP = "acrx"
 RECEIVER = "xrx"
@@ -91,6 +91,11 @@ def tails():
         devices = {device.name: device for device in sized[cell]}
         for name, net in cell_tails(cell, on_line):
             device = devices[name]
+
+            # Refuse a tail whose length differs from the reference's, since its design current is read from its width
+            if abs(device.l_um - TAIL_L_UM) > 1e-6:
+                raise ValueError(f"{cell} X{name} has L of {device.l_um:g} um against the reference's {TAIL_L_UM:g} um, "
+                                 "so its design current cannot be read from its width")
             found.append(Tail(len(found), instance, cell, name, net, device.w_um * TAIL_CURRENT_PER_UM))
     if not found:
         raise ValueError("no vbn tail found in the receiver")

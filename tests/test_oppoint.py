@@ -50,3 +50,18 @@ def test_probes_find_every_pre_amp_tail_at_its_design_current():
         assert tail.design_a == pytest.approx(TAIL_A, rel=0.01)
     assert "xrx.xbuffer.tail_stage" in found
     assert not any(label.startswith("xrx.xbias.") for label in found)
+
+
+def test_every_tail_has_the_reference_length():
+    import oppoint_probes
+    assert all(tail.design_a > 0 for tail in oppoint_probes.tails())
+
+
+def test_a_tail_of_another_length_is_refused(monkeypatch):
+    import oppoint_probes
+    sized = oppoint_probes.size.all_devices()
+    hyst_tail = next(device for device in sized["hyst"] if device.name == "M7")
+    monkeypatch.setattr(hyst_tail, "l_um", 0.6)
+    monkeypatch.setattr(oppoint_probes.size, "all_devices", lambda: sized)
+    with pytest.raises(ValueError, match="design current"):
+        oppoint_probes.tails()
