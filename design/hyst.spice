@@ -1,5 +1,5 @@
 * Hysteresis latch
-.subckt hyst inp inn fbp fbn outp outn vbn vbt vdda vss
+.subckt hyst inp inn fbp fbn outp outn latp latn vbn vbt vdda vss
 
 * Input pair gm1
 XM1 latn inp tail1 vss sg13_lv_nmos w=10.74u l=0.13u ng=6 as=2.578e-12 ad=2.041e-12 ps=1.72e-05 pd=1.302e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
