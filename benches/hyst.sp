@@ -2,6 +2,7 @@
 .include ../design/bias.spice
 .include ../design/track_bias.spice
 .include ../design/summer.spice
+.include ../design/offset_trim.spice
 .param amplitude=0.05
 
 * Supply and bias
@@ -20,7 +21,11 @@ Rsourcep sourcep inp 150
 Rsourcen sourcen inn 150
 
 * Latch with its feedback wired straight
-Xhyst inp inn outp outn outp outn vbn vbt vdda 0 hyst
+Xhyst inp inn outp outn outp outn latp latn vbn vbt vdda 0 hyst
+
+* Offset trim at the mid code on the latch nodes
+Vdigital vddd 0 {vdd}
+Xtrim 0 0 0 0 vddd latp latn vbn vddd 0 offset_trim
 
 * Summer load, its linear inputs held at common mode
 Rlinp cm linp 150

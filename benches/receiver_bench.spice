@@ -4,6 +4,9 @@
 
 .param rseries_bench=950
 
+* Offset trim code, mid code unless a bench searches it
+.param trim_code=16
+
 * Supplies with their own meters
 Vsupply_a vdda_src 0 {vdd}
 Ra vdda_src vdda 0.1
@@ -27,7 +30,18 @@ Vtest_en test_en_src 0 0
 Rtest_en test_en_src test_en 1k
 Vtest_data test_data_src 0 PULSE(0 {vddd} 0.3n 30p 30p 1.57n 3.2n)
 Rtest_data test_data_src test_data 1k
-xrx padp padn vcm ibias test_en test_data rx_out vdda vddd 0 acrx
+* Trim code pins, held static through the driver's resistance
+Vtrim0 trim0_src 0 {vddd*(trim_code-2*floor(trim_code/2))}
+Vtrim1 trim1_src 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim2 trim2_src 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim3 trim3_src 0 {vddd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vtrim4 trim4_src 0 {vddd*(floor(trim_code/16)-2*floor(trim_code/32))}
+Rtrim0 trim0_src trim0 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim4 trim4_src trim4 1k
+xrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 rx_out vdda vddd 0 acrx
 
 * Flip-flop D pin and wire
 xload q qn vload rx_out vload vload 0 sg13g2_dfrbp_1

@@ -29,8 +29,15 @@ cpadn padn 0 30f
 rpadp padp 0 {pad_ohm}
 rpadn padn 0 {pad_ohm}
 
+* Trim code pins at the mid code
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 vddd 1k
+
 * Receiver under test
-xacrx padp padn vcm ibias test_en test_data rx_out vdda vddd 0 acrx
+xacrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 rx_out vdda vddd 0 acrx
 
 * rx_out into the sampling flip-flop and its wire
 xsample rx_q rx_qn clk rx_out vddd vddd 0 sg13g2_dfrbp_1
