@@ -1,5 +1,5 @@
 * Pre-amp, coupling and both paths under a pulse pair
-.param peak=0.06 second=1 hold=0 offset=0
+.param peak=0.06 second=1 hold=0 offset=0 trim_code=16
 
 * Supplies and bias
 Vsupply_a vdda_src 0 {vdd}
@@ -10,6 +10,13 @@ Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 xbias ibias vbn vdda 0 bias
 xtrack vbn vbt vdda 0 track_bias
+
+* Trim code pins, mid code unless a run alters trim_code
+Vtrim0 trim0 0 {vddd*(trim_code-2*floor(trim_code/2))}
+Vtrim1 trim1 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim2 trim2 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim3 trim3 0 {vddd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vtrim4 trim4 0 {vddd*(floor(trim_code/16)-2*floor(trim_code/32))}
 
 * One-bit pulse pair of the channel, a rising edge at 1.5 ns and a falling one a bit later
 * offset is a DC differential input for the gain sweep, and 0 V in every transient.
@@ -31,7 +38,7 @@ xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 
 * Both paths, summer and buffer
 xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbn vbt vdda 0 hyst
-xtrim 0 0 0 0 vddd lat_p lat_n vbn vddd 0 offset_trim
+xtrim trim0 trim1 trim2 trim3 trim4 lat_p lat_n vbn vddd 0 offset_trim
 XCwire_lat_p lat_p 0 cparasitic c=2f
 XCwire_lat_n lat_n 0 cparasitic c=2f
 xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda 0 lin

@@ -34,16 +34,16 @@ XMCF node_fixed vbn vss vss sg13_lv_nmos w=0.39u l=0.5u ng=1 as=1.326e-13 ad=1.3
 
 * Steer each source to one latch node
 * A high bit sinks its current from latp. The switches sit on both latch nodes, so keep them small.
-XMSP0 latp code_p0 node0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 1.8 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSN0 latn code_n0 node0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 1.8 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSP1 latp code_p1 node1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 3.7 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSN1 latn code_n1 node1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 3.7 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSP2 latp code_p2 node2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 7.4 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSN2 latn code_n2 node2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 7.4 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSP3 latp code_p3 node3 vss sg13_lv_nmos w=0.38u l=0.13u ng=1 as=1.292e-13 ad=1.292e-13 ps=1.44e-06 pd=1.44e-06 ; steers 14.8 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSN3 latn code_n3 node3 vss sg13_lv_nmos w=0.38u l=0.13u ng=1 as=1.292e-13 ad=1.292e-13 ps=1.44e-06 pd=1.44e-06 ; steers 14.8 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSP4 latp code_p4 node4 vss sg13_lv_nmos w=0.77u l=0.13u ng=1 as=2.618e-13 ad=2.618e-13 ps=2.22e-06 pd=2.22e-06 ; steers 29.5 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSN4 latn code_n4 node4 vss sg13_lv_nmos w=0.77u l=0.13u ng=1 as=2.618e-13 ad=2.618e-13 ps=2.22e-06 pd=2.22e-06 ; steers 29.5 uA, smallest width at gm/ID 8 to keep the latch node light
-XMSPF latp vss node_fixed vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; fixed unit's switch pair, loads both latch nodes like a bit
-XMSNF latn vddd node_fixed vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; fixed unit's switch pair, loads both latch nodes like a bit
+XMSP0 latp code_p0 node0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; steers 1.8 uA at gm/ID 10, narrow to keep the latch node light
+XMSN0 latn code_n0 node0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; steers 1.8 uA at gm/ID 10, narrow to keep the latch node light
+XMSP1 latp code_p1 node1 vss sg13_lv_nmos w=0.18u l=0.13u ng=1 as=6.12e-14 ad=6.12e-14 ps=1.04e-06 pd=1.04e-06 ; steers 3.7 uA at gm/ID 10, narrow to keep the latch node light
+XMSN1 latn code_n1 node1 vss sg13_lv_nmos w=0.18u l=0.13u ng=1 as=6.12e-14 ad=6.12e-14 ps=1.04e-06 pd=1.04e-06 ; steers 3.7 uA at gm/ID 10, narrow to keep the latch node light
+XMSP2 latp code_p2 node2 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=1.224e-13 ad=1.224e-13 ps=1.4e-06 pd=1.4e-06 ; steers 7.4 uA at gm/ID 10, narrow to keep the latch node light
+XMSN2 latn code_n2 node2 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=1.224e-13 ad=1.224e-13 ps=1.4e-06 pd=1.4e-06 ; steers 7.4 uA at gm/ID 10, narrow to keep the latch node light
+XMSP3 latp code_p3 node3 vss sg13_lv_nmos w=0.72u l=0.13u ng=2 as=2.448e-13 ad=1.368e-13 ps=2.8e-06 pd=1.48e-06 ; steers 14.8 uA at gm/ID 10, narrow to keep the latch node light
+XMSN3 latn code_n3 node3 vss sg13_lv_nmos w=0.72u l=0.13u ng=2 as=2.448e-13 ad=1.368e-13 ps=2.8e-06 pd=1.48e-06 ; steers 14.8 uA at gm/ID 10, narrow to keep the latch node light
+XMSP4 latp code_p4 node4 vss sg13_lv_nmos w=1.44u l=0.13u ng=2 as=4.896e-13 ad=2.736e-13 ps=4.24e-06 pd=2.2e-06 ; steers 29.5 uA at gm/ID 10, narrow to keep the latch node light
+XMSN4 latn code_n4 node4 vss sg13_lv_nmos w=1.44u l=0.13u ng=2 as=4.896e-13 ad=2.736e-13 ps=4.24e-06 pd=2.2e-06 ; steers 29.5 uA at gm/ID 10, narrow to keep the latch node light
+XMSPF latp vss node_fixed vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; fixed unit's switch pair, loads both latch nodes like a bit
+XMSNF latn vddd node_fixed vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; fixed unit's switch pair, loads both latch nodes like a bit
 .ends offset_trim

@@ -11,9 +11,13 @@ L_UM = 0.13
 STEP_V = 0.45e-3
 PREAMP_GAIN = 3.04
 
-# Steering switches at moderate overdrive, no narrower than the smallest clean finger
-SWITCH_GM_ID = 8.0
-SWITCH_MIN_UM = 0.3
+# Steering switches at one current density, so every source sees the same drain voltage and the
+# weights hold against channel-length modulation; the smallest device sets the floor
+SWITCH_GM_ID = 10.0
+SWITCH_MIN_UM = 0.15
+
+# Fold the wider switches about a shared drain, which halves their junction on the latch node
+FOLD_UM = 0.6
 
 # Code inverters, the smallest unit of the injection driver's logic
 LOGIC_N_UM = 0.5
@@ -41,14 +45,14 @@ def devices(tables):
         records.append(Mos(CELL, f"MC{bit}", "nmos", source_w, TAIL_L_UM, weight,
                            f"{weight} unit{'s' if weight > 1 else ''} of {unit * 1e6:.2f} uA on vbn, tail length so it tracks gm1's tail"))
         for side in ("P", "N"):
-            records.append(Mos(CELL, f"MS{side}{bit}", "nmos", switch_w, L_UM, 1,
-                               f"steers {current * 1e6:.1f} uA, smallest width at gm/ID {SWITCH_GM_ID:g} to keep the latch node light"))
+            records.append(Mos(CELL, f"MS{side}{bit}", "nmos", switch_w, L_UM, 2 if switch_w > FOLD_UM else 1,
+                               f"steers {current * 1e6:.1f} uA at gm/ID {SWITCH_GM_ID:g}, narrow to keep the latch node light"))
 
     # Fixed unit on latn, so the mid code gives no differential current
     records.append(Mos(CELL, "MCF", "nmos", tail_width_um(unit), TAIL_L_UM, 1,
                        f"fixed unit of {unit * 1e6:.2f} uA, centres the code range on zero"))
     for side in ("P", "N"):
-        records.append(Mos(CELL, f"MS{side}F", "nmos", SWITCH_MIN_UM, L_UM, 1,
+        records.append(Mos(CELL, f"MS{side}F", "nmos", max(SWITCH_MIN_UM, nmos.width_um(L_UM, SWITCH_GM_ID, unit)), L_UM, 1,
                            "fixed unit's switch pair, loads both latch nodes like a bit"))
 
     # Two inverters a bit, so both switch gates are driven inside the cell
