@@ -13,15 +13,16 @@ save xrx.inp xrx.inn xrx.hyst_p xrx.hyst_n
 * Search settings
 * The pattern's first edge rises at 1 ns and its second falls at 2.4 ns, so a set trial ends before the
 * falling edge, and a reset trial starts latched high and lets the rising pulse pass before its own.
-* step_guess is one code's typical move of the thresholds' midpoint, and each sample's own step replaces it.
-set step_guess = 1.5e-3
+* step_guess is one code's move of the thresholds' midpoint at ss_hot (1.5 mV at tt, 2.5 to 3 mV at ss_hot),
+* and each sample's own step replaces it once two bracketed passes give one.
+set step_guess = 2.5e-3
 set jump = 12
 set weakest_wide = 3e-4
 set strongest_wide = 2.2e-3
 set trials_wide = 7
 set trials_narrow = 4
 set max_step = 20p
-set bracket_narrow = 3e-3
+set bracket_narrow = 5e-3
 set code = 16
 set wide = 1
 set done = 0
@@ -33,7 +34,7 @@ set previous_valid = 0
 set mid_valid = 0
 
 * Measure both pulse thresholds at one code a pass
-repeat 4
+repeat 5
   if $done eq 0
     alterparam trim_code = $code
     set one_state = 0
@@ -50,15 +51,17 @@ repeat 4
           set conductance = $strongest
           set count = $trials_wide
         else
+          * Map peak to conductance through the last pulses either side of the threshold, since the
+          * transmitter's output resistance bends the peak against the conductance
           if $direction eq 1
-            let centre = $predicted_set / $ratio_set
-            let half = $bracket_narrow / $ratio_set
+            let slope_map = ($near_g_set - $far_g_set) / ($near_peak_set - $far_peak_set)
+            let low = $near_g_set + ($predicted_set - $bracket_narrow - $near_peak_set) * slope_map
+            let high = $near_g_set + ($predicted_set + $bracket_narrow - $near_peak_set) * slope_map
           else
-            let centre = -$predicted_reset / $ratio_reset
-            let half = $bracket_narrow / $ratio_reset
+            let slope_map = ($near_g_reset - $far_g_reset) / ($near_peak_reset - $far_peak_reset)
+            let low = $near_g_reset + ($predicted_reset + $bracket_narrow - $near_peak_reset) * slope_map
+            let high = $near_g_reset + ($predicted_reset - $bracket_narrow - $near_peak_reset) * slope_map
           end
-          let low = centre - half
-          let high = centre + half
           set weakest = $&low
           set strongest = $&high
           let middle = (low + high) / 2
@@ -68,6 +71,7 @@ repeat 4
         set flipped_peak = 0
         set held_peak = 0
         set flipped_conductance = 0
+        set held_conductance = 0
         set any_flip = 0
         set any_hold = 0
         set trial = 0
@@ -111,6 +115,7 @@ repeat 4
               set strongest = $conductance
             else
               set held_peak = $&peak
+              set held_conductance = $conductance
               set any_hold = 1
               set weakest = $conductance
             end
@@ -140,17 +145,37 @@ repeat 4
               let threshold = $held_peak
             end
           end
-          if $any_flip eq 1
-            let ratio = abs($flipped_peak) / $flipped_conductance
+          * Keep two pulses near the threshold for the next pass's map
+          if ($any_flip eq 1) & ($any_hold eq 1)
+            set near_g = $flipped_conductance
+            set near_peak = $flipped_peak
+            set far_g = $held_conductance
+            set far_peak = $held_peak
           else
-            let ratio = abs($held_peak) / $weakest
+            if $any_flip eq 1
+              set near_g = $flipped_conductance
+              set near_peak = $flipped_peak
+            else
+              set near_g = $held_conductance
+              set near_peak = $held_peak
+            end
+            let far = $near_g * 0.9
+            set far_g = $&far
+            let far = $near_peak * 0.9
+            set far_peak = $&far
           end
           if $direction eq 1
             set set_peak = $&threshold
-            set ratio_set = $&ratio
+            set near_g_set = $near_g
+            set near_peak_set = $near_peak
+            set far_g_set = $far_g
+            set far_peak_set = $far_peak
           else
             set reset_peak = $&threshold
-            set ratio_reset = $&ratio
+            set near_g_reset = $near_g
+            set near_peak_reset = $near_peak
+            set far_g_reset = $far_g
+            set far_peak_reset = $far_peak
           end
         end
       end
@@ -183,42 +208,59 @@ repeat 4
         end
       end
 
-      * Keep the bracketed pass with the smallest offset
-      if $edge eq 0
-        if abs(offset) lt abs($best_offset)
-          set best_offset = $&offset
-          set best_code = $code
-          set best_set = $set_peak
-          set best_reset = $reset_peak
-          set found = 1
-        end
-      end
+      * Search the same code again wide when a narrow bracket missed a threshold
+      if ($edge eq 1) & ($wide eq 0)
+        set wide = 1
+      else
 
-      * Step the code by the sample's own slope once two passes give one
-      let slope = $step_guess
-      if $previous_valid eq 1
-        if $code ne $previous_code
-          let slope = (offset - $previous_offset) / ($code - $previous_code)
-          let slope = (slope lt 0.5 * $step_guess) ? 0.5 * $step_guess : slope
-          let slope = (slope gt 2 * $step_guess) ? 2 * $step_guess : slope
+        * Keep the bracketed pass with the smallest offset
+        if $edge eq 0
+          if abs(offset) lt abs($best_offset)
+            set best_offset = $&offset
+            set best_code = $code
+            set best_set = $set_peak
+            set best_reset = $reset_peak
+            set found = 1
+          end
         end
+
+        * Step the code by the sample's own slope once two bracketed passes give one
+        let slope = $step_guess
+        if ($previous_valid eq 1) & ($edge eq 0)
+          if $code ne $previous_code
+            let slope = (offset - $previous_offset) / ($code - $previous_code)
+            let slope = (slope lt 0.5 * $step_guess) ? 0.5 * $step_guess : slope
+            let slope = (slope gt 2 * $step_guess) ? 2 * $step_guess : slope
+          end
+        end
+        let next_code = $code - floor(offset / slope + 0.5)
+        let next_code = (next_code lt 0) ? 0 : next_code
+        let next_code = (next_code gt 31) ? 31 : next_code
+        if next_code eq $code
+          set done = 1
+        end
+
+        * Stop rather than return to the code of the pass before, and keep the better of the two
+        if $previous_valid eq 1
+          if next_code eq $previous_code
+            set done = 1
+          end
+        end
+        let moved = next_code - $code
+        let predicted_set = $set_peak + slope * moved
+        let predicted_reset = $reset_peak + slope * moved
+        set predicted_set = $&predicted_set
+        set predicted_reset = $&predicted_reset
+        if $edge eq 0
+          set previous_offset = $&offset
+          set previous_code = $code
+          set previous_valid = 1
+        else
+          set previous_valid = 0
+        end
+        set code = $&next_code
+        set wide = $edge
       end
-      let next_code = $code - floor(offset / slope + 0.5)
-      let next_code = (next_code lt 0) ? 0 : next_code
-      let next_code = (next_code gt 31) ? 31 : next_code
-      if next_code eq $code
-        set done = 1
-      end
-      let moved = next_code - $code
-      let predicted_set = $set_peak + slope * moved
-      let predicted_reset = $reset_peak + slope * moved
-      set predicted_set = $&predicted_set
-      set predicted_reset = $&predicted_reset
-      set previous_offset = $&offset
-      set previous_code = $code
-      set previous_valid = 1
-      set code = $&next_code
-      set wide = $edge
     end
   end
 end
