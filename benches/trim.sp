@@ -11,10 +11,11 @@
 save xrx.inp xrx.inn xrx.hyst_p xrx.hyst_n
 
 * Search settings
-* The pattern's first edge rises at 1 ns and its second falls at 2.4 ns, so a set trial ends before the
-* falling edge, and a reset trial starts latched high and lets the rising pulse pass before its own.
-* step_guess is one code's move of the thresholds' midpoint at ss_hot (1.5 mV at tt, 2.5 to 3 mV at ss_hot),
-* and each sample's own step replaces it once two bracketed passes give one.
+* The pattern's first edge rises at 1 ns and its second falls at 2.4 ns. A set trial therefore ends before
+* the falling edge, and a reset trial starts latched high and lets the rising pulse pass before its own.
+* step_guess is one code's move of the thresholds' midpoint at ss_hot (about 1.5 mV at tt and 2.5 to 3 mV
+* at ss_hot). Each sample's own step replaces it once two bracketed passes give one.
+* Trials take a 20 ps maximum step, which moved no threshold by more than 0.3 mV at tt against 10 ps.
 set step_guess = 2.5e-3
 set jump = 12
 set weakest_wide = 3e-4
@@ -181,7 +182,7 @@ repeat 5
       end
     end
 
-    * Hold one state only: jump towards the other state and search wide again
+    * Jump towards the other state when hyst holds one state only, and search wide again
     if $one_state eq 1
       echo "trim: hyst holds one state only at code $code"
       if $one_state_direction eq 1
@@ -283,7 +284,7 @@ else
   echo "trim: no code gave hyst both states, so the code stays at $best_code"
 end
 
-* Apply the code and hand over to the calibration at the bench's own attenuator
+* Apply the code and start the calibration from the bench's own attenuator
 alterparam trim_code = $best_code
 alterparam start_state = -1
 alterparam rseries_bench = 950
