@@ -13,7 +13,7 @@ save xrx.inp xrx.inn xrx.hyst_p xrx.hyst_n
 * Search settings
 * The pattern's first edge rises at 1 ns and its second falls at 2.4 ns. A set trial therefore ends before
 * the falling edge, and a reset trial starts latched high and lets the rising pulse pass before its own.
-* step_guess is one code's move of the thresholds' midpoint at ss_hot (about 1.5 mV at tt and 2.5 to 3 mV
+* step_guess is one code's move of the thresholds' midpoint at ss_hot (about 1.5 mV at tt and 2.4 to 3.7 mV
 * at ss_hot). Each sample's own step replaces it once two bracketed passes give one.
 * Trials take a 20 ps maximum step, which moved no threshold by more than 0.3 mV at tt against 10 ps.
 set step_guess = 2.5e-3

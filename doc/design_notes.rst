@@ -556,3 +556,77 @@ Error-free samples of 30       yield_5g     18         11
 Without mismatch the longer gm1 costs less than the longer gm1 and gm2 together. The margin between P and T_pulse falls from 10.1 to 8.0 mV instead of 4.1 mV, and the delay rises by 12 ps instead of 47 ps. The summer eye still loses 0.054 UI at ss_hot.
 
 With mismatch, 11 of the 30 dies are error-free (samples 1, 12, 13, 14, 16, 21, 23, 25, 26, 27 and 29). To rule out a difference from the CI machine, the yield was run again on the unchanged tree (revision e33d560, outside CI). It reproduces 18 of 30 and the per-sample errors given in Hyst inside the receiver against the latch bench (sample 17 loses 47 bits, 11 and 13 lose 26). Note that the two sets of dies are not the same dies. The extracted hyst lists its devices in another order and with one more dummy, so a fixed seed gives each device a different draw. Sample 17, for example, loses 9 bits with the longer pair, and samples 3 to 8, 10 and 15, which were error-free, now fail. A drop from 18 to 11 between two independent sets of 30 dies is not conclusive by itself (two-sided Fisher test, p of 0.12), but the change shows no gain, and its lower P and slower flip at ss_hot go against it. The change cannot be taken, and the receiver's yield stays at 18 of 30 at ss_hot and 28 of 30 at tt (clean-clone CI run of revision 9879f21). The length term of gm1 was not measured with the new pair, and hyst's offset inside the receiver was not read for the new dies.
+
+Offset trim at hyst's latch node
+--------------------------------
+
+hyst's own offset sets the yield at ss_hot, so an offset trim DAC (offset_trim) steers a differential current into hyst's latch nodes, which hyst brings out as the ports latp and latn. The code arrives on five static CMOS pins on vddd, listed below. Each bit switches a binary-weighted NMOS source of 1, 2, 4, 8 or 16 units to latp when it is high and to latn when it is low, and a fixed unit always sinks from latn. Every code therefore sinks 32 units in all, one code moves one unit from latn to latp, and the mid code (16) sinks 16 units from each node. The unit is a vbn mirror at the tails' length of 0.5 um, so the current step follows gm1's tail, and the step at the receiver input follows gm1's gm/ID and the pre-amp's gain over the corners. It is sized for 0.45 mV at the receiver input (1.85 uA a unit, referred through gm1 at tt and a pre-amp gain of 3.04). Two inverters buffer each bit, so a pin loads one small gate. Every switch runs at one current density, so each source sees the same drain voltage.
+
+=========  ============================================================
+Pin        Function
+=========  ============================================================
+trim4      most significant bit, high at the mid code
+trim3..0   lower bits, low at the mid code
+=========  ============================================================
+
+A high code sinks more current from latp, which moves the midpoint of hyst's thresholds upwards. Every bench that does not search the code ties the pins to the mid code.
+
+The trim_dac bench (schematic, tt, revision e201171) settles every code with the latch nodes held at hyst's common mode and reads the figures below. The common-mode current is the same at every code to the bench's resolution.
+
+======================================  =========
+Figure                                  tt
+======================================  =========
+Step, differential (uA)                 3.62
+Current at the mid code (uA)            -0.068
+Worst step against the mean (LSB)       0.065
+Common-mode current, both nodes (uA)    58.0
+Load on latp at the mid code (fF)       2.75
+======================================  =========
+
+The latch bench at codes 12 and 20 (extracted core, revision 3ecb1c1) gives the step referred to the receiver input through the pre-amp's DC gain. It is 0.358 mV a code at tt and 0.465 mV at ss_hot, where gm/ID and the gain are lower. Codes 0 to 31 therefore cover -5.7 to +5.4 mV at tt and -7.4 to +7.0 mV at ss_hot, which is 3.1 to 3.3 times the in-situ offset sigma of 2.22 mV at ss_hot. The pulse thresholds, which the trim search reads, move by about 1.5 mV a code at tt and by 2.4 to 3.7 mV at ss_hot. T stays within 0.03 mV of its mid-code value at codes 12 and 20.
+
+Each latch node carries 2.75 fF of switch drains and about 2 fF of estimated wire to the DAC. At the mid code the receiver keeps its figures against the clean-clone CI run of revision 9879f21, except T, which the common-mode current lowers (see Common-mode current of the trim lowers T). The figures below come from revision 3ecb1c1 with hyst, lin and summer extracted. A dash marks a figure that the CI record does not give.
+
+=============================  ========  =========  ==========  =========  ==========
+Figure                         Bench     tt         tt          ss_hot     ss_hot
+                                         (9879f21)  (3ecb1c1)   (9879f21)  (3ecb1c1)
+=============================  ========  =========  ==========  =========  ==========
+Errors, rx_out and summer      prbs5g    0 and 0    0 and 0     0 and 0    0 and 0
+Summer eye (UI)                prbs5g    0.82       0.813       0.675      0.688
+rx_out eye (UI)                prbs5g    0.79       0.781       0.637      0.639
+Latency (ps)                   prbs5g    266        268         327        328
+Power (mW)                     prbs5g    21.3       21.4        17.3       17.3
+Errors, rx_out and summer      runs      0 and 0    0 and 0     0 and 0    0 and 0
+Summer eye (UI)                runs      -          0.817       -          0.648
+rx_out eye (UI)                runs      -          0.782       0.638      0.641
+T (mV)                         latch     4.22       4.12        3.82       3.38
+T_pulse (mV)                   latch     14.5       15.0        19.1       19.4
+P (mV)                         latch     29.2       29.3        29.2       29.3
+Delay (ps)                     latch     -          68.7        92.1       95.0
+=============================  ========  =========  ==========  =========  ==========
+
+The delay of 92.1 ps at ss_hot comes from the repeat of revision 9879f21 at revision e3df69d (Longer latch pairs against the length mismatch). At ss_cold and ff_cold the latch bench reads T of 3.41 and 4.42 mV (3.61 and 4.53 mV in 9879f21), T_pulse of 9.8 and 13.9 mV and P of 27.4 and 29.4 mV. hyst passes its own sign-off with the new ports (DRC clean, LVS match, swing 391.6 mV at ss_hot).
+
+The trim bench searches each sample's code from its own pulse thresholds, taken as the offset bench takes them, and then receives PRBS7 at 5 Gb/s and 100 mVp-p as prbs5g does. The pattern's first edge sets and its second edge resets hyst, so each trial runs only to 2.2 or 3.4 ns. A first pass at the mid code bisects both thresholds from the strongest pulse, which must flip unless hyst holds one state only. In that case the search jumps 12 codes towards the other state and starts again. Each later pass steps the code by the offset over the sample's own slope (2.5 mV a code until two passes give one) and bisects both thresholds in brackets of 5 mV either side of their predicted values. The search stops when the code would not move or would return to the code before, keeps the code with the smallest bracketed offset and prints it with the offset left. It takes at most five passes.
+
+On 30 fixed-seed mismatch samples at ss_hot (revision 3ecb1c1, extracted core), every sample receives PRBS7 with no error at rx_out or at the summer output after its trim. On the same dies at the mid code, prbs5g is error-free at rx_out in 15 of the 30 (samples 2, 3, 9, 11 to 14, 16 to 19, 21, 27, 28 and 29 fail), and sample 20 also has 8 errors at the summer. The codes run from 4 to 29. Samples 11, 13 and 17 hold one state only at the mid code, and they reach codes 29, 7 and 4. The offset left after trim runs from -1.67 to 1.21 mV with a sigma of 0.80 mV, against 0.48 to 12.9 mV in magnitude at the mid code in the 16 samples whose first pass bracketed both thresholds there. After trim the summer eye runs from 0.41 to 0.70 UI and the rx_out eye from 0.55 to 0.67 UI. The search took 14 to 52 trials, and the whole run 54 minutes of one core, 108 s a sample.
+
+Trim DAC's mid code off zero
+----------------------------
+
+The first offset_trim ran its steering switches at gm/ID of 8 with no switch narrower than 0.3 um, so the least significant switch ran near gm/ID of 14. The sources' drains then sat up to 0.16 V apart, and at L of 0.5 um channel-length modulation moved the unit currents apart. The trim_dac bench (schematic, tt) read -0.41 uA at the mid code, 0.12 of a step, and a worst step of 0.26 LSB. Every switch now runs at gm/ID of 10 with 0.15 um as the floor, and the two widest are folded about a shared drain. The mid code gives -0.068 uA, the worst step 0.065 LSB, and the load on a latch node rises from 2.53 to 2.75 fF.
+
+Trim search loops that ran once
+-------------------------------
+
+The first trim bench gave each bisection ``repeat $count`` with the count set just before, inside the pass loop. ngspice answered "count: no such variable" and ran each bisection once, so both thresholds read the strongest pulse (trim bench, schematic, tt). In this nesting ngspice reads the count before the ``set`` above it has run. The bisection now repeats a literal seven times and skips the trials past its own count.
+
+Trim search that lost its bracket at ss_hot
+-------------------------------------------
+
+The first 30-sample run of the trim bench at ss_hot was stopped after 8 samples. It stepped the code by 1.5 mV a code, the tt figure, while one code moves the thresholds' midpoint by 2.4 to 3.7 mV at ss_hot, and it mapped its narrow brackets of 3 mV to the attenuator's conductance through the origin, which the transmitter's output resistance bends. Sample 2 missed both brackets at code 23, took the bracket's edge as its offset, stepped on a wrong slope and ended at the mid code with 6 errors at rx_out. A second run, which searched a code again wide after a missed bracket, repeated the wide pass at the mid code when a threshold lay outside the wide range itself (sample 3) and took 44 trials on sample 1. The search now starts from 2.5 mV a code, maps brackets of 5 mV through the last pulses either side of each threshold, searches wide again only after a narrow miss, and steps from a wide miss on its bound. Samples 1 to 4 then took 22 to 36 trials and received with no error (trim bench, extracted core, ss_hot, revision 3ecb1c1).
+
+Common-mode current of the trim lowers T
+----------------------------------------
+
+offset_trim sinks 29 uA from each latch node at every code, against hyst's 430 uA, so the latch nodes sit about 20 mV lower (29 uA through RL1's 698 ohm at tt). With the DAC at the mid code the latch bench reads T of 4.12 mV at tt, 3.38 mV at ss_hot, 3.41 mV at ss_cold and 4.42 mV at ff_cold, against 4.22, 3.82, 3.61 and 4.53 mV in the clean-clone CI run of revision 9879f21 (extracted core, revision 3ecb1c1). ss_hot loses 0.44 mV, the most. The DAC's range fixes its common-mode current, because a sink-only DAC needs as much current in all as its widest differential output. A PMOS pair from vdda that returns the 29 uA to each node, mirrored from a copy of the DAC's 32 units on vbn, would cancel it, but it adds its drains to the latch nodes and its own mismatch, and it is not built. The trim more than pays for the loss at ss_hot (30 of 30 trimmed samples error-free against 15 of 30 at the mid code), and the latch_threshold row was missed before by a wider margin.
