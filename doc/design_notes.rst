@@ -609,7 +609,7 @@ The delay of 92.1 ps at ss_hot comes from the repeat of revision 9879f21 at revi
 
 The trim bench searches each sample's code from its own pulse thresholds, taken as the offset bench takes them, and then receives PRBS7 at 5 Gb/s and 100 mVp-p as prbs5g does. The pattern's first edge sets and its second edge resets hyst, so each trial runs only to 2.2 or 3.4 ns. A first pass at the mid code bisects both thresholds from the strongest pulse, which must flip unless hyst holds one state only. In that case the search jumps 12 codes towards the other state and starts again. Each later pass steps the code by the offset over the sample's own slope (2.5 mV a code until two passes give one) and bisects both thresholds in brackets of 5 mV either side of their predicted values. The search stops when the code would not move or would return to the code before, keeps the code with the smallest bracketed offset and prints it with the offset left. It takes at most five passes.
 
-On 30 fixed-seed mismatch samples at ss_hot (revision 3ecb1c1, extracted core), every sample receives PRBS7 with no error at rx_out or at the summer output after its trim. On the same dies at the mid code, prbs5g is error-free at rx_out in 15 of the 30 (samples 2, 3, 9, 11 to 14, 16 to 19, 21, 27, 28 and 29 fail), and sample 20 also has 8 errors at the summer. The codes run from 4 to 29. Samples 11, 13 and 17 hold one state only at the mid code, and they reach codes 29, 7 and 4. The offset left after trim runs from -1.67 to 1.21 mV with a sigma of 0.80 mV, against 0.48 to 12.9 mV in magnitude at the mid code in the 16 samples whose first pass bracketed both thresholds there. After trim the summer eye runs from 0.41 to 0.70 UI and the rx_out eye from 0.55 to 0.67 UI. The search took 14 to 52 trials, and the whole run 54 minutes of one core, 108 s a sample.
+On 30 fixed-seed mismatch samples at ss_hot (revision 3ecb1c1, extracted core), every sample receives PRBS7 with no error at rx_out or at the summer output after its trim. On the same dies at the mid code, prbs5g is error-free at rx_out in 15 of the 30 (samples 2, 3, 9, 11 to 14, 16 to 19, 21, 27, 28 and 29 fail), and sample 20 also has 8 errors at the summer. The codes run from 4 to 29. Samples 11, 13 and 17 hold one state only at the mid code, and they reach codes 29, 7 and 4. The offset left after trim runs from -1.67 to 1.21 mV with a sigma of 0.80 mV, against 0.48 to 12.9 mV in magnitude at the mid code in the 16 samples whose first pass bracketed both thresholds there. After trim the summer eye runs from 0.41 to 0.70 UI and the rx_out eye from 0.55 to 0.67 UI. The search took 14 to 52 trials, and the whole run 54 minutes of one core, 108 s a sample. At tt (same revision, extracted core) every one of the 30 trimmed samples is error-free too, with codes from 3 to 28, an offset left of -1.07 to 1.05 mV (sigma 0.57 mV), a summer eye of 0.78 to 0.84 UI and an rx_out eye of 0.73 to 0.79 UI. The search costs more there, 14 to 64 trials and 80 minutes of one core for the 30 samples (160 s a sample), because the starting step of 2.5 mV a code is the ss_hot figure and because the wide range's weakest pulse (0.3 mS, about 20 mV at tt) lies above some samples' set threshold, which costs a second wide pass. The row trimmed_yield_5g is therefore judged at ss_hot only.
 
 Trim DAC's mid code off zero
 ----------------------------
@@ -629,4 +629,4 @@ The first 30-sample run of the trim bench at ss_hot was stopped after 8 samples.
 Common-mode current of the trim lowers T
 ----------------------------------------
 
-offset_trim sinks 29 uA from each latch node at every code, against hyst's 430 uA, so the latch nodes sit about 20 mV lower (29 uA through RL1's 698 ohm at tt). With the DAC at the mid code the latch bench reads T of 4.12 mV at tt, 3.38 mV at ss_hot, 3.41 mV at ss_cold and 4.42 mV at ff_cold, against 4.22, 3.82, 3.61 and 4.53 mV in the clean-clone CI run of revision 9879f21 (extracted core, revision 3ecb1c1). ss_hot loses 0.44 mV, the most. The DAC's range fixes its common-mode current, because a sink-only DAC needs as much current in all as its widest differential output. A PMOS pair from vdda that returns the 29 uA to each node, mirrored from a copy of the DAC's 32 units on vbn, would cancel it, but it adds its drains to the latch nodes and its own mismatch, and it is not built. The trim more than pays for the loss at ss_hot (30 of 30 trimmed samples error-free against 15 of 30 at the mid code), and the latch_threshold row was missed before by a wider margin.
+offset_trim sinks 29 uA from each latch node at every code, against hyst's 430 uA, so the latch nodes sit about 20 mV lower (29 uA through RL1's 698 ohm at tt). With the DAC at the mid code the latch bench reads T of 4.12 mV at tt, 3.38 mV at ss_hot, 3.41 mV at ss_cold and 4.42 mV at ff_cold, against 4.22, 3.82, 3.61 and 4.53 mV in the clean-clone CI run of revision 9879f21 (extracted core, revision 3ecb1c1). ss_hot loses 0.44 mV, the most. The DAC's range fixes its common-mode current, because a sink-only DAC needs as much current in all as its widest differential output. A PMOS pair from vdda that returns the 29 uA to each node, mirrored from a copy of the DAC's 32 units on vbn, would cancel it, but it adds its drains to the latch nodes and its own mismatch, and it is not built. The trim more than pays for the loss at ss_hot (30 of 30 trimmed samples error-free against 15 of 30 at the mid code), and the latch_threshold row was missed before by a wider margin. The loss shows in the untrimmed yield too. The fixed seeds draw the same dies as in revision 9879f21 (samples 9 and 19 lose 5 and 3 bits in the buffer in both runs), and at the mid code sample 3, which passed there, now loses 1 bit, while samples 11, 13 and 17 lose 36, 29 and 50 bits against 26, 26 and 47. prbs5g on 30 samples at ss_hot is error-free in 15 at the mid code against 18 in revision 9879f21 (extracted core, revision 3ecb1c1).
