@@ -605,11 +605,11 @@ P (mV)                         latch     29.2       29.3        29.2       29.3
 Delay (ps)                     latch     -          68.7        92.1       95.0
 =============================  ========  =========  ==========  =========  ==========
 
-The delay of 92.1 ps at ss_hot comes from the repeat of revision 9879f21 at revision e3df69d (Longer latch pairs against the length mismatch). At ss_cold and ff_cold the latch bench reads T of 3.41 and 4.42 mV (3.61 and 4.53 mV in 9879f21), T_pulse of 9.8 and 13.9 mV and P of 27.4 and 29.4 mV. hyst passes its own sign-off with the new ports (DRC clean, LVS match, swing 391.6 mV at ss_hot).
+The delay of 92.1 ps at ss_hot comes from the repeat of revision 9879f21 at revision e3df69d (Longer latch pairs against the length mismatch). At ss_cold and ff_cold the latch bench reads T of 3.41 and 4.42 mV (3.61 and 4.53 mV in 9879f21), T_pulse of 9.8 and 13.9 mV and P of 27.4 and 29.4 mV. hyst passes its own sign-off with the new ports at revision 3ecb1c1 (DRC clean, LVS match, swing 391.6 mV at ss_hot).
 
 The trim bench searches each sample's code from its own pulse thresholds, taken as the offset bench takes them, and then receives PRBS7 at 5 Gb/s and 100 mVp-p as prbs5g does. The pattern's first edge sets and its second edge resets hyst, so each trial runs only to 2.2 or 3.4 ns. A first pass at the mid code bisects both thresholds from the strongest pulse, which must flip unless hyst holds one state only. In that case the search jumps 12 codes towards the other state and starts again. Each later pass steps the code by the offset over the sample's own slope (2.5 mV a code until two passes give one) and bisects both thresholds in brackets of 5 mV either side of their predicted values. The search stops when the code would not move or would return to the code before, keeps the code with the smallest bracketed offset and prints it with the offset left. It takes at most five passes.
 
-On 30 fixed-seed mismatch samples at ss_hot (revision 3ecb1c1, extracted core), every sample receives PRBS7 with no error at rx_out or at the summer output after its trim. On the same dies at the mid code, prbs5g is error-free at rx_out in 15 of the 30 (samples 2, 3, 9, 11 to 14, 16 to 19, 21, 27, 28 and 29 fail), and sample 20 also has 8 errors at the summer. The codes run from 4 to 29. Samples 11, 13 and 17 hold one state only at the mid code, and they reach codes 29, 7 and 4. The offset left after trim runs from -1.67 to 1.21 mV with a sigma of 0.80 mV, against 0.48 to 12.9 mV in magnitude at the mid code in the 16 samples whose first pass bracketed both thresholds there. After trim the summer eye runs from 0.41 to 0.70 UI and the rx_out eye from 0.55 to 0.67 UI. The search took 14 to 52 trials, and the whole run 54 minutes of one core, 108 s a sample. At tt (same revision, extracted core) every one of the 30 trimmed samples is error-free too, with codes from 3 to 28, an offset left of -1.07 to 1.05 mV (sigma 0.57 mV), a summer eye of 0.78 to 0.84 UI and an rx_out eye of 0.73 to 0.79 UI. The search costs more there, 14 to 64 trials and 80 minutes of one core for the 30 samples (160 s a sample), because the starting step of 2.5 mV a code is the ss_hot figure and because the wide range's weakest pulse (0.3 mS, about 20 mV at tt) lies above some samples' set threshold, which costs a second wide pass. The row trimmed_yield_5g is therefore judged at ss_hot only.
+On 30 fixed-seed mismatch samples at ss_hot (revision 3ecb1c1, extracted core), every sample receives PRBS7 with no error at rx_out or at the summer output after its trim. On the same dies at the mid code, prbs5g is error-free at rx_out in 15 of the 30 (samples 2, 3, 9, 11 to 14, 16 to 19, 21, 27, 28 and 29 fail), and sample 20 also has 8 errors at the summer. The codes run from 4 to 29. Samples 11, 13 and 17 hold one state only at the mid code, and they reach codes 29, 7 and 4. The offset left after trim runs from -1.67 to 1.21 mV with a sigma of 0.80 mV, against 0.48 to 12.9 mV in magnitude at the mid code in the 16 samples whose first pass bracketed both thresholds there. After trim the summer eye runs from 0.41 to 0.70 UI and the rx_out eye from 0.55 to 0.67 UI. The search took 14 to 52 trials, and the whole run 54 minutes of one core, 108 s a sample. At tt (same revision, extracted core) every one of the 30 trimmed samples is error-free too, with codes from 3 to 28, an offset left of -1.07 to 1.05 mV (sigma 0.57 mV), a summer eye of 0.78 to 0.84 UI and an rx_out eye of 0.73 to 0.79 UI. The search costs more there, 14 to 64 trials and 80 minutes of one core for the 30 samples (160 s a sample), because the starting step of 2.5 mV a code is the ss_hot figure and because the wide range's weakest pulse (0.3 mS, about 20 mV at tt) lies above some samples' set threshold, which costs a second wide pass. On the same dies at the mid code prbs5g is error-free in 28 of the 30 at tt, as in revision 9879f21 (samples 11 and 17 lose 8 and 16 bits). The row trimmed_yield_5g is judged at ss_hot only, to keep CI near its time.
 
 Trim DAC's mid code off zero
 ----------------------------
