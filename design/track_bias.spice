@@ -10,7 +10,10 @@ XM2 pdiode pdiode vdda vdda sg13_lv_pmos w=34.68u l=0.5u ng=4 as=9.19e-12 ad=6.5
 XM3 strong pdiode vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; 1.23 times M2, feeds the strong diode
 
 * Gate of the follower, one V_GS above vbn
-XM15 hold_gate pdiode vdda vdda sg13_lv_pmos w=6.94u l=0.5u ng=1 as=2.36e-12 ad=2.36e-12 ps=1.456e-05 pd=1.456e-05 ; copy of M2, 10 uA into the diode stack
+* The stack takes its current from vbn through M16, because a copy of M2 would close a loop through M12 with a state at zero current.
+XM16 stack_diode vbn vss vss sg13_lv_nmos w=2.13u l=0.5u ng=1 as=7.242e-13 ad=7.242e-13 ps=4.94e-06 pd=4.94e-06 ; vbn copy, 10 uA for the diode stack from outside the copy's loop
+XM17 stack_diode stack_diode vdda vdda sg13_lv_pmos w=6.94u l=0.5u ng=1 as=2.36e-12 ad=2.36e-12 ps=1.456e-05 pd=1.456e-05 ; PMOS diode of the stack current
+XM15 hold_gate stack_diode vdda vdda sg13_lv_pmos w=6.94u l=0.5u ng=1 as=2.36e-12 ad=2.36e-12 ps=1.456e-05 pd=1.456e-05 ; copy of M17, 10 uA into the diode stack
 XM13 hold_gate hold_gate vbn_level vss sg13_lv_nmos w=1.89u l=0.13u ng=1 as=6.426e-13 ad=6.426e-13 ps=4.46e-06 pd=4.46e-06 ; diode, gm/ID 15, one finger of M12, lifts M12's gate by its V_GS
 XM14 vbn_level vbn_level vss vss sg13_lv_nmos w=2.13u l=0.5u ng=1 as=7.242e-13 ad=7.242e-13 ps=4.94e-06 pd=4.94e-06 ; diode at the reference's current density, V_GS at vbn
 

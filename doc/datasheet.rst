@@ -1,7 +1,7 @@
 acrx datasheet
 ==============
 
-acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled die-to-die link in IHP SG13G2. The channel passes only edges, so the receiver sees a positive pulse at each rising bit edge and a negative pulse at each falling one. A three-stage CML pre-amplifier feeds two matched paths through path_coupling, which AC-couples them to stage 3 so that the offsets of the input network and the pre-amp never reach the latch. A hysteresis latch (hyst) turns each pulse into a level and holds it through runs of equal bits, and a linear amplifier of the same topology (lin), with its feedback nodes swapped, passes the pulses themselves. A weighted summer adds the two paths, so the linear pulses sharpen the latch's slow edges, and a CML-to-CMOS buffer (cml2cmos) gives rail-to-rail data at rx_out. The receiver takes no clock.
+acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled die-to-die link in IHP SG13G2. The channel passes only edges, so the receiver sees a positive pulse at each rising bit edge and a negative pulse at each falling one. A three-stage CML pre-amplifier feeds two matched paths through path_coupling, which AC-couples them to stage 3 so that the offsets of the input network and the pre-amp never reach the latch. A hysteresis latch (hyst) turns each pulse into a level and holds it through runs of equal bits, and a linear amplifier of the same topology (lin), with its feedback nodes swapped, passes the pulses themselves. A weighted summer adds the two paths, so the linear pulses sharpen the latch's slow edges, and a CML-to-CMOS buffer (cml2cmos) gives rail-to-rail data at rx_out. The receiver takes no clock. A five-bit current DAC (offset_trim) steers current between hyst's latch nodes, so you can trim hyst's own offset, which sets the yield at the slow corner.
 
 A production self-test, acrx_bist, runs on a 625 MHz tester clock. It injects a PRBS7 pattern through two small capacitors onto the receiver input and checks what arrives at rx_out, so a tester can screen the receiver at wafer sort without a high-speed source.
 
@@ -49,6 +49,12 @@ acrx is the subcircuit ``acrx`` in design/acrx.spice.
    * - test_data
      - in
      - self-test data from acrx_bist's tx_data, injected onto inp and inn through 2.13 fF when test_en is high
+   * - trim4
+     - in
+     - most significant bit of the offset trim code, CMOS level on vddd, high at the mid code (16)
+   * - trim3, trim2, trim1, trim0
+     - in
+     - lower bits of the trim code, low at the mid code (see Offset trim)
    * - rx_out
      - out
      - received data, CMOS levels on vddd
@@ -126,6 +132,8 @@ Every figure on this page was simulated under the conditions below, which the re
      - an inverter transmitter with edges of about 25 ps, about 50 Ω behind each pad, and 30 fF of bump capacitance a pad
    * - Load at rx_out
      - the D pin of an sg13g2_dfrbp_1 flip-flop and 20 fF of wire
+   * - Trim code
+     - the mid code (16) in every bench but the trim bench, which searches each die's own code
 
 The amplitude is defined at the pre-amp input, after the coupling capacitors, and each run calibrates the transmitter so that every corner sees 100 mVp-p there. The benches make the common mode and the bias current with ideal sources behind the resistances given. Your references should give the same level and current, with at least that much source resistance for the current. During the self-test at wafer sort the pads float with their bump capacitance, and in the package they are held by the idle transmitter.
 
@@ -410,6 +418,35 @@ To run the test:
 A receiver stuck low would fill the history with zeros, which the recurrence predicts. The checker therefore refuses to lock on an all-zero history and counts a seventh zero in a row as an error, since this PRBS7 never sends more than six. A receiver stuck high or inverting never locks, so the time-out sets err_flag.
 
 The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
+
+Offset trim
+-----------
+
+hyst's own offset, not the pre-amp's, decides whether a die holds a run at the slow corner, because path_coupling blocks the pre-amp's offset. offset_trim sinks a fixed current from hyst's two latch nodes and steers part of it from one node to the other. Each bit of the code switches a binary-weighted source of 1, 2, 4, 8 or 16 units, where a unit is about 1.85 µA on vbn. A high bit sinks its source from latp and a low bit from latn, and a fixed unit always sinks from latn, so the mid code (16) leaves no difference. Every code sinks the same 32 units in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Pins trim4 to trim0
+     - Effect
+   * - 0
+     - 00000
+     - lowest midpoint of hyst's thresholds
+   * - 16
+     - 10000
+     - mid code, no differential current
+   * - 31
+     - 11111
+     - highest midpoint of hyst's thresholds
+
+One code moves the midpoint of hyst's quasi-static thresholds by 0.36 mV at tt and 0.47 mV at ss_hot, referred to the receiver input, so the 32 codes cover about ±5.5 mV at tt and ±7.2 mV at ss_hot (latch bench at codes 12 and 20, extracted core, revision 3ecb1c1). Measured in the pulse thresholds, which is what the trim search reads, one code moves the midpoint by about 1.5 mV at tt and 2.4 to 3.7 mV at ss_hot. Each latch node carries 2.75 fF of switch drains and about 2 fF of wire to the DAC.
+
+The trim bench finds each die's code as you would with a pulse source of adjustable amplitude at the pads. At the mid code it searches the smallest rising and falling pulses that flip hyst and hold it, takes the midpoint of the two as the offset, and steps the code by the offset over one code's move. It repeats this at the new code, with the die's own step once two codes have given one, for at most five passes, and keeps the code with the smallest offset left. A die whose hyst holds one state only at the mid code has no midpoint there, so the search first moves 12 codes towards the other state. Then it receives PRBS7 at 5 Gb/s and 100 mVp-p with that code. A search that uses only the self-test's pass and fail over the codes was not simulated.
+
+TRIM_RESULTS
+
+Tie the pins to the mid code if you do not trim. The trim's fixed current lowers the latch nodes by about 20 mV, which lowers T at every corner (design notes, Common-mode current of the trim lowers T).
 
 Items not met and open
 ----------------------

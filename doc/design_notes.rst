@@ -792,3 +792,13 @@ Common-mode current of the trim lowers T
 ----------------------------------------
 
 offset_trim sinks 29 uA from each latch node at every code, against hyst's 430 uA, so the latch nodes sit about 20 mV lower (29 uA through RL1's 698 ohm at tt). With the DAC at the mid code the latch bench reads T of 4.12 mV at tt, 3.38 mV at ss_hot, 3.41 mV at ss_cold and 4.42 mV at ff_cold, against 4.22, 3.82, 3.61 and 4.53 mV in the clean-clone CI run of revision 9879f21 (extracted core, revision 3ecb1c1). ss_hot loses 0.44 mV, the most. The DAC's range fixes its common-mode current, because a sink-only DAC needs as much current in all as its widest differential output. A PMOS pair from vdda that returns the 29 uA to each node, mirrored from a copy of the DAC's 32 units on vbn, would cancel it, but it adds its drains to the latch nodes and its own mismatch, and it is not built. The trim more than pays for the loss at ss_hot (30 of 30 trimmed samples error-free against 15 of 30 at the mid code), and the latch_threshold row was missed before by a wider margin. The loss shows in the untrimmed yield too. The fixed seeds draw the same dies as in revision 9879f21 (samples 9 and 19 lose 5 and 3 bits in the buffer in both runs), and at the mid code sample 3, which passed there, now loses 1 bit, while samples 11, 13 and 17 lose 36, 29 and 50 bits against 26, 26 and 47. prbs5g on 30 samples at ss_hot is error-free in 15 at the mid code against 18 in revision 9879f21 (extracted core, revision 3ecb1c1).
+
+Zero-current state in the held vbn copy
+---------------------------------------
+
+The first held copy of track_bias fed its diode stack (M13, M14) from M15, a copy of the PMOS diode M2. M2 carries the current that M12 passes, and M12's gate is the top of that stack, so M2, M15, the stack and M12 formed a loop with a second state at zero current. The clean-clone CI run of revision 013beb3 found no operating point at ss_cold in prbs5g, runs and selftest (gmin and source stepping and the transient fallback all failed, with every node voltage NaN), while the same tree with the earlier track_bias found one. The startup bench had passed, because the supply ramp kicks the loop into its working state. The stack now takes its 10 uA from vbn through a copy of its own (M16 into the PMOS diode M17, mirrored by M15), so no loop is left. prbs5g is error-free at tt, ss_hot, ss_cold and ff_cold (summer eyes 0.818, 0.672, 0.815 and 0.869 UI), the startup bench reads 2.34% at ss_hot and under 1% at the other corners, the held copy M1 is within 1.4% to 4.0% of 50 uA, and the latch bench reads T of 3.43 to 4.17 mV (``signoff sim`` of prbs5g, oppoint, startup and latch at the four corners, extracted core, after revision 013beb3). The stack's own vbn copy has its drain on the PMOS diode and runs 16% to 28% high in the oppoint bench. Its current only sets the level of M12's gate, and it stands in the tail_current row with the buffer's tails.
+
+Trimmed yield moved out of CI
+-----------------------------
+
+The clean-clone CI run of revision 013beb3 ran the trimmed rows in CI and took 36 min 23 s, over the 30-minute aim. Its trim bench took 135 s of one core a sample (median) and 72 core-minutes for the 30 samples at ss_hot, beside longer receiver runs (prbs5g 64 s a run against 40 s in revision 9879f21). The rows trimmed_yield_5g and trimmed_offset now stand in their own configuration, run by ``make trim-yield``. In that CI run every one of the 30 trimmed samples at ss_hot was error-free and the offset left after trim ran from −1.13 to 1.25 mV.

@@ -1,4 +1,4 @@
-# Records made outside CI: crossings, the assembled self-test, the latch margins and the per-finger netlists
+# Records made outside CI: crossings, the assembled self-test, the latch margins, the per-finger netlists and the trimmed yield
 
 CROSSINGS_CONFIG := signoff/crossings/acrx_crossings.toml
 CROSSINGS_CORNERS := ff_hot_low,ss_bcs,ff_wcs
@@ -33,3 +33,10 @@ per-finger: all
 	  printf '\n[[bench]]\nname = "fringe"\ndeck = "benches/fringe.sp"\n'; } > build/per_finger/acrx_per_finger.toml
 	signoff sim -j 2 build/per_finger/acrx_per_finger.toml fringe prbs5g --corner tt,ss_hot --samples 0 --out build/per_finger/run; \
 	status=$$?; cat build/per_finger/run/spec/table.md; exit $$status
+
+.PHONY: trim-yield
+
+# Trim search and PRBS7 on 30 mismatch samples at ss_hot, too long for every CI job
+trim-yield: all
+	signoff sim -j $(shell nproc) signoff/trim/acrx_trim.toml trim --corner ss_hot --out build/trim_yield; \
+	status=$$?; cat build/trim_yield/spec/table.md; exit $$status
