@@ -21,7 +21,7 @@ The plan of acrx was reviewed before design work by reviewers who had no part in
      - With P of 22 to 25 mV and 6.4 mV of offset sigma, the best T tolerates under 2 sigma, so 5 to 7% of dies fail at 100 mVp-p while CI, without mismatch in the prbs rows, shows nothing.
      - high
      - The offset target is 3 mV sigma with a first pair of about 5 um2, and an offset trim is the first mode to add.
-     - The offset row and the row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot. Both are still missed and stand in signoff/pending. The offset trim is not built.
+     - The offset row and the row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot at the trim's mid code. Both are still missed and stand in signoff/pending. The offset trim at hyst's latch node is built (offset_trim), and the trim bench searches each sample's code before it receives PRBS7. Its rows trimmed_yield_5g and trimmed_offset run outside CI (``make trim-yield``), because the search costs about two minutes of one core a sample.
    * - R3
      - A receiver stuck low fills the self-synchronising checker with zeros, which it predicts, so a dead die locks and passes. Stuck high never locks and raises no flag.
      - high

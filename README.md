@@ -9,7 +9,7 @@ acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled 
           └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, every pair interleaved about one centroid and mirror-symmetric in its wiring, and the receiver benches simulate their extracted netlists. A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. A five-bit current DAC (offset_trim) on hyst's latch nodes trims hyst's own offset, and the trim bench searches each die's code from its pulse thresholds. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, every pair interleaved about one centroid and mirror-symmetric in its wiring, and the receiver benches simulate their extracted netlists. A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
 
 ## Results
 
@@ -65,7 +65,7 @@ To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
 make prbs5g
 ```
 
-To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, the receiver on Magic's per-finger netlists, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled`, `make per-finger` or `make margins`. To run the model bench at the supply and temperature points and record the model's sweeps over supply, temperature, rate and offset in doc/, run `make sweeps`. `make curves` then draws the datasheet's curves from those runs, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
+To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, the trimmed yield, the receiver on Magic's per-finger netlists, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled`, `make trim-yield`, `make per-finger` or `make margins`. To run the model bench at the supply and temperature points and record the model's sweeps over supply, temperature, rate and offset in doc/, run `make sweeps`. `make curves` then draws the datasheet's curves from those runs, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
 
 To build everything from source and run every test and the whole sign-off, as CI does, run:
 
