@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI runs ``make check``. It builds the device tables, the bit patterns, the Verilator library, the layouts of hyst, lin and summer and their extracted netlists, runs the tests, and then runs ``signoff run`` on signoff/acrx.toml and on the configurations of the three drawn cells. signoff runs the benches of the rows in parallel on every core. The figures below come from the clean-clone CI run of revision 9879f21 on an 8-core machine of this project, taken from the run folders' file times.
+CI runs ``make check``. It builds the device tables, the bit patterns, the Verilator library, the layouts of hyst, lin and summer and their extracted netlists, runs the tests, and then runs ``signoff run`` on signoff/acrx.toml and on the configurations of the three drawn cells. signoff runs the benches of the rows in parallel on every core. The figures below come from the clean-clone CI run of revision 926a855 on an 8-core machine of this project, taken from the run folders' file times.
 
 .. list-table::
    :header-rows: 1
@@ -12,47 +12,37 @@ CI runs ``make check``. It builds the device tables, the bit patterns, the Veril
      - Core-minutes
    * - prbs5g (four corners, and 30 samples at tt and at ss_hot for the yield row)
      - 64
-     - 40 s
-     - 43.3
+     - 68 s
+     - 76.6
    * - offset (30 samples at tt, each searching both pulse thresholds)
      - 30
-     - 51 s
-     - 25.3
+     - 98 s
+     - 47.2
    * - selftest
      - 4
-     - 283 s
-     - 18.8
+     - 514 s
+     - 33.4
    * - runs
      - 4
-     - 80 s
-     - 5.4
+     - 165 s
+     - 10.5
    * - latch_offset (30 samples at tt)
      - 30
-     - 9.4 s
-     - 4.8
-   * - model (eleven block runs and one transistor prbs5g run at tt, four at a time beside the prbs5g run)
-     - 1
-     - 74 s
-     - 4.1
+     - 19 s
+     - 9.6
    * - latch, buffer
      - 4 each
-     - 50 to 55 s
-     - 6.8
-   * - flow
-     - 1
-     - 180 s
-     - 3.0
-   * - sensitivity (two rounds of four amplitudes)
-     - 1
-     - 126 s
-     - 2.1
-   * - preamp, paths, oppoint, noise, coupling, loop, startup, prbs8g, logic
+     - 65 to 118 s
+     - 11.9
+   * - preamp, paths, oppoint, noise, coupling, loop, startup, prbs8g
      - 1 to 4 each
-     - 1 to 43 s
-     - 3.6
-   * - hyst, lin and summer configurations (DRC, LVS, extraction, one row at three corners)
-     - 3
-     - 40 to 70 s
-     - about 3
+     - 2 to 96 s
+     - 7.5
+   * - model, sensitivity, logic and flow (commands, each with its own runs)
+     - 1 each
+     - not taken from the run folders
+     - about 20
 
-The receiver sign-off took 875 s for its rows and 54 s for its three planted faults, which rerun prbs5g at tt, the model bench at tt and the logic bench. The whole ``.ci/run`` took 17 min 52 s of wall time and about 125 core-minutes, inside the 30-minute aim. The longest chain is a self-test run of about 4.7 minutes. The extracted cells are simulated with their parallel fingers merged. With Magic's netlist of one device a finger, a prbs5g run took about six times as long, which would have put the whole run over the aim. Each CI run prints its own time at its end.
+The receiver sign-off took 1596 s for its rows and 128 s for its three planted faults, which rerun prbs5g at tt, the model bench at tt and the logic bench. The whole ``.ci/run`` took 31 min 55 s of wall time, over the 30-minute aim. Against the run of revision 9879f21 (17 min 52 s, about 125 core-minutes) every receiver run costs more: prbs5g at tt takes 73 s alone against 51 s, of which about 10 s come from track_bias's held copy and about 12 s from the trim DAC, the buffer's third-stage load and path_coupling's resistors together (single runs at tt outside CI). The longest chain is a self-test run of about 8.6 minutes. The trimmed rows run outside CI (``make trim-yield``), because their 30 samples at ss_hot took 72 core-minutes in the CI run of revision 013beb3, which then took 36 min 23 s. The extracted cells are simulated with their parallel fingers merged. With Magic's netlist of one device a finger, a prbs5g run took about six times as long. Each CI run prints its own time at its end.
+
+CI_FINAL

@@ -140,7 +140,7 @@ The amplitude is defined at the pre-amp input, after the coupling capacitors, an
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 9879f21, which runs the sign-off on the receiver and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted with their parallel fingers merged, and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The model's rows come from the model bench in the same run, on the same extracted core.
+The figures below come from the clean-clone CI run of revision 926a855, which runs the sign-off on the receiver and on the configurations of the three drawn cells. The trim pins sit at the mid code in every bench but the trim bench. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted with their parallel fingers merged, and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The model's rows come from the model bench in the same run, on the same extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -162,12 +162,12 @@ The figures below come from the clean-clone CI run of revision 9879f21, which ru
      - met (extracted core)
    * - Eye opening at the summer output
      - at least 0.55 UI
-     - 0.675 UI
+     - 0.672 UI
      - ss_hot
      - met (extracted core)
    * - Supply power at tt
      - at most 29 mW
-     - 21.3 mW
+     - 21.0 mW
      - tt
      - met (extracted core)
    * - Sensitivity at tt
@@ -177,14 +177,14 @@ The figures below come from the clean-clone CI run of revision 9879f21, which ru
      - met (extracted core)
    * - Offset sigma, 30 samples
      - at most 8 mV
-     - 3 of 30 samples hold one state only, 5.5 mV over the other 27
+     - 6 of 30 samples hold one state only at the mid code
      - tt
      - missed (extracted core)
    * - Self-test errors, every corner
      - 0
-     - 0
-     - all
-     - met (extracted core, RTL in d_cosim)
+     - 4 at ss_hot, 0 elsewhere
+     - ss_hot
+     - missed (extracted core, RTL in d_cosim)
    * - Phase margin of the linear path
      - at least 60 degrees
      - 169 degrees
@@ -192,7 +192,7 @@ The figures below come from the clean-clone CI run of revision 9879f21, which ru
      - met (extracted core)
    * - Model against transistors, horizontal eye at 5 Gb/s
      - at most 0.1 UI
-     - 0.012 UI
+     - 0.009 UI
      - tt
      - met (model against extracted core)
    * - Test logic bench and reset
@@ -207,16 +207,16 @@ The figures below come from the clean-clone CI run of revision 9879f21, which ru
      - met (routed layout)
    * - 8 Gb/s errors (stretch)
      - 0
-     - 11
+     - 7
      - tt
      - missed (extracted core)
    * - Model sensitivity at 5 Gb/s (stretch)
      - at most 50 mVp-p
-     - 61 mVp-p
+     - 64 mVp-p
      - tt
      - missed (model)
 
-The project's own rows, from the same CI run:
+The project's own rows, from the same CI run, and the trimmed rows, which run outside CI:
 
 .. list-table::
    :header-rows: 1
@@ -226,11 +226,21 @@ The project's own rows, from the same CI run:
      - Result
      - Worst corner
      - Status
-   * - PRBS7 on 30 mismatch samples at tt and ss_hot
+   * - PRBS7 on 30 mismatch samples at tt and ss_hot, mid code
      - 0 errors in every sample
-     - 28 of 30 and 18 of 30 error-free
+     - 27 of 30 and 17 of 30 error-free
      - ss_hot
      - missed (extracted core)
+   * - PRBS7 on 30 mismatch samples at ss_hot, each trimmed
+     - 0 errors in every sample
+     - 30 of 30 error-free (CI run of revision 013beb3)
+     - ss_hot
+     - met (extracted core)
+   * - Offset left after trim, 30 samples
+     - within ±2 mV
+     - −1.13 to 1.25 mV (CI run of revision 013beb3)
+     - ss_hot
+     - met (extracted core)
    * - Runs of up to 15 bits, every corner
      - 0 errors
      - 0
@@ -238,33 +248,33 @@ The project's own rows, from the same CI run:
      - met (extracted core)
    * - Eye at rx_out, PRBS7 and runs
      - at least 0.5 UI
-     - 0.637 and 0.638 UI
+     - 0.652 and 0.652 UI
      - ss_hot
      - met (extracted core)
    * - gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps
      - within 10% of settled
-     - 2.6%
+     - 2.3%
      - ss_hot
      - met (schematic)
    * - Quasi-static latch threshold T
      - 10 to 13 mV
-     - 3.61 to 4.53 mV
+     - 3.43 to 4.17 mV
      - ss_cold
      - missed (extracted core)
    * - Path delay match
      - within 15 ps
-     - 25.6 to 65.5 ps
+     - 28 to 72 ps
      - ss_hot
      - missed (extracted core)
    * - Tail margin above V_DSsat
      - at least 50 mV
-     - −146 mV, at the buffer's mirror-stage tail
+     - −152 mV, at the buffer's mirror-stage tail
      - ss_hot
      - missed (extracted core)
    * - Tail current against design
      - within 10%
-     - 49.8%, at the same tail
-     - ss_cold
+     - 53.5%, at the same tail
+     - ss_hot
      - missed (extracted core)
 
 The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and P are referred to the receiver input.
@@ -286,51 +296,51 @@ The same CI run gives these figures at each corner. The latency runs from the ed
    * - tt
      - 1.2 V, 27 °C
      - 0.82
-     - 0.79
-     - 21.3
-     - 266
-     - 4.22
-     - 14.5
+     - 0.78
+     - 21.0
+     - 269
+     - 4.17
+     - 15.2
      - 29.2
      - 0.37
      - 103.1
    * - ss_hot
      - 1.08 V, 125 °C
-     - 0.68
-     - 0.64
-     - 17.3
-     - 327
-     - 3.82
-     - 19.1
+     - 0.67
+     - 0.65
+     - 17.2
+     - 331
+     - 3.61
+     - 20.1
      - 29.2
-     - 0.46
-     - 87.1
+     - 0.48
+     - 87.0
    * - ss_cold
      - 1.08 V, −40 °C
      - 0.82
      - 0.74
-     - 17.2
-     - 281
-     - 3.61
-     - 9.5
-     - 27.4
+     - 17.0
+     - 288
+     - 3.43
+     - 9.8
+     - 27.3
      - 0.28
      - 88.3
    * - ff_cold
      - 1.32 V, −40 °C
-     - 0.88
+     - 0.87
      - 0.81
-     - 26.0
-     - 235
-     - 4.53
-     - 13.5
+     - 25.7
+     - 237
+     - 4.14
+     - 13.6
      - 29.3
-     - 0.31
+     - 0.32
      - 113.5
 
 The slow corners use worst-case passives and the fast one best-case passives.
 
-The model bench fits the model to its own block runs at one corner and compares it with its own transistor prbs5g run there. Its figures from ``make sweeps`` on revision ee782c3 are given below. The sensitivity and the bathtub width are the model's. The hold and flip margins leave hyst's offset out, and the Latch margins page gives them with it.
+The model bench fits the model to its own block runs at one corner and compares it with its own transistor prbs5g run there. Its figures from ``make sweeps`` on revision ee782c3 are given below. That revision precedes the offset trim, the held copy in track_bias, the 16 kohm bias resistors of path_coupling and the buffer's larger third-stage load, and the sweeps were not run again. In the CI run of revision 926a855 the model bench reads an eye_delta_ui of 0.009 and a sensitivity of 64 mVp-p at tt. The sensitivity and the bathtub width are the model's. The hold and flip margins leave hyst's offset out, and the Latch margins page gives them with it.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +427,7 @@ To run the test:
 
 A receiver stuck low would fill the history with zeros, which the recurrence predicts. The checker therefore refuses to lock on an all-zero history and counts a seventh zero in a row as an error, since this PRBS7 never sends more than six. A receiver stuck high or inverting never locks, so the time-out sets err_flag.
 
-The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
+The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held on revision 3c910a9, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die. On the final design the selftest bench reads 4 errors at ss_hot with the pads floating, where the injected amplitude is 87 mVp-p (CI run of revision 926a855), so a good die can fail the screen at that corner until this is fixed.
 
 Offset trim
 -----------
@@ -444,14 +454,33 @@ One code moves the midpoint of hyst's quasi-static thresholds by 0.36 mV at tt a
 
 The trim bench finds each die's code as you would with a pulse source of adjustable amplitude at the pads. At the mid code it searches the smallest rising and falling pulses that flip hyst and hold it, takes the midpoint of the two as the offset, and steps the code by the offset over one code's move. It repeats this at the new code, with the die's own step once two codes have given one, for at most five passes, and keeps the code with the smallest offset left. A die whose hyst holds one state only at the mid code has no midpoint there, so the search first moves 12 codes towards the other state. Then it receives PRBS7 at 5 Gb/s and 100 mVp-p with that code. A search that uses only the self-test's pass and fail over the codes was not simulated.
 
-TRIM_RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - tt
+   * - Error-free dies after trim, of 30
+     - 30 (CI run of revision 013beb3)
+     - 30 (trim bench, revision 3ecb1c1, outside CI)
+   * - Error-free dies at the mid code, same seeds, of 30
+     - 12 (CI run of revision 013beb3)
+     - 28 (prbs5g, revision 3ecb1c1, outside CI)
+   * - Offset left after trim (mV)
+     - −1.13 to 1.25 (CI run of revision 013beb3)
+     - −1.07 to 1.05 (revision 3ecb1c1)
+   * - Codes chosen
+     - 4 to 29 (revision 3ecb1c1)
+     - 3 to 28 (revision 3ecb1c1)
+
+Every figure in the table comes from the extracted core. Revision 013beb3 differs from the final design only in the bias of track_bias's diode stack (design notes, Zero-current state in the held vbn copy). ``make trim-yield`` runs the trimmed rows, and they were not run on the final revision.
 
 Tie the pins to the mid code if you do not trim. The trim's fixed current lowers the latch nodes by about 20 mV, which lowers T at every corner (design notes, Common-mode current of the trim lowers T).
 
 Items not met and open
 ----------------------
 
-Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the same clean-clone CI run of revision 9879f21 unless another run is named.
+Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the clean-clone CI run of revision 926a855 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -459,45 +488,48 @@ Each item below is not met or still open, and stands in the project's pending li
    * - Item
      - Status
      - Reason
-   * - PRBS7 on 30 mismatch samples at tt and ss_hot
+   * - Self-test errors, every corner
+     - missed at ss_hot (extracted core)
+     - 4 errors at ss_hot, where the injected amplitude is 87 mVp-p, and none at the other corners. The CI run of revision 013beb3, with the earlier bias of track_bias's diode stack, read none at ss_hot. The flip rule keeps only 0.23 mV at ss_hot (Latch margins page). The cause is not yet traced.
+   * - PRBS7 on 30 mismatch samples at tt and ss_hot, mid code
      - missed (extracted core)
-     - 28 of 30 samples are error-free at tt and 18 of 30 at ss_hot. hyst's quasi-static T of 3.0 to 4.9 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there. Die by die, that offset accounts for the failing samples (design notes). Three attempts with longer input and output pairs against the length mismatch did not raise the yield and were not kept (design notes). An offset trim at hyst's latch node is the next step, and it is not built.
+     - 27 of 30 samples are error-free at tt and 17 of 30 at ss_hot at the trim's mid code. hyst's quasi-static T of 3.4 to 4.2 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there (design notes). Three attempts with longer input and output pairs did not raise the yield. With each die's trim code searched, every one of 30 dies at ss_hot was error-free (Offset trim).
    * - Offset sigma, 30 samples
      - missed (extracted core)
-     - 3 of 30 samples at tt hold one state only, because hyst's own offset exceeds its threshold, so they have no midpoint. The other 27 give 5.5 mV sigma against 8 mV (offset bench).
+     - 6 of 30 samples at tt hold one state only at the mid code, because hyst's own offset exceeds its threshold, so they have no midpoint before trim.
    * - Quasi-static latch threshold T
      - missed (extracted core)
-     - 3.61 to 4.53 mV against 10 to 13 mV after three recorded attempts. Every stronger latch tried lost isolated bits at ss_hot, because it regenerated too slowly there.
+     - 3.43 to 4.17 mV against 10 to 13 mV after three recorded attempts. Every stronger latch tried lost isolated bits at ss_hot, because it regenerated too slowly there. The trim's fixed current lowers T by up to 0.44 mV.
    * - Path delay match
      - missed (extracted core)
-     - hyst lags lin by 26 to 66 ps on the 100 mVp-p one-bit pulse (paths bench, worst ss_hot). The summer eye stays at 0.675 UI or more.
+     - hyst lags lin by 28 to 72 ps on the 100 mVp-p one-bit pulse (paths bench, worst ss_hot). The summer eye stays at 0.67 UI or more.
    * - Tail margin above V_DSsat
      - missed (extracted core)
-     - −146 mV at ss_hot, −97 mV at ss_cold and −42 mV at tt, all at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages lost delay, swing or bits.
+     - −152 mV at ss_hot, −98 mV at ss_cold and −57 mV at tt, all at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages lost delay, swing or bits.
    * - Tail current against design
      - missed (extracted core)
-     - The same mirror-stage tail carries about half its design current at the slow corners and 82 % at tt, the buffer's gain-stage tails run 13 to 21 % high at ff_cold, and the vbn copy inside track_bias runs 21 to 34 % high at every corner (oppoint bench).
+     - The same mirror-stage tail carries about half its design current at the slow corners and 79 % at tt, and the buffer's gain-stage tails run up to 22 % high at ff_cold. The vbn copy of track_bias's diode stack runs 16 to 28 % high, and the trim DAC's narrow unit sources run about 25 % low at ss_cold. track_bias's main vbn copy is now within 4 % (oppoint bench).
    * - Latch hold rule
      - missed (extracted core)
-     - The hold rule fails at every corner by 3.5 to 5.1 mV while the flip rule holds with 2.4 to 11.5 mV to spare, because T is far below the 10 mV that the hold rule needs (Latch margins page).
+     - The hold rule fails at every corner by 5.0 to 6.6 mV, because T is far below the 10 mV that the hold rule needs, and the flip rule keeps only 0.23 mV at ss_hot (Latch margins page).
    * - Crossing ss with bcs passives, 1.08 V, 125 °C
-     - fails at rx_out (extracted core, revision 56a5a0f)
-     - The summer output is error-free in prbs5g and in the run-length bench, but rx_out reads 1 error in prbs5g and a 0.05 UI eye in the run-length bench, because the buffer's duty-cycle error is 0.15 UI there. hyst keeps a T of only 0.80 mV (Runs outside CI page).
+     - buffer budget missed (extracted core, revision 99aeb81)
+     - With the buffer's third stage at 347 ohm, rx_out reads 0 errors with eyes of 0.555 UI in prbs5g and the run-length bench, but the buffer's duty-cycle error there is 0.091 UI against its 0.05 UI budget. hyst keeps a T of only about 1 mV there. The crossings were not run on the final revision (Runs outside CI page).
    * - Extraction with one device a finger
      - fails at ss_hot (per-finger netlists, revision 9e21251)
      - Magic's netlists of one device a finger give 0 errors at tt and 1 error at ss_hot in prbs5g, where the merged netlists that the benches simulate give none. The kit's card divides the outer fringe capacitance of a device by its number of fingers, so the split form carries about 10.6 fF more at each latch node (Runs outside CI page).
+   * - hyst's own offset budget (stretch)
+     - missed (extracted core)
+     - 1.81 mV sigma over 30 samples at tt against 1.5 mV (latch_offset bench).
    * - 8 Gb/s errors (stretch)
      - missed (extracted core)
-     - 11 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model also fails at 8 Gb/s on the tt block figures (Model sweeps page).
+     - 7 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model also fails at 8 Gb/s on the tt block figures (Model sweeps page).
    * - Sensitivity of 50 mVp-p (stretch)
      - missed (model)
-     - The model bench gives 61 mVp-p at tt. The model reaches 50 mVp-p only at 3 Gb/s and below, and at 5 Gb/s at −40 °C (Model sweeps page).
+     - The model bench gives 64 mVp-p at tt. On revision ee782c3 the model reached 50 mVp-p only at 3 Gb/s and below, and at 5 Gb/s at −40 °C (Model sweeps page).
    * - Pre-amp bandwidth budget
      - missed (extracted core)
-     - 3.94 to 4.77 GHz against 5 GHz (preamp bench, worst ss_cold) after four recorded attempts. Wider stages or stages at higher gm/ID lost bandwidth or loaded the input node until the bench transmitter fell short at ss_hot.
+     - 3.93 to 4.66 GHz against 5 GHz (preamp bench, worst ss_cold) after four recorded attempts. Wider stages or stages at higher gm/ID lost bandwidth or loaded the input node until the bench transmitter fell short at ss_hot.
    * - Pre-amp pulse ratio budget
      - missed (extracted core)
      - 0.450 to 0.479 against 0.5 (preamp bench, worst ss_cold). It follows the bandwidth.
-   * - path_coupling settling budget
-     - missed (extracted core)
-     - 40 to 55 ns against 50 ns (coupling bench, worst ss_cold). path_coupling follows the pre-amp's common mode, which moves while the 50 µA reference charges about 10 pF of tail gates.

@@ -802,3 +802,8 @@ Trimmed yield moved out of CI
 -----------------------------
 
 The clean-clone CI run of revision 013beb3 ran the trimmed rows in CI and took 36 min 23 s, over the 30-minute aim. Its trim bench took 135 s of one core a sample (median) and 72 core-minutes for the 30 samples at ss_hot, beside longer receiver runs (prbs5g 64 s a run against 40 s in revision 9879f21). The rows trimmed_yield_5g and trimmed_offset now stand in their own configuration, run by ``make trim-yield``. In that CI run every one of the 30 trimmed samples at ss_hot was error-free and the offset left after trim ran from −1.13 to 1.25 mV.
+
+Self-test errors at ss_hot after the diode stack's new bias
+-----------------------------------------------------------
+
+The clean-clone CI run of revision 926a855 read 4 errors in the selftest bench at ss_hot, where the injected amplitude is 87 mVp-p with the pads floating, and none at tt, ss_cold and ff_cold (extracted core). The run of revision 013beb3, whose track_bias still fed its diode stack from M2, read none at ss_hot. The two runs differ little at ss_hot. The latch bench reads T_pulse of 20.14 mV against 20.02 mV, and the startup bench's copy of the gm3 tail carries 293.6 uA against 293.1 uA. The flip rule keeps only 0.23 mV there in the run of 926a855 (Latch margins page), so the self-test's smaller pulse sits at the latch's flip threshold in both revisions, and a small shift tips it. T_pulse at ss_hot was 19.1 mV in revision 9879f21, before the trim DAC's common-mode current and the held copy. The cause has not been traced further, and the row stands in the pending list. The next step is to win back flip margin at ss_hot, for example by returning the trim DAC's common-mode current to the latch nodes.

@@ -90,7 +90,7 @@ Every bench was run on revision 56a5a0f, with hyst's gm3 tail on the tracking bi
      - 0.84, 0.05
      - 0.81, 0.73
 
-With the gm3 tail on vbn, T fell to 0.12 mV at ff_hot_low and to 0 mV at ss_bcs (revision 3c910a9), where the pre-amp's gain is only 5.6 to 6.5 dB and hyst's loop gain drops below unity, and the run-length bench lost 13 and 54 bits at rx_out. The tracking bias keeps some hysteresis there, and the summer output is now error-free at every crossing. At ss_bcs the buffer still loses a bit in prbs5g and closes the eye at rx_out, because its duty-cycle error is 0.15 UI at that crossing, and T stays below hyst's 1.2 mV baseline. That crossing stands in the pending list. The lin loop with wcs passives keeps 149 degrees of phase margin.
+With the gm3 tail on vbn, T fell to 0.12 mV at ff_hot_low and to 0 mV at ss_bcs (revision 3c910a9), where the pre-amp's gain is only 5.6 to 6.5 dB and hyst's loop gain drops below unity, and the run-length bench lost 13 and 54 bits at rx_out. The tracking bias keeps some hysteresis there, and the summer output is now error-free at every crossing. At ss_bcs the buffer still loses a bit in prbs5g and closes the eye at rx_out, because its duty-cycle error is 0.15 UI at that crossing, and T stays below hyst's 1.2 mV baseline. That crossing stands in the pending list. Later changes to the buffer's third stage and to track_bias's vbn copy were run at the crossings on their own revisions (design notes, Buffer duty-cycle error with low rppd at ss_bcs, and vbn copy of the tracking bias held at the reference's V_DS), and the crossings were not run again on the final revision. The lin loop with wcs passives keeps 149 degrees of phase margin.
 
 Self-test with the pads held
 ----------------------------
@@ -114,6 +114,11 @@ At wafer sort the pads float, and the injection capacitors are sized for that ca
      - 0
 
 The assembled part passes its self-test at both corners, with about two thirds of the wafer-sort amplitude.
+
+Trimmed yield
+-------------
+
+``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. The rows last ran inside the clean-clone CI run of revision 013beb3, where all 30 samples were error-free after trim and the offset left ran from −1.13 to 1.25 mV. On the same seeds at the mid code, 12 of 30 samples were error-free in that run. The final revision differs from 013beb3 in the bias of track_bias's diode stack, and the trimmed rows were not run on it.
 
 Per-finger netlists
 -------------------

@@ -13,47 +13,49 @@ Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devic
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 9879f21 (`.ci/run`, 17 min 52 s on 8 cores), which runs `signoff run` on signoff/acrx.toml and on the configurations of the three drawn cells. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input. The last line of `signoff run signoff/acrx.toml` is SIGNOFF OPEN, because the rows marked missed stand in signoff/pending. hyst, lin and summer each end in SIGNOFF PASS, and the three planted faults of signoff/acrx.toml are caught.
+The figures below come from the clean-clone CI run of revision 926a855 (`.ci/run`, 31 min 55 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code. That run ended in SIGNOFF FAIL for signoff/acrx.toml, because the selftest row read 4 errors at ss_hot and was not yet in signoff/pending. The row was then listed there in revision 2ecdedb, with no change to any circuit or bench, and the CI run of that revision is given in CI budget in doc/ hyst, lin and summer each end in SIGNOFF PASS, and the three planted faults of signoff/acrx.toml are caught.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
 | PRBS7 errors at 5 Gb/s, typical | 0 | 0 | tt | met (extracted core) |
 | PRBS7 errors at 5 Gb/s, every corner | 0 | 0 | all | met (extracted core) |
-| Eye opening at the summer output | at least 0.55 UI | 0.675 UI | ss_hot | met (extracted core) |
-| Supply power at tt | at most 29 mW | 21.3 mW | tt | met (extracted core) |
+| Eye opening at the summer output | at least 0.55 UI | 0.672 UI | ss_hot | met (extracted core) |
+| Supply power at tt | at most 29 mW | 21.0 mW | tt | met (extracted core) |
 | Sensitivity at tt | at most 80 mVp-p | 65.1 mVp-p | tt | met (extracted core) |
-| Offset sigma, 30 samples | at most 8 mV | 3 of 30 samples hold one state only, 5.5 mV over the other 27 | tt | missed (extracted core) |
-| Self-test errors, every corner | 0 | 0 | all | met (extracted core, RTL in d_cosim) |
+| Offset sigma, 30 samples | at most 8 mV | 6 of 30 samples hold one state only at the mid code | tt | missed (extracted core) |
+| Self-test errors, every corner | 0 | 4 at ss_hot, 0 elsewhere | ss_hot | missed (extracted core, RTL in d_cosim) |
 | Phase margin of the linear path | at least 60 degrees | 169 degrees | ss_cold | met (extracted core) |
-| Model against transistors, horizontal eye at 5 Gb/s | at most 0.1 UI | 0.012 UI | tt | met (model against extracted core) |
+| Model against transistors, horizontal eye at 5 Gb/s | at most 0.1 UI | 0.009 UI | tt | met (model against extracted core) |
 | Test logic bench and reset | 0 failures, 0 unknown outputs | 0, 0 | | met (RTL) |
 | Flow violations and slack | 0, slack at least 0 | 0, setup 0.074 ns, hold 0.151 ns | slow and fast | met (routed layout) |
-| 8 Gb/s errors (stretch) | 0 | 11 | tt | missed (extracted core) |
-| Model sensitivity at 5 Gb/s (stretch) | at most 50 mVp-p | 61 mVp-p | tt | missed (model) |
+| 8 Gb/s errors (stretch) | 0 | 7 | tt | missed (extracted core) |
+| Model sensitivity at 5 Gb/s (stretch) | at most 50 mVp-p | 64 mVp-p | tt | missed (model) |
 
-The project's own rows, from the same run:
+The project's own rows, from the same run, and the trimmed rows, which run outside CI:
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| PRBS7 on 30 mismatch samples at tt and ss_hot | 0 errors in every sample | 28 of 30 and 18 of 30 error-free | ss_hot | missed (extracted core) |
+| PRBS7 on 30 mismatch samples at tt and ss_hot, mid code | 0 errors in every sample | 27 of 30 and 17 of 30 error-free | ss_hot | missed (extracted core) |
+| PRBS7 on 30 mismatch samples at ss_hot, each trimmed | 0 errors in every sample | 30 of 30 error-free (CI run of revision 013beb3) | ss_hot | met (extracted core) |
+| Offset left after trim, 30 samples | within ±2 mV | −1.13 to 1.25 mV (CI run of revision 013beb3) | ss_hot | met (extracted core) |
 | Runs of up to 15 bits, every corner | 0 errors | 0 | all | met (extracted core) |
-| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.637 and 0.638 UI | ss_hot | met (extracted core) |
-| gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps | within 10% of settled | 2.6% | ss_hot | met (schematic) |
-| Quasi-static latch threshold T | 10 to 13 mV | 3.61 to 4.53 mV | ss_cold | missed (extracted core) |
-| Path delay match | within 15 ps | 25.6 to 65.5 ps | ss_hot | missed (extracted core) |
-| Tail margin above V_DSsat | at least 50 mV | −146 mV, at the buffer's mirror-stage tail | ss_hot | missed (extracted core) |
-| Tail current against design | within 10% | 49.8%, at the same tail | ss_cold | missed (extracted core) |
+| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.652 and 0.652 UI | ss_hot | met (extracted core) |
+| gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps | within 10% of settled | 2.3% | ss_hot | met (schematic) |
+| Quasi-static latch threshold T | 10 to 13 mV | 3.43 to 4.17 mV | ss_cold | missed (extracted core) |
+| Path delay match | within 15 ps | 28 to 72 ps | ss_hot | missed (extracted core) |
+| Tail margin above V_DSsat | at least 50 mV | −152 mV, at the buffer's mirror-stage tail | ss_hot | missed (extracted core) |
+| Tail current against design | within 10% | 53.5%, at the same tail | ss_hot | missed (extracted core) |
 
 The same run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and P are referred to the receiver input.
 
 | Corner | Supply, temperature | Summer eye (UI) | rx_out eye (UI) | Power (mW) | Latency (ps) | T (mV) | T_pulse (mV) | P (mV) | Input noise (mV rms) | Self-test amplitude (mVp-p) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 °C | 0.82 | 0.79 | 21.3 | 266 | 4.22 | 14.5 | 29.2 | 0.37 | 103.1 |
-| ss_hot | 1.08 V, 125 °C | 0.68 | 0.64 | 17.3 | 327 | 3.82 | 19.1 | 29.2 | 0.46 | 87.1 |
-| ss_cold | 1.08 V, −40 °C | 0.82 | 0.74 | 17.2 | 281 | 3.61 | 9.5 | 27.4 | 0.28 | 88.3 |
-| ff_cold | 1.32 V, −40 °C | 0.88 | 0.81 | 26.0 | 235 | 4.53 | 13.5 | 29.3 | 0.31 | 113.5 |
+| tt | 1.2 V, 27 °C | 0.82 | 0.78 | 21.0 | 269 | 4.17 | 15.2 | 29.2 | 0.37 | 103.1 |
+| ss_hot | 1.08 V, 125 °C | 0.67 | 0.65 | 17.2 | 331 | 3.61 | 20.1 | 29.2 | 0.48 | 87.0 |
+| ss_cold | 1.08 V, −40 °C | 0.82 | 0.74 | 17.0 | 288 | 3.43 | 9.8 | 27.3 | 0.28 | 88.3 |
+| ff_cold | 1.32 V, −40 °C | 0.87 | 0.81 | 25.7 | 237 | 4.14 | 13.6 | 29.3 | 0.32 | 113.5 |
 
-The slow corners use worst-case passives and the fast one best-case passives. The model bench fits the receiver model to block runs at tt and compares its summer eye with a transistor prbs5g run of its own, and Model sweeps in doc/ gives the model's sensitivity and bathtub over supply, temperature and rate. The crossings of the ranges and the self-test with the pads held are recorded in Runs outside CI, and the latch's hold and flip margins in Latch margins, all in doc/. The latch's quasi-static threshold is far below the 10 mV that holding a run against its own offset needs, which is why the mismatch yield and the offset row miss. Every row that is not met stands in signoff/pending with its reason, and CI prints that list after the sign-off.
+The slow corners use worst-case passives and the fast one best-case passives. The model bench fits the receiver model to block runs at tt and compares its summer eye with a transistor prbs5g run of its own, and Model sweeps in doc/ gives the model's sensitivity and bathtub over supply, temperature and rate. The crossings of the ranges, the self-test with the pads held, the trimmed yield and the per-finger netlists are recorded in Runs outside CI, and the latch's hold and flip margins in Latch margins, all in doc/. The latch's quasi-static threshold is far below the 10 mV that holding a run against its own offset needs, which is why the untrimmed yield and the offset row miss and why the offset trim exists. Every row that is not met stands in signoff/pending with its reason, and CI prints that list after the sign-off.
 
 ## Getting started
 
