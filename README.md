@@ -13,7 +13,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devic
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 926a855 (`.ci/run`, 31 min 55 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code. That run ended in SIGNOFF FAIL for signoff/acrx.toml, because the selftest row read 4 errors at ss_hot and was not yet in signoff/pending. The row was then listed there in revision 2ecdedb, with no change to any circuit or bench. The clean-clone CI run of 2ecdedb passed in 29 min 55 s with SIGNOFF OPEN for the receiver and the same figures hyst, lin and summer each end in SIGNOFF PASS, and the three planted faults of signoff/acrx.toml are caught.
+The figures below come from the clean-clone CI run of revision 926a855 (`.ci/run`, 31 min 55 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code. That run ended in SIGNOFF FAIL for signoff/acrx.toml, because the selftest row read 4 errors at ss_hot and was not yet in signoff/pending. The row was then listed there in revision 2ecdedb, with no change to any circuit or bench. The clean-clone CI run of 2ecdedb passed in 29 min 55 s with SIGNOFF OPEN for the receiver and the same figures. hyst, lin and summer each end in SIGNOFF PASS, and the three planted faults of signoff/acrx.toml are caught.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
