@@ -22,12 +22,12 @@ def amplitude_run(amplitude):
 
 def run_round(amplitudes, folder, header, netlist, supply):
     """Simulate the amplitudes side by side, then count the errors of each."""
+    runs = {amplitude: amplitude_run(amplitude) for amplitude in amplitudes}
     for amplitude in amplitudes:
         print(f"sensitivity: starting {amplitude} mVp-p", flush=True)
-    logs = run_all([amplitude_run(amplitude) for amplitude in amplitudes], folder, header, netlist)
+    logs = run_all(list(runs.values()), folder, header, netlist)
     results = {}
-    for amplitude in amplitudes:
-        run = amplitude_run(amplitude)
+    for amplitude, run in runs.items():
         where = folder / run.name
         measured = printed(logs[run.name][0], "vin_pp_mv", where / "run.log")
         errors = measure_received(where / "received.dat", "prbs7_5g", supply)["errors"]
