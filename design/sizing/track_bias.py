@@ -53,6 +53,8 @@ def devices(tables):
     replica = nmos.width_um(REPLICA_L_UM, REPLICA_GM_ID, OUTPUT_A)
     copy_replica = nmos.width_um(bias.REPLICA_L_UM, bias.REPLICA_GM_ID, REFERENCE_A)
     hold_finger = nmos.width_um(HOLD_L_UM, HOLD_GM_ID, HOLD_A)
+    stack_nmos = REFERENCE_W_UM * HOLD_A / REFERENCE_A
+    stack_pmos = mirror / COPY_GAIN * HOLD_A / REFERENCE_A
     top_ohm = COMMON_MODE_DROP_V / LEVEL_A
     middle_ohm = (OUTPUT_DROP_V - COMMON_MODE_DROP_V) / LEVEL_A
     bottom_ohm = (LEVEL_SUPPLY_V - OUTPUT_DROP_V) / LEVEL_A
@@ -66,13 +68,13 @@ def devices(tables):
             f"follower, {HOLD_RATIO} fingers of M13, holds M11's drain at M14's V_GS"),
         Mos("track_bias", "M13", "nmos", hold_finger, HOLD_L_UM, 1,
             f"diode, gm/ID {HOLD_GM_ID:g}, one finger of M12, lifts M12's gate by its V_GS"),
-        Mos("track_bias", "M14", "nmos", REFERENCE_W_UM * HOLD_A / REFERENCE_A, TAIL_L_UM, 1,
+        Mos("track_bias", "M14", "nmos", stack_nmos, TAIL_L_UM, 1,
             f"diode at the reference's current density, V_GS at vbn"),
-        Mos("track_bias", "M16", "nmos", REFERENCE_W_UM * HOLD_A / REFERENCE_A, TAIL_L_UM, 1,
+        Mos("track_bias", "M16", "nmos", stack_nmos, TAIL_L_UM, 1,
             f"vbn copy, {HOLD_A * 1e6:g} uA for the diode stack from outside the copy's loop"),
-        Mos("track_bias", "M17", "pmos", mirror / COPY_GAIN * HOLD_A / REFERENCE_A, MIRROR_L_UM, 1,
+        Mos("track_bias", "M17", "pmos", stack_pmos, MIRROR_L_UM, 1,
             "PMOS diode of the stack current"),
-        Mos("track_bias", "M15", "pmos", mirror / COPY_GAIN * HOLD_A / REFERENCE_A, MIRROR_L_UM, 1,
+        Mos("track_bias", "M15", "pmos", stack_pmos, MIRROR_L_UM, 1,
             f"copy of M17, {HOLD_A * 1e6:g} uA into the diode stack"),
         Mos("track_bias", "M2", "pmos", mirror / COPY_GAIN, MIRROR_L_UM, 4,
             f"PMOS diode at 50 uA, M3 over {COPY_GAIN:g}, V_SG as when the line was tuned"),
