@@ -2,21 +2,14 @@
 .include paths_bench.spice
 
 .control
+* Scale the pulse pair to 100 mVp-p at the pre-amp input
+set target_pp = 0.1
+.endc
+.include pulse_calibrate.spice
+.control
 save inp inn path_p path_n hyst_p hyst_n lin_p lin_n sum_p sum_n
 
-* Scale the pulse pair to 100 mVp-p at the pre-amp input
-alterparam hold = 200u
-reset
-tran 2p 2.6n 0 2p
-let vin = v(inp) - v(inn)
-meas tran top max vin from=1.4n to=2.6n
-meas tran bottom min vin from=1.4n to=2.6n
-let calibrated = 0.06 * 0.1 / (top - bottom)
-set full_peak = $&calibrated
-
 * Run the same pulse pair as the latch bench, so hyst sees the real overdrive P - T_pulse
-alterparam peak = $full_peak
-reset
 tran 1p 3n 0 1p
 let vin = v(inp) - v(inn)
 let vpath = v(path_p) - v(path_n)
@@ -27,7 +20,7 @@ meas tran top max vin from=1.4n to=3n
 meas tran bottom min vin from=1.4n to=3n
 meas tran rest_hyst find vhyst at=1.45n
 meas tran path_rest find vpath at=1.45n
-meas tran path_top max vpath from=1.45n to=1.75n
+meas tran path_top max vpath from=1.45n to=1.85n
 meas tran lin_rest find vlin at=1.45n
 meas tran lin_top max vlin from=1.45n to=1.8n
 let path_half = path_rest + (path_top - path_rest) / 2

@@ -5,7 +5,7 @@
 .param rseries_bench=950
 
 * Offset trim code, mid code unless a bench searches it
-.param trim_code=16
+.param trim_code=256
 
 * Supplies with their own meters
 Vsupply_a vdda_src 0 {vdd}
@@ -36,12 +36,20 @@ Vtrim1 trim1_src 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
 Vtrim2 trim2_src 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
 Vtrim3 trim3_src 0 {vddd*(floor(trim_code/8)-2*floor(trim_code/16))}
 Vtrim4 trim4_src 0 {vddd*(floor(trim_code/16)-2*floor(trim_code/32))}
+Vtrim5 trim5_src 0 {vddd*(floor(trim_code/32)-2*floor(trim_code/64))}
+Vtrim6 trim6_src 0 {vddd*(floor(trim_code/64)-2*floor(trim_code/128))}
+Vtrim7 trim7_src 0 {vddd*(floor(trim_code/128)-2*floor(trim_code/256))}
+Vtrim8 trim8_src 0 {vddd*(floor(trim_code/256)-2*floor(trim_code/512))}
 Rtrim0 trim0_src trim0 1k
 Rtrim1 trim1_src trim1 1k
 Rtrim2 trim2_src trim2 1k
 Rtrim3 trim3_src trim3 1k
 Rtrim4 trim4_src trim4 1k
-xrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 rx_out vdda vddd 0 acrx
+Rtrim5 trim5_src trim5 1k
+Rtrim6 trim6_src trim6 1k
+Rtrim7 trim7_src trim7 1k
+Rtrim8 trim8_src trim8 1k
+xrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rx_out vdda vddd 0 acrx
 
 * Flip-flop D pin and wire
 xload q qn vload rx_out vload vload 0 sg13g2_dfrbp_1

@@ -34,10 +34,14 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
-rtrim4 trim4 vddd 1k
+rtrim4 trim4 0 1k
+rtrim5 trim5 0 1k
+rtrim6 trim6 0 1k
+rtrim7 trim7 0 1k
+rtrim8 trim8 vddd 1k
 
 * Receiver under test
-xacrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 rx_out vdda vddd 0 acrx
+xacrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rx_out vdda vddd 0 acrx
 
 * rx_out into the sampling flip-flop and its wire
 xsample rx_q rx_qn clk rx_out vddd vddd 0 sg13g2_dfrbp_1

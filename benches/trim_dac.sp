@@ -1,5 +1,5 @@
 * Offset trim DAC currents and latch node load
-.param trim_code=16
+.param trim_code=256
 
 * Supplies and bias
 Vsupply_a vdda_src 0 {vdd}
@@ -14,96 +14,62 @@ xbias ibias vbn vdda 0 bias
 Vlatp latp 0 {vdd-0.32} AC 1
 Vlatn latn 0 {vdd-0.32}
 
-* Code pins through the driver's resistance
-Vtrim0 trim0_src 0 {vddd*(trim_code-2*floor(trim_code/2))}
-Vtrim1 trim1_src 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
-Vtrim2 trim2_src 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
-Vtrim3 trim3_src 0 {vddd*(floor(trim_code/8)-2*floor(trim_code/16))}
-Vtrim4 trim4_src 0 {vddd*(floor(trim_code/16)-2*floor(trim_code/32))}
+* Code pins through the driver's resistance, decoded from one swept code voltage so a DC sweep settles every code
+Vcode code 0 {trim_code}
+Btrim0 trim0_src 0 V = {vddd} * (floor(v(code) / 1 + 1e-3) - 2 * floor(v(code) / 2 + 1e-3))
+Btrim1 trim1_src 0 V = {vddd} * (floor(v(code) / 2 + 1e-3) - 2 * floor(v(code) / 4 + 1e-3))
+Btrim2 trim2_src 0 V = {vddd} * (floor(v(code) / 4 + 1e-3) - 2 * floor(v(code) / 8 + 1e-3))
+Btrim3 trim3_src 0 V = {vddd} * (floor(v(code) / 8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
+Btrim4 trim4_src 0 V = {vddd} * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
+Btrim5 trim5_src 0 V = {vddd} * (floor(v(code) / 32 + 1e-3) - 2 * floor(v(code) / 64 + 1e-3))
+Btrim6 trim6_src 0 V = {vddd} * (floor(v(code) / 64 + 1e-3) - 2 * floor(v(code) / 128 + 1e-3))
+Btrim7 trim7_src 0 V = {vddd} * (floor(v(code) / 128 + 1e-3) - 2 * floor(v(code) / 256 + 1e-3))
+Btrim8 trim8_src 0 V = {vddd} * (floor(v(code) / 256 + 1e-3) - 2 * floor(v(code) / 512 + 1e-3))
 Rtrim0 trim0_src trim0 1k
 Rtrim1 trim1_src trim1 1k
 Rtrim2 trim2_src trim2 1k
 Rtrim3 trim3_src trim3 1k
 Rtrim4 trim4_src trim4 1k
-xtrim trim0 trim1 trim2 trim3 trim4 latp latn vbn vddd 0 offset_trim
+Rtrim5 trim5_src trim5 1k
+Rtrim6 trim6_src trim6 1k
+Rtrim7 trim7_src trim7 1k
+Rtrim8 trim8_src trim8 1k
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 latp latn vbn vddd 0 offset_trim
 
 .control
 save vlatp#branch vlatn#branch
 
-* Read both ends of the range first, for the average step
-foreach code 0 31
-  alterparam trim_code = $code
-  reset
-  tran 10p 2n
-  let current_p = 1e3
-  let current_n = 1e3
-  meas tran current_p avg vlatp#branch from=1.5n to=2n
-  meas tran current_n avg vlatn#branch from=1.5n to=2n
-  if (current_p eq 1e3) | (current_n eq 1e3)
-    echo "trim_dac: a measure failed at code $code"
-    quit 1
-  end
-  let difference = current_n - current_p
-  set end_$code = $&difference
-end
-let step = ($end_31 - $end_0) / 31
-set step = $&step
-
-* Settle every code, and check its step and the common-mode current it sinks
-set code = 0
-set common_low = 1
-set common_high = 0
-set worst_step = 0
-set previous = 0
-repeat 32
-  alterparam trim_code = $code
-  reset
-  tran 10p 2n
-  let current_p = 1e3
-  let current_n = 1e3
-  meas tran current_p avg vlatp#branch from=1.5n to=2n
-  meas tran current_n avg vlatn#branch from=1.5n to=2n
-  if (current_p eq 1e3) | (current_n eq 1e3)
-    echo "trim_dac: a measure failed at code $code"
-    quit 1
-  end
-  let difference = current_n - current_p
-  let common = -(current_p + current_n)
-  if common lt $common_low
-    set common_low = $&common
-  end
-  if common gt $common_high
-    set common_high = $&common
-  end
-  if $code eq 16
-    set mid = $&difference
-  end
-  if $code gt 0
-    let error = abs((difference - $previous) / $step - 1)
-    if error gt $worst_step
-      set worst_step = $&error
-    end
-  end
-  set previous = $&difference
-  let next = $code + 1
-  set code = $&next
+* Settle every code and read both latch currents
+dc Vcode 0 511 1
+let difference = vlatn#branch - vlatp#branch
+let common = -(vlatp#branch + vlatn#branch)
+if length(difference) ne 512
+  echo "trim_dac: the sweep did not settle every code"
+  quit 1
 end
 
-* Print the step, the mid code's current, the common mode and the worst step against the average
-let step_ua = 1e6 * $step
-let mid_ua = 1e6 * $mid
-let common_ua = 1e6 * ($common_low + $common_high) / 2
-let common_spread_na = 1e9 * ($common_high - $common_low)
-let dnl_lsb = $worst_step
+* Average step over the whole range
+let level_step = (difference[511] - difference[0]) / 511
+
+* Worst step against the average
+let step = difference[1,511] - difference[0,510]
+let dnl = abs(step / level_step - 1)
+
+* Print the steps, the mid code's current, the common mode and the worst step
+let step_ua = 1e6 * level_step
+let coarse_step_ua = 1e6 * (difference[496] - difference[0]) / 31
+let mid_ua = 1e6 * difference[256]
+let common_ua = 1e6 * mean(common)
+let common_spread_na = 1e9 * (vecmax(common) - vecmin(common))
+let dnl_lsb = vecmax(dnl)
 echo "step_ua = $&step_ua"
+echo "coarse_step_ua = $&coarse_step_ua"
 echo "mid_ua = $&mid_ua"
 echo "common_ua = $&common_ua"
 echo "common_spread_na = $&common_spread_na"
 echo "dnl_lsb = $&dnl_lsb"
 
 * Capacitance on latp at the mid code, from its admittance at 1 GHz
-alterparam trim_code = 16
-reset
 ac lin 1 1g 1g
 let load_ff = 1e15 * abs(imag(vlatp#branch)) / (2 * pi * 1e9)
 echo "load_ff = $&load_ff"

@@ -1,5 +1,5 @@
 * acrx receiver top
-.subckt acrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 rx_out vdda vddd vss
+.subckt acrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rx_out vdda vddd vss
 
 * Input network and self-test injection
 xinput padp padn inp inn vcm vss rx_input
@@ -24,7 +24,7 @@ xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbn vbt vdda vss hys
 xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda vss lin
 
 * Offset trim into hyst's latch nodes
-xtrim trim0 trim1 trim2 trim3 trim4 lat_p lat_n vbn vddd vss offset_trim
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 lat_p lat_n vbn vddd vss offset_trim
 
 * Summer and buffer
 xsummer hyst_p hyst_n lin_p lin_n sum_p sum_n vbn vdda vss summer

@@ -1,5 +1,5 @@
 * Offset trim DAC
-.subckt offset_trim trim0 trim1 trim2 trim3 trim4 latp latn vbn vddd vss
+.subckt offset_trim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 latp latn vbn vddd vss
 
 * Buffer the code
 * Each bit is inverted twice, so the pins see one small gate and both switch gates are driven here.
@@ -23,27 +23,54 @@ XMNA4 code_n4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-
 XMPA4 code_n4 trim4 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
 XMNB4 code_p4 code_n4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
 XMPB4 code_p4 code_n4 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNA5 code_n5 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPA5 code_n5 trim5 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNB5 code_p5 code_n5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPB5 code_p5 code_n5 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNA6 code_n6 trim6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPA6 code_n6 trim6 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNB6 code_p6 code_n6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPB6 code_p6 code_n6 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNA7 code_n7 trim7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPA7 code_n7 trim7 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNB7 code_p7 code_n7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPB7 code_p7 code_n7 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNA8 code_n8 trim8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPA8 code_n8 trim8 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
+XMNB8 code_p8 code_n8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; code inverter, static
+XMPB8 code_p8 code_n8 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; code inverter, matched to the NMOS at gm/ID 3
 
-* Weighted sources on vbn
-XMC0 node0 vbn vss vss sg13_lv_nmos w=0.39u l=0.5u ng=1 as=1.326e-13 ad=1.326e-13 ps=1.46e-06 pd=1.46e-06 ; 1 unit of 1.85 uA on vbn, tail length so it tracks gm1's tail
-XMC1 node1 vbn vss vss sg13_lv_nmos w=0.78u l=0.5u ng=2 as=2.652e-13 ad=1.482e-13 ps=2.92e-06 pd=1.54e-06 ; 2 units of 1.85 uA on vbn, tail length so it tracks gm1's tail
-XMC2 node2 vbn vss vss sg13_lv_nmos w=1.56u l=0.5u ng=4 as=4.134e-13 ad=2.964e-13 ps=4.46e-06 pd=3.08e-06 ; 4 units of 1.85 uA on vbn, tail length so it tracks gm1's tail
-XMC3 node3 vbn vss vss sg13_lv_nmos w=3.12u l=0.5u ng=8 as=7.098e-13 ad=5.928e-13 ps=7.54e-06 pd=6.16e-06 ; 8 units of 1.85 uA on vbn, tail length so it tracks gm1's tail
-XMC4 node4 vbn vss vss sg13_lv_nmos w=6.24u l=0.5u ng=16 as=1.303e-12 ad=1.186e-12 ps=1.37e-05 pd=1.232e-05 ; 16 units of 1.85 uA on vbn, tail length so it tracks gm1's tail
-XMCF node_fixed vbn vss vss sg13_lv_nmos w=0.39u l=0.5u ng=1 as=1.326e-13 ad=1.326e-13 ps=1.46e-06 pd=1.46e-06 ; fixed unit of 1.85 uA, centres the code range on zero
+* Coarse sources on vbn
+XMC4 node4 vbn vss vss sg13_lv_nmos w=0.49u l=0.5u ng=1 as=1.666e-13 ad=1.666e-13 ps=1.66e-06 pd=1.66e-06 ; 1 coarse unit of 2.31 uA on vbn
+XMC5 node5 vbn vss vss sg13_lv_nmos w=0.98u l=0.5u ng=2 as=3.332e-13 ad=1.862e-13 ps=3.32e-06 pd=1.74e-06 ; 2 coarse units of 2.31 uA on vbn
+XMC6 node6 vbn vss vss sg13_lv_nmos w=1.96u l=0.5u ng=4 as=5.194e-13 ad=3.724e-13 ps=5.06e-06 pd=3.48e-06 ; 4 coarse units of 2.31 uA on vbn
+XMC7 node7 vbn vss vss sg13_lv_nmos w=3.92u l=0.5u ng=8 as=8.918e-13 ad=7.448e-13 ps=8.54e-06 pd=6.96e-06 ; 8 coarse units of 2.31 uA on vbn
+XMC8 node8 vbn vss vss sg13_lv_nmos w=7.84u l=0.5u ng=16 as=1.637e-12 ad=1.49e-12 ps=1.55e-05 pd=1.392e-05 ; 16 coarse units of 2.31 uA on vbn
 
-* Steer each source to one latch node
-* A high bit sinks its current from latp. The switches sit on both latch nodes, so keep them small.
-XMSP0 latp code_p0 node0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; steers 1.8 uA at gm/ID 10, narrow to keep the latch node light
-XMSN0 latn code_n0 node0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; steers 1.8 uA at gm/ID 10, narrow to keep the latch node light
-XMSP1 latp code_p1 node1 vss sg13_lv_nmos w=0.18u l=0.13u ng=1 as=6.12e-14 ad=6.12e-14 ps=1.04e-06 pd=1.04e-06 ; steers 3.7 uA at gm/ID 10, narrow to keep the latch node light
-XMSN1 latn code_n1 node1 vss sg13_lv_nmos w=0.18u l=0.13u ng=1 as=6.12e-14 ad=6.12e-14 ps=1.04e-06 pd=1.04e-06 ; steers 3.7 uA at gm/ID 10, narrow to keep the latch node light
-XMSP2 latp code_p2 node2 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=1.224e-13 ad=1.224e-13 ps=1.4e-06 pd=1.4e-06 ; steers 7.4 uA at gm/ID 10, narrow to keep the latch node light
-XMSN2 latn code_n2 node2 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=1.224e-13 ad=1.224e-13 ps=1.4e-06 pd=1.4e-06 ; steers 7.4 uA at gm/ID 10, narrow to keep the latch node light
-XMSP3 latp code_p3 node3 vss sg13_lv_nmos w=0.72u l=0.13u ng=2 as=2.448e-13 ad=1.368e-13 ps=2.8e-06 pd=1.48e-06 ; steers 14.8 uA at gm/ID 10, narrow to keep the latch node light
-XMSN3 latn code_n3 node3 vss sg13_lv_nmos w=0.72u l=0.13u ng=2 as=2.448e-13 ad=1.368e-13 ps=2.8e-06 pd=1.48e-06 ; steers 14.8 uA at gm/ID 10, narrow to keep the latch node light
-XMSP4 latp code_p4 node4 vss sg13_lv_nmos w=1.44u l=0.13u ng=2 as=4.896e-13 ad=2.736e-13 ps=4.24e-06 pd=2.2e-06 ; steers 29.5 uA at gm/ID 10, narrow to keep the latch node light
-XMSN4 latn code_n4 node4 vss sg13_lv_nmos w=1.44u l=0.13u ng=2 as=4.896e-13 ad=2.736e-13 ps=4.24e-06 pd=2.2e-06 ; steers 29.5 uA at gm/ID 10, narrow to keep the latch node light
-XMSPF latp vss node_fixed vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; fixed unit's switch pair, loads both latch nodes like a bit
-XMSNF latn vddd node_fixed vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; fixed unit's switch pair, loads both latch nodes like a bit
+* Steer each coarse source to one latch node
+* A high bit sinks its current from latp.
+XMSP4 latp code_p4 node4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; steers 2.31 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSN4 latn code_n4 node4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; steers 2.31 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSP5 latp code_p5 node5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 4.62 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSN5 latn code_n5 node5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; steers 4.62 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSP6 latp code_p6 node6 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; steers 9.23 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSN6 latn code_n6 node6 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; steers 9.23 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSP7 latp code_p7 node7 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=4.08e-13 ad=2.28e-13 ps=3.76e-06 pd=1.96e-06 ; steers 18.47 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSN7 latn code_n7 node7 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=4.08e-13 ad=2.28e-13 ps=3.76e-06 pd=1.96e-06 ; steers 18.47 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSP8 latp code_p8 node8 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=8.16e-13 ad=4.56e-13 ps=6.16e-06 pd=3.16e-06 ; steers 36.94 uA at the one-unit switch's density, narrow to keep the latch node light
+XMSN8 latn code_n8 node8 vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=8.16e-13 ad=4.56e-13 ps=6.16e-06 pd=3.16e-06 ; steers 36.94 uA at the one-unit switch's density, narrow to keep the latch node light
+
+* Split one coarse unit into sixteenths
+* Every split unit that is on shares the same source and gate level, so the unit divides by width alone.
+* The fixed unit on latn balances the sixteenth coarse unit, so the mid code (256) gives no differential current.
+XMCF split vbn vss vss sg13_lv_nmos w=0.45u l=0.5u ng=1 as=1.53e-13 ad=1.53e-13 ps=1.58e-06 pd=1.58e-06 ; one coarse unit of 2.31 uA on vbn, split among the fine switches
+XMSP0 latp code_p0 split vss sg13_lv_nmos w=0.15u l=2u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; 1 of 16 split units, 144 nA, long for matching
+XMSN0 latn code_n0 split vss sg13_lv_nmos w=0.15u l=2u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; 1 of 16 split units, 144 nA, long for matching
+XMSP1 latp code_p1 split vss sg13_lv_nmos w=0.3u l=2u ng=2 as=1.02e-13 ad=5.7e-14 ps=1.96e-06 pd=1.06e-06 ; 2 of 16 split units, 289 nA, long for matching
+XMSN1 latn code_n1 split vss sg13_lv_nmos w=0.3u l=2u ng=2 as=1.02e-13 ad=5.7e-14 ps=1.96e-06 pd=1.06e-06 ; 2 of 16 split units, 289 nA, long for matching
+XMSP2 latp code_p2 split vss sg13_lv_nmos w=0.6u l=2u ng=4 as=1.59e-13 ad=1.14e-13 ps=3.02e-06 pd=2.12e-06 ; 4 of 16 split units, 577 nA, long for matching
+XMSN2 latn code_n2 split vss sg13_lv_nmos w=0.6u l=2u ng=4 as=1.59e-13 ad=1.14e-13 ps=3.02e-06 pd=2.12e-06 ; 4 of 16 split units, 577 nA, long for matching
+XMSP3 latp code_p3 split vss sg13_lv_nmos w=1.2u l=2u ng=8 as=2.73e-13 ad=2.28e-13 ps=5.14e-06 pd=4.24e-06 ; 8 of 16 split units, 1154 nA, long for matching
+XMSN3 latn code_n3 split vss sg13_lv_nmos w=1.2u l=2u ng=8 as=2.73e-13 ad=2.28e-13 ps=5.14e-06 pd=4.24e-06 ; 8 of 16 split units, 1154 nA, long for matching
+XMSF latn vddd split vss sg13_lv_nmos w=0.15u l=2u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 ; fixed split unit on latn, centres the code range on zero
 .ends offset_trim

@@ -4,15 +4,28 @@ from .devices import Mos
 from .hyst import TARGETS as HYST
 
 CELL = "offset_trim"
-BITS = 5
+COARSE_BITS = 5
+FINE_BITS = 4
 L_UM = 0.13
 
-# Step at the receiver input, and the pre-amp's DC gain with path_coupling's divider that refers it to hyst
-STEP_V = 0.45e-3
+# Coarse step at the receiver input, and the pre-amp's DC gain with path_coupling's divider that refers it to hyst
+# The latch bench measured 0.8 of the first estimate, so 0.5625 mV here gives about 0.45 mV at tt and 0.58 mV at
+# ss_hot, and the 32 coarse codes reach 4 sigma of hyst's in-situ offset (2.22 mV at ss_hot) either side.
+COARSE_STEP_V = 0.5625e-3
 PREAMP_GAIN = 3.04
 
+# Fine bits split one coarse unit among 16 equal switch units on a shared source, so a fine unit is exactly a
+# sixteenth of a coarse one at every corner and the nine bits form one binary DAC
+FINE_UNITS = 16
+FINE_SWITCH_UM = 0.15
+FINE_SWITCH_L_UM = 2.0
+
+# The split units run in weak inversion, so the split node sits higher than the coarse nodes and the split source
+# carries more through channel-length modulation; its width is cut by the step that the trim_dac bench measured
+SPLIT_WIDTH_SCALE = 0.92
+
 # Steering switches at one current density, so every source sees the same drain voltage and the
-# weights hold against channel-length modulation; the smallest device sets the floor
+# weights hold against channel-length modulation; the one-unit switch sits at the floor and the others scale from it
 SWITCH_GM_ID = 10.0
 SWITCH_MIN_UM = 0.15
 
@@ -25,38 +38,52 @@ LOGIC_GM_ID = 3.0
 
 
 def unit_current():
-    """Half the differential step, which moving one unit from latn to latp gives."""
+    """Half the coarse differential step, which moving one coarse unit from latn to latp gives."""
     gm1 = HYST["input_gm_id"] * HYST["input_current"] / 2
-    return gm1 * STEP_V * PREAMP_GAIN / 2
+    return gm1 * COARSE_STEP_V * PREAMP_GAIN / 2
+
+
+def fine_current():
+    return unit_current() / FINE_UNITS
+
+
+def switches(nmos, bit, weight, unit):
+    """Switch pair of a coarse bit, scaled from the one-unit switch so every coarse node sits at one V_DS."""
+    width = weight * max(SWITCH_MIN_UM, nmos.width_um(L_UM, SWITCH_GM_ID, unit))
+    return [Mos(CELL, f"MS{side}{bit}", "nmos", width, L_UM, 2 if width > FOLD_UM else 1,
+                f"steers {weight * unit * 1e6:.2f} uA at the one-unit switch's density, narrow to keep the latch node light")
+            for side in ("P", "N")]
 
 
 def devices(tables):
     nmos = tables["nmos"]
+    pmos = tables["pmos"]
     unit = unit_current()
-    p_ratio = nmos.at_gm_id(L_UM, LOGIC_GM_ID)["id_per_um"] / tables["pmos"].at_gm_id(L_UM, LOGIC_GM_ID)["id_per_um"]
+    fine = fine_current()
+    p_ratio = nmos.at_gm_id(L_UM, LOGIC_GM_ID)["id_per_um"] / pmos.at_gm_id(L_UM, LOGIC_GM_ID)["id_per_um"]
     records = []
 
-    # Binary-weighted sources, each bit its own instance so every weight gets its own mismatch draw
-    for bit in range(BITS):
+    # Fine bits, one coarse unit split among equal switch units, each bit its own pair for its own mismatch draw
+    records.append(Mos(CELL, "MCF", "nmos", SPLIT_WIDTH_SCALE * tail_width_um(unit), TAIL_L_UM, 1,
+                       f"one coarse unit of {unit * 1e6:.2f} uA on vbn, split among the fine switches"))
+    for bit in range(FINE_BITS):
         weight = 2 ** bit
-        current = weight * unit
-        source_w = weight * tail_width_um(unit)
-        switch_w = max(SWITCH_MIN_UM, nmos.width_um(L_UM, SWITCH_GM_ID, current))
-        records.append(Mos(CELL, f"MC{bit}", "nmos", source_w, TAIL_L_UM, weight,
-                           f"{weight} unit{'s' if weight > 1 else ''} of {unit * 1e6:.2f} uA on vbn, tail length so it tracks gm1's tail"))
         for side in ("P", "N"):
-            records.append(Mos(CELL, f"MS{side}{bit}", "nmos", switch_w, L_UM, 2 if switch_w > FOLD_UM else 1,
-                               f"steers {current * 1e6:.1f} uA at gm/ID {SWITCH_GM_ID:g}, narrow to keep the latch node light"))
+            records.append(Mos(CELL, f"MS{side}{bit}", "nmos", weight * FINE_SWITCH_UM, FINE_SWITCH_L_UM, weight,
+                               f"{weight} of {FINE_UNITS} split units, {weight * fine * 1e9:.0f} nA, long for matching"))
+    records.append(Mos(CELL, "MSF", "nmos", FINE_SWITCH_UM, FINE_SWITCH_L_UM, 1,
+                       "fixed split unit on latn, centres the code range on zero"))
 
-    # Fixed unit on latn, so the mid code gives no differential current
-    records.append(Mos(CELL, "MCF", "nmos", tail_width_um(unit), TAIL_L_UM, 1,
-                       f"fixed unit of {unit * 1e6:.2f} uA, centres the code range on zero"))
-    for side in ("P", "N"):
-        records.append(Mos(CELL, f"MS{side}F", "nmos", max(SWITCH_MIN_UM, nmos.width_um(L_UM, SWITCH_GM_ID, unit)), L_UM, 1,
-                           "fixed unit's switch pair, loads both latch nodes like a bit"))
+    # Coarse bits, binary-weighted vbn sources at the tails' length so the step tracks gm1's tail
+    for index in range(COARSE_BITS):
+        bit = FINE_BITS + index
+        weight = 2 ** index
+        records.append(Mos(CELL, f"MC{bit}", "nmos", weight * tail_width_um(unit), TAIL_L_UM, weight,
+                           f"{weight} coarse unit{'s' if weight > 1 else ''} of {unit * 1e6:.2f} uA on vbn"))
+        records.extend(switches(nmos, bit, weight, unit))
 
     # Two inverters a bit, so both switch gates are driven inside the cell
-    for bit in range(BITS):
+    for bit in range(FINE_BITS + COARSE_BITS):
         for stage in ("A", "B"):
             records.append(Mos(CELL, f"MN{stage}{bit}", "nmos", LOGIC_N_UM, L_UM, 1, "code inverter, static"))
             records.append(Mos(CELL, f"MP{stage}{bit}", "pmos", LOGIC_N_UM * p_ratio, L_UM, 1,
