@@ -28,9 +28,9 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic
 
-# Main job: PRBS7 at 5 Gb/s at the typical corner
+# Main job: PRBS7 at 5 Gb/s at the typical corner, nominal devices
 prbs5g: all
-	signoff sim $(CONFIG) prbs5g --corner tt
+	signoff sim $(CONFIG) prbs5g --corner tt --samples 0
 
 # Whole sign-off of every configuration, then the open items
 signoff: all

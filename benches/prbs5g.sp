@@ -1,6 +1,7 @@
 * PRBS7 reception at 5 Gb/s
 .include receiver_bench.spice
 .include ../build/stimulus/prbs7_5g.spice
+.include preamp_gain.spice
 
 .control
 set target_pp = 0.1

@@ -2,7 +2,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save data_p rx_out xrx.sum_p xrx.sum_n xrx.inp xrx.inn vdda_src vddd_src vsupply_a#branch vsupply_d#branch
+save data_p rx_out xrx.sum_p xrx.sum_n xrx.path_p xrx.path_n xrx.inp xrx.inn vdda_src vddd_src vsupply_a#branch vsupply_d#branch
 
 * Receive the whole pattern
 tran 1p $&stop_time 0 10p
@@ -16,5 +16,5 @@ let power_mw = power_w * 1000
 echo "vin_pp_mv = $&vin_pp_mv"
 echo "power_mw = $&power_mw"
 echo "rseries_ohm = $rseries_ohm"
-wrdata received.dat v(data_p) v(rx_out) v(xrx.sum_p) v(xrx.sum_n)
+wrdata received.dat v(data_p) v(rx_out) v(xrx.sum_p) v(xrx.sum_n) v(xrx.path_p) v(xrx.path_n)
 .endc

@@ -13,29 +13,29 @@ save xrx.inp xrx.inn xrx.hyst_p xrx.hyst_n
 * Search settings
 * The pattern's first edge rises at 1 ns and its second falls at 2.4 ns. A set trial therefore ends before
 * the falling edge, and a reset trial starts latched high and lets the rising pulse pass before its own.
-* step_guess is one code's move of the thresholds' midpoint at ss_hot (about 1.5 mV at tt and 2.4 to 3.7 mV
-* at ss_hot). Each sample's own step replaces it once two bracketed passes give one.
+* step_guess is one code's move of the thresholds' midpoint at the pins at ss_hot, a sixteenth of a coarse step.
+* Each sample's own step replaces it once two bracketed passes give one.
 * Trials take a 20 ps maximum step, which moved no threshold by more than 0.3 mV at tt against 10 ps.
-set step_guess = 2.5e-3
-set jump = 12
+set step_guess = 0.2e-3
+set jump = 154
 set weakest_wide = 3e-4
 set strongest_wide = 2.2e-3
 set trials_wide = 7
-set trials_narrow = 4
+set trials_narrow = 5
 set max_step = 20p
-set bracket_narrow = 5e-3
-set code = 16
+set bracket_narrow = 3e-3
+set code = 256
 set wide = 1
 set done = 0
 set trials = 0
 set found = 0
 set best_offset = 1
-set best_code = 16
+set best_code = 256
 set previous_valid = 0
 set mid_valid = 0
 
 * Measure both pulse thresholds at one code a pass
-repeat 5
+repeat 6
   if $done eq 0
     alterparam trim_code = $code
     set one_state = 0
@@ -191,7 +191,7 @@ repeat 5
         let next_code = $code + $jump
       end
       let next_code = (next_code lt 0) ? 0 : next_code
-      let next_code = (next_code gt 31) ? 31 : next_code
+      let next_code = (next_code gt 511) ? 511 : next_code
       if next_code eq $code
         set done = 1
       end
@@ -202,7 +202,7 @@ repeat 5
       let offset = ($set_peak + $reset_peak) / 2
       let offset_mv = 1000 * offset
       echo "trim: code $code, thresholds $set_peak and $reset_peak V, offset $&offset_mv mV"
-      if $code eq 16
+      if $code eq 256
         if $edge eq 0
           set mid_offset = $&offset
           set mid_valid = 1
@@ -236,7 +236,7 @@ repeat 5
         end
         let next_code = $code - floor(offset / slope + 0.5)
         let next_code = (next_code lt 0) ? 0 : next_code
-        let next_code = (next_code gt 31) ? 31 : next_code
+        let next_code = (next_code gt 511) ? 511 : next_code
         if next_code eq $code
           set done = 1
         end

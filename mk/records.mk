@@ -1,4 +1,4 @@
-# Records made outside CI: crossings, the assembled self-test, the latch margins, the per-finger netlists and the trimmed yield
+# Records made outside CI: crossings, the assembled self-test, the latch margins, the per-finger netlists, the untrimmed and the trimmed yield
 
 CROSSINGS_CONFIG := signoff/crossings/acrx_crossings.toml
 CROSSINGS_CORNERS := ff_hot_low,ss_bcs,ff_wcs
@@ -40,3 +40,10 @@ per-finger: all
 trim-yield: all
 	signoff sim -j $(shell nproc) signoff/trim/acrx_trim.toml trim --corner ss_hot --out build/trim_yield; \
 	status=$$?; cat build/trim_yield/spec/table.md; exit $$status
+
+.PHONY: yield
+
+# PRBS7 on 30 mismatch samples at tt and ss_hot at the trim's mid code, the untrimmed yield
+yield: all
+	signoff sim -j $(shell nproc) signoff/yield/acrx_yield.toml prbs5g --corner tt,ss_hot --out build/yield; \
+	status=$$?; cat build/yield/spec/table.md; exit $$status
