@@ -807,3 +807,45 @@ Self-test errors at ss_hot after the diode stack's new bias
 -----------------------------------------------------------
 
 The clean-clone CI run of revision 926a855 read 4 errors in the selftest bench at ss_hot, where the injected amplitude is 87 mVp-p with the pads floating, and none at tt, ss_cold and ff_cold (extracted core). The run of revision 013beb3, whose track_bias still fed its diode stack from M2, read none at ss_hot. The two runs differ little at ss_hot. The latch bench reads T_pulse of 20.14 mV against 20.02 mV, and the startup bench's copy of the gm3 tail carries 293.6 uA against 293.1 uA. The flip rule keeps only 0.23 mV there in the run of 926a855 (Latch margins page), so the self-test's smaller pulse sits at the latch's flip threshold in both revisions, and a small shift tips it. T_pulse at ss_hot was 19.1 mV in revision 9879f21, before the trim DAC's common-mode current and the held copy. The cause has not been traced further, and the row stands in the pending list. The next step is to win back flip margin at ss_hot, for example by returning the trim DAC's common-mode current to the latch nodes.
+
+Fine trim from a split coarse unit
+----------------------------------
+
+One code of the five-bit trim moved hyst's pulse-threshold midpoint by 2.4 to 3.7 mV at ss_hot, so a trimmed die kept 1.2 to 1.8 mV of its offset on the weakest pulse (design review, D1). offset_trim now takes nine static pins, trim0 to trim8, as one binary code. The five upper bits (trim4 to trim8) switch vbn sources of 1 to 16 coarse units, as before, with the unit raised by 1.25 to 2.31 uA, so the 512 codes reach about 4 sigma of hyst's in-situ offset either side. The four lower bits split one more coarse unit among 16 equal switch units on a shared source node. Each bit steers 1, 2, 4 or 8 of them to latp or latn, and one fixed unit always goes to latn. A fine unit is therefore a sixteenth of a coarse unit by width alone, at every corner, and the mid code 256 (trim8 high, every other pin low) gives no differential current.
+
+=========  ==============================================================
+Pin        Function
+=========  ==============================================================
+trim8      most significant bit, high at the mid code
+trim7..4   coarse bits, low at the mid code
+trim3..0   fine bits, low at the mid code
+=========  ==============================================================
+
+The trim_dac bench settles all 512 codes in one DC sweep of a decoded code voltage and reads the figures below (schematic, revision 8faa77b). The step is differential and the worst step is taken against the mean step over the whole range.
+
+======================================  ======  ======  =======  =======
+Figure                                  tt      ss_hot  ss_cold  ff_cold
+======================================  ======  ======  =======  =======
+Step, differential (uA)                 0.285   0.263   0.225    0.337
+Current at the mid code (uA)            0.110   0.209   0.182    -0.003
+Worst step against the mean (LSB)       0.79    1.60    1.64     0.96
+Common-mode current, both nodes (uA)    72.9    67.2    57.7     86.2
+Load on latp at the mid code (fF)       5.59    5.86    5.55     5.40
+======================================  ======  ======  =======  =======
+
+The latch bench reads the code's step at codes 256 and 272 (extracted core, revision 8faa77b). Referred to the receiver input like T_pulse, one code moves the static thresholds by 0.029 mV at tt and 0.037 mV at ss_hot, and the set pulse threshold by 0.043 mV at tt and 0.078 mV at ss_hot. At the pins, where the trim search reads the pulse thresholds, the trim bench on a nominal die at ss_hot found about 0.18 mV a code, and it stopped at code 251 with 0.11 mV left.
+
+Fine units divided at their own drain voltage
+---------------------------------------------
+
+The first fine trim mirrored one coarse unit into a diode of 15 fine units (0.3 um by 1 um each) and copied it into the fine sources. At gm/ID of about 20 the fine sources, whose drains sit near 0.75 V behind the switches, carried 34% more than the diode at its own V_GS of 0.3 V, and the trim_dac bench read a worst step of 5.7 LSB at tt. A follower that lifted the diode's drain to about the sources' V_DS brought tt to 1.2 LSB, but the division then drifted from 0.78 of its design at ss_cold, where the follower starved the PMOS copy, to 1.14 at ff_cold, which left gaps of up to 5 LSB at every coarse step (trim_dac bench, schematic, working tree on top of revision 83ae27f). The fine bits now split one coarse unit by the width of equal switch units on one source node, so no mirror sets their ratio. Two smaller causes remained and were mended. The split node sits higher than the coarse nodes, because its units run in weak inversion, so the split source carries more through channel-length modulation and its width is 0.92 of a unit's. The one-unit coarse switch sat at the 0.15 um floor while the wider ones ran at gm/ID 10, so the coarse nodes sat at different drain voltages. Every coarse switch now scales from the one-unit switch.
+
+Trim DAC bench settled each code with a reset
+---------------------------------------------
+
+The first nine-bit trim_dac bench altered the code parameter and reset the circuit for each of the 512 codes, and took 5 min 49 s at tt, since every reset parses the deck again. The code pins now follow one swept code voltage through behavioural decoders in the bench, so one DC sweep settles every code in about 9 s (trim_dac bench, schematic, revision 8faa77b).
+
+Pulse calibration short of 100 mVp-p at ss_hot
+----------------------------------------------
+
+When the latch and paths benches moved from their own exponential pulses to the bench transmitter through rx_input, their pulse pair was first scaled by one secant step on the attenuator's conductance. At ss_hot that gave 92 mVp-p, because the transmitter's output resistance bends the swing against the conductance (latch bench, extracted core, revision 8faa77b). The shared calibration now takes two secant steps after its first guess.
