@@ -5,8 +5,8 @@ from .kit import rppd_length_um
 
 TARGETS = {
     "hyst_current": 1.5e-3,
-    "hyst_gm_id": 8.0,
-    "lin_current": 0.9e-3,
+    "hyst_gm_id": 6.0,
+    "lin_current": 0.75e-3,
     "lin_gm_id": 10.0,
     "resistor_width_um": 4.0,
 }
@@ -22,7 +22,7 @@ def devices(tables):
 
     devices = []
     devices += pair("summer", ["M1", "M2"], hyst_current, TARGETS["hyst_gm_id"], nmos,
-                    f"hyst pair, gm/ID {TARGETS['hyst_gm_id']:g}, switched fully by the latch swing")
+                    f"hyst pair, gm/ID {TARGETS['hyst_gm_id']:g}, half width to lighten hyst's outputs, still switched by the latch swing")
     devices += pair("summer", ["M3", "M4"], lin_current, TARGETS["lin_gm_id"], nmos,
                     f"lin pair, gm/ID {TARGETS['lin_gm_id']:g}, weight {weight:.2f} of the hyst pair")
     devices.append(tail("summer", "M5", hyst_current, tables, f"hyst pair tail, {hyst_current * 1e3:.2f} mA"))
