@@ -21,7 +21,7 @@ The plan of acrx was reviewed before design work by reviewers who had no part in
      - With P of 22 to 25 mV and 6.4 mV of offset sigma, the best T tolerates under 2 sigma, so 5 to 7% of dies fail at 100 mVp-p while CI, without mismatch in the prbs rows, shows nothing.
      - high
      - The offset target is 3 mV sigma with a first pair of about 5 um2, and an offset trim is the first mode to add.
-     - The offset row and the row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot at the trim's mid code. Both are still missed and stand in signoff/pending. The offset trim at hyst's latch node is built (offset_trim), and the trim bench searches each sample's code before it receives PRBS7. Its rows trimmed_yield_5g and trimmed_offset run outside CI (``make trim-yield``), because the search costs about two minutes of one core a sample.
+     - The offset row, and the row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot at the trim's mid code (``make yield``), which is still missed and stands in the pending list. The offset trim at hyst's latch node is built (offset_trim), and the trim bench searches each sample's code before it receives PRBS7. Its rows trimmed_yield_5g and trimmed_offset run outside CI (``make trim-yield``), because the search costs about two minutes of one core a sample.
    * - R3
      - A receiver stuck low fills the self-synchronising checker with zeros, which it predicts, so a dead die locks and passes. Stuck high never locks and raises no flag.
      - high
@@ -81,7 +81,7 @@ The first transistor cut met every nominal row on the schematic at all four corn
      - With mismatch inside the PRBS7 run at 100 mVp-p (first cut, schematic, 30 fixed-seed samples), 13 of 30 samples were error-free at tt and 1 of 30 at ss_hot, while every nominal row passed. A DC offset of 1 mV in one termination gave errors at ss_hot. The pre-amp's offset of 5.5 mV sigma exceeded the latch's hold margin.
      - high
      - path_coupling AC-couples stage 3 to both paths, so only the paths' own offset remains. The latch threshold rises to 10 to 13 mV quasi-static.
-     - The row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot. It is still missed and stands in the pending list with its count.
+     - The row yield_5g, prbs5g on 30 fixed-seed samples at tt and ss_hot, run outside CI by ``make yield``. It is still missed and stands in the pending list with its count and its three recorded attempts.
    * - C2
      - The threshold bench swept its input at 2.5 mV/ns while the latch took 400 to 520 ps near its threshold, so it read the hysteresis 2.4 times too wide.
      - high
@@ -127,3 +127,54 @@ The first transistor cut met every nominal row on the schematic at all four corn
      - low
      - The error count takes the sent bits from the bench's own pattern, and only the PRBS benches also confirm PRBS7.
      - The measurement tests of run-length traces (a lost single bit, a swapped edge, and a run-length trace judged against PRBS7, which must fail).
+
+Review of the drawn core
+------------------------
+
+The receiver with hyst, lin and summer drawn and extracted was run as a review reads it: the weakest pulse of the pattern at the paths' input, the self-test's traces from power-up, the bias with its real load at power-up, and the layout script read pair by pair. Cases D1 to D5 come from those runs, and two trials on the latch (T1 and T2) settled how far its thresholds can move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss_hot the 64 PRBS7 pulses at the paths' input ran from 23.2 to 29.3 mV referred to the input against T_pulse of 20.1 mV, and the margins page took the strongest pulse as P. A trimmed die kept 1.2 to 1.8 mV of offset, because one code moved the pulse-threshold midpoint by 2.4 to 3.7 mV at ss_hot, and no part of the model counted hyst's own decision errors from noise.
+     - high
+     - The flip rule is judged on the weakest pulse, for the data pulse and the self-test's injected pulse. The model gives hyst's decision error ratio from noise. The trim is fine in pulse terms, and the summer's hyst pair is half its width, which lowers T_pulse by 1.2 mV at ss_hot.
+     - prbs5g prints the weakest pulse (weakest_pulse_mv). The latch and paths benches drive the pre-amp through rx_input from the bench transmitter. The model bench rows ber_hyst, flip_margin_data, flip_margin_injected and hold_margin, the seeded noise check (``make noise-check``), the trim_dac bench, the latch bench's trim steps, and the trimmed yield (``make trim-yield``).
+   * - D2
+     - The first injected edge was a single-ended half step of 13 mV at ss_hot, which did not set hyst. A die that started low locked eight cycles late, and the fixed window left 123 checked bits, which the bench counted as 4 errors.
+     - high
+     - inj_driver parks at a data 0 with its outputs complementary, so the first edge is a full differential one. The checker counts exactly 127 bits from lock, within the lock time-out.
+     - The selftest row from power-up with hyst started in each state, and the logic bench's late-lock cases.
+   * - D3
+     - The trim code can only be found with a pulse source of adjustable amplitude at the pads, which wafer sort does not have.
+     - high
+     - The tester is to find the code through the self-test alone. This is not built yet and stands in the pending list.
+     - None yet.
+   * - D4
+     - The gm3 tail's start-up row loaded vbn with bias, track_bias and one gm3 copy only. In the receiver a copy of that tail was 53% low at tt and off at ss_cold 52 ns after a 1 ns ramp, against a lock time-out of 102 ns.
+     - medium
+     - vbn gets a start-up path that turns itself off, and start-up is measured on the receiver's own tails.
+     - The startup bench on the whole receiver, after a 1 ns and a 1 us ramp at every corner.
+   * - D5
+     - Every pair with a row of its own and every split load was drawn as two mirrored halves side by side, so a linear gradient moved the two halves' centroids half a row apart.
+     - medium
+     - Every pair and load is interleaved about one centroid, with mirror-symmetric wiring and dummies kept.
+     - The centroid test, which reads each drawn GDS and fails on the side-by-side order kept as a case.
+   * - T1
+     - Raising the termination from 669 to 1300 ohm lengthened the input decay at ss_hot from 100 to 192 ps but lowered T_pulse only from 18.2 to 16.0 mV, and from 1100 ohm single ones after a lone zero were lost. Raising gm3's line current by 10 to 45% lifted T to 4.9 to 9.3 mV and T_pulse to 23.5 mV and beyond.
+     - trial
+     - The termination stays at 669 ohm. At 784 ohm it added 0.65 mV of T_pulse margin at ss_hot but took the weakest data pulse down by 0.35 mV and the summer eye from 0.736 to 0.661 UI (prbs5g and latch benches, extracted core, working tree on top of revision 8faa77b).
+     - The out_of_reach records of the rows latch_threshold and yield_5g.
+   * - T2
+     - Every tail at 1.3 and 1.6 times its current with smaller loads, a half-width gm2, a half-width summer pair and gm3 driven from the latch node all fell on T_pulse of about 10 mV plus 3T at ss_hot, and no variant with T above 6.5 mV flipped on the 100 mVp-p pulse.
+     - trial
+     - T stays near 3.5 to 4.5 mV, the receiver relies on offset_trim, and the summer's hyst pair is halved.
+     - The latch bench at every corner, and the out_of_reach records of the rows latch_threshold and yield_5g.
+
