@@ -14,6 +14,7 @@ sys.path[0] = str(ROOT)
 sys.path.append(str(ROOT / "benches"))
 import model  # noqa: E402
 from measure.patterns import PATTERNS  # noqa: E402
+from model.decisions import log10  # noqa: E402
 from model_blocks import measure_blocks, run_transistor_prbs5g  # noqa: E402
 
 TRANSISTOR_FIGURES = ("eye_ui", "rx_eye_ui", "errors")
@@ -73,9 +74,12 @@ def main():
     runs = model.run(figures, "runs_5g", detailed=False)
     print(f"model: PRBS7 {prbs.errors} errors, run-length pattern {runs.errors} errors", flush=True)
     least = model.sensitivity(figures)
-    hold, flip = model.margins(figures, prbs)
-    if figures["offset_sigma_v"] == 0:
-        print("model: offset_sigma_v is 0, so the margins leave hyst's offset out", flush=True)
+    margins = model.margins(figures, prbs.pulse_v)
+    decisions = prbs.decisions
+    gain = figures["preamp_gain"]
+    print(f"model: pulse-equivalent noise of a flip decision {decisions.pulse_sigma_v / gain * 1000:.3f} mV"
+          f" at the input, offset gain of the pulse threshold {decisions.offset_gain:.2f} in the model against"
+          f" {figures['trim_pulse_step_v'] / figures['trim_step_v']:.2f} from the trim steps", flush=True)
 
     # Write the bathtub curve beside the run
     instants, ratios = prbs.bathtub
@@ -85,7 +89,9 @@ def main():
 
     # Keep the block figures and the transistor run's figures beside it for the sweeps
     kept = {name: float(transistor[name]) for name in TRANSISTOR_FIGURES + ("vin_pp_mv",)}
-    (folder / "figures.json").write_text(json.dumps({"figures": figures, "transistor": kept}, indent=1) + "\n")
+    pulses = {"data_weakest_v": prbs.pulse_v}
+    (folder / "figures.json").write_text(json.dumps({"figures": figures, "transistor": kept, "pulses": pulses},
+                                                    indent=1) + "\n")
     print(f"model: wrote {folder / 'figures.json'}", flush=True)
 
     # Report
@@ -99,9 +105,16 @@ def main():
     print(f"model_runs_errors = {runs.errors}")
     print(f"model_runs_rx_eye_ui = {runs.rx_eye_ui:.4f}")
     print(f"model_bathtub_ui = {prbs.bathtub_ui:.4f}")
-    print(f"hold_margin_mv = {hold * 1000:.3f}")
-    print(f"flip_margin_mv = {flip * 1000:.3f}")
-    print(f"model_p_mv = {prbs.pulse_v / figures['preamp_gain'] * 1000:.3f}")
+    print(f"hold_margin_mv = {margins.hold_v * 1000:.3f}")
+    print(f"flip_margin_data_mv = {margins.flip_data_v * 1000:.3f}")
+    print(f"flip_margin_injected_mv = {margins.flip_injected_v * 1000:.3f}")
+    print(f"model_p_mv = {prbs.pulse_v / gain * 1000:.3f}")
+    print(f"injected_p_mv = {figures['injected_pulse_v'] / gain * 1000:.3f}")
+    print(f"ber_hyst_log10 = {log10(decisions.worst):.2f}")
+    print(f"ber_missed_flip_log10 = {log10(decisions.missed_flip):.2f}")
+    print(f"ber_missed_flip_trimmed_log10 = {log10(decisions.missed_flip_trimmed):.2f}")
+    print(f"ber_run_flip_log10 = {log10(decisions.run_flip):.2f}")
+    print(f"ber_run_flip_trimmed_log10 = {log10(decisions.run_flip_trimmed):.2f}")
     if math.isfinite(fit.regeneration_tau_s):
         print(f"model_hyst_tau_ps = {fit.regeneration_tau_s * 1e12:.2f}")
     else:

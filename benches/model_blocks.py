@@ -12,11 +12,19 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
-from measure.waveform import TraceError  # noqa: E402
+import numpy as np  # noqa: E402
+from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
 from receive_post import measure_received  # noqa: E402
 
 PARALLEL = 4
 PREAMP_STAGES = 3
+
+# Noise below this frequency is what a held run sees
+SLOW_BAND_HZ = 1e9
+
+# Each injected pulse is read in the direction of its edge within a window after it, as the model reads its own
+PULSE_AFTER_S = 20e-12
+PULSE_WINDOW_S = 1e-9
 FAILURE = re.compile(r"(?mi)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
 
 
@@ -42,6 +50,8 @@ BLOCK_RUNS = [
     Run("buffer", "buffer.sp", 20, cut="* Run a weak one after zeros"),
     Run("paths", "paths.sp", 10),
     Run("noise", "noise.sp", 10),
+    Run("noise_spectrum", "noise.sp", 10, cut=".control", closing=(BENCHES / "noise_spectrum.spice").read_text()),
+    Run("injected", "injected.sp", 10),
     Run("summer", "summer.sp", 10),
     Run("input_edge", "input_edge.sp", 10),
     Run("preamp", "preamp.sp", 10, cut="* Calibrate the amplitude on the lead-in", closing=".end\n"),
@@ -180,6 +190,8 @@ def block_figures(logs, folder, vdd):
     threshold_pulse = read("latch", "t_pulse_mv") * latch_gain / 1000
     pulse = read("latch", "p_mv") * latch_gain / 1000
     baseline = read("latch", "baseline_mv") * latch_gain / 1000
+    trim_step = read("latch", "trim_step_mv") * latch_gain / 1000
+    trim_pulse_step = read("latch", "trim_pulse_step_mv") * latch_gain / 1000
 
     # Fit the input node from its decay
     coupling = read("passives", "coupling_ff") * 1e-15
@@ -217,8 +229,48 @@ def block_figures(logs, folder, vdd):
         "buffer_delay_s": read("buffer", "delay_ps") * 1e-12,
         "buffer_duty_error_ui": read("buffer", "duty_error_ui"),
         "noise_rms_v": read("noise", "noise_mv") / 1000,
-        "offset_sigma_v": 0.0,
+        "trim_step_v": trim_step,
+        "trim_pulse_step_v": trim_pulse_step,
     }
+
+
+def slow_noise(folder):
+    """Input-referred noise below SLOW_BAND_HZ and its rms frequency, from the spectrum run's files."""
+    where = folder / "noise_spectrum"
+    try:
+        spectrum = read_wrdata(where / "spectrum.dat", ["density"])
+    except TraceError as error:
+        raise BlockRunError(str(error)) from None
+    frequency = np.asarray(spectrum["time"])
+    density = np.asarray(spectrum["density"]) ** 2
+    slow = frequency <= SLOW_BAND_HZ * (1 + 1e-9)
+    if slow.sum() < 3 or frequency[slow][-1] < 0.9 * SLOW_BAND_HZ:
+        raise BlockRunError(f"the noise spectrum in {where} does not reach {SLOW_BAND_HZ:.3g} Hz")
+    power = np.trapezoid(density[slow], frequency[slow])
+    moment = np.trapezoid(frequency[slow] ** 2 * density[slow], frequency[slow])
+    if power <= 0:
+        raise BlockRunError(f"the noise spectrum in {where} holds no power below {SLOW_BAND_HZ:.3g} Hz")
+    return {"noise_slow_rms_v": float(np.sqrt(power)), "noise_slow_hz": float(np.sqrt(moment / power))}
+
+
+def injected_pulse(folder):
+    """Weakest injected pulse at the paths' input, each the peak in the direction of its edge."""
+    where = folder / "injected" / "injected.dat"
+    try:
+        trace = read_wrdata(where, ["v(test_data)", "vpath"])
+    except TraceError as error:
+        raise BlockRunError(str(error)) from None
+    time, data, path = (np.asarray(trace[name]) for name in ("time", "v(test_data)", "vpath"))
+    middle = (data.max() + data.min()) / 2
+    edges = crossings(time.tolist(), data.tolist(), middle, time[0], time[-1] - PULSE_WINDOW_S)
+    if len(edges) < 2:
+        raise BlockRunError(f"{where} holds {len(edges)} injected edges, too few to judge")
+    peaks = []
+    for edge in edges:
+        sign = 1.0 if np.interp(edge + PULSE_AFTER_S, time, data) > middle else -1.0
+        inside = (time >= edge) & (time <= edge + PULSE_WINDOW_S)
+        peaks.append(float((sign * path[inside]).max()))
+    return min(peaks)
 
 
 def measure_blocks(folder: Path, header: str, netlist: str) -> dict:
@@ -226,7 +278,10 @@ def measure_blocks(folder: Path, header: str, netlist: str) -> dict:
     folder = Path(folder)
     vdd = header_parameter(header, "vdd")
     results = run_all(BLOCK_RUNS, folder, header, netlist)
-    return block_figures({name: text for name, (text, _) in results.items()}, folder, vdd)
+    figures = block_figures({name: text for name, (text, _) in results.items()}, folder, vdd)
+    figures.update(slow_noise(folder))
+    figures["injected_pulse_v"] = injected_pulse(folder)
+    return figures
 
 
 def run_transistor_prbs5g(folder: Path, header: str, netlist: str) -> dict:

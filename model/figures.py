@@ -35,7 +35,11 @@ FIGURES = (
     ("buffer_delay_s", "s", 0.0, 1e-9),
     ("buffer_duty_error_ui", "UI", 0.0, 0.5),
     ("noise_rms_v", "V", 0.0, 0.1),
-    ("offset_sigma_v", "V", 0.0, 0.1),
+    ("noise_slow_rms_v", "V", 0.0, 0.1),
+    ("noise_slow_hz", "Hz", 1e3, 1e9),
+    ("trim_step_v", "V", 1e-6, 0.1),
+    ("trim_pulse_step_v", "V", 1e-6, 0.1),
+    ("injected_pulse_v", "V", 1e-4, 1.0),
 )
 
 NAMES = tuple(name for name, *_ in FIGURES)
@@ -80,6 +84,9 @@ def validate(figures):
         if checked["hyst_threshold_pulse_v"] < checked["hyst_threshold_v"]:
             faults.append(f"hyst_threshold_pulse_v ({checked['hyst_threshold_pulse_v']:.4g} V) lies below"
                           f" hyst_threshold_v ({checked['hyst_threshold_v']:.4g} V)")
+        if checked["noise_slow_rms_v"] > checked["noise_rms_v"]:
+            faults.append(f"noise_slow_rms_v ({checked['noise_slow_rms_v']:.4g} V) exceeds"
+                          f" noise_rms_v ({checked['noise_rms_v']:.4g} V)")
     if faults:
         raise FigureError("block figures: " + "; ".join(faults))
     return checked

@@ -10,12 +10,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.errors import count_errors  # noqa: E402
 from measure.eye import eye_opening  # noqa: E402
-from measure.patterns import PATTERNS  # noqa: E402
+from measure.patterns import PATTERNS, Pattern  # noqa: E402
 from measure.prbs import LEAD_BITS  # noqa: E402
 from measure.pulses import pulse_peaks  # noqa: E402
 from measure.waveform import crossings  # noqa: E402
 
 from .cml2cmos import cml2cmos  # noqa: E402
+from .decisions import Decisions, kernel, missed_flips, pulse_sigma, run_flip_ratio  # noqa: E402
 from .figures import validate  # noqa: E402
 from .fit import fit  # noqa: E402
 from .front import front  # noqa: E402
@@ -44,6 +45,7 @@ class Result:
     bathtub: tuple
     bathtub_ui: float
     centre_ber: float
+    decisions: Decisions
 
 
 def fitted(figures):
@@ -60,6 +62,47 @@ def pattern_of(pattern):
 @lru_cache(maxsize=64)
 def cached_front(items, pattern):
     return front(dict(items), pattern.bits, pattern.rate_gbps)
+
+
+@lru_cache(maxsize=64)
+def cached_peaks(items, pattern):
+    """Peak of each pulse at the paths' input in the direction of its edge, at the figures' own vin_pp."""
+    trace = cached_front(items, pattern)
+    time, sent = trace.time.tolist(), trace.sent.tolist()
+    stop = trace.start + len(trace.bits) * trace.period - trace.period
+    peaks = pulse_peaks(time, sent, trace.path.tolist(), trace.start + LEAD_BITS * trace.period, stop, trace.period)
+    return tuple(peak for _, peak in peaks)
+
+
+def runs_of(pattern):
+    """The run-length pattern at the rate of pattern."""
+    runs = PATTERNS["runs_5g"]
+    return Pattern(runs.title, runs.bits, pattern.rate_gbps, False)
+
+
+def hyst_errors(figures, pattern="prbs7_5g", vin_pp=None, noise_scale=1.0):
+    """hyst's decision errors per bit, missed flips on the pattern's pulses and flips within the run-length pattern.
+
+    Each is given at zero offset and at the trim's residual, half a code. noise_scale scales the noise.
+    """
+    checked, model = fitted(figures)
+    items = tuple(sorted(checked.items()))
+    pattern = pattern_of(pattern)
+    scale = 1.0 if vin_pp is None else vin_pp / checked["vin_pp"]
+
+    # Missed flips on every pulse, against T_pulse and against T_pulse moved by half a code
+    peaks = [scale * peak for peak in cached_peaks(items, pattern)]
+    sigma = pulse_sigma(checked, noise_scale)
+    checked_bits = len(pattern.bits) - LEAD_BITS
+    threshold = checked["hyst_threshold_pulse_v"]
+    missed = missed_flips(peaks, threshold, sigma, 0.0, checked_bits)
+    missed_trimmed = missed_flips(peaks, threshold, sigma, checked["trim_pulse_step_v"] / 2, checked_bits)
+
+    # Flips within held runs, at zero offset and at half a static code either way
+    runs = cached_front(items, runs_of(pattern))
+    held = run_flip_ratio(checked, model, runs, scale, 0.0, noise_scale)
+    held_trimmed = run_flip_ratio(checked, model, runs, scale, checked["trim_step_v"] / 2, noise_scale)
+    return Decisions(missed, missed_trimmed, held, held_trimmed, sigma, kernel(items).offset_gain)
 
 
 def worst(outcomes):
@@ -134,26 +177,25 @@ def run(figures, pattern="prbs7_5g", vin_pp=None, detailed=True, offset_v=0.0):
     eye, _ = eye_opening(time, sent, added.tolist(), trace.start, trace.period, trace.bits)
     errors, rx_eye, rx_out = buffered(checked, trace, added)
 
-    # Find the weakest pulse at the paths' input
-    weakest = math.nan
-    if detailed:
-        stop = trace.start + len(trace.bits) * trace.period - trace.period
-        peaks = pulse_peaks(time, sent, path.tolist(), trace.start + LEAD_BITS * trace.period, stop, trace.period)
-        weakest = min(peak for _, peak in peaks)
+    # Find the weakest pulse at the paths' input and hyst's own decision errors
+    items = tuple(sorted(checked.items()))
+    weakest = scale * min(cached_peaks(items, pattern_of(pattern)))
+    decisions = hyst_errors(checked, pattern, vin_pp)
 
-    # Refer the noise to each crossing of the summer output
+    # Refer the noise to each crossing of the summer output, and add hyst's errors to every instant
     sigma = decision_noise(checked)
     checked_bits = len(trace.bits) - LEAD_BITS
     curve, width, centre = (np.zeros(0), np.zeros(0)), 0.0, 1.0
     paired = summer_crossings(trace, added, latency) if summer_errors == 0 else None
     if paired:
         deviations, slopes = paired
-        centre = centre_ratio(deviations, slopes, sigma, trace.period, checked_bits)
+        centre = centre_ratio(deviations, slopes, sigma, trace.period, checked_bits) + decisions.worst
         if detailed:
-            curve = bathtub(deviations, slopes, sigma, trace.period, checked_bits)
+            instants, ratios = bathtub(deviations, slopes, sigma, trace.period, checked_bits)
+            curve = (instants, ratios + decisions.worst)
             width = open_width(*curve, trace.period)
     return Result(trace.time, trace.sent, scale * trace.vin, path, hyst_out, lin_out, added, rx_out,
-                  errors, summer_errors, eye, rx_eye, weakest, curve, width, centre)
+                  errors, summer_errors, eye, rx_eye, weakest, curve, width, centre, decisions)
 
 
 def receives(figures, vin_pp, pattern="prbs7_5g"):
@@ -163,10 +205,18 @@ def receives(figures, vin_pp, pattern="prbs7_5g"):
 
 
 def sensitivity(figures, pattern="prbs7_5g", step_v=1e-3, highest_v=0.5):
-    """Smallest input amplitude, a whole number of step_v, that receives the pattern, or None up to highest_v."""
-    low, high = 0, int(round(highest_v / step_v))
-    if not receives(figures, high * step_v, pattern):
+    """Smallest input amplitude, a whole number of step_v, that receives the pattern, or None up to highest_v.
+
+    A large input can fail too, because its pulses' tails eat into hyst's hold margin, so the search
+    is bracketed by the first of the calibrated amplitude, its double and highest_v that receives.
+    """
+    calibrated = validate(figures)["vin_pp"]
+    ladder = sorted({int(math.ceil(amplitude / step_v)) for amplitude in (calibrated, 2 * calibrated, highest_v)
+                     if amplitude <= highest_v})
+    high = next((rung for rung in ladder if receives(figures, rung * step_v, pattern)), None)
+    if high is None:
         return None
+    low = 0
     while high - low > 1:
         middle = (low + high) // 2
         if receives(figures, middle * step_v, pattern):
@@ -176,11 +226,28 @@ def sensitivity(figures, pattern="prbs7_5g", step_v=1e-3, highest_v=0.5):
     return high * step_v
 
 
-def margins(figures, result):
-    """Hold and flip margins referred to the receiver input (V), P the weaker of the model's and the measured pulse."""
+@dataclass(frozen=True)
+class Margins:
+    hold_v: float
+    flip_data_v: float
+    flip_injected_v: float
+
+
+def margins(figures, data_pulse_v):
+    """Hold and flip margins of a trimmed die referred to the receiver input (V).
+
+    Every term is taken at the paths' input and divided by the pre-amp's DC gain. The data pulse is the
+    weaker of data_pulse_v (the model's smallest pulse) and the latch bench's P, and the residual is half
+    a trim code.
+    """
     checked = validate(figures)
-    hold = hold_margin(checked["hyst_threshold_v"], checked["hyst_baseline_v"], checked["preamp_gain"],
-                       checked["offset_sigma_v"], checked["noise_rms_v"])
-    flip = flip_margin([result.pulse_v, checked["path_pulse_v"]], checked["hyst_threshold_pulse_v"],
-                       checked["preamp_gain"], checked["offset_sigma_v"], checked["noise_rms_v"])
-    return hold, flip
+    gain = checked["preamp_gain"]
+    path_gain = gain * checked["coupling_divider"]
+    whole, slow = checked["noise_rms_v"] * path_gain, checked["noise_slow_rms_v"] * path_gain
+    pulse_residual = checked["trim_pulse_step_v"] / 2
+    hold = hold_margin(checked["hyst_threshold_v"], checked["hyst_baseline_v"], checked["trim_step_v"] / 2, slow, gain)
+    flip_data = flip_margin([data_pulse_v, checked["path_pulse_v"]], checked["hyst_threshold_pulse_v"], pulse_residual,
+                            whole, gain)
+    flip_injected = flip_margin([checked["injected_pulse_v"]], checked["hyst_threshold_pulse_v"], pulse_residual,
+                                whole, gain)
+    return Margins(hold, flip_data, flip_injected)

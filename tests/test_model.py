@@ -171,8 +171,8 @@ def test_missing_and_garbled_figures_raise(figures):
 def test_worst_is_taken_in_either_order():
     # Weaker pulse in the flip margin
     gain, threshold = 3.76, 0.0566
-    assert flip_margin([0.09, 0.11], threshold, gain, 0.0, 0.0) == flip_margin([0.11, 0.09], threshold, gain, 0.0, 0.0)
-    assert flip_margin([0.11, 0.09], threshold, gain, 0.0, 0.0) == pytest.approx((0.09 - threshold) / gain)
+    assert flip_margin([0.09, 0.11], threshold, 0.0, 0.0, gain) == flip_margin([0.11, 0.09], threshold, 0.0, 0.0, gain)
+    assert flip_margin([0.11, 0.09], threshold, 0.0, 0.0, gain) == pytest.approx((0.09 - threshold) / gain)
 
     # More errors, then the narrower eye, of the two buffer duty-error signs
     narrow, wide, failing = (0, 0.70, "narrow"), (0, 0.80, "wide"), (2, 0.0, "failing")

@@ -7,14 +7,14 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from model_blocks import (BlockRunError, Run, block_figures, flatten, header_parameter,  # noqa: E402
-                          FAILURE, write_deck)
+                          FAILURE, injected_pulse, slow_noise, write_deck)
 
 FOLDER = Path("/runs")
 VDD = 1.2
 
 LOGS = {
     "latch": "preamp_gain = 4\nthreshold_mv = 3\nvin_pp_mv = 100.5\np_mv = 30\nt_pulse_mv = 15\n"
-             "baseline_mv = 1.5\nhyst_swing_mv = 280\n",
+             "baseline_mv = 1.5\nhyst_swing_mv = 280\ntrim_step_mv = 0.4\ntrim_pulse_step_mv = 1.1\n",
     "passives": "coupling_ff = 80\ntermination_ohm = 670\ncoupling_tau_ns = 6\n",
     "input_edge": "rise_ps = 11\ntau_ps = 100.5\n",
     "preamp": "gain_db = 20\nbandwidth_ghz = 5.5\ndivider = 0.9\n",
@@ -54,6 +54,8 @@ FIGURES = [
     ("buffer_delay_s", "buffer", "delay_ps", 60e-12),
     ("buffer_duty_error_ui", "buffer", "duty_error_ui", 0.02),
     ("noise_rms_v", "noise", "noise_mv", 0.3e-3),
+    ("trim_step_v", "latch", "trim_step_mv", 1.6e-3),
+    ("trim_pulse_step_v", "latch", "trim_pulse_step_mv", 4.4e-3),
 ]
 IDS = [key for key, *_ in FIGURES]
 
@@ -71,9 +73,9 @@ def edited(run, name, value):
 def test_every_key_is_a_finite_float():
     figures = block_figures(LOGS, FOLDER, VDD)
     print(f"test_model_blocks: {len(figures)} figures", flush=True)
-    assert len(figures) == 28
+    assert len(figures) == 29
     assert all(isinstance(value, float) and math.isfinite(value) for value in figures.values())
-    assert figures["vdd"] == VDD and figures["preamp_stages"] == 3.0 and figures["offset_sigma_v"] == 0.0
+    assert figures["vdd"] == VDD and figures["preamp_stages"] == 3.0
 
 
 @pytest.mark.parametrize("key, run, name, value", FIGURES, ids=IDS)
@@ -178,3 +180,40 @@ def test_clean_run_gives_its_log(tmp_path, monkeypatch):
     header, netlist = fake_ngspice(tmp_path, monkeypatch, "echo 'noise_mv = 0.3'")
     results = run_all([Run("good", "bench.sp", 1), Run("also", "bench.sp", 1)], tmp_path / "runs", header, netlist)
     assert results["good"][0] == "noise_mv = 0.3\n" and set(results) == {"good", "also"}
+
+
+def write_columns(path, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+
+
+def test_slow_noise_of_a_flat_density(tmp_path):
+    # A flat density of 10 nV/rtHz from 1 MHz to 50 GHz gives sqrt(1 GHz) x 10 nV and 1 GHz / sqrt(3)
+    frequency = [10 ** (6 + k / 20) for k in range(95)]
+    write_columns(tmp_path / "noise_spectrum" / "spectrum.dat", ["frequency", "density"], [(f, 10e-9) for f in frequency])
+    noise = slow_noise(tmp_path)
+    assert noise["noise_slow_rms_v"] == pytest.approx(10e-9 * math.sqrt(1e9 - 1e6), rel=1e-3)
+    assert noise["noise_slow_hz"] == pytest.approx(1e9 / math.sqrt(3), rel=0.01)
+
+
+def test_slow_noise_missing_or_short(tmp_path):
+    with pytest.raises(BlockRunError, match="spectrum.dat is missing"):
+        slow_noise(tmp_path)
+    write_columns(tmp_path / "noise_spectrum" / "spectrum.dat", ["frequency", "density"],
+                  [(1e6, 1e-8), (1e7, 1e-8), (1e8, 1e-8)])
+    with pytest.raises(BlockRunError, match="does not reach"):
+        slow_noise(tmp_path)
+
+
+def test_injected_pulse_is_the_weakest_in_its_own_direction(tmp_path):
+    # Four edges with pulses of 90, 80, 95 and 85 mV, each decaying over 50 ps
+    time = [k * 1e-12 for k in range(12001)]
+    edges = [(2e-9, 1, 0.09), (4e-9, -1, 0.08), (6e-9, 1, 0.095), (8e-9, -1, 0.085)]
+    rows = []
+    for when in time:
+        data = 1.2 * sum(1 for edge, sign, _ in edges if when >= edge and sign > 0) - 1.2 * sum(
+            1 for edge, sign, _ in edges if when >= edge and sign < 0)
+        path = sum(sign * peak * math.exp(-(when - edge) / 50e-12) for edge, sign, peak in edges if when >= edge)
+        rows.append((when, data, path))
+    write_columns(tmp_path / "injected" / "injected.dat", ["time", "v(test_data)", "vpath"], rows)
+    assert injected_pulse(tmp_path) == pytest.approx(0.08, rel=0.01)
