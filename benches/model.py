@@ -119,9 +119,12 @@ def main():
         print(f"model_hyst_tau_ps = {fit.regeneration_tau_s * 1e12:.2f}")
     else:
         print("model: the smaller pulse of the overdrive check did not flip the fitted latch", flush=True)
+    # Leave sens_mv unprinted when nothing is received, so a row that reads it fails and the other figures stand
     if least is None:
-        fail("the model receives no amplitude up to 500 mVp-p, so sens_mv is missing")
-    print(f"sens_mv = {least * 1000:.0f}")
+        print("model: the model receives no amplitude up to 500 mVp-p with hyst's ratio below 1e-12,"
+              " so sens_mv is missing", flush=True)
+    else:
+        print(f"sens_mv = {least * 1000:.0f}")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ from measure.errors import count_errors  # noqa: E402
 from measure.patterns import PATTERNS, Pattern  # noqa: E402
 from measure.prbs import CHECKED_BITS, LEAD_BITS, prbs7  # noqa: E402
 from measure.pulses import pulse_peaks  # noqa: E402
-from measure.waveform import TraceError, read_wrdata  # noqa: E402
+from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
 from model.decisions import held_flip_chances, hold_trace, pulse_sigma, seeded_records, tail  # noqa: E402
 from model.front import front  # noqa: E402
 from model_blocks import FAILURE, flatten, header_parameter, netlist_cells  # noqa: E402
@@ -35,7 +35,16 @@ MINUTES = 15
 
 # Two PRBS7 periods, then the run-length pattern's runs of up to 15 bits
 PRBS_PERIODS = 2
-NOISE_STEP_S = 5e-12
+
+# Each corner of the noise PWL is a breakpoint, so the points are spaced well apart. The density is raised
+# by the loss of linear interpolation between them, sinc^4, and ends at their Nyquist frequency.
+NOISE_STEP_S = 20e-12
+
+# The noise is held at zero for the operating point and ramps in over the lead-in, so it cannot set hyst at rest
+RAMP_S = 0.5e-9
+
+# The sent edge's direction is read this long after its midpoint
+EDGE_S = 20e-12
 
 SENT = "v(data_p)"
 OUTPUT = "v(rx_out)"
@@ -59,7 +68,10 @@ def spectrum(folder):
     if not found:
         fail(f"{where / 'run.log'} prints no spectrum_gain")
     trace = read_wrdata(where / "spectrum.dat", ["density"])
-    return np.asarray(trace["time"]), (np.asarray(trace["density"]) * float(found[-1])) ** 2
+    frequency = np.asarray(trace["time"])
+    density = (np.asarray(trace["density"]) * float(found[-1])) ** 2 / np.sinc(frequency * NOISE_STEP_S) ** 4
+    below = frequency <= 0.5 / NOISE_STEP_S
+    return frequency[below], density[below]
 
 
 def receiver_deck(header, netlist, bits, noise, title):
@@ -89,7 +101,7 @@ def receiver_deck(header, netlist, bits, noise, title):
              (BENCHES / "calibrate.spice").read_text(),
              ".control",
              "save data_p rx_out xrx.hyst_p xrx.hyst_n xrx.path_p xrx.path_n",
-             "tran 1p $&stop_time 0 5p",
+             "tran 1p $&stop_time 0 10p",
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata noisy.dat {SENT} {OUTPUT} {' '.join(HYST)} {' '.join(PATH)}",
              ".endc", ".end"]
@@ -122,6 +134,21 @@ def events(sent_bits, received_bits):
     return missed, flipped
 
 
+def pulses(times, sent, path, start, stop, window):
+    """Peak of the path in the direction of each sent edge, the direction read just after the edge.
+
+    The sent PWL often has a sample exactly at its midpoint, where the direction cannot be read.
+    """
+    times, sent, path = np.asarray(times), np.asarray(sent), np.asarray(path)
+    middle = (sent.max() + sent.min()) / 2
+    peaks = []
+    for edge in crossings(times.tolist(), sent.tolist(), middle, start, stop):
+        sign = 1.0 if np.interp(edge + EDGE_S, times, sent) > middle else -1.0
+        inside = (times >= edge) & (times <= edge + window)
+        peaks.append(float((sign * path[inside]).max()))
+    return peaks
+
+
 def measured(where, bits, supply):
     """Errors at rx_out, and hyst's missed flips and flips within runs, from one noisy run."""
     trace = read_wrdata(where / "noisy.dat", [SENT, OUTPUT, *HYST, *PATH])
@@ -133,8 +160,7 @@ def measured(where, bits, supply):
     errors, _, _ = count_errors(times, trace[SENT], trace[OUTPUT], start, period, bits, threshold=supply / 2)
     hyst_errors, _, received = count_errors(times, trace[SENT], hyst, start, period, bits, threshold=0.0)
     missed, flipped = events(list(bits[LEAD_BITS:]), received)
-    stop = start + (len(bits) - 1) * period
-    peaks = [peak for _, peak in pulse_peaks(times, trace[SENT], path, start + LEAD_BITS * period, stop, period)]
+    peaks = pulses(times, trace[SENT], path, start + LEAD_BITS * period, start + (len(bits) - 1) * period, period)
     return {"errors": errors, "hyst_errors": hyst_errors, "missed": missed, "flipped": flipped, "peaks": peaks}
 
 
@@ -188,6 +214,7 @@ def main():
     decks = {}
     for scale, seed in SCALES:
         noise = scale * seeded_records(frequency, density, NOISE_STEP_S, count * 4, 1, seed)[0, :count]
+        noise *= np.clip(np.arange(count) * NOISE_STEP_S / RAMP_S - 1.0, 0.0, 1.0)
         title = f"Receiver under seeded noise at the paths' input, {scale:g} times the .noise spectrum, seed {seed}"
         decks[scale] = receiver_deck(header, netlist, bits, noise, title)
         print(f"noise_check: scale {scale:g}, seed {seed}, noise {noise.std() * 1000:.3f} mV rms at the paths' input",

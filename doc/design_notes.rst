@@ -807,3 +807,8 @@ Self-test errors at ss_hot after the diode stack's new bias
 -----------------------------------------------------------
 
 The clean-clone CI run of revision 926a855 read 4 errors in the selftest bench at ss_hot, where the injected amplitude is 87 mVp-p with the pads floating, and none at tt, ss_cold and ff_cold (extracted core). The run of revision 013beb3, whose track_bias still fed its diode stack from M2, read none at ss_hot. The two runs differ little at ss_hot. The latch bench reads T_pulse of 20.14 mV against 20.02 mV, and the startup bench's copy of the gm3 tail carries 293.6 uA against 293.1 uA. The flip rule keeps only 0.23 mV there in the run of 926a855 (Latch margins page), so the self-test's smaller pulse sits at the latch's flip threshold in both revisions, and a small shift tips it. T_pulse at ss_hot was 19.1 mV in revision 9879f21, before the trim DAC's common-mode current and the held copy. The cause has not been traced further, and the row stands in the pending list. The next step is to win back flip margin at ss_hot, for example by returning the trim DAC's common-mode current to the latch nodes.
+
+hyst's decision errors at ss_hot on a trimmed die
+-------------------------------------------------
+
+The model's decision error ratio of hyst reads 4.4e-10 per bit at ss_hot for a die whose residual offset is half a trim code, against the limit of 1e-12, and the flip rule on the weakest data pulse misses by 0.09 mV (model bench at ss_hot, working tree on top of revision 6b5e3d9, extracted core, with trim_step_mv and trim_pulse_step_mv measured by a copy of the latch bench at codes 15 and 17). The weakest PRBS7 pulse at 100 mVp-p reaches 23.74 mV at the paths' input, referred to the receiver input, against T_pulse of 20.17 mV. The latch's pulse decision sees 0.55 mV rms of pulse-equivalent noise, and half a code moves the pulse thresholds by 0.52 mV, so the weakest pulses clear their threshold by only 5.6 sigma. A die at zero offset reads 1.2e-12. The self-test's pulse, which is isolated at the tester's rate, keeps 2.1 mV of flip margin, and hyst's flips within runs stay far below the limit (1e-27). The circuit is not changed here. Flip margin at ss_hot must be won back with the levers of the architecture's hysteresis budget (a smaller summer pair on hyst, a termination up to 780 ohm, less kickback b and more pre-amp bandwidth), or with a finer trim step in pulse terms.

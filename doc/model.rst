@@ -33,19 +33,34 @@ The fitted τ is not the regeneration time constant of the block runs, because t
 Noise and bathtub
 -----------------
 
-The input-referred noise from the noise bench is carried to the summer output through the pre-amp, the divider and the linear path, and divided by the summer's slope at each crossing to give each crossing its own timing sigma. A crossing makes an error in the bit after it when it lands after the sampling instant, and in the bit before it when it lands before that bit's instant. Summing both tails over every crossing gives the bathtub curve, and its width below 1e-12 is printed as model_bathtub_ui. This is an estimate from .noise, because ngspice has no periodic noise analysis, and hyst's own noise near its flips is not counted.
+The input-referred noise from the noise bench is carried to the summer output through the pre-amp, the divider and the linear path, and divided by the summer's slope at each crossing to give each crossing its own timing sigma. A crossing makes an error in the bit after it when it lands after the sampling instant, and in the bit before it when it lands before that bit's instant. Summing both tails over every crossing gives the bathtub curve. hyst's own decision errors (below) are added to every instant of it, and its width below 1e-12 is printed as model_bathtub_ui. This is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+Decision errors of hyst
+-----------------------
+
+hyst makes errors of its own when noise decides for it: a pulse that should flip the latch fails to, or noise flips the latch within a run. The model gives both as a probability per bit, in closed form, from its fitted normal form and three figures of the .noise run. Each is given for a die at zero offset and for a trimmed die, whose residual offset is taken as half a trim code.
+
+The noise bench's circuit is run once more with its spectrum written out. noise_rms_v is the whole input-referred noise from 1 MHz to 50 GHz, noise_slow_rms_v the part below 1 GHz, and noise_slow_hz the rms frequency of that part, the square root of ∫f²S df / ∫S df. The model rebuilds a density from these three figures: flat from 0 to √3 × noise_slow_hz, which gives that rms frequency, and the rest of the power above 1 GHz shaped by the pre-amp's poles. The noise below 1 GHz is slow against the latch, so it is what a held run sees. A pulse decision sees the whole noise, each frequency weighted by the latch's own response.
+
+**Missed flips.** The normal form is integrated on the latch bench's pulse pair just above its own pulse threshold, up to the instant at which x crosses zero, and the sensitivity of that crossing is carried back to each instant of the input through the linearised equation, τ dδx/dt = (1 − 3x²) δx + (2 / 3√3) δu / T. These weights w(t) turn a disturbance n(t) into an equivalent change of the pulse's peak, ∫w n dt / ∫w p dt, where p is the pulse divided by its peak. Its rms over the density S is σ_p = (∫S |W|² df)^½ / ∫w p dt. A static offset counts ∫w dt / ∫w p dt times, and the model bench prints this gain beside the ratio of the trim's two steps, which measures the same thing on the transistors. Each pulse of PRBS7 at the paths' input misses its flip with probability Q((P_i − T_pulse − δ) / σ_p), where Q is the Gaussian tail and δ is 0 or half of trim_pulse_step_v. The sum over the pattern's pulses, divided by its checked bits, is the ratio per bit. Note that the rule compares every pulse with T_pulse, which is measured on the latch bench's pulse shape.
+
+**Flips within runs.** hyst flips within a run when slow noise lifts its input past the quasi-static threshold T. The model runs the run-length pattern through the fitted latch, with its kick and with an offset of 0 or of half of trim_step_v either way, and takes the margin m(t) to T from one bit after each flip to one bit before the next. Each held span flips with the chance that the noise starts past its margin, plus Rice's rate of upcrossings, noise_slow_hz × exp(−m² / 2σ²), integrated over the span. The worst span divided by its length in bits is the ratio per bit. The latch needs time to leave its state near the fold, so this bounds the normal form's own rate from above. Seeded runs of the fitted normal form at 0.5 and 1 sigma below T flip far less often than this bound.
+
+The worst of the four ratios is printed as ber_hyst_log10. Both closed forms are checked against seeded runs of the normal form, driven by noise of the model's own density (tests/test_model_decisions.py). At 1 and 2 sigma above its threshold, the missed flips of 3000 seeded trials match Q(1) and Q(2) within their statistics. A seeded transient of the whole receiver checks the ratio at ss_hot (Noise check).
 
 Sensitivity and margins
 -----------------------
 
-The sensitivity is the smallest vin_pp, in steps of 1 mVp-p, at which PRBS7 arrives with no error at the summer or at rx_out and the bathtub lies below 1e-12 at the eye centre. The hold and flip margins follow Latch margins, referred to the receiver input by the pre-amp's DC gain, with P the weaker of the model's smallest pulse over PRBS7 and the measured path_pulse_v. When offset_sigma_v is 0 the margins leave hyst's offset out, and the bench says so.
+The sensitivity is the smallest vin_pp, in steps of 1 mVp-p, at which PRBS7 arrives with no error at the summer or at rx_out and the bathtub, hyst's ratio included, lies below 1e-12 at the eye centre. A large input can fail too, because its pulses' tails and hyst's kick eat into the hold margin (at ss_hot the run-flip bound passes 1e-12 near 300 mVp-p with the test case's figures), so the search is bracketed by the first of 1, 1.25, 1.5, 2 and 3 times vin_pp and 500 mVp-p that is received. When none is, the model bench prints no sens_mv and says why, so a row that reads it fails while its other figures stand.
+
+The hold and flip margins follow Latch margins for a trimmed die. Every term is taken at the paths' input and divided by the pre-amp's DC gain. The hold margin is T − b − half a static trim code − 7 × noise_slow_rms_v, and the flip margin is P − T_pulse − half a code in pulse terms − 7 × noise_rms_v, with the noise carried to the paths' input by the pre-amp's gain and the divider. P is the weaker of the model's smallest pulse over PRBS7 and the measured path_pulse_v for the data pulse, and injected_pulse_v for the self-test's pulse.
 
 ``model.run`` and ``model.sensitivity`` take a bench pattern by name, or a ``Pattern`` of any bits at any rate. ``model.run`` also takes ``offset_v``, an offset added at hyst's input alone and given at the paths' input like T. The Model sweeps page uses both for its rate and offset sweeps.
 
 Block figures
 -------------
 
-The model takes one dict of floats in SI units with exactly the keys below, and ``model.validate`` rejects a missing, non-numeric, non-finite or out-of-range value, an unknown key, and a T_pulse below T.
+The model takes one dict of floats in SI units with exactly the keys below, and ``model.validate`` rejects a missing, non-numeric, non-finite or out-of-range value, an unknown key, a T_pulse below T and a noise below 1 GHz above the whole noise.
 
 .. list-table::
    :header-rows: 1
@@ -72,15 +87,19 @@ The model takes one dict of floats in SI units with exactly the keys below, and 
      - P at the paths' input
    * - buffer_delay_s, buffer_duty_error_ui
      - cml2cmos delay and duty-cycle error
-   * - noise_rms_v, offset_sigma_v
-     - input-referred noise and hyst's own input-referred offset sigma
+   * - noise_rms_v, noise_slow_rms_v, noise_slow_hz
+     - input-referred noise from 1 MHz to 50 GHz, its part below 1 GHz, and the rms frequency of that part
+   * - trim_step_v, trim_pulse_step_v
+     - the move of the static thresholds' midpoint and of the pulse thresholds' midpoint for one trim code, at the paths' input
+   * - injected_pulse_v
+     - the weakest injected pulse of the self-test at the paths' input, with the pads floating
 
 The summer bench switches each pair fully with a 0.8 V step, so its step_hyst_mv and step_lin_mv over that step are large-signal ratios (0.643 and 0.426 at tt) and not the small-signal weights (0.910 and 0.671 from an AC run of the extracted summer into cml2cmos at tt, each pair driven through 150 ohm). At tt the model's eye moves by only 0.001 UI between the two, but a weight taken from the step understates lin's share.
 
 Model bench
 -----------
 
-The command bench ``benches/model.py`` runs once a corner. It starts one transistor prbs5g run and the block runs together, checks the figures, and prints the figures below.
+The command bench ``benches/model.py`` runs once a corner. It starts one transistor prbs5g run and the block runs together, checks the figures, and prints the figures below. Two block runs are the model's own. The noise bench's circuit is closed by benches/noise_spectrum.spice, which writes the input-referred density, and benches/injected.sp runs the receiver with the pads floating (30 fF and 1 GΩ each), enables the self-test at 2 ns and toggles test_data seven times at the tester's 1.6 ns bit. The latch bench must print trim_step_mv and trim_pulse_step_mv, and the model bench stops and names the figure when either is missing.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +114,14 @@ The command bench ``benches/model.py`` runs once a corner. It starts one transis
      - errors of PRBS7 on both sides, and the model's errors and rx_out eye on the run-length pattern
    * - sens_mv
      - the model's sensitivity at 5 Gb/s
-   * - hold_margin_mv, flip_margin_mv
-     - both latch rules
-   * - model_bathtub_ui, model_p_mv, model_hyst_tau_ps
-     - bathtub width at 1e-12, the model's P referred to the input, and the fitted latch's delay against overdrive
+   * - hold_margin_mv, flip_margin_data_mv, flip_margin_injected_mv
+     - both latch rules for a trimmed die, the flip rule on the data pulse and on the self-test's pulse
+   * - ber_hyst_log10
+     - log10 of the worst of hyst's four decision error ratios per bit
+   * - ber_missed_flip_log10, ber_missed_flip_trimmed_log10, ber_run_flip_log10, ber_run_flip_trimmed_log10
+     - missed flips and flips within runs, at zero offset and at half a trim code
+   * - model_bathtub_ui, model_p_mv, injected_p_mv, model_hyst_tau_ps
+     - bathtub width at 1e-12, the model's P and the weakest injected pulse referred to the input, and the fitted latch's delay against overdrive
 
 The model was compared with prbs5g on the same revision (ecee5c0, schematic with hyst, lin and summer extracted) at two corners, with the block figures of the test cases.
 

@@ -204,15 +204,19 @@ def receives(figures, vin_pp, pattern="prbs7_5g"):
     return result.errors == 0 and result.summer_errors == 0 and result.centre_ber < TARGET_BER
 
 
+# Shares of the calibrated amplitude that bracket the sensitivity search
+LADDER = (1.0, 1.25, 1.5, 2.0, 3.0)
+
+
 def sensitivity(figures, pattern="prbs7_5g", step_v=1e-3, highest_v=0.5):
     """Smallest input amplitude, a whole number of step_v, that receives the pattern, or None up to highest_v.
 
     A large input can fail too, because its pulses' tails eat into hyst's hold margin, so the search
-    is bracketed by the first of the calibrated amplitude, its double and highest_v that receives.
+    is bracketed by the first amplitude of a ladder from the calibrated one up to highest_v that receives.
     """
     calibrated = validate(figures)["vin_pp"]
-    ladder = sorted({int(math.ceil(amplitude / step_v)) for amplitude in (calibrated, 2 * calibrated, highest_v)
-                     if amplitude <= highest_v})
+    ladder = sorted({int(math.ceil(share * calibrated / step_v)) for share in LADDER if share * calibrated <= highest_v}
+                    | {int(round(highest_v / step_v))})
     high = next((rung for rung in ladder if receives(figures, rung * step_v, pattern)), None)
     if high is None:
         return None
