@@ -63,8 +63,9 @@ def main():
           " self-test with the pads floating. The page reads the model bench's figures at each corner, so the"
           " receiver model computes every margin, and a negative margin is a rule that fails.")
     print()
-    print(f"Every figure is in mV, referred to the receiver input (the noise as rms), and comes from {run}, with"
-          " hyst, lin and summer extracted.")
+    print("Every figure is in mV, referred to the receiver input by the pre-amp's DC gain. The noise (rms) is taken at"
+          " the paths' input and referred the same way, so it reads the noise bench's input noise times path_coupling's"
+          f" divider. The figures come from {run}, with hyst, lin and summer simulated from their extracted layouts.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")

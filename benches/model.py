@@ -119,6 +119,7 @@ def main():
         print(f"model_hyst_tau_ps = {fit.regeneration_tau_s * 1e12:.2f}")
     else:
         print("model: the smaller pulse of the overdrive check did not flip the fitted latch", flush=True)
+
     # Leave sens_mv unprinted when nothing is received, so a row that reads it fails and the other figures stand
     if least is None:
         print("model: the model receives no amplitude up to 500 mVp-p with hyst's ratio below 1e-12,"

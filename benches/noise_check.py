@@ -181,7 +181,7 @@ def expected(figures, bits, scale, peaks_run):
     return {
         "missed_model_pulses": sum(tail(peak - threshold, sigma) for peak in own),
         "missed_run_pulses": sum(tail(peak - threshold, sigma) for peak in peaks_run),
-        "flipped": sum(chance for chance, _ in chances),
+        "flipped_expected": sum(chance for chance, _ in chances),
         "sigma_v": sigma,
         "weakest_model_v": min(own),
         "weakest_run_v": min(peaks_run),
@@ -217,8 +217,9 @@ def main():
         noise *= np.clip(np.arange(count) * NOISE_STEP_S / RAMP_S - 1.0, 0.0, 1.0)
         title = f"Receiver under seeded noise at the paths' input, {scale:g} times the .noise spectrum, seed {seed}"
         decks[scale] = receiver_deck(header, netlist, bits, noise, title)
-        print(f"noise_check: scale {scale:g}, seed {seed}, noise {noise.std() * 1000:.3f} mV rms at the paths' input",
-              flush=True)
+        interpolated = scale * math.sqrt(np.trapezoid(density * np.sinc(frequency * NOISE_STEP_S) ** 4, frequency))
+        print(f"noise_check: scale {scale:g}, seed {seed}, noise {noise.std() * 1000:.3f} mV rms at the PWL points and"
+              f" {interpolated * 1000:.3f} mV rms between them, at the paths' input", flush=True)
 
     # Run two at a time
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -244,7 +245,7 @@ def main():
         rows.append({"scale": scale, "seed": seed, "seconds": seconds[scale], **run, **guess})
         print(f"noise_check: scale {scale:g}: {run['missed']} missed flips and {run['flipped']} flips within runs at"
               f" hyst, {run['errors']} errors at rx_out; the model expects {guess['missed_model_pulses']:.2f} missed"
-              f" flips on its own pulses, {guess['missed_run_pulses']:.2f} on the run's, and {guess['flipped']:.3g}"
+              f" flips on its own pulses, {guess['missed_run_pulses']:.2f} on the run's, and {guess['flipped_expected']:.3g}"
               f" flips within runs; pulse sigma {guess['sigma_v'] / gain * 1000:.3f} mV, weakest pulse"
               f" {guess['weakest_run_v'] / gain * 1000:.2f} mV in the run and {guess['weakest_model_v'] / gain * 1000:.2f}"
               f" mV in the model, referred to the input", flush=True)

@@ -44,9 +44,9 @@ The noise bench's circuit is run once more with its spectrum written out. noise_
 
 **Missed flips.** The normal form is integrated on the latch bench's pulse pair just above its own pulse threshold, up to the instant at which x crosses zero, and the sensitivity of that crossing is carried back to each instant of the input through the linearised equation, τ dδx/dt = (1 − 3x²) δx + (2 / 3√3) δu / T. These weights w(t) turn a disturbance n(t) into an equivalent change of the pulse's peak, ∫w n dt / ∫w p dt, where p is the pulse divided by its peak. Its rms over the density S is σ_p = (∫S |W|² df)^½ / ∫w p dt. A static offset counts ∫w dt / ∫w p dt times, and the model bench prints this gain beside the ratio of the trim's two steps, which measures the same thing on the transistors. Each pulse of PRBS7 at the paths' input misses its flip with probability Q((P_i − T_pulse − δ) / σ_p), where Q is the Gaussian tail and δ is 0 or half of trim_pulse_step_v. The sum over the pattern's pulses, divided by its checked bits, is the ratio per bit. Note that the rule compares every pulse with T_pulse, which is measured on the latch bench's pulse shape.
 
-**Flips within runs.** hyst flips within a run when slow noise lifts its input past the quasi-static threshold T. The model runs the run-length pattern through the fitted latch, with its kick and with an offset of 0 or of half of trim_step_v either way, and takes the margin m(t) to T from one bit after each flip to one bit before the next. Each held span flips with the chance that the noise starts past its margin, plus Rice's rate of upcrossings, noise_slow_hz × exp(−m² / 2σ²), integrated over the span. The worst span divided by its length in bits is the ratio per bit. The latch needs time to leave its state near the fold, so this bounds the normal form's own rate from above. Seeded runs of the fitted normal form at 0.5 and 1 sigma below T flip far less often than this bound.
+**Flips within runs.** hyst flips within a run when slow noise lifts its input past the quasi-static threshold T. The model runs the run-length pattern through the fitted latch, with its kick and with an offset of 0 or of half of trim_step_v either way, and takes the margin m(t) to T from one bit after each flip to one bit before the next. Each held span flips with the chance that the noise starts past its margin, plus Rice's rate of upcrossings, noise_slow_hz × exp(−m² / 2σ²), integrated over the span. The worst span divided by its length in bits is the ratio per bit. The latch needs time to leave its state near the fold, so this bounds the normal form's own rate from above. Seeded runs of the fitted normal form held 0.5 and 1 sigma below T for 3 ns flip in about 6% and 0.5% of their trials at tt, where the bound gives 1.
 
-The worst of the four ratios is printed as ber_hyst_log10. Both closed forms are checked against seeded runs of the normal form, driven by noise of the model's own density (tests/test_model_decisions.py). At 1 and 2 sigma above its threshold, the missed flips of 3000 seeded trials match Q(1) and Q(2) within their statistics. A seeded transient of the whole receiver checks the ratio at ss_hot (Noise check).
+The worst of the four ratios is printed as ber_hyst_log10. Both closed forms are checked against seeded runs of the normal form, driven by noise of the model's own density (tests/test_model_decisions.py). At 1 and 2 sigma above its threshold, the missed flips of 3000 seeded trials match Q(1) and Q(2) within their statistics. A seeded transient of the whole receiver checks the ratio at ss_hot (Noise check of hyst's decisions).
 
 Sensitivity and margins
 -----------------------
@@ -151,3 +151,64 @@ The model was compared with prbs5g on the same revision (ecee5c0, schematic with
      - 72
 
 Both runs are error-free on both sides. The sensitivity bench gave 65.1 mVp-p at tt in the CI run of revision a0e86d6. The model's P at tt (24.0 mV) matches the pre-amp bench's 23.99 mV on revision ecee5c0. The model's rx_out eye runs ahead of the transistors', because its comparator passes every summer crossing, while the real buffer narrows weak pulses.
+
+Decision errors at the corners
+------------------------------
+
+The model bench was run at the four corners on the circuit and model of revision 65a24d8, with hyst, lin and summer extracted. The latch bench does not print the trim's two steps yet, so these runs used a copy of it that measures them at codes 15 and 17 (its static midpoints, and the pulse thresholds up and down bisected nine times each). That copy added 4 to 7 minutes to the latch run, and the latch run then set the bench's wall time (6 to 9 minutes on a shared machine). The figures below are referred to the receiver input. A ratio printed as −300 is zero in double precision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T_pulse (mV)
+     - Weakest model P (mV)
+     - σ_p (mV)
+     - Trim step, static and pulse (mV)
+     - Offset gain, model and trim
+     - Missed flips, zero offset and trimmed (log10)
+     - Flips within runs, zero offset and trimmed (log10)
+     - ber_hyst_log10
+     - sens_mv
+   * - tt
+     - 15.18
+     - 24.08
+     - 0.388
+     - 0.367, 0.662
+     - 1.84, 1.80
+     - −118.2, −109.8
+     - −80.7, −72.2
+     - −72.2
+     - 75
+   * - ss_hot
+     - 20.17
+     - 23.74
+     - 0.549
+     - 0.481, 1.036
+     - 2.22, 2.15
+     - −11.96, −9.36
+     - −32.7, −27.3
+     - −9.36
+     - 103
+   * - ss_cold
+     - 9.80
+     - 22.81
+     - 0.297
+     - 0.180, 0.305
+     - 1.62, 1.70
+     - −300, −300
+     - −58.5, −54.3
+     - −54.3
+     - 53
+   * - ff_cold
+     - 13.55
+     - 22.96
+     - 0.307
+     - 0.373, 0.639
+     - 1.77, 1.71
+     - −207.9, −194.2
+     - −121.8, −108.2
+     - −108.2
+     - 70
+
+The model's own offset gain of the pulse threshold agrees with the ratio of the trim's measured steps within 5% at every corner, which supports the latch's fitted response that σ_p is built on. At ss_hot a trimmed die misses the 1e-12 limit on its weakest pulses, and its flip margin on the data pulse is −0.09 mV (Latch margins, and the design notes). Because hyst's ratio is added to the bathtub, the bathtub width at ss_hot is 0 UI at 100 mVp-p, and the sensitivity there rises to 103 mVp-p. The sensitivity at tt rises to 75 mVp-p, against 64 mVp-p in the CI run of revision 926a855, because hyst's missed flips on a trimmed die now set it, and no longer the summer's timing noise. The seeded noise check at ss_hot finds the model conservative (Noise check of hyst's decisions).
