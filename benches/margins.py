@@ -59,8 +59,8 @@ def main():
           f" and it flips on the weakest pulse only if T_pulse + \\|V_os\\| plus {NOISE_SIGMAS} times the whole noise"
           " stays below P. V_os is the trim's residual, half a code, taken as the static step of one code in the hold"
           " rule and as the move of the pulse thresholds' midpoint in the flip rule. P is the weakest pulse of PRBS7"
-          " at 100 mVp-p in the model (never above the latch bench's P), and the weakest injected pulse of the"
-          " self-test with the pads floating. The page reads the model bench's figures at each corner, so the"
+          " at 100 mVp-p, the weaker of the model's and the model bench's transistor prbs5g run's (never above the"
+          " latch bench's P), and the weakest injected pulse of the self-test with the pads floating. The page reads the model bench's figures at each corner, so the"
           " receiver model computes every margin, and a negative margin is a rule that fails.")
     print()
     print("Every figure is in mV, referred to the receiver input by the pre-amp's DC gain. The noise (rms) is taken at"

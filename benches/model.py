@@ -17,7 +17,7 @@ from measure.patterns import PATTERNS  # noqa: E402
 from model.decisions import log10  # noqa: E402
 from model_blocks import measure_blocks, run_transistor_prbs5g  # noqa: E402
 
-TRANSISTOR_FIGURES = ("eye_ui", "rx_eye_ui", "errors")
+TRANSISTOR_FIGURES = ("eye_ui", "rx_eye_ui", "errors", "weakest_pulse_v")
 PERIOD = PATTERNS["prbs7_5g"].period
 
 
@@ -74,7 +74,8 @@ def main():
     runs = model.run(figures, "runs_5g", detailed=False)
     print(f"model: PRBS7 {prbs.errors} errors, run-length pattern {runs.errors} errors", flush=True)
     least = model.sensitivity(figures)
-    margins = model.margins(figures, prbs.pulse_v)
+    weakest = min(prbs.pulse_v, transistor["weakest_pulse_v"])
+    margins = model.margins(figures, weakest)
     decisions = prbs.decisions
     gain = figures["preamp_gain"]
     print(f"model: pulse-equivalent noise of a flip decision {decisions.pulse_sigma_v / gain * 1000:.3f} mV"
@@ -89,7 +90,8 @@ def main():
 
     # Keep the block figures and the transistor run's figures beside it for the sweeps
     kept = {name: float(transistor[name]) for name in TRANSISTOR_FIGURES + ("vin_pp_mv",)}
-    pulses = {"data_weakest_v": prbs.pulse_v}
+    pulses = {"data_weakest_v": weakest, "model_weakest_v": prbs.pulse_v,
+              "transistor_weakest_v": float(transistor["weakest_pulse_v"])}
     (folder / "figures.json").write_text(json.dumps({"figures": figures, "transistor": kept, "pulses": pulses},
                                                     indent=1) + "\n")
     print(f"model: wrote {folder / 'figures.json'}", flush=True)
@@ -109,6 +111,7 @@ def main():
     print(f"flip_margin_data_mv = {margins.flip_data_v * 1000:.3f}")
     print(f"flip_margin_injected_mv = {margins.flip_injected_v * 1000:.3f}")
     print(f"model_p_mv = {prbs.pulse_v / gain * 1000:.3f}")
+    print(f"transistor_p_mv = {transistor['weakest_pulse_v'] / gain * 1000:.3f}")
     print(f"injected_p_mv = {figures['injected_pulse_v'] / gain * 1000:.3f}")
     print(f"ber_hyst_log10 = {log10(decisions.worst):.2f}")
     print(f"ber_missed_flip_log10 = {log10(decisions.missed_flip):.2f}")

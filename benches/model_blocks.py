@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 import numpy as np  # noqa: E402
 from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
+from measure.patterns import PATTERNS  # noqa: E402
+from measure.prbs import LEAD_BITS, SETTLE_NS  # noqa: E402
 from receive_post import measure_received  # noqa: E402
 
 PARALLEL = 4
@@ -22,7 +24,7 @@ PREAMP_STAGES = 3
 # Noise below this frequency is what a held run sees
 SLOW_BAND_HZ = 1e9
 
-# Each injected pulse is read in the direction of its edge within a window after it, as the model reads its own
+# Each pulse is read in the direction of its edge within a window after it, as the model reads its own
 PULSE_AFTER_S = 20e-12
 PULSE_WINDOW_S = 1e-9
 FAILURE = re.compile(r"(?mi)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
@@ -40,6 +42,7 @@ class Run:
     cut: str = ""
     closing: str = ".endc\n.end\n"
     setting: tuple = ()
+    probe: tuple = ()
 
 
 # List the block runs, longest first
@@ -59,7 +62,8 @@ BLOCK_RUNS = [
     Run("summer_ac", "summer_ac.sp", 10),
     Run("passives", "passives.sp", 5),
 ]
-PRBS_RUN = Run("prbs5g", "prbs5g.sp", 30)
+# The transistor run also writes the paths' input, so its own weakest pulse is read
+PRBS_RUN = Run("prbs5g", "prbs5g.sp", 30, probe=("data_p", "xrx.path_p", "xrx.path_n"))
 
 
 def header_parameter(header, name):
@@ -124,6 +128,17 @@ def write_deck(run, where, header, netlist):
         body, count = re.subn(rf"(?m)^{re.escape(prefix)} = \S+", f"{prefix} = {value}", body)
         if count != 1:
             raise BlockRunError(f"{run.deck} has no single line '{prefix} = ...' to set")
+    # Save the probed nodes too and write them after the deck's last run
+    if run.probe:
+        body, count = re.subn(r"(?m)^(save .*?)\s*$", lambda line: f"{line[1]} {' '.join(run.probe)}", body)
+        if count != 1:
+            raise BlockRunError(f"{run.deck} has {count} save lines, not one to add the probed nodes to")
+        ending = list(re.finditer(r"(?m)^\.end\s*$", body))
+        if not ending:
+            raise BlockRunError(f"{run.deck} has no .end line")
+        written = " ".join(f"v({node})" for node in run.probe)
+        body = (body[:ending[-1].start()] + f".control\nset wr_singlescale\nset wr_vecnames\nwrdata probe.dat {written}\n.endc\n"
+                + body[ending[-1].start():])
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}\n")
 
@@ -253,6 +268,19 @@ def slow_noise(folder):
     return {"noise_slow_rms_v": float(np.sqrt(power)), "noise_slow_hz": float(np.sqrt(moment / power))}
 
 
+def edge_pulses(times, sent, path, start, stop, window=PULSE_WINDOW_S):
+    """Peak of the path in the direction of each sent edge within window, the direction read PULSE_AFTER_S
+    after the edge, since a PWL source often has a sample exactly at its midpoint."""
+    times, sent, path = np.asarray(times), np.asarray(sent), np.asarray(path)
+    middle = (sent.max() + sent.min()) / 2
+    peaks = []
+    for edge in crossings(times.tolist(), sent.tolist(), middle, start, stop):
+        sign = 1.0 if np.interp(edge + PULSE_AFTER_S, times, sent) > middle else -1.0
+        inside = (times >= edge) & (times <= edge + window)
+        peaks.append(float((sign * path[inside]).max()))
+    return peaks
+
+
 def injected_pulse(folder):
     """Weakest injected pulse at the paths' input, each the peak in the direction of its edge."""
     where = folder / "injected" / "injected.dat"
@@ -260,16 +288,10 @@ def injected_pulse(folder):
         trace = read_wrdata(where, ["v(test_data)", "vpath"])
     except TraceError as error:
         raise BlockRunError(str(error)) from None
-    time, data, path = (np.asarray(trace[name]) for name in ("time", "v(test_data)", "vpath"))
-    middle = (data.max() + data.min()) / 2
-    edges = crossings(time.tolist(), data.tolist(), middle, time[0], time[-1] - PULSE_WINDOW_S)
-    if len(edges) < 2:
-        raise BlockRunError(f"{where} holds {len(edges)} injected edges, too few to judge")
-    peaks = []
-    for edge in edges:
-        sign = 1.0 if np.interp(edge + PULSE_AFTER_S, time, data) > middle else -1.0
-        inside = (time >= edge) & (time <= edge + PULSE_WINDOW_S)
-        peaks.append(float((sign * path[inside]).max()))
+    times = trace["time"]
+    peaks = edge_pulses(times, trace["v(test_data)"], trace["vpath"], times[0], times[-1] - PULSE_WINDOW_S)
+    if len(peaks) < 2:
+        raise BlockRunError(f"{where} holds {len(peaks)} injected edges, too few to judge")
     return min(peaks)
 
 
@@ -300,5 +322,22 @@ def run_transistor_prbs5g(folder: Path, header: str, netlist: str) -> dict:
         "eye_ui": figures["eye_ui"],
         "rx_eye_ui": figures["rx_eye_ui"],
         "vin_pp_mv": printed(text, "vin_pp_mv", where / "run.log"),
+        "weakest_pulse_v": data_pulse(where / "probe.dat"),
         "trace": trace,
     }
+
+
+def data_pulse(path):
+    """Weakest pulse at the paths' input over the checked bits of the transistor PRBS7 run, one bit after each edge."""
+    pattern = PATTERNS["prbs7_5g"]
+    try:
+        trace = read_wrdata(path, ["v(data_p)", "v(xrx.path_p)", "v(xrx.path_n)"])
+    except TraceError as error:
+        raise BlockRunError(str(error)) from None
+    vpath = [p - n for p, n in zip(trace["v(xrx.path_p)"], trace["v(xrx.path_n)"])]
+    start = SETTLE_NS * 1e-9
+    first, last = start + LEAD_BITS * pattern.period, start + (len(pattern.bits) - 1) * pattern.period
+    peaks = edge_pulses(trace["time"], trace["v(data_p)"], vpath, first, last, pattern.period)
+    if not peaks:
+        raise BlockRunError(f"{path} holds no sent edge over the checked bits")
+    return min(peaks)

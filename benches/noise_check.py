@@ -22,10 +22,10 @@ from measure.errors import count_errors  # noqa: E402
 from measure.patterns import PATTERNS, Pattern  # noqa: E402
 from measure.prbs import CHECKED_BITS, LEAD_BITS, prbs7  # noqa: E402
 from measure.pulses import pulse_peaks  # noqa: E402
-from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
+from measure.waveform import TraceError, read_wrdata  # noqa: E402
 from model.decisions import held_flip_chances, hold_trace, pulse_sigma, seeded_records, tail  # noqa: E402
 from model.front import front  # noqa: E402
-from model_blocks import FAILURE, flatten, header_parameter, netlist_cells  # noqa: E402
+from model_blocks import FAILURE, edge_pulses, flatten, header_parameter, netlist_cells  # noqa: E402
 from stimulus import stimulus  # noqa: E402
 
 # Noise scales and their seeds, each run at most two at once
@@ -42,9 +42,6 @@ NOISE_STEP_S = 20e-12
 
 # The noise is held at zero for the operating point and ramps in over the lead-in, so it cannot set hyst at rest
 RAMP_S = 0.5e-9
-
-# The sent edge's direction is read this long after its midpoint
-EDGE_S = 20e-12
 
 SENT = "v(data_p)"
 OUTPUT = "v(rx_out)"
@@ -134,21 +131,6 @@ def events(sent_bits, received_bits):
     return missed, flipped
 
 
-def pulses(times, sent, path, start, stop, window):
-    """Peak of the path in the direction of each sent edge, the direction read just after the edge.
-
-    The sent PWL often has a sample exactly at its midpoint, where the direction cannot be read.
-    """
-    times, sent, path = np.asarray(times), np.asarray(sent), np.asarray(path)
-    middle = (sent.max() + sent.min()) / 2
-    peaks = []
-    for edge in crossings(times.tolist(), sent.tolist(), middle, start, stop):
-        sign = 1.0 if np.interp(edge + EDGE_S, times, sent) > middle else -1.0
-        inside = (times >= edge) & (times <= edge + window)
-        peaks.append(float((sign * path[inside]).max()))
-    return peaks
-
-
 def measured(where, bits, supply):
     """Errors at rx_out, and hyst's missed flips and flips within runs, from one noisy run."""
     trace = read_wrdata(where / "noisy.dat", [SENT, OUTPUT, *HYST, *PATH])
@@ -160,7 +142,7 @@ def measured(where, bits, supply):
     errors, _, _ = count_errors(times, trace[SENT], trace[OUTPUT], start, period, bits, threshold=supply / 2)
     hyst_errors, _, received = count_errors(times, trace[SENT], hyst, start, period, bits, threshold=0.0)
     missed, flipped = events(list(bits[LEAD_BITS:]), received)
-    peaks = pulses(times, trace[SENT], path, start + LEAD_BITS * period, start + (len(bits) - 1) * period, period)
+    peaks = edge_pulses(times, trace[SENT], path, start + LEAD_BITS * period, start + (len(bits) - 1) * period, period)
     return {"errors": errors, "hyst_errors": hyst_errors, "missed": missed, "flipped": flipped, "peaks": peaks}
 
 

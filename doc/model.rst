@@ -53,7 +53,7 @@ Sensitivity and margins
 
 The sensitivity is the smallest vin_pp, in steps of 1 mVp-p, at which PRBS7 arrives with no error at the summer or at rx_out and the bathtub, hyst's ratio included, lies below 1e-12 at the eye centre. A large input can fail too, because its pulses' tails and hyst's kick eat into the hold margin (at ss_hot the run-flip bound passes 1e-12 near 300 mVp-p with the test case's figures), so the search is bracketed by the first of 1, 1.25, 1.5, 2 and 3 times vin_pp and 500 mVp-p that is received. When none is, the model bench prints no sens_mv and says why, so a row that reads it fails while its other figures stand.
 
-The hold and flip margins follow Latch margins for a trimmed die. Every term is taken at the paths' input and divided by the pre-amp's DC gain. The hold margin is T − b − half a static trim code − 7 × noise_slow_rms_v, and the flip margin is P − T_pulse − half a code in pulse terms − 7 × noise_rms_v, with the noise carried to the paths' input by the pre-amp's gain and the divider. P is the weaker of the model's smallest pulse over PRBS7 and the measured path_pulse_v for the data pulse, and injected_pulse_v for the self-test's pulse.
+The hold and flip margins follow Latch margins for a trimmed die. Every term is taken at the paths' input and divided by the pre-amp's DC gain. The hold margin is T − b − half a static trim code − 7 × noise_slow_rms_v, and the flip margin is P − T_pulse − half a code in pulse terms − 7 × noise_rms_v, with the noise carried to the paths' input by the pre-amp's gain and the divider. For the data pulse P is the weakest of the model's smallest pulse over PRBS7, the smallest pulse at the paths' input in the model bench's own transistor prbs5g run, and the measured path_pulse_v. For the self-test's pulse it is injected_pulse_v.
 
 ``model.run`` and ``model.sensitivity`` take a bench pattern by name, or a ``Pattern`` of any bits at any rate. ``model.run`` also takes ``offset_v``, an offset added at hyst's input alone and given at the paths' input like T. The Model sweeps page uses both for its rate and offset sweeps.
 
@@ -99,7 +99,7 @@ The summer bench switches each pair fully with a 0.8 V step, so its step_hyst_mv
 Model bench
 -----------
 
-The command bench ``benches/model.py`` runs once a corner. It starts one transistor prbs5g run and the block runs together, checks the figures, and prints the figures below. Two block runs are the model's own. The noise bench's circuit is closed by benches/noise_spectrum.spice, which writes the input-referred density, and benches/injected.sp runs the receiver with the pads floating (30 fF and 1 GΩ each), enables the self-test at 2 ns and toggles test_data seven times at the tester's 1.6 ns bit. The latch bench must print trim_step_mv and trim_pulse_step_mv, and the model bench stops and names the figure when either is missing.
+The command bench ``benches/model.py`` runs once a corner. It starts one transistor prbs5g run and the block runs together, checks the figures, and prints the figures below. Two block runs are the model's own. The noise bench's circuit is closed by benches/noise_spectrum.spice, which writes the input-referred density, and benches/injected.sp runs the receiver with the pads floating (30 fF and 1 GΩ each), enables the self-test at 2 ns and toggles test_data seven times at the tester's 1.6 ns bit. The transistor prbs5g run also writes the paths' input, from which its own weakest pulse is read. The latch bench must print trim_step_mv and trim_pulse_step_mv, and the model bench stops and names the figure when either is missing.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,8 @@ The command bench ``benches/model.py`` runs once a corner. It starts one transis
      - log10 of the worst of hyst's four decision error ratios per bit
    * - ber_missed_flip_log10, ber_missed_flip_trimmed_log10, ber_run_flip_log10, ber_run_flip_trimmed_log10
      - missed flips and flips within runs, at zero offset and at half a trim code
-   * - model_bathtub_ui, model_p_mv, injected_p_mv, model_hyst_tau_ps
-     - bathtub width at 1e-12, the model's P and the weakest injected pulse referred to the input, and the fitted latch's delay against overdrive
+   * - model_bathtub_ui, model_p_mv, transistor_p_mv, injected_p_mv, model_hyst_tau_ps
+     - bathtub width at 1e-12, the weakest PRBS7 pulse of the model and of the transistor run and the weakest injected pulse, each referred to the input, and the fitted latch's delay against overdrive
 
 The model was compared with prbs5g on the same revision (ecee5c0, schematic with hyst, lin and summer extracted) at two corners, with the block figures of the test cases.
 
@@ -211,4 +211,4 @@ The model bench was run at the four corners on the circuit and model of revision
      - −108.2
      - 70
 
-The model's own offset gain of the pulse threshold agrees with the ratio of the trim's measured steps within 5% at every corner, which supports the latch's fitted response that σ_p is built on. At ss_hot a trimmed die misses the 1e-12 limit on its weakest pulses, and its flip margin on the data pulse is −0.09 mV (Latch margins, and the design notes). Because hyst's ratio is added to the bathtub, the bathtub width at ss_hot is 0 UI at 100 mVp-p, and the sensitivity there rises to 103 mVp-p. The sensitivity at tt rises to 75 mVp-p, against 64 mVp-p in the CI run of revision 926a855, because hyst's missed flips on a trimmed die now set it, and no longer the summer's timing noise. The seeded noise check at ss_hot finds the model conservative (Noise check of hyst's decisions).
+The model's own offset gain of the pulse threshold agrees with the ratio of the trim's measured steps within 5% at every corner, which supports the latch's fitted response that σ_p is built on. At ss_hot a trimmed die misses the 1e-12 limit on its weakest pulses. Its flip margin on the data pulse is −0.09 mV with the model's weakest pulse and −0.62 mV with the transistor run's, which is 0.53 mV weaker (Latch margins, and the design notes). The transistor run's weakest pulse is 0.06 to 0.99 mV below the model's at the four corners (23.09, 23.21, 21.94 and 22.90 mV at tt, ss_hot, ss_cold and ff_cold), read from a prbs5g run of the model bench's deck on the same circuit. The ratio itself is taken on the model's own pulses. Because hyst's ratio is added to the bathtub, the bathtub width at ss_hot is 0 UI at 100 mVp-p, and the sensitivity there rises to 103 mVp-p. The sensitivity at tt rises to 75 mVp-p, against 64 mVp-p in the CI run of revision 926a855, because hyst's missed flips on a trimmed die now set it, and no longer the summer's timing noise. The seeded noise check at ss_hot finds the model conservative (Noise check of hyst's decisions).

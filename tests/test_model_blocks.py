@@ -217,3 +217,44 @@ def test_injected_pulse_is_the_weakest_in_its_own_direction(tmp_path):
         rows.append((when, data, path))
     write_columns(tmp_path / "injected" / "injected.dat", ["time", "v(test_data)", "vpath"], rows)
     assert injected_pulse(tmp_path) == pytest.approx(0.08, rel=0.01)
+
+
+def test_probe_adds_its_nodes_and_writes_them_last(tmp_path, monkeypatch):
+    import model_blocks
+    (tmp_path / "bench.sp").write_text("* Bench\n.control\nsave a b\ntran 1p 1n\n.endc\n.end\n")
+    (tmp_path / "twice.sp").write_text("* Bench\n.control\nsave a\nsave b\n.endc\n.end\n")
+    (tmp_path / "cells.spice").write_text("* Cells\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    monkeypatch.setattr(model_blocks, "BENCHES", tmp_path)
+    write_deck(Run("bench", "bench.sp", 1, probe=("a", "x.c")), tmp_path / "run", tmp_path / "header.spice",
+               tmp_path / "cells.spice")
+    text = (tmp_path / "run" / "run.sp").read_text()
+    assert "save a b a x.c\n" in text
+    assert text.index("wrdata probe.dat v(a) v(x.c)") > text.index("tran 1p 1n") and text.rstrip().endswith(".end")
+    with pytest.raises(BlockRunError, match="2 save lines"):
+        write_deck(Run("twice", "twice.sp", 1, probe=("a",)), tmp_path / "run", tmp_path / "header.spice",
+                   tmp_path / "cells.spice")
+
+
+def test_data_pulse_is_the_weakest_over_the_checked_bits(tmp_path):
+    from measure.patterns import PATTERNS
+    from model_blocks import data_pulse
+    pattern = PATTERNS["prbs7_5g"]
+    period, start = pattern.period, 1e-9
+
+    # Flat-topped pulses of 80 mV, one of 60 mV on the 20th checked edge and a weaker one in the lead-in, which is not checked
+    edges = [(start + k * period, 1 if bit else -1) for k, bit in enumerate(pattern.bits)
+             if k and bit != pattern.bits[k - 1]]
+    checked = [edge for edge in edges if edge[0] >= start + 16 * period]
+    heights = {edge: 0.08 for edge in edges}
+    heights[edges[0]] = 0.03
+    heights[checked[20]] = 0.06
+    rows = []
+    for step in range(int((start + (len(pattern.bits) + 3) * period) / 2e-12)):
+        when = step * 2e-12
+        level = next((1.2 if sign > 0 else 0.0 for edge, sign in reversed(edges) if when >= edge), 0.0)
+        path = sum(sign * heights[(edge, sign)] * math.exp(-max(when - edge - 20e-12, 0.0) / 20e-12)
+                   for edge, sign in edges if 0 <= when - edge < 1e-9)
+        rows.append((when, level, path / 2, -path / 2))
+    write_columns(tmp_path / "probe.dat", ["time", "v(data_p)", "v(xrx.path_p)", "v(xrx.path_n)"], rows)
+    assert data_pulse(tmp_path / "probe.dat") == pytest.approx(0.06, rel=0.02)
