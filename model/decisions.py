@@ -14,9 +14,6 @@ SLOW_BAND_HZ = 1e9
 HIGHEST_HZ = 50e9
 FAST_POINTS = 400
 
-# Longest run whose hold is judged, in bits
-RUN_BITS = 15
-
 # A held run is judged from one bit after hyst's flip to one bit before its next flip
 GUARD_BITS = 1
 
@@ -118,12 +115,12 @@ def noise_bands(figures):
     """
     total, slow, slow_hz = figures["noise_rms_v"], figures["noise_slow_rms_v"], figures["noise_slow_hz"]
 
-    # Flat slow band: its rms frequency is corner / sqrt(3)
+    # Spread the slow band flat up to the corner that gives its rms frequency
     corner = min(SLOW_BAND_HZ, math.sqrt(3.0) * slow_hz)
     slow_frequency = np.linspace(0.0, corner, 50)
     slow_density = np.full(50, slow ** 2 / corner)
 
-    # Fast band through the pre-amp's equal poles
+    # Shape the rest by the pre-amp's equal poles above the slow band
     fast_frequency = np.geomspace(SLOW_BAND_HZ, HIGHEST_HZ, FAST_POINTS)
     tau = pole_tau(figures["preamp_bandwidth_hz"], int(figures["preamp_stages"]))
     shape = (1.0 + (2 * np.pi * fast_frequency * tau) ** 2) ** -figures["preamp_stages"]
