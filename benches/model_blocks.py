@@ -12,11 +12,21 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
-from measure.waveform import TraceError  # noqa: E402
+import numpy as np  # noqa: E402
+from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
+from measure.patterns import PATTERNS  # noqa: E402
+from measure.prbs import LEAD_BITS, SETTLE_NS  # noqa: E402
 from receive_post import measure_received  # noqa: E402
 
 PARALLEL = 4
 PREAMP_STAGES = 3
+
+# Noise below this frequency is what a held run sees
+SLOW_BAND_HZ = 1e9
+
+# Each pulse is read in the direction of its edge within a window after it, as the model reads its own
+PULSE_AFTER_S = 20e-12
+PULSE_WINDOW_S = 1e-9
 FAILURE = re.compile(r"(?mi)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
 
 
@@ -32,6 +42,7 @@ class Run:
     cut: str = ""
     closing: str = ".endc\n.end\n"
     setting: tuple = ()
+    probe: tuple = ()
 
 
 # List the block runs, longest first
@@ -42,6 +53,8 @@ BLOCK_RUNS = [
     Run("buffer", "buffer.sp", 20, cut="* Run a weak one after zeros"),
     Run("paths", "paths.sp", 10),
     Run("noise", "noise.sp", 10),
+    Run("noise_spectrum", "noise.sp", 10, cut=".control", closing=(BENCHES / "noise_spectrum.spice").read_text()),
+    Run("injected", "injected.sp", 10),
     Run("summer", "summer.sp", 10),
     Run("input_edge", "input_edge.sp", 10),
     Run("preamp", "preamp.sp", 10, cut="* Calibrate the amplitude on the lead-in", closing=".end\n"),
@@ -49,7 +62,8 @@ BLOCK_RUNS = [
     Run("summer_ac", "summer_ac.sp", 10),
     Run("passives", "passives.sp", 5),
 ]
-PRBS_RUN = Run("prbs5g", "prbs5g.sp", 30)
+# The transistor run also writes the paths' input, so its own weakest pulse is read
+PRBS_RUN = Run("prbs5g", "prbs5g.sp", 30, probe=("data_p", "xrx.path_p", "xrx.path_n"))
 
 
 def header_parameter(header, name):
@@ -114,6 +128,17 @@ def write_deck(run, where, header, netlist):
         body, count = re.subn(rf"(?m)^{re.escape(prefix)} = \S+", f"{prefix} = {value}", body)
         if count != 1:
             raise BlockRunError(f"{run.deck} has no single line '{prefix} = ...' to set")
+    # Save the probed nodes too and write them after the deck's last run
+    if run.probe:
+        body, count = re.subn(r"(?m)^(save .*?)\s*$", lambda line: f"{line[1]} {' '.join(run.probe)}", body)
+        if count != 1:
+            raise BlockRunError(f"{run.deck} has {count} save lines, not one to add the probed nodes to")
+        ending = list(re.finditer(r"(?m)^\.end\s*$", body))
+        if not ending:
+            raise BlockRunError(f"{run.deck} has no .end line")
+        written = " ".join(f"v({node})" for node in run.probe)
+        body = (body[:ending[-1].start()] + f".control\nset wr_singlescale\nset wr_vecnames\nwrdata probe.dat {written}\n.endc\n"
+                + body[ending[-1].start():])
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}\n")
 
@@ -180,6 +205,8 @@ def block_figures(logs, folder, vdd):
     threshold_pulse = read("latch", "t_pulse_mv") * latch_gain / 1000
     pulse = read("latch", "p_mv") * latch_gain / 1000
     baseline = read("latch", "baseline_mv") * latch_gain / 1000
+    trim_step = read("latch", "trim_step_mv") * latch_gain / 1000
+    trim_pulse_step = read("latch", "trim_pulse_step_mv") * latch_gain / 1000
 
     # Fit the input node from its decay
     coupling = read("passives", "coupling_ff") * 1e-15
@@ -217,8 +244,55 @@ def block_figures(logs, folder, vdd):
         "buffer_delay_s": read("buffer", "delay_ps") * 1e-12,
         "buffer_duty_error_ui": read("buffer", "duty_error_ui"),
         "noise_rms_v": read("noise", "noise_mv") / 1000,
-        "offset_sigma_v": 0.0,
+        "trim_step_v": trim_step,
+        "trim_pulse_step_v": trim_pulse_step,
     }
+
+
+def slow_noise(folder):
+    """Input-referred noise below SLOW_BAND_HZ and its rms frequency, from the spectrum run's files."""
+    where = folder / "noise_spectrum"
+    try:
+        spectrum = read_wrdata(where / "spectrum.dat", ["density"])
+    except TraceError as error:
+        raise BlockRunError(str(error)) from None
+    frequency = np.asarray(spectrum["time"])
+    density = np.asarray(spectrum["density"]) ** 2
+    slow = frequency <= SLOW_BAND_HZ * (1 + 1e-9)
+    if slow.sum() < 3 or frequency[slow][-1] < 0.9 * SLOW_BAND_HZ:
+        raise BlockRunError(f"the noise spectrum in {where} does not reach {SLOW_BAND_HZ:.3g} Hz")
+    power = np.trapezoid(density[slow], frequency[slow])
+    moment = np.trapezoid(frequency[slow] ** 2 * density[slow], frequency[slow])
+    if power <= 0:
+        raise BlockRunError(f"the noise spectrum in {where} holds no power below {SLOW_BAND_HZ:.3g} Hz")
+    return {"noise_slow_rms_v": float(np.sqrt(power)), "noise_slow_hz": float(np.sqrt(moment / power))}
+
+
+def edge_pulses(times, sent, path, start, stop, window=PULSE_WINDOW_S):
+    """Peak of the path in the direction of each sent edge within window, the direction read PULSE_AFTER_S
+    after the edge, since a PWL source often has a sample exactly at its midpoint."""
+    times, sent, path = np.asarray(times), np.asarray(sent), np.asarray(path)
+    middle = (sent.max() + sent.min()) / 2
+    peaks = []
+    for edge in crossings(times.tolist(), sent.tolist(), middle, start, stop):
+        sign = 1.0 if np.interp(edge + PULSE_AFTER_S, times, sent) > middle else -1.0
+        inside = (times >= edge) & (times <= edge + window)
+        peaks.append(float((sign * path[inside]).max()))
+    return peaks
+
+
+def injected_pulse(folder):
+    """Weakest injected pulse at the paths' input, each the peak in the direction of its edge."""
+    where = folder / "injected" / "injected.dat"
+    try:
+        trace = read_wrdata(where, ["v(test_data)", "vpath"])
+    except TraceError as error:
+        raise BlockRunError(str(error)) from None
+    times = trace["time"]
+    peaks = edge_pulses(times, trace["v(test_data)"], trace["vpath"], times[0], times[-1] - PULSE_WINDOW_S)
+    if len(peaks) < 2:
+        raise BlockRunError(f"{where} holds {len(peaks)} injected edges, too few to judge")
+    return min(peaks)
 
 
 def measure_blocks(folder: Path, header: str, netlist: str) -> dict:
@@ -226,7 +300,10 @@ def measure_blocks(folder: Path, header: str, netlist: str) -> dict:
     folder = Path(folder)
     vdd = header_parameter(header, "vdd")
     results = run_all(BLOCK_RUNS, folder, header, netlist)
-    return block_figures({name: text for name, (text, _) in results.items()}, folder, vdd)
+    figures = block_figures({name: text for name, (text, _) in results.items()}, folder, vdd)
+    figures.update(slow_noise(folder))
+    figures["injected_pulse_v"] = injected_pulse(folder)
+    return figures
 
 
 def run_transistor_prbs5g(folder: Path, header: str, netlist: str) -> dict:
@@ -245,5 +322,22 @@ def run_transistor_prbs5g(folder: Path, header: str, netlist: str) -> dict:
         "eye_ui": figures["eye_ui"],
         "rx_eye_ui": figures["rx_eye_ui"],
         "vin_pp_mv": printed(text, "vin_pp_mv", where / "run.log"),
+        "weakest_pulse_v": data_pulse(where / "probe.dat"),
         "trace": trace,
     }
+
+
+def data_pulse(path):
+    """Weakest pulse at the paths' input over the checked bits of the transistor PRBS7 run, one bit after each edge."""
+    pattern = PATTERNS["prbs7_5g"]
+    try:
+        trace = read_wrdata(path, ["v(data_p)", "v(xrx.path_p)", "v(xrx.path_n)"])
+    except TraceError as error:
+        raise BlockRunError(str(error)) from None
+    vpath = [p - n for p, n in zip(trace["v(xrx.path_p)"], trace["v(xrx.path_n)"])]
+    start = SETTLE_NS * 1e-9
+    first, last = start + LEAD_BITS * pattern.period, start + (len(pattern.bits) - 1) * pattern.period
+    peaks = edge_pulses(trace["time"], trace["v(data_p)"], vpath, first, last, pattern.period)
+    if not peaks:
+        raise BlockRunError(f"{path} holds no sent edge over the checked bits")
+    return min(peaks)
