@@ -38,8 +38,12 @@ Rtrim0 trim0 0 1k
 Rtrim1 trim1 0 1k
 Rtrim2 trim2 0 1k
 Rtrim3 trim3 0 1k
-Rtrim4 trim4 vddd 1k
-xrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 rx_out vdda vddd 0 acrx
+Rtrim4 trim4 0 1k
+Rtrim5 trim5 0 1k
+Rtrim6 trim6 0 1k
+Rtrim7 trim7 0 1k
+Rtrim8 trim8 vddd 1k
+xrx padp padn vcm ibias test_en test_data trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rx_out vdda vddd 0 acrx
 Crx rx_out 0 20f
 
 .control

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
 from measure.patterns import PATTERNS  # noqa: E402
 from measure.prbs import LEAD_BITS, SETTLE_NS  # noqa: E402
-from receive_post import measure_received  # noqa: E402
+from receive_post import measure_received, weakest_pulse  # noqa: E402
 
 PARALLEL = 4
 PREAMP_STAGES = 3
@@ -42,7 +42,6 @@ class Run:
     cut: str = ""
     closing: str = ".endc\n.end\n"
     setting: tuple = ()
-    probe: tuple = ()
 
 
 # List the block runs, longest first
@@ -63,7 +62,7 @@ BLOCK_RUNS = [
     Run("passives", "passives.sp", 5),
 ]
 # The transistor run also writes the paths' input, so its own weakest pulse is read
-PRBS_RUN = Run("prbs5g", "prbs5g.sp", 30, probe=("data_p", "xrx.path_p", "xrx.path_n"))
+PRBS_RUN = Run("prbs5g", "prbs5g.sp", 30)
 
 
 def header_parameter(header, name):
@@ -128,17 +127,6 @@ def write_deck(run, where, header, netlist):
         body, count = re.subn(rf"(?m)^{re.escape(prefix)} = \S+", f"{prefix} = {value}", body)
         if count != 1:
             raise BlockRunError(f"{run.deck} has no single line '{prefix} = ...' to set")
-    # Save the probed nodes too and write them after the deck's last run
-    if run.probe:
-        body, count = re.subn(r"(?m)^(save .*?)\s*$", lambda line: f"{line[1]} {' '.join(run.probe)}", body)
-        if count != 1:
-            raise BlockRunError(f"{run.deck} has {count} save lines, not one to add the probed nodes to")
-        ending = list(re.finditer(r"(?m)^\.end\s*$", body))
-        if not ending:
-            raise BlockRunError(f"{run.deck} has no .end line")
-        written = " ".join(f"v({node})" for node in run.probe)
-        body = (body[:ending[-1].start()] + f".control\nset wr_singlescale\nset wr_vecnames\nwrdata probe.dat {written}\n.endc\n"
-                + body[ending[-1].start():])
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}\n")
 
@@ -322,22 +310,8 @@ def run_transistor_prbs5g(folder: Path, header: str, netlist: str) -> dict:
         "eye_ui": figures["eye_ui"],
         "rx_eye_ui": figures["rx_eye_ui"],
         "vin_pp_mv": printed(text, "vin_pp_mv", where / "run.log"),
-        "weakest_pulse_v": data_pulse(where / "probe.dat"),
+        "weakest_pulse_v": weakest_pulse(trace, "prbs7_5g", text)[0],
         "trace": trace,
     }
 
 
-def data_pulse(path):
-    """Weakest pulse at the paths' input over the checked bits of the transistor PRBS7 run, one bit after each edge."""
-    pattern = PATTERNS["prbs7_5g"]
-    try:
-        trace = read_wrdata(path, ["v(data_p)", "v(xrx.path_p)", "v(xrx.path_n)"])
-    except TraceError as error:
-        raise BlockRunError(str(error)) from None
-    vpath = [p - n for p, n in zip(trace["v(xrx.path_p)"], trace["v(xrx.path_n)"])]
-    start = SETTLE_NS * 1e-9
-    first, last = start + LEAD_BITS * pattern.period, start + (len(pattern.bits) - 1) * pattern.period
-    peaks = edge_pulses(trace["time"], trace["v(data_p)"], vpath, first, last, pattern.period)
-    if not peaks:
-        raise BlockRunError(f"{path} holds no sent edge over the checked bits")
-    return min(peaks)

@@ -219,26 +219,10 @@ def test_injected_pulse_is_the_weakest_in_its_own_direction(tmp_path):
     assert injected_pulse(tmp_path) == pytest.approx(0.08, rel=0.01)
 
 
-def test_probe_adds_its_nodes_and_writes_them_last(tmp_path, monkeypatch):
-    import model_blocks
-    (tmp_path / "bench.sp").write_text("* Bench\n.control\nsave a b\ntran 1p 1n\n.endc\n.end\n")
-    (tmp_path / "twice.sp").write_text("* Bench\n.control\nsave a\nsave b\n.endc\n.end\n")
-    (tmp_path / "cells.spice").write_text("* Cells\n")
-    (tmp_path / "header.spice").write_text("* tt\n")
-    monkeypatch.setattr(model_blocks, "BENCHES", tmp_path)
-    write_deck(Run("bench", "bench.sp", 1, probe=("a", "x.c")), tmp_path / "run", tmp_path / "header.spice",
-               tmp_path / "cells.spice")
-    text = (tmp_path / "run" / "run.sp").read_text()
-    assert "save a b a x.c\n" in text
-    assert text.index("wrdata probe.dat v(a) v(x.c)") > text.index("tran 1p 1n") and text.rstrip().endswith(".end")
-    with pytest.raises(BlockRunError, match="2 save lines"):
-        write_deck(Run("twice", "twice.sp", 1, probe=("a",)), tmp_path / "run", tmp_path / "header.spice",
-                   tmp_path / "cells.spice")
-
-
-def test_data_pulse_is_the_weakest_over_the_checked_bits(tmp_path):
+def test_weakest_pulse_is_the_weakest_over_the_checked_bits(tmp_path):
     from measure.patterns import PATTERNS
-    from model_blocks import data_pulse
+    from measure.waveform import TraceError
+    from receive_post import weakest_pulse
     pattern = PATTERNS["prbs7_5g"]
     period, start = pattern.period, 1e-9
 
@@ -256,5 +240,13 @@ def test_data_pulse_is_the_weakest_over_the_checked_bits(tmp_path):
         path = sum(sign * heights[(edge, sign)] * math.exp(-max(when - edge - 20e-12, 0.0) / 20e-12)
                    for edge, sign in edges if 0 <= when - edge < 1e-9)
         rows.append((when, level, path / 2, -path / 2))
-    write_columns(tmp_path / "probe.dat", ["time", "v(data_p)", "v(xrx.path_p)", "v(xrx.path_n)"], rows)
-    assert data_pulse(tmp_path / "probe.dat") == pytest.approx(0.06, rel=0.02)
+    write_columns(tmp_path / "received.dat", ["time", "v(data_p)", "v(xrx.path_p)", "v(xrx.path_n)"], rows)
+    path, referred = weakest_pulse(tmp_path / "received.dat", "prbs7_5g", "preamp_gain = 3.0\n")
+    assert path == pytest.approx(0.06, rel=0.02)
+    assert referred == pytest.approx(0.02, rel=0.02)
+
+    # Refuse a run that printed no gain, or one that cannot refer the pulse
+    with pytest.raises(TraceError, match="no single preamp_gain"):
+        weakest_pulse(tmp_path / "received.dat", "prbs7_5g", "")
+    with pytest.raises(TraceError, match="cannot refer"):
+        weakest_pulse(tmp_path / "received.dat", "prbs7_5g", "preamp_gain = 0.5\n")
