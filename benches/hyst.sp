@@ -25,7 +25,7 @@ Xhyst inp inn outp outn outp outn latp latn vbn vbt vdda 0 hyst
 
 * Offset trim at the mid code on the latch nodes
 Vdigital vddd 0 {vdd}
-Xtrim 0 0 0 0 vddd latp latn vbn vddd 0 offset_trim
+Xtrim 0 0 0 0 0 0 0 0 vddd latp latn vbn vddd 0 offset_trim
 
 * Summer load, its linear inputs held at common mode
 Rlinp cm linp 150

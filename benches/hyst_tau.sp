@@ -2,42 +2,35 @@
 .include paths_bench.spice
 
 .control
+* Scale the pulse pair to 100 mVp-p at the pre-amp input
+set target_pp = 0.1
+.endc
+.include pulse_calibrate.spice
+.control
 save inp inn path_p path_n hyst_p hyst_n
 
-* Scale the pulse pair to 100 mVp-p at the pre-amp input
-alterparam hold = 200u
-reset
-tran 2p 2.6n 0 2p
-let vin = v(inp) - v(inn)
-meas tran top max vin from=1.4n to=2.6n
-meas tran bottom min vin from=1.4n to=2.6n
-let calibrated = 0.06 * 0.1 / (top - bottom)
-set full_peak = $&calibrated
-
 * Read P at the paths' input
-alterparam peak = $full_peak
-reset
 tran 2p 3n 0 2p
 let vpath = v(path_p) - v(path_n)
 meas tran path_rest find vpath at=1.45n
-meas tran path_top max vpath from=1.45n to=1.75n
+meas tran path_top max vpath from=1.45n to=1.85n
 let full_pulse = path_top - path_rest
 set full_pulse = $&full_pulse
 
 * Search the smallest pulse pair that flips the latch, as the latch bench does
 set low = 0
-set high = $full_peak
+set high = $full_conductance
 set flip_pulse = $full_pulse
 repeat 8
   let middle = ($low + $high) / 2
   set middle = $&middle
-  alterparam peak = $middle
+  alterparam conductance = $middle
   reset
   tran 2p 3n 0 2p
   let vpath = v(path_p) - v(path_n)
   let vout = v(hyst_p) - v(hyst_n)
   meas tran path_rest find vpath at=1.45n
-  meas tran path_top max vpath from=1.45n to=1.75n
+  meas tran path_top max vpath from=1.45n to=1.85n
   meas tran out_top max vout from=1.45n to=3n
   if out_top > 0
     set high = $middle
@@ -57,9 +50,9 @@ set margin = $&margin
 * Time the flip at half and at one and a half times the real overdrive P - T_pulse
 * The overdrive is read back from each run, since the pre-amp is not exactly linear.
 foreach share 0.5 1.5
-  let level = $full_peak * ($flip_pulse + $share * $margin) / $full_pulse
+  let level = $full_conductance * ($flip_pulse + $share * $margin) / $full_pulse
   set level = $&level
-  alterparam peak = $level
+  alterparam conductance = $level
   reset
   tran 1p 3n 0 1p
   let vpath = v(path_p) - v(path_n)
@@ -68,7 +61,7 @@ foreach share 0.5 1.5
   let time_out = 0
   meas tran rest_out find vout at=1.45n
   meas tran path_rest find vpath at=1.45n
-  meas tran path_top max vpath from=1.45n to=1.75n
+  meas tran path_top max vpath from=1.45n to=1.85n
   let path_half = path_rest + (path_top - path_rest) / 2
   meas tran time_in when vpath=path_half rise=1 from=1.45n
   meas tran time_out when vout=0 rise=1 from=1.45n

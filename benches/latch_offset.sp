@@ -4,23 +4,23 @@
 .control
 save inp inn pre3_p pre3_n path_p path_n hyst_p hyst_n
 
-* Measure the pre-amp's DC gain
+* Measure the pre-amp's DC gain with a current across the termination
 * path_coupling blocks the pre-amp's own offset, so only the paths' offset reaches the window.
-dc Voffset -2m 2m 1m
+dc Igain -3u 3u 1.5u
 let vin = v(inp) - v(inn)
 let vpre = v(pre3_p) - v(pre3_n)
 let gain_vector = (vpre[4] - vpre[0]) / (vin[4] - vin[0])
 set preamp_gain = $&gain_vector
 
 * Sweep the paths' input up from the low state and back down from the high state
-dc Iinject -5u 5u 5n
+dc Iinject -1.5u 1.5u 2n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 let start_out = vout[0]
 meas dc threshold_up find vin when vout=0 rise=1
 set start_out = $&start_out
 set threshold_up = $&threshold_up
-dc Iinject 5u -5u -5n
+dc Iinject 1.5u -1.5u -2n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 let start_out = vout[0]

@@ -1,9 +1,10 @@
 * Pulse pair calibration
 .control
-* Fit the attenuator's conductance until the pulse pair swings target_pp at the pre-amp input
-* The transmitter's output resistance bends the swing against the conductance, so two secant steps follow the first guess.
-set old_conductance = 1e-3
-alterparam conductance = $old_conductance
+* Fit the attenuator until the pulse pair swings target_pp at the pre-amp input
+* The inverse of the swing grows nearly linearly with the series resistance, so the secant runs on those two,
+* as the receiver benches' calibration does, and the conductance follows from the resistance.
+set old_resistance = 950
+alterparam conductance = 1e-3
 alterparam hold = 200u
 reset
 tran 2p 2.6n 0 2p
@@ -12,23 +13,25 @@ meas tran top max vin from=1.4n to=2.6n
 meas tran bottom min vin from=1.4n to=2.6n
 let swing = top - bottom
 set old_swing = $&swing
-let estimate = $old_conductance * $target_pp / swing
-set conductance = $&estimate
+let estimate = swing * (950 + 50) / $target_pp - 50
+set resistance = $&estimate
 repeat 2
-  alterparam conductance = $conductance
+  let conductance = 1 / ($resistance + 50)
+  alterparam conductance = $&conductance
   reset
   tran 2p 2.6n 0 2p
   let vin = v(inp) - v(inn)
   meas tran top max vin from=1.4n to=2.6n
   meas tran bottom min vin from=1.4n to=2.6n
   let swing = top - bottom
-  let slope = (swing - $old_swing) / ($conductance - $old_conductance)
-  let estimate = $conductance + ($target_pp - swing) / slope
-  set old_conductance = $conductance
+  let scale = ($resistance - $old_resistance) / (1 / swing - 1 / $old_swing)
+  let estimate = scale / $target_pp - (scale / swing - $resistance)
+  set old_resistance = $resistance
   set old_swing = $&swing
-  set conductance = $&estimate
+  set resistance = $&estimate
 end
-set full_conductance = $conductance
+let conductance = 1 / ($resistance + 50)
+set full_conductance = $&conductance
 alterparam conductance = $full_conductance
 reset
 .endc
