@@ -1,7 +1,7 @@
 acrx datasheet
 ==============
 
-acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled die-to-die link in IHP SG13G2. The channel passes only edges, so the receiver sees a positive pulse at each rising bit edge and a negative pulse at each falling one. A three-stage CML pre-amplifier feeds two matched paths through path_coupling, which AC-couples them to stage 3 so that the offsets of the input network and the pre-amp never reach the latch. A hysteresis latch (hyst) turns each pulse into a level and holds it through runs of equal bits, and a linear amplifier of the same topology (lin), with its feedback nodes swapped, passes the pulses themselves. A weighted summer adds the two paths, so the linear pulses sharpen the latch's slow edges, and a CML-to-CMOS buffer (cml2cmos) gives rail-to-rail data at rx_out. The receiver takes no clock. A five-bit current DAC (offset_trim) steers current between hyst's latch nodes, so you can trim hyst's own offset, which sets the yield at the slow corner.
+acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled die-to-die link in IHP SG13G2. The channel passes only edges, so the receiver sees a positive pulse at each rising bit edge and a negative pulse at each falling one. A three-stage CML pre-amplifier feeds two matched paths through path_coupling, which AC-couples them to stage 3 so that the offsets of the input network and the pre-amp never reach the latch. A hysteresis latch (hyst) turns each pulse into a level and holds it through runs of equal bits, and a linear amplifier of the same topology (lin), with its feedback nodes swapped, passes the pulses themselves. A weighted summer adds the two paths, so the linear pulses sharpen the latch's slow edges, and a CML-to-CMOS buffer (cml2cmos) gives rail-to-rail data at rx_out. The receiver takes no clock. A nine-bit current DAC (offset_trim) steers current between hyst's latch nodes, so you can trim hyst's own offset, which sets the yield at the slow corner.
 
 A production self-test, acrx_bist, runs on a 625 MHz tester clock. It injects a PRBS7 pattern through two small capacitors onto the receiver input and checks what arrives at rx_out, so a tester can screen the receiver at wafer sort without a high-speed source.
 
@@ -49,10 +49,10 @@ acrx is the subcircuit ``acrx`` in design/acrx.spice.
    * - test_data
      - in
      - self-test data from acrx_bist's tx_data, injected onto inp and inn through 2.13 fF when test_en is high
-   * - trim4
+   * - trim8
      - in
-     - most significant bit of the offset trim code, CMOS level on vddd, high at the mid code (16)
-   * - trim3, trim2, trim1, trim0
+     - most significant bit of the offset trim code, CMOS level on vddd, high at the mid code (256)
+   * - trim7 to trim0
      - in
      - lower bits of the trim code, low at the mid code (see Offset trim)
    * - rx_out
@@ -133,7 +133,7 @@ Every figure on this page was simulated under the conditions below, which the re
    * - Load at rx_out
      - the D pin of an sg13g2_dfrbp_1 flip-flop and 20 fF of wire
    * - Trim code
-     - the mid code (16) in every bench but the trim bench, which searches each die's own code
+     - the mid code (256) in every bench but the trim bench, which searches each die's own code
 
 The amplitude is defined at the pre-amp input, after the coupling capacitors, and each run calibrates the transmitter so that every corner sees 100 mVp-p there. The benches make the common mode and the bias current with ideal sources behind the resistances given. Your references should give the same level and current, with at least that much source resistance for the current. During the self-test at wafer sort the pads float with their bump capacitance, and in the package they are held by the idle transmitter.
 
@@ -432,50 +432,47 @@ The injection capacitors are sized for 100 mVp-p at the input at tt with the pad
 Offset trim
 -----------
 
-hyst's own offset, not the pre-amp's, decides whether a die holds a run at the slow corner, because path_coupling blocks the pre-amp's offset. offset_trim sinks a fixed current from hyst's two latch nodes and steers part of it from one node to the other. Each bit of the code switches a binary-weighted source of 1, 2, 4, 8 or 16 units, where a unit is about 1.85 µA on vbn. A high bit sinks its source from latp and a low bit from latn, and a fixed unit always sinks from latn, so the mid code (16) leaves no difference. Every code sinks the same 32 units in all.
+hyst's own offset, not the pre-amp's, decides whether a die holds a run and flips on the weakest pulse at the slow corner, because path_coupling blocks the pre-amp's offset. offset_trim sinks a fixed current from hyst's two latch nodes and steers part of it from one node to the other. The code is one binary number on nine static pins. The five upper bits switch sources of 1, 2, 4, 8 and 16 coarse units of about 2.3 µA on vbn. The four lower bits split one more coarse unit into sixteenths and steer 1, 2, 4 or 8 of them, and one sixteenth always goes to latn. A high bit sinks its current from latp and a low bit from latn, so the mid code (256) leaves no difference, and every code sinks the same current in all.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Pins trim4 to trim0
+     - Pins trim8 to trim0
      - Effect
    * - 0
-     - 00000
+     - 000000000
      - lowest midpoint of hyst's thresholds
-   * - 16
-     - 10000
+   * - 256
+     - 100000000
      - mid code, no differential current
-   * - 31
-     - 11111
+   * - 511
+     - 111111111
      - highest midpoint of hyst's thresholds
 
-One code moves the midpoint of hyst's quasi-static thresholds by 0.36 mV at tt and 0.47 mV at ss_hot, referred to the receiver input, so the 32 codes cover about ±5.5 mV at tt and ±7.2 mV at ss_hot (latch bench at codes 12 and 20, extracted core, revision 3ecb1c1). Measured in the pulse thresholds, which is what the trim search reads, one code moves the midpoint by about 1.5 mV at tt and 2.4 to 3.7 mV at ss_hot. Each latch node carries 2.75 fF of switch drains and about 2 fF of wire to the DAC.
+One code moves the midpoint of hyst's quasi-static thresholds by 0.029 mV at tt and 0.037 mV at ss_hot, referred to the receiver input, so the codes reach about ±9.4 mV at ss_hot, four times hyst's own offset sigma there. Referred the same way, one code moves the pulse thresholds, which decide a flip, by 0.043 mV at tt and 0.078 mV at ss_hot (latch bench at codes 256 and 272, extracted core, revision 8faa77b). At the pins, where the trim search reads them, that is about 0.18 mV a code at ss_hot. Each latch node carries about 5.9 fF of switch drains and about 2 fF of wire to the DAC.
 
-The trim bench finds each die's code as you would with a pulse source of adjustable amplitude at the pads. At the mid code it searches the smallest rising and falling pulses that flip hyst and hold it, takes the midpoint of the two as the offset, and steps the code by the offset over one code's move. It repeats this at the new code, with the die's own step once two codes have given one, for at most five passes, and keeps the code with the smallest offset left. A die whose hyst holds one state only at the mid code has no midpoint there, so the search first moves 12 codes towards the other state. Then it receives PRBS7 at 5 Gb/s and 100 mVp-p with that code. A search that uses only the self-test's pass and fail over the codes was not simulated.
+The trim bench finds each die's code as you would with a pulse source of adjustable amplitude at the pads. At the mid code it searches the smallest rising and falling pulses that flip hyst and hold it, takes the midpoint of the two as the offset, and steps the code by the offset over one code's move. It repeats this at the new code, with the die's own step once two codes have given one, for at most six passes, and keeps the code with the smallest offset left. A die whose hyst holds one state only at the mid code has no midpoint there, so the search first moves 154 codes towards the other state. Then it receives PRBS7 at 5 Gb/s and 100 mVp-p with that code. A search that uses only the self-test's pass and fail over the codes is not built yet.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss_hot
-     - tt
-   * - Error-free dies after trim, of 30
-     - 30 (CI run of revision 013beb3)
-     - 30 (trim bench, revision 3ecb1c1, outside CI)
-   * - Error-free dies at the mid code, same seeds, of 30
-     - 12 (CI run of revision 013beb3)
-     - 28 (prbs5g, revision 3ecb1c1, outside CI)
-   * - Offset left after trim (mV)
-     - −1.13 to 1.25 (CI run of revision 013beb3)
-     - −1.07 to 1.05 (revision 3ecb1c1)
+   * - Figure (trim bench, 30 fixed-seed dies at ss_hot)
+     - Result
+   * - Error-free dies after trim, at rx_out and at the summer
+     - 30 of 30
+   * - Offset left after trim at the pins (mV)
+     - −0.13 to 1.03, and 29 of 30 within ±0.14
    * - Codes chosen
-     - 4 to 29 (revision 3ecb1c1)
-     - 3 to 28 (revision 3ecb1c1)
+     - 146 to 395
+   * - Summer eye and rx_out eye after trim (UI)
+     - 0.545 to 0.707 and 0.538 to 0.654
+   * - Trials a die
+     - 24 to 64
 
-Every figure in the table comes from the extracted core. Revision 013beb3 differs from the final design only in the bias of track_bias's diode stack (design notes, Zero-current state in the held vbn copy). ``make trim-yield`` runs the trimmed rows, and they were not run on the final revision.
+These figures come from ``make trim-yield`` on revision c989684 (extracted core, hyst, lin and summer drawn side by side as on that revision). One die (sample 29) keeps 1.03 mV, because its offset steps by 2.9 mV between codes 251 and 256, where the most significant bit takes over from every lower bit. Its mismatch there is about 11 codes' worth, so no code between the two lies near zero. The binary code has this major carry at its middle, where most dies trim. A unary upper segment would bound the step at one coarse unit's mismatch, and it is not built.
 
-Tie the pins to the mid code if you do not trim. The trim's fixed current lowers the latch nodes by about 20 mV, which lowers T at every corner (design notes, Common-mode current of the trim lowers T).
+Tie the pins to the mid code if you do not trim. The trim's fixed current of about 33 µA on each latch node at ss_hot lowers them by about 20 mV, which lowers T at every corner (design notes, Common-mode current of the trim lowers T).
 
 Items not met and open
 ----------------------

@@ -854,3 +854,8 @@ hyst's decision errors at ss_hot on a trimmed die
 -------------------------------------------------
 
 The model's decision error ratio of hyst reads 4.4e-10 per bit at ss_hot for a die whose residual offset is half a trim code, against the limit of 1e-12, and the flip rule on the weakest data pulse misses by 0.09 mV with the model's weakest pulse and by 0.62 mV with the transistor prbs5g run's (model bench at ss_hot on the circuit and model of revision 65a24d8, extracted core, with trim_step_mv and trim_pulse_step_mv measured by a copy of the latch bench at codes 15 and 17). The weakest PRBS7 pulse at 100 mVp-p reaches 23.74 mV at the paths' input in the model and 23.21 mV in the transistor run, referred to the receiver input, against T_pulse of 20.17 mV. The latch's pulse decision sees 0.55 mV rms of pulse-equivalent noise, and half a code moves the pulse thresholds by 0.52 mV, so the weakest pulses clear their threshold by only 5.6 sigma. A die at zero offset reads 1.2e-12. The self-test's pulse, which is isolated at the tester's rate, keeps 2.1 mV of flip margin, and hyst's flips within runs stay far below the limit (1e-27). The circuit has not been changed for it yet. Flip margin at ss_hot must be won back with the levers of the architecture's hysteresis budget (a smaller summer pair on hyst, a termination up to 780 ohm, less kickback b and more pre-amp bandwidth), or with a finer trim step in pulse terms. The seeded noise check at ss_hot finds the model's pulse noise about a fifth too high, which would put the trimmed die near 1e-13 (Noise check of hyst's decisions), but that is an extrapolation from 3 to 5 times the noise, and the row is judged on the model's own figure.
+
+Major carry of the binary trim on a mismatch die
+------------------------------------------------
+
+The trimmed yield at ss_hot on 30 fixed-seed dies (``make trim-yield``, revision c989684, extracted core) is error-free on every die, and 29 dies keep within ±0.14 mV of offset at the pins. Sample 29 keeps 1.03 mV. Its offset reads +1.03 mV at code 256 and −1.90 mV at code 251, so the five codes across the carry from 255 to 256 move it by 2.9 mV, where about 0.9 mV is expected. At that carry the most significant source (16 coarse units) replaces every lower source, and on this die their mismatch is worth about 11 codes, so no code lies nearer zero. Most dies trim near the middle of the range, where this carry sits. A unary upper segment, with its own decoder, would bound every coarse step at one unit's mismatch, and it is not built. The die still receives with its residual, and the model's margins for a trimmed die assume half a nominal code, so this die is outside what the model states.
