@@ -118,7 +118,27 @@ The assembled part passes its self-test at both corners, with about two thirds o
 Trimmed yield
 -------------
 
-``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. The rows last ran inside the clean-clone CI run of revision 013beb3, where all 30 samples were error-free after trim and the offset left ran from −1.13 to 1.25 mV. On the same seeds at the mid code, 12 of 30 samples were error-free in that run. The final revision differs from 013beb3 in the bias of track_bias's diode stack, and the trimmed rows were not run on it.
+``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own nine-bit trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. It was run on revision c989684, with hyst, lin and summer drawn side by side as on that revision, in 69 minutes of wall time at four runs at once on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - trimmed_yield_5g
+     - 0 errors on every sample
+     - 0 errors on all 30, at rx_out and at the summer
+   * - trimmed_offset
+     - within ±2 mV
+     - −0.13 to 1.03 mV, 29 of 30 within ±0.14 mV
+
+The codes run from 146 to 395, and each search took 24 to 64 trials. Sample 29 keeps 1.03 mV at the binary code's major carry (design notes, Major carry of the binary trim on a mismatch die).
+
+Untrimmed yield
+---------------
+
+``make yield`` runs prbs5g on 30 fixed-seed mismatch samples at tt and at ss_hot at the trim's mid code through the configuration ``signoff/yield/acrx_yield.toml``, which adds the row yield_5g to the receiver's. The row stays unmet, because hyst's static threshold cannot exceed its own offset at ss_hot (design review, D1), and its three recorded attempts stand in the row as out_of_reach. Its last count, 27 of 30 error-free at tt and 17 of 30 at ss_hot, comes from the clean-clone CI run of revision 926a855, before the fine trim and the half-width summer pair. The row was not run on the final revision.
 
 Per-finger netlists
 -------------------
