@@ -118,7 +118,7 @@ The assembled part passes its self-test at both corners, with about two thirds o
 Trimmed yield
 -------------
 
-``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own nine-bit trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. It was run on revision c989684, with hyst, lin and summer drawn side by side as on that revision, in 69 minutes of wall time at four runs at once on a loaded machine.
+``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own nine-bit trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. It was run on revision c989684, with hyst, lin and summer drawn side by side as on that revision, in 38 minutes of wall time at four runs at once, on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
