@@ -17,6 +17,8 @@ module acrx_bist (
     localparam logic [6:0] LOCK_TIMEOUT = 7'd64;
     localparam logic [2:0] ZERO_LAST = 3'd6;
     localparam logic [2:0] ZERO_FULL = 3'd7;
+    localparam logic [7:0] WINDOW_LAST = 8'd126;
+    localparam logic [7:0] WINDOW = 8'd127;
 
     logic [6:0] generator;
     logic       sample;
@@ -27,6 +29,8 @@ module acrx_bist (
     logic [6:0] cycles;
     logic       check_late;
     logic       error_late;
+    logic       window_full;
+    logic       check;
 
     logic predicted;
     logic mismatch;
@@ -101,14 +105,18 @@ module acrx_bist (
             cycles <= cycles + 7'd1;
     end
 
+    // Check one PRBS7 period from lock, counting the check still in the register
+    assign window_full = checked == WINDOW || (checked == WINDOW_LAST && check_late);
+    assign check = sample_valid && locked && !window_full;
+
     // Register each check after lock, so the counters take a cycle of their own at the slow corner
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             check_late <= 1'b0;
             error_late <= 1'b0;
         end else begin
-            check_late <= sample_valid && locked;
-            error_late <= sample_valid && locked && bit_error;
+            check_late <= check;
+            error_late <= check && bit_error;
         end
     end
 

@@ -19,6 +19,8 @@ module tb_acrx_bist;
 
     int failures = 0;
     int unknown_outputs = 0;
+    int good_checks;
+    int lock_cycle;
 
     acrx_bist dut (.*);
 
@@ -53,6 +55,7 @@ module tb_acrx_bist;
     bit     model_flag;
     int     model_errors;
     int     model_checked;
+    int     model_issued;
     int     enabled_cycles;
     bit     model_check_late;
     bit     model_error_late;
@@ -97,6 +100,7 @@ module tb_acrx_bist;
         model_flag = 1'b0;
         model_errors = 0;
         model_checked = 0;
+        model_issued = 0;
         model_check_late = 1'b0;
         model_error_late = 1'b0;
     endtask
@@ -125,8 +129,11 @@ module tb_acrx_bist;
                 live |= history_bit(age);
             error = model_sample != predicted || (!model_sample && trailing_zeros() >= 6);
             if (model_locked) begin
-                model_check_late = 1'b1;
-                model_error_late = error;
+                if (model_issued < PRBS_BITS) begin
+                    model_check_late = 1'b1;
+                    model_error_late = error;
+                    model_issued++;
+                end
             end else if (error || !live) begin
                 model_good = 0;
             end else if (++model_good == 16) begin
@@ -173,6 +180,8 @@ module tb_acrx_bist;
                 enabled_cycles++;
                 sent.push_back(tx_data);
             end
+            if (model_locked && lock_cycle < 0)
+                lock_cycle = enabled_cycles;
         end
         #(PERIOD / 4);
         if (rst_n && (tx_data !== model_tx() || locked !== model_locked || err_flag !== model_flag
@@ -191,6 +200,7 @@ module tb_acrx_bist;
         flip = 1'b0;
         model_reset();
         enabled_cycles = 0;
+        lock_cycle = -1;
         sent = {};
         #(PERIOD / 8);
         if ((^{tx_data, locked, err_flag, err_count, checked}) === 1'bx) begin
@@ -210,7 +220,7 @@ module tb_acrx_bist;
 
     task automatic expect_pass(string name);
         int figure = selftest_figure(enabled_cycles);
-        if (!locked || err_flag || err_count != 0 || checked < PRBS_BITS || figure != 0)
+        if (!locked || err_flag || err_count != 0 || checked != PRBS_BITS || figure != 0)
             fail($sformatf("%s: locked %b flag %b count %0d checked %0d figure %0d",
                            name, locked, err_flag, err_count, checked, figure));
     endtask
@@ -290,25 +300,45 @@ module tb_acrx_bist;
         run_cycles(200);
         expect_fail("inverted");
 
-        // Stuck low after lock saturates the counter
+        // Stuck low after lock fails nearly every bit left in the window, and checking stops after it
         reset_run("stuck at 0 after lock");
         channel = LOOPBACK;
         run_cycles(60);
+        good_checks = checked;
         channel = STUCK_LOW;
         run_cycles(300);
-        if (err_count != 255)
-            fail($sformatf("stuck at 0 after lock: count %0d", err_count));
+        if (checked != PRBS_BITS || err_count + good_checks + 8 < PRBS_BITS || err_count + good_checks > PRBS_BITS)
+            fail($sformatf("stuck at 0 after lock: count %0d checked %0d, %0d good before", err_count, checked,
+                           good_checks));
         expect_fail("stuck at 0 after lock");
 
-        // A lock after the time-out still fails
+        // A die that powers up low reads the seed's ones as zeros and locks late, and must still pass
         reset_run("late lock");
+        channel = STUCK_LOW;
+        run_cycles(8);
+        channel = LOOPBACK;
+        run_cycles(64 + PRBS_BITS + 8);
+        expect_pass("late lock");
+
+        // Lock a few cycles inside the time-out still passes
+        reset_run("lock near the time-out");
+        channel = STUCK_HIGH;
+        run_cycles(36);
+        channel = LOOPBACK;
+        run_cycles(64 + PRBS_BITS + 8);
+        if (lock_cycle < 56 || lock_cycle >= 64)
+            fail($sformatf("lock near the time-out: locked at cycle %0d", lock_cycle));
+        expect_pass("lock near the time-out");
+
+        // A lock after the time-out still fails
+        reset_run("lock after the time-out");
         channel = STUCK_HIGH;
         run_cycles(80);
         channel = LOOPBACK;
         run_cycles(PRBS_BITS + 40);
         if (!locked || err_count != 0)
-            fail($sformatf("late lock: locked %b count %0d", locked, err_count));
-        expect_fail("late lock");
+            fail($sformatf("lock after the time-out: locked %b count %0d", locked, err_count));
+        expect_fail("lock after the time-out");
 
         // Too few bits after lock fail
         reset_run("short run");
