@@ -53,20 +53,28 @@ def devices(tables):
     out_n = load * 0.8 * VDDD_V / (EDGE_S * nmos["id_per_um"])
     out_p = out_n * p_ratio
 
-    # NAND gates with the series NMOS at twice the width
+    # NAND gate on the true side and NOR gate on the inverted side, each with its series pair at twice the width
     nand_n = 2 * out_n / FANOUT
     nand_p = out_p / FANOUT
+    nor_n = out_n / FANOUT
+    nor_p = 2 * out_p / FANOUT
     logic_p = LOGIC_N_UM * p_ratio
 
     size = f"{capacitance:.2f} fF, smallest cap_cmim, for {4000 * STEP_PER_SIDE_V:.0f} mVp-p with the pads floating"
-    records = []
-    for side_name, node in (("P", "p"), ("N", "n")):
+    edge = f"{EDGE_S * 1e12:.0f} ps edge into {capacitance + OUTPUT_LOAD_FF:.1f} fF"
+    records = [
+        Mos(CELL, "MNANDP1", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
+        Mos(CELL, "MNANDP2", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
+        Mos(CELL, "MPNANDP1", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+        Mos(CELL, "MPNANDP2", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+        Mos(CELL, "MNORN1", "nmos", nor_n, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+        Mos(CELL, "MNORN2", "nmos", nor_n, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+        Mos(CELL, "MPNORN1", "pmos", nor_p, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
+        Mos(CELL, "MPNORN2", "pmos", nor_p, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
+    ]
+    for side_name in ("P", "N"):
         records += [
-            Mos(CELL, f"MNAND{side_name}1", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
-            Mos(CELL, f"MNAND{side_name}2", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
-            Mos(CELL, f"MPNAND{side_name}1", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
-            Mos(CELL, f"MPNAND{side_name}2", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
-            Mos(CELL, f"MOUT{side_name}", "nmos", out_n, L_UM, 2, f"{EDGE_S * 1e12:.0f} ps edge into {capacitance + OUTPUT_LOAD_FF:.1f} fF"),
+            Mos(CELL, f"MOUT{side_name}", "nmos", out_n, L_UM, 2, edge),
             Mos(CELL, f"MPOUT{side_name}", "pmos", out_p, L_UM, 2, "matched to the NMOS by current per um at gm/ID 3"),
             Passive(CELL, f"C{side_name}", "cap_cmim", side, side, f"{size}"),
         ]
@@ -75,5 +83,7 @@ def devices(tables):
         Mos(CELL, "MPINV", "pmos", logic_p, L_UM, 1, "data inverter, balanced edges"),
         Mos(CELL, "MPASS", "nmos", LOGIC_N_UM, L_UM, 1, "always-on pass gate, matches the inverter's delay"),
         Mos(CELL, "MPPASS", "pmos", logic_p, L_UM, 1, "always-on pass gate, matches the inverter's delay"),
+        Mos(CELL, "MENINV", "nmos", LOGIC_N_UM, L_UM, 1, "enable inverter, static while the test runs"),
+        Mos(CELL, "MPENINV", "pmos", logic_p, L_UM, 1, "enable inverter, static while the test runs"),
     ]
     return records
