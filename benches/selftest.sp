@@ -2,23 +2,39 @@
 .include ../design/acrx.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param period=1.6n edge=30p
-.param t_reset=4.8n t_enable=8n cycles=155
+* Power-up, the start-up wait, then reset and test_en
+* The tester clock starts five cycles before test_en, and the run stops once 127 bits are checked or after the longest lock and window.
+.param period=1.6n edge=30p ramp=1n
+.param t_wait=60n t_enable={1n + ramp + t_wait} t_clock={t_enable - 5 * period} t_reset={t_enable - 2 * period}
+.param cycles={64 + 127 + 8}
 .param t_stop={t_enable + cycles * period}
 .csparam period={period}
 .csparam t_enable={t_enable}
 .csparam t_stop={t_stop}
 .csparam half={vddd / 2}
+.csparam high={0.9 * vddd}
 
-* Supplies
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* Supplies ramping up from zero
+vvdda vdda_src 0 pwl(0 0 1n 0 {1n + ramp} {vdd})
+rvdda vdda_src vdda 0.1
+vvddd vddd_src 0 pwl(0 0 1n 0 {1n + ramp} {vddd})
+rvddd vddd_src vddd 0.1
 
 * Bias reference and common mode
-ibias vdda ibias 50u
+* The reference source gives its 50 uA only with headroom below vdda, as a PMOS source does, because an ideal one drives ibias far above a supply at 0 V.
+bbias vdda ibias i = 50u * (1 - exp(-max(v(vdda, ibias), 0) / 0.05))
 rbias vdda ibias 1meg
-vcm_ref vcm_ref 0 {vdd - 0.2}
+ecm_ref vcm_ref 0 vdda 0 {(vdd - 0.2) / vdd}
 rcm vcm_ref vcm 1k
+
+* Start state of hyst (1 high, -1 low)
+* A differential current on the latch nodes sets the state while the supplies ramp, and is gone 10 ns before the clock starts.
+.param hyst_start=-1 force=50u
+.param t_release={t_clock - 15n}
+ilatch_n xacrx.lat_n 0 pwl(0 0 1n {hyst_start > 0 ? force : 0} {t_release} {hyst_start > 0 ? force : 0} {t_release + 5n} 0)
+ilatch_p xacrx.lat_p 0 pwl(0 0 1n {hyst_start < 0 ? force : 0} {t_release} {hyst_start < 0 ? force : 0} {t_release + 5n} 0)
+.csparam t_clock={t_clock}
+.csparam hyst_start={hyst_start}
 
 * Floating pads at wafer sort, or held by an idle transmitter in the package (pads_held=1)
 * A held pad sees the transmitter's 50 ohm shunt beside its attenuator to a rail, about 48 ohm to AC ground.
@@ -44,22 +60,23 @@ xsample rx_q rx_qn clk rx_out vddd vddd 0 sg13g2_dfrbp_1
 crx rx_out 0 20f
 
 * Tester clock, reset and enable
-vclk clk_src 0 pulse(0 {vddd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+vclk clk_src 0 pulse(0 {vddd} {t_clock + period / 2} {edge} {edge} {period / 2 - edge} {period})
 xclk clk clk_src vddd 0 sg13g2_buf_2
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vddd})
 vten ten_src 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vddd})
 xten test_en ten_src vddd 0 sg13g2_buf_2
 
-* Pre-amp replica for its DC gain, with its own bias
-ibias_gain vdda ibias_gain 50u
-rbias_gain vdda ibias_gain 1meg
-xbias_gain ibias_gain vbn_gain vdda 0 bias
+* Pre-amp replica for its DC gain, with its own bias and supply
+vgain_supply vdda_gain 0 {vdd}
+ibias_gain vdda_gain ibias_gain 50u
+rbias_gain vdda_gain ibias_gain 1meg
+xbias_gain ibias_gain vbn_gain vdda_gain 0 bias
 vgain_cm gain_cm 0 {vdd - 0.2}
 vgain_p gain_p gain_cm 0
 vgain_n gain_cm gain_n 0
-xgain1 gain_p gain_n gain1_p gain1_n vbn_gain vdda 0 preamp_stage
-xgain2 gain1_p gain1_n gain2_p gain2_n vbn_gain vdda 0 preamp_stage
-xgain3 gain2_p gain2_n gain3_p gain3_n vbn_gain vdda 0 preamp_stage
+xgain1 gain_p gain_n gain1_p gain1_n vbn_gain vdda_gain 0 preamp_stage
+xgain2 gain1_p gain1_n gain2_p gain2_n vbn_gain vdda_gain 0 preamp_stage
+xgain3 gain2_p gain2_n gain3_p gain3_n vbn_gain vdda_gain 0 preamp_stage
 xgain_load gain3_p gain3_n gain_path_p gain_path_n 0 path_coupling
 
 * Bridges into the logic
@@ -91,10 +108,26 @@ set wr_singlescale
 set wr_vecnames
 save v(xacrx.inp) v(xacrx.inn) v(locked) v(flag) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0)
 + v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(rx_out) v(test_data) v(xacrx.path_p) v(xacrx.path_n)
-tran 5p $&t_stop 0 20p
++ v(xacrx.hyst_p) v(xacrx.hyst_n)
+
+* Stop once the checker has counted 127 bits, which reads 127 on c6 to c0
+stop when v(c0) > $&high when v(c1) > $&high when v(c2) > $&high when v(c3) > $&high when v(c4) > $&high when v(c5) > $&high when v(c6) > $&high
+tran 20p $&t_stop 0 20p
+
+* Confirm that hyst holds its start state after the release, as the clock starts
+let hyst_out = v(xacrx.hyst_p) - v(xacrx.hyst_n)
+let hyst_before = 0
+meas tran hyst_before find hyst_out at=$&t_clock
+if hyst_before * hyst_start le 0
+  echo "selftest: hyst holds $&hyst_before V before the clock, not the start state $&hyst_start"
+  quit 1
+end
+echo "selftest: hyst starts at $&hyst_before V, test_en at $&t_enable s"
 
 * Read the status at the end of the run
 let last = length(time) - 1
+let t_end = time[last]
+echo "selftest: stopped at $&t_end s"
 let count = 0
 let checked = 0
 let weight = 1
@@ -111,7 +144,7 @@ let level = v(flag)
 let is_flagged = level[last] gt half
 
 * Add every checked bit without lock, the bits short of one period, and a flag that counted nothing
-let run_bits = floor(($&t_stop - $&t_enable) / $&period)
+let run_bits = floor((t_end - $&t_enable) / $&period)
 let errors = count
 if is_locked = 0
   let errors = errors + run_bits

@@ -13,7 +13,6 @@ SENT = "v(test_data)"
 PATH = ("v(xacrx.path_p)", "v(xacrx.path_n)")
 
 # Skip the first cycles after test_en, while the driver unparks
-ENABLE_S = 8e-9
 SKIP_S = 8 * 1.6e-9
 WINDOW_S = 400e-12
 
@@ -27,6 +26,10 @@ def main():
     if len(found) != 1:
         sys.exit("selftest_post: the run printed no single preamp_gain")
     gain = float(found[0])
+    enable = re.findall(r"(?m)^selftest: hyst starts at \S+ V, test_en at (\S+) s", log)
+    if len(enable) != 1:
+        sys.exit("selftest_post: the run printed no single test_en time")
+    enable_s = float(enable[0])
     if not gain > 1:
         sys.exit(f"selftest_post: a pre-amp gain of {gain} cannot refer the pulse")
 
@@ -35,7 +38,7 @@ def main():
         trace = read_wrdata(folder / "injected.dat", [SENT, *PATH])
         path = [p - n for p, n in zip(trace[PATH[0]], trace[PATH[1]])]
         stop = trace["time"][-1] - WINDOW_S
-        _, weakest = smallest_pulse(trace["time"], trace[SENT], path, ENABLE_S + SKIP_S, stop, WINDOW_S)
+        _, weakest = smallest_pulse(trace["time"], trace[SENT], path, enable_s + SKIP_S, stop, WINDOW_S)
     except TraceError as error:
         sys.exit(f"selftest_post: {error}")
     print(f"path_pulse_mv = {weakest * 1000:.3f}")
