@@ -2,7 +2,7 @@
 .subckt inj_driver test_data test_en inp inn vddd vss
 
 * Complementary data
-XMINV dn test_data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 ; twice the unit, so the inverted path keeps up with the pass gate on a rising edge
+XMINV dn test_data vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=4.42e-13 ad=4.42e-13 ps=3.28e-06 pd=3.28e-06 ; 2.6 times the unit, so the inverted path keeps up with the pass gate on a rising edge
 XMPINV dn test_data vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=3.808e-13 ad=3.808e-13 ps=2.92e-06 pd=2.92e-06 ; data inverter, balanced edges
 * An always-on pass gate gives the true data the inverter's delay, so the two injected steps line up
 XMPASS dp vddd test_data vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 ; always-on pass gate, matches the inverter's delay
@@ -16,8 +16,8 @@ XMNANDP1 ap dp xp vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=2.516e-13 ad=2.516e-1
 XMNANDP2 xp test_en vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=2.516e-13 ad=2.516e-13 ps=2.16e-06 pd=2.16e-06 ; stacked pair at twice the width, fan-out 3
 XMPNANDP1 ap dp vddd vddd sg13_lv_pmos w=0.82u l=0.13u ng=1 as=2.788e-13 ad=2.788e-13 ps=2.32e-06 pd=2.32e-06 ; output inverter over fan-out 3
 XMPNANDP2 ap test_en vddd vddd sg13_lv_pmos w=0.82u l=0.13u ng=1 as=2.788e-13 ad=2.788e-13 ps=2.32e-06 pd=2.32e-06 ; output inverter over fan-out 3
-XMNORN1 an dn vss vss sg13_lv_nmos w=0.37u l=0.13u ng=1 as=1.258e-13 ad=1.258e-13 ps=1.42e-06 pd=1.42e-06 ; output inverter over fan-out 3
-XMNORN2 an test_en_n vss vss sg13_lv_nmos w=0.37u l=0.13u ng=1 as=1.258e-13 ad=1.258e-13 ps=1.42e-06 pd=1.42e-06 ; output inverter over fan-out 3
+XMNORN1 an dn vss vss sg13_lv_nmos w=0.59u l=0.13u ng=1 as=2.006e-13 ad=2.006e-13 ps=1.86e-06 pd=1.86e-06 ; 1.6 times the unit, also discharges the stacked PMOS
+XMNORN2 an test_en_n vss vss sg13_lv_nmos w=0.59u l=0.13u ng=1 as=2.006e-13 ad=2.006e-13 ps=1.86e-06 pd=1.86e-06 ; 1.6 times the unit, also discharges the stacked PMOS
 XMPNORN1 an dn xn vddd sg13_lv_pmos w=1.65u l=0.13u ng=1 as=5.61e-13 ad=5.61e-13 ps=3.98e-06 pd=3.98e-06 ; stacked pair at twice the width, fan-out 3
 XMPNORN2 xn test_en_n vddd vddd sg13_lv_pmos w=1.65u l=0.13u ng=1 as=5.61e-13 ad=5.61e-13 ps=3.98e-06 pd=3.98e-06 ; stacked pair at twice the width, fan-out 3
 

@@ -27,6 +27,11 @@ FANOUT = 3
 LOGIC_N_UM = 0.5
 L_UM = 0.13
 
+# The NOR's pull-down also discharges its stacked PMOS's drains, and the data inverter also drives that PMOS,
+# so both are widened until the plates' edges line up within 5 ps at tt and ss_hot (the driver alone into 54 fF and 700 ohm).
+NOR_PULL_DOWN_GAIN = 1.6
+INVERTER_N_UNITS = 2.6
+
 
 def node_ff():
     """Input node capacitance to ground, excluding the injection capacitor."""
@@ -56,7 +61,7 @@ def devices(tables):
     # NAND gate on the true side and NOR gate on the inverted side, each with its series pair at twice the width
     nand_n = 2 * out_n / FANOUT
     nand_p = out_p / FANOUT
-    nor_n = out_n / FANOUT
+    nor_n = NOR_PULL_DOWN_GAIN * out_n / FANOUT
     nor_p = 2 * out_p / FANOUT
     logic_p = LOGIC_N_UM * p_ratio
 
@@ -67,8 +72,8 @@ def devices(tables):
         Mos(CELL, "MNANDP2", "nmos", nand_n, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
         Mos(CELL, "MPNANDP1", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
         Mos(CELL, "MPNANDP2", "pmos", nand_p, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
-        Mos(CELL, "MNORN1", "nmos", nor_n, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
-        Mos(CELL, "MNORN2", "nmos", nor_n, L_UM, 1, f"output inverter over fan-out {FANOUT}"),
+        Mos(CELL, "MNORN1", "nmos", nor_n, L_UM, 1, f"{NOR_PULL_DOWN_GAIN:g} times the unit, also discharges the stacked PMOS"),
+        Mos(CELL, "MNORN2", "nmos", nor_n, L_UM, 1, f"{NOR_PULL_DOWN_GAIN:g} times the unit, also discharges the stacked PMOS"),
         Mos(CELL, "MPNORN1", "pmos", nor_p, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
         Mos(CELL, "MPNORN2", "pmos", nor_p, L_UM, 1, f"stacked pair at twice the width, fan-out {FANOUT}"),
     ]
@@ -79,7 +84,8 @@ def devices(tables):
             Passive(CELL, f"C{side_name}", "cap_cmim", side, side, f"{size}"),
         ]
     records += [
-        Mos(CELL, "MINV", "nmos", 2 * LOGIC_N_UM, L_UM, 1, "twice the unit, so the inverted path keeps up with the pass gate on a rising edge"),
+        Mos(CELL, "MINV", "nmos", INVERTER_N_UNITS * LOGIC_N_UM, L_UM, 1,
+            f"{INVERTER_N_UNITS:g} times the unit, so the inverted path keeps up with the pass gate on a rising edge"),
         Mos(CELL, "MPINV", "pmos", logic_p, L_UM, 1, "data inverter, balanced edges"),
         Mos(CELL, "MPASS", "nmos", LOGIC_N_UM, L_UM, 1, "always-on pass gate, matches the inverter's delay"),
         Mos(CELL, "MPPASS", "pmos", logic_p, L_UM, 1, "always-on pass gate, matches the inverter's delay"),
