@@ -99,10 +99,10 @@ acrx_bist is the SystemVerilog module ``acrx_bist`` in rtl/acrx_bist.sv, built f
      - sticky, set by an error after lock or by a lock time-out 64 cycles after test_en
    * - err_count[7:0]
      - out
-     - saturating count of errors after lock
+     - count of errors among the bits checked after lock
    * - checked[7:0]
      - out
-     - saturating count of bits checked after lock
+     - count of bits checked after lock, which stops at 127
 
 Operating conditions
 --------------------
@@ -182,9 +182,9 @@ The figures below come from the clean-clone CI run of revision 926a855, which ru
      - missed (extracted core)
    * - Self-test errors, every corner
      - 0
-     - 4 at ss_hot, 0 elsewhere
-     - ss_hot
-     - missed (extracted core, RTL in d_cosim)
+     - 0 at every corner, hyst started low and high (selftest bench, working tree on top of revision 83ae27f)
+     - all
+     - met (extracted core, RTL in d_cosim)
    * - Phase margin of the linear path
      - at least 60 degrees
      - 169 degrees
@@ -251,11 +251,11 @@ The project's own rows, from the same CI run, and the trimmed rows, which run ou
      - 0.652 and 0.652 UI
      - ss_hot
      - met (extracted core)
-   * - gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps
+   * - Every tail on vbn and vbt 50 ns after power-up, 1 ns and 1 µs ramps
      - within 10% of settled
-     - 2.3%
-     - ss_hot
-     - met (schematic)
+     - 5.69% (startup bench, working tree on top of revision 83ae27f)
+     - ss_cold
+     - met (extracted core)
    * - Quasi-static latch threshold T
      - 10 to 13 mV
      - 3.43 to 4.17 mV
@@ -401,33 +401,62 @@ The tables behind these curves, and the yield over hyst's offset, are on the Mod
 Self-test
 ---------
 
-The self-test is run at wafer sort with the pads floating. acrx_bist drives a PRBS7 pattern on tx_data at the tester's clock, acrx injects each edge onto its input, and the checker predicts each received bit from the seven before it, so it needs no alignment to the sent pattern. The checker samples rx_data on the rising edge after each launch, which leaves the analog round trip about 1 ns at 625 MHz.
+The self-test is run at wafer sort with the pads floating. acrx_bist drives a PRBS7 pattern on tx_data at the tester's clock, acrx injects each edge onto its input, and the checker predicts each received bit from the seven before it, so it needs no alignment to the sent pattern. The checker samples rx_data on the rising edge after each launch, which leaves the analog round trip about 1 ns at 625 MHz. While test_en is low, inj_driver rests at a data 0, with one injection plate low and the other high. The seed's first bit is a 1, so the first injected edge is a full differential one and sets hyst whatever state it powered up in.
+
+After power-up, a start-up path in bias drives vbn to the reference's level and turns itself off 3 to 5 µs later. Every tail is within 10% of its settled current 50 ns after the supplies reach their level, for a ramp of 1 ns or 1 µs at every corner (startup bench). The self-test must not start before that.
 
 To run the test:
 
-1. Apply vdda, vddd, the bias current and vcm as in Operating conditions, with test_en low.
-2. Run clk at 625 MHz and hold rst_n low for at least one clock cycle, then release it. The bench holds reset for three cycles.
-3. Assert test_en. The driver unparks and the generator starts on the next rising edge. The bench asserts test_en two cycles after reset is released.
-4. Keep test_en high for at least 155 cycles (248 ns). The checker needs one cycle to sample, seven to fill its history and 16 correct predictions, so a working receiver asserts locked about 25 cycles after test_en. The remaining cycles check at least 127 bits.
-5. Deassert test_en, which stops the checks and parks the driver, and read locked, err_flag, err_count and checked. They hold their values until the next reset.
+1. Ramp vdda and vddd, and apply the bias current and vcm as in Operating conditions, with test_en and rst_n low.
+2. Wait at least 60 ns after vdda and vddd have reached their level.
+3. Run clk at 625 MHz, hold rst_n low for at least one clock cycle, then release it. The bench starts the clock five cycles before test_en and releases reset two cycles before it.
+4. Assert test_en. The driver unparks and the generator starts on the next rising edge.
+5. Keep test_en high until checked reads 127, or for 199 cycles (318.4 ns) at most. A working receiver asserts locked about 25 cycles after test_en, because the checker needs one cycle to sample, seven to fill its history and 16 correct predictions. It must lock within 64 cycles. The checker then checks exactly 127 bits, one PRBS7 period, and stops counting.
+6. Deassert test_en, which parks the driver, and read locked, err_flag, err_count and checked. They hold their values until the next reset.
 
 .. list-table::
    :header-rows: 1
 
    * - Outputs
      - Result
-   * - locked = 1, err_flag = 0, err_count = 0, checked ≥ 127
+   * - locked = 1, err_flag = 0, err_count = 0, checked = 127
      - pass
    * - locked = 0 (err_flag is then set by the time-out)
      - fail, no lock within 64 cycles of test_en
    * - err_flag = 1 or err_count > 0
-     - fail, errors after lock
+     - fail, errors after lock or a lock after the time-out
    * - checked < 127
      - fail, the run was too short to check a full PRBS7 period
 
 A receiver stuck low would fill the history with zeros, which the recurrence predicts. The checker therefore refuses to lock on an all-zero history and counts a seventh zero in a row as an error, since this PRBS7 never sends more than six. A receiver stuck high or inverting never locks, so the time-out sets err_flag.
 
-The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held on revision 3c910a9, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die. On the final design the selftest bench reads 4 errors at ss_hot with the pads floating, where the injected amplitude is 87 mVp-p (CI run of revision 926a855), so a good die can fail the screen at that corner until this is fixed.
+The selftest bench runs this sequence from power-up with the pads floating, after a 1 ns supply ramp and a 60 ns wait, with hyst held low or high until just before the clock starts. It stops once checked reads 127. Every run reached that 151 cycles after test_en, the same in both start states, and read the figures below (selftest bench, working tree on top of revision 83ae27f, extracted core, acrx_bist in d_cosim through Verilator). vin_pp_mv is the injected amplitude at the pre-amp input and p_mv the weakest injected pulse at the paths' input referred to the receiver input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors, hyst low / high
+     - vin_pp_mv
+     - p_mv
+   * - tt
+     - 0 / 0
+     - 103.7
+     - 25.7
+   * - ss_hot
+     - 0 / 0
+     - 87.9
+     - 25.4
+   * - ss_cold
+     - 0 / 0
+     - 89.6
+     - 22.2
+   * - ff_cold
+     - 0 / 0
+     - 114.5
+     - 25.3
+
+The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held on revision 3c910a9, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
 
 Offset trim
 -----------
@@ -488,9 +517,6 @@ Each item below is not met or still open, and stands in the project's pending li
    * - Item
      - Status
      - Reason
-   * - Self-test errors, every corner
-     - missed at ss_hot (extracted core)
-     - 4 errors at ss_hot, where the injected amplitude is 87 mVp-p, and none at the other corners. The CI run of revision 013beb3, with the earlier bias of track_bias's diode stack, read none at ss_hot. The flip rule keeps only 0.23 mV at ss_hot (Latch margins page). The cause is not yet traced.
    * - PRBS7 on 30 mismatch samples at tt and ss_hot, mid code
      - missed (extracted core)
      - 27 of 30 samples are error-free at tt and 17 of 30 at ss_hot at the trim's mid code. hyst's quasi-static T of 3.4 to 4.2 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there (design notes). Three attempts with longer input and output pairs did not raise the yield. With each die's trim code searched, every one of 30 dies at ss_hot was error-free (Offset trim).

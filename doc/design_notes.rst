@@ -807,3 +807,81 @@ Self-test errors at ss_hot after the diode stack's new bias
 -----------------------------------------------------------
 
 The clean-clone CI run of revision 926a855 read 4 errors in the selftest bench at ss_hot, where the injected amplitude is 87 mVp-p with the pads floating, and none at tt, ss_cold and ff_cold (extracted core). The run of revision 013beb3, whose track_bias still fed its diode stack from M2, read none at ss_hot. The two runs differ little at ss_hot. The latch bench reads T_pulse of 20.14 mV against 20.02 mV, and the startup bench's copy of the gm3 tail carries 293.6 uA against 293.1 uA. The flip rule keeps only 0.23 mV there in the run of 926a855 (Latch margins page), so the self-test's smaller pulse sits at the latch's flip threshold in both revisions, and a small shift tips it. T_pulse at ss_hot was 19.1 mV in revision 9879f21, before the trim DAC's common-mode current and the held copy. The cause has not been traced further, and the row stands in the pending list. The next step is to win back flip margin at ss_hot, for example by returning the trim DAC's common-mode current to the latch nodes.
+
+Self-test verdict set by hyst's start state
+-------------------------------------------
+
+The selftest bench read 4 errors at ss_hot in the clean-clone CI run of revision 926a855, with err_count at 0 and err_flag low. inj_driver parked both outputs low, so the first 1 after test_en raised drvp alone. That single-ended half step is about 13 mV referred to the input at ss_hot and does not set hyst. A die that started low then read the seed's seven ones as zeros and locked eight cycles late, and the bench's fixed window of 155 cycles left only 123 checked bits, which it counts as 4 errors (Design review, D2, which found the same at tt with hyst started low).
+
+Three changes remove the dependence. inj_driver now parks at a data 0, with the inverted side behind a NOR gate, so drvn rests high and the first 1 moves both plates at once. acrx_bist checks exactly 127 bits from lock and then stops counting, so the count no longer depends on when lock came, and a lock after the 64-cycle time-out still sets err_flag. The selftest bench starts from power-up, holds hyst in a chosen state with a 50 µA current on one latch node until 10 ns before the clock starts, confirms that state, and stops once ``checked`` reads 127. The selftest row runs hyst started low, and the row selftest_hyst_high runs the same deck with hyst started high (``hyst_start = 1``). The logic bench adds a die that reads its first eight bits as zeros and a lock within eight cycles of the time-out, both of which must pass with ``checked`` at exactly 127.
+
+The first NOR gate had the NAND's device widths mirrored, and the selftest bench read 0 errors at every corner in both start states, but the injected amplitude fell to 96.7, 80.0, 81.3 and 108.3 mVp-p at tt, ss_hot, ss_cold and ff_cold, against 103.1, 87.0, 88.3 and 113.5 mVp-p in the CI run of revision 926a855 (working tree on top of revision 83ae27f, extracted core). The driver alone into 54 fF and 700 ohm showed drvn rising 16 ps after drvp fell at tt and 29 ps at ss_hot, because the NOR's single pull-down also discharges the drains of its wide stacked PMOS, and the data inverter now drives that PMOS too. The NOR's pull-down is now 1.6 times the unit and the data inverter's NMOS 2.6 times, which brings both edges within 5 ps at tt and ss_hot and the driver's own swing back to that of the old NAND pair (112.8 against 112.3 mVp-p at tt, 90.9 against 90.1 mVp-p at ss_hot).
+
+With the final driver the selftest bench reads 0 errors at tt, ss_hot, ss_cold and ff_cold with hyst started low and with it started high, and every run reaches 127 checked bits 151 cycles after test_en (working tree on top of revision 83ae27f, extracted core). The injected amplitude is 103.7, 87.9, 89.6 and 114.5 mVp-p, and the weakest injected pulse referred to the input (p_mv) 25.7, 25.4, 22.2 and 25.3 mV, within 0.05 mV between the two start states. A run now takes 412 to 550 s of one core (median 465 s), against a median of 514 s in the CI run of revision 926a855 with its fixed 155 cycles, because it stops at the 127th checked bit. The eight runs of the two rows take 63 core-minutes, against 33 for the four runs before. A maximum step of 50 ps instead of 20 ps cut a run at tt by about a fifth, but moved p_mv by 0.65 mV (two runs at tt with the first NOR gate and a 450 ns wait), so the step was kept at 20 ps.
+
+Ideal reference source at a supply of 0 V
+-----------------------------------------
+
+The first start-up run on the whole receiver began with vbn at 2.35 V and took 300 ns to come down to 0.39 V at tt (startup bench, working tree on top of revision 83ae27f, extracted core). The bench's ideal 50 µA source kept pushing into ibias while vdda was still at 0 V, so the node rose until a junction conducted. A real reference has no such headroom. The startup and selftest benches now give the 50 µA through a source that falls off as ibias comes within about 0.1 V of vdda, beside the same 1 MΩ.
+
+Bias line slow at power-up on the whole receiver
+------------------------------------------------
+
+The startup bench used to load vbn with bias, track_bias and one copy of hyst's gm3 tail only, and read 2.3% at ss_hot. It now ramps vdda and vddd in 1 ns and in 1 µs on two whole receivers, and reads one finger of every tail on vbn and vbt, with its drain held at the tail's own drain, 50 ns after each ramp. A tail that settles below half the reference's current density is listed and left out, because its current follows its drain and not the line. That is cml2cmos's mirror-stage tail at ss_hot and ss_cold (tail_margin and tail_current rows).
+
+The table gives the worst tail 50 ns after each ramp and the time after the 1 ns ramp until every tail stays within 10%, before any start-up path (working tree on top of revision 83ae27f, extracted core).
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          tt          ss_hot      ss_cold     ff_cold
+==============================  ==========  ==========  ==========  ==========
+Worst tail, 1 ns ramp           70.4%       73.9%       100.0%      65.5%
+gm3 tail, 1 ns ramp             49.8%       55.5%       100.0%      42.5%
+Worst tail, 1 µs ramp           5.7%        10.9%       16.3%       4.1%
+Within 10%, 1 ns ramp (ns)      194         234         236         174
+==============================  ==========  ==========  ==========  ==========
+
+The reference's 50 µA alone charges every tail gate on vbn, and once near its level the line settles with a time constant of about 70 ns through R1 and the diode (read from vbn's decay at tt in the first trial below). After a slow ramp vbn starts high, because the replica reference sits higher at a low supply, and it comes down with the same time constant. The 64-cycle lock time-out is 102 ns, so a self-test started right after power-up would fail a good die.
+
+Start-up follower on vbn
+------------------------
+
+bias now contains a follower that copies ibias onto vbn after power-up and then turns itself off. A 1.5 pF capacitor from vdda lifts a kick node with the supply. While it is high, R1 is opened, so ibias settles on its own small node to the reference's level, and a PMOS-input stage with its output on vbn drives the line to ibias. Its tail is 12 times a copy of the reference, and its NMOS mirror runs at the reference's current density, so the mirror's diode sits at vbn and the stage's own offset stays within a few millivolts. A timer device with its gate on ibias drains the kick in 3 to 5 µs, which is longer than a 1 µs ramp, so the path also holds vbn through the end of a slow ramp. An inverter chain then opens the stage's output switch first, one inverter later closes R1 and clamps the mirror, and last stops the tail. Once off it draws only leakage and has no loop of its own, and the oppoint bench reads the same tail currents within 0.1 µA and the same drain voltages within 0.1 mV at tt and ss_hot as without it.
+
+The trials below ran the startup bench (working tree on top of revision 83ae27f, extracted core). The figures are the worst tail 50 ns after the 1 ns ramp, except where the vbn error is given.
+
+================================================  ==================================================
+Trial                                             Result
+================================================  ==================================================
+NMOS follower from vdda, gate on the kick,        vbn 24 mV high at tt, up to 90 mV low at ss_cold
+turned off by a detector on ibias                 and 74 mV high at ff_cold, then the 70 ns settling
+Stage on ibias and vbn with a PMOS output         vbn 44 mV high at tt, because the stage's offset
+device, tail on the kick                          pulled ibias up through R1
+Stage with its output on vbn, tail on the kick    vbn 31 mV high at tt with a 1.5 mA tail, and with
+                                                  a longer tail offsets of +4.4, −3.6 and +9.3 mV at
+                                                  tt, ss_cold and ff_cold (26% at ff_cold)
+Tail from a copy of the reference, R1 opened      0.5 to 7.7%, but a 9 mV step on vbn at ff_cold
+                                                  when the path turned off
+Same, input pair twice as wide                    5.6% at ss_cold, but 10.5% later at ss_cold,
+                                                  because the falling tail node coupled through the
+                                                  pair into ibias while the stage still drove vbn
+Same, tail fading slowly with the kick            19% at ss_cold after 50 ns, during the fade
+Same, stronger turn-off devices                   11.6% later at ss_cold
+Output switch opened first (kept)                 5.7% at ss_cold, at most 6.5% later
+================================================  ==================================================
+
+With the kept path the startup bench reads the figures below. The row gm3_line_startup now takes the worst tail of both ramps.
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          tt          ss_hot      ss_cold     ff_cold
+==============================  ==========  ==========  ==========  ==========
+Worst tail, 1 ns ramp           0.24%       1.64%       5.69%       0.93%
+Worst tail, 1 µs ramp           0.25%       1.63%       5.62%       0.93%
+gm3 tail, 1 ns ramp             0.13%       1.04%       3.58%       0.47%
+Worst tail from 50 ns on        1.9%        2.9%        6.5%        1.5%
+Path off, 1 ns ramp (µs)        3.83        4.59        3.11        3.05
+Path peak current (µA)          743         668         618         862
+Path current once off (nA)      0.56        14.4        0.002       0.06
+Tails judged                    24 of 24    23 of 24    23 of 24    24 of 24
+==============================  ==========  ==========  ==========  ==========
+
+The largest error is the stage's offset at ss_cold, where its tail has little headroom at 1.08 V. The self-test therefore waits 60 ns after the supplies are up.
