@@ -819,6 +819,8 @@ The first NOR gate had the NAND's device widths mirrored, and the selftest bench
 
 With the final driver the selftest bench reads 0 errors at tt, ss_hot, ss_cold and ff_cold with hyst started low and with it started high, and every run reaches 127 checked bits 151 cycles after test_en (working tree on top of revision 83ae27f, extracted core). The injected amplitude is 103.7, 87.9, 89.6 and 114.5 mVp-p, and the weakest injected pulse referred to the input (p_mv) 25.7, 25.4, 22.2 and 25.3 mV, within 0.05 mV between the two start states. A run now takes 412 to 550 s of one core (median 465 s), against a median of 514 s in the CI run of revision 926a855 with its fixed 155 cycles, because it stops at the 127th checked bit. The eight runs of the two rows take 63 core-minutes, against 33 for the four runs before. A maximum step of 50 ps instead of 20 ps cut a run at tt by about a fifth, but moved p_mv by 0.65 mV (two runs at tt with the first NOR gate and a 450 ns wait), so the step was kept at 20 ps.
 
+The parked driver now holds the n plate on vddd through its output PMOS instead of on vss. prbs5g at ss_hot reads summer and rx_out eyes of 0.721 and 0.667 UI with the new driver, against 0.672 and 0.652 UI with the old driver, with or without the start-up follower, and 0 errors in each case (working tree on top of revision 83ae27f, extracted core). vddd's ripple now reaches inn through 2.13 fF, which is the likely cause. It has not been traced further, and the other receiver rows were not rerun with the new driver. The coupling bench reads 37.2 ns at tt and 43.1 ns at ss_cold, against 40.3 and 46.0 ns, with the faster bias line.
+
 Ideal reference source at a supply of 0 V
 -----------------------------------------
 
