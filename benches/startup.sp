@@ -39,9 +39,11 @@ Rhigh_slow vddd_slow high_slow 1k
 
 * Receivers under test
 * The settled currents come from the last 50 ns, about 2 us after the start-up path has turned itself off.
-xfast padp_fast padn_fast vcm_fast ibias_fast low_fast low_fast low_fast low_fast low_fast low_fast high_fast
+xfast padp_fast padn_fast vcm_fast ibias_fast low_fast low_fast
++ low_fast low_fast low_fast low_fast low_fast low_fast low_fast low_fast high_fast
 + out_fast vdda_fast vddd_fast 0 acrx
-xslow padp_slow padn_slow vcm_slow ibias_slow low_slow low_slow low_slow low_slow low_slow low_slow high_slow
+xslow padp_slow padn_slow vcm_slow ibias_slow low_slow low_slow
++ low_slow low_slow low_slow low_slow low_slow low_slow low_slow low_slow high_slow
 + out_slow vdda_slow vddd_slow 0 acrx
 Cout_fast out_fast 0 20f
 Cout_slow out_slow 0 20f
