@@ -15,9 +15,15 @@ sys.path.append(str(ROOT / "benches"))
 import model  # noqa: E402
 from measure.patterns import PATTERNS  # noqa: E402
 from model.decisions import log10  # noqa: E402
-from model_blocks import measure_blocks, run_transistor_prbs5g  # noqa: E402
+from model_blocks import BlockRunError, measure_blocks, printed, run_transistor_prbs5g  # noqa: E402
 
 TRANSISTOR_FIGURES = ("eye_ui", "rx_eye_ui", "errors", "weakest_pulse_v")
+
+# Block figures that rows judge as the latch and paths decks print them, so those decks run once a corner
+ROW_FIGURES = {
+    "latch": ("threshold_mv", "t_pulse_mv", "p_mv", "delay_ps", "baseline_mv", "trim_step_mv", "trim_pulse_step_mv"),
+    "paths": ("delay_hyst_ps", "delay_lin_ps", "delay_difference_ps", "latency_ps"),
+}
 PERIOD = PATTERNS["prbs7_5g"].period
 
 
@@ -129,6 +135,16 @@ def main():
               " so sens_mv is missing", flush=True)
     else:
         print(f"sens_mv = {least * 1000:.0f}")
+
+    # Print the block runs' own figures that rows judge
+    for run, names in ROW_FIGURES.items():
+        log = folder / run / "run.log"
+        try:
+            text = log.read_text()
+            for name in names:
+                print(f"{name} = {printed(text, name, log):.6g}")
+        except (OSError, BlockRunError) as error:
+            fail(f"the {run} block run gave no row figures: {error}")
 
 
 if __name__ == "__main__":
