@@ -61,13 +61,29 @@ The slow corners use worst-case passives and the fast one best-case passives. Th
 
 The project needs the tools of an open-source chip workstation on PATH: ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, Verilator, OpenROAD with its flow scripts in FLOW_HOME, Magic and KLayout with the kit's PCells (PYTHON_EXE names a Python that has the klayout module), Python 3 with pytest, gdstk and numpy, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-To receive PRBS7 at 5 Gb/s at the typical corner and print its figures, run:
+To receive PRBS7 at 5 Gb/s at the typical corner on nominal devices and print its figures, run:
 
 ```
 make prbs5g
 ```
 
-To draw hyst, lin and summer and write their GDS to build/gds, run `make layout`, and `make layout-views` for the PNG views in doc/. To run the crossings, the self-test with the pads held, the trimmed yield, the receiver on Magic's per-finger netlists, or the latch margins from the last sign-off run, run `make crossings`, `make selftest-assembled`, `make trim-yield`, `make per-finger` or `make margins`. To run the model bench at the supply and temperature points and record the model's sweeps over supply, temperature, rate and offset in doc/, run `make sweeps`. `make curves` then draws the datasheet's curves from those runs, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
+It builds what the benches need and then runs one prbs5g run, and it exits 0 when the receiver gets every bit right. The other targets below run records that are too long for CI or lie outside its corners, and the runs outside CI page in doc/ gives their results. The times were read on this project's 8-core machine, some while other runs shared it.
+
+| Target | What it runs | Time on 8 cores |
+|---|---|---|
+| `make prbs5g` | the build, then prbs5g at tt on nominal devices | about 1 min of build and 1 min 44 s of simulation |
+| `make yield` | prbs5g on 30 mismatch samples at tt and at ss_hot at the trim's mid code (row yield_5g) | not timed on this revision, 60 runs of about 2 min of one core each |
+| `make trim-yield` | each of 30 mismatch samples at ss_hot searches its trim code, then receives PRBS7 (rows trimmed_yield_5g and trimmed_offset) | 38 min at four runs at once |
+| `make latch-offset` | hyst's own offset on 30 mismatch samples at tt (row hyst_offset_sigma) | 6 min |
+| `make noise-check` | the receiver at ss_hot with seeded noise at three scales against the model's decision error ratio | about 15 min |
+| `make crossings` | block benches, prbs5g and the run-length bench at the three crossings | not timed on this revision |
+| `make selftest-assembled` | the self-test with the pads held by an idle transmitter, at tt and ss_hot | about 8 min, two runs of about 7 to 8 min of one core |
+| `make per-finger` | prbs5g on Magic's netlists of one device a finger, at tt and ss_hot | not timed on this revision, about six times a merged prbs5g run |
+| `make sweeps` | the model bench at six supply and temperature points, then the model sweeps page | not timed on this revision, about 13 min of one core a point |
+| `make margins` | the latch margins page from the last whole sign-off run | seconds |
+| `make layout`, `make layout-views` | the GDS of hyst, lin and summer, and their PNG views in doc/ | under a minute |
+
+`make curves` draws the datasheet's curves from the runs of `make sweeps`, and needs matplotlib (`python3 -m pip install --user matplotlib`), which nothing else uses.
 
 To build everything from source and run every test and the whole sign-off, as CI does, run:
 
