@@ -72,3 +72,47 @@ The first runs of the check failed or misled, and each was mended before the run
 - The first density raised by sinc⁴ ran up to 50 GHz, where sinc⁴ falls to zero, and gave 19 mV rms instead of 5 mV at scale 4. The density now ends at 25 GHz.
 - The pulses of the run were first read with the project's pulse measurement, which takes an edge's direction from the first sample at or after its midpoint. The sent PWL has a sample exactly there, so every falling edge read a peak near zero. The check now reads the direction 20 ps after the midpoint.
 - The record of the runs above (noise_check.json) holds the model's bound for flips within runs under the key of the counted flips, because both results used one key. The counts in the table come from the printed log, and the keys are now apart.
+
+Results on the fine trim and the half-width summer pair
+-------------------------------------------------------
+
+The check was run again with ``make noise-check`` on revision ea26fd1, where the summer's hyst pair is half its width and T_pulse at ss_hot is 18.37 mV (latch bench, extracted core). The model bench's ss_hot run of the same revision is the reference. Each noisy run took 386 to 397 s of one core, and the whole target 18 minutes while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scale
+     - Noise at the paths' input (mV rms)
+     - Missed flips at hyst
+     - Errors at rx_out
+     - Model, own pulses
+     - Model, the run's pulses
+     - Flips within runs
+     - Model bound for flips within runs
+   * - 3
+     - 3.85
+     - 0
+     - 0
+     - 0.05
+     - 0.07
+     - 0
+     - 0.001
+   * - 4
+     - 5.14
+     - 1
+     - 2
+     - 0.89
+     - 1.08
+     - 0
+     - 0.068
+   * - 5
+     - 6.42
+     - 7
+     - 4
+     - 3.64
+     - 4.17
+     - 0
+     - 0.49
+
+With the lower T_pulse the counts fall by as much as the model says at scales 3 and 4. At scale 5 the run counts 7 missed flips against 4.17 expected on its own pulses, which a Poisson count of that mean reaches about once in eight runs, so on this revision the model is not shown to be conservative at that scale. The pulse-equivalent noise that would match all three counts lies within about 10% of the model's, and a 10% larger noise moves the model's ratio at scale 1 at ss_hot from 10^-22.4 to about 10^-18.5, still far below 1e-12. No run flipped hyst within a run.
+
