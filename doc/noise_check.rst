@@ -114,5 +114,5 @@ The check was run again with ``make noise-check`` on revision ea26fd1, where the
      - 0
      - 0.49
 
-With the lower T_pulse the counts fall by as much as the model says at scales 3 and 4. At scale 5 the run counts 7 missed flips against 4.17 expected on its own pulses, which a Poisson count of that mean reaches about once in eight runs, so on this revision the model is not shown to be conservative at that scale. The pulse-equivalent noise that would match all three counts lies within about 10% of the model's, and a 10% larger noise moves the model's ratio at scale 1 at ss_hot from 10^-22.4 to about 10^-18.5, still far below 1e-12. No run flipped hyst within a run.
+With the lower T_pulse the counts fall by as much as the model says at scales 3 and 4. At scale 5 the run counts 7 missed flips against 4.17 expected on its own pulses, which a Poisson count of that mean reaches about once in eight runs, so on this revision the model is not shown to be conservative at that scale. Three runs do not settle whether the model's pulse noise is low or the count at scale 5 is high by chance. As a bound on what it could mean, a pulse-equivalent noise 10% larger than the model's would move its ratio at scale 1 at ss_hot from 10^-22.4 to about 10^-18, still far below 1e-12. No run flipped hyst within a run.
 
