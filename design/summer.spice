@@ -2,8 +2,8 @@
 .subckt summer hp hn lp ln outp outn vbn vdda vss
 
 * Latch path pair
-XM1 outn hp tail_hyst vss sg13_lv_nmos w=19.5u l=0.13u ng=10 as=4.29e-12 ad=3.705e-12 ps=2.78e-05 pd=2.33e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
-XM2 outp hn tail_hyst vss sg13_lv_nmos w=19.5u l=0.13u ng=10 as=4.29e-12 ad=3.705e-12 ps=2.78e-05 pd=2.33e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
+XM1 outn hp tail_hyst vss sg13_lv_nmos w=19.44u l=0.13u ng=12 as=4.18e-12 ad=3.694e-12 ps=2.784e-05 pd=2.4e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
+XM2 outp hn tail_hyst vss sg13_lv_nmos w=19.44u l=0.13u ng=12 as=4.18e-12 ad=3.694e-12 ps=2.784e-05 pd=2.4e-05 ; hyst pair, gm/ID 8, switched fully by the latch swing
 
 * Linear path pair
 XM3 outn lp tail_lin vss sg13_lv_nmos w=21.96u l=0.13u ng=12 as=4.721e-12 ad=4.172e-12 ps=3.078e-05 pd=2.652e-05 ; lin pair, gm/ID 10, weight 0.60 of the hyst pair

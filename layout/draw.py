@@ -1,6 +1,9 @@
 """Layout of hyst, lin and summer"""
+import itertools
+import json
 import os
 import subprocess
+from types import SimpleNamespace
 import sys
 from pathlib import Path
 
@@ -12,10 +15,10 @@ from design.size import all_devices  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
-# and may be spread over several rows, groups in a tuple share a row, and resistors and
-# capacitors are placed in the order given. A differential pair in a row of its own is split
-# into halves, the first device on the left and its mirror image on the right, so every net of
-# the left half is the mirror of its partner on the right.
+# and may be spread over several rows, and groups in a tuple share a row. A differential pair in
+# a row of its own is interleaved in two-finger units about the row's axis, and each resistor
+# is split into parallel segments that are interleaved the same way. Capacitors are placed in
+# the order given.
 LATCH_STAGE = [
     (["R6", "R2", "R1", "R5"], 1),
     (["R4", "R3"], 1),
@@ -47,6 +50,7 @@ LAYERS = {
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 PORT_TEXT = (30, 25)
+RESISTOR_BODY = (128, 0)
 LOCAL_TEXT = (10, 25)
 MODELS = ("sg13_lv_nmos", "rppd", "cap_cmim")
 SUPPLIES = ("vdda", "vss")
@@ -76,6 +80,7 @@ CAP_MARGIN = 1.0
 SOURCE_LENGTH = 0.5
 SOURCE_CONTACTS = 2
 PAIR_TAIL_CONTACTS = 2
+LOAD_SEGMENTS = 2
 
 # Wiring pitches, in um
 TRACK = 0.24
@@ -96,6 +101,12 @@ TERMINAL_STRIP = 0.5
 TAP_HEIGHT = 0.6
 PSD_AROUND_TAP = 0.1
 TAP_SPAN = 15.0
+
+# Track crossings at a row's axis, in um
+CROSS_GAP = 1.0
+CROSS_END = 0.145
+CROSS_WIRE = 0.3
+PAD_SPACE = 0.3
 
 
 def snap(value):
@@ -142,45 +153,101 @@ def read_netlist(cell):
 class Row:
     """One row of devices in its own coordinates, with the M2 tracks it needs."""
 
-    def __init__(self, name):
+    def __init__(self, name, axis):
         self.cell = gdstk.Cell(name)
+        self.axis = axis
         self.tracks = []
-        self.reach = {}
-        self.first = {}
+        self.heights = {1: {}, -1: {}}
+        self.strips = {}
+        self.crossings = []
         self.obstacles = []
+        self.pads = []
+        self.devices = []
         self.mos = False
 
     def add_tracks(self, nets, first_y, direction, nearest=()):
-        # Put the shared diffusion nearest, so its many strips stay short. Both halves of a
-        # differential net share one track height, each over its own half of the cell.
+        # Put the shared diffusion nearest, so its many strips stay short. The halves of a
+        # differential net take two heights that swap at the axis, so each half of the row is
+        # the mirror image of the other with the partners exchanged.
         first = [net for net in nets if net in nearest]
-        halves = [net for net in nets if partner(net) != net and partner(net) in nets and net not in first]
-        positive = [net for net in halves if net.endswith("p")]
-        others = [net for net in nets if net not in halves and net not in first]
-        positions = {}
+        positive = [net for net in nets if net.endswith("p") and partner(net) in nets and net not in first]
+        others = [net for net in nets if net not in first and net not in positive and partner(net) not in positive]
         y = first_y
+
+        def advance(width):
+            nonlocal y
+            y += direction * width / 2
+            height = snap(y)
+            y += direction * (width / 2 + TRACK_SPACE)
+            return height
+
         for net in first + positive + others:
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
-            y += direction * width / 2
-            for name in ([net, partner(net)] if net in positive else [net]):
-                positions[name] = snap(y)
-                self.tracks.append((name, snap(y), width))
-            y += direction * (width / 2 + TRACK_SPACE)
-        return positions
+            if net in positive:
+                near, far = advance(width), advance(width)
+                heights = self.heights[direction]
+                heights[net], heights[partner(net)] = (near, far), (far, near)
+                self.tracks += [(net, near, width, -1, direction), (net, far, width, 1, direction),
+                                (partner(net), far, width, -1, direction), (partner(net), near, width, 1, direction)]
+                self.crossings.append((net, partner(net), near, far, direction))
+            else:
+                height = advance(width)
+                self.heights[direction][net] = (height, height)
+                self.tracks.append((net, height, width, None, direction))
 
-    def strip(self, net, x, y_from, y_to, width=METAL1_STRIP):
-        """Metal1 from a terminal to its track, with a Via1 at the track."""
+    def height(self, net, x, direction):
+        return self.heights[direction][net][0 if x < self.axis else 1]
+
+    def strip(self, net, x, y_from, direction, width=METAL1_STRIP):
+        """Metal1 from a terminal to its track above (direction 1) or below (-1), with a Via1 at the track."""
+        y_to = self.height(net, x, direction)
         reach = VIA / 2 + METAL1_END
         end = y_to + reach if y_to > y_from else y_to - reach
         box(self.cell, "metal1", x - width / 2, y_from, x + width / 2, end)
         box(self.cell, "metal1", x - VIA_PAD / 2, y_to - reach, x + VIA_PAD / 2, y_to + reach)
         square(self.cell, "via1", x, y_to, VIA)
-        self.reach[net] = max(self.reach.get(net, x), x)
-        self.first[net] = min(self.first.get(net, x), x)
+        self.strips.setdefault((net, direction), []).append(x)
+
+    def segments(self):
+        """Each track as (net, y, width, start, end, side), crossing pairs over equal spans."""
+        pairs = {}
+        for near_net, far_net, _, _, direction in self.crossings:
+            xs = self.strips.get((near_net, direction), []) + self.strips.get((far_net, direction), [])
+            left = [x for x in xs if x < self.axis]
+            right = [x for x in xs if x > self.axis]
+            if not left or not right:
+                raise SystemExit(f"layout: {self.cell.name} has {near_net} and {far_net} on one side of the axis only")
+            spans = {-1: (min(left) - TRACK_END, max(max(left) + TRACK_END, self.axis - CROSS_GAP + CROSS_END)),
+                     1: (min(min(right) - TRACK_END, self.axis + CROSS_GAP - CROSS_END), max(right) + TRACK_END)}
+            pairs[near_net, direction] = pairs[far_net, direction] = spans
+        result = []
+        for net, y, width, side, direction in self.tracks:
+            if side is None:
+                xs = self.strips[net, direction]
+                result.append((net, y, width, min(xs) - TRACK_END, max(xs) + TRACK_END, None))
+            else:
+                result.append((net, y, width, *pairs[net, direction][side], side))
+        return result
+
+    def cross(self):
+        """Join the swapped halves of each crossing pair at the axis, one net on Metal4, its partner on Metal5."""
+        axis = self.axis
+        for _, _, near, far, _ in self.crossings:
+            for top, start, end in [("metal4", near, far), ("metal5", far, near)]:
+                path = [(axis - CROSS_GAP, start), (axis, start), (axis, end), (axis + CROSS_GAP, end)]
+                for (x0, y0), (x1, y1) in zip(path, path[1:]):
+                    box(self.cell, top, min(x0, x1) - CROSS_WIRE / 2, min(y0, y1) - CROSS_WIRE / 2,
+                        max(x0, x1) + CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2)
+                for x, y in [path[0], path[-1]]:
+                    layers = [("via2", "metal3"), ("via3", "metal4")] + ([("via4", "metal5")] if top == "metal5" else [])
+                    for via, metal in layers:
+                        square(self.cell, via, x, y, VIA)
+                        square(self.cell, metal, x, y, STACK_PAD)
+                    self.pads.append((x, y - STACK_PAD / 2, y + STACK_PAD / 2))
 
     def extent(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        for _, y, width in self.tracks:
+        for _, y, width, _, _ in self.tracks:
             y0, y1 = min(y0, y - width / 2), max(y1, y + width / 2)
         return y0, y1
 
@@ -200,6 +267,24 @@ def centroid_order(counts):
         placed[name] += 1
     middle = [name for name, count in counts.items() if count % 2]
     return half + middle + half[::-1]
+
+
+def pair_order(first, second, units):
+    """Unit order of a pair about one centroid. Where a solution exists, the second device's
+    units are the mirror images of the first's, so the row is its own mirror with the partners
+    exchanged, otherwise the order is a palindrome."""
+    if units % 2:
+        raise SystemExit(f"layout: {first} and {second} have {units} two-finger units each; "
+                         "a pair about one centroid takes an even count")
+    offsets = range(1, 2 * units, 2)
+    if 4 <= units <= 16:
+        for signs in itertools.product((1, -1), repeat=units):
+            if sum(sign * offset for sign, offset in zip(signs, offsets)) == 0:
+                slots = {}
+                for sign, offset in zip(signs, offsets):
+                    slots[-sign * offset], slots[sign * offset] = first, second
+                return [slots[key] for key in sorted(slots)]
+    return centroid_order({first: units, second: units})
 
 
 def split_counts(counts, rows):
@@ -226,12 +311,10 @@ def shared_net(names, terminals, cell):
     return sorted(common)[0]
 
 
-def mos_row(row_name, segments, devices, terminals, split=False):
+def mos_row(row_name, segments, devices, terminals, paired=False):
     """Groups of two-finger units side by side, each with its outer net on the shared diffusions
-    and a dummy at both ends. A split row takes its shared diffusion and dummies down to the
+    and a dummy at both ends. A paired row takes its shared diffusion and dummies down to the
     gate side, so only the drains rise to the tracks above and the drain strips stay short."""
-    row = Row(row_name)
-    row.mos = True
     lengths = {devices[name].l_um for order, _ in segments for name in order}
     if len(lengths) != 1:
         raise SystemExit(f"layout: row {row_name} mixes gate lengths {sorted(lengths)}")
@@ -264,17 +347,23 @@ def mos_row(row_name, segments, devices, terminals, split=False):
                 group.insert(0 if side[1] == "left" else len(group), dummy)
         islands += group
 
+    # Find the axis from the drawn width of every island
+    span = sum(2 * END_DIFFUSION + (len(island["diffusions"]) - 2) * SHARED_DIFFUSION
+               + len(island["gates"]) * length for island in islands) + ISLAND_GAP * (len(islands) - 1)
+    row = Row(row_name, snap(span / 2))
+    row.mos = True
+
     # Place the tracks above and below
     top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
     bulk = terminals[segments[0][0][0]][1][3]
-    down = {outer for _, outer in segments} | {bulk} if split else set()
+    down = {outer for _, outer in segments} | {bulk} if paired else set()
     north = unique(net for island in islands for net in island["diffusions"] if net not in down)
     south = unique([net for island in islands for net, _ in island["gates"]]
                    + [net for island in islands for net in island["diffusions"] if net in down])
     strap_bottom = -STRAP_GAP - STRAP_HEIGHT
     contact_y = strap_bottom + STRAP_HEIGHT / 2
-    north_y = row.add_tracks(north, top, 1, [outer for _, outer in segments])
-    south_y = row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
+    row.add_tracks(north, top, 1, [outer for _, outer in segments])
+    row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
 
     x = 0.0
     for island in islands:
@@ -294,7 +383,7 @@ def mos_row(row_name, segments, devices, terminals, split=False):
 
         # Draw diffusions and fingers
         fingers, tied = [], []
-        dummy = split and set(diffusions) | {net for net, _ in gates} == {bulk}
+        dummy = paired and set(diffusions) | {net for net, _ in gates} == {bulk}
         for index, net in enumerate(diffusions):
             start = x
             x += END_DIFFUSION if index in (0, len(diffusions) - 1) else SHARED_DIFFUSION
@@ -308,9 +397,9 @@ def mos_row(row_name, segments, devices, terminals, split=False):
             if dummy:
                 tied.append(center)
             elif net in down:
-                row.strip(net, center, first + steps[-1] * CONT_PITCH + CONT + METAL1_END, south_y[net])
+                row.strip(net, center, first + steps[-1] * CONT_PITCH + CONT + METAL1_END, -1)
             else:
-                row.strip(net, center, first - METAL1_END, north_y[net])
+                row.strip(net, center, first - METAL1_END, 1)
             if index < len(gates):
                 fingers.append(x)
                 box(row.cell, "poly", x, strap_bottom, x + length, width + POLY_EXTENSION)
@@ -321,12 +410,14 @@ def mos_row(row_name, segments, devices, terminals, split=False):
         units = {}
         for (net, unit), finger in zip(gates, fingers):
             units.setdefault(unit, (net, []))[1].append(finger)
+            name = segments[unit[0]][0][unit[1]] if isinstance(unit[1], int) else "dummy"
+            row.devices.append((name, "mos", (finger, 0.0, finger + length, width)))
         for net, unit_fingers in units.values():
             center = (unit_fingers[0] + unit_fingers[-1] + length) / 2
             half = max((unit_fingers[-1] + length - unit_fingers[0]) / 2, CONT / 2 + POLY_AROUND_CONT)
             box(row.cell, "poly", center - half, strap_bottom, center + half, -STRAP_GAP)
             square(row.cell, "cont", center, contact_y, CONT)
-            row.strip(net, center, contact_y + CONT / 2 + METAL1_END, south_y[net])
+            row.strip(net, center, contact_y + CONT / 2 + METAL1_END, -1)
 
         # Join a dummy's diffusions to its gate contact in Metal1, because vias side by side
         # on the bulk track would break the Via1 spacing
@@ -338,6 +429,7 @@ def mos_row(row_name, segments, devices, terminals, split=False):
             box(row.cell, "metal1", min(tied) - METAL1_STRIP / 2, contact_y - reach,
                 max(tied) + METAL1_STRIP / 2, contact_y + reach)
         x += ISLAND_GAP
+    row.cross()
     return row
 
 
@@ -357,18 +449,27 @@ def pcell(model, device):
     return library.top_level()[0]
 
 
-def passive_row(row_name, order, devices, terminals):
-    """Resistors or capacitors side by side, each terminal strapped to its track."""
-    row = Row(row_name)
+def passive_row(row_name, names, devices, terminals):
+    """Resistor segments interleaved about the axis, and capacitors, each terminal strapped to its track."""
+    counts = {name: LOAD_SEGMENTS if terminals[name][0] == "rppd" else 1 for name in names}
+    parts = {}
+    for name, count in counts.items():
+        device = devices[name]
+        width = snap(device.w_um / count)
+        if abs(width * count - device.w_um) > 1e-6:
+            raise SystemExit(f"layout: {name} of {device.w_um:g} um does not split into {count} segments on the grid")
+        parts[name] = SimpleNamespace(w_um=width, l_um=device.l_um, bends=getattr(device, "bends", 0))
+
     shapes = []
     x = 0.0
-    for name in order:
+    for name in centroid_order(counts):
         model, nets = terminals[name]
-        source = pcell(model, devices[name])
+        source = pcell(model, parts[name])
         (x0, y0), (x1, y1) = source.bounding_box()
         dx = x - x0
         shapes.append((name, model, nets, source, dx))
         x += x1 - x0 + PASSIVE_GAP
+    row = Row(row_name, snap((x - PASSIVE_GAP) / 2))
 
     # Leave room for the Metal5 pads of capacitor terminals beside the bottom plates
     margin = CAP_MARGIN if any(model == "cap_cmim" for _, model, _, _, _ in shapes) else TRACK_MARGIN
@@ -376,28 +477,31 @@ def passive_row(row_name, order, devices, terminals):
     bottom = min(source.bounding_box()[0][1] for _, _, _, source, _ in shapes) - margin
     north = unique(nets[0] for _, _, nets, _, _ in shapes)
     south = unique(nets[1] for _, _, nets, _, _ in shapes)
-    north_y = row.add_tracks(north, top, 1)
-    south_y = row.add_tracks(south, bottom, -1)
+    row.add_tracks(north, top, 1)
+    row.add_tracks(south, bottom, -1)
 
     for name, model, nets, source, dx in shapes:
         for polygon in source.polygons:
             row.cell.add(polygon.copy().translate(dx, 0))
+            if (polygon.layer, polygon.datatype) == RESISTOR_BODY:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                row.devices.append((name, "rppd", (x0 + dx, y0, x1 + dx, y1)))
         if model == "cap_cmim":
-            capacitor_terminals(row, source, dx, nets, north_y, south_y)
+            capacitor_terminals(row, source, dx, nets)
             continue
 
         # Resistor terminals are the lowest and highest Metal1 bars
         bars = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS["metal1"]]
         high = max(bars, key=lambda bar: bar[1][1])
         low = min(bars, key=lambda bar: bar[0][1])
-        for bar, net, target in [(high, nets[0], north_y), (low, nets[1], south_y)]:
+        for bar, net, start, direction in [(high, nets[0], high[0][1], 1), (low, nets[1], low[1][1], -1)]:
             center = dx + (bar[0][0] + bar[1][0]) / 2
-            start = bar[0][1] if target is north_y else bar[1][1]
-            row.strip(net, snap(center), start, target[net], TERMINAL_STRIP)
+            row.strip(net, snap(center), start, direction, TERMINAL_STRIP)
+    row.cross()
     return row
 
 
-def capacitor_terminals(row, source, dx, nets, north_y, south_y):
+def capacitor_terminals(row, source, dx, nets):
     """Top plate up through TopMetal1 and bottom plate down through Metal5, each by a via stack."""
     def plate(layer):
         boxes = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
@@ -409,26 +513,25 @@ def capacitor_terminals(row, source, dx, nets, north_y, south_y):
     x = snap((top_x0 + top_x1) / 2)
 
     # Run TopMetal1 as wide as the plate, so it leaves the plate with no inner corner
-    y = north_y[nets[0]]
+    y = row.height(nets[0], x, 1)
     box(row.cell, "topmetal1", top_x0, top_y1 - 0.1, top_x1, y + TOP_VIA / 2 + TOP_VIA_IN_TOP_METAL)
     square(row.cell, "topvia1", x, y, TOP_VIA)
     square(row.cell, "metal5", x, y, TOP_VIA_PAD)
-    stack(row, nets[0], x, y)
+    stack(row, nets[0], x, y, 1)
 
-    y = south_y[nets[1]]
+    y = row.height(nets[1], x, -1)
     box(row.cell, "metal5", x - TOP_VIA_PAD / 2, y - TOP_VIA_PAD / 2, x + TOP_VIA_PAD / 2, bottom_y0 + 0.1)
-    stack(row, nets[1], x, y)
+    stack(row, nets[1], x, y, -1)
 
 
-def stack(row, net, x, y):
+def stack(row, net, x, y, direction):
     """Vias from Metal5 down to the Metal2 track, whose Metal3 pad keeps trunks away."""
     for via, metal in [("via4", "metal4"), ("via3", "metal3"), ("via2", None)]:
         square(row.cell, via, x, y, VIA)
         if metal:
             square(row.cell, metal, x, y, STACK_PAD)
     row.obstacles.append((x, STACK_PAD, y - STACK_PAD / 2, y + STACK_PAD / 2))
-    row.reach[net] = max(row.reach.get(net, x), x)
-    row.first[net] = min(row.first.get(net, x), x)
+    row.strips.setdefault((net, direction), []).append(x)
 
 
 def partner(net):
@@ -484,54 +587,60 @@ def draw(cell_name, sizes):
                     raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
                                      "interleaved units take an even count")
             parts = [list(part) for part in names] if isinstance(names[0], tuple) else [names]
-            shares, split = [], False
+            shares, paired = [], False
             for part in parts:
                 outer = shared_net(part, terminals, cell_name)
                 counts = {name: devices[name].fingers // 2 for name in part}
                 if count == 1 and len(parts) == 1 and mirrored(part, terminals):
-                    left, right = part
-                    shares.append([([left] * counts[left] + [right] * counts[right], outer)])
-                    split = True
+                    first, second = part
+                    if counts[first] != counts[second]:
+                        raise SystemExit(f"layout: {cell_name} pair {part} differs in finger count")
+                    shares.append([(pair_order(first, second, counts[first]), outer)])
+                    paired = True
                     continue
                 shares.append([(centroid_order(share), outer) for share in split_counts(counts, count)])
             for index, segments in enumerate(zip(*shares)):
-                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, split))
+                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, paired))
         elif kinds == {False}:
             rows.append(passive_row(f"row{group}", names, devices, terminals))
         else:
             raise SystemExit(f"layout: {cell_name} group {names} mixes MOS and passive devices")
 
-    # Keep a net that has one track in the whole cell local to its row, with no trunk
-    counts = {}
+    # Keep a net whose tracks lie in one row only local to that row, with no trunk
+    rows_of = {}
     for row in rows:
-        for net, _, _ in row.tracks:
-            counts[net] = counts.get(net, 0) + 1
-    local = {net for net, count in counts.items() if count == 1 and net not in SUPPLIES}
+        for net, _, _, _, _ in row.tracks:
+            rows_of.setdefault(net, set()).add(row.cell.name)
+    local = {net for net, names in rows_of.items() if len(names) == 1 and net not in SUPPLIES}
 
-    # Centre every row on the widest one
-    spans = {}
+    # Centre every row on one axis
+    half = 0.0
     for row in rows:
         (x0, _), (x1, _) = row.cell.bounding_box()
-        spans[row] = (x0, x1)
-    width = max(x1 - x0 for x0, x1 in spans.values())
+        half = max(half, row.axis - x0, x1 - row.axis)
+    axis = snap(half)
+    width = 2 * axis
 
     # Stack the rows downwards
     top = gdstk.Cell(cell_name)
-    tracks, obstacles = [], []
+    tracks, obstacles, pads, record = [], [], [], []
     cursor = 0.0
     untapped = None
     for row in rows:
         low, high = row.extent()
-        x0, x1 = spans[row]
-        dx = snap((width - (x1 - x0)) / 2 - x0)
+        dx = snap(axis - row.axis)
         dy = snap(cursor - high)
         for polygon in row.cell.polygons:
             top.add(polygon.copy().translate(dx, dy))
         obstacles += [(x + dx, size, low_y + dy, high_y + dy) for x, size, low_y, high_y in row.obstacles]
+        pads += [(x + dx, low_y + dy, high_y + dy) for x, low_y, high_y in row.pads]
+        record += [{"device": name, "kind": kind, "row": row.cell.name,
+                    "box": [snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)]}
+                   for name, kind, (x0, y0, x1, y1) in row.devices]
 
         # Run each track from the first strip of its net to the last
-        for net, y, track in row.tracks:
-            tracks.append((net, y + dy, track, dx + row.first[net] - TRACK_END, dx + row.reach[net] + TRACK_END))
+        for net, y, track, start, end, side in row.segments():
+            tracks.append((net, y + dy, track, start + dx, end + dx, side))
         cursor = dy + low - ROW_GAP
 
         # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
@@ -539,7 +648,7 @@ def draw(cell_name, sizes):
             untapped = dy + high
         last = row is rows[-1] or not rows[rows.index(row) + 1].mos
         if untapped is not None and (last or untapped - cursor > TAP_SPAN):
-            tracks.append(tap(top, cursor, 0.0, width))
+            tracks.append(tap(top, cursor, 0.0, width) + (None,))
             cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
             untapped = None
 
@@ -547,11 +656,10 @@ def draw(cell_name, sizes):
     # halves of a differential net take mirror-image places, and any other net takes the axis or
     # a mirror-image pair of trunks, so both halves cross the same wires.
     reach = {}
-    for net, y, track, start, end in tracks:
+    for net, y, track, start, end, _ in tracks:
         if net not in local:
             low, high, inner, outer = reach.get(net, (y, y, start, end))
             reach[net] = (min(low, y), max(high, y), max(inner, start), min(outer, end))
-    axis = snap(width / 2)
     differential = {net for net in reach if partner(net) != net and partner(net) in reach}
     order = sorted(reach, key=lambda net: (net in SUPPLIES, net not in differential))
     trunk_x, placed = {}, list(obstacles)
@@ -559,7 +667,9 @@ def draw(cell_name, sizes):
     def clear(x, trunk, low, high, space):
         return all(high + TRUNK_END + TRUNK_SPACE <= other_low or other_high + TRUNK_SPACE <= low - TRUNK_END
                    or abs(x - other_x) >= (trunk + other_trunk) / 2 + space
-                   for other_x, other_trunk, other_low, other_high in placed)
+                   for other_x, other_trunk, other_low, other_high in placed) and \
+            all(high + TRUNK_END + PAD_SPACE <= pad_low or pad_high + PAD_SPACE <= low - TRUNK_END
+                or abs(x - pad_x) >= (trunk + STACK_PAD) / 2 + PAD_SPACE for pad_x, pad_low, pad_high in pads)
 
     for net in order:
         if net in trunk_x:
@@ -591,23 +701,26 @@ def draw(cell_name, sizes):
 
     # Run every track to its net's trunk
     spans, drawn = {}, {}
-    for net, y, track, start, end in tracks:
+    for net, y, track, start, end, side in tracks:
         if net in local:
             if end - start < TRACK_MIN:
                 start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
             box(top, "metal2", start, y - track / 2, end, y + track / 2)
             drawn.setdefault(y, []).append((start, end, net))
-            if net in ports:
+            if net in ports and net not in spans:
                 top.add(gdstk.Label(net, (snap((start + end) / 2), y), layer=LOCAL_TEXT[0], texttype=LOCAL_TEXT[1]))
             spans[net] = (y, y)
             continue
-        for x, trunk in trunk_x[net]:
+
+        # A crossing half reaches only a trunk on its own side, and its partner half the other
+        joined = [(x, trunk) for x, trunk in trunk_x[net] if side is None or (x - axis) * side > 0]
+        for x, trunk in joined:
             start, end = min(start, x - trunk / 2), max(end, x + trunk / 2)
         if end - start < TRACK_MIN:
             start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
         box(top, "metal2", start, y - track / 2, end, y + track / 2)
         drawn.setdefault(y, []).append((start, end, net))
-        for x, _ in trunk_x[net]:
+        for x, _ in joined:
             square(top, "via2", x, y, VIA)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
@@ -635,6 +748,10 @@ def draw(cell_name, sizes):
     output = ROOT / "build" / "gds" / f"{cell_name}.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
+
+    # Record every drawn gate and resistor body for the centroid test
+    places = output.with_suffix(".places.json")
+    places.write_text(json.dumps({"cell": cell_name, "devices": record}, indent=1) + "\n")
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: {cell_name} {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(rows)} rows -> {output.relative_to(ROOT)}")
 
