@@ -80,7 +80,6 @@ CAP_MARGIN = 1.0
 SOURCE_LENGTH = 0.5
 SOURCE_CONTACTS = 2
 PAIR_TAIL_CONTACTS = 2
-LOAD_SEGMENTS = 2
 
 # Wiring pitches, in um
 TRACK = 0.24
@@ -102,8 +101,11 @@ TAP_HEIGHT = 0.6
 PSD_AROUND_TAP = 0.1
 TAP_SPAN = 15.0
 
-# Track crossings at a row's axis, in um
+# Crossings between the two rows of a pair, in um: stacks at CROSS_GAP from the axis and the
+# vertical runs at CROSS_RUN, both growing by CROSS_STEP for each further crossing of the pair
 CROSS_GAP = 1.0
+CROSS_RUN = 0.4
+CROSS_STEP = 1.2
 CROSS_END = 0.145
 CROSS_WIRE = 0.3
 PAD_SPACE = 0.3
@@ -159,48 +161,31 @@ class Row:
         self.tracks = []
         self.heights = {1: {}, -1: {}}
         self.strips = {}
-        self.crossings = []
         self.obstacles = []
-        self.pads = []
         self.devices = []
         self.mos = False
+        self.flipped = False
 
     def add_tracks(self, nets, first_y, direction, nearest=()):
-        # Put the shared diffusion nearest, so its many strips stay short. The halves of a
-        # differential net take two heights that swap at the axis, so each half of the row is
-        # the mirror image of the other with the partners exchanged.
+        # Put the shared diffusion nearest, so its many strips stay short. Both halves of a
+        # differential net share one track height, each over its own half of the row, and the
+        # pairs keep one order, so the two rows of a pair give their crossings nested spans.
         first = [net for net in nets if net in nearest]
-        positive = [net for net in nets if net.endswith("p") and partner(net) in nets and net not in first]
-        others = [net for net in nets if net not in first and net not in positive and partner(net) not in positive]
+        halves = [net for net in nets if partner(net) != net and partner(net) in nets and net not in first]
+        positive = sorted(net for net in halves if net.endswith("p"))
+        others = [net for net in nets if net not in halves and net not in first]
         y = first_y
-
-        def advance(width):
-            nonlocal y
-            y += direction * width / 2
-            height = snap(y)
-            y += direction * (width / 2 + TRACK_SPACE)
-            return height
-
         for net in first + positive + others:
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
-            if net in positive:
-                near, far = advance(width), advance(width)
-                heights = self.heights[direction]
-                heights[net], heights[partner(net)] = (near, far), (far, near)
-                self.tracks += [(net, near, width, -1, direction), (net, far, width, 1, direction),
-                                (partner(net), far, width, -1, direction), (partner(net), near, width, 1, direction)]
-                self.crossings.append((net, partner(net), near, far, direction))
-            else:
-                height = advance(width)
-                self.heights[direction][net] = (height, height)
-                self.tracks.append((net, height, width, None, direction))
-
-    def height(self, net, x, direction):
-        return self.heights[direction][net][0 if x < self.axis else 1]
+            y += direction * width / 2
+            for name in ([net, partner(net)] if net in positive else [net]):
+                self.heights[direction][name] = snap(y)
+                self.tracks.append((name, snap(y), width, direction))
+            y += direction * (width / 2 + TRACK_SPACE)
 
     def strip(self, net, x, y_from, direction, width=METAL1_STRIP):
         """Metal1 from a terminal to its track above (direction 1) or below (-1), with a Via1 at the track."""
-        y_to = self.height(net, x, direction)
+        y_to = self.heights[direction][net]
         reach = VIA / 2 + METAL1_END
         end = y_to + reach if y_to > y_from else y_to - reach
         box(self.cell, "metal1", x - width / 2, y_from, x + width / 2, end)
@@ -209,47 +194,28 @@ class Row:
         self.strips.setdefault((net, direction), []).append(x)
 
     def segments(self):
-        """Each track as (net, y, width, start, end, side), crossing pairs over equal spans."""
-        pairs = {}
-        for near_net, far_net, _, _, direction in self.crossings:
-            xs = self.strips.get((near_net, direction), []) + self.strips.get((far_net, direction), [])
-            left = [x for x in xs if x < self.axis]
-            right = [x for x in xs if x > self.axis]
-            if not left or not right:
-                raise SystemExit(f"layout: {self.cell.name} has {near_net} and {far_net} on one side of the axis only")
-            spans = {-1: (min(left) - TRACK_END, max(max(left) + TRACK_END, self.axis - CROSS_GAP + CROSS_END)),
-                     1: (min(min(right) - TRACK_END, self.axis + CROSS_GAP - CROSS_END), max(right) + TRACK_END)}
-            pairs[near_net, direction] = pairs[far_net, direction] = spans
-        result = []
-        for net, y, width, side, direction in self.tracks:
-            if side is None:
-                xs = self.strips[net, direction]
-                result.append((net, y, width, min(xs) - TRACK_END, max(xs) + TRACK_END, None))
-            else:
-                result.append((net, y, width, *pairs[net, direction][side], side))
-        return result
+        """Each track as (net, y, width, first x, last x), from the first strip of its net to the last."""
+        return [(net, y, width, min(self.strips[net, direction]) - TRACK_END, max(self.strips[net, direction]) + TRACK_END)
+                for net, y, width, direction in self.tracks]
 
-    def cross(self):
-        """Join the swapped halves of each crossing pair at the axis, one net on Metal4, its partner on Metal5."""
-        axis = self.axis
-        for _, _, near, far, _ in self.crossings:
-            for top, start, end in [("metal4", near, far), ("metal5", far, near)]:
-                path = [(axis - CROSS_GAP, start), (axis, start), (axis, end), (axis + CROSS_GAP, end)]
-                for (x0, y0), (x1, y1) in zip(path, path[1:]):
-                    box(self.cell, top, min(x0, x1) - CROSS_WIRE / 2, min(y0, y1) - CROSS_WIRE / 2,
-                        max(x0, x1) + CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2)
-                for x, y in [path[0], path[-1]]:
-                    layers = [("via2", "metal3"), ("via3", "metal4")] + ([("via4", "metal5")] if top == "metal5" else [])
-                    for via, metal in layers:
-                        square(self.cell, via, x, y, VIA)
-                        square(self.cell, metal, x, y, STACK_PAD)
-                    self.pads.append((x, y - STACK_PAD / 2, y + STACK_PAD / 2))
+    def side(self, net, direction):
+        """-1 or 1 for a net whose strips all lie left or right of the axis, else 0."""
+        xs = self.strips.get((net, direction), [])
+        if xs and max(xs) < self.axis:
+            return -1
+        if xs and min(xs) > self.axis:
+            return 1
+        return 0
 
     def extent(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        for _, y, width, _, _ in self.tracks:
+        for _, y, width, _ in self.tracks:
             y0, y1 = min(y0, y - width / 2), max(y1, y + width / 2)
-        return y0, y1
+        return (-y1, -y0) if self.flipped else (y0, y1)
+
+    def y(self, value):
+        """A height in the row's own coordinates as placed, upside down in a flipped row."""
+        return -value if self.flipped else value
 
 
 def unique(items):
@@ -267,24 +233,6 @@ def centroid_order(counts):
         placed[name] += 1
     middle = [name for name, count in counts.items() if count % 2]
     return half + middle + half[::-1]
-
-
-def pair_order(first, second, units):
-    """Unit order of a pair about one centroid. Where a solution exists, the second device's
-    units are the mirror images of the first's, so the row is its own mirror with the partners
-    exchanged, otherwise the order is a palindrome."""
-    if units % 2:
-        raise SystemExit(f"layout: {first} and {second} have {units} two-finger units each; "
-                         "a pair about one centroid takes an even count")
-    offsets = range(1, 2 * units, 2)
-    if 4 <= units <= 16:
-        for signs in itertools.product((1, -1), repeat=units):
-            if sum(sign * offset for sign, offset in zip(signs, offsets)) == 0:
-                slots = {}
-                for sign, offset in zip(signs, offsets):
-                    slots[-sign * offset], slots[sign * offset] = first, second
-                return [slots[key] for key in sorted(slots)]
-    return centroid_order({first: units, second: units})
 
 
 def split_counts(counts, rows):
@@ -429,7 +377,6 @@ def mos_row(row_name, segments, devices, terminals, paired=False):
             box(row.cell, "metal1", min(tied) - METAL1_STRIP / 2, contact_y - reach,
                 max(tied) + METAL1_STRIP / 2, contact_y + reach)
         x += ISLAND_GAP
-    row.cross()
     return row
 
 
@@ -449,20 +396,20 @@ def pcell(model, device):
     return library.top_level()[0]
 
 
-def passive_row(row_name, names, devices, terminals):
-    """Resistor segments interleaved about the axis, and capacitors, each terminal strapped to its track."""
-    counts = {name: LOAD_SEGMENTS if terminals[name][0] == "rppd" else 1 for name in names}
+def passive_row(row_name, order, devices, terminals, halves=False):
+    """Resistors or capacitors side by side, each terminal strapped to its track. A row of halves
+    draws each resistor as one of two parallel segments of half its width."""
     parts = {}
-    for name, count in counts.items():
+    for name in order:
         device = devices[name]
-        width = snap(device.w_um / count)
-        if abs(width * count - device.w_um) > 1e-6:
-            raise SystemExit(f"layout: {name} of {device.w_um:g} um does not split into {count} segments on the grid")
+        width = snap(device.w_um / 2) if halves else device.w_um
+        if abs(width * (2 if halves else 1) - device.w_um) > 1e-6:
+            raise SystemExit(f"layout: {name} of {device.w_um:g} um does not split into two segments on the grid")
         parts[name] = SimpleNamespace(w_um=width, l_um=device.l_um, bends=getattr(device, "bends", 0))
 
     shapes = []
     x = 0.0
-    for name in centroid_order(counts):
+    for name in order:
         model, nets = terminals[name]
         source = pcell(model, parts[name])
         (x0, y0), (x1, y1) = source.bounding_box()
@@ -497,7 +444,6 @@ def passive_row(row_name, names, devices, terminals):
         for bar, net, start, direction in [(high, nets[0], high[0][1], 1), (low, nets[1], low[1][1], -1)]:
             center = dx + (bar[0][0] + bar[1][0]) / 2
             row.strip(net, snap(center), start, direction, TERMINAL_STRIP)
-    row.cross()
     return row
 
 
@@ -513,13 +459,13 @@ def capacitor_terminals(row, source, dx, nets):
     x = snap((top_x0 + top_x1) / 2)
 
     # Run TopMetal1 as wide as the plate, so it leaves the plate with no inner corner
-    y = row.height(nets[0], x, 1)
+    y = row.heights[1][nets[0]]
     box(row.cell, "topmetal1", top_x0, top_y1 - 0.1, top_x1, y + TOP_VIA / 2 + TOP_VIA_IN_TOP_METAL)
     square(row.cell, "topvia1", x, y, TOP_VIA)
     square(row.cell, "metal5", x, y, TOP_VIA_PAD)
     stack(row, nets[0], x, y, 1)
 
-    y = row.height(nets[1], x, -1)
+    y = row.heights[-1][nets[1]]
     box(row.cell, "metal5", x - TOP_VIA_PAD / 2, y - TOP_VIA_PAD / 2, x + TOP_VIA_PAD / 2, bottom_y0 + 0.1)
     stack(row, nets[1], x, y, -1)
 
@@ -544,6 +490,23 @@ def mirrored(names, terminals):
         return False
     first, second = (terminals[name][1] for name in names)
     return first != second and all(other in (net, partner(net)) for net, other in zip(first, second))
+
+
+def cross(cell, left, right, axis, gap, run, upper, lower, pads, reaches):
+    """Cross the net that is on the left in the upper row over to the right in the lower row on
+    Metal4, and its partner the other way on Metal5, each path the mirror image of the other."""
+    for net, sign, metal in [(left, -1, "metal4"), (right, 1, "metal5")]:
+        path = [(axis + sign * gap, upper), (axis + sign * run, upper), (axis + sign * run, lower), (axis - sign * gap, lower)]
+        for (x0, y0), (x1, y1) in zip(path, path[1:]):
+            box(cell, metal, min(x0, x1) - CROSS_WIRE / 2, min(y0, y1) - CROSS_WIRE / 2,
+                max(x0, x1) + CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2)
+        layers = [("via2", "metal3"), ("via3", "metal4")] + ([("via4", "metal5")] if metal == "metal5" else [])
+        for x, y in [path[0], path[-1]]:
+            for via, pad in layers:
+                square(cell, via, x, y, VIA)
+                square(cell, pad, x, y, STACK_PAD)
+            pads.append((snap(x), y - STACK_PAD / 2, y + STACK_PAD / 2))
+            reaches.setdefault((net, snap(y)), []).append(snap(x))
 
 
 def tap(cell, y_top, left, width):
@@ -576,8 +539,9 @@ def draw(cell_name, sizes):
     if missing or unknown:
         raise SystemExit(f"layout: {cell_name} has no place for {missing} and places unknown {unknown}")
 
-    # Build every row
-    rows = []
+    # Build every row. A pair in a row of its own, and a group of loads, takes two rows, the second
+    # the mirror image of the first, so each device has one half in each row on opposite sides.
+    rows, pairs = [], []
     for group, (names, count) in enumerate(PLACEMENT[cell_name]):
         members = [name for part in names for name in ([part] if isinstance(part, str) else part)]
         kinds = {isinstance(devices[name], Mos) for name in members}
@@ -587,31 +551,55 @@ def draw(cell_name, sizes):
                     raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
                                      "interleaved units take an even count")
             parts = [list(part) for part in names] if isinstance(names[0], tuple) else [names]
-            shares, paired = [], False
+            if count == 1 and len(parts) == 1 and mirrored(parts[0], terminals):
+                first, second = parts[0]
+                units = devices[first].fingers // 2
+                if devices[second].fingers != devices[first].fingers or units % 2:
+                    raise SystemExit(f"layout: {cell_name} pair {first} and {second} has {devices[first].fingers} and "
+                                     f"{devices[second].fingers} fingers; a pair over two rows takes a multiple of four each")
+                outer = shared_net(parts[0], terminals, cell_name)
+                order = [first] * (units // 2) + [second] * (units // 2)
+                pair = [mos_row(f"row{group}_{index}", [(half, outer)], devices, terminals, True)
+                        for index, half in enumerate([order, order[::-1]])]
+                rows += pair
+                pairs.append(pair)
+                continue
+            shares = []
             for part in parts:
                 outer = shared_net(part, terminals, cell_name)
                 counts = {name: devices[name].fingers // 2 for name in part}
-                if count == 1 and len(parts) == 1 and mirrored(part, terminals):
-                    first, second = part
-                    if counts[first] != counts[second]:
-                        raise SystemExit(f"layout: {cell_name} pair {part} differs in finger count")
-                    shares.append([(pair_order(first, second, counts[first]), outer)])
-                    paired = True
-                    continue
                 shares.append([(centroid_order(share), outer) for share in split_counts(counts, count)])
             for index, segments in enumerate(zip(*shares)):
-                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, paired))
+                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals))
         elif kinds == {False}:
-            rows.append(passive_row(f"row{group}", names, devices, terminals))
+            if all(terminals[name][0] == "rppd" for name in names):
+                pair = [passive_row(f"row{group}_{index}", order, devices, terminals, True)
+                        for index, order in enumerate([list(names), list(names)[::-1]])]
+                rows += pair
+                pairs.append(pair)
+            else:
+                rows.append(passive_row(f"row{group}", names, devices, terminals))
         else:
             raise SystemExit(f"layout: {cell_name} group {names} mixes MOS and passive devices")
 
-    # Keep a net whose tracks lie in one row only local to that row, with no trunk
+    # Keep a net whose tracks lie in one row, or in the two rows of one pair, local to them, with no trunk
+    groups = {row: index for index, pair in enumerate(pairs) for row in pair}
     rows_of = {}
     for row in rows:
-        for net, _, _, _, _ in row.tracks:
-            rows_of.setdefault(net, set()).add(row.cell.name)
+        for net, _, _, _ in row.tracks:
+            rows_of.setdefault(net, set()).add(groups.get(row, row.cell.name))
     local = {net for net, names in rows_of.items() if len(names) == 1 and net not in SUPPLIES}
+
+    # Turn one row of each pair upside down, so that the two track bands of the nets found in the
+    # most rows face each other and their crossings stay short
+    for first, second in pairs:
+        def weight(direction):
+            return max([len(rows_of[net]) for net in first.heights[direction]
+                        if partner(net) != net and partner(net) in first.heights[direction]], default=0)
+        if weight(1) > weight(-1):
+            first.flipped = True
+        else:
+            second.flipped = True
 
     # Centre every row on one axis
     half = 0.0
@@ -623,24 +611,28 @@ def draw(cell_name, sizes):
 
     # Stack the rows downwards
     top = gdstk.Cell(cell_name)
-    tracks, obstacles, pads, record = [], [], [], []
+    tracks, obstacles, pads, record, shift = [], [], [], [], {}
     cursor = 0.0
     untapped = None
     for row in rows:
         low, high = row.extent()
         dx = snap(axis - row.axis)
         dy = snap(cursor - high)
+        shift[row] = dy
         for polygon in row.cell.polygons:
-            top.add(polygon.copy().translate(dx, dy))
-        obstacles += [(x + dx, size, low_y + dy, high_y + dy) for x, size, low_y, high_y in row.obstacles]
-        pads += [(x + dx, low_y + dy, high_y + dy) for x, low_y, high_y in row.pads]
+            polygon = polygon.copy()
+            if row.flipped:
+                polygon.scale(1, -1)
+            top.add(polygon.translate(dx, dy))
+        obstacles += [(x + dx, size, min(row.y(low_y), row.y(high_y)) + dy, max(row.y(low_y), row.y(high_y)) + dy)
+                      for x, size, low_y, high_y in row.obstacles]
         record += [{"device": name, "kind": kind, "row": row.cell.name,
-                    "box": [snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)]}
+                    "box": [snap(x0 + dx), snap(min(row.y(y0), row.y(y1)) + dy), snap(x1 + dx), snap(max(row.y(y0), row.y(y1)) + dy)]}
                    for name, kind, (x0, y0, x1, y1) in row.devices]
 
         # Run each track from the first strip of its net to the last
-        for net, y, track, start, end, side in row.segments():
-            tracks.append((net, y + dy, track, start + dx, end + dx, side))
+        for net, y, track, start, end in row.segments():
+            tracks.append((net, row.y(y) + dy, track, start + dx, end + dx))
         cursor = dy + low - ROW_GAP
 
         # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
@@ -648,9 +640,38 @@ def draw(cell_name, sizes):
             untapped = dy + high
         last = row is rows[-1] or not rows[rows.index(row) + 1].mos
         if untapped is not None and (last or untapped - cursor > TAP_SPAN):
-            tracks.append(tap(top, cursor, 0.0, width) + (None,))
+            tracks.append(tap(top, cursor, 0.0, width))
             cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
             untapped = None
+
+    # Join each half of a differential net in a pair's first row to its other half in the second
+    reaches = {}
+    for first, second in pairs:
+        crossings = []
+        for direction, below in itertools.product((1, -1), repeat=2):
+            for net, height in first.heights[direction].items():
+                other = partner(net)
+                if other == net or other not in first.heights[direction] or net not in second.heights[below]:
+                    continue
+                if first.side(net, direction) == -1 and second.side(net, below) == 1:
+                    crossings.append((net, other, first.y(height) + shift[first],
+                                      second.y(second.heights[below][net]) + shift[second]))
+
+        # Give a crossing whose span holds another's the wider place, and the upper of two staggered ones the
+        # narrower, so that no run meets another's stack or bend
+        crossings.sort(key=lambda crossing: (round(crossing[2] - crossing[3], 3), -crossing[2]))
+        for index, (left, right, upper, lower) in enumerate(crossings):
+            gap, run = CROSS_GAP + index * CROSS_STEP, CROSS_RUN + index * CROSS_STEP
+            cross(top, left, right, axis, gap, run, upper, lower, pads, reaches)
+
+    # Stretch each half over its crossing's stacks, and note which side of the axis it lies on
+    stretched = []
+    for net, y, track, start, end in tracks:
+        stacks = reaches.get((net, snap(y)), [])
+        start, end = min([start] + [x - CROSS_END for x in stacks]), max([end] + [x + CROSS_END for x in stacks])
+        side = -1 if end < axis else 1 if start > axis else None
+        stretched.append((net, y, track, start, end, side))
+    tracks = stretched
 
     # Place each trunk over the middle of its net's tracks, clear of every trunk beside it. The
     # halves of a differential net take mirror-image places, and any other net takes the axis or
