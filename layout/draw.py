@@ -20,9 +20,10 @@ from design.sizing.devices import Mos  # noqa: E402
 # is split into parallel segments that are interleaved the same way. Capacitors are placed in
 # the order given.
 LATCH_STAGE = [
-    (["R6", "R2", "R1", "R5"], 1),
+    (["R5", "R6"], 1),
     (["R4", "R3"], 1),
-    (["M6", "M5"], 1),
+    (["M5", "M6"], 1),
+    (["R1", "R2"], 1),
     (["M1", "M2"], 1),
     (["M3", "M4"], 1),
     (["M8"], 1),
@@ -35,7 +36,7 @@ PLACEMENT = {
     "hyst": LATCH_STAGE,
     "lin": LATCH_STAGE,
     "summer": [
-        (["R2", "R1"], 1),
+        (["R1", "R2"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
         (["M6"], 4),
@@ -102,10 +103,12 @@ PSD_AROUND_TAP = 0.1
 TAP_SPAN = 15.0
 
 # Crossings between the two rows of a pair, in um: stacks at CROSS_GAP from the axis and the
-# vertical runs at CROSS_RUN, both growing by CROSS_STEP for each further crossing of the pair
+# vertical runs at CROSS_RUN, both growing by CROSS_STEP for each enclosing crossing, and the
+# space on each side of the vss shield between the facing track bands of a pair
 CROSS_GAP = 1.0
 CROSS_RUN = 0.4
 CROSS_STEP = 1.2
+FACING_SPACE = 1.1
 CROSS_END = 0.145
 CROSS_WIRE = 0.3
 PAD_SPACE = 0.3
@@ -635,6 +638,13 @@ def draw(cell_name, sizes):
             tracks.append((net, row.y(y) + dy, track, start + dx, end + dx))
         cursor = dy + low - ROW_GAP
 
+        # Shield the facing track bands of a pair with a vss track, which turns the coupling from
+        # each half of a differential net to its partner across the gap into load on vss
+        if any(row is first for first, _ in pairs):
+            shield = snap(dy + low - FACING_SPACE - SUPPLY_TRACK / 2)
+            tracks.append(("vss", shield, SUPPLY_TRACK, 0.0, width))
+            cursor = shield - SUPPLY_TRACK / 2 - FACING_SPACE
+
         # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
         if row.mos and untapped is None:
             untapped = dy + high
@@ -657,9 +667,8 @@ def draw(cell_name, sizes):
                     crossings.append((net, other, first.y(height) + shift[first],
                                       second.y(second.heights[below][net]) + shift[second]))
 
-        # Give a crossing whose span holds another's the wider place, and the upper of two staggered ones the
-        # narrower, so that no run meets another's stack or bend
-        crossings.sort(key=lambda crossing: (round(crossing[2] - crossing[3], 3), -crossing[2]))
+        # Nest the crossings, each one's runs and stacks outside those of the crossings it encloses
+        crossings.sort(key=lambda crossing: crossing[2] - crossing[3])
         for index, (left, right, upper, lower) in enumerate(crossings):
             gap, run = CROSS_GAP + index * CROSS_STEP, CROSS_RUN + index * CROSS_STEP
             cross(top, left, right, axis, gap, run, upper, lower, pads, reaches)
@@ -698,8 +707,13 @@ def draw(cell_name, sizes):
         low, high, inner, outer = reach[net]
         trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
         if net in differential:
+            # Put a net whose halves lie on both sides over the middle of its left halves, and its
+            # partner in the mirror-image place, which keeps the two trunks far apart
             low, high = min(low, reach[partner(net)][0]), max(high, reach[partner(net)][1])
             ideal = (inner + outer) / 2
+            halves = [(start + end) / 2 for name, _, _, start, end, side in tracks if name == net and side == -1]
+            if inner > outer and halves:
+                ideal = sum(halves) / len(halves)
             side = -1 if ideal < axis else 1
             candidates = [snap(ideal + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)) for step in range(400)]
             candidates = [[x, snap(2 * axis - x)] for x in candidates
