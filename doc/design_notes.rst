@@ -229,10 +229,6 @@ inputs (p, n)             none      1.5, 1.7 fF      1.5, 1.7 fF      3.7 to 6.2
 whole cell                          295 fF           309 fF           287 fF
 ========================  ========  ===============  ===============  ===============
 
-.. image:: layout_hyst.png
-.. image:: layout_lin.png
-.. image:: layout_summer.png
-
 lin gain below its budget
 -------------------------
 
@@ -807,3 +803,64 @@ Self-test errors at ss_hot after the diode stack's new bias
 -----------------------------------------------------------
 
 The clean-clone CI run of revision 926a855 read 4 errors in the selftest bench at ss_hot, where the injected amplitude is 87 mVp-p with the pads floating, and none at tt, ss_cold and ff_cold (extracted core). The run of revision 013beb3, whose track_bias still fed its diode stack from M2, read none at ss_hot. The two runs differ little at ss_hot. The latch bench reads T_pulse of 20.14 mV against 20.02 mV, and the startup bench's copy of the gm3 tail carries 293.6 uA against 293.1 uA. The flip rule keeps only 0.23 mV there in the run of 926a855 (Latch margins page), so the self-test's smaller pulse sits at the latch's flip threshold in both revisions, and a small shift tips it. T_pulse at ss_hot was 19.1 mV in revision 9879f21, before the trim DAC's common-mode current and the held copy. The cause has not been traced further, and the row stands in the pending list. The next step is to win back flip margin at ss_hot, for example by returning the trim DAC's common-mode current to the latch nodes.
+
+Pairs drawn as side-by-side halves
+----------------------------------
+
+The drawing of revision 83ae27f placed each pair that has a row of its own as two mirrored halves side by side, the first device on the left and its partner on the right, and the load resistors side by side. The two devices of a pair then have their centroids half a row apart (3.06 um for hyst's gm1, 5.60 um for RL1), so a linear gradient across a row gives the pair an offset. A 1% shift in RL1 moves hyst's midpoint by 0.5 mV, against T of 3.4 to 4.2 mV.
+
+Every pair and every load pair is now drawn over two rows of its own. The first row holds the first device's half on the left and its partner's half on the right, and the second row is the mirror image of the first, so each device has one half in each row on opposite sides and both devices share one centroid. A load is drawn as two parallel rppd segments of half its width, one in each row. One row of each pair is turned upside down, so the two track bands of the nets that appear in the most rows face each other, with a vss track between them as a shield. Each row keeps the mirror-symmetric wiring of the earlier drawing, with both halves of a differential net at one track height. Between the rows, the net that is on the left in the first row crosses to the right on Metal4 and its partner crosses the other way on Metal5, in mirror-image paths. A net that lies in one pair of rows needs no trunk, and any other takes a trunk over the middle of its left halves with its partner's in the mirror-image place. A pair device must have a multiple of four fingers, since each row takes half of its two-finger units on one side. The sizing now rounds a pair's finger count up to a multiple of four, which moved hyst's and lin's gm1 and lin's gm2 from 6 to 8 fingers and the summer's latch pair from 10 to 12, with the finger width snapped as before.
+
+The centroid test (tests/test_centroid.py) reads each GDS, takes every gate as poly over Activ and every load segment as its PolyRes body, matches them to the record that layout/draw.py writes beside the GDS, and checks that the two devices of every mirrored pair of the netlist have their area centroids within 5 nm. Every pair of hyst, lin and summer passes. The finger positions of hyst's gm1 and RL1 in the side-by-side drawing (tests/cases/centroid_side_by_side.json) fail the same check.
+
+The interleaved drawing costs the receiver its eye at ss_hot. The table compares the earlier drawing with the final one (``signoff extract`` of each cell's configuration, one half of each differential net and the coupling between the two halves).
+
+========================  ================  ================  ================  ================
+Net                       83ae27f, total    83ae27f, to half  final, total      final, to half
+========================  ================  ================  ================  ================
+hyst latch nodes          7.8 fF            0.33 fF           17.7, 17.6 fF     1.71 fF
+hyst gm2 drains           4.4 fF            0.10 fF           10.6, 10.7 fF     1.00 fF
+hyst outputs              3.5 fF            0.01 fF           7.2, 7.3 fF       1.01 fF
+hyst inputs               1.9 fF            0.04 fF           4.2, 4.1 fF       0.33 fF
+hyst feedback inputs      1.2 fF            0.04 fF           3.6, 3.5 fF       0.31 fF
+summer outputs            5.2 fF            0.25 fF           11.7, 11.6 fF     1.45 fF
+summer inputs             3.1, 3.8 fF       0.04 fF           5.3, 5.6 fF       0.35 fF
+whole hyst, lin, summer   211, 202, 207 fF                    277, 272, 229 fF
+========================  ================  ================  ================  ================
+
+Each pair now has two rows, two places where its devices meet at the axis and one crossing, the cell is taller (hyst 185 um against 117 um), and the trunks are longer. The halves of a net are no longer exactly balanced, since one crosses on Metal4 and the other on Metal5. The latch nodes differ by 0.17 fF, and every other pair of halves by 0.1 fF or less.
+
+Every run below is prbs5g with hyst, lin and summer extracted and merged, at the corner named. The summer eye is the figure of the eye_5g row, at least 0.55 UI.
+
+====  ==========================================================  ======  ======  ============  ===========
+Run   Drawing                                                     Corner  Errors  Summer (UI)   rx_out (UI)
+====  ==========================================================  ======  ======  ============  ===========
+0     side-by-side halves of revision 83ae27f                     ss_hot  0       0.672         0.652
+1     side-by-side halves, pair devices at four-finger multiples  ss_hot  0       0.746         0.689
+2     each pair in one row, units interleaved, tracks crossing    tt      0       0.751         0.767
+2     the same                                                    ss_hot  1       0             0
+3     two mirrored rows a pair, one crossing a band               tt      0       0.772         0.747
+3     the same                                                    ss_hot  0       0.322         0.518
+4     run 3 with hyst only, lin and summer as in run 0            ss_hot  0       0.377         0.562
+5     run 3 with lin and summer only, hyst as in run 0            ss_hot  0       0.737         0.681
+6     each device in two rows of its own, rows A B B A            ss_hot  0       0.327         0.522
+7     final (two mirrored rows, facing bands shielded)            tt      0       0.770         0.743
+7     the same                                                    ss_hot  0       0.327         0.523
+====  ==========================================================  ======  ======  ============  ===========
+
+Run 5 shows that lin and summer lose nothing, and run 4 that hyst's drawing alone closes the eye. The couplings between hyst's nets cause it. On intermediate drawings of the same form, taking every capacitor between two of hyst's signal nets out of its extracted netlist opened the eye at ss_hot to 0.746 UI, and taking out only those between the two halves of each net, to 0.50 UI. The same capacitance added to ground does no harm: the netlist of run 0 with 9.5 fF more on each latch node, 5.6 fF on each output or 5.5 fF on each gm2 drain gave 0.733, 0.677 and 0.677 UI. The latch bench shows the cause (extracted core, ss_hot, final drawing). T_pulse rose to 24.0 mV from 20.1 mV in the clean-clone CI run of revision 926a855, while T read 3.64 mV against 3.61 mV and P 28.6 mV against 29.2 mV, so the weakest data pulses at ss_hot, about 23.2 mV, now flip hyst late or only just. The offset bench at tt without mismatch reads a set threshold of 32.1 mV on the final drawing against 28.7 mV on run 0's. The flip rule kept only 0.23 mV at ss_hot before (Latch margins page), so hyst's own flip margin sets the eye, and any drawing about one centroid adds these couplings. Winning the eye back needs more flip margin in hyst at ss_hot, which is a design change, and the eye_5g row stands in the pending list until then. The runs were made with ``signoff sim`` on working trees on top of revision 83ae27f, and run 7 on the drawing of revision 5a438ce.
+
+.. image:: layout_hyst.png
+.. image:: layout_lin.png
+.. image:: layout_summer.png
+
+The views show the drawing of revision 5a438ce, rendered by layout/views.py.
+
+Offset row voided by the pulse thresholds
+-----------------------------------------
+
+The offset bench searched each sample's set and reset pulse thresholds by bisection on the transmitter's amplitude and took their midpoint as the offset. In the clean-clone CI run of revision 926a855, 6 of 30 samples at tt held one state only, because a pulse threshold moves 4 to 8 times as far as a static one under offset and their strongest pulse no longer flipped hyst, so the bench stopped on them and the row had no value. The specification's offset is the midpoint of the two static hysteresis thresholds.
+
+The bench now sweeps a differential voltage behind two 1 Mohm resistors into the paths' input (path_p and path_n), which loads path_coupling's 16 kohm bias resistors by under 2%, with the whole receiver and its mismatch in place. One DC sweep rises from the low state and one falls from the high state, and the post script checks that each started latched on the right side and flipped. It refers both thresholds to the receiver input by the same sample's pre-amp DC gain, from a small DC step at the input, and path_coupling's divider, from an AC run at 1 GHz in the state each sweep starts from. The offset is their midpoint, and window_mv is half the window. The pulse thresholds are still searched and printed apart, since they govern flips, in six trials each from an edge at 0.6 ns. A sample whose strongest pulse does not flip hyst is named in the log and keeps its static figures, while a sample with no static threshold fails the run.
+
+On 30 samples at tt (``signoff sim`` of offset, extracted core, drawing of revision 5a438ce) the offset reads a sigma of 1.87 mV against the row's 8 mV, from −4.68 to 3.39 mV, with window_mv from 3.48 to 5.47 mV and the pre-amp's DC gain from 3.56 to 4.22. Sample 26, at −4.68 mV, has no reset pulse threshold. A sample takes 56 to 60 s of one core against 98 s before, 11 s of it for the static part. Without mismatch the bench reads an offset of 0.0001 mV and window_mv of 4.70 mV.
