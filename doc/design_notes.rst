@@ -863,4 +863,4 @@ The offset bench searched each sample's set and reset pulse thresholds by bisect
 
 The bench now sweeps a differential voltage behind two 1 Mohm resistors into the paths' input (path_p and path_n), which loads path_coupling's 16 kohm bias resistors by under 2%, with the whole receiver and its mismatch in place. One DC sweep rises from the low state and one falls from the high state, and the post script checks that each started latched on the right side and flipped. It refers both thresholds to the receiver input by the same sample's pre-amp DC gain, from a small DC step at the input, and path_coupling's divider, from an AC run at 1 GHz in the state each sweep starts from. The offset is their midpoint, and window_mv is half the window. The pulse thresholds are still searched and printed apart, since they govern flips, in six trials each from an edge at 0.6 ns. A sample whose strongest pulse does not flip hyst is named in the log and keeps its static figures, while a sample with no static threshold fails the run.
 
-On 30 samples at tt (``signoff sim`` of offset, extracted core, drawing of revision 5a438ce) the offset reads a sigma of 1.87 mV against the row's 8 mV, from −4.68 to 3.39 mV, with window_mv from 3.48 to 5.47 mV and the pre-amp's DC gain from 3.56 to 4.22. Sample 26, at −4.68 mV, has no reset pulse threshold. A sample takes 56 to 60 s of one core against 98 s before, 11 s of it for the static part. Without mismatch the bench reads an offset of 0.0001 mV and window_mv of 4.70 mV.
+On 30 samples at tt (``signoff sim`` of offset, extracted core, drawing of revision 5a438ce) the offset reads a sigma of 1.87 mV against the row's 8 mV, from −4.68 to 3.39 mV, with window_mv from 3.48 to 5.47 mV and the pre-amp's DC gain from 3.56 to 4.22. Sample 26, at −4.68 mV, has no reset pulse threshold. A sample takes 57 s of one core (median, 36 to 62 s) against 98 s before, about 11 s of it for the static part. Without mismatch the bench reads an offset of 0.0001 mV and window_mv of 4.70 mV.

@@ -1,11 +1,10 @@
 """Layout of hyst, lin and summer"""
-import itertools
 import json
 import os
 import subprocess
-from types import SimpleNamespace
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import gdstk
 
@@ -16,9 +15,9 @@ from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
 # and may be spread over several rows, and groups in a tuple share a row. A differential pair in
-# a row of its own is interleaved in two-finger units about the row's axis, and each resistor
-# is split into parallel segments that are interleaved the same way. Capacitors are placed in
-# the order given.
+# a row of its own, and a group of loads, takes two rows, the first device's half on the left of
+# the first row and the second row the mirror image of the first. Capacitors are placed in the
+# order given.
 LATCH_STAGE = [
     (["R5", "R6"], 1),
     (["R4", "R3"], 1),
@@ -658,14 +657,14 @@ def draw(cell_name, sizes):
     reaches = {}
     for first, second in pairs:
         crossings = []
-        for direction, below in itertools.product((1, -1), repeat=2):
+        for direction in (1, -1):
             for net, height in first.heights[direction].items():
                 other = partner(net)
-                if other == net or other not in first.heights[direction] or net not in second.heights[below]:
+                if other == net or other not in first.heights[direction] or net not in second.heights[direction]:
                     continue
-                if first.side(net, direction) == -1 and second.side(net, below) == 1:
+                if first.side(net, direction) == -1 and second.side(net, direction) == 1:
                     crossings.append((net, other, first.y(height) + shift[first],
-                                      second.y(second.heights[below][net]) + shift[second]))
+                                      second.y(second.heights[direction][net]) + shift[second]))
 
         # Nest the crossings, each one's runs and stacks outside those of the crossings it encloses
         crossings.sort(key=lambda crossing: crossing[2] - crossing[3])
