@@ -846,9 +846,13 @@ Run   Drawing                                                     Corner  Errors
 6     each device in two rows of its own, rows A B B A            ss_hot  0       0.327         0.522
 7     final (two mirrored rows, facing bands shielded)            tt      0       0.770         0.743
 7     the same                                                    ss_hot  0       0.327         0.523
+7     the same                                                    ss_cold 0       0.769         0.715
+7     the same                                                    ff_cold 0       0.841         0.816
 ====  ==========================================================  ======  ======  ============  ===========
 
-Run 5 shows that lin and summer lose nothing, and run 4 that hyst's drawing alone closes the eye. The couplings between hyst's nets cause it. On intermediate drawings of the same form, taking every capacitor between two of hyst's signal nets out of its extracted netlist opened the eye at ss_hot to 0.746 UI, and taking out only those between the two halves of each net, to 0.50 UI. The same capacitance added to ground does no harm: the netlist of run 0 with 9.5 fF more on each latch node, 5.6 fF on each output or 5.5 fF on each gm2 drain gave 0.733, 0.677 and 0.677 UI. The latch bench shows the cause (extracted core, ss_hot, final drawing). T_pulse rose to 24.0 mV from 20.1 mV in the clean-clone CI run of revision 926a855, while T read 3.64 mV against 3.61 mV and P 28.6 mV against 29.2 mV, so the weakest data pulses at ss_hot, about 23.2 mV, now flip hyst late or only just. The offset bench at tt without mismatch reads a set threshold of 32.1 mV on the final drawing against 28.7 mV on run 0's. The flip rule kept only 0.23 mV at ss_hot before (Latch margins page), so hyst's own flip margin sets the eye, and any drawing about one centroid adds these couplings. Winning the eye back needs more flip margin in hyst at ss_hot, which is a design change, and the eye_5g row stands in the pending list until then. The runs were made with ``signoff sim`` on working trees on top of revision 83ae27f, and run 7 on the drawing of revision 5a438ce.
+The run-length bench on the final drawing is error-free at tt (summer eye 0.709 UI, rx_out eye 0.730 UI) but loses 28 bits at the summer output and 19 at rx_out at ss_hot, where the clean-clone CI run of revision 926a855 lost none, so the runs row is missed at ss_hot too.
+
+Run 5 shows that lin and summer lose nothing, and run 4 that hyst's drawing alone closes the eye. The couplings between hyst's nets cause it. On intermediate drawings of the same form, taking every capacitor between two of hyst's signal nets out of its extracted netlist opened the eye at ss_hot to 0.746 UI, and taking out only those between the two halves of each net, to 0.50 UI. The same capacitance added to ground does no harm: the netlist of run 0 with 9.5 fF more on each latch node, 5.6 fF on each output or 5.5 fF on each gm2 drain gave 0.733, 0.677 and 0.677 UI. The latch bench shows the cause (extracted core, ss_hot, final drawing). T_pulse rose to 24.0 mV from 20.1 mV in the clean-clone CI run of revision 926a855, while T read 3.64 mV against 3.61 mV and P 28.6 mV against 29.2 mV, so the weakest data pulses at ss_hot, about 23.2 mV, now flip hyst late or only just. The offset bench at tt without mismatch reads a set threshold of 32.1 mV on the final drawing against 28.7 mV on run 0's. The flip rule kept only 0.23 mV at ss_hot before (Latch margins page), so hyst's own flip margin sets the eye, and any drawing about one centroid adds these couplings. Winning the eye back needs more flip margin in hyst at ss_hot, which is a design change, and the eye_5g and runs rows are missed at ss_hot until then. The runs were made with ``signoff sim`` on working trees on top of revision 83ae27f, and run 7 on the drawing of revision 5a438ce.
 
 .. image:: layout_hyst.png
 .. image:: layout_lin.png
