@@ -14,17 +14,16 @@ from design.size import all_devices  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
-# and may be spread over several rows, and groups in a tuple share a row. A differential pair in
-# a row of its own, and a group of loads, takes two rows, the first device's half on the left of
-# the first row and the second row the mirror image of the first. Capacitors are placed in the
-# order given.
+# and may be spread over several rows. A differential pair, and a group of loads, takes two rows,
+# the first device's half on the left of the first row and the second row the mirror image of
+# the first. Pairs in a tuple share their two rows, nested with the first pair outermost, and
+# other groups in a tuple share one row. Capacitors are placed in the order given.
 LATCH_STAGE = [
     (["R5", "R6"], 1),
     (["R4", "R3"], 1),
     (["M5", "M6"], 1),
     (["R1", "R2"], 1),
-    (["M1", "M2"], 1),
-    (["M3", "M4"], 1),
+    ([("M3", "M4"), ("M1", "M2")], 1),
     (["M8"], 1),
     (["M7"], 3),
     (["M9"], 5),
@@ -102,14 +101,17 @@ PSD_AROUND_TAP = 0.1
 TAP_SPAN = 15.0
 
 # Crossings between the two rows of a pair, in um: stacks at CROSS_GAP from the axis and the
-# vertical runs at CROSS_RUN, both growing by CROSS_STEP for each enclosing crossing, and the
-# space on each side of the vss shield between the facing track bands of a pair
+# vertical runs at CROSS_RUN, both growing by CROSS_STEP for each enclosing crossing, the
+# space on each side of the vss shield between the facing track bands of a pair, and the vss
+# plate between the two paths of a crossing with its via to that shield
 CROSS_GAP = 1.0
 CROSS_RUN = 0.4
-CROSS_STEP = 1.2
+CROSS_STEP = 1.6
 FACING_SPACE = 1.1
 CROSS_END = 0.145
 CROSS_WIRE = 0.3
+PLATE = 0.5
+PLATE_VIA = 0.4
 PAD_SPACE = 0.3
 
 
@@ -168,7 +170,7 @@ class Row:
         self.mos = False
         self.flipped = False
 
-    def add_tracks(self, nets, first_y, direction, nearest=()):
+    def add_tracks(self, nets, first_y, direction, nearest=(), between=None):
         # Put the shared diffusion nearest, so its many strips stay short. Both halves of a
         # differential net share one track height, each over its own half of the row, and the
         # pairs keep one order, so the two rows of a pair give their crossings nested spans.
@@ -176,8 +178,14 @@ class Row:
         halves = [net for net in nets if partner(net) != net and partner(net) in nets and net not in first]
         positive = sorted(net for net in halves if net.endswith("p"))
         others = [net for net in nets if net not in halves and net not in first]
+
+        # Part two differential tracks of one band by a supply track, which takes their coupling
+        order = first + positive + others
+        if between in others and len(positive) > 1:
+            others.remove(between)
+            order = first + positive[:1] + [between] + positive[1:] + others
         y = first_y
-        for net in first + positive + others:
+        for net in order:
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
             y += direction * width / 2
             for name in ([net, partner(net)] if net in positive else [net]):
@@ -313,7 +321,7 @@ def mos_row(row_name, segments, devices, terminals, paired=False):
     strap_bottom = -STRAP_GAP - STRAP_HEIGHT
     contact_y = strap_bottom + STRAP_HEIGHT / 2
     row.add_tracks(north, top, 1, [outer for _, outer in segments])
-    row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
+    row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1, between=bulk)
 
     x = 0.0
     for island in islands:
@@ -494,21 +502,38 @@ def mirrored(names, terminals):
     return first != second and all(other in (net, partner(net)) for net, other in zip(first, second))
 
 
-def cross(cell, left, right, axis, gap, run, upper, lower, pads, reaches):
+def cross(cell, left, right, axis, gap, run, upper, lower, pads, reaches, obstacles):
     """Cross the net that is on the left in the upper row over to the right in the lower row on
-    Metal4, and its partner the other way on Metal5, each path the mirror image of the other."""
-    for net, sign, metal in [(left, -1, "metal4"), (right, 1, "metal5")]:
+    Metal5, and its partner the other way on Metal3, each path the mirror image of the other. The
+    two paths overlap along the lower track, where a vss plate on Metal4 lies between them."""
+    for net, sign, metal in [(left, -1, "metal5"), (right, 1, "metal3")]:
         path = [(axis + sign * gap, upper), (axis + sign * run, upper), (axis + sign * run, lower), (axis - sign * gap, lower)]
         for (x0, y0), (x1, y1) in zip(path, path[1:]):
             box(cell, metal, min(x0, x1) - CROSS_WIRE / 2, min(y0, y1) - CROSS_WIRE / 2,
                 max(x0, x1) + CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2)
-        layers = [("via2", "metal3"), ("via3", "metal4")] + ([("via4", "metal5")] if metal == "metal5" else [])
+            if metal == "metal3":
+                obstacles.append(((x0 + x1) / 2, abs(x1 - x0) + CROSS_WIRE, min(y0, y1) - CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2))
+        layers = [("via2", "metal3")] + ([("via3", "metal4"), ("via4", "metal5")] if metal == "metal5" else [])
         for x, y in [path[0], path[-1]]:
             for via, pad in layers:
                 square(cell, via, x, y, VIA)
                 square(cell, pad, x, y, STACK_PAD)
             pads.append((snap(x), y - STACK_PAD / 2, y + STACK_PAD / 2))
             reaches.setdefault((net, snap(y)), []).append(snap(x))
+    box(cell, "metal4", axis - run - CROSS_WIRE / 2, lower - PLATE / 2, axis + run + CROSS_WIRE / 2, lower + PLATE / 2)
+
+
+def ground_plates(cell, axis, low, high, shield, pads, obstacles):
+    """Join a pair's crossing plates by a Metal4 riser on the axis, taken down to its vss shield."""
+    box(cell, "metal4", axis - CROSS_WIRE / 2, low - PLATE / 2, axis + CROSS_WIRE / 2, high + PLATE / 2)
+    x = snap(axis - PLATE_VIA)
+    box(cell, "metal4", x - STACK_PAD / 2, shield - STACK_PAD / 2, axis, shield + STACK_PAD / 2)
+    for via, pad in [("via2", "metal3"), ("via3", None)]:
+        square(cell, via, x, shield, VIA)
+        if pad:
+            square(cell, pad, x, shield, STACK_PAD)
+    pads.append((x, shield - STACK_PAD / 2, shield + STACK_PAD / 2))
+    obstacles.append((x, STACK_PAD, shield - STACK_PAD / 2, shield + STACK_PAD / 2))
 
 
 def tap(cell, y_top, left, width):
@@ -553,16 +578,24 @@ def draw(cell_name, sizes):
                     raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
                                      "interleaved units take an even count")
             parts = [list(part) for part in names] if isinstance(names[0], tuple) else [names]
-            if count == 1 and len(parts) == 1 and mirrored(parts[0], terminals):
-                first, second = parts[0]
-                units = devices[first].fingers // 2
-                if devices[second].fingers != devices[first].fingers or units % 2:
-                    raise SystemExit(f"layout: {cell_name} pair {first} and {second} has {devices[first].fingers} and "
-                                     f"{devices[second].fingers} fingers; a pair over two rows takes a multiple of four each")
-                outer = shared_net(parts[0], terminals, cell_name)
-                order = [first] * (units // 2) + [second] * (units // 2)
-                pair = [mos_row(f"row{group}_{index}", [(half, outer)], devices, terminals, True)
-                        for index, half in enumerate([order, order[::-1]])]
+            if count == 1 and all(mirrored(part, terminals) for part in parts):
+                # Nest the pairs of one group, the first outermost, each device's half beside its own
+                # kind on the same side, so that pairs sharing their drains share the drain tracks
+                left, right = [], []
+                for part in parts:
+                    first, second = part
+                    units = devices[first].fingers // 2
+                    if devices[second].fingers != devices[first].fingers or units % 2:
+                        raise SystemExit(f"layout: {cell_name} pair {first} and {second} has {devices[first].fingers} and "
+                                         f"{devices[second].fingers} fingers; a pair over two rows takes a multiple of four each")
+                    outer = shared_net(part, terminals, cell_name)
+                    left.append(([first] * (units // 2), outer))
+                    right.insert(0, ([second] * (units // 2), outer))
+                middle = (left[-1][0] + right[0][0], left[-1][1])
+                segments = left[:-1] + [middle] + right[1:]
+                mirror = [(order[::-1], outer) for order, outer in segments[::-1]]
+                pair = [mos_row(f"row{group}_{index}", half, devices, terminals, True)
+                        for index, half in enumerate([segments, mirror])]
                 rows += pair
                 pairs.append(pair)
                 continue
@@ -613,7 +646,7 @@ def draw(cell_name, sizes):
 
     # Stack the rows downwards
     top = gdstk.Cell(cell_name)
-    tracks, obstacles, pads, record, shift = [], [], [], [], {}
+    tracks, obstacles, pads, record, shift, shields = [], [], [], [], {}, {}
     cursor = 0.0
     untapped = None
     for row in rows:
@@ -641,6 +674,7 @@ def draw(cell_name, sizes):
         # each half of a differential net to its partner across the gap into load on vss
         if any(row is first for first, _ in pairs):
             shield = snap(dy + low - FACING_SPACE - SUPPLY_TRACK / 2)
+            shields[row] = shield
             tracks.append(("vss", shield, SUPPLY_TRACK, 0.0, width))
             cursor = shield - SUPPLY_TRACK / 2 - FACING_SPACE
 
@@ -670,7 +704,10 @@ def draw(cell_name, sizes):
         crossings.sort(key=lambda crossing: crossing[2] - crossing[3])
         for index, (left, right, upper, lower) in enumerate(crossings):
             gap, run = CROSS_GAP + index * CROSS_STEP, CROSS_RUN + index * CROSS_STEP
-            cross(top, left, right, axis, gap, run, upper, lower, pads, reaches)
+            cross(top, left, right, axis, gap, run, upper, lower, pads, reaches, obstacles)
+        if crossings:
+            ground_plates(top, axis, min(crossing[3] for crossing in crossings), max(crossing[2] for crossing in crossings),
+                          shields[first], pads, obstacles)
 
     # Stretch each half over its crossing's stacks, and note which side of the axis it lies on
     stretched = []
@@ -715,6 +752,13 @@ def draw(cell_name, sizes):
                 ideal = sum(halves) / len(halves)
             side = -1 if ideal < axis else 1
             candidates = [snap(ideal + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)) for step in range(400)]
+
+            # Keep a trunk beyond its partner's halves on the same side, so that it crosses none of them
+            facing = [start for name, y, _, start, _, side in tracks
+                      if name == partner(net) and side == -1 and low <= y <= high]
+            if inner > outer and halves and facing:
+                ideal = min(facing) - TRUNK / 2 - TRACK_SPACE
+                candidates = [snap(ideal - step * TRUNK_STEP) for step in range(400)]
             candidates = [[x, snap(2 * axis - x)] for x in candidates
                           if (x - axis) * side >= (trunk + TRUNK_SPACE) / 2]
         else:
