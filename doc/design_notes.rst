@@ -856,56 +856,86 @@ Pairs drawn as side-by-side halves
 
 The drawing of revision 83ae27f placed each pair that has a row of its own as two mirrored halves side by side, the first device on the left and its partner on the right, and the load resistors side by side. The two devices of a pair then have their centroids half a row apart (3.06 um for hyst's gm1, 5.60 um for RL1), so a linear gradient across a row gives the pair an offset. A 1% shift in RL1 moves hyst's midpoint by 0.5 mV, against T of 3.4 to 4.2 mV.
 
-Every pair and every load pair is now drawn over two rows of its own. The first row holds the first device's half on the left and its partner's half on the right, and the second row is the mirror image of the first, so each device has one half in each row on opposite sides and both devices share one centroid. A load is drawn as two parallel rppd segments of half its width, one in each row. One row of each pair is turned upside down, so the two track bands of the nets that appear in the most rows face each other, with a vss track between them as a shield. Each row keeps the mirror-symmetric wiring of the earlier drawing, with both halves of a differential net at one track height. Between the rows, the net that is on the left in the first row crosses to the right on Metal4 and its partner crosses the other way on Metal5, in mirror-image paths. A net that lies in one pair of rows needs no trunk, and any other takes a trunk over the middle of its left halves with its partner's in the mirror-image place. A pair device must have a multiple of four fingers, since each row takes half of its two-finger units on one side. The sizing now rounds a pair's finger count up to a multiple of four, which moved hyst's and lin's gm1 and lin's gm2 from 6 to 8 fingers and the summer's latch pair from 10 to 12, with the finger width snapped as before.
+Every pair and every load pair is now drawn over two rows of its own. The first row holds the first device's half on the left and its partner's half on the right, and the second row is the mirror image of the first, so each device has one half in each row on opposite sides and both devices share one centroid. In hyst and lin, gm3 and gm1 share one pair of rows, gm3's halves outside gm1's, so the drains that form one latch node lie on one side of each row and share one track. A load is drawn as two parallel rppd segments of half its width, one in each row. One row of each pair is turned upside down, so the two track bands of the nets that appear in the most rows face each other, with a vss track between them as a shield. Each row keeps mirror-symmetric wiring, with both halves of a differential net at one track height. Where one band holds two differential nets (the gates of gm3 and gm1), the bulk track runs between them.
 
-The centroid test (tests/test_centroid.py) reads each GDS, takes every gate as poly over Activ and every load segment as its PolyRes body, matches them to the record that layout/draw.py writes beside the GDS, and checks that the two devices of every mirrored pair of the netlist have their area centroids within 5 nm. Every pair of hyst, lin and summer passes. The finger positions of hyst's gm1 and RL1 in the side-by-side drawing (tests/cases/centroid_side_by_side.json) fail the same check.
+Between the rows, the net that is on the left in the first row crosses to the right on Metal5 and its partner crosses the other way on Metal3, in mirror-image paths. The two paths overlap along the lower track, so a vss plate on Metal4 lies between them there, and a Metal4 riser on the axis joins the plates of a pair to its vss shield. A net that lies in one pair of rows needs no trunk. Any other takes a trunk beyond its partner's halves on the same side, so that it crosses none of them, with its partner's trunk in the mirror-image place. A pair device must have a multiple of four fingers, since each row takes half of its two-finger units on one side. The sizing rounds a pair's finger count up to a multiple of four, which moved hyst's and lin's gm1 and lin's gm2 from 6 to 8 fingers, the summer's hyst pair from 6 to 8 and its lin pair from 10 to 12, with the finger width snapped as before.
 
-The interleaved drawing costs the receiver its eye at ss_hot. The table compares the earlier drawing with the final one (``signoff extract`` of each cell's configuration, one half of each differential net and the coupling between the two halves).
+The centroid test (tests/test_centroid.py) reads each GDS, takes every gate as poly over Activ and every load segment as its PolyRes body, matches them to the record that layout/draw.py writes beside the GDS, and checks that the two devices of every mirrored pair of the netlist have their area centroids within 5 nm. Every pair of hyst, lin and summer passes, the nested gm3 and gm1 included. The finger positions of hyst's gm1 and RL1 in the side-by-side drawing (tests/cases/centroid_side_by_side.json) fail the same check.
 
-========================  ================  ================  ================  ================
-Net                       83ae27f, total    83ae27f, to half  final, total      final, to half
-========================  ================  ================  ================  ================
-hyst latch nodes          7.8 fF            0.33 fF           17.7, 17.6 fF     1.71 fF
-hyst gm2 drains           4.4 fF            0.10 fF           10.6, 10.7 fF     1.00 fF
-hyst outputs              3.5 fF            0.01 fF           7.2, 7.3 fF       1.01 fF
-hyst inputs               1.9 fF            0.04 fF           4.2, 4.1 fF       0.33 fF
-hyst feedback inputs      1.2 fF            0.04 fF           3.6, 3.5 fF       0.31 fF
-summer outputs            5.2 fF            0.25 fF           11.7, 11.6 fF     1.45 fF
-summer inputs             3.1, 3.8 fF       0.04 fF           5.3, 5.6 fF       0.35 fF
-whole hyst, lin, summer   211, 202, 207 fF                    277, 272, 229 fF
-========================  ================  ================  ================  ================
+Wiring of the drawings
+~~~~~~~~~~~~~~~~~~~~~~
 
-Each pair now has two rows, two places where its devices meet at the axis and one crossing, the cell is taller (hyst 185 um against 117 um), and the trunks are longer. The halves of a net are no longer exactly balanced, since one crosses on Metal4 and the other on Metal5. The latch nodes differ by 0.17 fF, and every other pair of halves by 0.1 fF or less.
+You can print a cell's wiring with ``python3 layout/couplings.py build/extracted/hyst.merged.spice``, and compare two drawings with ``--reference``. The tables give one half of each differential net and the coupling between the two halves, from ``signoff extract`` of each cell's configuration. The side-by-side drawing is that of revision 1f3a9e2, the first interleaved drawing that of revision 8a1eb61 and the final one that of revision 3698709, all three with the sizes of revision 3698709 except the side-by-side one, which keeps its own.
 
-Every run below is prbs5g with hyst, lin and summer extracted and merged, at the corner named. The summer eye is the figure of the eye_5g row, at least 0.55 UI.
+========================  ===============  ===============  ===============
+Net, total / to half      side-by-side     first cut        final
+========================  ===============  ===============  ===============
+hyst latch nodes          7.8 / 0.33 fF    17.6 / 1.71 fF   16.1 / 0.87 fF
+hyst gm2 drains           4.4 / 0.10 fF    10.7 / 1.00 fF   10.4 / 0.93 fF
+hyst outputs              3.5 / 0.01 fF    7.3 / 1.01 fF    7.3 / 0.66 fF
+hyst inputs               1.9 / 0.04 fF    4.2 / 0.33 fF    7.8 / 0.25 fF
+hyst feedback inputs      1.2 / 0.04 fF    3.5 / 0.31 fF    3.9 / 0.11 fF
+summer outputs            4.1 / 0.24 fF    10.8 / 1.35 fF   10.4 / 1.00 fF
+summer hyst inputs        1.8 / 0.04 fF    4.1 / 0.33 fF    4.3 / 0.27 fF
+========================  ===============  ===============  ===============
 
-====  ==========================================================  ======  ======  ============  ===========
-Run   Drawing                                                     Corner  Errors  Summer (UI)   rx_out (UI)
-====  ==========================================================  ======  ======  ============  ===========
-0     side-by-side halves of revision 83ae27f                     ss_hot  0       0.672         0.652
-1     side-by-side halves, pair devices at four-finger multiples  ss_hot  0       0.746         0.689
-2     each pair in one row, units interleaved, tracks crossing    tt      0       0.751         0.767
-2     the same                                                    ss_hot  1       0             0
-3     two mirrored rows a pair, one crossing a band               tt      0       0.772         0.747
-3     the same                                                    ss_hot  0       0.322         0.518
-4     run 3 with hyst only, lin and summer as in run 0            ss_hot  0       0.377         0.562
-5     run 3 with lin and summer only, hyst as in run 0            ss_hot  0       0.737         0.681
-6     each device in two rows of its own, rows A B B A            ss_hot  0       0.327         0.522
-7     final (two mirrored rows, facing bands shielded)            tt      0       0.770         0.743
-7     the same                                                    ss_hot  0       0.327         0.523
-7     the same                                                    ss_cold 0       0.769         0.715
-7     the same                                                    ff_cold 0       0.841         0.816
-====  ==========================================================  ======  ======  ============  ===========
+The couplings between different nets of hyst's loop are given for one side. The halves of a net are not exactly balanced, since one crosses on Metal5 and the other on Metal3. The latch nodes differ by 0.08 fF. Two couplings differ from their mirror images by more than 0.1 fF: inn to latn reads 0.22 fF against 0.06 fF for inp to latp, and fbp to inp 0.65 fF against 0.52 fF for fbn to inn. Every other one differs by 0.09 fF or less.
 
-The run-length bench on the final drawing is error-free at tt (summer eye 0.709 UI, rx_out eye 0.730 UI) but loses 28 bits at the summer output and 19 at rx_out at ss_hot, where the clean-clone CI run of revision 926a855 lost none, so the runs row is missed at ss_hot too.
+==============================================  ============  =========  =======
+Coupling in hyst                                side-by-side  first cut  final
+==============================================  ============  =========  =======
+latn to drivep, gate to drain of gm2            0.64 fF       0.99 fF    0.78 fF
+latp to drivep, across gm2                      0.01 fF       0.83 fF    0.79 fF
+inp to latn, gate to drain of gm1               0.25 fF       0.61 fF    0.20 fF
+inn to latn, across gm1                         0.00 fF       0.13 fF    0.22 fF
+fbp to latn, gate to drain of gm3               0.11 fF       0.50 fF    0.39 fF
+fbp to inp, gates of gm3 and gm1                0.00 fF       0.01 fF    0.65 fF
+all couplings between signal nets               4.2 fF        14.2 fF    11.6 fF
+==============================================  ============  =========  =======
 
-Run 5 shows that lin and summer lose nothing, and run 4 that hyst's drawing alone closes the eye. The couplings between hyst's nets cause it. On intermediate drawings of the same form, taking every capacitor between two of hyst's signal nets out of its extracted netlist opened the eye at ss_hot to 0.746 UI, and taking out only those between the two halves of each net, to 0.50 UI. The same capacitance added to ground does no harm: the netlist of run 0 with 9.5 fF more on each latch node, 5.6 fF on each output or 5.5 fF on each gm2 drain gave 0.733, 0.677 and 0.677 UI. The latch bench shows the cause (extracted core, ss_hot, final drawing). T_pulse rose to 24.0 mV from 20.1 mV in the clean-clone CI run of revision 926a855, while T read 3.64 mV against 3.61 mV and P 28.6 mV against 29.2 mV, so the weakest data pulses at ss_hot, about 23.2 mV, now flip hyst late or only just. The offset bench at tt without mismatch reads a set threshold of 32.1 mV on the final drawing against 28.7 mV on run 0's. The flip rule kept only 0.23 mV at ss_hot before (Latch margins page), so hyst's own flip margin sets the eye, and any drawing about one centroid adds these couplings. Winning the eye back needs more flip margin in hyst at ss_hot, which is a design change, and the eye_5g and runs rows are missed at ss_hot until then. The runs were made with ``signoff sim`` on working trees on top of revision 83ae27f, and run 7 on the drawing of revision 5a438ce.
+Receiver with the final drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first interleaved drawing (revision 8a1eb61) closed the summer eye at ss_hot to 0.327 UI, lost 19 bits at rx_out in the runs bench and raised T_pulse to 24.0 mV, on the benches of revision 83ae27f. The final drawing still costs hyst its speed at ss_hot. The figures below are from ``signoff sim`` with hyst, lin and summer extracted and merged. The side-by-side reference is revision 1f3a9e2, and the final drawing was run on working trees whose extracted netlists are those of revision 3698709.
+
+=======  =========  =================  ===================================  ===================================
+Corner   Bench      Figure             side-by-side (1f3a9e2)               final (3698709)
+=======  =========  =================  ===================================  ===================================
+ss_hot   latch      T_pulse, delay     18.36 mV, 98 ps                      21.02 mV, 128 ps
+ss_hot   runs       errors, eyes       0, summer 0.682 UI, rx_out 0.667 UI  15 (23 at the summer), no eye
+ss_hot   prbs5g     errors, eyes       not run                              0, summer 0.625 UI, rx_out 0.670 UI
+tt       prbs5g     errors, eyes       not run                              0, summer 0.767 UI, rx_out 0.730 UI
+tt       runs       errors, eyes       not run                              0, summer 0.776 UI, rx_out 0.725 UI
+ss_cold  prbs5g     errors, eyes       not run                              0, summer 0.760 UI, rx_out 0.692 UI
+ss_cold  runs       errors, eyes       not run                              0, summer 0.764 UI, rx_out 0.701 UI
+ff_cold  prbs5g     errors, eyes       not run                              0, summer 0.869 UI, rx_out 0.793 UI
+ff_cold  runs       errors, eyes       not run                              0, summer 0.871 UI, rx_out 0.806 UI
+=======  =========  =================  ===================================  ===================================
+
+The drawing was to keep T_pulse within 0.5 mV of the side-by-side drawing's at ss_hot, the runs bench free of errors with an rx_out eye of at least 0.5 UI, and prbs5g's summer eye at 0.65 UI or more, so all three are missed at ss_hot. prbs5g at ss_hot stays free of errors and above the eye_5g row's 0.55 UI, and tt, ss_cold and ff_cold are free of errors in both benches.
+
+Runs of the latch bench at ss_hot on intermediate drawings locate the loss, all on working trees on top of revisions 46b8aac and 3698709.
+
+===  ================================================================================  =======  =====
+Run  Drawing                                                                           T_pulse  Delay
+===  ================================================================================  =======  =====
+A    gm1 and gm3 apart, crossings shielded, vss trunks beside the outputs' trunks      22.10    131
+B    gm1 and gm3 nested, vss trunks beside the partner trunks, 1.1 um Metal4 riser     21.48    133
+C    run B with the couplings among hyst's latch, drive, output and feedback nets cut   20.24    122
+D    run B with the couplings to hyst's inputs cut                                      21.56    132
+E    final (run B without the vss trunks, riser as wide as a crossing wire)            21.02    128
+F    run E with gm1 and gm3 apart again and the first cut's crossing step              21.95    129
+G    final hyst, side-by-side lin and summer of revision 1f3a9e2                       20.89    122
+H    side-by-side hyst of revision 1f3a9e2, final lin and summer                       18.62    103
+===  ================================================================================  =======  =====
+
+T_pulse is in mV and the delay in ps. Runs G and H show that hyst's own drawing costs about 2.5 mV and lin and summer 0.1 to 0.3 mV. Run C shows that the couplings within hyst's loop account for 1.2 mV of run B's loss, and run D that those to its inputs do not matter. Run F keeps T_pulse 0.9 mV above run E's, and the same drawing with run B's wide riser reads a summer eye of 0.730 UI in prbs5g at ss_hot but loses 128 bits at rx_out in the runs bench, so the final drawing nests gm3 and gm1. Run E, which has less wire to ground than run B and more coupling, gains 0.46 mV on it, so hyst's nets do not take load to ground for free at the pulse threshold. Shields therefore trade one loss for the other, and the remaining loss lies in the length of hyst's latch, drive and output wiring, which is about twice the side-by-side drawing's. Meeting these figures at ss_hot needs a hyst drawing with about half its wire, for example a cross-coupled quad of each pair whose crossing lies inside the row instead of between two rows, or more flip margin in hyst's design.
 
 .. image:: layout_hyst.png
 .. image:: layout_lin.png
 .. image:: layout_summer.png
 
-The views show the drawing of revision 5a438ce, rendered by layout/views.py.
+The views show the drawing of revision 3698709, rendered by layout/views.py.
 
 Offset row voided by the pulse thresholds
 -----------------------------------------
