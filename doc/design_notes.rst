@@ -937,6 +937,11 @@ T_pulse is in mV and the delay in ps. Runs G and H show that hyst's own drawing 
 
 The views show the drawing of revision 3698709, rendered by layout/views.py.
 
+Summer weight over its limit at ss_hot
+--------------------------------------
+
+The summer's weight row reads 0.7029 at ss_hot against its maximum of 0.7 (``signoff run`` of signoff/summer.toml, revision 3698709), while the side-by-side drawing of revision 1f3a9e2 reads 0.6966. The drawing is not the cause. The same sizes drawn side by side read 0.7029 too, and the lin pair at its earlier 10 fingers leaves the figure unchanged (``signoff sim`` of the summer bench at ss_hot, working trees on top of revision 3698709). The four-finger rounding gives the summer's hyst pair 8 fingers of 1.24 um instead of 6 of 1.65 um, which lowers its switched step from 441.8 to 436.5 mV. The row stays missed until the hyst pair's size is settled together with hyst's flip margin at ss_hot, since a wider pair loads hyst's outputs.
+
 Offset row voided by the pulse thresholds
 -----------------------------------------
 
