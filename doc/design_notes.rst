@@ -229,10 +229,6 @@ inputs (p, n)             none      1.5, 1.7 fF      1.5, 1.7 fF      3.7 to 6.2
 whole cell                          295 fF           309 fF           287 fF
 ========================  ========  ===============  ===============  ===============
 
-.. image:: layout_hyst.png
-.. image:: layout_lin.png
-.. image:: layout_summer.png
-
 lin gain below its budget
 -------------------------
 
@@ -939,3 +935,103 @@ Tails judged                    24 of 24    23 of 24    23 of 24    24 of 24
 ==============================  ==========  ==========  ==========  ==========
 
 The largest error is the stage's offset at ss_cold, where its tail has little headroom at 1.08 V. The self-test therefore waits 60 ns after the supplies are up.
+
+Pairs drawn as side-by-side halves
+----------------------------------
+
+The drawing of revision 83ae27f placed each pair that has a row of its own as two mirrored halves side by side, the first device on the left and its partner on the right, and the load resistors side by side. The two devices of a pair then have their centroids half a row apart (3.06 um for hyst's gm1, 5.60 um for RL1), so a linear gradient across a row gives the pair an offset. A 1% shift in RL1 moves hyst's midpoint by 0.5 mV, against T of 3.4 to 4.2 mV.
+
+Every pair and every load pair is now drawn over two rows of its own. The first row holds the first device's half on the left and its partner's half on the right, and the second row is the mirror image of the first, so each device has one half in each row on opposite sides and both devices share one centroid. In hyst and lin, gm3 and gm1 share one pair of rows, gm3's halves outside gm1's, so the drains that form one latch node lie on one side of each row and share one track. A load is drawn as two parallel rppd segments of half its width, one in each row. One row of each pair is turned upside down, so the two track bands of the nets that appear in the most rows face each other, with a vss track between them as a shield. Each row keeps mirror-symmetric wiring, with both halves of a differential net at one track height. Where one band holds two differential nets (the gates of gm3 and gm1), the bulk track runs between them.
+
+Between the rows, the net that is on the left in the first row crosses to the right on Metal5 and its partner crosses the other way on Metal3, in mirror-image paths. The two paths overlap along the lower track, so a vss plate on Metal4 lies between them there, and a Metal4 riser on the axis joins the plates of a pair to its vss shield. A net that lies in one pair of rows needs no trunk. Any other takes a trunk beyond its partner's halves on the same side, so that it crosses none of them, with its partner's trunk in the mirror-image place. A pair device must have a multiple of four fingers, since each row takes half of its two-finger units on one side. The sizing rounds a pair's finger count up to a multiple of four, which moved hyst's and lin's gm1 and lin's gm2 from 6 to 8 fingers, the summer's hyst pair from 6 to 8 and its lin pair from 10 to 12, with the finger width snapped as before.
+
+The centroid test (tests/test_centroid.py) reads each GDS, takes every gate as poly over Activ and every load segment as its PolyRes body, matches them to the record that layout/draw.py writes beside the GDS, and checks that the two devices of every mirrored pair of the netlist have their area centroids within 5 nm. Every pair of hyst, lin and summer passes, the nested gm3 and gm1 included. The finger positions of hyst's gm1 and RL1 in the side-by-side drawing (tests/cases/centroid_side_by_side.json) fail the same check.
+
+Wiring of the drawings
+~~~~~~~~~~~~~~~~~~~~~~
+
+You can print a cell's wiring with ``python3 layout/couplings.py build/extracted/hyst.merged.spice``, and compare two drawings with ``--reference``. The tables give one half of each differential net and the coupling between the two halves, from ``signoff extract`` of each cell's configuration. The side-by-side drawing is that of revision 1f3a9e2, the first interleaved drawing that of revision 8a1eb61 and the final one that of revision 3698709, all three with the sizes of revision 3698709 except the side-by-side one, which keeps its own.
+
+========================  ===============  ===============  ===============
+Net, total / to half      side-by-side     first cut        final
+========================  ===============  ===============  ===============
+hyst latch nodes          7.8 / 0.33 fF    17.6 / 1.71 fF   16.1 / 0.87 fF
+hyst gm2 drains           4.4 / 0.10 fF    10.7 / 1.00 fF   10.4 / 0.93 fF
+hyst outputs              3.5 / 0.01 fF    7.3 / 1.01 fF    7.3 / 0.66 fF
+hyst inputs               1.9 / 0.04 fF    4.2 / 0.33 fF    7.8 / 0.25 fF
+hyst feedback inputs      1.2 / 0.04 fF    3.5 / 0.31 fF    3.9 / 0.11 fF
+summer outputs            4.1 / 0.24 fF    10.8 / 1.35 fF   10.4 / 1.00 fF
+summer hyst inputs        1.8 / 0.04 fF    4.1 / 0.33 fF    4.3 / 0.27 fF
+========================  ===============  ===============  ===============
+
+The couplings between different nets of hyst's loop are given for one side. The halves of a net are not exactly balanced, since one crosses on Metal5 and the other on Metal3. The latch nodes differ by 0.08 fF. Two couplings differ from their mirror images by more than 0.1 fF: inn to latn reads 0.22 fF against 0.06 fF for inp to latp, and fbp to inp 0.65 fF against 0.52 fF for fbn to inn. Every other one differs by 0.09 fF or less.
+
+==============================================  ============  =========  =======
+Coupling in hyst                                side-by-side  first cut  final
+==============================================  ============  =========  =======
+latn to drivep, gate to drain of gm2            0.64 fF       0.99 fF    0.78 fF
+latp to drivep, across gm2                      0.01 fF       0.83 fF    0.79 fF
+inp to latn, gate to drain of gm1               0.25 fF       0.61 fF    0.20 fF
+inn to latn, across gm1                         0.00 fF       0.13 fF    0.22 fF
+fbp to latn, gate to drain of gm3               0.11 fF       0.50 fF    0.39 fF
+fbp to inp, gates of gm3 and gm1                0.00 fF       0.01 fF    0.65 fF
+all couplings between signal nets               4.2 fF        14.2 fF    11.6 fF
+==============================================  ============  =========  =======
+
+Receiver with the final drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first interleaved drawing (revision 8a1eb61) closed the summer eye at ss_hot to 0.327 UI, lost 19 bits at rx_out in the runs bench and raised T_pulse to 24.0 mV, on the benches of revision 83ae27f. The final drawing still costs hyst its speed at ss_hot. The figures below are from ``signoff sim`` with hyst, lin and summer extracted and merged. The side-by-side reference is revision 1f3a9e2, and the final drawing was run on working trees whose extracted netlists are those of revision 3698709.
+
+=======  =========  =================  ===================================  ===================================
+Corner   Bench      Figure             side-by-side (1f3a9e2)               final (3698709)
+=======  =========  =================  ===================================  ===================================
+ss_hot   latch      T_pulse, delay     18.36 mV, 98 ps                      21.02 mV, 128 ps
+ss_hot   runs       errors, eyes       0, summer 0.682 UI, rx_out 0.667 UI  15 (23 at the summer), no eye
+ss_hot   prbs5g     errors, eyes       not run                              0, summer 0.625 UI, rx_out 0.670 UI
+tt       prbs5g     errors, eyes       not run                              0, summer 0.767 UI, rx_out 0.730 UI
+tt       runs       errors, eyes       not run                              0, summer 0.776 UI, rx_out 0.725 UI
+ss_cold  prbs5g     errors, eyes       not run                              0, summer 0.760 UI, rx_out 0.692 UI
+ss_cold  runs       errors, eyes       not run                              0, summer 0.764 UI, rx_out 0.701 UI
+ff_cold  prbs5g     errors, eyes       not run                              0, summer 0.869 UI, rx_out 0.793 UI
+ff_cold  runs       errors, eyes       not run                              0, summer 0.871 UI, rx_out 0.806 UI
+=======  =========  =================  ===================================  ===================================
+
+The drawing was to keep T_pulse within 0.5 mV of the side-by-side drawing's at ss_hot, the runs bench free of errors with an rx_out eye of at least 0.5 UI, and prbs5g's summer eye at 0.65 UI or more, so all three are missed at ss_hot. prbs5g at ss_hot stays free of errors and above the eye_5g row's 0.55 UI, and tt, ss_cold and ff_cold are free of errors in both benches.
+
+Runs of the latch bench at ss_hot on intermediate drawings locate the loss, all on working trees on top of revisions 46b8aac and 3698709.
+
+===  ================================================================================  =======  =====
+Run  Drawing                                                                           T_pulse  Delay
+===  ================================================================================  =======  =====
+A    gm1 and gm3 apart, crossings shielded, vss trunks beside the outputs' trunks      22.10    131
+B    gm1 and gm3 nested, vss trunks beside the partner trunks, 1.1 um Metal4 riser     21.48    133
+C    run B with the couplings among hyst's latch, drive, output and feedback nets cut   20.24    122
+D    run B with the couplings to hyst's inputs cut                                      21.56    132
+E    final (run B without the vss trunks, riser as wide as a crossing wire)            21.02    128
+F    run E with gm1 and gm3 apart again and the first cut's crossing step              21.95    129
+G    final hyst, side-by-side lin and summer of revision 1f3a9e2                       20.89    122
+H    side-by-side hyst of revision 1f3a9e2, final lin and summer                       18.62    103
+===  ================================================================================  =======  =====
+
+T_pulse is in mV and the delay in ps. Runs G and H show that hyst's own drawing costs about 2.5 mV and lin and summer 0.1 to 0.3 mV. Run C shows that the couplings within hyst's loop account for 1.2 mV of run B's loss, and run D that those to its inputs do not matter. Run F keeps T_pulse 0.9 mV above run E's, and the same drawing with run B's wide riser reads a summer eye of 0.730 UI in prbs5g at ss_hot but loses 128 bits at rx_out in the runs bench, so the final drawing nests gm3 and gm1. Run E, which has less wire to ground than run B and more coupling, gains 0.46 mV on it, so hyst's nets do not take load to ground for free at the pulse threshold. Shields therefore trade one loss for the other, and the remaining loss lies in the length of hyst's latch, drive and output wiring, which is about twice the side-by-side drawing's. Meeting these figures at ss_hot needs a hyst drawing with about half its wire, for example a cross-coupled quad of each pair whose crossing lies inside the row instead of between two rows, or more flip margin in hyst's design.
+
+.. image:: layout_hyst.png
+.. image:: layout_lin.png
+.. image:: layout_summer.png
+
+The views show the drawing of revision 3698709, rendered by layout/views.py.
+
+Summer weight over its limit at ss_hot
+--------------------------------------
+
+The summer's weight row reads 0.7029 at ss_hot against its maximum of 0.7 (``signoff run`` of signoff/summer.toml, revision 3698709), while the side-by-side drawing of revision 1f3a9e2 reads 0.6966. The drawing is not the cause. The same sizes drawn side by side read 0.7029 too, and the lin pair at its earlier 10 fingers leaves the figure unchanged (``signoff sim`` of the summer bench at ss_hot, working trees on top of revision 3698709). The four-finger rounding gives the summer's hyst pair 8 fingers of 1.24 um instead of 6 of 1.65 um, which lowers its switched step from 441.8 to 436.5 mV. The row stays missed until the hyst pair's size is settled together with hyst's flip margin at ss_hot, since a wider pair loads hyst's outputs.
+
+Offset row voided by the pulse thresholds
+-----------------------------------------
+
+The offset bench searched each sample's set and reset pulse thresholds by bisection on the transmitter's amplitude and took their midpoint as the offset. In the clean-clone CI run of revision 926a855, 6 of 30 samples at tt held one state only, because a pulse threshold moves 4 to 8 times as far as a static one under offset and their strongest pulse no longer flipped hyst, so the bench stopped on them and the row had no value. The specification's offset is the midpoint of the two static hysteresis thresholds.
+
+The bench now sweeps a differential voltage behind two 1 Mohm resistors into the paths' input (path_p and path_n), which loads path_coupling's 16 kohm bias resistors by under 2%, with the whole receiver and its mismatch in place. One DC sweep rises from the low state and one falls from the high state, and the post script checks that each started latched on the right side and flipped. It refers both thresholds to the receiver input by the same sample's pre-amp DC gain, from a small DC step at the input, and path_coupling's divider, from an AC run at 1 GHz in the state each sweep starts from. The offset is their midpoint, and window_mv is half the window. The pulse thresholds are still searched and printed apart, since they govern flips, in six trials each from an edge at 0.6 ns. A sample whose strongest pulse does not flip hyst is named in the log and keeps its static figures, while a sample with no static threshold fails the run.
+
+On 30 samples at tt (``signoff sim`` of offset, extracted core, drawing of revision 5a438ce) the offset reads a sigma of 1.87 mV against the row's 8 mV, from −4.68 to 3.39 mV, with window_mv from 3.48 to 5.47 mV and the pre-amp's DC gain from 3.56 to 4.22. Sample 26, at −4.68 mV, has no reset pulse threshold. A sample takes 57 s of one core (median, 36 to 62 s) against 98 s before, about 11 s of it for the static part. Without mismatch the bench reads an offset of 0.0001 mV and window_mv of 4.70 mV.
