@@ -2,8 +2,8 @@
 .subckt hyst inp inn fbp fbn outp outn latp latn vbn vbt vdda vss
 
 * Input pair gm1
-XM1 latn inp tail1 vss sg13_lv_nmos w=10.72u l=0.13u ng=8 as=2.439e-12 ad=2.037e-12 ps=1.704e-05 pd=1.376e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
-XM2 latp inn tail1 vss sg13_lv_nmos w=10.72u l=0.13u ng=8 as=2.439e-12 ad=2.037e-12 ps=1.704e-05 pd=1.376e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
+XM1 latn inp tail1 vss sg13_lv_nmos w=10.74u l=0.13u ng=6 as=2.578e-12 ad=2.041e-12 ps=1.72e-05 pd=1.302e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
+XM2 latp inn tail1 vss sg13_lv_nmos w=10.74u l=0.13u ng=6 as=2.578e-12 ad=2.041e-12 ps=1.72e-05 pd=1.302e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
 
 * Feedback pair gm3
 XM3 latn fbp tail3 vss sg13_lv_nmos w=6.32u l=0.13u ng=4 as=1.675e-12 ad=1.201e-12 ps=1.16e-05 pd=7.84e-06 ; gm3, gm/ID 10 at 0.26 mA, sets the loop gain and T with gm1

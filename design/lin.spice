@@ -2,16 +2,16 @@
 .subckt lin inp inn fbp fbn outp outn vbn vbt vdda vss
 
 * Input pair gm1
-XM1 latn inp tail1 vss sg13_lv_nmos w=10.72u l=0.13u ng=8 as=2.439e-12 ad=2.037e-12 ps=1.704e-05 pd=1.376e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
-XM2 latp inn tail1 vss sg13_lv_nmos w=10.72u l=0.13u ng=8 as=2.439e-12 ad=2.037e-12 ps=1.704e-05 pd=1.376e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
+XM1 latn inp tail1 vss sg13_lv_nmos w=10.74u l=0.13u ng=6 as=2.578e-12 ad=2.041e-12 ps=1.72e-05 pd=1.302e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
+XM2 latp inn tail1 vss sg13_lv_nmos w=10.74u l=0.13u ng=6 as=2.578e-12 ad=2.041e-12 ps=1.72e-05 pd=1.302e-05 ; gm1, gm/ID 9 at 0.60 mA, small to spare stage 3
 
 * Feedback pair gm3
 XM3 latn fbp tail3 vss sg13_lv_nmos w=6.56u l=0.13u ng=4 as=1.738e-12 ad=1.246e-12 ps=1.196e-05 pd=8.08e-06 ; gm3, gm/ID 12 at 0.15 mA, sets the loop gain and T with gm1
 XM4 latp fbn tail3 vss sg13_lv_nmos w=6.56u l=0.13u ng=4 as=1.738e-12 ad=1.246e-12 ps=1.196e-05 pd=8.08e-06 ; gm3, gm/ID 12 at 0.15 mA, sets the loop gain and T with gm1
 
 * Output pair gm2
-XM5 driven latp tail2 vss sg13_lv_nmos w=11.2u l=0.13u ng=8 as=2.548e-12 ad=2.128e-12 ps=1.764e-05 pd=1.424e-05 ; gm2, gm/ID 7 at 1.20 mA, swings the summer pair fully
-XM6 drivep latn tail2 vss sg13_lv_nmos w=11.2u l=0.13u ng=8 as=2.548e-12 ad=2.128e-12 ps=1.764e-05 pd=1.424e-05 ; gm2, gm/ID 7 at 1.20 mA, swings the summer pair fully
+XM5 driven latp tail2 vss sg13_lv_nmos w=11.22u l=0.13u ng=6 as=2.693e-12 ad=2.132e-12 ps=1.784e-05 pd=1.35e-05 ; gm2, gm/ID 7 at 1.20 mA, swings the summer pair fully
+XM6 drivep latn tail2 vss sg13_lv_nmos w=11.22u l=0.13u ng=6 as=2.693e-12 ad=2.132e-12 ps=1.784e-05 pd=1.35e-05 ; gm2, gm/ID 7 at 1.20 mA, swings the summer pair fully
 
 * Tails
 XM7 tail1 vbn vss vss sg13_lv_nmos w=127.68u l=0.5u ng=48 as=2.506e-11 ad=2.426e-11 ps=0.0001518 pd=0.0001459 ; gm1 tail, 0.60 mA

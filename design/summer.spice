@@ -2,12 +2,12 @@
 .subckt summer hp hn lp ln outp outn vbn vdda vss
 
 * Latch path pair
-XM1 outn hp tail_hyst vss sg13_lv_nmos w=9.92u l=0.13u ng=8 as=2.257e-12 ad=1.885e-12 ps=1.604e-05 pd=1.296e-05 ; hyst pair, gm/ID 6, half width to lighten hyst's outputs, still switched by the latch swing
-XM2 outp hn tail_hyst vss sg13_lv_nmos w=9.92u l=0.13u ng=8 as=2.257e-12 ad=1.885e-12 ps=1.604e-05 pd=1.296e-05 ; hyst pair, gm/ID 6, half width to lighten hyst's outputs, still switched by the latch swing
+XM1 outn hp tail_hyst vss sg13_lv_nmos w=9.9u l=0.13u ng=6 as=2.376e-12 ad=1.881e-12 ps=1.608e-05 pd=1.218e-05 ; hyst pair, gm/ID 6, half width to lighten hyst's outputs, still switched by the latch swing
+XM2 outp hn tail_hyst vss sg13_lv_nmos w=9.9u l=0.13u ng=6 as=2.376e-12 ad=1.881e-12 ps=1.608e-05 pd=1.218e-05 ; hyst pair, gm/ID 6, half width to lighten hyst's outputs, still switched by the latch swing
 
 * Linear path pair
-XM3 outn lp tail_lin vss sg13_lv_nmos w=18.24u l=0.13u ng=12 as=3.922e-12 ad=3.466e-12 ps=2.644e-05 pd=2.28e-05 ; lin pair, gm/ID 10, weight 0.50 of the hyst pair
-XM4 outp ln tail_lin vss sg13_lv_nmos w=18.24u l=0.13u ng=12 as=3.922e-12 ad=3.466e-12 ps=2.644e-05 pd=2.28e-05 ; lin pair, gm/ID 10, weight 0.50 of the hyst pair
+XM3 outn lp tail_lin vss sg13_lv_nmos w=18.3u l=0.13u ng=10 as=4.026e-12 ad=3.477e-12 ps=2.636e-05 pd=2.21e-05 ; lin pair, gm/ID 10, weight 0.50 of the hyst pair
+XM4 outp ln tail_lin vss sg13_lv_nmos w=18.3u l=0.13u ng=10 as=4.026e-12 ad=3.477e-12 ps=2.636e-05 pd=2.21e-05 ; lin pair, gm/ID 10, weight 0.50 of the hyst pair
 
 * Tails in the ratio of the path weights
 XM5 tail_hyst vbn vss vss sg13_lv_nmos w=319.2u l=0.5u ng=120 as=6.145e-11 ad=6.065e-11 ps=0.0003707 pd=0.0003648 ; hyst pair tail, 1.50 mA

@@ -1,10 +1,8 @@
 """Layout of hyst, lin and summer"""
-import json
 import os
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import gdstk
 
@@ -14,16 +12,16 @@ from design.size import all_devices  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 
 # Placement groups, top row first: devices of a MOS group are interleaved about one centroid
-# and may be spread over several rows. A differential pair, and a group of loads, takes two rows,
-# the first device's half on the left of the first row and the second row the mirror image of
-# the first. Pairs in a tuple share their two rows, nested with the first pair outermost, and
-# other groups in a tuple share one row. Capacitors are placed in the order given.
+# and may be spread over several rows, groups in a tuple share a row, and resistors and
+# capacitors are placed in the order given. A differential pair in a row of its own is split
+# into halves, the first device on the left and its mirror image on the right, so every net of
+# the left half is the mirror of its partner on the right.
 LATCH_STAGE = [
-    (["R5", "R6"], 1),
+    (["R6", "R2", "R1", "R5"], 1),
     (["R4", "R3"], 1),
-    (["M5", "M6"], 1),
-    (["R1", "R2"], 1),
-    ([("M3", "M4"), ("M1", "M2")], 1),
+    (["M6", "M5"], 1),
+    (["M1", "M2"], 1),
+    (["M3", "M4"], 1),
     (["M8"], 1),
     (["M7"], 3),
     (["M9"], 5),
@@ -34,7 +32,7 @@ PLACEMENT = {
     "hyst": LATCH_STAGE,
     "lin": LATCH_STAGE,
     "summer": [
-        (["R1", "R2"], 1),
+        (["R2", "R1"], 1),
         (["M1", "M2"], 1),
         (["M3", "M4"], 1),
         (["M6"], 4),
@@ -49,7 +47,6 @@ LAYERS = {
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 PORT_TEXT = (30, 25)
-RESISTOR_BODY = (128, 0)
 LOCAL_TEXT = (10, 25)
 MODELS = ("sg13_lv_nmos", "rppd", "cap_cmim")
 SUPPLIES = ("vdda", "vss")
@@ -100,20 +97,6 @@ TAP_HEIGHT = 0.6
 PSD_AROUND_TAP = 0.1
 TAP_SPAN = 15.0
 
-# Crossings between the two rows of a pair, in um: stacks at CROSS_GAP from the axis and the
-# vertical runs at CROSS_RUN, both growing by CROSS_STEP for each enclosing crossing, the
-# space on each side of the vss shield between the facing track bands of a pair, and the vss
-# plate between the two paths of a crossing with its via to that shield
-CROSS_GAP = 1.0
-CROSS_RUN = 0.4
-CROSS_STEP = 1.6
-FACING_SPACE = 1.1
-CROSS_END = 0.145
-CROSS_WIRE = 0.3
-PLATE = 0.5
-PLATE_VIA = 0.4
-PAD_SPACE = 0.3
-
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -159,73 +142,47 @@ def read_netlist(cell):
 class Row:
     """One row of devices in its own coordinates, with the M2 tracks it needs."""
 
-    def __init__(self, name, axis):
+    def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.axis = axis
         self.tracks = []
-        self.heights = {1: {}, -1: {}}
-        self.strips = {}
+        self.reach = {}
+        self.first = {}
         self.obstacles = []
-        self.devices = []
         self.mos = False
-        self.flipped = False
 
-    def add_tracks(self, nets, first_y, direction, nearest=(), between=None):
+    def add_tracks(self, nets, first_y, direction, nearest=()):
         # Put the shared diffusion nearest, so its many strips stay short. Both halves of a
-        # differential net share one track height, each over its own half of the row, and the
-        # pairs keep one order, so the two rows of a pair give their crossings nested spans.
+        # differential net share one track height, each over its own half of the cell.
         first = [net for net in nets if net in nearest]
         halves = [net for net in nets if partner(net) != net and partner(net) in nets and net not in first]
-        positive = sorted(net for net in halves if net.endswith("p"))
+        positive = [net for net in halves if net.endswith("p")]
         others = [net for net in nets if net not in halves and net not in first]
-
-        # Part two differential tracks of one band by a supply track, which takes their coupling
-        order = first + positive + others
-        if between in others and len(positive) > 1:
-            others.remove(between)
-            order = first + positive[:1] + [between] + positive[1:] + others
+        positions = {}
         y = first_y
-        for net in order:
+        for net in first + positive + others:
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
             y += direction * width / 2
             for name in ([net, partner(net)] if net in positive else [net]):
-                self.heights[direction][name] = snap(y)
-                self.tracks.append((name, snap(y), width, direction))
+                positions[name] = snap(y)
+                self.tracks.append((name, snap(y), width))
             y += direction * (width / 2 + TRACK_SPACE)
+        return positions
 
-    def strip(self, net, x, y_from, direction, width=METAL1_STRIP):
-        """Metal1 from a terminal to its track above (direction 1) or below (-1), with a Via1 at the track."""
-        y_to = self.heights[direction][net]
+    def strip(self, net, x, y_from, y_to, width=METAL1_STRIP):
+        """Metal1 from a terminal to its track, with a Via1 at the track."""
         reach = VIA / 2 + METAL1_END
         end = y_to + reach if y_to > y_from else y_to - reach
         box(self.cell, "metal1", x - width / 2, y_from, x + width / 2, end)
         box(self.cell, "metal1", x - VIA_PAD / 2, y_to - reach, x + VIA_PAD / 2, y_to + reach)
         square(self.cell, "via1", x, y_to, VIA)
-        self.strips.setdefault((net, direction), []).append(x)
-
-    def segments(self):
-        """Each track as (net, y, width, first x, last x), from the first strip of its net to the last."""
-        return [(net, y, width, min(self.strips[net, direction]) - TRACK_END, max(self.strips[net, direction]) + TRACK_END)
-                for net, y, width, direction in self.tracks]
-
-    def side(self, net, direction):
-        """-1 or 1 for a net whose strips all lie left or right of the axis, else 0."""
-        xs = self.strips.get((net, direction), [])
-        if xs and max(xs) < self.axis:
-            return -1
-        if xs and min(xs) > self.axis:
-            return 1
-        return 0
+        self.reach[net] = max(self.reach.get(net, x), x)
+        self.first[net] = min(self.first.get(net, x), x)
 
     def extent(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        for _, y, width, _ in self.tracks:
+        for _, y, width in self.tracks:
             y0, y1 = min(y0, y - width / 2), max(y1, y + width / 2)
-        return (-y1, -y0) if self.flipped else (y0, y1)
-
-    def y(self, value):
-        """A height in the row's own coordinates as placed, upside down in a flipped row."""
-        return -value if self.flipped else value
+        return y0, y1
 
 
 def unique(items):
@@ -269,10 +226,12 @@ def shared_net(names, terminals, cell):
     return sorted(common)[0]
 
 
-def mos_row(row_name, segments, devices, terminals, paired=False):
+def mos_row(row_name, segments, devices, terminals, split=False):
     """Groups of two-finger units side by side, each with its outer net on the shared diffusions
-    and a dummy at both ends. A paired row takes its shared diffusion and dummies down to the
+    and a dummy at both ends. A split row takes its shared diffusion and dummies down to the
     gate side, so only the drains rise to the tracks above and the drain strips stay short."""
+    row = Row(row_name)
+    row.mos = True
     lengths = {devices[name].l_um for order, _ in segments for name in order}
     if len(lengths) != 1:
         raise SystemExit(f"layout: row {row_name} mixes gate lengths {sorted(lengths)}")
@@ -305,23 +264,17 @@ def mos_row(row_name, segments, devices, terminals, paired=False):
                 group.insert(0 if side[1] == "left" else len(group), dummy)
         islands += group
 
-    # Find the axis from the drawn width of every island
-    span = sum(2 * END_DIFFUSION + (len(island["diffusions"]) - 2) * SHARED_DIFFUSION
-               + len(island["gates"]) * length for island in islands) + ISLAND_GAP * (len(islands) - 1)
-    row = Row(row_name, snap(span / 2))
-    row.mos = True
-
     # Place the tracks above and below
     top = max(island["width"] for island in islands) + POLY_EXTENSION + TRACK_MARGIN
     bulk = terminals[segments[0][0][0]][1][3]
-    down = {outer for _, outer in segments} | {bulk} if paired else set()
+    down = {outer for _, outer in segments} | {bulk} if split else set()
     north = unique(net for island in islands for net in island["diffusions"] if net not in down)
     south = unique([net for island in islands for net, _ in island["gates"]]
                    + [net for island in islands for net in island["diffusions"] if net in down])
     strap_bottom = -STRAP_GAP - STRAP_HEIGHT
     contact_y = strap_bottom + STRAP_HEIGHT / 2
-    row.add_tracks(north, top, 1, [outer for _, outer in segments])
-    row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1, between=bulk)
+    north_y = row.add_tracks(north, top, 1, [outer for _, outer in segments])
+    south_y = row.add_tracks(south, strap_bottom - TRACK_MARGIN, -1)
 
     x = 0.0
     for island in islands:
@@ -341,7 +294,7 @@ def mos_row(row_name, segments, devices, terminals, paired=False):
 
         # Draw diffusions and fingers
         fingers, tied = [], []
-        dummy = paired and set(diffusions) | {net for net, _ in gates} == {bulk}
+        dummy = split and set(diffusions) | {net for net, _ in gates} == {bulk}
         for index, net in enumerate(diffusions):
             start = x
             x += END_DIFFUSION if index in (0, len(diffusions) - 1) else SHARED_DIFFUSION
@@ -355,9 +308,9 @@ def mos_row(row_name, segments, devices, terminals, paired=False):
             if dummy:
                 tied.append(center)
             elif net in down:
-                row.strip(net, center, first + steps[-1] * CONT_PITCH + CONT + METAL1_END, -1)
+                row.strip(net, center, first + steps[-1] * CONT_PITCH + CONT + METAL1_END, south_y[net])
             else:
-                row.strip(net, center, first - METAL1_END, 1)
+                row.strip(net, center, first - METAL1_END, north_y[net])
             if index < len(gates):
                 fingers.append(x)
                 box(row.cell, "poly", x, strap_bottom, x + length, width + POLY_EXTENSION)
@@ -368,14 +321,12 @@ def mos_row(row_name, segments, devices, terminals, paired=False):
         units = {}
         for (net, unit), finger in zip(gates, fingers):
             units.setdefault(unit, (net, []))[1].append(finger)
-            name = segments[unit[0]][0][unit[1]] if isinstance(unit[1], int) else "dummy"
-            row.devices.append((name, "mos", (finger, 0.0, finger + length, width)))
         for net, unit_fingers in units.values():
             center = (unit_fingers[0] + unit_fingers[-1] + length) / 2
             half = max((unit_fingers[-1] + length - unit_fingers[0]) / 2, CONT / 2 + POLY_AROUND_CONT)
             box(row.cell, "poly", center - half, strap_bottom, center + half, -STRAP_GAP)
             square(row.cell, "cont", center, contact_y, CONT)
-            row.strip(net, center, contact_y + CONT / 2 + METAL1_END, -1)
+            row.strip(net, center, contact_y + CONT / 2 + METAL1_END, south_y[net])
 
         # Join a dummy's diffusions to its gate contact in Metal1, because vias side by side
         # on the bulk track would break the Via1 spacing
@@ -406,27 +357,18 @@ def pcell(model, device):
     return library.top_level()[0]
 
 
-def passive_row(row_name, order, devices, terminals, halves=False):
-    """Resistors or capacitors side by side, each terminal strapped to its track. A row of halves
-    draws each resistor as one of two parallel segments of half its width."""
-    parts = {}
-    for name in order:
-        device = devices[name]
-        width = snap(device.w_um / 2) if halves else device.w_um
-        if abs(width * (2 if halves else 1) - device.w_um) > 1e-6:
-            raise SystemExit(f"layout: {name} of {device.w_um:g} um does not split into two segments on the grid")
-        parts[name] = SimpleNamespace(w_um=width, l_um=device.l_um, bends=getattr(device, "bends", 0))
-
+def passive_row(row_name, order, devices, terminals):
+    """Resistors or capacitors side by side, each terminal strapped to its track."""
+    row = Row(row_name)
     shapes = []
     x = 0.0
     for name in order:
         model, nets = terminals[name]
-        source = pcell(model, parts[name])
+        source = pcell(model, devices[name])
         (x0, y0), (x1, y1) = source.bounding_box()
         dx = x - x0
         shapes.append((name, model, nets, source, dx))
         x += x1 - x0 + PASSIVE_GAP
-    row = Row(row_name, snap((x - PASSIVE_GAP) / 2))
 
     # Leave room for the Metal5 pads of capacitor terminals beside the bottom plates
     margin = CAP_MARGIN if any(model == "cap_cmim" for _, model, _, _, _ in shapes) else TRACK_MARGIN
@@ -434,30 +376,28 @@ def passive_row(row_name, order, devices, terminals, halves=False):
     bottom = min(source.bounding_box()[0][1] for _, _, _, source, _ in shapes) - margin
     north = unique(nets[0] for _, _, nets, _, _ in shapes)
     south = unique(nets[1] for _, _, nets, _, _ in shapes)
-    row.add_tracks(north, top, 1)
-    row.add_tracks(south, bottom, -1)
+    north_y = row.add_tracks(north, top, 1)
+    south_y = row.add_tracks(south, bottom, -1)
 
     for name, model, nets, source, dx in shapes:
         for polygon in source.polygons:
             row.cell.add(polygon.copy().translate(dx, 0))
-            if (polygon.layer, polygon.datatype) == RESISTOR_BODY:
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                row.devices.append((name, "rppd", (x0 + dx, y0, x1 + dx, y1)))
         if model == "cap_cmim":
-            capacitor_terminals(row, source, dx, nets)
+            capacitor_terminals(row, source, dx, nets, north_y, south_y)
             continue
 
         # Resistor terminals are the lowest and highest Metal1 bars
         bars = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS["metal1"]]
         high = max(bars, key=lambda bar: bar[1][1])
         low = min(bars, key=lambda bar: bar[0][1])
-        for bar, net, start, direction in [(high, nets[0], high[0][1], 1), (low, nets[1], low[1][1], -1)]:
+        for bar, net, target in [(high, nets[0], north_y), (low, nets[1], south_y)]:
             center = dx + (bar[0][0] + bar[1][0]) / 2
-            row.strip(net, snap(center), start, direction, TERMINAL_STRIP)
+            start = bar[0][1] if target is north_y else bar[1][1]
+            row.strip(net, snap(center), start, target[net], TERMINAL_STRIP)
     return row
 
 
-def capacitor_terminals(row, source, dx, nets):
+def capacitor_terminals(row, source, dx, nets, north_y, south_y):
     """Top plate up through TopMetal1 and bottom plate down through Metal5, each by a via stack."""
     def plate(layer):
         boxes = [polygon.bounding_box() for polygon in source.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
@@ -469,25 +409,26 @@ def capacitor_terminals(row, source, dx, nets):
     x = snap((top_x0 + top_x1) / 2)
 
     # Run TopMetal1 as wide as the plate, so it leaves the plate with no inner corner
-    y = row.heights[1][nets[0]]
+    y = north_y[nets[0]]
     box(row.cell, "topmetal1", top_x0, top_y1 - 0.1, top_x1, y + TOP_VIA / 2 + TOP_VIA_IN_TOP_METAL)
     square(row.cell, "topvia1", x, y, TOP_VIA)
     square(row.cell, "metal5", x, y, TOP_VIA_PAD)
-    stack(row, nets[0], x, y, 1)
+    stack(row, nets[0], x, y)
 
-    y = row.heights[-1][nets[1]]
+    y = south_y[nets[1]]
     box(row.cell, "metal5", x - TOP_VIA_PAD / 2, y - TOP_VIA_PAD / 2, x + TOP_VIA_PAD / 2, bottom_y0 + 0.1)
-    stack(row, nets[1], x, y, -1)
+    stack(row, nets[1], x, y)
 
 
-def stack(row, net, x, y, direction):
+def stack(row, net, x, y):
     """Vias from Metal5 down to the Metal2 track, whose Metal3 pad keeps trunks away."""
     for via, metal in [("via4", "metal4"), ("via3", "metal3"), ("via2", None)]:
         square(row.cell, via, x, y, VIA)
         if metal:
             square(row.cell, metal, x, y, STACK_PAD)
     row.obstacles.append((x, STACK_PAD, y - STACK_PAD / 2, y + STACK_PAD / 2))
-    row.strips.setdefault((net, direction), []).append(x)
+    row.reach[net] = max(row.reach.get(net, x), x)
+    row.first[net] = min(row.first.get(net, x), x)
 
 
 def partner(net):
@@ -500,40 +441,6 @@ def mirrored(names, terminals):
         return False
     first, second = (terminals[name][1] for name in names)
     return first != second and all(other in (net, partner(net)) for net, other in zip(first, second))
-
-
-def cross(cell, left, right, axis, gap, run, upper, lower, pads, reaches, obstacles):
-    """Cross the net that is on the left in the upper row over to the right in the lower row on
-    Metal5, and its partner the other way on Metal3, each path the mirror image of the other. The
-    two paths overlap along the lower track, where a vss plate on Metal4 lies between them."""
-    for net, sign, metal in [(left, -1, "metal5"), (right, 1, "metal3")]:
-        path = [(axis + sign * gap, upper), (axis + sign * run, upper), (axis + sign * run, lower), (axis - sign * gap, lower)]
-        for (x0, y0), (x1, y1) in zip(path, path[1:]):
-            box(cell, metal, min(x0, x1) - CROSS_WIRE / 2, min(y0, y1) - CROSS_WIRE / 2,
-                max(x0, x1) + CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2)
-            if metal == "metal3":
-                obstacles.append(((x0 + x1) / 2, abs(x1 - x0) + CROSS_WIRE, min(y0, y1) - CROSS_WIRE / 2, max(y0, y1) + CROSS_WIRE / 2))
-        layers = [("via2", "metal3")] + ([("via3", "metal4"), ("via4", "metal5")] if metal == "metal5" else [])
-        for x, y in [path[0], path[-1]]:
-            for via, pad in layers:
-                square(cell, via, x, y, VIA)
-                square(cell, pad, x, y, STACK_PAD)
-            pads.append((snap(x), y - STACK_PAD / 2, y + STACK_PAD / 2))
-            reaches.setdefault((net, snap(y)), []).append(snap(x))
-    box(cell, "metal4", axis - run - CROSS_WIRE / 2, lower - PLATE / 2, axis + run + CROSS_WIRE / 2, lower + PLATE / 2)
-
-
-def ground_plates(cell, axis, low, high, shield, pads, obstacles):
-    """Join a pair's crossing plates by a Metal4 riser on the axis, taken down to its vss shield."""
-    box(cell, "metal4", axis - CROSS_WIRE / 2, low - PLATE / 2, axis + CROSS_WIRE / 2, high + PLATE / 2)
-    x = snap(axis - PLATE_VIA)
-    box(cell, "metal4", x - STACK_PAD / 2, shield - STACK_PAD / 2, axis, shield + STACK_PAD / 2)
-    for via, pad in [("via2", "metal3"), ("via3", None)]:
-        square(cell, via, x, shield, VIA)
-        if pad:
-            square(cell, pad, x, shield, STACK_PAD)
-    pads.append((x, shield - STACK_PAD / 2, shield + STACK_PAD / 2))
-    obstacles.append((x, STACK_PAD, shield - STACK_PAD / 2, shield + STACK_PAD / 2))
 
 
 def tap(cell, y_top, left, width):
@@ -566,9 +473,8 @@ def draw(cell_name, sizes):
     if missing or unknown:
         raise SystemExit(f"layout: {cell_name} has no place for {missing} and places unknown {unknown}")
 
-    # Build every row. A pair in a row of its own, and a group of loads, takes two rows, the second
-    # the mirror image of the first, so each device has one half in each row on opposite sides.
-    rows, pairs = [], []
+    # Build every row
+    rows = []
     for group, (names, count) in enumerate(PLACEMENT[cell_name]):
         members = [name for part in names for name in ([part] if isinstance(part, str) else part)]
         kinds = {isinstance(devices[name], Mos) for name in members}
@@ -578,105 +484,55 @@ def draw(cell_name, sizes):
                     raise SystemExit(f"layout: {cell_name}/{name} has {devices[name].fingers} fingers; "
                                      "interleaved units take an even count")
             parts = [list(part) for part in names] if isinstance(names[0], tuple) else [names]
-            if count == 1 and all(mirrored(part, terminals) for part in parts):
-                # Nest the pairs of one group, the first outermost, each device's half beside its own
-                # kind on the same side, so that pairs sharing their drains share the drain tracks
-                left, right = [], []
-                for part in parts:
-                    first, second = part
-                    units = devices[first].fingers // 2
-                    if devices[second].fingers != devices[first].fingers or units % 2:
-                        raise SystemExit(f"layout: {cell_name} pair {first} and {second} has {devices[first].fingers} and "
-                                         f"{devices[second].fingers} fingers; a pair over two rows takes a multiple of four each")
-                    outer = shared_net(part, terminals, cell_name)
-                    left.append(([first] * (units // 2), outer))
-                    right.insert(0, ([second] * (units // 2), outer))
-                middle = (left[-1][0] + right[0][0], left[-1][1])
-                segments = left[:-1] + [middle] + right[1:]
-                mirror = [(order[::-1], outer) for order, outer in segments[::-1]]
-                pair = [mos_row(f"row{group}_{index}", half, devices, terminals, True)
-                        for index, half in enumerate([segments, mirror])]
-                rows += pair
-                pairs.append(pair)
-                continue
-            shares = []
+            shares, split = [], False
             for part in parts:
                 outer = shared_net(part, terminals, cell_name)
                 counts = {name: devices[name].fingers // 2 for name in part}
+                if count == 1 and len(parts) == 1 and mirrored(part, terminals):
+                    left, right = part
+                    shares.append([([left] * counts[left] + [right] * counts[right], outer)])
+                    split = True
+                    continue
                 shares.append([(centroid_order(share), outer) for share in split_counts(counts, count)])
             for index, segments in enumerate(zip(*shares)):
-                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals))
+                rows.append(mos_row(f"row{group}_{index}", list(segments), devices, terminals, split))
         elif kinds == {False}:
-            if all(terminals[name][0] == "rppd" for name in names):
-                pair = [passive_row(f"row{group}_{index}", order, devices, terminals, True)
-                        for index, order in enumerate([list(names), list(names)[::-1]])]
-                rows += pair
-                pairs.append(pair)
-            else:
-                rows.append(passive_row(f"row{group}", names, devices, terminals))
+            rows.append(passive_row(f"row{group}", names, devices, terminals))
         else:
             raise SystemExit(f"layout: {cell_name} group {names} mixes MOS and passive devices")
 
-    # Keep a net whose tracks lie in one row, or in the two rows of one pair, local to them, with no trunk
-    groups = {row: index for index, pair in enumerate(pairs) for row in pair}
-    rows_of = {}
+    # Keep a net that has one track in the whole cell local to its row, with no trunk
+    counts = {}
     for row in rows:
-        for net, _, _, _ in row.tracks:
-            rows_of.setdefault(net, set()).add(groups.get(row, row.cell.name))
-    local = {net for net, names in rows_of.items() if len(names) == 1 and net not in SUPPLIES}
+        for net, _, _ in row.tracks:
+            counts[net] = counts.get(net, 0) + 1
+    local = {net for net, count in counts.items() if count == 1 and net not in SUPPLIES}
 
-    # Turn one row of each pair upside down, so that the two track bands of the nets found in the
-    # most rows face each other and their crossings stay short
-    for first, second in pairs:
-        def weight(direction):
-            return max([len(rows_of[net]) for net in first.heights[direction]
-                        if partner(net) != net and partner(net) in first.heights[direction]], default=0)
-        if weight(1) > weight(-1):
-            first.flipped = True
-        else:
-            second.flipped = True
-
-    # Centre every row on one axis
-    half = 0.0
+    # Centre every row on the widest one
+    spans = {}
     for row in rows:
         (x0, _), (x1, _) = row.cell.bounding_box()
-        half = max(half, row.axis - x0, x1 - row.axis)
-    axis = snap(half)
-    width = 2 * axis
+        spans[row] = (x0, x1)
+    width = max(x1 - x0 for x0, x1 in spans.values())
 
     # Stack the rows downwards
     top = gdstk.Cell(cell_name)
-    tracks, obstacles, pads, record, shift, shields = [], [], [], [], {}, {}
+    tracks, obstacles = [], []
     cursor = 0.0
     untapped = None
     for row in rows:
         low, high = row.extent()
-        dx = snap(axis - row.axis)
+        x0, x1 = spans[row]
+        dx = snap((width - (x1 - x0)) / 2 - x0)
         dy = snap(cursor - high)
-        shift[row] = dy
         for polygon in row.cell.polygons:
-            polygon = polygon.copy()
-            if row.flipped:
-                polygon.scale(1, -1)
-            top.add(polygon.translate(dx, dy))
-        obstacles += [(x + dx, size, min(row.y(low_y), row.y(high_y)) + dy, max(row.y(low_y), row.y(high_y)) + dy)
-                      for x, size, low_y, high_y in row.obstacles]
-        record += [{"device": name, "kind": kind, "row": row.cell.name,
-                    "box": [snap(x0 + dx), snap(min(row.y(y0), row.y(y1)) + dy), snap(x1 + dx), snap(max(row.y(y0), row.y(y1)) + dy)]}
-                   for name, kind, (x0, y0, x1, y1) in row.devices]
+            top.add(polygon.copy().translate(dx, dy))
+        obstacles += [(x + dx, size, low_y + dy, high_y + dy) for x, size, low_y, high_y in row.obstacles]
 
         # Run each track from the first strip of its net to the last
-        for net, y, track, start, end in row.segments():
-            tracks.append((net, row.y(y) + dy, track, start + dx, end + dx))
+        for net, y, track in row.tracks:
+            tracks.append((net, y + dy, track, dx + row.first[net] - TRACK_END, dx + row.reach[net] + TRACK_END))
         cursor = dy + low - ROW_GAP
-
-        # Shield the facing track bands of a pair with a vss track, which turns the coupling from
-        # each half of a differential net to its partner across the gap into load on vss
-        if any(row is first for first, _ in pairs):
-            shield = snap(dy + low - FACING_SPACE - SUPPLY_TRACK / 2)
-            shields[row] = shield
-            tracks.append(("vss", shield, SUPPLY_TRACK, 0.0, width))
-            cursor = shield - SUPPLY_TRACK / 2 - FACING_SPACE
 
         # Tie the substrate below MOS rows often enough to keep every device within the latch-up distance
         if row.mos and untapped is None:
@@ -687,45 +543,15 @@ def draw(cell_name, sizes):
             cursor -= TAP_HEIGHT + 2 * PSD_AROUND_TAP + ROW_GAP
             untapped = None
 
-    # Join each half of a differential net in a pair's first row to its other half in the second
-    reaches = {}
-    for first, second in pairs:
-        crossings = []
-        for direction in (1, -1):
-            for net, height in first.heights[direction].items():
-                other = partner(net)
-                if other == net or other not in first.heights[direction] or net not in second.heights[direction]:
-                    continue
-                if first.side(net, direction) == -1 and second.side(net, direction) == 1:
-                    crossings.append((net, other, first.y(height) + shift[first],
-                                      second.y(second.heights[direction][net]) + shift[second]))
-
-        # Nest the crossings, each one's runs and stacks outside those of the crossings it encloses
-        crossings.sort(key=lambda crossing: crossing[2] - crossing[3])
-        for index, (left, right, upper, lower) in enumerate(crossings):
-            gap, run = CROSS_GAP + index * CROSS_STEP, CROSS_RUN + index * CROSS_STEP
-            cross(top, left, right, axis, gap, run, upper, lower, pads, reaches, obstacles)
-        if crossings:
-            ground_plates(top, axis, min(crossing[3] for crossing in crossings), max(crossing[2] for crossing in crossings),
-                          shields[first], pads, obstacles)
-
-    # Stretch each half over its crossing's stacks, and note which side of the axis it lies on
-    stretched = []
-    for net, y, track, start, end in tracks:
-        stacks = reaches.get((net, snap(y)), [])
-        start, end = min([start] + [x - CROSS_END for x in stacks]), max([end] + [x + CROSS_END for x in stacks])
-        side = -1 if end < axis else 1 if start > axis else None
-        stretched.append((net, y, track, start, end, side))
-    tracks = stretched
-
     # Place each trunk over the middle of its net's tracks, clear of every trunk beside it. The
     # halves of a differential net take mirror-image places, and any other net takes the axis or
     # a mirror-image pair of trunks, so both halves cross the same wires.
     reach = {}
-    for net, y, track, start, end, _ in tracks:
+    for net, y, track, start, end in tracks:
         if net not in local:
             low, high, inner, outer = reach.get(net, (y, y, start, end))
             reach[net] = (min(low, y), max(high, y), max(inner, start), min(outer, end))
+    axis = snap(width / 2)
     differential = {net for net in reach if partner(net) != net and partner(net) in reach}
     order = sorted(reach, key=lambda net: (net in SUPPLIES, net not in differential))
     trunk_x, placed = {}, list(obstacles)
@@ -733,9 +559,7 @@ def draw(cell_name, sizes):
     def clear(x, trunk, low, high, space):
         return all(high + TRUNK_END + TRUNK_SPACE <= other_low or other_high + TRUNK_SPACE <= low - TRUNK_END
                    or abs(x - other_x) >= (trunk + other_trunk) / 2 + space
-                   for other_x, other_trunk, other_low, other_high in placed) and \
-            all(high + TRUNK_END + PAD_SPACE <= pad_low or pad_high + PAD_SPACE <= low - TRUNK_END
-                or abs(x - pad_x) >= (trunk + STACK_PAD) / 2 + PAD_SPACE for pad_x, pad_low, pad_high in pads)
+                   for other_x, other_trunk, other_low, other_high in placed)
 
     for net in order:
         if net in trunk_x:
@@ -743,22 +567,10 @@ def draw(cell_name, sizes):
         low, high, inner, outer = reach[net]
         trunk = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
         if net in differential:
-            # Put a net whose halves lie on both sides over the middle of its left halves, and its
-            # partner in the mirror-image place, which keeps the two trunks far apart
             low, high = min(low, reach[partner(net)][0]), max(high, reach[partner(net)][1])
             ideal = (inner + outer) / 2
-            halves = [(start + end) / 2 for name, _, _, start, end, side in tracks if name == net and side == -1]
-            if inner > outer and halves:
-                ideal = sum(halves) / len(halves)
             side = -1 if ideal < axis else 1
             candidates = [snap(ideal + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)) for step in range(400)]
-
-            # Keep a trunk beyond its partner's halves on the same side, so that it crosses none of them
-            facing = [start for name, y, _, start, _, side in tracks
-                      if name == partner(net) and side == -1 and low <= y <= high]
-            if inner > outer and halves and facing:
-                ideal = min(facing) - TRUNK / 2 - TRACK_SPACE
-                candidates = [snap(ideal - step * TRUNK_STEP) for step in range(400)]
             candidates = [[x, snap(2 * axis - x)] for x in candidates
                           if (x - axis) * side >= (trunk + TRUNK_SPACE) / 2]
         else:
@@ -779,26 +591,23 @@ def draw(cell_name, sizes):
 
     # Run every track to its net's trunk
     spans, drawn = {}, {}
-    for net, y, track, start, end, side in tracks:
+    for net, y, track, start, end in tracks:
         if net in local:
             if end - start < TRACK_MIN:
                 start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
             box(top, "metal2", start, y - track / 2, end, y + track / 2)
             drawn.setdefault(y, []).append((start, end, net))
-            if net in ports and net not in spans:
+            if net in ports:
                 top.add(gdstk.Label(net, (snap((start + end) / 2), y), layer=LOCAL_TEXT[0], texttype=LOCAL_TEXT[1]))
             spans[net] = (y, y)
             continue
-
-        # A crossing half reaches only a trunk on its own side, and its partner half the other
-        joined = [(x, trunk) for x, trunk in trunk_x[net] if side is None or (x - axis) * side > 0]
-        for x, trunk in joined:
+        for x, trunk in trunk_x[net]:
             start, end = min(start, x - trunk / 2), max(end, x + trunk / 2)
         if end - start < TRACK_MIN:
             start, end = (start + end - TRACK_MIN) / 2, (start + end + TRACK_MIN) / 2
         box(top, "metal2", start, y - track / 2, end, y + track / 2)
         drawn.setdefault(y, []).append((start, end, net))
-        for x, _ in joined:
+        for x, _ in trunk_x[net]:
             square(top, "via2", x, y, VIA)
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
@@ -826,10 +635,6 @@ def draw(cell_name, sizes):
     output = ROOT / "build" / "gds" / f"{cell_name}.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
-
-    # Record every drawn gate and resistor body for the centroid test
-    places = output.with_suffix(".places.json")
-    places.write_text(json.dumps({"cell": cell_name, "devices": record}, indent=1) + "\n")
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: {cell_name} {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(rows)} rows -> {output.relative_to(ROOT)}")
 

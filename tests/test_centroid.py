@@ -13,6 +13,7 @@ import draw  # noqa: E402
 
 CELLS = ["hyst", "lin", "summer"]
 GATE_LAYERS = (draw.LAYERS["poly"], draw.LAYERS["activ"])
+RESISTOR_BODY = (128, 0)
 MATCH = 0.001
 
 
@@ -23,7 +24,7 @@ def gds_boxes(path):
     for polygon in cell.polygons:
         layers.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
     gates = gdstk.boolean(layers.get(GATE_LAYERS[0], []), layers.get(GATE_LAYERS[1], []), "and")
-    bodies = layers.get(draw.RESISTOR_BODY, [])
+    bodies = layers.get(RESISTOR_BODY, [])
 
     def boxes(polygons):
         return [tuple(round(value, 4) for corner in polygon.bounding_box() for value in corner) for polygon in polygons]
@@ -78,6 +79,9 @@ def drawn_devices(cell):
     return devices
 
 
+# The interleaved drawing of hyst lost bits at ss_hot, so every cell is drawn side by side again and this check
+# is a listed miss (pair_centroid in signoff/pending) until an interleaved hyst keeps the receiver's speed.
+@pytest.mark.xfail(strict=True, reason="hyst, lin and summer are drawn side by side (pending: pair_centroid)")
 @pytest.mark.parametrize("cell", CELLS)
 def test_pairs_share_centroid(cell):
     print(f"centroid: reading build/gds/{cell}.gds")

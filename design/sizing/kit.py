@@ -18,8 +18,7 @@ PLATE_ENCLOSURE_UM = 0.6
 METAL5_AREA_F_PER_UM2 = 7.136e-18
 METAL5_FRINGE_F_PER_UM = 27.527e-18
 
-# Signal pairs are drawn interleaved about one centroid in two-finger units, and each device needs an
-# even number of units for that, so a pair device takes a multiple of four fingers of at most this width
+# Signal pairs are drawn interleaved, so they take an even number of fingers of at most this width
 PAIR_FINGER_UM = 2.0
 
 
@@ -47,4 +46,4 @@ def cmim_plate_f(farads):
 
 def pair_fingers(width_um):
     count = max(1, math.ceil(width_um / PAIR_FINGER_UM))
-    return count + (-count) % 4
+    return count + count % 2
