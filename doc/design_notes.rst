@@ -941,11 +941,11 @@ Pairs drawn as side-by-side halves
 
 The drawing of revision 83ae27f placed each pair that has a row of its own as two mirrored halves side by side, the first device on the left and its partner on the right, and the load resistors side by side. The two devices of a pair then have their centroids half a row apart (3.06 um for hyst's gm1, 5.60 um for RL1), so a linear gradient across a row gives the pair an offset. A 1% shift in RL1 moves hyst's midpoint by 0.5 mV, against T of 3.4 to 4.2 mV.
 
-Every pair and every load pair is now drawn over two rows of its own. The first row holds the first device's half on the left and its partner's half on the right, and the second row is the mirror image of the first, so each device has one half in each row on opposite sides and both devices share one centroid. In hyst and lin, gm3 and gm1 share one pair of rows, gm3's halves outside gm1's, so the drains that form one latch node lie on one side of each row and share one track. A load is drawn as two parallel rppd segments of half its width, one in each row. One row of each pair is turned upside down, so the two track bands of the nets that appear in the most rows face each other, with a vss track between them as a shield. Each row keeps mirror-symmetric wiring, with both halves of a differential net at one track height. Where one band holds two differential nets (the gates of gm3 and gm1), the bulk track runs between them.
+The interleaved drawing of revisions 8a1eb61 and 3698709, the latter the final attempt, drew every pair and every load pair over two rows of its own. The first row holds the first device's half on the left and its partner's half on the right, and the second row is the mirror image of the first, so each device has one half in each row on opposite sides and both devices share one centroid. In hyst and lin, gm3 and gm1 share one pair of rows, gm3's halves outside gm1's, so the drains that form one latch node lie on one side of each row and share one track. A load is drawn as two parallel rppd segments of half its width, one in each row. One row of each pair is turned upside down, so the two track bands of the nets that appear in the most rows face each other, with a vss track between them as a shield. Each row keeps mirror-symmetric wiring, with both halves of a differential net at one track height. Where one band holds two differential nets (the gates of gm3 and gm1), the bulk track runs between them.
 
 Between the rows, the net that is on the left in the first row crosses to the right on Metal5 and its partner crosses the other way on Metal3, in mirror-image paths. The two paths overlap along the lower track, so a vss plate on Metal4 lies between them there, and a Metal4 riser on the axis joins the plates of a pair to its vss shield. A net that lies in one pair of rows needs no trunk. Any other takes a trunk beyond its partner's halves on the same side, so that it crosses none of them, with its partner's trunk in the mirror-image place. A pair device must have a multiple of four fingers, since each row takes half of its two-finger units on one side. The sizing rounds a pair's finger count up to a multiple of four, which moved hyst's and lin's gm1 and lin's gm2 from 6 to 8 fingers, the summer's hyst pair from 6 to 8 and its lin pair from 10 to 12, with the finger width snapped as before.
 
-The centroid test (tests/test_centroid.py) reads each GDS, takes every gate as poly over Activ and every load segment as its PolyRes body, matches them to the record that layout/draw.py writes beside the GDS, and checks that the two devices of every mirrored pair of the netlist have their area centroids within 5 nm. Every pair of hyst, lin and summer passes, the nested gm3 and gm1 included. The finger positions of hyst's gm1 and RL1 in the side-by-side drawing (tests/cases/centroid_side_by_side.json) fail the same check.
+With that drawing the centroid test (tests/test_centroid.py) reads each GDS, takes every gate as poly over Activ and every load segment as its PolyRes body, matches them to the record that layout/draw.py writes beside the GDS, and checks that the two devices of every mirrored pair of the netlist have their area centroids within 5 nm. Every pair of hyst, lin and summer passes, the nested gm3 and gm1 included. The finger positions of hyst's gm1 and RL1 in the side-by-side drawing (tests/cases/centroid_side_by_side.json) fail the same check.
 
 Wiring of the drawings
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1016,16 +1016,18 @@ H    side-by-side hyst of revision 1f3a9e2, final lin and summer                
 
 T_pulse is in mV and the delay in ps. Runs G and H show that hyst's own drawing costs about 2.5 mV and lin and summer 0.1 to 0.3 mV. Run C shows that the couplings within hyst's loop account for 1.2 mV of run B's loss, and run D that those to its inputs do not matter. Run F keeps T_pulse 0.9 mV above run E's, and the same drawing with run B's wide riser reads a summer eye of 0.730 UI in prbs5g at ss_hot but loses 128 bits at rx_out in the runs bench, so the final drawing nests gm3 and gm1. Run E, which has less wire to ground than run B and more coupling, gains 0.46 mV on it, so hyst's nets do not take load to ground for free at the pulse threshold. Shields therefore trade one loss for the other, and the remaining loss lies in the length of hyst's latch, drive and output wiring, which is about twice the side-by-side drawing's. Meeting these figures at ss_hot needs a hyst drawing with about half its wire, for example a cross-coupled quad of each pair whose crossing lies inside the row instead of between two rows, or more flip margin in hyst's design.
 
+Two interleaved drawings and the intermediate runs above did not keep hyst's speed at ss_hot, so the submitted revision draws hyst, lin and summer side by side again, as on revision 1f3a9e2, and the centroid test's check of the drawn cells stands as a listed miss (pair_centroid in the pending list). Interleaving lin and summer alone costs 0.1 to 0.3 mV of T_pulse (run H), but it needs the interleaved script for those two cells beside the side-by-side one for hyst, which was not built. The next attempt is a hyst drawing with about half the wire of run E, for example a cross-coupled quad that crosses inside its row, or more flip margin in hyst's design at ss_hot.
+
 .. image:: layout_hyst.png
 .. image:: layout_lin.png
 .. image:: layout_summer.png
 
-The views show the drawing of revision 3698709, rendered by layout/views.py.
+The views show the side-by-side drawing of this revision, rendered by layout/views.py.
 
 Summer weight over its limit at ss_hot
 --------------------------------------
 
-The summer's weight row reads 0.7029 at ss_hot against its maximum of 0.7 (``signoff run`` of signoff/summer.toml, revision 3698709), while the side-by-side drawing of revision 1f3a9e2 reads 0.6966. The drawing is not the cause. The same sizes drawn side by side read 0.7029 too, and the lin pair at its earlier 10 fingers leaves the figure unchanged (``signoff sim`` of the summer bench at ss_hot, working trees on top of revision 3698709). The four-finger rounding gives the summer's hyst pair 8 fingers of 1.24 um instead of 6 of 1.65 um, which lowers its switched step from 441.8 to 436.5 mV. The row stays missed until the hyst pair's size is settled together with hyst's flip margin at ss_hot, since a wider pair loads hyst's outputs.
+With the interleaved drawing's rounding of pair fingers to a multiple of four, the summer's weight row read 0.7029 at ss_hot against its maximum of 0.7 (``signoff run`` of signoff/summer.toml, revision 3698709), while the side-by-side drawing of revision 1f3a9e2, whose hyst pair keeps six fingers, reads 0.6966. The drawing is not the cause. The same sizes drawn side by side read 0.7029 too, and the lin pair at its earlier 10 fingers leaves the figure unchanged (``signoff sim`` of the summer bench at ss_hot, working trees on top of revision 3698709). The four-finger rounding gives the summer's hyst pair 8 fingers of 1.24 um instead of 6 of 1.65 um, which lowers its switched step from 441.8 to 436.5 mV. The row stays missed until the hyst pair's size is settled together with hyst's flip margin at ss_hot, since a wider pair loads hyst's outputs.
 
 Offset row voided by the pulse thresholds
 -----------------------------------------
