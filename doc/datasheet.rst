@@ -12,7 +12,7 @@ A production self-test, acrx_bist, runs on a 625 MHz tester clock. It injects a 
     80 fF    ├─ rppd termination to vcm              R to centre tap)                                                    │
              └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 
-Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. hyst, lin and summer are drawn with every pair common-centroid, and the figures below simulate their extracted netlists.
+Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. hyst, lin and summer are drawn with each pair as two mirrored halves side by side, not about one centroid, because the interleaved drawings tried so far slowed hyst at the slow corner. The figures below simulate their extracted netlists.
 
 .. image:: layout_hyst.png
    :alt: Layout of hyst
