@@ -1,8 +1,6 @@
 """Static hysteresis thresholds from DC sweeps"""
-import math
-from pathlib import Path
 
-from .waveform import TraceError
+from .waveform import TraceError, read_columns
 
 # Differential output that counts as latched
 LATCHED_V = 0.1
@@ -10,27 +8,11 @@ LATCHED_V = 0.1
 
 def read_sweep(path):
     """Input and output columns of one DC sweep written by wrdata (wr_singlescale, wr_vecnames), in sweep order."""
-    path = Path(path)
-    if not path.exists():
-        raise TraceError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise TraceError(f"{path} holds fewer than two points")
-    header = lines[0]
+    header, columns = read_columns(path)
     if "vin" not in header or "vout" not in header:
         raise TraceError(f"{path} lacks the vectors vin and vout")
-    columns = {name: [] for name in header}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise TraceError(f"{path}:{number} has {len(fields)} fields, the header {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise TraceError(f"{path}:{number} is not numeric: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TraceError(f"{path}:{number} holds a value that is not finite")
-        for name, value in zip(header, values):
-            columns[name].append(value)
+    if len(columns["vin"]) < 2:
+        raise TraceError(f"{path} holds fewer than two points")
     return columns["vin"], columns["vout"]
 
 

@@ -7,8 +7,8 @@ class TraceError(ValueError):
     """A trace that is missing, garbled or too short to judge."""
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by vector name, time first."""
+def read_columns(path):
+    """Header and columns of a wrdata file (wr_singlescale, wr_vecnames), every value finite."""
     path = Path(path)
     if not path.exists():
         raise TraceError(f"{path} is missing")
@@ -16,9 +16,6 @@ def read_wrdata(path, names):
     if not lines:
         raise TraceError(f"{path} is empty")
     header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise TraceError(f"{path} lacks the vectors {', '.join(missing)}")
     columns = {name: [] for name in header}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -32,6 +29,15 @@ def read_wrdata(path, names):
             raise TraceError(f"{path}:{number} holds a value that is not finite")
         for name, value in zip(header, values):
             columns[name].append(value)
+    return header, columns
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by vector name, time first."""
+    header, columns = read_columns(path)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise TraceError(f"{path} lacks the vectors {', '.join(missing)}")
     time = columns[header[0]]
     if len(time) < 2 or time[-1] <= time[0] or any(later < earlier for earlier, later in zip(time, time[1:])):
         raise TraceError(f"{path} has no rising time axis")
