@@ -52,8 +52,8 @@ def subcircuit_ports(cell):
     raise ValueError(f"design/{cell}.spice holds no subcircuit {cell}")
 
 
-def top_instances():
-    """Leaf instances of the top level with a port on the top's vbn, and the ports wired to it."""
+def top_instances(lines=(BIAS_LINE,)):
+    """Leaf instances of the top level, once for each bias line that one of their ports is wired to, with those ports."""
     instances = []
     for line in logical_lines(ROOT / "design" / f"{TOP}.spice"):
         words = line.split()
@@ -62,11 +62,11 @@ def top_instances():
         cell = words[-1]
         if cell not in size.CELLS:
             continue
-        nets = words[1:-1]
         ports = subcircuit_ports(cell)
-        on_line = {port for port, net in zip(ports, nets) if net == BIAS_LINE}
-        if on_line:
-            instances.append((words[0].lower(), cell, on_line))
+        for bias_line in lines:
+            on_line = {port for port, net in zip(ports, words[1:-1]) if net == bias_line}
+            if on_line:
+                instances.append((words[0].lower(), cell, bias_line, on_line))
     return instances
 
 
@@ -87,7 +87,7 @@ def tails():
     """Every tail of the receiver, with its design current from the sizing modules."""
     sized = size.all_devices()
     found = []
-    for instance, cell, on_line in top_instances():
+    for instance, cell, _, on_line in top_instances():
         devices = {device.name: device for device in sized[cell]}
         for name, net in cell_tails(cell, on_line):
             device = devices[name]

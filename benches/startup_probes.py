@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "design"))
 import size  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
-from oppoint_probes import TOP, cell_tails, logical_lines, subcircuit_ports  # noqa: E402
+from oppoint_probes import cell_tails, top_instances  # noqa: E402
 
 BIAS_LINES = ("vbn", "vbt")
 RECEIVERS = ("xfast", "xslow")
@@ -33,29 +33,11 @@ class Tail:
         return f"{self.instance}.{self.net}"
 
 
-def top_instances():
-    """Leaf instances of the top level, each with the bias line of every port wired to one."""
-    instances = []
-    for line in logical_lines(ROOT / "design" / f"{TOP}.spice"):
-        words = line.split()
-        if not words[0].lower().startswith("x") or "=" in words[-1]:
-            continue
-        cell = words[-1]
-        if cell not in size.CELLS:
-            continue
-        ports = subcircuit_ports(cell)
-        for bias_line in BIAS_LINES:
-            on_line = {port for port, net in zip(ports, words[1:-1]) if net == bias_line}
-            if on_line:
-                instances.append((words[0].lower(), cell, bias_line, on_line))
-    return instances
-
-
 def tails():
     """Every tail on vbn or vbt, with its finger from the sizing modules."""
     sized = size.all_devices()
     found = []
-    for instance, cell, bias_line, on_line in top_instances():
+    for instance, cell, bias_line, on_line in top_instances(BIAS_LINES):
         devices = {device.name: device for device in sized[cell]}
         for name, net in cell_tails(cell, on_line):
             device = devices[name]
