@@ -140,10 +140,10 @@ Untrimmed yield
 
 ``make yield`` runs prbs5g on 30 fixed-seed mismatch samples at tt and at ss_hot at the trim's mid code through the configuration ``signoff/yield/acrx_yield.toml``, which adds the row yield_5g to the receiver's. The row stays unmet, because hyst's static threshold cannot exceed its own offset at ss_hot (design review, D1), and its three recorded attempts stand in the row as out_of_reach. Its last count, 27 of 30 error-free at tt and 17 of 30 at ss_hot, comes from the clean-clone CI run of revision 926a855, before the fine trim and the half-width summer pair. The row was not run on the final revision.
 
-hyst's own offset
------------------
+Block records
+-------------
 
-``make latch-offset`` runs the latch_offset bench on 30 fixed-seed mismatch samples at tt through the configuration ``signoff/records/acrx_records.toml``, which holds the stretch row hyst_offset_sigma. The bench sweeps the paths' input quasi-statically with path_coupling blocking the pre-amp's offset, so it reads hyst's own offset, referred to the receiver input by the pre-amp's gain. On revision cbaebcc it reads 1.41 mV sigma against the budget of 1.5 mV, with midpoints from −3.20 to 2.22 mV and half-windows of 3.76 to 4.93 mV. The run took about 6 minutes at eight runs at once, while other runs shared the machine.
+``make records`` runs the latch_offset bench on 30 fixed-seed mismatch samples at tt and the buffer bench at every corner through the configuration ``signoff/records/acrx_records.toml``, which holds the stretch rows hyst_offset_sigma and buffer_duty. The buffer's row moved there after the CI run of revision 5a3e2da, which read 0.013 to 0.036 UI against 0.05 UI. The bench sweeps the paths' input quasi-statically with path_coupling blocking the pre-amp's offset, so it reads hyst's own offset, referred to the receiver input by the pre-amp's gain. On revision cbaebcc it reads 1.41 mV sigma against the budget of 1.5 mV, with midpoints from −3.20 to 2.22 mV and half-windows of 3.76 to 4.93 mV. That offset run was made with the target's earlier form, which ran the latch_offset bench alone, and took about 6 minutes at eight runs at once while other runs shared the machine. The buffer record was not run outside CI yet.
 
 Per-finger netlists
 -------------------

@@ -48,9 +48,9 @@ yield: all
 	signoff sim -j $(shell nproc) signoff/yield/acrx_yield.toml prbs5g --corner tt,ss_hot --out build/yield; \
 	status=$$?; cat build/yield/spec/table.md; exit $$status
 
-.PHONY: latch-offset
+.PHONY: records
 
-# hyst's own offset on 30 mismatch samples at tt, with path_coupling blocking the pre-amp's
-latch-offset: all
-	signoff sim -j $(shell nproc) signoff/records/acrx_records.toml latch_offset --corner tt --out build/latch_offset; \
-	status=$$?; cat build/latch_offset/spec/table.md; exit $$status
+# Block records outside CI: hyst's own offset on 30 mismatch samples at tt, and the buffer's duty-cycle error at every corner
+records: all
+	signoff sim -j $(shell nproc) signoff/records/acrx_records.toml latch_offset buffer --out build/records; \
+	status=$$?; cat build/records/spec/table.md; exit $$status

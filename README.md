@@ -74,7 +74,7 @@ It builds what the benches need and then runs one prbs5g run, and it exits 0 whe
 | `make prbs5g` | the build, then prbs5g at tt on nominal devices | about 1 min of build and 1 min 44 s of simulation |
 | `make yield` | prbs5g on 30 mismatch samples at tt and at ss_hot at the trim's mid code (row yield_5g) | not timed on this revision, 60 runs of about 2 min of one core each |
 | `make trim-yield` | each of 30 mismatch samples at ss_hot searches its trim code, then receives PRBS7 (rows trimmed_yield_5g and trimmed_offset) | 38 min at four runs at once |
-| `make latch-offset` | hyst's own offset on 30 mismatch samples at tt (row hyst_offset_sigma) | 6 min |
+| `make records` | hyst's own offset on 30 mismatch samples at tt (row hyst_offset_sigma), and the buffer's duty-cycle error at every corner (row buffer_duty) | 6 min for the offset part |
 | `make noise-check` | the receiver at ss_hot with seeded noise at three scales against the model's decision error ratio | 18 min |
 | `make crossings` | block benches, prbs5g and the run-length bench at the three crossings | not timed on this revision |
 | `make selftest-assembled` | the self-test with the pads held by an idle transmitter, at tt and ss_hot | about 8 min, two runs of about 7 to 8 min of one core |
