@@ -13,49 +13,60 @@ Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devic
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 926a855 (`.ci/run`, 31 min 55 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code. That run ended in SIGNOFF FAIL for signoff/acrx.toml, because the selftest row read 4 errors at ss_hot and was not yet in signoff/pending. The row was then listed there in revision 2ecdedb, with no change to any circuit or bench. The clean-clone CI run of 2ecdedb passed in 29 min 55 s with SIGNOFF OPEN for the receiver and the same figures. hyst, lin and summer each end in SIGNOFF PASS, and the three planted faults of signoff/acrx.toml are caught.
+The figures below come from the clean-clone CI run of revision 5a3e2da (`.ci/run` with an empty HOME, 42 min 44 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for signoff/acrx.toml, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of signoff/acrx.toml are caught. After that run the configuration changed the order and the corners of the project's own rows and moved the buffer's duty record outside CI, and documents changed, with no change to a circuit, bench or locked row.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
 | PRBS7 errors at 5 Gb/s, typical | 0 | 0 | tt | met (extracted core) |
 | PRBS7 errors at 5 Gb/s, every corner | 0 | 0 | all | met (extracted core) |
-| Eye opening at the summer output | at least 0.55 UI | 0.672 UI | ss_hot | met (extracted core) |
-| Supply power at tt | at most 29 mW | 21.0 mW | tt | met (extracted core) |
-| Sensitivity at tt | at most 80 mVp-p | 65.1 mVp-p | tt | met (extracted core) |
-| Offset sigma, 30 samples | at most 8 mV | 6 of 30 samples hold one state only at the mid code | tt | missed (extracted core) |
-| Self-test errors, every corner | 0 | 4 at ss_hot, 0 elsewhere | ss_hot | missed (extracted core, RTL in d_cosim) |
+| Eye opening at the summer output | at least 0.55 UI | 0.713 UI | ss_hot | met (extracted core) |
+| Supply power at tt | at most 29 mW | 20.8 mW | tt | met (extracted core) |
+| Sensitivity at tt | at most 80 mVp-p | 65 mVp-p | tt | met (extracted core) |
+| Offset sigma, 30 samples | at most 8 mV | 1.60 mV | tt | met (extracted core) |
+| Self-test errors, every corner | 0 | 0, with hyst started low and started high at every corner | all | met (extracted core, RTL in d_cosim) |
 | Phase margin of the linear path | at least 60 degrees | 169 degrees | ss_cold | met (extracted core) |
-| Model against transistors, horizontal eye at 5 Gb/s | at most 0.1 UI | 0.009 UI | tt | met (model against extracted core) |
+| Model against transistors, horizontal eye at 5 Gb/s | at most 0.1 UI | 0.003 UI | tt | met (model against extracted core) |
 | Test logic bench and reset | 0 failures, 0 unknown outputs | 0, 0 | | met (RTL) |
-| Flow violations and slack | 0, slack at least 0 | 0, setup 0.074 ns, hold 0.151 ns | slow and fast | met (routed layout) |
-| 8 Gb/s errors (stretch) | 0 | 7 | tt | missed (extracted core) |
-| Model sensitivity at 5 Gb/s (stretch) | at most 50 mVp-p | 64 mVp-p | tt | missed (model) |
+| Flow violations and slack | 0, slack at least 0 | 0, setup 0.049 ns, hold 0.151 ns | slow and fast | met (routed layout) |
+| 8 Gb/s errors (stretch) | 0 | 10 | tt | missed (extracted core) |
+| Model sensitivity at 5 Gb/s (stretch) | at most 50 mVp-p | 75 mVp-p | tt | missed (model) |
 
-The project's own rows, from the same run, and the trimmed rows, which run outside CI:
+The project's own rows, from the same run:
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| PRBS7 on 30 mismatch samples at tt and ss_hot, mid code | 0 errors in every sample | 27 of 30 and 17 of 30 error-free | ss_hot | missed (extracted core) |
-| PRBS7 on 30 mismatch samples at ss_hot, each trimmed | 0 errors in every sample | 30 of 30 error-free (CI run of revision 013beb3) | ss_hot | met (extracted core) |
-| Offset left after trim, 30 samples | within ±2 mV | −1.13 to 1.25 mV (CI run of revision 013beb3) | ss_hot | met (extracted core) |
+| hyst's decision error ratio, trimmed die | at most 1e-12 per bit | 10^-15.9 | ss_hot | met (model on extracted core figures) |
+| Flip margin on the weakest data pulse, trimmed die | at least 0 | 1.01 mV | ss_hot | met (model on extracted core figures) |
+| Flip margin on the weakest self-test pulse, trimmed die | at least 0 | 4.10 mV | ss_hot | met (model on extracted core figures) |
+| Hold margin, trimmed die | at least 0 | 0.47 mV | ss_hot | met (model on extracted core figures) |
 | Runs of up to 15 bits, every corner | 0 errors | 0 | all | met (extracted core) |
-| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.652 and 0.652 UI | ss_hot | met (extracted core) |
-| gm3 tail current 50 ns after power-up, 1 ns and 1 us ramps | within 10% of settled | 2.3% | ss_hot | met (schematic) |
-| Quasi-static latch threshold T | 10 to 13 mV | 3.43 to 4.17 mV | ss_cold | missed (extracted core) |
+| Eye at rx_out, PRBS7 and runs | at least 0.5 UI | 0.653 and 0.665 UI | ss_hot | met (extracted core) |
+| Tails within 10% 50 ns after a 1 ns and a 1 us ramp, whole receiver | within 10% | 5.6% | ss_cold | met (schematic bias, extracted core) |
+| Quasi-static latch threshold T | 10 to 13 mV | 3.35 to 4.16 mV | ss_cold | out of reach, listed (extracted core) |
 | Path delay match | within 15 ps | 28 to 72 ps | ss_hot | missed (extracted core) |
 | Tail margin above V_DSsat | at least 50 mV | −152 mV, at the buffer's mirror-stage tail | ss_hot | missed (extracted core) |
-| Tail current against design | within 10% | 53.5%, at the same tail | ss_hot | missed (extracted core) |
+| Tail current against design | within 10% | 53.6%, at the same tail | ss_hot | missed (extracted core) |
 
-The same run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and P are referred to the receiver input.
+The records outside CI, each with the run that made it in the runs outside CI page:
 
-| Corner | Supply, temperature | Summer eye (UI) | rx_out eye (UI) | Power (mW) | Latency (ps) | T (mV) | T_pulse (mV) | P (mV) | Input noise (mV rms) | Self-test amplitude (mVp-p) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V, 27 °C | 0.82 | 0.78 | 21.0 | 269 | 4.17 | 15.2 | 29.2 | 0.37 | 103.1 |
-| ss_hot | 1.08 V, 125 °C | 0.67 | 0.65 | 17.2 | 331 | 3.61 | 20.1 | 29.2 | 0.48 | 87.0 |
-| ss_cold | 1.08 V, −40 °C | 0.82 | 0.74 | 17.0 | 288 | 3.43 | 9.8 | 27.3 | 0.28 | 88.3 |
-| ff_cold | 1.32 V, −40 °C | 0.87 | 0.81 | 25.7 | 237 | 4.14 | 13.6 | 29.3 | 0.32 | 113.5 |
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| PRBS7 on 30 mismatch samples at ss_hot, each trimmed with the nine-bit code | 0 errors in every sample | 30 of 30 error-free (revision c989684) | met (extracted core) |
+| Offset left after trim, 30 samples at ss_hot | within ±2 mV | −0.13 to 1.03 mV, 29 of 30 within ±0.14 mV (revision c989684) | met (extracted core) |
+| hyst's own offset, 30 samples at tt | at most 1.5 mV sigma | 1.41 mV (revision cbaebcc) | met (extracted core) |
+| PRBS7 on 30 mismatch samples at the mid code, tt and ss_hot | 0 errors in every sample | 27 and 17 of 30 (CI run of revision 926a855, before the fine trim) | out of reach, listed |
+| Seeded noise against the model's decision ratio, ss_hot | counts near the model | 0, 1 and 7 missed flips against 0.07, 1.08 and 4.17 expected at 3, 4 and 5 times the noise (revision ea26fd1) | recorded |
 
-The slow corners use worst-case passives and the fast one best-case passives. The model bench fits the receiver model to block runs at tt and compares its summer eye with a transistor prbs5g run of its own, and Model sweeps in doc/ gives the model's sensitivity and bathtub over supply, temperature and rate. The crossings of the ranges, the self-test with the pads held, the trimmed yield and the per-finger netlists are recorded in Runs outside CI, and the latch's hold and flip margins in Latch margins, all in doc/. The latch's quasi-static threshold is far below the 10 mV that holding a run against its own offset needs, which is why the untrimmed yield and the offset row miss and why the offset trim exists. Every row that is not met stands in signoff/pending with its reason, and CI prints that list after the sign-off.
+The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and the weakest pulses are referred to the receiver input, the pulses from the prbs5g run and the self-test bench.
+
+| Corner | Supply, temperature | Summer eye (UI) | rx_out eye (UI) | Power (mW) | Latency (ps) | T (mV) | T_pulse (mV) | Weakest data pulse (mV) | Weakest self-test pulse (mV) | Input noise (mV rms) | Self-test amplitude (mVp-p) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 V, 27 °C | 0.83 | 0.77 | 20.8 | 269 | 4.16 | 14.5 | 23.3 | 25.8 | 0.38 | 103.7 |
+| ss_hot | 1.08 V, 125 °C | 0.71 | 0.65 | 16.8 | 331 | 3.45 | 18.3 | 23.2 | 25.4 | 0.48 | 87.9 |
+| ss_cold | 1.08 V, −40 °C | 0.80 | 0.73 | 16.8 | 285 | 3.35 | 9.0 | 22.3 | 22.3 | 0.28 | 89.5 |
+| ff_cold | 1.32 V, −40 °C | 0.88 | 0.80 | 25.5 | 236 | 4.14 | 13.7 | 23.0 | 25.4 | 0.31 | 114.5 |
+
+The slow corners use worst-case passives and the fast one best-case passives. hyst's static threshold stays far below the 10 mV that holding a run against its own offset would need, and no latch tried with more threshold still flips on the 100 mVp-p pulse at ss_hot, so every die is trimmed. One code of the nine-bit trim moves hyst's pulse thresholds by 0.05 mV at tt and 0.08 mV at ss_hot referred to the input, and the model's margins and decision error ratio above are those of a die trimmed to within half a code. Every row that is not met stands in signoff/pending with its reason, and CI prints that list after the sign-off.
 
 ## Getting started
 
