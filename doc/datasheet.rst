@@ -140,7 +140,7 @@ The amplitude is defined at the pre-amp input, after the coupling capacitors, an
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 926a855, which runs the sign-off on the receiver and on the configurations of the three drawn cells. The trim pins sit at the mid code in every bench but the trim bench. In every receiver bench hyst, lin and summer are simulated from their layouts, extracted with their parallel fingers merged, and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The model's rows come from the model bench in the same run, on the same extracted core.
+The figures below come from the clean-clone CI run of revision 5a3e2da (``.ci/run`` with an empty HOME, 42 min 44 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for the receiver's configuration, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of the receiver's configuration are caught. After that run the configuration changed the order and the corners of the project's own rows and moved the buffer's duty record outside CI, and documents changed, with no change to a circuit, bench or locked row.
 
 .. list-table::
    :header-rows: 1
@@ -162,27 +162,27 @@ The figures below come from the clean-clone CI run of revision 926a855, which ru
      - met (extracted core)
    * - Eye opening at the summer output
      - at least 0.55 UI
-     - 0.672 UI
+     - 0.713 UI
      - ss_hot
      - met (extracted core)
    * - Supply power at tt
      - at most 29 mW
-     - 21.0 mW
+     - 20.8 mW
      - tt
      - met (extracted core)
    * - Sensitivity at tt
      - at most 80 mVp-p
-     - 65.1 mVp-p
+     - 65 mVp-p
      - tt
      - met (extracted core)
    * - Offset sigma, 30 samples
      - at most 8 mV
-     - 6 of 30 samples hold one state only at the mid code
+     - 1.60 mV
      - tt
-     - missed (extracted core)
+     - met (extracted core)
    * - Self-test errors, every corner
      - 0
-     - 0 at every corner, hyst started low and high (selftest bench, working tree on top of revision 83ae27f)
+     - 0, with hyst started low and started high at every corner
      - all
      - met (extracted core, RTL in d_cosim)
    * - Phase margin of the linear path
@@ -192,7 +192,7 @@ The figures below come from the clean-clone CI run of revision 926a855, which ru
      - met (extracted core)
    * - Model against transistors, horizontal eye at 5 Gb/s
      - at most 0.1 UI
-     - 0.009 UI
+     - 0.003 UI
      - tt
      - met (model against extracted core)
    * - Test logic bench and reset
@@ -202,21 +202,21 @@ The figures below come from the clean-clone CI run of revision 926a855, which ru
      - met (RTL)
    * - Flow violations and slack
      - 0, slack at least 0
-     - 0, setup 0.074 ns, hold 0.151 ns
+     - 0, setup 0.049 ns, hold 0.151 ns
      - slow and fast
      - met (routed layout)
    * - 8 Gb/s errors (stretch)
      - 0
-     - 7
+     - 10
      - tt
      - missed (extracted core)
    * - Model sensitivity at 5 Gb/s (stretch)
      - at most 50 mVp-p
-     - 64 mVp-p
+     - 75 mVp-p
      - tt
      - missed (model)
 
-The project's own rows, from the same CI run, and the trimmed rows, which run outside CI:
+The project's own rows, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -226,21 +226,26 @@ The project's own rows, from the same CI run, and the trimmed rows, which run ou
      - Result
      - Worst corner
      - Status
-   * - PRBS7 on 30 mismatch samples at tt and ss_hot, mid code
-     - 0 errors in every sample
-     - 27 of 30 and 17 of 30 error-free
+   * - hyst's decision error ratio, trimmed die
+     - at most 1e-12 per bit
+     - 10^-15.9
      - ss_hot
-     - missed (extracted core)
-   * - PRBS7 on 30 mismatch samples at ss_hot, each trimmed
-     - 0 errors in every sample
-     - 30 of 30 error-free (CI run of revision 013beb3)
+     - met (model on extracted core figures)
+   * - Flip margin on the weakest data pulse, trimmed die
+     - at least 0
+     - 1.01 mV
      - ss_hot
-     - met (extracted core)
-   * - Offset left after trim, 30 samples
-     - within ±2 mV
-     - −1.13 to 1.25 mV (CI run of revision 013beb3)
+     - met (model on extracted core figures)
+   * - Flip margin on the weakest self-test pulse, trimmed die
+     - at least 0
+     - 4.10 mV
      - ss_hot
-     - met (extracted core)
+     - met (model on extracted core figures)
+   * - Hold margin, trimmed die
+     - at least 0
+     - 0.47 mV
+     - ss_hot
+     - met (model on extracted core figures)
    * - Runs of up to 15 bits, every corner
      - 0 errors
      - 0
@@ -248,19 +253,19 @@ The project's own rows, from the same CI run, and the trimmed rows, which run ou
      - met (extracted core)
    * - Eye at rx_out, PRBS7 and runs
      - at least 0.5 UI
-     - 0.652 and 0.652 UI
+     - 0.653 and 0.665 UI
      - ss_hot
      - met (extracted core)
-   * - Every tail on vbn and vbt 50 ns after power-up, 1 ns and 1 µs ramps
-     - within 10% of settled
-     - 5.69% (startup bench, working tree on top of revision 83ae27f)
+   * - Tails within 10% 50 ns after a 1 ns and a 1 us ramp, whole receiver
+     - within 10%
+     - 5.6%
      - ss_cold
-     - met (extracted core)
+     - met (schematic bias, extracted core)
    * - Quasi-static latch threshold T
      - 10 to 13 mV
-     - 3.43 to 4.17 mV
+     - 3.35 to 4.16 mV
      - ss_cold
-     - missed (extracted core)
+     - out of reach, listed (extracted core)
    * - Path delay match
      - within 15 ps
      - 28 to 72 ps
@@ -273,11 +278,41 @@ The project's own rows, from the same CI run, and the trimmed rows, which run ou
      - missed (extracted core)
    * - Tail current against design
      - within 10%
-     - 53.5%, at the same tail
+     - 53.6%, at the same tail
      - ss_hot
      - missed (extracted core)
 
-The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and P are referred to the receiver input.
+The records outside CI, each with the run that made it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Status
+   * - PRBS7 on 30 mismatch samples at ss_hot, each trimmed with the nine-bit code
+     - 0 errors in every sample
+     - 30 of 30 error-free (revision c989684)
+     - met (extracted core)
+   * - Offset left after trim, 30 samples at ss_hot
+     - within ±2 mV
+     - −0.13 to 1.03 mV, 29 of 30 within ±0.14 mV (revision c989684)
+     - met (extracted core)
+   * - hyst's own offset, 30 samples at tt
+     - at most 1.5 mV sigma
+     - 1.41 mV (revision cbaebcc)
+     - met (extracted core)
+   * - PRBS7 on 30 mismatch samples at the mid code, tt and ss_hot
+     - 0 errors in every sample
+     - 27 and 17 of 30 (CI run of revision 926a855, before the fine trim)
+     - out of reach, listed
+   * - Seeded noise against the model's decision ratio, ss_hot
+     - counts near the model
+     - 0, 1 and 7 missed flips against 0.07, 1.08 and 4.17 expected at 3, 4 and 5 times the noise (revision ea26fd1)
+     - recorded
+
+The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and the weakest pulses are referred to the receiver input, the pulses from the prbs5g run and the self-test bench.
 
 .. list-table::
    :header-rows: 1
@@ -290,87 +325,98 @@ The same CI run gives these figures at each corner. The latency runs from the ed
      - Latency (ps)
      - T (mV)
      - T_pulse (mV)
-     - P (mV)
+     - Weakest data pulse (mV)
+     - Weakest self-test pulse (mV)
      - Input noise (mV rms)
      - Self-test amplitude (mVp-p)
    * - tt
      - 1.2 V, 27 °C
-     - 0.82
-     - 0.78
-     - 21.0
+     - 0.83
+     - 0.77
+     - 20.8
      - 269
-     - 4.17
-     - 15.2
-     - 29.2
-     - 0.37
-     - 103.1
+     - 4.16
+     - 14.5
+     - 23.3
+     - 25.8
+     - 0.38
+     - 103.7
    * - ss_hot
      - 1.08 V, 125 °C
-     - 0.67
+     - 0.71
      - 0.65
-     - 17.2
+     - 16.8
      - 331
-     - 3.61
-     - 20.1
-     - 29.2
+     - 3.45
+     - 18.3
+     - 23.2
+     - 25.4
      - 0.48
-     - 87.0
+     - 87.9
    * - ss_cold
      - 1.08 V, −40 °C
-     - 0.82
-     - 0.74
-     - 17.0
-     - 288
-     - 3.43
-     - 9.8
-     - 27.3
+     - 0.80
+     - 0.73
+     - 16.8
+     - 285
+     - 3.35
+     - 9.0
+     - 22.3
+     - 22.3
      - 0.28
-     - 88.3
+     - 89.5
    * - ff_cold
      - 1.32 V, −40 °C
-     - 0.87
-     - 0.81
-     - 25.7
-     - 237
+     - 0.88
+     - 0.80
+     - 25.5
+     - 236
      - 4.14
-     - 13.6
-     - 29.3
-     - 0.32
-     - 113.5
+     - 13.7
+     - 23.0
+     - 25.4
+     - 0.31
+     - 114.5
 
-The slow corners use worst-case passives and the fast one best-case passives.
+The slow corners use worst-case passives and the fast one best-case passives. hyst's static threshold stays far below the 10 mV that holding a run against its own offset would need, and no latch tried with more threshold still flips on the 100 mVp-p pulse at ss_hot, so every die is trimmed. One code of the nine-bit trim moves hyst's pulse thresholds by 0.05 mV at tt and 0.08 mV at ss_hot referred to the input, and the model's margins and decision error ratio above are those of a die trimmed to within half a code. Every row that is not met stands in the pending list with its reason, and CI prints that list after the sign-off.
 
-The model bench fits the model to its own block runs at one corner and compares it with its own transistor prbs5g run there. Its figures from ``make sweeps`` on revision ee782c3 are given below. That revision precedes the offset trim, the held copy in track_bias, the 16 kohm bias resistors of path_coupling and the buffer's larger third-stage load, and the sweeps were not run again. In the CI run of revision 926a855 the model bench reads an eye_delta_ui of 0.009 and a sensitivity of 64 mVp-p at tt. The sensitivity and the bathtub width are the model's. The hold and flip margins leave hyst's offset out, and the Latch margins page gives them with it.
+The model bench fits the model to its own block runs at each corner and compares it with its own transistor prbs5g run there. Its figures from the same CI run are given below, with hyst's decision error ratio and the margins of a die trimmed to within half a code. The sign-off judges the eye's agreement at tt only.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Summer eye, model and extracted (UI)
-     - eye_delta_ui
-     - rx_out eye, model and extracted (UI)
-     - Errors, model and extracted
-     - Bathtub at 1e-12, model (UI)
+     - Summer eye, model against transistors (eye_delta_ui)
      - Sensitivity, model (mVp-p)
-     - Hold and flip margin, model (mV)
+     - Decision error ratio, log10 per bit
+     - Hold margin (mV)
+     - Flip margin, data and self-test (mV)
    * - tt
-     - 0.837 and 0.825
-     - 0.012
-     - 0.830 and 0.788
-     - 0 and 0
-     - 0.818
-     - 61
-     - 0.34 and 6.98
+     - 0.003
+     - 75
+     - −88.2
+     - 1.57
+     - 5.84 and 8.02
    * - ss_hot
-     - 0.634 and 0.675
-     - 0.041
-     - 0.615 and 0.637
-     - 0 and 0
-     - 0.603
-     - 77
-     - −0.72 and 1.36
+     - 0.108
+     - 96
+     - −15.9
+     - 0.47
+     - 1.01 and 4.10
+   * - ss_cold
+     - 0.022
+     - 50
+     - −69.8
+     - 1.22
+     - 10.61 and 12.97
+   * - ff_cold
+     - 0.007
+     - 65
+     - −91.0
+     - 1.74
+     - 7.33 and 8.54
 
-The model's eye agrees with the extracted core within 0.041 UI at both corners, against the specification's 0.1 UI, which the sign-off judges at tt only. Its rx_out eye runs ahead of the transistors' at tt, because its comparator passes every summer crossing while the real buffer narrows weak pulses.
+``make sweeps`` records the model over supply, temperature, rate and offset on the Model sweeps page, from an earlier revision, and it was not run again on this one.
 
 Curves
 ------

@@ -42,7 +42,7 @@ hyst makes errors of its own when noise decides for it: a pulse that should flip
 
 The noise bench's circuit is run once more with its spectrum written out. noise_rms_v is the whole input-referred noise from 1 MHz to 50 GHz, noise_slow_rms_v the part below 1 GHz, and noise_slow_hz the rms frequency of that part, the square root of ∫f²S df / ∫S df. The model rebuilds a density from these three figures: flat from 0 to √3 × noise_slow_hz, which gives that rms frequency, and the rest of the power above 1 GHz shaped by the pre-amp's poles. The noise below 1 GHz is slow against the latch, so it is what a held run sees. A pulse decision sees the whole noise, each frequency weighted by the latch's own response. The rebuilt density gives nearly the same pulse-equivalent noise as the measured spectrum itself, 0.549 against 0.539 mV at ss_hot and 0.388 against 0.387 mV at tt (model bench runs on the circuit of revision 65a24d8), so the three figures carry what the latch sees of the spectrum.
 
-**Missed flips.** The normal form is integrated on the latch bench's pulse pair just above its own pulse threshold, up to the instant at which x crosses zero, and the sensitivity of that crossing is carried back to each instant of the input through the linearised equation, τ dδx/dt = (1 − 3x²) δx + (2 / 3√3) δu / T. These weights w(t) turn a disturbance n(t) into an equivalent change of the pulse's peak, ∫w n dt / ∫w p dt, where p is the pulse divided by its peak. Its rms over the density S is σ_p = (∫S |W|² df)^½ / ∫w p dt. A static offset counts ∫w dt / ∫w p dt times, and the model bench prints this gain beside the ratio of the trim's two steps, which measures the same thing on the transistors. Each pulse of PRBS7 at the paths' input misses its flip with probability Q((P_i − T_pulse − δ) / σ_p), where Q is the Gaussian tail and δ is 0 or half of trim_pulse_step_v. The sum over the pattern's pulses, divided by its checked bits, is the ratio per bit. Note that the rule compares every pulse with T_pulse, which is measured on the latch bench's pulse shape.
+**Missed flips.** The normal form is integrated on the latch bench's pulse pair just above its own pulse threshold, up to the instant at which x crosses zero, and the sensitivity of that crossing is carried back to each instant of the input through the linearised equation, τ dδx/dt = (1 − 3x²) δx + (2 / 3√3) δu / T. These weights w(t) turn a disturbance n(t) into an equivalent change of the pulse's peak, ∫w n dt / ∫w p dt, where p is the pulse divided by its peak. Its rms over the density S is σ_p = (∫S \|W\|² df)^½ / ∫w p dt. A static offset counts ∫w dt / ∫w p dt times, and the model bench prints this gain beside the ratio of the trim's two steps, which measures the same thing on the transistors. Each pulse of PRBS7 at the paths' input misses its flip with probability Q((P_i − T_pulse − δ) / σ_p), where Q is the Gaussian tail and δ is 0 or half of trim_pulse_step_v. The sum over the pattern's pulses, divided by its checked bits, is the ratio per bit. Note that the rule compares every pulse with T_pulse, which is measured on the latch bench's pulse shape.
 
 **Flips within runs.** hyst flips within a run when slow noise lifts its input past the quasi-static threshold T. The model runs the run-length pattern through the fitted latch, with its kick and with an offset of 0 or of half of trim_step_v either way, and takes the margin m(t) to T from one bit after each flip to one bit before the next. Each held span flips with the chance that the noise starts past its margin, plus Rice's rate of upcrossings, noise_slow_hz × exp(−m² / 2σ²), integrated over the span. The worst span divided by its length in bits is the ratio per bit. The latch needs time to leave its state near the fold, so this bounds the normal form's own rate from above. Seeded runs of the fitted normal form held 0.5 and 1 sigma below T for 3 ns flip in about 6% and 0.5% of their trials at tt, where the bound gives 1.
 
