@@ -552,7 +552,7 @@ Tie the pins to the mid code if you do not trim. The trim's fixed current of abo
 Items not met and open
 ----------------------
 
-Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the clean-clone CI run of revision 926a855 unless another run is named.
+Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the clean-clone CI run of revision 5a3e2da unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -560,45 +560,45 @@ Each item below is not met or still open, and stands in the project's pending li
    * - Item
      - Status
      - Reason
-   * - PRBS7 on 30 mismatch samples at tt and ss_hot, mid code
-     - missed (extracted core)
-     - 27 of 30 samples are error-free at tt and 17 of 30 at ss_hot at the trim's mid code. hyst's quasi-static T of 3.4 to 4.2 mV is under twice its own offset sigma of 2.2 mV at ss_hot, measured inside the receiver over 50 seeds, so some dies cannot hold a run there (design notes). Three attempts with longer input and output pairs did not raise the yield. With each die's trim code searched, every one of 30 dies at ss_hot was error-free (Offset trim).
-   * - Offset sigma, 30 samples
-     - missed (extracted core)
-     - 6 of 30 samples at tt hold one state only at the mid code, because hyst's own offset exceeds its threshold, so they have no midpoint before trim.
    * - Quasi-static latch threshold T
-     - missed (extracted core)
-     - 3.43 to 4.17 mV against 10 to 13 mV after three recorded attempts. Every stronger latch tried lost isolated bits at ss_hot, because it regenerated too slowly there. The trim's fixed current lowers T by up to 0.44 mV.
+     - out of reach, listed (extracted core)
+     - 3.35 to 4.16 mV against 10 to 13 mV after three recorded attempts and two trials. No latch with T above 6.5 mV flipped on the 100 mVp-p pulse at ss_hot, so every die is trimmed, and a trimmed die meets the hold and flip rules at every corner (Latch margins page).
+   * - PRBS7 on 30 mismatch samples at the mid code
+     - out of reach, listed (extracted core)
+     - 27 of 30 error-free at tt and 17 of 30 at ss_hot in the CI run of revision 926a855, before the fine trim. It runs outside CI (``make yield``) and was not run again. With each die trimmed, all 30 at ss_hot are error-free (Offset trim).
    * - Path delay match
      - missed (extracted core)
-     - hyst lags lin by 28 to 72 ps on the 100 mVp-p one-bit pulse (paths bench, worst ss_hot). The summer eye stays at 0.67 UI or more.
+     - hyst lags lin by 28 to 72 ps on the 100 mVp-p one-bit pulse (worst ss_hot). The summer eye stays at 0.71 UI or more.
    * - Tail margin above V_DSsat
      - missed (extracted core)
-     - −152 mV at ss_hot, −98 mV at ss_cold and −57 mV at tt, all at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages lost delay, swing or bits.
+     - −152 mV at ss_hot, at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages were tried (design notes).
    * - Tail current against design
      - missed (extracted core)
-     - The same mirror-stage tail carries about half its design current at the slow corners and 79 % at tt, and the buffer's gain-stage tails run up to 22 % high at ff_cold. The vbn copy of track_bias's diode stack runs 16 to 28 % high, and the trim DAC's narrow unit sources run about 25 % low at ss_cold. track_bias's main vbn copy is now within 4 % (oppoint bench).
-   * - Latch hold rule
-     - missed (extracted core)
-     - The hold rule fails at every corner by 5.0 to 6.6 mV, because T is far below the 10 mV that the hold rule needs, and the flip rule keeps only 0.23 mV at ss_hot (Latch margins page).
+     - 53.6% at ss_hot at the same tail, and the buffer's gain-stage tails and track_bias's diode-stack copy run high at some corners.
+   * - Common-centroid pairs
+     - not built
+     - hyst, lin and summer are drawn with each pair as two mirrored halves side by side. Two interleaved drawings signed off but raised hyst's T_pulse at ss_hot by 2.7 to 3.9 mV through their wiring, and the better one lost 15 bits in the run-length bench there (design notes, Pairs drawn as side-by-side halves).
+   * - Trim code through the self-test
+     - not built
+     - The tester is to find each die's code through the self-test alone, because wafer sort has no pulse source of adjustable amplitude. The trim bench still searches with such a source.
+   * - Major carry of the binary trim
+     - missed on one die (extracted core, revision c989684)
+     - One of 30 dies at ss_hot keeps 1.03 mV after trim, because its carry from code 255 to 256 moves the pulse thresholds by 2.2 mV (Offset trim).
    * - Crossing ss with bcs passives, 1.08 V, 125 °C
      - buffer budget missed (extracted core, revision 99aeb81)
-     - With the buffer's third stage at 347 ohm, rx_out reads 0 errors with eyes of 0.555 UI in prbs5g and the run-length bench, but the buffer's duty-cycle error there is 0.091 UI against its 0.05 UI budget. hyst keeps a T of only about 1 mV there. The crossings were not run on the final revision (Runs outside CI page).
+     - rx_out reads 0 errors with eyes of 0.555 UI in prbs5g and the run-length bench, but the buffer's duty-cycle error there is 0.091 UI against its 0.05 UI budget. The crossings were not run on this revision.
    * - Extraction with one device a finger
      - fails at ss_hot (per-finger netlists, revision 9e21251)
-     - Magic's netlists of one device a finger give 0 errors at tt and 1 error at ss_hot in prbs5g, where the merged netlists that the benches simulate give none. The kit's card divides the outer fringe capacitance of a device by its number of fingers, so the split form carries about 10.6 fF more at each latch node (Runs outside CI page).
-   * - hyst's own offset budget (stretch)
-     - missed (extracted core)
-     - 1.81 mV sigma over 30 samples at tt against 1.5 mV (latch_offset bench).
+     - Magic's netlists of one device a finger give 0 errors at tt and 1 error at ss_hot in prbs5g, where the merged netlists that the benches simulate give none, because the kit's card divides the outer fringe capacitance of a device by its number of fingers.
    * - 8 Gb/s errors (stretch)
      - missed (extracted core)
-     - 7 errors at tt, because the latch and the buffer are too slow for 125 ps bits. The model also fails at 8 Gb/s on the tt block figures (Model sweeps page).
+     - 10 errors at tt, because the latch and the buffer are too slow for 125 ps bits.
    * - Sensitivity of 50 mVp-p (stretch)
      - missed (model)
-     - The model bench gives 64 mVp-p at tt. On revision ee782c3 the model reached 50 mVp-p only at 3 Gb/s and below, and at 5 Gb/s at −40 °C (Model sweeps page).
-   * - Pre-amp bandwidth budget
+     - 75 mVp-p at tt, set by hyst's decision error ratio on a trimmed die's weakest pulses.
+   * - Pre-amp bandwidth and pulse ratio budgets
      - missed (extracted core)
-     - 3.93 to 4.66 GHz against 5 GHz (preamp bench, worst ss_cold) after four recorded attempts. Wider stages or stages at higher gm/ID lost bandwidth or loaded the input node until the bench transmitter fell short at ss_hot.
-   * - Pre-amp pulse ratio budget
-     - missed (extracted core)
-     - 0.450 to 0.479 against 0.5 (preamp bench, worst ss_cold). It follows the bandwidth.
+     - 3.83 to 4.77 GHz against 5 GHz and 0.452 to 0.479 against 0.5 (preamp bench, worst ss_cold) after four recorded attempts.
+   * - CI time
+     - over the aim
+     - The CI run took 42 min 44 s against 30 minutes. The rows were reordered and two records moved outside CI after it, and that has not been timed.
