@@ -109,12 +109,12 @@ make check
 | Folder | Contents |
 |---|---|
 | design | one subcircuit file a block, the top level, the device sweep and the sizing scripts |
-| layout | the gdstk drawing of hyst, lin and summer, the kit PCell helper, the view renderer and the finger merge of extracted netlists |
+| layout | the gdstk drawing of hyst, lin and summer, the kit PCell helper, the view renderer, the finger merge of extracted netlists and the coupling report of a drawn cell |
 | benches | ngspice benches, the bench transmitter, the stimulus generator and the post scripts |
 | measure | eye, error and pulse measurements used by the benches |
 | model | the Python receiver model that the model bench runs on block figures |
 | rtl | the self-test logic and its d_cosim wrapper |
 | flow | the OpenROAD flow script and constraints of the self-test logic |
-| tests | measurement, sizing, model and logic tests, synthetic cases and planted faults |
-| signoff | the sign-off configurations of the receiver and of each drawn cell, the crossings and sweeps configurations, the locked limits and the pending list |
-| doc | the datasheet and its curves, the design review, design notes, the CI budget, the runs outside CI, the model sweeps, the latch margins and the layout views |
+| tests | measurement, sizing, model, centroid and logic tests, synthetic cases and planted faults |
+| signoff | the sign-off configurations of the receiver and of each drawn cell, the configurations of the records outside CI (crossings, sweeps, trimmed and untrimmed yield, block records), the locked limits and the pending list |
+| doc | the datasheet and its curves, the design review, design notes, the records of attempts at unmet rows, the CI budget, the runs outside CI, the model and its noise check, the model sweeps, the latch margins and the layout views |
