@@ -82,7 +82,7 @@ It builds what the benches need and then runs one prbs5g run, and it exits 0 whe
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make prbs5g` | the build, then prbs5g at tt on nominal devices | about 1 min of build and 1 min 44 s of simulation |
+| `make prbs5g` | the build, then prbs5g at tt on nominal devices | about 1 min of build, then 1 min 55 s of simulation on a fresh clone of revision d43b296 |
 | `make yield` | prbs5g on 30 mismatch samples at tt and at ss_hot at the trim's mid code (row yield_5g) | not timed on this revision, 60 runs of about 2 min of one core each |
 | `make trim-yield` | each of 30 mismatch samples at ss_hot searches its trim code, then receives PRBS7 (rows trimmed_yield_5g and trimmed_offset) | 38 min at four runs at once |
 | `make records` | hyst's own offset on 30 mismatch samples at tt (row hyst_offset_sigma), and the buffer's duty-cycle error at every corner (row buffer_duty) | 6 min for the offset part |
