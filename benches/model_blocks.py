@@ -14,8 +14,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 import numpy as np  # noqa: E402
 from measure.waveform import TraceError, crossings, read_wrdata  # noqa: E402
-from measure.patterns import PATTERNS  # noqa: E402
-from measure.prbs import LEAD_BITS, SETTLE_NS  # noqa: E402
 from receive_post import measure_received, weakest_pulse  # noqa: E402
 
 PARALLEL = 4
