@@ -70,18 +70,8 @@ vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vddd})
 vten ten_src 0 pwl(0 0 {t_enable} 0 {t_enable + edge} {vddd})
 xten test_en ten_src vddd 0 sg13g2_buf_2
 
-* Pre-amp replica for its DC gain, with its own bias and supply
-vgain_supply vdda_gain 0 {vdd}
-ibias_gain vdda_gain ibias_gain 50u
-rbias_gain vdda_gain ibias_gain 1meg
-xbias_gain ibias_gain vbn_gain vdda_gain 0 bias
-vgain_cm gain_cm 0 {vdd - 0.2}
-vgain_p gain_p gain_cm 0
-vgain_n gain_cm gain_n 0
-xgain1 gain_p gain_n gain1_p gain1_n vbn_gain vdda_gain 0 preamp_stage
-xgain2 gain1_p gain1_n gain2_p gain2_n vbn_gain vdda_gain 0 preamp_stage
-xgain3 gain2_p gain2_n gain3_p gain3_n vbn_gain vdda_gain 0 preamp_stage
-xgain_load gain3_p gain3_n gain_path_p gain_path_n 0 path_coupling
+* Pre-amp replica for its DC gain, which refers the injected pulse to the input
+.include preamp_gain.spice
 
 * Bridges into the logic
 aclk [clk rst_src test_en rx_out] [d_clk d_rst d_ten d_rx] to_logic
@@ -101,13 +91,6 @@ astatus [d_locked d_flag d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0 d_c7 d_c6 d_c5 
 .model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise={edge} t_fall={edge})
 
 .control
-* Measure the pre-amp's DC gain, which refers the injected pulse to the input
-dc vgain_p -1m 1m 2m
-let gain_out = v(gain3_p) - v(gain3_n)
-let gain_in = v(gain_p) - v(gain_n)
-let preamp_gain = (gain_out[1] - gain_out[0]) / (gain_in[1] - gain_in[0])
-echo "preamp_gain = $&preamp_gain"
-
 set wr_singlescale
 set wr_vecnames
 save v(xacrx.inp) v(xacrx.inn) v(locked) v(flag) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0)
