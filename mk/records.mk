@@ -1,8 +1,8 @@
-# Records made outside CI: crossings, the assembled self-test, the latch margins, the per-finger netlists, the untrimmed and the trimmed yield
+# Records made outside CI: crossings, the model at the hot corners, the assembled self-test, the latch margins, the per-finger netlists, the untrimmed and the trimmed yield
 
 CROSSINGS_CONFIG := signoff/crossings/acrx_crossings.toml
-CROSSINGS_CORNERS := ff_hot_low,ss_bcs,ff_wcs
-CROSSINGS_BENCHES := preamp latch paths buffer loop prbs5g runs
+CROSSINGS_CORNERS := ss_bcs,ff_wcs,tt_cold_low,tt_cold_high,ff_cold_low,ss_cold_high
+CROSSINGS_BENCHES := preamp latch paths buffer loop prbs5g runs selftest
 
 .PHONY: crossings
 
@@ -54,3 +54,12 @@ yield: all
 records: all
 	signoff sim -j $(shell nproc) signoff/records/acrx_records.toml latch_offset buffer --out build/records; \
 	status=$$?; cat build/records/spec/table.md; exit $$status
+
+.PHONY: hot-margins
+
+HOT_CORNERS := tt_hot_low,tt_hot_high,ff_hot_low,ff_hot_high,ss_hot_high
+
+# Model bench at the hot corners at both supply ends, where CI does not judge its rows
+hot-margins: all
+	signoff sim -j $(shell nproc) $(CONFIG) model --corner $(HOT_CORNERS) --samples 0 --out build/hot_margins; \
+	status=$$?; cat build/hot_margins/spec/table.md; exit $$status
