@@ -7,9 +7,9 @@ from design.sizing.devices import Passive
 CELL = "path_coupling"
 
 # Series capacitor against the paths' input
-SERIES_F = 300e-15
+SERIES_F = 600e-15
 PATH_INPUT_F = 33e-15
-COMMON_MODE_TAU_S = 8.5e-9
+COMMON_MODE_TAU_S = 12.7e-9
 SETTLE_S = 50e-9
 
 # Centre tap across stage 3
