@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from design.sizing.devices import Mos  # noqa: E402
 from design.sizing.tables import load  # noqa: E402
 
-CELLS = ["rx_input", "inj_driver", "bias", "preamp_stage", "path_coupling", "hyst", "offset_trim", "lin", "summer", "cml2cmos", "track_bias"]
+CELLS = ["rx_input", "inj_driver", "bias", "preamp_stage", "path_coupling", "hyst", "offset_trim", "lin", "summer", "cml2cmos", "track_bias", "gain_bias"]
 
 
 def all_devices(tables=None):
