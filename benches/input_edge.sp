@@ -12,6 +12,7 @@ Rbias vdda ibias 1meg
 Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
+xgain vbn vbg vdda 0 gain_bias
 
 * Step the data once at 1 ns with the stimulus's 25 ps ramp
 Vdata_p data_p 0 PWL(0 0 0.9875n 0 1.0125n {vddd})
@@ -23,8 +24,8 @@ xinput padp padn inp inn vcm 0 rx_input
 Vtest_en test_en 0 0
 Vtest_data test_data 0 0
 xinject test_data test_en inp inn vddd 0 inj_driver
-xstage1 inp inn pre1_p pre1_n vbn vdda 0 preamp_stage
-xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda 0 preamp_stage
+xstage1 inp inn pre1_p pre1_n vbg vdda 0 preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbg vdda 0 preamp_stage
 XCwire_inp inp 0 cparasitic c=4f
 XCwire_inn inn 0 cparasitic c=4f
 XCwire_pre1_p pre1_p 0 cparasitic c=3f

@@ -7,6 +7,7 @@ Vdigital vddd 0 {vddd}
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
+Xgain vbn vbg vdda 0 gain_bias
 
 * Input common mode
 Vcm cm 0 {vdd-0.2}
@@ -14,7 +15,7 @@ Vcm cm 0 {vdd-0.2}
 * Voltage injection in series with the swapped feedback
 Rsourcep_v cm drivep_v 150
 Rsourcen_v cm driven_v 150
-Xdriver_v drivep_v driven_v inp_v inn_v vbn vdda 0 preamp_stage
+Xdriver_v drivep_v driven_v inp_v inn_v vbg vdda 0 preamp_stage
 Xlin_v inp_v inn_v fbp_v fbn_v outp_v outn_v vbn vbn vdda 0 lin
 Vinjectp fbp_v outn_v DC 0 AC 0.5
 Vinjectn fbn_v outp_v DC 0 AC 0.5 180
@@ -26,7 +27,7 @@ Xbuffer_v sump_v sumn_v rx_out_v vbn vdda vddd 0 cml2cmos
 * The copies get their own drivers, because the current-injected copy swings far in AC and its Miller current would reach a shared driver.
 Rsourcep_i cm drivep_i 150
 Rsourcen_i cm driven_i 150
-Xdriver_i drivep_i driven_i inp_i inn_i vbn vdda 0 preamp_stage
+Xdriver_i drivep_i driven_i inp_i inn_i vbg vdda 0 preamp_stage
 Xlin_i inp_i inn_i fbp_i fbn_i outp_i outn_i vbn vbn vdda 0 lin
 Vsensep fbp_i outn_i DC 0
 Vsensen fbn_i outp_i DC 0
@@ -41,7 +42,7 @@ Vdrivep_c cm drivep_c DC 0 AC 0.5
 Vdriven_c cm driven_c DC 0 AC 0.5 180
 Rsourcep_c drivep_c stagep_c 150
 Rsourcen_c driven_c stagen_c 150
-Xdriver_c stagep_c stagen_c inp_c inn_c vbn vdda 0 preamp_stage
+Xdriver_c stagep_c stagen_c inp_c inn_c vbg vdda 0 preamp_stage
 Xlin_c inp_c inn_c outn_c outp_c outp_c outn_c vbn vbn vdda 0 lin
 Rhold_c cm hold_c 150
 Xsummer_c hold_c hold_c outp_c outn_c sump_c sumn_c vbn vdda 0 summer

@@ -13,6 +13,7 @@ Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
 xtrack vbn vbt vdda 0 track_bias
+xgain vbn vbg vdda 0 gain_bias
 
 * Transmitter at rest, its output impedance on the pads
 Vdata_p data_p 0 0
@@ -31,9 +32,9 @@ Vtest_data test_data 0 0
 xinject test_data test_en inp inn vddd 0 inj_driver
 
 * Three stages, path_coupling and both paths, wired as in the receiver
-xstage1 inp inn pre1_p pre1_n vbn vdda 0 preamp_stage
-xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda 0 preamp_stage
-xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda 0 preamp_stage
+xstage1 inp inn pre1_p pre1_n vbg vdda 0 preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbg vdda 0 preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbg vdda 0 preamp_stage
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbn vbt vdda 0 hyst
 xtrim 0 0 0 0 0 0 0 0 vddd lat_p lat_n vbn vddd 0 offset_trim

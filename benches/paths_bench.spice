@@ -11,6 +11,7 @@ Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 xbias ibias vbn vdda 0 bias
 xtrack vbn vbt vdda 0 track_bias
+xgain vbn vbg vdda 0 gain_bias
 
 * Trim code pins, mid code unless a run alters trim_code
 Vtrim0 trim0 0 {vddd*(trim_code-2*floor(trim_code/2))}
@@ -42,9 +43,9 @@ xinject test_data test_en inp inn vddd 0 inj_driver
 Igain inn inp DC 0
 
 * Pre-amp and coupling as in the receiver
-xstage1 inp inn pre1_p pre1_n vbn vdda 0 preamp_stage
-xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda 0 preamp_stage
-xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda 0 preamp_stage
+xstage1 inp inn pre1_p pre1_n vbg vdda 0 preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbg vdda 0 preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbg vdda 0 preamp_stage
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 
 * Both paths, summer and buffer

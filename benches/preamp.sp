@@ -18,6 +18,7 @@ Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
 xtrack vbn vbt vdda 0 track_bias
+xgain vbn vbg vdda 0 gain_bias
 
 * Carry the stimulus timing into the control section
 Vstop_time stop_time 0 {stop_time}
@@ -43,9 +44,9 @@ Vac_p net_p inp dc 0 ac 0.5
 Vac_n net_n inn dc 0 ac 0.5 180
 
 * Three stages with wire loads
-xstage1 inp inn pre1_p pre1_n vbn vdda_1 0 preamp_stage
-xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda_2 0 preamp_stage
-xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda_3 0 preamp_stage
+xstage1 inp inn pre1_p pre1_n vbg vdda_1 0 preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbg vdda_2 0 preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbg vdda_3 0 preamp_stage
 XCwire_inp inp 0 cparasitic c=4f
 XCwire_inn inn 0 cparasitic c=4f
 XCwire_pre1_p pre1_p 0 cparasitic c=3f

@@ -8,11 +8,13 @@ xinject test_data test_en inp inn vddd vss inj_driver
 * Bias
 xbias ibias vbn vdda vss bias
 xtrack vbn vbt vdda vss track_bias
+xgain vbn vbg vdda vss gain_bias
 
 * Pre-amplifier
-xstage1 inp inn pre1_p pre1_n vbn vdda vss preamp_stage
-xstage2 pre1_p pre1_n pre2_p pre2_n vbn vdda vss preamp_stage
-xstage3 pre2_p pre2_n pre3_p pre3_n vbn vdda vss preamp_stage
+* The tails take vbg, whose current holds the stages' gain over the corners
+xstage1 inp inn pre1_p pre1_n vbg vdda vss preamp_stage
+xstage2 pre1_p pre1_n pre2_p pre2_n vbg vdda vss preamp_stage
+xstage3 pre2_p pre2_n pre3_p pre3_n vbg vdda vss preamp_stage
 
 * AC coupling to both paths
 xcoupling pre3_p pre3_n path_p path_n vss path_coupling

@@ -2,7 +2,7 @@
 
 NOISE_CHECK_OUT := build/noise_check
 NOISE_CHECK_MODEL ?= $(NOISE_CHECK_OUT)/model/spec/model/ss_hot
-NOISE_CHECK_CELLS := "rx_input", "inj_driver", "bias", "preamp_stage", "path_coupling", "hyst", "offset_trim", "lin", "summer", "cml2cmos", "track_bias", "sg13g2_dfrbp_1"
+NOISE_CHECK_CELLS := "rx_input", "inj_driver", "bias", "preamp_stage", "path_coupling", "hyst", "offset_trim", "lin", "summer", "cml2cmos", "track_bias", "gain_bias", "sg13g2_dfrbp_1"
 
 .PHONY: noise-check noise-check-runs
 
