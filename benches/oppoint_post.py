@@ -21,6 +21,7 @@ class Reading:
     vdsat: float
     current: float
     design: float
+    judged: bool = True
 
     @property
     def margin(self):
@@ -86,9 +87,11 @@ def worst_margin(readings):
 
 
 def worst_error(readings):
-    if not readings:
-        raise TraceError("no tail was read")
-    return max(readings, key=lambda reading: abs(reading.error))
+    """Worst current error among the tails held to their design current."""
+    judged = [reading for reading in readings if reading.judged]
+    if not judged:
+        raise TraceError("no tail with a design current was read")
+    return max(judged, key=lambda reading: abs(reading.error))
 
 
 def read_tails(path, found):
@@ -105,7 +108,7 @@ def read_tails(path, found):
         if current <= 0:
             raise TraceError(f"{tail.label} carries {current:.3g} A, which is not a tail current")
         readings.append(Reading(tail.label, mean_over_end(trace["time"], trace[net]),
-                                mean_over_end(trace["time"], trace[vdsat]), current, tail.design_a))
+                                mean_over_end(trace["time"], trace[vdsat]), current, tail.design_a, tail.judged))
     return readings
 
 
@@ -117,18 +120,21 @@ def main():
     print(f"oppoint_post: reading {len(found)} tails", flush=True)
     readings = read_tails(folder / "oppoint.dat", found)
 
-    # List them
+    # List them, vbg tails against their width's current for reference only
     for reading in readings:
+        against = "" if reading.judged else ", not judged on vbg"
         print(f"oppoint_post: {reading.label:26s} V_DS {reading.vds * 1e3:6.1f} mV, V_DSsat {reading.vdsat * 1e3:6.1f} mV,"
               f" margin {reading.margin * 1e3:6.1f} mV, {reading.current * 1e6:7.1f} uA of {reading.design * 1e6:7.1f} uA"
-              f" ({reading.error * 100:+.1f}%)", flush=True)
+              f" ({reading.error * 100:+.1f}%{against})", flush=True)
 
-    # Report the worst of each
+    # Report the worst of each, and the worst vbg tail on its own
     margin = worst_margin(readings)
     error = worst_error(readings)
+    gain_line = worst_margin([reading for reading in readings if not reading.judged])
     print(f"oppoint_post: worst margin at {margin.label}, worst current at {error.label}", flush=True)
     print(f"margin_mv = {margin.margin * 1e3:.2f}")
     print(f"current_error_pct = {abs(error.error) * 100:.2f}")
+    print(f"vbg_margin_mv = {gain_line.margin * 1e3:.2f}")
 
 
 if __name__ == "__main__":

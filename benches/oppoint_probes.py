@@ -13,12 +13,13 @@ from design.sizing.bias import TAIL_CURRENT_PER_UM, TAIL_L_UM  # noqa: E402
 TOP = "acrx"
 RECEIVER = "xrx"
 BIAS_LINE = "vbn"
+GAIN_LINE = "vbg"
 GROUND = "vss"
 
 
 @dataclass
 class Tail:
-    """One vbn mirror device of the receiver, found by its nets."""
+    """One mirror device of the receiver on vbn or vbg, found by its nets."""
 
     index: int
     instance: str
@@ -26,10 +27,16 @@ class Tail:
     device: str
     net: str
     design_a: float
+    line: str = BIAS_LINE
 
     @property
     def label(self):
         return f"{RECEIVER}.{self.instance}.{self.net}"
+
+    @property
+    def judged(self):
+        """Whether the tail is held to its design current; a vbg tail's current moves with the corner by design."""
+        return self.line == BIAS_LINE
 
 
 def logical_lines(path):
@@ -71,7 +78,7 @@ def top_instances(lines=(BIAS_LINE,)):
 
 
 def cell_tails(cell, on_line):
-    """(device, drain net) of each NMOS with its gate on a port wired to vbn and its source on vss."""
+    """(device, drain net) of each NMOS with its gate on a port wired to a bias line and its source on vss."""
     tails = []
     for line in logical_lines(ROOT / "design" / f"{cell}.spice"):
         words = line.split()
@@ -87,7 +94,7 @@ def tails():
     """Every tail of the receiver, with its design current from the sizing modules."""
     sized = size.all_devices()
     found = []
-    for instance, cell, _, on_line in top_instances():
+    for instance, cell, line, on_line in top_instances((BIAS_LINE, GAIN_LINE)):
         devices = {device.name: device for device in sized[cell]}
         for name, net in cell_tails(cell, on_line):
             device = devices[name]
@@ -96,9 +103,10 @@ def tails():
             if abs(device.l_um - TAIL_L_UM) > 1e-6:
                 raise ValueError(f"{cell} X{name} has L of {device.l_um:g} um against the reference's {TAIL_L_UM:g} um, "
                                  "so its design current cannot be read from its width")
-            found.append(Tail(len(found), instance, cell, name, net, device.w_um * TAIL_CURRENT_PER_UM))
-    if not found:
-        raise ValueError("no vbn tail found in the receiver")
+            found.append(Tail(len(found), instance, cell, name, net, device.w_um * TAIL_CURRENT_PER_UM, line))
+    for line in (BIAS_LINE, GAIN_LINE):
+        if not any(tail.line == line for tail in found):
+            raise ValueError(f"no {line} tail found in the receiver")
     return found
 
 
@@ -113,10 +121,10 @@ def probe_lines(tail, device):
                 f" as={p['as']:.4g} ad={p['ad']:.4g} ps={p['ps']:.4g} pd={p['pd']:.4g}")
     n = tail.index
     return [
-        f"* {tail.label} ({tail.cell} X{tail.device}, {tail.design_a * 1e6:.1f} uA)",
+        f"* {tail.label} ({tail.cell} X{tail.device} on {tail.line}, {tail.design_a * 1e6:.1f} uA at its width)",
         f"Eprobe_{n} probe_hold_{n} 0 {tail.label} 0 1",
         f"Vprobe_{n} probe_hold_{n} probe_drain_{n} 0",
-        f"Xprobe_{n} probe_drain_{n} {RECEIVER}.{BIAS_LINE} 0 0 sg13_lv_nmos {geometry}",
+        f"Xprobe_{n} probe_drain_{n} {RECEIVER}.{tail.line} 0 0 sg13_lv_nmos {geometry}",
     ]
 
 

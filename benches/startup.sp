@@ -48,9 +48,9 @@ xslow padp_slow padn_slow vcm_slow ibias_slow low_slow low_slow
 Cout_fast out_fast 0 20f
 Cout_slow out_slow 0 20f
 
-* One finger of every tail on vbn and vbt in each receiver
+* One finger of every tail on vbn, vbt and vbg in each receiver
 .include ../build/startup/probes.spice
-.save v(xfast.vbn) v(xfast.vbt) v(xslow.vbn) v(xslow.vbt) v(xfast.xbias.ready) v(xslow.xbias.ready)
+.save v(xfast.vbn) v(xfast.vbt) v(xfast.vbg) v(xslow.vbn) v(xslow.vbt) v(xslow.vbg) v(xfast.xbias.ready) v(xslow.xbias.ready)
 .save @n.xfast.xbias.xm5.nsg13_lv_pmos[ids] @n.xslow.xbias.xm5.nsg13_lv_pmos[ids]
 .save @n.xfast.xbias.xm14.nsg13_lv_nmos[ids] @n.xslow.xbias.xm14.nsg13_lv_nmos[ids]
 

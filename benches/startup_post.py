@@ -15,6 +15,7 @@ from design.sizing.bias import TAIL_CURRENT_PER_UM  # noqa: E402
 RAMP_END_S = {"xfast": 2e-9, "xslow": 1.001e-6}
 READ_AFTER_S = 50e-9
 GM3_TAIL = "xhyst.tail3"
+GAIN_LINE = "vbg"
 
 # Follower tail and reference copy of the start-up path in bias, and the signal that ends it
 CHARGE = ("@n.{receiver}.xbias.xm5.nsg13_lv_pmos[ids]", "@n.{receiver}.xbias.xm14.nsg13_lv_nmos[ids]")
@@ -76,6 +77,7 @@ def main():
     for receiver in RECEIVERS:
         ramp_end = RAMP_END_S[receiver]
         worst[receiver] = (0.0, "")
+        gain_line = 0.0
         drift[receiver] = 0.0
         latest = ramp_end
         for index, tail in enumerate(found):
@@ -103,7 +105,10 @@ def main():
                 worst[receiver] = (error, tail.name)
             if tail.name == GM3_TAIL:
                 print(f"{receiver[1:]}_gm3_error_pct = {error:.3f}")
+            if tail.line == GAIN_LINE:
+                gain_line = max(gain_line, error)
         print(f"startup_post: worst tail after the {receiver[1:]} ramp is {worst[receiver][1]}", flush=True)
+        print(f"{receiver[1:]}_vbg_error_pct = {gain_line:.3f}")
         print(f"{receiver[1:]}_error_pct = {worst[receiver][0]:.3f}")
         print(f"{receiver[1:]}_settle_ns = {(latest - ramp_end) * 1e9:.1f}")
         print(f"{receiver[1:]}_later_pct = {drift[receiver]:.3f}")

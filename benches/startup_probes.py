@@ -12,7 +12,7 @@ import size  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
 from oppoint_probes import cell_tails, top_instances  # noqa: E402
 
-BIAS_LINES = ("vbn", "vbt")
+BIAS_LINES = ("vbn", "vbt", "vbg")
 RECEIVERS = ("xfast", "xslow")
 
 
@@ -34,7 +34,7 @@ class Tail:
 
 
 def tails():
-    """Every tail on vbn or vbt, with its finger from the sizing modules."""
+    """Every tail on vbn, vbt or vbg, with its finger from the sizing modules."""
     sized = size.all_devices()
     found = []
     for instance, cell, bias_line, on_line in top_instances(BIAS_LINES):
@@ -42,8 +42,9 @@ def tails():
         for name, net in cell_tails(cell, on_line):
             device = devices[name]
             found.append(Tail(instance, cell, name, net, bias_line, device.finger_um, device.l_um))
-    if not any(tail.line == "vbt" for tail in found) or not any(tail.line == "vbn" for tail in found):
-        raise ValueError("no tail found on one of the bias lines")
+    missing = [line for line in BIAS_LINES if not any(tail.line == line for tail in found)]
+    if missing:
+        raise ValueError(f"no tail found on {', '.join(missing)}")
     return found
 
 

@@ -52,6 +52,36 @@ def test_probes_find_every_pre_amp_tail_at_its_design_current():
     assert not any(label.startswith("xrx.xbias.") for label in found)
 
 
+def test_pre_amp_tails_sit_on_vbg_and_are_not_held_to_their_width():
+    from oppoint_probes import tails
+
+    found = {tail.label: tail for tail in tails()}
+    on_vbg = sorted(label for label, tail in found.items() if tail.line == "vbg")
+    assert on_vbg == [f"xrx.xstage{stage}.tail" for stage in (1, 2, 3)]
+    assert not any(found[label].judged for label in on_vbg)
+    assert all(tail.judged for tail in found.values() if tail.line == "vbn")
+
+
+def test_probe_gate_follows_the_tail_line():
+    from oppoint_probes import Tail, probe_lines
+    from design.sizing.devices import Mos
+
+    device = Mos("preamp_stage", "M3", "nmos", 255.36, 0.5, 96, "")
+    lines = probe_lines(Tail(0, "xstage1", "preamp_stage", "M3", "tail", 1.2e-3, "vbg"), device)
+    assert lines[-1].split()[2] == "xrx.vbg"
+
+
+def test_a_vbg_tail_is_left_out_of_the_current_check():
+    readings = [Reading("vbn", 0.30, 0.15, 1.0e-3, 1.0e-3), Reading("vbg", 0.10, 0.15, 1.5e-3, 1.0e-3, judged=False)]
+    assert worst_error(readings).label == "vbn"
+    assert worst_margin(readings).label == "vbg"
+
+
+def test_current_check_needs_a_judged_tail():
+    with pytest.raises(TraceError):
+        worst_error([Reading("vbg", 0.30, 0.15, 1.5e-3, 1.0e-3, judged=False)])
+
+
 def test_every_tail_has_the_reference_length():
     import oppoint_probes
     assert all(tail.design_a > 0 for tail in oppoint_probes.tails())
