@@ -434,6 +434,39 @@ kept line (595707d)                    4.22     3.82     3.61     4.53     1.57 
 
 The vbn row comes from the clean-clone CI run of revision a0e86d6 and from the crossings on revision 3c910a9. With the overdrive difference alone the run-length bench lost 136 bits at ff_hot_low (no edges at the summer, because hyst stayed latched), and with the replica 150 bits. With the replica prbs5g at ss_hot was error-free, but its summer eye fell to 0.534 UI against the 0.55 UI of eye_5g. The kept line mixes a 0.65 share of the tracking current with 16 uA from vbn. It holds T between 3.61 and 4.53 mV at the four corners, and the run-length bench reads 0 errors at ff_hot_low (rx_out eye 0.69 UI) and at ss_bcs (summer eye 0.84 UI). At ss_bcs the eye at rx_out is only 0.05 UI, which is the buffer's duty-cycle error at that crossing. prbs5g and the run-length bench stay error-free at the four corners, with summer eyes of 0.673 UI or more and rx_out eyes of 0.637 UI or more (worst ss_hot), and the receiver draws 21.33 mW at tt, 0.3 mW more than with vbn. track_bias's vbn copy (M1) has its drain on the PMOS diode, 0.53 to 0.85 V above vss, so it carries 60 to 67 uA instead of 50 uA (oppoint bench, every corner, +34% at ff_cold). The line was tuned with this error in place, and a replica device over M1, like the one over the line diode, is the next step for that row. prbs5g on 30 fixed-seed mismatch samples is error-free in 28 of 30 at tt and 18 of 30 at ss_hot (21 of 30 at the summer output), against 27 and 16 on vbn.
 
+Pre-amp tails on a gain-holding bias
+------------------------------------
+
+With every tail on the fixed 50 µA reference, the pre-amp's three-stage DC gain (inp to pre3, first DC sweep of the latch bench) was 3.76 at tt but 2.49 at tt_hot_low, 2.12 at ff_hot_low, 3.04 at ss_hot and 5.57 at ss_cold, because gm/ID falls with temperature and the gain is gm·R with rppd loads. hyst then missed the self-test's pulses at the hot corners. The three stages' tails now take vbg from gain_bias, a servo that holds the gain of a replica stage.
+
+The replica is an eighth of a stage: one finger of the pre-amp pair on each side, eight of the stage's own load resistors in series on each side and 12 tail fingers. Scaling by whole devices matters. An earlier replica at a sixteenth, with half-width pairs and single long load resistors, was off the real stage by up to 3.9% over the corners, because rppd's contact resistance (tc1rc of −950 ppm/K) is a tenth of a pre-amp load and a hundredth of a long resistor. A copy of one diode's current sets both a step of about 90 mV between the replica's gates and a level shift of the target gain times that step, so the target is a ratio of rppd resistors. The replica's gates hang from taps two load units above its outputs, and the step current's drop in the tap resistors brings their mean back to the outputs' common mode, as in stages 2 and 3. An NMOS error amplifier compares side a's output with side b's shifted output and drives a PMOS output stage with a vbn sink, Miller-compensated by 0.6 pF, onto the line. The loop gain is 36 to 46 dB with 53 to 63 degrees of phase margin and a crossover of 12 to 41 MHz at the thirteen corners below (a copy of the cell broken at the error amplifier's input, ngspice on the kit's corner libraries). The error amplifier's tail and every small current come from vbn, so no self-biased state exists, and a DC sweep of a forced line from 0 to 1.1 V crosses the balance once at each of those corners.
+
+The gain that the tails' headroom allows limits ss_hot. There a three-stage gain of 3.4 needs a stage-2 tail of about 1212 µA, where that tail keeps only −28 to −31 mV of V_DS above V_DSsat. A limiter (M4, from the line to the replica tail's drain, with its drain on out_a) turns on as the replica tail nears triode and lowers the target. It holds ss_hot at a gain of 3.45 and a worst margin of −32.5 mV, and it lowers tt_hot_low and ff_hot_low a little. Far above the operating point it pulls out_a down hard, so the servo has no second state at full current, where a replica's gain falls again.
+
+The table gives the latch bench's DC gain, the stage-2 tail current and the worst V_DS less V_DSsat of the three pre-amp tails (oppoint bench), at the corners of signoff/acrx.toml and the four cold crossings.
+
+=============  =====  ========  ===========
+Corner         Gain   Tail (µA) Margin (mV)
+=============  =====  ========  ===========
+tt             3.76   1209      164.7
+ss_hot         3.45   1218      −32.5
+ss_cold        3.80   924       46.5
+ff_cold        3.88   1281      321.3
+tt_hot_low     3.45   1410      −18.7
+tt_hot_high    3.67   1501      183.1
+ff_hot_low     3.46   1631      −3.2
+ff_hot_high    3.64   1714      202.4
+ss_hot_high    3.70   1307      168.1
+tt_cold_low    3.74   1077      70.9
+tt_cold_high   3.93   1128      287.1
+ff_cold_low    3.71   1224      105.2
+ss_cold_high   4.02   971       263.2
+=============  =====  ========  ===========
+
+The startup bench reads every pre-amp tail within 4.9% of its settled current 50 ns after a 1 ns ramp and within 0.7% after a 1 µs ramp (worst ss_cold and ss_hot, at ss_cold, ss_hot, tt and ff_cold). gain_bias draws 323 µA at tt, and prbs5g is error-free at tt, ss_hot, ff_hot_low and tt_hot_low with summer eyes of 0.82, 0.74, 0.79 and 0.79 UI, at 21.2 mW at tt.
+
+Several forms were tried first. track_bias's own law (vbt on a diode of pre-amp tail fingers) gave gains of 2.71 to 4.96, and a closed beta multiplier on replica devices tracked the hot corners only half as far as needed. A servo on a replica's gm alone, with ideal parts, held the gain within 3.42 to 4.09 and lost it at the hot corners through the pair's output resistance, which the gain servo includes because its drains sit apart by the target as in a stage. A PMOS step source with 0.2 V below vdda left saturation. A share of the line's current in the step current gave extra operating points at several corners. Sink mirrors at L of 4 µm charged their gates too slowly and held the line low for 90 ns after the 1 ns ramp at ss_cold, and a diode-loaded output stage gave only 13 to 22 dB of loop gain. vbn copies narrower than a tail finger ran 22% off at ss_cold_high and ff_hot_high, so the only vbn copies in the cell are whole tail fingers, and a local diode feeds the small sinks.
+
 Linear path moves the crossings, not their spread, at tt
 --------------------------------------------------------
 

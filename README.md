@@ -9,7 +9,7 @@ acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled 
           └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. A nine-bit current DAC (offset_trim) on hyst's latch nodes trims hyst's own offset, one code moving its pulse thresholds by well under 0.5 mV, and the trim bench searches each die's code from its pulse thresholds. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, each pair as two mirrored halves side by side with mirror-symmetric wiring, and the receiver benches simulate their extracted netlists. The specification asks for common-centroid pairs. Two interleaved drawings signed off but slowed hyst at ss_hot through their wiring, so that stands open in the pending list (design notes, Pairs drawn as side-by-side halves). A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. The pre-amp's tails take theirs from gain_bias, a servo that holds an eighth-scale replica stage at a gain set by a ratio of rppd resistors, so the pre-amp's DC gain stays between 3.45 and 4.02 from 1.08 to 1.32 V, −40 to 125 °C and over the process and passive corners (design notes, Pre-amp tails on a gain-holding bias). A nine-bit current DAC (offset_trim) on hyst's latch nodes trims hyst's own offset, one code moving its pulse thresholds by well under 0.5 mV, and the trim bench searches each die's code from its pulse thresholds. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, each pair as two mirrored halves side by side with mirror-symmetric wiring, and the receiver benches simulate their extracted netlists. The specification asks for common-centroid pairs. Two interleaved drawings signed off but slowed hyst at ss_hot through their wiring, so that stands open in the pending list (design notes, Pairs drawn as side-by-side halves). A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
 
 ## Results
 
