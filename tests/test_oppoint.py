@@ -95,3 +95,13 @@ def test_a_tail_of_another_length_is_refused(monkeypatch):
     monkeypatch.setattr(oppoint_probes.size, "all_devices", lambda: sized)
     with pytest.raises(ValueError, match="design current"):
         oppoint_probes.tails()
+
+
+def test_startup_probes_cover_every_bias_line():
+    from startup_probes import BIAS_LINES, tails
+
+    found = tails()
+    for line in BIAS_LINES:
+        assert any(tail.line == line for tail in found)
+    on_vbg = sorted(tail.name for tail in found if tail.line == "vbg")
+    assert on_vbg == [f"xstage{stage}.tail" for stage in (1, 2, 3)]

@@ -7,10 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from design.sizing import cml2cmos, path_coupling  # noqa: E402
+from design.sizing import cml2cmos, gain_bias, path_coupling  # noqa: E402
 
 
-@pytest.mark.parametrize("module, count", [(path_coupling, 2), (cml2cmos, 1)])
+@pytest.mark.parametrize("module, count", [(path_coupling, 2), (cml2cmos, 1), (gain_bias, 1)])
 def test_plate_estimate_matches_the_netlist(module, count):
     text = (ROOT / "design" / f"{module.CELL}.spice").read_text()
     values = [float(value) * 1e-15 for value in re.findall(r"^XCplate\w* .* cparasitic c=([0-9.]+)f", text, re.M)]

@@ -2,7 +2,7 @@
 from . import preamp_stage
 from .bias import TAIL_CURRENT_PER_UM, TAIL_FINGER_WIDTH_UM, TAIL_L_UM, tail_fingers
 from .devices import Mos, Passive
-from .kit import cmim_side_um, rppd_length_um
+from .kit import cmim_plate_f, cmim_side_um, rppd_length_um
 
 CELL = "gain_bias"
 
@@ -74,6 +74,11 @@ def step_v():
 def target_ohm():
     """Level-shift resistor whose drop at the level current is the target gain times the step."""
     return TARGET_GAIN * step_v() / (LEVEL_COPIES * step_a())
+
+
+def plate_f():
+    """Metal5 bottom plate of the Miller capacitor."""
+    return cmim_plate_f(MILLER_F)
 
 
 def devices(tables):
