@@ -35,7 +35,7 @@ class Tail:
 
     @property
     def judged(self):
-        """Whether the tail is held to its design current; a vbg tail's current moves with the corner by design."""
+        """Whether the tail is held to its design current. A vbg tail's current moves with the corner by design."""
         return self.line == BIAS_LINE
 
 
