@@ -463,7 +463,7 @@ ff_cold_low    3.71   1224      105.2
 ss_cold_high   4.02   971       263.2
 =============  =====  ========  ===========
 
-The startup bench reads every pre-amp tail within 4.9% of its settled current 50 ns after a 1 ns ramp and within 0.7% after a 1 µs ramp (worst ss_cold and ss_hot, at ss_cold, ss_hot, tt and ff_cold). gain_bias draws 323 µA at tt, and prbs5g is error-free at tt, ss_hot, ff_hot_low and tt_hot_low with summer eyes of 0.82, 0.74, 0.79 and 0.79 UI, at 21.2 mW at tt.
+The startup bench reads every pre-amp tail within 4.9% of its settled current 50 ns after a 1 ns ramp and within 0.7% after a 1 µs ramp (worst ss_cold and ss_hot, at ss_cold, ss_hot, tt and ff_cold). gain_bias draws 323 µA at tt, and prbs5g is error-free at tt, ss_hot, ff_hot_low and tt_hot_low with summer eyes of 0.82, 0.74, 0.79 and 0.79 UI, at 21.2 mW at tt. The selftest bench, which lost 326 bits at tt_hot_low and at ff_hot_low on vbn in both start states, is error-free there and at ss_hot in both. At ss_hot the latch bench reads T of 3.17 mV and T_pulse of 16.4 mV (3.46 and 18.3 mV on vbn), and the model bench a hold margin of 0.32 mV, flip margins of 3.01 mV on the data and 5.92 mV on the self-test pulse, and a decision error ratio of 10^-25.6. At tt_hot_low and ff_hot_low the hold margin stays below zero, at −0.73 and −1.42 mV against −0.59 and −1.26 mV on vbn, because the pulses' baseline and the noise at the paths' input grow with the gain faster than hyst's T there. The flip margin on the data pulse rises there from 0.92 and −0.76 mV to 5.14 and 7.35 mV, and the decision error ratio is 10^-8.3 and 10^-1.3 against 10^-12.3 and 10^-0.3 on vbn (model bench, extracted core).
 
 Several forms were tried first. track_bias's own law (vbt on a diode of pre-amp tail fingers) gave gains of 2.71 to 4.96, and a closed beta multiplier on replica devices tracked the hot corners only half as far as needed. A servo on a replica's gm alone, with ideal parts, held the gain within 3.42 to 4.09 and lost it at the hot corners through the pair's output resistance, which the gain servo includes because its drains sit apart by the target as in a stage. A PMOS step source with 0.2 V below vdda left saturation. A share of the line's current in the step current gave extra operating points at several corners. Sink mirrors at L of 4 µm charged their gates too slowly and held the line low for 90 ns after the 1 ns ramp at ss_cold, and a diode-loaded output stage gave only 13 to 22 dB of loop gain. vbn copies narrower than a tail finger ran 22% off at ss_cold_high and ff_hot_high, so the only vbn copies in the cell are whole tail fingers, and a local diode feeds the small sinks.
 
