@@ -36,7 +36,7 @@ xstage1 inp inn pre1_p pre1_n vbg vdda 0 preamp_stage
 xstage2 pre1_p pre1_n pre2_p pre2_n vbg vdda 0 preamp_stage
 xstage3 pre2_p pre2_n pre3_p pre3_n vbg vdda 0 preamp_stage
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbn vbt vdda 0 hyst
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbg vbt vdda 0 hyst
 xtrim 0 0 0 0 0 0 0 0 vddd lat_p lat_n vbn vddd 0 offset_trim
 XCwire_lat_p lat_p 0 cparasitic c=2f
 XCwire_lat_n lat_n 0 cparasitic c=2f

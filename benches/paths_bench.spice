@@ -49,7 +49,7 @@ xstage3 pre2_p pre2_n pre3_p pre3_n vbg vdda 0 preamp_stage
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 
 * Both paths, summer and buffer
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbn vbt vdda 0 hyst
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbg vbt vdda 0 hyst
 xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 lat_p lat_n vbn vddd 0 offset_trim
 XCwire_lat_p lat_p 0 cparasitic c=2f
 XCwire_lat_n lat_n 0 cparasitic c=2f

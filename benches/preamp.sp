@@ -61,7 +61,7 @@ XCwire_pre3_n pre3_n 0 cparasitic c=6f
 xcoupling pre3_p pre3_n path_p path_n 0 path_coupling
 XCwire_path_p path_p 0 cparasitic c=4f
 XCwire_path_n path_n 0 cparasitic c=4f
-xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbn vbt vdda 0 hyst
+xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbg vbt vdda 0 hyst
 xtrim 0 0 0 0 0 0 0 0 vddd lat_p lat_n vbn vddd 0 offset_trim
 XCwire_lat_p lat_p 0 cparasitic c=2f
 XCwire_lat_n lat_n 0 cparasitic c=2f
