@@ -23,10 +23,9 @@ XM4 strong strong vss vss sg13_lv_nmos w=1.11u l=0.5u ng=1 as=3.774e-13 ad=3.774
 XM5 track strong follow vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1e-12 ad=7.6e-12 ps=5.364e-05 pd=4.304e-05 ; weak follower, V_GS near V_th, so the overdrive difference falls across R1
 XR1 follow vss vss rppd w=1u l=18.69u b=0 ; 4.9 kohm, sets the current from the overdrive difference
 
-* Tracking and fixed shares into the line diode
+* Tracking current into the line diode
 XM6 track track vdda vdda sg13_lv_pmos w=42.68u l=0.5u ng=4 as=1.131e-11 ad=8.109e-12 ps=6.614e-05 pd=4.42e-05 ; PMOS diode of the tracking current
-XM7 line track vdda vdda sg13_lv_pmos w=27.72u l=0.5u ng=4 as=7.346e-12 ad=5.267e-12 ps=4.37e-05 pd=2.924e-05 ; copy of M6 at 0.65 into the line diode
-XM10 line pdiode vdda vdda sg13_lv_pmos w=13.88u l=0.5u ng=4 as=3.678e-12 ad=2.637e-12 ps=2.294e-05 pd=1.54e-05 ; copy of M2, 20 uA of fixed current into the line diode
+XM7 line track vdda vdda sg13_lv_pmos w=40.96u l=0.5u ng=4 as=1.085e-11 ad=7.782e-12 ps=6.356e-05 pd=4.248e-05 ; copy of M6 at 0.96 into the line diode
 XM8 replica line vss vss sg13_lv_nmos w=15.96u l=0.5u ng=6 as=3.83e-12 ad=3.032e-12 ps=2.416e-05 pd=1.824e-05 ; line diode, tail fingers, holds T at tt near its value under vbn
 XM9 line level replica vss sg13_lv_nmos w=3.8u l=0.13u ng=2 as=1.292e-12 ad=7.22e-13 ps=8.96e-06 pd=4.56e-06 ; replica gm3 device at gm/ID 10, holds M8's drain near the gm3 tail's V_DS
 

@@ -26,9 +26,9 @@ HOLD_RATIO = 5
 # The line was tuned while the copy ran 21% to 34% high, so the PMOS diode is narrowed to keep those currents.
 COPY_GAIN = 1.23
 
-# Tracking share and fixed vbn current in the line, from the latch bench at ss_hot and the hot crossings
-TRACK_SHARE = 0.65
-FIXED_A = 20e-6
+# Tracking share in the line, from the latch bench at the hot corners of both supplies
+# The line carries the tracking current alone, because a fixed share from vbn held T down at ff_hot_low against ss_hot_high.
+TRACK_SHARE = 0.96
 
 # Line diode of tail fingers, sized so that T at tt stays near its value under vbn
 LINE_FINGERS = 6
@@ -88,8 +88,6 @@ def devices(tables):
             "PMOS diode of the tracking current"),
         Mos("track_bias", "M7", "pmos", mirror * TRACK_SHARE, MIRROR_L_UM, 4,
             f"copy of M6 at {TRACK_SHARE:g} into the line diode"),
-        Mos("track_bias", "M10", "pmos", mirror * FIXED_A / (COPY_GAIN * REFERENCE_A), MIRROR_L_UM, 4,
-            f"copy of M2, {FIXED_A * 1e6:g} uA of fixed current into the line diode"),
         Mos("track_bias", "M8", "nmos", LINE_FINGERS * TAIL_FINGER_WIDTH_UM, TAIL_L_UM, LINE_FINGERS,
             "line diode, tail fingers, holds T at tt near its value under vbn"),
         Mos("track_bias", "M9", "nmos", replica, REPLICA_L_UM, 2,
