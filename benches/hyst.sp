@@ -1,6 +1,7 @@
 * Hysteresis latch swing into the summer
 .include ../design/bias.spice
 .include ../design/track_bias.spice
+.include ../design/gain_bias.spice
 .include ../design/summer.spice
 .include ../design/offset_trim.spice
 .param amplitude=0.05
@@ -12,6 +13,7 @@ Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
 Xtrack vbn vbt vdda 0 track_bias
+Xgain vbn vbg vdda 0 gain_bias
 
 * Differential steps down, up and down again, 150 ohm behind each input
 Vcm cm 0 {vdd-0.2}
@@ -21,7 +23,7 @@ Rsourcep sourcep inp 150
 Rsourcen sourcen inn 150
 
 * Latch with its feedback wired straight
-Xhyst inp inn outp outn outp outn latp latn vbn vbt vdda 0 hyst
+Xhyst inp inn outp outn outp outn latp latn vbg vbt vdda 0 hyst
 
 * Offset trim at the mid code on the latch nodes
 Vdigital vddd 0 {vdd}
