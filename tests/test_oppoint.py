@@ -52,12 +52,12 @@ def test_probes_find_every_pre_amp_tail_at_its_design_current():
     assert not any(label.startswith("xrx.xbias.") for label in found)
 
 
-def test_pre_amp_tails_sit_on_vbg_and_are_not_held_to_their_width():
+def test_pre_amp_and_hyst_pair_tails_sit_on_vbg_and_are_not_held_to_their_width():
     from oppoint_probes import tails
 
     found = {tail.label: tail for tail in tails()}
     on_vbg = sorted(label for label, tail in found.items() if tail.line == "vbg")
-    assert on_vbg == [f"xrx.xstage{stage}.tail" for stage in (1, 2, 3)]
+    assert on_vbg == ["xrx.xhyst.tail1", "xrx.xhyst.tail2"] + [f"xrx.xstage{stage}.tail" for stage in (1, 2, 3)]
     assert not any(found[label].judged for label in on_vbg)
     assert all(tail.judged for tail in found.values() if tail.line == "vbn")
 
@@ -104,4 +104,4 @@ def test_startup_probes_cover_every_bias_line():
     for line in BIAS_LINES:
         assert any(tail.line == line for tail in found)
     on_vbg = sorted(tail.name for tail in found if tail.line == "vbg")
-    assert on_vbg == [f"xstage{stage}.tail" for stage in (1, 2, 3)]
+    assert on_vbg == ["xhyst.tail1", "xhyst.tail2"] + [f"xstage{stage}.tail" for stage in (1, 2, 3)]
