@@ -13,7 +13,7 @@ Vcm vcm_src 0 PWL(0 0 2n {vdd - 0.2})
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
 xtrack vbn vbt vdda 0 track_bias
-xgain vbn vbg vdda 0 gain_bias
+xgain vbn gain_line gain_line vbg vdda 0 gain_bias
 
 * Transmitter at rest on the pads
 Vdata_p data_p 0 0

@@ -13,7 +13,7 @@ Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
 Xtrack vbn vbt vdda 0 track_bias
-Xgain vbn vbg vdda 0 gain_bias
+Xgain vbn gain_line gain_line vbg vdda 0 gain_bias
 
 * Differential steps down, up and down again, 150 ohm behind each input
 Vcm cm 0 {vdd-0.2}

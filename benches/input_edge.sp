@@ -12,7 +12,7 @@ Rbias vdda ibias 1meg
 Vcm vcm_src 0 {vdd-0.2}
 Rcm vcm_src vcm 1k
 xbias ibias vbn vdda 0 bias
-xgain vbn vbg vdda 0 gain_bias
+xgain vbn gain_line gain_line vbg vdda 0 gain_bias
 
 * Step the data once at 1 ns with the stimulus's 25 ps ramp
 Vdata_p data_p 0 PWL(0 0 0.9875n 0 1.0125n {vddd})

@@ -7,7 +7,7 @@ Vdigital vddd 0 {vddd}
 Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 Xbias ibias vbn vdda 0 bias
-Xgain vbn vbg vdda 0 gain_bias
+Xgain vbn gain_line gain_line vbg vdda 0 gain_bias
 
 * Input common mode
 Vcm cm 0 {vdd-0.2}

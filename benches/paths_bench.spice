@@ -11,7 +11,7 @@ Ibias vdda ibias 50u
 Rbias vdda ibias 1meg
 xbias ibias vbn vdda 0 bias
 xtrack vbn vbt vdda 0 track_bias
-xgain vbn vbg vdda 0 gain_bias
+xgain vbn gain_line gain_line vbg vdda 0 gain_bias
 
 * Trim code pins, mid code unless a run alters trim_code
 Vtrim0 trim0 0 {vddd*(trim_code-2*floor(trim_code/2))}

@@ -5,7 +5,7 @@ Vgain_supply gain_vdda 0 {vdd}
 Igain_bias gain_vdda gain_ibias 50u
 Rgain_bias gain_vdda gain_ibias 1meg
 xgain_bias gain_ibias gain_vbn gain_vdda 0 bias
-xgain_line gain_vbn gain_vbg gain_vdda 0 gain_bias
+xgain_line gain_vbn gain_servo gain_servo gain_vbg gain_vdda 0 gain_bias
 Vgain_cm gain_cm 0 {vdd - 0.2}
 Vgain_p gain_p gain_cm 0
 Vgain_n gain_cm gain_n 0

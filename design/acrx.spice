@@ -8,7 +8,7 @@ xinject test_data test_en inp inn vddd vss inj_driver
 * Bias
 xbias ibias vbn vdda vss bias
 xtrack vbn vbt vdda vss track_bias
-xgain vbn vbg vdda vss gain_bias
+xgain vbn gain_line gain_line vbg vdda vss gain_bias
 
 * Pre-amplifier
 * The tails take vbg, whose current holds the stages' gain over the corners

@@ -1,11 +1,12 @@
 * Gain-holding bias for the pre-amp tails
-.subckt gain_bias vbn vbg vdda vss
+.subckt gain_bias vbn line sense vbg vdda vss
 
 * Replica of one pre-amp stage at an eighth of its current
 * A loop moves the line until this replica's gain equals a ratio of rppd resistors, so the stages on vbg hold their gain over the corners.
+* The loop closes outside the cell, from line to sense, so the servo bench can break it there.
 XM1 out_a gate_top replica_tail vss sg13_lv_nmos w=2.29u l=0.13u ng=1 as=7.786e-13 ad=7.786e-13 ps=5.26e-06 pd=5.26e-06 ; replica input device, one finger of the pre-amp pair, gate at the top of the step
 XM2 out_b gate_foot replica_tail vss sg13_lv_nmos w=2.29u l=0.13u ng=1 as=7.786e-13 ad=7.786e-13 ps=5.26e-06 pd=5.26e-06 ; replica input device, one finger of the pre-amp pair, gate at the foot of the step
-XM3 replica_tail line vss vss sg13_lv_nmos w=31.92u l=0.5u ng=12 as=6.863e-12 ad=6.065e-12 ps=4.24e-05 pd=3.648e-05 ; replica tail, 12 fingers of the pre-amp tail on the line
+XM3 replica_tail sense vss vss sg13_lv_nmos w=31.92u l=0.5u ng=12 as=6.863e-12 ad=6.065e-12 ps=4.24e-05 pd=3.648e-05 ; replica tail, 12 fingers of the pre-amp tail on the line
 XR1 vdda load_a1 vss rppd w=2u l=2.3u b=0 ; load unit of side a, one pre-amp load resistor
 XR2 load_a1 load_a2 vss rppd w=2u l=2.3u b=0 ; load unit of side a, one pre-amp load resistor
 XR3 load_a2 load_a3 vss rppd w=2u l=2.3u b=0 ; load unit of side a, one pre-amp load resistor
@@ -26,7 +27,7 @@ XR16 load_b7 out_b vss rppd w=2u l=2.3u b=0 ; load unit of side b, one pre-amp l
 * Limiter
 * The target falls as M4 turns on, which happens as the tails near triode, so the loop gives up some gain at ss_hot to hold the tails' headroom.
 * Far above the operating point it pulls out_a down hard, so no second operating point exists at full current.
-XM4 out_a line replica_tail vss sg13_lv_nmos w=2.5u l=1u ng=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 ; limiter, conducts once the replica tail nears triode and lowers the gain the loop holds
+XM4 out_a sense replica_tail vss sg13_lv_nmos w=2.5u l=1u ng=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 ; limiter, conducts once the replica tail nears triode and lowers the gain the loop holds
 
 * Small currents from one vbn finger
 * M8 to M10 mirror a local diode fed from M6, so the step and the level shift track each other.
@@ -64,13 +65,13 @@ XM15 amp_out amp_mirror vdda vdda sg13_lv_pmos w=20u l=1u ng=2 as=6.8e-12 ad=3.8
 * Output stage
 XM16 line amp_out vdda vdda sg13_lv_pmos w=60u l=1u ng=6 as=1.44e-11 ad=1.14e-11 ps=8.288e-05 pd=6.228e-05 ; output stage, 3 times M14 at the sink's current, so the mirror sits balanced
 XM17 line vbn vss vss sg13_lv_nmos w=15.96u l=0.5u ng=6 as=3.83e-12 ad=3.032e-12 ps=2.416e-05 pd=1.824e-05 ; vbn copy, 75 uA output sink, its gm puts the line pole above the loop's crossover
-XC1 amp_out line cap_cmim w=19.95u l=19.95u ; 0.6 pF Miller compensation across the output stage
+XC1 amp_out line cap_cmim w=14.09u l=14.09u ; 0.3 pF Miller compensation across the output stage
 
 * Bottom plate of the Miller capacitor
 * cap_cmim's model has none, so the Metal5 plate's area and fringe to substrate are added on the line side.
-XCplate line vss cparasitic c=5.5f
+XCplate line vss cparasitic c=3.35f
 
 * Filter the gate line
-XR23 line vbg vss rppd w=1u l=7.47u b=0 ; 2 kohm between line and vbg, filters with the line capacitance
+XR23 line vbg vss rppd w=1u l=5.53u b=0 ; 1.5 kohm between line and vbg, filters with the line capacitance
 XC2 vbg vss cap_cmim w=25.77u l=25.77u ; 1 pF vbg decoupling against tail kickback
 .ends gain_bias

@@ -51,10 +51,12 @@ AMP_PAIR_L_UM = 1.0
 MIRROR_W_UM = 20.0
 MIRROR_L_UM = 1.0
 SINK_FINGERS = 6
-MILLER_F = 0.6e-12
+# A larger Miller capacitor lifted the line 17% above its settled level 50 ns after a 1 ns ramp at the hot corners.
+MILLER_F = 0.3e-12
 
 # Filter of the vbg line
-FILTER_OHM = 2000.0
+# vbg carries hyst's pair tails too, so a smaller resistor than vbt's keeps its rise at ss_cold within the start-up limit.
+FILTER_OHM = 1500.0
 FILTER_WIDTH_UM = 1.0
 DECOUPLING_F = 1e-12
 
