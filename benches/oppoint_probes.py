@@ -28,10 +28,11 @@ class Tail:
     net: str
     design_a: float
     line: str = BIAS_LINE
+    node: str = ""
 
     @property
     def label(self):
-        return f"{RECEIVER}.{self.instance}.{self.net}"
+        return f"{RECEIVER}.{self.node or self.instance + '.' + self.net}"
 
     @property
     def judged(self):
@@ -60,7 +61,7 @@ def subcircuit_ports(cell):
 
 
 def top_instances(lines=(BIAS_LINE,)):
-    """Leaf instances of the top level, once for each bias line that one of their ports is wired to, with those ports."""
+    """Leaf instances of the top level, once for each bias line that one of their ports is wired to, with those ports and the nets on every port."""
     instances = []
     for line in logical_lines(ROOT / "design" / f"{TOP}.spice"):
         words = line.split()
@@ -70,11 +71,17 @@ def top_instances(lines=(BIAS_LINE,)):
         if cell not in size.CELLS:
             continue
         ports = subcircuit_ports(cell)
+        wiring = dict(zip(ports, words[1:-1]))
         for bias_line in lines:
-            on_line = {port for port, net in zip(ports, words[1:-1]) if net == bias_line}
+            on_line = {port for port, net in wiring.items() if net == bias_line}
             if on_line:
-                instances.append((words[0].lower(), cell, bias_line, on_line))
+                instances.append((words[0].lower(), cell, bias_line, on_line, wiring))
     return instances
+
+
+def top_node(instance, wiring, net):
+    """A cell's net as the top level names it, which differs from the instance's own name for a net on a port."""
+    return wiring.get(net, f"{instance}.{net}")
 
 
 def cell_tails(cell, on_line):
@@ -94,7 +101,7 @@ def tails():
     """Every tail of the receiver, with its design current from the sizing modules."""
     sized = size.all_devices()
     found = []
-    for instance, cell, line, on_line in top_instances((BIAS_LINE, GAIN_LINE)):
+    for instance, cell, line, on_line, wiring in top_instances((BIAS_LINE, GAIN_LINE)):
         devices = {device.name: device for device in sized[cell]}
         for name, net in cell_tails(cell, on_line):
             device = devices[name]
@@ -103,7 +110,8 @@ def tails():
             if abs(device.l_um - TAIL_L_UM) > 1e-6:
                 raise ValueError(f"{cell} X{name} has L of {device.l_um:g} um against the reference's {TAIL_L_UM:g} um, "
                                  "so its design current cannot be read from its width")
-            found.append(Tail(len(found), instance, cell, name, net, device.w_um * TAIL_CURRENT_PER_UM, line))
+            found.append(Tail(len(found), instance, cell, name, net, device.w_um * TAIL_CURRENT_PER_UM, line,
+                              top_node(instance, wiring, net)))
     for line in (BIAS_LINE, GAIN_LINE):
         if not any(tail.line == line for tail in found):
             raise ValueError(f"no {line} tail found in the receiver")

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "design"))
 import size  # noqa: E402
 from design.sizing.devices import Mos  # noqa: E402
-from oppoint_probes import cell_tails, top_instances  # noqa: E402
+from oppoint_probes import cell_tails, top_instances, top_node  # noqa: E402
 
 BIAS_LINES = ("vbn", "vbt", "vbg")
 RECEIVERS = ("xfast", "xslow")
@@ -27,21 +27,23 @@ class Tail:
     line: str
     finger_um: float
     l_um: float
+    node: str = ""
 
     @property
     def name(self):
-        return f"{self.instance}.{self.net}"
+        return self.node or f"{self.instance}.{self.net}"
 
 
 def tails():
     """Every tail on vbn, vbt or vbg, with its finger from the sizing modules."""
     sized = size.all_devices()
     found = []
-    for instance, cell, bias_line, on_line in top_instances(BIAS_LINES):
+    for instance, cell, bias_line, on_line, wiring in top_instances(BIAS_LINES):
         devices = {device.name: device for device in sized[cell]}
         for name, net in cell_tails(cell, on_line):
             device = devices[name]
-            found.append(Tail(instance, cell, name, net, bias_line, device.finger_um, device.l_um))
+            found.append(Tail(instance, cell, name, net, bias_line, device.finger_um, device.l_um,
+                              top_node(instance, wiring, net)))
     missing = [line for line in BIAS_LINES if not any(tail.line == line for tail in found)]
     if missing:
         raise ValueError(f"no tail found on {', '.join(missing)}")

@@ -105,3 +105,11 @@ def test_startup_probes_cover_every_bias_line():
         assert any(tail.line == line for tail in found)
     on_vbg = sorted(tail.name for tail in found if tail.line == "vbg")
     assert on_vbg == ["xhyst.tail1", "xhyst.tail2"] + [f"xstage{stage}.tail" for stage in (1, 2, 3)]
+
+
+def test_a_tail_drain_on_a_port_is_probed_on_the_top_level_net():
+    from oppoint_probes import tails
+
+    found = {(tail.instance, tail.device): tail for tail in tails()}
+    assert found[("xgain", "M17")].label == "xrx.gain_line"
+    assert found[("xstage1", "M3")].label == "xrx.xstage1.tail"
