@@ -8,6 +8,7 @@ xinject test_data test_en inp inn vddd vss inj_driver
 * Bias
 xbias ibias vbn vdda vss bias
 xtrack vbn vbt vdda vss track_bias
+* gain_bias's servo loop closes through gain_line
 xgain vbn gain_line gain_line vbg vdda vss gain_bias
 
 * Pre-amplifier
@@ -21,7 +22,7 @@ xcoupling pre3_p pre3_n path_p path_n vss path_coupling
 
 * Dual path
 * The feedback pair of hyst sees its own output straight (positive loop), lin's sees it swapped (negative loop)
-* hyst's gm3 tail takes the tracking line vbt, lin's stays on vbn to keep its loop gain fixed
+* hyst's pairs take vbg as the pre-amp does, its gm3 tail the tracking line vbt, and lin stays on vbn to keep its loop gain fixed
 xhyst path_p path_n hyst_p hyst_n hyst_p hyst_n lat_p lat_n vbg vbt vdda vss hyst
 xlin path_p path_n lin_n lin_p lin_p lin_n vbn vbn vdda vss lin
 
