@@ -8,6 +8,7 @@ CROSSINGS_BENCHES := preamp latch paths buffer loop prbs5g runs selftest
 
 # Every bench at every crossing, failures too; the table lands in build/crossings/spec/table.md
 crossings: all
+	mkdir -p build && git describe --always --dirty > build/crossings.revision
 	signoff sim -j $(shell nproc) $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out build/crossings; \
 	status=$$?; cat build/crossings/spec/table.md; exit $$status
 
@@ -61,5 +62,6 @@ HOT_CORNERS := tt_hot_low,tt_hot_high,ff_hot_low,ff_hot_high,ss_hot_high
 
 # Model bench at the hot corners at both supply ends, where CI does not judge its rows
 hot-margins: all
+	mkdir -p build && git describe --always --dirty > build/hot_margins.revision
 	signoff sim -j $(shell nproc) $(CONFIG) model --corner $(HOT_CORNERS) --samples 0 --out build/hot_margins; \
 	status=$$?; cat build/hot_margins/spec/table.md; exit $$status
