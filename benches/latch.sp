@@ -13,16 +13,17 @@ set preamp_gain = $&gain_vector
 echo "preamp_gain = $preamp_gain"
 
 * Sweep the paths' input up from the low state and back down from the high state
-* The current flows through path_coupling's 16 kohm resistors, so 1.5 uA reaches about 48 mV at the paths' input.
+* The current flows through path_coupling's 10 kohm resistors, so 1.5 uA reaches about 30 mV at the paths' input.
 * Each sweep opens a new plot, so every figure is kept in a variable before the next one.
-dc Iinject -1.5u 1.5u 2n
+* Steps of 2 nA lost the operating point at hyst's flip at ss, 1.32 V and -40 C, and 1 nA steps hold it.
+dc Iinject -1.5u 1.5u 1n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 let start_out = vout[0]
 set start_up = $&start_out
 meas dc threshold_up find vin when vout=0 rise=1
 set threshold_up = $&threshold_up
-dc Iinject 1.5u -1.5u -2n
+dc Iinject 1.5u -1.5u -1n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 let start_out = vout[0]
@@ -41,7 +42,7 @@ echo "midpoint_mv = $&midpoint_mv"
 * A code shifts both static thresholds of a nominal die alike, so the up threshold alone gives the step.
 alterparam trim_code = 272
 reset
-dc Iinject -1.5u 1.5u 2n
+dc Iinject -1.5u 1.5u 1n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 meas dc threshold_above find vin when vout=0 rise=1

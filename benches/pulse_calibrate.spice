@@ -5,7 +5,8 @@
 * as the receiver benches' calibration does, and the conductance follows from the resistance.
 set old_resistance = 950
 alterparam conductance = 1e-3
-alterparam hold = 200u
+* A hold current above hyst's output tail lifts an output over vdda, and at the cold corners 200 uA lost the operating point.
+alterparam hold = 100u
 reset
 tran 2p 2.6n 0 2p
 let vin = v(inp) - v(inn)
