@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 from model.margins import NOISE_SIGMAS  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "tt_hot_low", "tt_hot_high", "ff_hot_low", "ff_hot_high",
+           "ss_hot_high"]
 
 
 def corner_run(folder, corner):
@@ -26,12 +27,37 @@ def corner_run(folder, corner):
     return figures, weakest
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/acrx/spec")
-    run = sys.argv[2] if len(sys.argv) > 2 else f"the sign-off run in {folder.as_posix()}"
+def runs_given(arguments):
+    """Pairs of a run folder and the words that name its run."""
+    if len(arguments) % 2:
+        sys.exit("margins: give each run folder with the words that name its run")
+    pairs = [(Path(arguments[i]), arguments[i + 1]) for i in range(0, len(arguments), 2)]
+    return pairs or [(Path("build/signoff/acrx/spec"), "the sign-off run in build/signoff/acrx/spec")]
 
+
+def origin(sources):
+    """Sentence that names the run behind each corner."""
+    if len(sources) == 1:
+        return f"The figures come from {next(iter(sources))}"
+    parts = []
+    for run, corners in sources.items():
+        named = corners[0] if len(corners) == 1 else ", ".join(corners[:-1]) + " and " + corners[-1]
+        parts.append(f"at {named} come from {run}")
+    return "The figures " + ", and those ".join(parts)
+
+
+def main():
+    pairs = runs_given(sys.argv[1:])
+
+    # Take each corner from the first run that has it
     rows = []
+    sources = {}
     for corner in CORNERS:
+        held = [(folder, run) for folder, run in pairs if (folder / "model" / corner).is_dir()]
+        if not held:
+            sys.exit(f"margins: no run given holds the model bench at {corner}")
+        folder, run = held[0]
+        sources.setdefault(run, []).append(corner)
         figures, weakest = corner_run(folder, corner)
         margins = model.margins(figures, weakest)
         gain = figures["preamp_gain"]
@@ -65,7 +91,7 @@ def main():
     print()
     print("Every figure is in mV, referred to the receiver input by the pre-amp's DC gain. The noise (rms) is taken at"
           " the paths' input and referred the same way, so it reads the noise bench's input noise times path_coupling's"
-          f" divider. The figures come from {run}, with hyst, lin and summer simulated from their extracted layouts.")
+          f" divider. {origin(sources)}, with hyst, lin and summer simulated from their extracted layouts.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")

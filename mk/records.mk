@@ -20,9 +20,9 @@ selftest-assembled: all
 
 .PHONY: margins
 
-# Hold and flip margins from the last whole sign-off run
+# Hold and flip margins from the last sign-off and hot-margins runs
 margins:
-	python3 benches/margins.py build/signoff/acrx/spec > doc/margins.rst
+	python3 benches/margins.py build/signoff/acrx/spec "the last sign-off run" build/hot_margins/spec "the last make hot-margins run" > doc/margins.rst
 
 .PHONY: per-finger
 
