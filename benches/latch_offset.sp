@@ -13,14 +13,15 @@ let gain_vector = (vpre[4] - vpre[0]) / (vin[4] - vin[0])
 set preamp_gain = $&gain_vector
 
 * Sweep the paths' input up from the low state and back down from the high state
-dc Iinject -1.5u 1.5u 2n
+* The current flows through path_coupling's 10 kohm resistors, so 2.5 uA reaches about 50 mV at the paths' input, past the window of a die with its own offset.
+dc Iinject -2.5u 2.5u 2n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 let start_out = vout[0]
 meas dc threshold_up find vin when vout=0 rise=1
 set start_out = $&start_out
 set threshold_up = $&threshold_up
-dc Iinject 1.5u -1.5u -2n
+dc Iinject 2.5u -2.5u -2n
 let vin = v(path_p) - v(path_n)
 let vout = v(hyst_p) - v(hyst_n)
 let start_out = vout[0]
