@@ -12,7 +12,7 @@ A production self-test, acrx_bist, runs on a 625 MHz tester clock. It injects a 
     80 fF    ├─ rppd termination to vcm              R to centre tap)                                                    │
              └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 
-Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. hyst, lin and summer are drawn with each pair as two mirrored halves side by side, not about one centroid, because the interleaved drawings tried so far slowed hyst at the slow corner. The figures below simulate their extracted netlists.
+Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. The pre-amp's tails and hyst's input and output pairs take their current from gain_bias, a servo that holds a replica stage's gain at a ratio of rppd resistors, so the pre-amp's gain and hyst's own gains stay near their typical values over supply, temperature and process. hyst's feedback pair takes its current from track_bias, whose line follows the loss of the latch's loop gain. hyst, lin and summer are drawn with each pair as two mirrored halves side by side, not about one centroid, because the interleaved drawings tried so far slowed hyst at the slow corner. The figures below simulate their extracted netlists.
 
 .. image:: layout_hyst.png
    :alt: Layout of hyst
@@ -107,7 +107,7 @@ acrx_bist is the SystemVerilog module ``acrx_bist`` in rtl/acrx_bist.sv, built f
 Operating conditions
 --------------------
 
-Every figure on this page was simulated under the conditions below, which the receiver benches apply. The specification's range of supply and temperature is covered by the four corners in the results, and the crossings of those ranges by the Runs outside CI page.
+Every figure on this page was simulated under the conditions below, which the receiver benches apply. The results give the nine corners that CI runs. They hold 125 °C at both ends of the supply with tt, ss and ff transistors, and −40 °C with ss at 1.08 V and with ff at 1.32 V. The four other crossings of supply and temperature at −40 °C, and ss transistors with bcs passives and ff transistors with wcs passives, are on the Runs outside CI page (Crossings).
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,9 @@ The amplitude is defined at the pre-amp input, after the coupling capacitors, an
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 5a3e2da (``.ci/run`` with an empty HOME, 42 min 44 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for the receiver's configuration, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of the receiver's configuration are caught. After that run the configuration changed the order and the corners of the project's own rows and moved the buffer's duty record outside CI, and documents changed, with no change to a circuit, bench or locked row.
+The figures below come from the clean-clone CI run of revision a2a9494 (``.ci/run`` with an empty HOME, 39 min 23 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for the receiver's configuration, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of the receiver's configuration are caught. That clone had no locked limits beside it, so the run did not compare them, and ``signoff lock`` on the same revision reads LOCK PASS. After that run only documents changed.
+
+CI runs nine corners. They hold 125 °C at both ends of the supply with tt, ss and ff transistors, and −40 °C with ss at 1.08 V and ff at 1.32 V. The other six crossings run outside CI (``make crossings``), and so does the model bench at the five hot corners at both supply ends (``make hot-margins``).
 
 .. list-table::
    :header-rows: 1
@@ -158,16 +160,16 @@ The figures below come from the clean-clone CI run of revision 5a3e2da (``.ci/ru
    * - PRBS7 errors at 5 Gb/s, every corner
      - 0
      - 0
-     - all
+     - all nine
      - met (extracted core)
    * - Eye opening at the summer output
      - at least 0.55 UI
-     - 0.713 UI
-     - ss_hot
+     - 0.555 UI
+     - ss_hot_high
      - met (extracted core)
    * - Supply power at tt
      - at most 29 mW
-     - 20.8 mW
+     - 21.3 mW
      - tt
      - met (extracted core)
    * - Sensitivity at tt
@@ -177,22 +179,22 @@ The figures below come from the clean-clone CI run of revision 5a3e2da (``.ci/ru
      - met (extracted core)
    * - Offset sigma, 30 samples
      - at most 8 mV
-     - 1.60 mV
+     - 2.00 mV
      - tt
      - met (extracted core)
    * - Self-test errors, every corner
      - 0
-     - 0, with hyst started low and started high at every corner
-     - all
+     - 0, with hyst started low at every corner and started high at tt and ff_hot_low
+     - all nine
      - met (extracted core, RTL in d_cosim)
    * - Phase margin of the linear path
      - at least 60 degrees
-     - 169 degrees
+     - 173 degrees
      - ss_cold
      - met (extracted core)
    * - Model against transistors, horizontal eye at 5 Gb/s
      - at most 0.1 UI
-     - 0.003 UI
+     - 0.006 UI
      - tt
      - met (model against extracted core)
    * - Test logic bench and reset
@@ -207,16 +209,16 @@ The figures below come from the clean-clone CI run of revision 5a3e2da (``.ci/ru
      - met (routed layout)
    * - 8 Gb/s errors (stretch)
      - 0
-     - 10
+     - 14
      - tt
      - missed (extracted core)
    * - Model sensitivity at 5 Gb/s (stretch)
      - at most 50 mVp-p
-     - 75 mVp-p
+     - 73 mVp-p
      - tt
      - missed (model)
 
-The project's own rows, from the same run:
+The project's own rows, from the same run. The model bench's rows are judged at tt, ss_hot, ss_cold and ff_cold in CI, and the second figure in each of those rows comes from ``make hot-margins`` on the same revision at the five hot corners.
 
 .. list-table::
    :header-rows: 1
@@ -228,48 +230,53 @@ The project's own rows, from the same run:
      - Status
    * - hyst's decision error ratio, trimmed die
      - at most 1e-12 per bit
-     - 10^-15.9
-     - ss_hot
+     - 10^-34.1, and 10^-12.1 at the hot corners
+     - ss_hot, ff_hot_low
      - met (model on extracted core figures)
    * - Flip margin on the weakest data pulse, trimmed die
      - at least 0
-     - 1.01 mV
-     - ss_hot
+     - 4.13 mV, and 0.61 mV at the hot corners
+     - ss_hot, ss_hot_high
      - met (model on extracted core figures)
    * - Flip margin on the weakest self-test pulse, trimmed die
      - at least 0
-     - 4.10 mV
-     - ss_hot
+     - 6.47 mV, and 3.38 mV at the hot corners
+     - ss_hot, ff_hot_low
      - met (model on extracted core figures)
    * - Hold margin, trimmed die
      - at least 0
-     - 0.47 mV
-     - ss_hot
+     - 0.80 mV, and 0.08 mV at the hot corners
+     - ss_hot, ff_hot_low
      - met (model on extracted core figures)
    * - Runs of up to 15 bits, every corner
      - 0 errors
      - 0
-     - all
+     - all nine
      - met (extracted core)
    * - Eye at rx_out, PRBS7 and runs
      - at least 0.5 UI
-     - 0.653 and 0.665 UI
-     - ss_hot
+     - 0.637 and 0.652 UI
+     - ss_hot_high
      - met (extracted core)
    * - Tails within 10% 50 ns after a 1 ns and a 1 us ramp, whole receiver
      - within 10%
-     - 5.6%
-     - ss_cold
+     - 7.3%
+     - tt_hot_low
      - met (schematic bias, extracted core)
+   * - Phase margin of gain_bias's servo loop
+     - at least 45 degrees
+     - 50.0 degrees
+     - ff_cold
+     - met (schematic)
    * - Quasi-static latch threshold T
      - 10 to 13 mV
-     - 3.35 to 4.16 mV
-     - ss_cold
+     - 3.33 to 4.41 mV, and 2.52 to 6.23 mV at the hot corners
+     - ss_hot, ff_hot_low
      - out of reach, listed (extracted core)
    * - Path delay match
      - within 15 ps
-     - 28 to 72 ps
-     - ss_hot
+     - 46 to 60 ps, and 48 to 70 ps at the hot corners
+     - ss_hot, ss_hot_high
      - missed (extracted core)
    * - Tail margin above V_DSsat
      - at least 50 mV
@@ -282,7 +289,7 @@ The project's own rows, from the same run:
      - ss_hot
      - missed (extracted core)
 
-The records outside CI, each with the run that made it:
+The records outside CI, each with the run that made it (Runs outside CI page):
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +298,14 @@ The records outside CI, each with the run that made it:
      - Limit
      - Result
      - Status
+   * - PRBS7, runs and the self-test at the six crossings that CI does not run
+     - 0 errors, eyes as in CI
+     - 0 errors everywhere, summer eye at least 0.76 UI, rx_out eye at least 0.67 UI (revision a2a9494)
+     - met (extracted core)
+   * - Buffer's duty-cycle error at ss with bcs passives
+     - at most 0.05 UI
+     - 0.155 UI (revision a2a9494)
+     - missed, listed (schematic)
    * - PRBS7 on 30 mismatch samples at ss_hot, each trimmed with the nine-bit code
      - 0 errors in every sample
      - 30 of 30 error-free (revision c989684)
@@ -312,7 +327,9 @@ The records outside CI, each with the run that made it:
      - 0, 1 and 7 missed flips against 0.07, 1.08 and 4.17 expected at 3, 4 and 5 times the noise (revision ea26fd1)
      - recorded
 
-The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and the weakest pulses are referred to the receiver input, the pulses from the prbs5g run and the self-test bench.
+The trimmed yield, hyst's own offset, the untrimmed yield and the seeded noise check were not run again on revision a2a9494, which moved hyst's pairs onto gain_bias and changed path_coupling.
+
+The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and the weakest pulses are referred to the receiver input, the pulses from the prbs5g run and the self-test bench. T and T_pulse come from the model bench, in CI at the first four corners and from ``make hot-margins`` at the other five.
 
 .. list-table::
    :header-rows: 1
@@ -331,56 +348,116 @@ The same CI run gives these figures at each corner. The latency runs from the ed
      - Self-test amplitude (mVp-p)
    * - tt
      - 1.2 V, 27 °C
-     - 0.83
+     - 0.82
      - 0.77
-     - 20.8
-     - 269
-     - 4.16
-     - 14.5
-     - 23.3
-     - 25.8
-     - 0.38
+     - 21.3
+     - 268
+     - 4.29
+     - 14.7
+     - 24.0
+     - 27.1
+     - 0.37
      - 103.7
    * - ss_hot
      - 1.08 V, 125 °C
-     - 0.71
+     - 0.74
      - 0.65
-     - 16.8
-     - 331
-     - 3.45
-     - 18.3
-     - 23.2
-     - 25.4
-     - 0.48
-     - 87.9
+     - 17.5
+     - 324
+     - 3.33
+     - 16.7
+     - 23.7
+     - 26.5
+     - 0.44
+     - 87.3
    * - ss_cold
      - 1.08 V, −40 °C
-     - 0.80
-     - 0.73
-     - 16.8
-     - 285
-     - 3.35
-     - 9.0
-     - 22.3
-     - 22.3
-     - 0.28
-     - 89.5
+     - 0.77
+     - 0.71
+     - 15.9
+     - 303
+     - 4.41
+     - 13.3
+     - 22.9
+     - 25.7
+     - 0.32
+     - 90.8
    * - ff_cold
      - 1.32 V, −40 °C
-     - 0.88
-     - 0.80
-     - 25.5
-     - 236
-     - 4.14
-     - 13.7
-     - 23.0
-     - 25.4
-     - 0.31
-     - 114.5
+     - 0.87
+     - 0.79
+     - 25.8
+     - 237
+     - 4.18
+     - 14.0
+     - 23.8
+     - 26.4
+     - 0.32
+     - 114.8
+   * - tt_hot_low
+     - 1.08 V, 125 °C
+     - 0.81
+     - 0.71
+     - 19.4
+     - 294
+     - 2.67
+     - 15.6
+     - 25.0
+     - 24.4
+     - 0.44
+     - 83.6
+   * - tt_hot_high
+     - 1.32 V, 125 °C
+     - 0.79
+     - 0.74
+     - 27.0
+     - 278
+     - 5.31
+     - 19.3
+     - 24.4
+     - 30.8
+     - 0.43
+     - 116.2
+   * - ff_hot_low
+     - 1.08 V, 125 °C
+     - 0.87
+     - 0.77
+     - 21.6
+     - 269
+     - 2.52
+     - 15.7
+     - 25.7
+     - 22.1
+     - 0.44
+     - 79.3
+   * - ff_hot_high
+     - 1.32 V, 125 °C
+     - 0.90
+     - 0.81
+     - 29.6
+     - 259
+     - 4.96
+     - 19.8
+     - 25.1
+     - 27.7
+     - 0.43
+     - 107.8
+   * - ss_hot_high
+     - 1.32 V, 125 °C
+     - 0.555
+     - 0.64
+     - 24.5
+     - 297
+     - 6.23
+     - 19.6
+     - 23.6
+     - 33.5
+     - 0.44
+     - 123.3
 
-The slow corners use worst-case passives and the fast one best-case passives. hyst's static threshold stays far below the 10 mV that holding a run against its own offset would need, and no latch tried with more threshold still flips on the 100 mVp-p pulse at ss_hot, so every die is trimmed. One code of the nine-bit trim moves hyst's pulse thresholds by 0.05 mV at tt and 0.08 mV at ss_hot referred to the input, and the model's margins and decision error ratio above are those of a die trimmed to within half a code. Every row that is not met stands in the pending list with its reason, and CI prints that list after the sign-off.
+The slow corners use worst-case passives and the fast ones best-case passives. The power row is judged at tt only. At ff_hot_high the receiver draws 29.6 mW, above the 29 mW that the specification states at tt. hyst's static threshold stays far below the 10 mV that holding a run against its own offset would need, and no latch tried with more threshold still flips on the 100 mVp-p pulse at ss_hot, so every die is trimmed. One code of the nine-bit trim moves hyst's pulse thresholds by 0.05 mV at tt, 0.06 mV at ss_hot and at most 0.08 mV at ff_hot_low referred to the input, and the model's margins and decision error ratio above are those of a die trimmed to within half a code. Every row that is not met stands in the pending list with its reason, and CI prints that list after the sign-off.
 
-The model bench fits the model to its own block runs at each corner and compares it with its own transistor prbs5g run there. Its figures from the same CI run are given below, with hyst's decision error ratio and the margins of a die trimmed to within half a code. The sign-off judges the eye's agreement at tt only.
+The model bench fits the model to its own block runs at each corner and compares it with its own transistor prbs5g run there. Its figures are given below, with hyst's decision error ratio and the margins of a die trimmed to within half a code, from the same CI run at the first four corners and from ``make hot-margins`` on revision a2a9494 at the other five. The sign-off judges the eye's agreement at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -392,29 +469,59 @@ The model bench fits the model to its own block runs at each corner and compares
      - Hold margin (mV)
      - Flip margin, data and self-test (mV)
    * - tt
-     - 0.003
-     - 75
-     - −88.2
-     - 1.57
-     - 5.84 and 8.02
+     - 0.006
+     - 73
+     - −85.8
+     - 2.07
+     - 6.55 and 9.61
    * - ss_hot
-     - 0.108
-     - 96
-     - −15.9
-     - 0.47
-     - 1.01 and 4.10
+     - 0.032
+     - 84
+     - −34.1
+     - 0.80
+     - 4.13 and 6.47
    * - ss_cold
-     - 0.022
-     - 50
-     - −69.8
-     - 1.22
-     - 10.61 and 12.97
+     - 0.030
+     - 67
+     - −109.9
+     - 2.34
+     - 7.48 and 9.98
    * - ff_cold
-     - 0.007
+     - 0.000
      - 65
-     - −91.0
-     - 1.74
-     - 7.33 and 8.54
+     - −86.9
+     - 2.13
+     - 7.70 and 10.06
+   * - tt_hot_low
+     - 0.016
+     - 77
+     - −17.8
+     - 0.19
+     - 6.11 and 5.66
+   * - tt_hot_high
+     - 0.023
+     - 90
+     - −35.2
+     - 2.76
+     - 2.28 and 8.16
+   * - ff_hot_low
+     - 0.021
+     - 75
+     - −12.1
+     - 0.08
+     - 6.96 and 3.38
+   * - ff_hot_high
+     - 0.109
+     - 92
+     - −30.2
+     - 2.47
+     - 2.25 and 4.68
+   * - ss_hot_high
+     - 0.065
+     - 98
+     - −15.8
+     - 3.68
+     - 0.61 and 10.76
 
 ``make sweeps`` records the model over supply, temperature, rate and offset on the Model sweeps page, from an earlier revision, and it was not run again on this one.
 
@@ -476,7 +583,7 @@ To run the test:
 
 A receiver stuck low would fill the history with zeros, which the recurrence predicts. The checker therefore refuses to lock on an all-zero history and counts a seventh zero in a row as an error, since this PRBS7 never sends more than six. A receiver stuck high or inverting never locks, so the time-out sets err_flag.
 
-The selftest bench runs this sequence from power-up with the pads floating, after a 1 ns supply ramp and a 60 ns wait, with hyst held low or high until just before the clock starts. It stops once checked reads 127. Every run reached that 151 cycles after test_en, the same in both start states, and read the figures below (selftest bench, working tree on top of revision 83ae27f, extracted core, acrx_bist in d_cosim through Verilator). vin_pp_mv is the injected amplitude at the pre-amp input and p_mv the weakest injected pulse at the paths' input referred to the receiver input.
+The selftest bench runs this sequence from power-up with the pads floating, after a 1 ns supply ramp and a 60 ns wait, with hyst held low or high until just before the clock starts. It stops once checked reads 127. Every run reached that 151 cycles after test_en and read the figures below (selftest bench, extracted core, acrx_bist in d_cosim through Verilator). The first nine corners come from the clean-clone CI run of revision a2a9494, which starts hyst high at tt and ff_hot_low only, and the other six from ``make crossings`` on the same revision. vin_pp_mv is the injected amplitude at the pre-amp input and p_mv the weakest injected pulse at the paths' input referred to the receiver input.
 
 .. list-table::
    :header-rows: 1
@@ -488,19 +595,63 @@ The selftest bench runs this sequence from power-up with the pads floating, afte
    * - tt
      - 0 / 0
      - 103.7
-     - 25.7
+     - 27.1
    * - ss_hot
-     - 0 / 0
-     - 87.9
-     - 25.4
+     - 0 / not run
+     - 87.3
+     - 26.5
    * - ss_cold
-     - 0 / 0
-     - 89.6
-     - 22.2
+     - 0 / not run
+     - 90.8
+     - 25.7
    * - ff_cold
+     - 0 / not run
+     - 114.8
+     - 26.4
+   * - tt_hot_low
+     - 0 / not run
+     - 83.6
+     - 24.4
+   * - tt_hot_high
+     - 0 / not run
+     - 116.2
+     - 30.8
+   * - ff_hot_low
      - 0 / 0
-     - 114.5
-     - 25.3
+     - 79.3
+     - 22.1
+   * - ff_hot_high
+     - 0 / not run
+     - 107.8
+     - 27.7
+   * - ss_hot_high
+     - 0 / not run
+     - 123.3
+     - 33.5
+   * - ss_bcs
+     - 0 / 0
+     - 68.6
+     - 21.5
+   * - ff_wcs
+     - 0 / 0
+     - 141.1
+     - 30.8
+   * - tt_cold_low
+     - 0 / 0
+     - 86.9
+     - 23.8
+   * - tt_cold_high
+     - 0 / 0
+     - 123.1
+     - 29.2
+   * - ff_cold_low
+     - 0 / 0
+     - 82.8
+     - 21.5
+   * - ss_cold_high
+     - 0 / 0
+     - 131.6
+     - 31.7
 
 The injection capacitors are sized for 100 mVp-p at the input at tt with the pads floating. In the package the idle transmitter holds the pads and the injected amplitude falls to about two thirds (64.4 mVp-p at tt, selftest bench with the pads held, revision 3c910a9, extracted core). The selftest bench found no error at tt and ss_hot with the pads held on revision 3c910a9, so you can repeat the self-test after assembly. At the slow corners the wafer-sort screen is stricter than data reception, which can cost yield at test and never passes a bad die.
 
@@ -552,7 +703,7 @@ Tie the pins to the mid code if you do not trim. The trim's fixed current of abo
 Items not met and open
 ----------------------
 
-Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the clean-clone CI run of revision 5a3e2da unless another run is named.
+Each item below is not met or still open, and stands in the project's pending list with the reason given. The figures come from the clean-clone CI run of revision a2a9494 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -562,19 +713,19 @@ Each item below is not met or still open, and stands in the project's pending li
      - Reason
    * - Quasi-static latch threshold T
      - out of reach, listed (extracted core)
-     - 3.35 to 4.16 mV against 10 to 13 mV after three recorded attempts and two trials. No latch with T above 6.5 mV flipped on the 100 mVp-p pulse at ss_hot, so every die is trimmed, and a trimmed die meets the hold and flip rules at every corner (Latch margins page).
+     - 3.33 to 4.41 mV against 10 to 13 mV at the four corners of the model bench in CI, and 2.52 to 6.23 mV at the hot corners (``make hot-margins``), after three recorded attempts and two trials. No latch with T above 6.5 mV flipped on the 100 mVp-p pulse at ss_hot, so every die is trimmed, and a trimmed die meets the hold and flip rules at all nine corners (Latch margins page).
    * - PRBS7 on 30 mismatch samples at the mid code
      - out of reach, listed (extracted core)
      - 27 of 30 error-free at tt and 17 of 30 at ss_hot in the CI run of revision 926a855, before the fine trim. It runs outside CI (``make yield``) and was not run again. With each die trimmed, all 30 at ss_hot are error-free (Offset trim).
    * - Path delay match
      - missed (extracted core)
-     - hyst lags lin by 28 to 72 ps on the 100 mVp-p one-bit pulse (worst ss_hot). The summer eye stays at 0.71 UI or more.
+     - hyst lags lin by 46 to 60 ps on the 100 mVp-p one-bit pulse at the four corners of the model bench (worst ss_hot), and by 48 to 70 ps at the hot corners (worst ss_hot_high). The summer eye stays at 0.555 UI or more.
    * - Tail margin above V_DSsat
      - missed (extracted core)
-     - −152 mV at ss_hot, at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages were tried (design notes).
+     - −152 mV at ss_hot, at the mirror-stage tail of cml2cmos, which cannot stay saturated with a vbn tail while its stage node swings below the first inverter's threshold (oppoint bench). Five other output stages were tried (design notes). At ss_hot eleven other tails keep less than 50 mV, down to −109 mV at hyst's output pair.
    * - Tail current against design
      - missed (extracted core)
-     - 53.6% at ss_hot at the same tail, and the buffer's gain-stage tails and track_bias's diode-stack copy run high at some corners.
+     - 53.6% at ss_hot at the same tail, and at least 20.3% at every corner.
    * - Common-centroid pairs
      - not built
      - hyst, lin and summer are drawn with each pair as two mirrored halves side by side. Two interleaved drawings signed off but raised hyst's T_pulse at ss_hot by 2.7 to 3.9 mV through their wiring, and the better one lost 15 bits in the run-length bench there (design notes, Pairs drawn as side-by-side halves).
@@ -585,20 +736,20 @@ Each item below is not met or still open, and stands in the project's pending li
      - missed on one die (extracted core, revision c989684)
      - One of 30 dies at ss_hot keeps 1.03 mV after trim, because its carry from code 255 to 256 moves the pulse thresholds by 2.2 mV (Offset trim).
    * - Crossing ss with bcs passives, 1.08 V, 125 °C
-     - buffer budget missed (extracted core, revision 99aeb81)
-     - rx_out reads 0 errors with eyes of 0.555 UI in prbs5g and the run-length bench, but the buffer's duty-cycle error there is 0.091 UI against its 0.05 UI budget. The crossings were not run on this revision.
+     - buffer budget missed (extracted core, ``make crossings`` on revision a2a9494)
+     - The buffer bench reads a duty-cycle error of 0.155 UI there against the buffer's 0.05 UI budget. In the same run prbs5g and the run-length bench read 0 errors at rx_out and at the summer output, with rx_out eyes of 0.67 and 0.68 UI.
    * - Extraction with one device a finger
      - fails at ss_hot (per-finger netlists, revision 9e21251)
      - Magic's netlists of one device a finger give 0 errors at tt and 1 error at ss_hot in prbs5g, where the merged netlists that the benches simulate give none, because the kit's card divides the outer fringe capacitance of a device by its number of fingers.
    * - 8 Gb/s errors (stretch)
      - missed (extracted core)
-     - 10 errors at tt, because the latch and the buffer are too slow for 125 ps bits.
+     - 14 errors at tt, because the latch and the buffer are too slow for 125 ps bits.
    * - Sensitivity of 50 mVp-p (stretch)
      - missed (model)
-     - 75 mVp-p at tt, set by hyst's decision error ratio on a trimmed die's weakest pulses.
+     - 73 mVp-p at tt, set by hyst's decision error ratio on a trimmed die's weakest pulses.
    * - Pre-amp bandwidth and pulse ratio budgets
      - missed (extracted core)
-     - 3.83 to 4.77 GHz against 5 GHz and 0.452 to 0.479 against 0.5 (preamp bench, worst ss_cold) after four recorded attempts.
+     - 3.91 to 4.87 GHz against 5 GHz and 0.469 to 0.522 against 0.5 (preamp bench, worst ss_cold, the pulse ratio met at tt_hot_low, ff_hot_low and ff_hot_high) after four recorded attempts.
    * - CI time
      - over the aim
-     - The CI run took 42 min 44 s against 30 minutes. The rows were reordered and two records moved outside CI after it, and that has not been timed.
+     - The CI run took 39 min 23 s against 30 minutes, with the receiver's rows at nine corners.

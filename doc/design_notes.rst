@@ -434,36 +434,40 @@ kept line (595707d)                    4.22     3.82     3.61     4.53     1.57 
 
 The vbn row comes from the clean-clone CI run of revision a0e86d6 and from the crossings on revision 3c910a9. With the overdrive difference alone the run-length bench lost 136 bits at ff_hot_low (no edges at the summer, because hyst stayed latched), and with the replica 150 bits. With the replica prbs5g at ss_hot was error-free, but its summer eye fell to 0.534 UI against the 0.55 UI of eye_5g. The kept line mixes a 0.65 share of the tracking current with 16 uA from vbn. It holds T between 3.61 and 4.53 mV at the four corners, and the run-length bench reads 0 errors at ff_hot_low (rx_out eye 0.69 UI) and at ss_bcs (summer eye 0.84 UI). At ss_bcs the eye at rx_out is only 0.05 UI, which is the buffer's duty-cycle error at that crossing. prbs5g and the run-length bench stay error-free at the four corners, with summer eyes of 0.673 UI or more and rx_out eyes of 0.637 UI or more (worst ss_hot), and the receiver draws 21.33 mW at tt, 0.3 mW more than with vbn. track_bias's vbn copy (M1) has its drain on the PMOS diode, 0.53 to 0.85 V above vss, so it carries 60 to 67 uA instead of 50 uA (oppoint bench, every corner, +34% at ff_cold). The line was tuned with this error in place, and a replica device over M1, like the one over the line diode, is the next step for that row. prbs5g on 30 fixed-seed mismatch samples is error-free in 28 of 30 at tt and 18 of 30 at ss_hot (21 of 30 at the summer output), against 27 and 16 on vbn.
 
+The line now carries 0.96 of the tracking current alone, with no share from vbn, and hyst's input and output pairs take vbg (Self-test and summer eye lost at 125 °C away from ss at 1.08 V).
+
 Pre-amp tails on a gain-holding bias
 ------------------------------------
 
 With every tail on the fixed 50 µA reference, the pre-amp's three-stage DC gain (inp to pre3, first DC sweep of the latch bench) was 3.76 at tt but 2.49 at tt_hot_low, 2.12 at ff_hot_low, 3.04 at ss_hot and 5.57 at ss_cold, because gm/ID falls with temperature and the gain is gm·R with rppd loads. hyst then missed the self-test's pulses at the hot corners. The three stages' tails now take vbg from gain_bias, a servo that holds the gain of a replica stage.
 
-The replica is an eighth of a stage: one finger of the pre-amp pair on each side, eight of the stage's own load resistors in series on each side and 12 tail fingers. Scaling by whole devices matters. An earlier replica at a sixteenth, with half-width pairs and single long load resistors, was off the real stage by up to 3.9% over the corners, because rppd's contact resistance (tc1rc of −950 ppm/K) is a tenth of a pre-amp load and a hundredth of a long resistor. A copy of one diode's current sets both a step of about 90 mV between the replica's gates and a level shift of the target gain times that step, so the target is a ratio of rppd resistors. The replica's gates hang from taps two load units above its outputs, and the step current's drop in the tap resistors brings their mean back to the outputs' common mode, as in stages 2 and 3. An NMOS error amplifier compares side a's output with side b's shifted output and drives a PMOS output stage with a vbn sink, Miller-compensated by 0.6 pF, onto the line. The loop gain is 36 to 46 dB with 53 to 63 degrees of phase margin and a crossover of 12 to 41 MHz at the thirteen corners below (a copy of the cell broken at the error amplifier's input, ngspice on the kit's corner libraries). The error amplifier's tail and every small current come from vbn, so no self-biased state exists, and a DC sweep of a forced line from 0 to 1.1 V crosses the balance once at each of those corners.
+The replica is an eighth of a stage: one finger of the pre-amp pair on each side, eight of the stage's own load resistors in series on each side and 12 tail fingers. Scaling by whole devices matters. An earlier replica at a sixteenth, with half-width pairs and single long load resistors, was off the real stage by up to 3.9% over the corners, because rppd's contact resistance (tc1rc of −950 ppm/K) is a tenth of a pre-amp load and a hundredth of a long resistor. A copy of one diode's current sets both a step of about 90 mV between the replica's gates and a level shift of the target gain times that step, so the target is a ratio of rppd resistors. The replica's gates hang from taps two load units above its outputs, and the step current's drop in the tap resistors brings their mean back to the outputs' common mode, as in stages 2 and 3. An NMOS error amplifier compares side a's output with side b's shifted output and drives a PMOS output stage with a vbn sink, Miller-compensated by 0.3 pF, onto the line, and vbg follows the line through a 1.5 kohm filter resistor. The loop closes outside the cell, from the line to the replica tail's gate (ports line and sense), so that the servo bench can break it there with every vbg tail as its load. That bench reads a phase margin of 50.0 to 60.3 degrees at the nine corners of CI (clean-clone CI run of revision a2a9494, worst ff_cold). The first cut had a Miller capacitor of 0.6 pF and carried the pre-amp's tails only. A copy of that cell broken at the error amplifier's input gave a loop gain of 36 to 46 dB with 53 to 63 degrees of phase margin and a crossover of 12 to 41 MHz at thirteen corners (ngspice on the kit's corner libraries). The error amplifier's tail and every small current come from vbn, so no self-biased state exists, and a DC sweep of a forced line from 0 to 1.1 V crosses the balance once at each of those corners.
 
-The gain that the tails' headroom allows limits ss_hot. There a three-stage gain of 3.4 needs a stage-2 tail of about 1212 µA, where that tail keeps only −28 to −31 mV of V_DS above V_DSsat. A limiter (M4, from the line to the replica tail's drain, with its drain on out_a) turns on as the replica tail nears triode and lowers the target. It holds ss_hot at a gain of 3.45 and a worst margin of −32.5 mV, and it lowers tt_hot_low and ff_hot_low a little. Far above the operating point it pulls out_a down hard, so the servo has no second state at full current, where a replica's gain falls again.
+The gain that the tails' headroom allows limits ss_hot. There a three-stage gain of 3.4 needs a stage-2 tail of about 1212 µA, where that tail keeps only −28 to −31 mV of V_DS above V_DSsat. A limiter (M4, from the line to the replica tail's drain, with its drain on out_a) turns on as the replica tail nears triode and lowers the target. It holds ss_hot at a gain of 3.45 and a worst margin of −33.3 mV, and it lowers tt_hot_low and ff_hot_low a little. Far above the operating point it pulls out_a down hard, so the servo has no second state at full current, where a replica's gain falls again.
 
-The table gives the latch bench's DC gain, the stage-2 tail current and the worst V_DS less V_DSsat of the three pre-amp tails (oppoint bench), at the corners of signoff/acrx.toml and the four cold crossings.
+The table gives the pre-amp's DC gain, the stage-2 tail current and the worst V_DS less V_DSsat of the three pre-amp tails on revision a2a9494, with hyst's pairs on vbg. The gains come from the latch deck of the model bench in the clean-clone CI run and in ``make hot-margins``, and from the latch bench in ``make crossings``. The tails come from the oppoint bench of the CI run, which the crossings do not run.
 
-=============  =====  ========  ===========
-Corner         Gain   Tail (µA) Margin (mV)
-=============  =====  ========  ===========
-tt             3.76   1209      164.7
-ss_hot         3.45   1218      −32.5
-ss_cold        3.80   924       46.5
-ff_cold        3.88   1281      321.3
-tt_hot_low     3.45   1410      −18.7
-tt_hot_high    3.67   1501      183.1
-ff_hot_low     3.46   1631      −3.2
-ff_hot_high    3.64   1714      202.4
-ss_hot_high    3.70   1307      168.1
-tt_cold_low    3.74   1077      70.9
-tt_cold_high   3.93   1128      287.1
-ff_cold_low    3.71   1224      105.2
-ss_cold_high   4.02   971       263.2
-=============  =====  ========  ===========
+=============  =====  =========  ===========
+Corner         Gain   Tail (µA)  Margin (mV)
+=============  =====  =========  ===========
+tt             3.76   1210       164.3
+ss_hot         3.45   1220       −33.3
+ss_cold        3.80   926        46.2
+ff_cold        3.88   1282       321.2
+tt_hot_low     3.45   1411       −19.1
+tt_hot_high    3.67   1502       182.7
+ff_hot_low     3.46   1627       −2.2
+ff_hot_high    3.64   1715       202.1
+ss_hot_high    3.70   1307       168.0
+tt_cold_low    3.74   not run    not run
+tt_cold_high   3.93   not run    not run
+ff_cold_low    3.71   not run    not run
+ss_cold_high   4.02   not run    not run
+ss_bcs         3.05   not run    not run
+ff_wcs         4.17   not run    not run
+=============  =====  =========  ===========
 
-The startup bench reads every pre-amp tail within 4.9% of its settled current 50 ns after a 1 ns ramp and within 0.7% after a 1 µs ramp (worst ss_cold and ss_hot, at ss_cold, ss_hot, tt and ff_cold). gain_bias draws 323 µA at tt, and prbs5g is error-free at tt, ss_hot, ff_hot_low and tt_hot_low with summer eyes of 0.82, 0.74, 0.79 and 0.79 UI, at 21.2 mW at tt. The selftest bench, which lost 326 bits at tt_hot_low and at ff_hot_low on vbn in both start states, is error-free there and at ss_hot in both. At ss_hot the latch bench reads T of 3.17 mV and T_pulse of 16.4 mV (3.46 and 18.3 mV on vbn), and the model bench a hold margin of 0.32 mV, flip margins of 3.01 mV on the data and 5.92 mV on the self-test pulse, and a decision error ratio of 10^-25.6. At tt_hot_low and ff_hot_low the hold margin stays below zero, at −0.73 and −1.42 mV against −0.59 and −1.26 mV on vbn, because the pulses' baseline and the noise at the paths' input grow with the gain faster than hyst's T there. The flip margin on the data pulse rises there from 0.92 and −0.76 mV to 5.14 and 7.35 mV, and the decision error ratio is 10^-8.3 and 10^-1.3 against 10^-12.3 and 10^-0.3 on vbn (model bench, extracted core).
+With the pre-amp alone on vbg (revision df97dd2), the startup bench read every pre-amp tail within 4.9% of its settled current 50 ns after a 1 ns ramp and within 0.7% after a 1 µs ramp (worst ss_cold and ss_hot, at ss_cold, ss_hot, tt and ff_cold). gain_bias drew 323 µA at tt, and prbs5g was error-free at tt, ss_hot, ff_hot_low and tt_hot_low with summer eyes of 0.82, 0.74, 0.79 and 0.79 UI, at 21.2 mW at tt. The selftest bench, which lost 326 bits at tt_hot_low and at ff_hot_low on vbn in both start states, was error-free there and at ss_hot in both. At ss_hot the latch bench read T of 3.17 mV and T_pulse of 16.4 mV (3.46 and 18.3 mV on vbn), and the model bench a hold margin of 0.32 mV, flip margins of 3.01 mV on the data and 5.92 mV on the self-test pulse, and a decision error ratio of 10^-25.6. At tt_hot_low and ff_hot_low the hold margin stayed below zero, at −0.73 and −1.42 mV against −0.59 and −1.26 mV on vbn, because the pulses' baseline and the noise at the paths' input grew with the gain faster than hyst's T there. The flip margin on the data pulse rose there from 0.92 and −0.76 mV to 5.14 and 7.35 mV, and the decision error ratio was 10^-8.3 and 10^-1.3 against 10^-12.3 and 10^-0.3 on vbn (model bench, extracted core).
 
 Several forms were tried first. track_bias's own law (vbt on a diode of pre-amp tail fingers) gave gains of 2.71 to 4.96, and a closed beta multiplier on replica devices tracked the hot corners only half as far as needed. A servo on a replica's gm alone, with ideal parts, held the gain within 3.42 to 4.09 and lost it at the hot corners through the pair's output resistance, which the gain servo includes because its drains sit apart by the target as in a stage. A PMOS step source with 0.2 V below vdda left saturation. A share of the line's current in the step current gave extra operating points at several corners. Sink mirrors at L of 4 µm charged their gates too slowly and held the line low for 90 ns after the 1 ns ramp at ss_cold, and a diode-loaded output stage gave only 13 to 22 dB of loop gain. vbn copies narrower than a tail finger ran 22% off at ss_cold_high and ff_hot_high, so the only vbn copies in the cell are whole tail fingers, and a local diode feeds the small sinks.
 
@@ -658,6 +662,8 @@ input noise, 16 kohm (mV rms)       0.314       0.462       not run     not run
 ==================================  ==========  ==========  ==========  ==========
 
 prbs5g and the run-length bench stay error-free at tt and ss_hot with rx_out eyes of 0.787 and 0.637 UI (prbs5g) and 0.783 and 0.637 UI (runs). The model bench reads an eye_delta_ui of 0.011 at tt. The change is kept, and coupling_settling is met at the four corners.
+
+path_coupling now has 600 fF series capacitors and 10 kohm bias resistors (Self-test and summer eye lost at 125 °C away from ss at 1.08 V).
 
 Buffer duty-cycle error with low rppd at ss_bcs
 -----------------------------------------------
@@ -1070,3 +1076,39 @@ The offset bench searched each sample's set and reset pulse thresholds by bisect
 The bench now sweeps a differential voltage behind two 1 Mohm resistors into the paths' input (path_p and path_n), which loads path_coupling's 16 kohm bias resistors by under 2%, with the whole receiver and its mismatch in place. One DC sweep rises from the low state and one falls from the high state, and the post script checks that each started latched on the right side and flipped. It refers both thresholds to the receiver input by the same sample's pre-amp DC gain, from a small DC step at the input, and path_coupling's divider, from an AC run at 1 GHz in the state each sweep starts from. The offset is their midpoint, and window_mv is half the window. The pulse thresholds are still searched and printed apart, since they govern flips, in six trials each from an edge at 0.6 ns. A sample whose strongest pulse does not flip hyst is named in the log and keeps its static figures, while a sample with no static threshold fails the run.
 
 On 30 samples at tt (``signoff sim`` of offset, extracted core, drawing of revision 5a438ce) the offset reads a sigma of 1.87 mV against the row's 8 mV, from −4.68 to 3.39 mV, with window_mv from 3.48 to 5.47 mV and the pre-amp's DC gain from 3.56 to 4.22. Sample 26, at −4.68 mV, has no reset pulse threshold. A sample takes 57 s of one core (median, 36 to 62 s) against 98 s before, about 11 s of it for the static part. Without mismatch the bench reads an offset of 0.0001 mV and window_mv of 4.70 mV.
+
+Self-test and summer eye lost at 125 °C away from ss at 1.08 V
+--------------------------------------------------------------
+
+The receiver's corners used to put 125 °C only with ss transistors and wcs passives at 1.08 V. At the other hot corners revision 2e7c1f7 failed. The selftest bench never locked at tt and ff at 1.08 V or at ff at 1.32 V, and counted all 326 bits in both start states, and prbs5g at ff, 1.32 V and 125 °C lost 11 bits with no summer eye (extracted core). With the hot corners added to the receiver's configuration and path_coupling's larger capacitors below, the CI run of revision 081b9c5 still read 326 self-test errors at ff_hot_low, a summer eye of 0.451 UI at ff_hot_high and 151 errors in the run-length bench there.
+
+Two trends met at those corners. With every tail on the fixed 50 µA reference, gm/ID falls with temperature and the rppd loads fall with bcs passives, so the pre-amp's DC gain went from 3.76 at tt to 2.49 at tt_hot_low, 2.12 at ff_hot_low and 3.04 at ss_hot (latch bench, revision 2e7c1f7). The pulses at the paths' input shrank with it. hyst's own threshold, on the other hand, rose with the supply, because every tail's current rises by about 10% from 1.08 to 1.32 V. bias's replica cascode has its drain on the diode's gate, so the reference's V_DS stays near 0.3 V while the tails sit at 0.44 to 0.50 V, and a pre-amp tail carried 1191 µA at tt_hot_low against 1305 µA at tt_hot_high (oppoint bench, revision 2e7c1f7). track_bias's line rose the same way. The self-test's injected amplitude follows vddd and is lowest at 1.08 V, and with bcs passives its pulse is also narrower.
+
+Four changes mend it.
+
+- gain_bias makes a new line, vbg, whose current holds a replica stage's gain (Pre-amp tails on a gain-holding bias). The pre-amp's tails take vbg.
+- hyst's input and output pairs (gm1 and gm2) take vbg too, so the latch's own gains follow the pre-amp's. With the pre-amp alone on vbg, the model bench kept hold margins of −0.73 and −1.42 mV at tt_hot_low and ff_hot_low (Pre-amp tails on a gain-holding bias).
+- path_coupling's series capacitors went from 300 to 600 fF, with 10 kohm instead of 16 kohm to the centre tap. The divider to the paths' input loses less of each pulse, and the baseline that a flip leaves there, b, falls. 10 kohm keeps the common-mode time constant at 12.7 ns, so coupling_settling holds.
+- track_bias's line carries 0.96 of its tracking current alone, without the fixed share from vbn. That raises T at the hot corners of 1.08 V, where the hold margin needs it, more than at ss_hot_high, where T slows the flips.
+
+With hyst's pairs on vbg, several mixes of track_bias's line were run through the latch bench (T in mV referred to the input, extracted core).
+
+=============================================  ==========  ==========  ========  ========  ===========
+gm3 line, run                                  ff_hot_low  tt_hot_low  ss_hot    tt        ss_hot_high
+=============================================  ==========  ==========  ========  ========  ===========
+0.65 share and 20 µA from vbn (7b67b7b)        1.83        2.12        2.95      4.15      5.50
+0.70 share and 21.6 µA (01c157c)               2.49        2.83        3.71      5.08      6.61
+0.675 share and 20.8 µA (01c157c)              2.15        2.47        3.33      4.62      6.05
+0.96 share alone (01c157c)                     2.52        2.67        3.33      4.29      6.23
+=============================================  ==========  ==========  ========  ========  ===========
+
+Each run is the working tree on top of the revision named. With 0.70 and 21.6 µA, prbs5g at ss_hot_high kept only a 0.494 UI summer eye. With 0.675 and 20.8 µA, the model bench read a hold margin of −0.24 mV and a decision error ratio of 10^-6.8 at ff_hot_low. The ratio of T at ff_hot_low to T at ss_hot_high moves little with the mix (0.33, 0.38, 0.36 and 0.40 in the rows above), because T's rise with the supply comes from hyst's own tails. The tracking current alone gives the highest ratio, and the share sets the level.
+
+With hyst's pairs on vbg the line carries more gates, and with gain_bias's Miller capacitor of 0.6 pF vbg settled too slowly after a fast ramp. The startup bench read the worst tail 17.1% off its settled current at tt_hot_high and 16.3% at ss_cold 50 ns after the 1 ns ramp (working tree on top of revision ff2a674). A Miller capacitor of 0.3 pF with 1.5 kohm in vbg's filter holds every tail within 7.3% of its settled current 50 ns after either ramp at the nine corners (worst tt_hot_low), and the servo bench reads a phase margin of 50.0 to 60.3 degrees (clean-clone CI run of revision a2a9494).
+
+On revision a2a9494 prbs5g, the run-length bench and the self-test are error-free at the nine corners of CI and at the six crossings of ``make crossings``. The thinnest summer eye is 0.555 UI at ss_hot_high, and the thinnest margins of the model are a hold margin of 0.08 mV and a decision error ratio of 10^-12.1 at ff_hot_low (``make hot-margins``). The datasheet's Results give every corner, the Latch margins page the margins' terms, and the Runs outside CI page the crossings.
+
+Latch and paths benches without an operating point at ss, 1.32 V and −40 °C
+---------------------------------------------------------------------------
+
+The first ``make crossings`` on the mended receiver (revision b876a00) left the latch and paths benches unmeasured at ss_cold_high. At the cold corners gain_bias lowers the current of hyst's output pair, and the 200 µA that the benches drive into hyst's outputs to start it latched then lifted one output above vdda, so the paths bench found no operating point. The latch bench's DC sweep in 2 nA steps lost its operating point at hyst's flip at the same corner. The hold current is now 100 µA and the sweep steps 1 nA. Both benches then ran at the six crossings and at tt, ss_hot and ff_hot_high, and T at tt moved by 0.004 mV.

@@ -167,6 +167,11 @@ The receiver with hyst, lin and summer drawn and extracted was run as a review r
      - medium
      - Every pair and load is to be interleaved about one centroid, with mirror-symmetric wiring and dummies kept. Two interleaved drawings signed off but raised hyst's T_pulse at ss_hot by 2.7 to 3.9 mV through their wiring and lost bits in the run-length bench, so the cells stay side by side and the fix stands in the pending list (pair_centroid).
      - The centroid test, which reads each drawn GDS and fails on the side-by-side order kept as a case. Its check of the drawn cells is a listed miss until an interleaved hyst keeps its speed.
+   * - D6
+     - At 125 °C at tt and ff the pre-amp's gain fell to 2.1 and the self-test never locked.
+     - high
+     - Pre-amp and hyst pairs on gain_bias's line, 600 fF coupling, gm3 on tracking current alone.
+     - Five hot corners in CI.
    * - T1
      - Raising the termination from 669 to 1300 ohm lengthened the input decay at ss_hot from 100 to 192 ps but lowered T_pulse only from 18.2 to 16.0 mV, and from 1100 ohm single ones after a lone zero were lost. Raising gm3's line current by 10 to 45% lifted T to 4.9 to 9.3 mV and T_pulse to 23.5 mV and beyond.
      - trial

@@ -6,7 +6,7 @@ Some cases are too long or too far from the locked corners to run in every CI jo
 Crossings
 ---------
 
-``make crossings`` runs the block benches, prbs5g and the run-length bench at three crossings of the specification's ranges. The configuration ``signoff/crossings/acrx_crossings.toml`` adds these corners to the locked ones.
+``make crossings`` runs the block benches, prbs5g, the run-length bench and the self-test from power-up in both start states at six corners that CI does not run. The configuration ``signoff/crossings/acrx_crossings.toml`` adds them to the receiver's own corners. With the nine corners of CI they hold every crossing of 1.08 and 1.32 V with −40 and 125 °C for tt, ss and ff transistors, and the two crossings of transistors against passives.
 
 .. list-table::
    :header-rows: 1
@@ -15,10 +15,6 @@ Crossings
      - Transistors
      - Supply, temperature
      - Passives
-   * - ff_hot_low
-     - ff
-     - 1.08 V, 125 °C
-     - bcs
    * - ss_bcs
      - ss
      - 1.08 V, 125 °C
@@ -27,70 +23,221 @@ Crossings
      - ff
      - 1.32 V, −40 °C
      - wcs
+   * - tt_cold_low
+     - tt
+     - 1.08 V, −40 °C
+     - typical
+   * - tt_cold_high
+     - tt
+     - 1.32 V, −40 °C
+     - typical
+   * - ff_cold_low
+     - ff
+     - 1.08 V, −40 °C
+     - bcs
+   * - ss_cold_high
+     - ss
+     - 1.32 V, −40 °C
+     - wcs
 
-Every bench was run on revision 56a5a0f, with hyst's gm3 tail on the tracking bias. The pre-amp and buffer figures are the same as on revision 0d6e79c, before the tracking bias.
+Every bench was run by ``make crossings`` on revision a2a9494, the design that the results of the datasheet describe.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, figure
-     - ff_hot_low
      - ss_bcs
      - ff_wcs
+     - tt_cold_low
+     - tt_cold_high
+     - ff_cold_low
+     - ss_cold_high
    * - preamp, gain (dB)
-     - 6.5
-     - 5.6
-     - 16.2
+     - 9.7
+     - 12.4
+     - 11.4
+     - 11.9
+     - 11.4
+     - 12.0
    * - preamp, bandwidth (GHz)
-     - 5.21
-     - 5.36
-     - 3.84
+     - 5.00
+     - 3.81
+     - 4.24
+     - 4.15
+     - 4.53
+     - 3.81
+   * - latch, pre-amp DC gain
+     - 3.05
+     - 4.17
+     - 3.74
+     - 3.93
+     - 3.71
+     - 4.02
    * - latch, T (mV)
-     - 1.57
-     - 0.80
-     - 4.30
+     - 1.17
+     - 5.14
+     - 3.36
+     - 4.48
+     - 2.86
+     - 5.53
    * - latch, T_pulse (mV)
-     - 18.9
-     - 17.9
-     - 9.6
+     - 14.2
+     - 14.3
+     - 12.3
+     - 13.6
+     - 12.0
+     - 14.5
    * - latch, P (mV)
-     - 31.3
-     - 31.6
-     - 27.0
+     - 27.2
+     - 27.4
+     - 28.1
+     - 27.1
+     - 26.8
+     - 28.1
    * - paths, delay difference (ps)
-     - 57.0
+     - 43.8
      - 52.7
-     - 25.3
+     - 38.9
+     - 46.0
+     - 36.7
+     - 50.4
    * - loop, phase margin (degrees)
      - 180 (loop gain under unity)
-     - 180 (loop gain under unity)
      - 149
+     - 180 (loop gain under unity)
+     - 180 (loop gain under unity)
+     - 180 (loop gain under unity)
+     - 154
    * - buffer, delay (ps)
-     - 160
-     - 202
-     - 122
+     - 210
+     - 123
+     - 155
+     - 129
+     - 145
+     - 133
    * - buffer, duty-cycle error (UI)
-     - 0.092
-     - 0.151
-     - 0.056
+     - 0.155
+     - 0.042
+     - 0.001
+     - 0.027
+     - 0.024
+     - 0.022
    * - prbs5g, errors at rx_out (at the summer)
      - 0 (0)
-     - 1 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
      - 0 (0)
    * - prbs5g, summer eye and rx_out eye (UI)
-     - 0.87, 0.68
-     - 0.84, 0
-     - 0.81, 0.72
+     - 0.81, 0.67
+     - 0.76, 0.67
+     - 0.82, 0.77
+     - 0.82, 0.74
+     - 0.86, 0.82
+     - 0.76, 0.70
    * - runs, errors at rx_out (at the summer)
      - 0 (0)
      - 0 (0)
      - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
    * - runs, summer eye and rx_out eye (UI)
-     - 0.86, 0.69
-     - 0.84, 0.05
-     - 0.81, 0.73
+     - 0.83, 0.68
+     - 0.76, 0.68
+     - 0.82, 0.77
+     - 0.83, 0.75
+     - 0.87, 0.82
+     - 0.77, 0.71
+   * - selftest, errors with hyst started low and high
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - selftest, injected amplitude (mVp-p)
+     - 68.6
+     - 141.1
+     - 86.9
+     - 123.1
+     - 82.8
+     - 131.6
+   * - power while receiving PRBS7 (mW)
+     - 19.5
+     - 23.6
+     - 17.4
+     - 23.7
+     - 18.8
+     - 21.8
 
-With the gm3 tail on vbn, T fell to 0.12 mV at ff_hot_low and to 0 mV at ss_bcs (revision 3c910a9), where the pre-amp's gain is only 5.6 to 6.5 dB and hyst's loop gain drops below unity, and the run-length bench lost 13 and 54 bits at rx_out. The tracking bias keeps some hysteresis there, and the summer output is now error-free at every crossing. At ss_bcs the buffer still loses a bit in prbs5g and closes the eye at rx_out, because its duty-cycle error is 0.15 UI at that crossing, and T stays below hyst's 1.2 mV baseline. That crossing stands in the pending list. Later changes to the buffer's third stage and to track_bias's vbn copy were run at the crossings on their own revisions (design notes, Buffer duty-cycle error with low rppd at ss_bcs, and vbn copy of the tracking bias held at the reference's V_DS), and the crossings were not run again on the final revision. The lin loop with wcs passives keeps 149 degrees of phase margin.
+The receiver gets every bit right at every crossing, at the summer output and at rx_out, and the self-test locks and reads 0 errors from both start states. The summer eye is at least 0.76 UI and the rx_out eye at least 0.67 UI. The pre-amp's DC gain is lowest at ss_bcs, 3.05, and T there is 1.17 mV, only 0.27 mV above the baseline that a flip leaves at the paths' input. The buffer bench reads a duty-cycle error of 0.155 UI there, three times its 0.05 UI budget, while the eye at rx_out in the receiver stays at 0.67 UI. That crossing stands in the pending list. The pre-amp's bandwidth reaches its 5 GHz stretch budget only at ss_bcs, and its pulse ratio reaches 0.5 only at ss_bcs and ff_cold_low.
+
+Model at the hot corners
+------------------------
+
+``make hot-margins`` runs the model bench at the five hot corners at both supply ends, where CI runs prbs5g, the run-length bench and the self-test but not the model bench. It was run on revision a2a9494 in 6 minutes. The margins are those of a die trimmed to within half a code, and the Latch margins page gives their terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_hot_low
+     - tt_hot_high
+     - ff_hot_low
+     - ff_hot_high
+     - ss_hot_high
+   * - T (mV)
+     - 2.67
+     - 5.31
+     - 2.52
+     - 4.96
+     - 6.23
+   * - hyst's lag behind lin (ps)
+     - 50
+     - 67
+     - 48
+     - 68
+     - 70
+   * - Decision error ratio, log10 per bit
+     - −17.8
+     - −35.2
+     - −12.1
+     - −30.1
+     - −15.8
+   * - Hold margin (mV)
+     - 0.19
+     - 2.76
+     - 0.08
+     - 2.47
+     - 3.68
+   * - Flip margin, data (mV)
+     - 6.11
+     - 2.28
+     - 6.96
+     - 2.25
+     - 0.61
+   * - Flip margin, self-test (mV)
+     - 5.66
+     - 8.16
+     - 3.38
+     - 4.68
+     - 10.76
+   * - Summer eye, model against transistors (UI)
+     - 0.016
+     - 0.023
+     - 0.021
+     - 0.109
+     - 0.065
+   * - Sensitivity, model (mVp-p)
+     - 77
+     - 90
+     - 75
+     - 92
+     - 98
+
+Every margin row is met at the five corners. The thinnest are the hold margin of 0.08 mV and the decision error ratio of 10^-12.1 at ff_hot_low, where hyst's T is lowest, and the flip margin of 0.61 mV on the weakest data pulse at ss_hot_high, where T_pulse is 19.6 mV against 15.7 mV at ff_hot_low. T and the paths' delay difference stay outside their limits, as at every corner (pending list). The model's eye agrees with the transistors within 0.065 UI except at ff_hot_high, where it is 0.109 UI off. The specification compares model and transistors at tt only.
 
 Self-test with the pads held
 ----------------------------
