@@ -121,7 +121,7 @@ Every figure on this page was simulated under the conditions below, which the re
    * - Junction temperature
      - −40 to 125 °C (27 °C typical)
    * - Bias current into ibias
-     - 50 µA from vdda, from a source of 1 MΩ output resistance
+     - 50 µA from vdda, from a source of 1 MΩ output resistance. During power-up the source must give its current as soon as vdda stands about 0.15 V above ibias (95% of it at 0.15 V), as the startup and selftest benches apply it.
    * - vcm
      - vdda − 0.2 V through 1 kΩ
    * - Input amplitude
@@ -556,7 +556,7 @@ Self-test
 
 The self-test is run at wafer sort with the pads floating. acrx_bist drives a PRBS7 pattern on tx_data at the tester's clock, acrx injects each edge onto its input, and the checker predicts each received bit from the seven before it, so it needs no alignment to the sent pattern. The checker samples rx_data on the rising edge after each launch, which leaves the analog round trip about 1 ns at 625 MHz. While test_en is low, inj_driver rests at a data 0, with one injection plate low and the other high. The seed's first bit is a 1, so the first injected edge is a full differential one and sets hyst whatever state it powered up in.
 
-After power-up, a start-up path in bias drives vbn to the reference's level and turns itself off 3 to 5 µs later. Every tail is within 10% of its settled current 50 ns after the supplies reach their level, for a ramp of 1 ns or 1 µs at every corner (startup bench). The self-test must not start before that.
+After power-up, a start-up path in bias drives vbn to the reference's level and turns itself off 3 to 5 µs later. With a bias current that reaches 50 µA as soon as vdda has about 0.15 V of headroom above ibias (Operating conditions), every tail is within 10% of its settled current 50 ns after the supplies reach their level, for a ramp of 1 ns or 1 µs at every corner of CI (startup bench). The self-test must not start before that. A reference whose current ramps up with the supply was not run, so if yours does, allow for its own settling before you start the self-test.
 
 To run the test:
 
@@ -736,7 +736,7 @@ Each item below is not met or still open, and stands in the project's pending li
      - missed on one die (extracted core, revision c989684)
      - One of 30 dies at ss_hot keeps 1.03 mV after trim, because its carry from code 255 to 256 moves the pulse thresholds by 2.2 mV (Offset trim).
    * - Crossing ss with bcs passives, 1.08 V, 125 °C
-     - buffer budget missed (extracted core, ``make crossings`` on revision a2a9494)
+     - buffer budget missed (buffer bench on the schematic, ``make crossings`` on revision a2a9494)
      - The buffer bench reads a duty-cycle error of 0.155 UI there against the buffer's 0.05 UI budget. In the same run prbs5g and the run-length bench read 0 errors at rx_out and at the summer output, with rx_out eyes of 0.67 and 0.68 UI.
    * - Extraction with one device a finger
      - fails at ss_hot (per-finger netlists, revision 9e21251)
