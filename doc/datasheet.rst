@@ -12,7 +12,7 @@ A production self-test, acrx_bist, runs on a 625 MHz tester clock. It injects a 
     80 fF    ├─ rppd termination to vcm              R to centre tap)                                                    │
              └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 
-Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. The pre-amp's tails and hyst's input and output pairs take their current from gain_bias, a servo that holds a replica stage's gain at a ratio of rppd resistors, so the pre-amp's gain and hyst's own gains stay near their typical values over supply, temperature and process. hyst's feedback pair takes its current from track_bias, whose line follows the loss of the latch's loop gain. hyst, lin and summer are drawn with each pair as two mirrored halves side by side, not about one centroid, because the interleaved drawings tried so far slowed hyst at the slow corner. The figures below simulate their extracted netlists.
+Every analog block is a SPICE subcircuit on the PDK's sg13_lv devices, rppd resistors and cap_cmim capacitors. The pre-amp's tails and hyst's input and output pairs take their current from gain_bias, a servo that holds a replica stage's gain at a ratio of rppd resistors, so on a nominal die the pre-amp's gain and hyst's own gains stay near their typical values over supply, temperature and process. Over mismatch each die's gain follows the offset of the replica's pair, from 1.95 to 4.55 at ss_hot over 8 dies, which costs yield after trim (Offset trim). hyst's feedback pair takes its current from track_bias, whose line follows the loss of the latch's loop gain. hyst, lin and summer are drawn with each pair as two mirrored halves side by side, not about one centroid, because the interleaved drawings tried so far slowed hyst at the slow corner. The figures below simulate their extracted netlists.
 
 .. image:: layout_hyst.png
    :alt: Layout of hyst
@@ -140,7 +140,7 @@ The amplitude is defined at the pre-amp input, after the coupling capacitors, an
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision a2a9494 (``.ci/run`` with an empty HOME, 39 min 23 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for the receiver's configuration, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of the receiver's configuration are caught. That clone had no locked limits beside it, so the run did not compare them, and ``signoff lock`` on the same revision reads LOCK PASS. After that run only documents changed.
+The figures below come from the clean-clone CI run of revision a2a9494 (``.ci/run`` with an empty HOME, 39 min 23 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for the receiver's configuration, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of the receiver's configuration are caught. That clone had no locked limits beside it, so the run did not compare them, and ``signoff lock`` on the same revision reads LOCK PASS. After that run the offset record's sweep range, which CI does not run, and documents changed.
 
 CI runs nine corners. They hold 125 °C at both ends of the supply with tt, ss and ff transistors, and −40 °C with ss at 1.08 V and ff at 1.32 V. The other six crossings run outside CI (``make crossings``), and so does the model bench at the five hot corners at both supply ends (``make hot-margins``).
 
@@ -308,16 +308,20 @@ The records outside CI, each with the run that made it (Runs outside CI page):
      - missed, listed (schematic)
    * - PRBS7 on 30 mismatch samples at ss_hot, each trimmed with the nine-bit code
      - 0 errors in every sample
-     - 30 of 30 error-free (revision c989684)
-     - met (extracted core)
+     - 24 of 30 error-free (revision a2a9494), against 30 of 30 on revision 2e7c1f7
+     - missed, listed (extracted core)
    * - Offset left after trim, 30 samples at ss_hot
      - within ±2 mV
-     - −0.13 to 1.03 mV, 29 of 30 within ±0.14 mV (revision c989684)
-     - met (extracted core)
+     - −0.73 to 0.70 mV on 22 samples, not measured on 8 (revision a2a9494)
+     - not measured, listed (extracted core)
    * - hyst's own offset, 30 samples at tt
      - at most 1.5 mV sigma
-     - 1.41 mV (revision cbaebcc)
-     - met (extracted core)
+     - 2.12 mV (revision 48b6a8f), against 1.41 mV on revision 2e7c1f7
+     - missed, listed (extracted core)
+   * - Buffer's duty-cycle error at CI's corners
+     - at most 0.05 UI
+     - 0.087 UI at ff_hot_low and 0.061 UI at tt_hot_low (revision a2a9494)
+     - missed, listed (schematic)
    * - PRBS7 on 30 mismatch samples at the mid code, tt and ss_hot
      - 0 errors in every sample
      - 27 and 17 of 30 (CI run of revision 926a855, before the fine trim)
@@ -327,7 +331,7 @@ The records outside CI, each with the run that made it (Runs outside CI page):
      - 0, 1 and 7 missed flips against 0.07, 1.08 and 4.17 expected at 3, 4 and 5 times the noise (revision ea26fd1)
      - recorded
 
-The trimmed yield, hyst's own offset, the untrimmed yield and the seeded noise check were not run again on revision a2a9494, which moved hyst's pairs onto gain_bias and changed path_coupling.
+The untrimmed yield and the seeded noise check were not run again on revision a2a9494. On that revision each die's pre-amp gain follows the offset of gain_bias's replica, from 1.95 to 4.55 at ss_hot over 8 mismatch samples, which costs the trimmed yield six dies (design notes, Pre-amp gain spread over mismatch).
 
 The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and the weakest pulses are referred to the receiver input, the pulses from the prbs5g run and the self-test bench. T and T_pulse come from the model bench, in CI at the first four corners and from ``make hot-margins`` at the other five.
 
@@ -685,18 +689,18 @@ The trim bench finds each die's code as you would with a pulse source of adjusta
 
    * - Figure (trim bench, 30 fixed-seed dies at ss_hot)
      - Result
-   * - Error-free dies after trim, at rx_out and at the summer
-     - 30 of 30
+   * - Error-free dies after trim, at rx_out
+     - 24 of 30
    * - Offset left after trim at the pins (mV)
-     - −0.13 to 1.03, and 29 of 30 within ±0.14
+     - −0.73 to 0.70 on 22 dies, not measured on 8
    * - Codes chosen
-     - 146 to 395
-   * - Summer eye and rx_out eye after trim (UI)
-     - 0.545 to 0.707 and 0.538 to 0.654
+     - 151 to 374
+   * - Summer eye and rx_out eye of the error-free dies (UI)
+     - 0.295 to 0.749 and 0.378 to 0.681
    * - Trials a die
-     - 24 to 64
+     - 14 to 84
 
-These figures come from ``make trim-yield`` on revision c989684 (extracted core, hyst, lin and summer drawn side by side as on that revision). One die (sample 29) keeps 1.03 mV, because its offset steps by 2.9 mV between codes 251 and 256, where the most significant bit takes over from every lower bit. Its mismatch there is about 11 codes' worth, so no code between the two lies near zero. The binary code has this major carry at its middle, where most dies trim. A unary upper segment would bound the step at one coarse unit's mismatch, and it is not built.
+These figures come from ``make trim-yield`` on revision a2a9494 (extracted core). Each die's pre-amp gain follows the offset of gain_bias's replica, so the pulse thresholds spread from under 18 to 39 mV at the pre-amp input. Four dies hold one state both at the mid code and 154 codes away and keep the mid code, two trimmed dies with the highest thresholds lose 1 and 3 bits, and on four dies the search's weakest pulse already flips hyst (Runs outside CI, Trimmed yield). On revision 2e7c1f7, before gain_bias, all 30 dies were error-free after trim. On revision c989684 one die (sample 29) kept 1.03 mV, because its offset steps by 2.9 mV between codes 251 and 256, where the most significant bit takes over from every lower bit. Its mismatch there was about 11 codes' worth, so no code between the two lay near zero. The binary code has this major carry at its middle, where most dies trim. A unary upper segment would bound the step at one coarse unit's mismatch, and it is not built.
 
 Tie the pins to the mid code if you do not trim. The trim's fixed current of about 33 µA on each latch node at ss_hot lowers them by about 20 mV, which lowers T at every corner (design notes, Common-mode current of the trim lowers T).
 
@@ -732,6 +736,9 @@ Each item below is not met or still open, and stands in the project's pending li
    * - Trim code through the self-test
      - not built
      - The tester is to find each die's code through the self-test alone, because wafer sort has no pulse source of adjustable amplitude. The trim bench still searches with such a source.
+   * - Trimmed yield and offset at ss_hot
+     - missed (extracted core, ``make trim-yield`` on revision a2a9494)
+     - 24 of 30 dies are error-free after trim, against 30 of 30 on revision 2e7c1f7, because gain_bias's replica offset spreads each die's pre-amp gain from 1.95 to 4.55 (design notes, Pre-amp gain spread over mismatch). The offset left is not measured on 8 dies. hyst's own offset record reads 2.12 mV sigma against 1.5 mV.
    * - Major carry of the binary trim
      - missed on one die (extracted core, revision c989684)
      - One of 30 dies at ss_hot keeps 1.03 mV after trim, because its carry from code 255 to 256 moves the pulse thresholds by 2.2 mV (Offset trim).

@@ -1106,9 +1106,19 @@ Each run is the working tree on top of the revision named. With 0.70 and 21.6 µ
 
 With hyst's pairs on vbg the line carries more gates, and with gain_bias's Miller capacitor of 0.6 pF vbg settled too slowly after a fast ramp. The startup bench read the worst tail 17.1% off its settled current at tt_hot_high and 16.3% at ss_cold 50 ns after the 1 ns ramp (working tree on top of revision ff2a674). A Miller capacitor of 0.3 pF with 1.5 kohm in vbg's filter holds every tail within 7.3% of its settled current 50 ns after either ramp at the nine corners (worst tt_hot_low), and the servo bench reads a phase margin of 50.0 to 60.3 degrees (clean-clone CI run of revision a2a9494).
 
-On revision a2a9494 prbs5g, the run-length bench and the self-test are error-free at the nine corners of CI and at the six crossings of ``make crossings``. The thinnest summer eye is 0.555 UI at ss_hot_high, and the thinnest margins of the model are a hold margin of 0.08 mV and a decision error ratio of 10^-12.1 at ff_hot_low (``make hot-margins``). The datasheet's Results give every corner, the Latch margins page the margins' terms, and the Runs outside CI page the crossings.
+On revision a2a9494 prbs5g, the run-length bench and the self-test are error-free at the nine corners of CI and at the six crossings of ``make crossings``. The thinnest summer eye is 0.555 UI at ss_hot_high, and the thinnest margins of the model are a hold margin of 0.08 mV and a decision error ratio of 10^-12.1 at ff_hot_low (``make hot-margins``). The datasheet's Results give every corner, the Latch margins page the margins' terms, and the Runs outside CI page the crossings. Over mismatch gain_bias costs yield (Pre-amp gain spread over mismatch).
 
 Latch and paths benches without an operating point at ss, 1.32 V and −40 °C
 ---------------------------------------------------------------------------
 
 The first ``make crossings`` on the mended receiver (revision b876a00) left the latch and paths benches unmeasured at ss_cold_high. At the cold corners gain_bias lowers the current of hyst's output pair, and the 200 µA that the benches drive into hyst's outputs to start it latched then lifted one output above vdda, so the paths bench found no operating point. The latch bench's DC sweep in 2 nA steps lost its operating point at hyst's flip at the same corner. The hold current is now 100 µA and the sweep steps 1 nA. Both benches then ran at the six crossings and at tt, ss_hot and ff_hot_high, and T at tt moved by 0.004 mV.
+
+Pre-amp gain spread over mismatch
+---------------------------------
+
+gain_bias holds a replica stage at a target gain, so any error in what the replica measures becomes an error in every stage's gain, and the three stages multiply it. The replica's pair has one finger a side at L of 0.13 µm, and its offset is several millivolts against the 90 mV step between its gates. The latch bench on 8 fixed-seed mismatch samples reads a pre-amp DC gain of 2.04 to 5.38 at tt and 1.95 to 4.55 at ss_hot, against 3.76 and 3.45 on the nominal die (revision 48b6a8f). Three of the eight dies at ss_hot had no flip on any pulse of the bench's bracket at code 272.
+
+The trimmed yield shows it. ``make trim-yield`` on revision a2a9494 finds 24 of 30 dies error-free at ss_hot, against 30 of 30 on revision 2e7c1f7 in a run of the same day. The pulse thresholds at the pre-amp input spread from under 18 mV to 39 mV, against 25.5 to 31.0 mV on revision 2e7c1f7. Four dies hold one state both at the mid code and 154 codes away, so the search keeps the mid code and they lose 55 to 64 bits. Two trimmed dies with the highest thresholds, 36 and 39 mV, lose 1 and 3 bits. On four dies with low thresholds the search's weakest pulse already flips hyst, so their offset is not measured, and they receive without error at the mid code. hyst's own offset record moves from 1.41 to 2.12 mV sigma at tt, on dies that the added devices draw differently.
+
+By the spread above, one stage's gain varies by about 10% (one sigma), and bringing that under 1% would take about a hundred times the replica pair's area and current. A bias whose mismatch enters the tails only as a current error, as the fixed reference's does, would not multiply it by the stages' gain. It has not been built, and the trimmed yield, the trimmed offset and hyst's own offset stand in the pending list.
+

@@ -265,22 +265,41 @@ The assembled part passes its self-test at both corners, with about two thirds o
 Trimmed yield
 -------------
 
-``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own nine-bit trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. It was run on revision c989684, with hyst, lin and summer drawn side by side as on that revision, in 38 minutes of wall time at four runs at once, on a machine shared with other runs.
+``make trim-yield`` runs the trim bench on 30 fixed-seed mismatch samples at ss_hot through the configuration ``signoff/trim/acrx_trim.toml``, which adds the rows trimmed_yield_5g and trimmed_offset to the receiver's. Each sample searches its own nine-bit trim code from its pulse thresholds and then receives PRBS7 at 5 Gb/s and 100 mVp-p. It was run on revision a2a9494 in 29 minutes, sharing the machine with other runs, and on revision 2e7c1f7, before gain_bias, in 16 minutes alone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - Limit
-     - Result
-   * - trimmed_yield_5g
-     - 0 errors on every sample
-     - 0 errors on all 30, at rx_out and at the summer
-   * - trimmed_offset
-     - within ±2 mV
-     - −0.13 to 1.03 mV, 29 of 30 within ±0.14 mV
+     - Revision a2a9494
+     - Revision 2e7c1f7
+   * - trimmed_yield_5g, error-free dies at rx_out
+     - 30 of 30
+     - 24 of 30
+     - 30 of 30
+   * - trimmed_offset, left after trim (mV)
+     - within ±2
+     - −0.73 to 0.70 on 22 dies, not measured on 8
+     - −1.11 to 0.30, 26 of 30 within ±0.14
+   * - Pulse thresholds' half window at the pre-amp input (mV)
+     -
+     - under 18 to 38.7
+     - 25.5 to 31.0
+   * - Codes chosen
+     -
+     - 151 to 374
+     - 172 to 377
+   * - Summer eye and rx_out eye of the error-free dies (UI)
+     -
+     - 0.295 to 0.749 and 0.378 to 0.681
+     - 0.494 to 0.710 and 0.459 to 0.663
+   * - Trials a die
+     -
+     - 14 to 84
+     - 28 to 72
 
-The codes run from 146 to 395, and each search took 24 to 64 trials. Sample 29 keeps 1.03 mV at the binary code's major carry (design notes, Major carry of the binary trim on a mismatch die).
+On revision a2a9494 each die's pre-amp gain follows the offset of gain_bias's replica, so the pulse thresholds spread twice as wide (design notes, Pre-amp gain spread over mismatch). Samples 3, 11, 27 and 29 hold one state both at the mid code and 154 codes away, so their search keeps the mid code, and they lose 55 to 64 bits. Samples 4 and 26, with the highest thresholds, lose 1 and 3 bits after trim. On samples 1, 5, 16 and 19 the weakest pulse of the search's bracket already flips hyst, so their offset is not measured, and they receive without error. Both rows stand in the pending list.
 
 Untrimmed yield
 ---------------
@@ -290,7 +309,29 @@ Untrimmed yield
 Block records
 -------------
 
-``make records`` runs the latch_offset bench on 30 fixed-seed mismatch samples at tt and the buffer bench at every corner through the configuration ``signoff/records/acrx_records.toml``, which holds the stretch rows hyst_offset_sigma and buffer_duty. The buffer's row moved there after the CI run of revision 5a3e2da, which read 0.013 to 0.036 UI against 0.05 UI. The bench sweeps the paths' input quasi-statically with path_coupling blocking the pre-amp's offset, so it reads hyst's own offset, referred to the receiver input by the pre-amp's gain. On revision cbaebcc it reads 1.41 mV sigma against the budget of 1.5 mV, with midpoints from −3.20 to 2.22 mV and half-windows of 3.76 to 4.93 mV. That offset run was made with the target's earlier form, which ran the latch_offset bench alone, and took about 6 minutes at eight runs at once while other runs shared the machine. The buffer record was not run outside CI yet.
+``make records`` runs the latch_offset bench on 30 fixed-seed mismatch samples at tt and the buffer bench at every corner of CI through the configuration ``signoff/records/acrx_records.toml``, which holds the stretch rows hyst_offset_sigma and buffer_duty. The bench sweeps the paths' input quasi-statically with path_coupling blocking the pre-amp's offset, so it reads hyst's own offset, referred to the receiver input by the pre-amp's gain. The buffer bench drives the buffer's schematic alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Run
+   * - hyst_offset_sigma
+     - at most 1.5 mV sigma
+     - 2.12 mV, midpoints from −5.07 to 3.29 mV and half windows of 3.00 to 5.65 mV
+     - revision 48b6a8f, 7.5 min at four runs at once
+   * - hyst_offset_sigma
+     - at most 1.5 mV sigma
+     - 1.41 mV
+     - revision 2e7c1f7, 4 min at four runs at once
+   * - buffer_duty
+     - at most 0.05 UI
+     - 0.087 UI at ff_hot_low and 0.061 UI at tt_hot_low, 0.010 to 0.036 UI at the other seven corners
+     - revision a2a9494, 3 min for the whole target
+
+The run of revision a2a9494 lost the offset of one sample, whose lower threshold lay below the 30 mV that the sweep reached with path_coupling's 10 kohm resistors. Revision 48b6a8f sweeps to 50 mV and changes nothing else. Both rows stand in the pending list. The same seeds draw other dies on the two revisions, because gain_bias adds devices to the netlist, and the spread of the pre-amp's gain enters hyst_offset_sigma through the referral to the input (design notes, Pre-amp gain spread over mismatch). The buffer is on vbn and did not change. At ff_hot_low and tt_hot_low the receiver's rx_out eye is 0.767 and 0.711 UI in the CI run.
 
 Per-finger netlists
 -------------------

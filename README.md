@@ -9,11 +9,11 @@ acrx is a 5 Gb/s clockless receiver front end for an 80 fF capacitively coupled 
           └─┤├─ inj_driver ◄── test_data ◄── acrx_bist (SystemVerilog, 625 MHz) ◄── rx_data ◄──────────────────────────┘
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. The pre-amp's tails and hyst's input and output pairs take theirs from gain_bias, a servo that holds an eighth-scale replica stage at a gain set by a ratio of rppd resistors. The pre-amp's DC gain therefore stays between 3.45 and 4.02 at every crossing of 1.08 and 1.32 V with −40 and 125 °C for tt, ss and ff transistors, and between 3.05 and 4.17 with ss transistors on bcs passives and ff transistors on wcs passives (design notes, Pre-amp tails on a gain-holding bias). A nine-bit current DAC (offset_trim) on hyst's latch nodes trims hyst's own offset, one code moving its pulse thresholds by well under 0.5 mV, and the trim bench searches each die's code from its pulse thresholds. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, each pair as two mirrored halves side by side with mirror-symmetric wiring, and the receiver benches simulate their extracted netlists. The specification asks for common-centroid pairs. Two interleaved drawings signed off but slowed hyst at ss_hot through their wiring, so that stands open in the pending list (design notes, Pairs drawn as side-by-side halves). A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized by design/size.py from gm/ID tables that the build sweeps from the kit. path_coupling AC-couples stage 3 to both paths, so the offsets of the input network and the pre-amp never reach the latch. hyst's feedback pair takes its tail current from track_bias, whose line follows the loss of the latch's loop gain over temperature and resistor spread, so the threshold holds over the corners. The pre-amp's tails and hyst's input and output pairs take theirs from gain_bias, a servo that holds an eighth-scale replica stage at a gain set by a ratio of rppd resistors. On a nominal die the pre-amp's DC gain therefore stays between 3.45 and 4.02 at every crossing of 1.08 and 1.32 V with −40 and 125 °C for tt, ss and ff transistors, and between 3.05 and 4.17 with ss transistors on bcs passives and ff transistors on wcs passives (design notes, Pre-amp tails on a gain-holding bias). Over mismatch each die's gain follows the offset of the replica's pair, which spreads it from 1.95 to 4.55 at ss_hot and costs the trimmed yield (design notes, Pre-amp gain spread over mismatch). A nine-bit current DAC (offset_trim) on hyst's latch nodes trims hyst's own offset, one code moving its pulse thresholds by well under 0.5 mV, and the trim bench searches each die's code from its pulse thresholds. The top level, design/acrx.spice, only wires the blocks and adds estimated wire loads. hyst, lin and summer are drawn by layout/draw.py with gdstk, each pair as two mirrored halves side by side with mirror-symmetric wiring, and the receiver benches simulate their extracted netlists. The specification asks for common-centroid pairs. Two interleaved drawings signed off but slowed hyst at ss_hot through their wiring, so that stands open in the pending list (design notes, Pairs drawn as side-by-side halves). A Python model of errors and noise (model/) takes its figures from short block runs at the same corner and is compared with a transistor run of its own. The datasheet for users of the block is doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision a2a9494 (`.ci/run` with an empty HOME, 39 min 23 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for signoff/acrx.toml, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of signoff/acrx.toml are caught. That clone had no locked limits beside it, so the run did not compare them, and `signoff lock` on the same revision reads LOCK PASS. After that run only documents changed.
+The figures below come from the clean-clone CI run of revision a2a9494 (`.ci/run` with an empty HOME, 39 min 23 s on 8 cores, over the 30-minute aim). In every receiver bench hyst, lin and summer are simulated from their layouts, extracted by Magic with their parallel fingers merged (see the design notes), and every other block from its schematic with estimated wire loads. This is what "extracted core" means below. The input is calibrated in each run to 100 mVp-p differential at the pre-amp input, and the trim pins sit at the mid code (256). The run ended in SIGNOFF OPEN for signoff/acrx.toml, where every failing row is on the pending list, and in SIGNOFF PASS for hyst, lin and summer, and the three planted faults of signoff/acrx.toml are caught. That clone had no locked limits beside it, so the run did not compare them, and `signoff lock` on the same revision reads LOCK PASS. After that run the offset record's sweep range, which CI does not run, and documents changed.
 
 CI runs nine corners. They hold 125 °C at both ends of the supply with tt, ss and ff transistors, and −40 °C with ss at 1.08 V and ff at 1.32 V. The other six crossings run outside CI (`make crossings`), and so does the model bench at the five hot corners at both supply ends (`make hot-margins`).
 
@@ -56,13 +56,14 @@ The records outside CI, each with the run that made it in the runs outside CI pa
 |---|---|---|---|
 | PRBS7, runs and the self-test at the six crossings that CI does not run | 0 errors, eyes as in CI | 0 errors everywhere, summer eye at least 0.76 UI, rx_out eye at least 0.67 UI (revision a2a9494) | met (extracted core) |
 | Buffer's duty-cycle error at ss with bcs passives | at most 0.05 UI | 0.155 UI (revision a2a9494) | missed, listed (schematic) |
-| PRBS7 on 30 mismatch samples at ss_hot, each trimmed with the nine-bit code | 0 errors in every sample | 30 of 30 error-free (revision c989684) | met (extracted core) |
-| Offset left after trim, 30 samples at ss_hot | within ±2 mV | −0.13 to 1.03 mV, 29 of 30 within ±0.14 mV (revision c989684) | met (extracted core) |
-| hyst's own offset, 30 samples at tt | at most 1.5 mV sigma | 1.41 mV (revision cbaebcc) | met (extracted core) |
+| PRBS7 on 30 mismatch samples at ss_hot, each trimmed with the nine-bit code | 0 errors in every sample | 24 of 30 error-free (revision a2a9494), against 30 of 30 on revision 2e7c1f7 | missed, listed (extracted core) |
+| Offset left after trim, 30 samples at ss_hot | within ±2 mV | −0.73 to 0.70 mV on 22 samples, not measured on 8 (revision a2a9494) | not measured, listed (extracted core) |
+| hyst's own offset, 30 samples at tt | at most 1.5 mV sigma | 2.12 mV (revision 48b6a8f), against 1.41 mV on revision 2e7c1f7 | missed, listed (extracted core) |
+| Buffer's duty-cycle error at CI's corners | at most 0.05 UI | 0.087 UI at ff_hot_low and 0.061 UI at tt_hot_low (revision a2a9494) | missed, listed (schematic) |
 | PRBS7 on 30 mismatch samples at the mid code, tt and ss_hot | 0 errors in every sample | 27 and 17 of 30 (CI run of revision 926a855, before the fine trim) | out of reach, listed |
 | Seeded noise against the model's decision ratio, ss_hot | counts near the model | 0, 1 and 7 missed flips against 0.07, 1.08 and 4.17 expected at 3, 4 and 5 times the noise (revision ea26fd1) | recorded |
 
-The trimmed yield, hyst's own offset, the untrimmed yield and the seeded noise check were not run again on revision a2a9494, which moved hyst's pairs onto gain_bias and changed path_coupling.
+The untrimmed yield and the seeded noise check were not run again on revision a2a9494. On that revision each die's pre-amp gain follows the offset of gain_bias's replica, from 1.95 to 4.55 at ss_hot over 8 mismatch samples, which costs the trimmed yield six dies (design notes, Pre-amp gain spread over mismatch).
 
 The same CI run gives these figures at each corner. The latency runs from the edge at the transmitter's input to the edge at rx_out. T, T_pulse and the weakest pulses are referred to the receiver input, the pulses from the prbs5g run and the self-test bench. T and T_pulse come from the model bench, in CI at the first four corners and from `make hot-margins` at the other five.
 
@@ -96,8 +97,8 @@ It builds what the benches need and then runs one prbs5g run, and it exits 0 whe
 |---|---|---|
 | `make prbs5g` | the build, then prbs5g at tt on nominal devices | about 1 min of build, then 1 min 55 s of simulation on a fresh clone of revision d43b296 |
 | `make yield` | prbs5g on 30 mismatch samples at tt and at ss_hot at the trim's mid code (row yield_5g) | not timed on this revision, 60 runs of about 2 min of one core each |
-| `make trim-yield` | each of 30 mismatch samples at ss_hot searches its trim code, then receives PRBS7 (rows trimmed_yield_5g and trimmed_offset) | 38 min at four runs at once |
-| `make records` | hyst's own offset on 30 mismatch samples at tt (row hyst_offset_sigma), and the buffer's duty-cycle error at every corner (row buffer_duty) | 6 min for the offset part |
+| `make trim-yield` | each of 30 mismatch samples at ss_hot searches its trim code, then receives PRBS7 (rows trimmed_yield_5g and trimmed_offset) | 16 min alone on revision 2e7c1f7, 29 min on revision a2a9494 while other runs shared the machine |
+| `make records` | hyst's own offset on 30 mismatch samples at tt (row hyst_offset_sigma), and the buffer's duty-cycle error at every corner of CI (row buffer_duty) | 3 min on revision a2a9494 |
 | `make noise-check` | the receiver at ss_hot with seeded noise at three scales against the model's decision error ratio | 18 min |
 | `make crossings` | block benches, prbs5g, the run-length bench and the self-test in both start states at the six corners that CI does not run | 27 min on revision a2a9494 |
 | `make hot-margins` | the model bench and its margin rows at the five hot corners, where CI does not run the model bench | 6 min on revision a2a9494 |
